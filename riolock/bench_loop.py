@@ -1,0 +1,248 @@
+"""Closed-loop transistor bench"""
+
+import argparse
+import math
+import os
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from riolock import measure, sim
+
+ROOT = Path(__file__).resolve().parent.parent
+FREF = 400e6
+TREF = 1 / FREF
+LOCK_N = 8
+PHASE_STEP = 200e-12
+
+# run lengths, counted in reference cycles at a 1 ps maximum step
+TUNE_NS = 6.0
+PRE_NS = 4.0
+LOOP_CYCLES = 120
+WINDOW_CYCLES = 20
+
+
+def say(text):
+    print(f"loop: {text}", flush=True)
+
+
+class Setup:
+    """Where the run works and what it simulates."""
+
+    def __init__(self, corner=None):
+        self.corner = corner or os.environ.get("SIGNOFF_CORNER", "tt")
+        table = sim.corners()
+        self.vdd = float(os.environ.get("SIGNOFF_VDD", table[self.corner]["vdd"]))
+        if os.environ.get("SIGNOFF_DIR"):
+            self.work = Path(os.environ["SIGNOFF_DIR"])
+            header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        else:
+            self.work = ROOT / "build" / "loop" / self.corner
+            header = sim.header(self.corner)
+            cells = "\n".join(p.read_text() for p in sorted((ROOT / "build" / "spice").glob("*.spice")))
+        above = "\n".join((ROOT / "spice" / name).read_text() for name in ("divider.sp", "riolock.sp"))
+        sim.prepare(self.work, header, "\n".join([cells, above, sim.kit_cells()]))
+        self.vmid = self.vdd * 4 / 7
+
+    def logic(self, band, swallow, hold=0):
+        """Static logic levels: the sequencer holds them during the run."""
+        levels = {"enable": 1, "hold": hold, "swallow0": swallow & 1, "swallow1": swallow >> 1 & 1}
+        levels.update({f"band{bit}": band >> bit & 1 for bit in range(3)})
+        return "\n".join(f"v{name} {name} 0 {self.vdd * value:.4f}" for name, value in levels.items())
+
+
+def tune_deck(setup, band, points):
+    """Regulated ring, shifter and its loads with vctrl from a source."""
+    runs = "\n".join(
+        f"alterparam vc={vc:.4f}\nreset\nrun\n"
+        f"meas tran t1 when v(clk_vco)={setup.vdd / 2:.4f} rise=6\n"
+        f"meas tran t2 when v(clk_vco)={setup.vdd / 2:.4f} rise=16\n"
+        f"let f = 10/(t2-t1)\necho \"TUNE {band} {vc:.4f} $&f\""
+        for vc in points)
+    return f"""* riolock tuning at one band
+.include header.spice
+.include cells.spice
+.param vc=0.4
+vdd vdd 0 {{vdd}}
+vctrl vctrl 0 {{vc}}
+{setup.logic(band, 2)}
+xbias enable ibias_reg ibias_buf vref_cp vmid vlow vhigh vdd 0 bias
+xreg vctrl vreg enable ibias_reg vdd 0 regulator
+xring vreg band0 band1 band2 ring_out vdd 0 ring
+xshift ring_out vreg clk_vco vdd 0 level_shifter
+xdiv clk_vco swallow0 swallow1 clk_div vdd 0 divider
+xbuf clk_vco enable ibias_buf clk_out vdd 0 output_buffer
+cload clk_out 0 20f
+.ic v(vreg)={{vc}}
+.option method=trap
+.tran 1p {TUNE_NS}n 0 1p uic
+.control
+{runs}
+.endc
+.end
+"""
+
+
+def tune(setup):
+    """Pick the band whose curve crosses the lock frequency nearest vmid, and its vctrl."""
+    target = LOCK_N * FREF
+    found = {}
+    for band in range(8):
+        deck = setup.work / f"tune_{band}.sp"
+        deck.write_text(tune_deck(setup, band, [setup.vmid]))
+        text = sim.run_ngspice(deck.name, setup.work)
+        found[band] = parse_tune(text)[setup.vmid]
+        say(f"band {band} at vmid {setup.vmid:.3f} V: {found[band] / 1e9:.3f} GHz")
+
+    band = min(found, key=lambda b: abs(math.log(found[b] / target)))
+    points = [setup.vmid - 0.04, setup.vmid, setup.vmid + 0.04]
+    deck = setup.work / "tune_fit.sp"
+    deck.write_text(tune_deck(setup, band, points))
+    curve = parse_tune(sim.run_ngspice(deck.name, setup.work))
+    volts = np.array(sorted(curve))
+    logf = np.log([curve[v] for v in volts])
+    slope, offset = np.polyfit(volts, logf, 1)
+    vctrl = (math.log(target) - offset) / slope
+    say(f"band {band}: Sv {slope:.2f} /V, {target / 1e9:.1f} GHz at vctrl {vctrl:.4f} V")
+    return band, vctrl, slope
+
+
+def parse_tune(text):
+    values = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 4 and fields[0] == "TUNE":
+            try:
+                values[round(float(fields[2]), 4)] = float(fields[3])
+            except ValueError:
+                raise RuntimeError(f"tuning run gave no frequency: '{line}'") from None
+    if not values:
+        raise RuntimeError("tuning run printed no result")
+    return {v: f for v, f in values.items()}
+
+
+def loop_deck(setup, band, vctrl, ref_delay, stop_ns, name):
+    """Whole transistor loop, preset band and vctrl, reference from a kit inverter."""
+    high = TREF / 2 - 20e-12
+    return f"""* riolock closed loop on transistors
+.include header.spice
+.include cells.spice
+vdd vdd 0 {{vdd}}
+vdrive vdrive 0 {{vdd}}
+{setup.logic(band, LOCK_N - 6)}
+vsource ref_src 0 pulse(0 {{vdd}} {ref_delay:.4e} 20p 20p {high:.4e} {TREF:.4e})
+xdrive 0 vdrive ref_src ref_in INVx2_ASAP7_75t_L
+xtop ref_in enable hold band0 band1 band2 swallow0 swallow1 clk_out clk_div wide below above vdd 0 riolock
+cload clk_out 0 20f
+.ic v(xtop.vctrl)={vctrl:.4f} v(xtop.xfilter.vzero)={vctrl:.4f} v(xtop.vreg)={vctrl:.4f}
+.option method=trap
+.save v(xtop.ref) v(clk_div) v(xtop.vctrl) v(xtop.vreg) v(clk_out) i(vdd) v(vdd)
+.tran 1p {stop_ns:.3f}n 0 1p uic
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt v(xtop.ref) v(clk_div) v(xtop.vctrl) v(xtop.vreg) v(clk_out) i(vdd) v(vdd)
+.endc
+.end
+"""
+
+
+def first_divider_edge(setup, band, vctrl):
+    """Divider edge before any reference edge: the same deck, reference held back."""
+    deck = setup.work / "loop_pre.sp"
+    deck.write_text(loop_deck(setup, band, vctrl, 1e-6, PRE_NS, "loop_pre"))
+    sim.run_ngspice(deck.name, setup.work)
+    wave = measure.read_wrdata(setup.work / "loop_pre.txt")
+    div = measure.edges(wave["time"], wave["v(clk_div)"], setup.vdd / 2)
+    if len(div) == 0:
+        raise RuntimeError(f"divider gave no edge in the first {PRE_NS} ns")
+    return div[0]
+
+
+def plot(wave, times, errors, path, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
+    top.plot(times * 1e9, errors * 1e12, ".", markersize=3)
+    top.axhline(0, color="gray", linewidth=0.5)
+    top.set_ylabel("phase error (ps)")
+    top.set_title(f"riolock transistor loop, {corner}, N = {LOCK_N}")
+    bottom.plot(wave["time"] * 1e9, wave["v(xtop.vctrl)"] * 1e3, label="vctrl")
+    bottom.plot(wave["time"] * 1e9, wave["v(xtop.vreg)"] * 1e3, label="vreg", linewidth=0.6)
+    bottom.set_xlabel("time (ns)")
+    bottom.set_ylabel("mV")
+    bottom.legend()
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="corner when run outside signoff (default tt)")
+    parser.add_argument("--plot", help="also write the lock plot here")
+    args = parser.parse_args(argv)
+
+    setup = Setup(args.corner)
+    say(f"corner {setup.corner}, vdd {setup.vdd} V, folder {setup.work}")
+    try:
+        band, vctrl, sv = tune(setup)
+        first = first_divider_edge(setup, band, vctrl)
+
+        # reference edge lags the first divider edge by the phase step
+        ref_delay = first + PHASE_STEP - 25e-12
+        stop_ns = (ref_delay + LOOP_CYCLES * TREF) * 1e9
+        deck = setup.work / "loop.sp"
+        deck.write_text(loop_deck(setup, band, vctrl, ref_delay, stop_ns, "loop"))
+        say(f"transistor loop: {stop_ns:.1f} ns, reference from {ref_delay * 1e9:.3f} ns")
+        start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        clock = time.time()
+        sim.run_ngspice(deck.name, setup.work)
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
+        say(f"transistor loop took {cpu:.0f} s of CPU ({time.time() - clock:.0f} s wall)")
+
+        wave = measure.read_wrdata(setup.work / "loop.txt")
+        half = setup.vdd / 2
+        ref = measure.edges(wave["time"], wave["v(xtop.ref)"], half)
+        div = measure.edges(wave["time"], wave["v(clk_div)"], half)
+        out = measure.edges(wave["time"], wave["v(clk_out)"], half)
+        times, errors = measure.phase_errors(ref, div)
+        stop = wave["time"][-1]
+        start_window = stop - WINDOW_CYCLES * TREF
+        phase = measure.phase_error(ref, div, start_window, stop)
+        frequency = measure.frequency(out, start_window, stop)
+        ppm = measure.freq_error_ppm(frequency, LOCK_N * FREF)
+        power = measure.supply_power(wave["time"], wave["v(vdd)"], wave["i(vdd)"], start_window, stop)
+        settle = measure.settling_time(times, errors, 25e-12)
+    except (RuntimeError, measure.WaveformError) as error:
+        print(f"loop: error: {error}", file=sys.stderr)
+        return 1
+
+    plot(wave, times, errors, setup.work / "lock.png", setup.corner)
+    if args.plot:
+        plot(wave, times, errors, args.plot, setup.corner)
+
+    say(f"run: transistor loop at {setup.corner}, band {band}, N = {LOCK_N}, "
+        f"{LOOP_CYCLES} reference cycles, figures over the last {WINDOW_CYCLES}")
+    print(f"lock_band = {band}")
+    print(f"preset_vctrl_v = {vctrl:.4f}")
+    print(f"ring_sv_per_v = {sv:.3f}")
+    print(f"initial_phase_error_ps = {errors[0] * 1e12:.1f}")
+    print(f"settling_ns = {(settle - ref_delay) * 1e9:.1f}")
+    print(f"final_vctrl_v = {np.mean(wave['v(xtop.vctrl)'][wave['time'] >= start_window]):.4f}")
+    print(f"phase_error_ps = {abs(phase) * 1e12:.2f}")
+    print(f"freq_error_ppm = {abs(ppm):.1f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"loop_cpu_s = {cpu:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

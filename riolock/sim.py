@@ -1,0 +1,127 @@
+"""Run a plain ngspice deck at one corner."""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "riolock.limits.toml"
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
+OSDI = PDK / "models" / "osdi" / "bsimcmg.osdi"
+KIT_NETLIST = PDK / "netlist" / "asap7sc7p5t_28_L.sp"
+KIT_CELLS = ["INVx2_ASAP7_75t_L"]
+
+SPICEINIT = f"""set num_threads=1
+set ngbehavior=hsa
+osdi {OSDI}
+"""
+
+
+def corners():
+    data = tomllib.loads(LIMITS.read_text())
+    return {c["name"]: c for c in data["corner"]}
+
+
+def header(name, overrides=None):
+    """Models, temperature and parameters of a corner, as signoff writes them."""
+    table = corners()
+    if name not in table:
+        raise ValueError(f"unknown corner '{name}' (have {', '.join(table)})")
+    corner = table[name]
+    params = {"vdd": corner["vdd"], **corner.get("params", {}), **(overrides or {})}
+    lines = [
+        f"* {name}",
+        f".include {PDK / 'models' / 'ngspice' / ('7nm_' + corner['process'].upper() + '.pm')}",
+        ".option seed=1",
+        f".temp {corner['temp']}",
+    ]
+    lines += [f".param {key}={value}" for key, value in params.items()]
+    return "\n".join(lines) + "\n"
+
+
+def kit_cells(names=KIT_CELLS):
+    """Kit standard cells, with the parasitic subcircuits they call, renamed for the OSDI model."""
+    text = KIT_NETLIST.read_text()
+    blocks = {m.group(1): m.group(0) for m in
+              re.finditer(r"^\.subckt (\S+) .*?^\.ends.*?$", text, re.S | re.M | re.I)}
+    out, queue, seen = [], list(names), set()
+    while queue:
+        name = queue.pop(0)
+        if name in seen:
+            continue
+        if name not in blocks:
+            raise ValueError(f"kit cell {name} not found in {KIT_NETLIST}")
+        seen.add(name)
+        for line in blocks[name].replace("\n+", " ").splitlines():
+            line = line.split("$")[0].rstrip()
+            if not line or line.startswith("*"):
+                continue
+            if line[0] in "Mm":
+                line = "N" + re.sub(r"\s[Ww]=\S+", "", line[1:])
+            if line[0] in "Xx":
+                queue.append(line.split()[-1])
+            out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def cell_library():
+    """Every netlisted leaf cell, the SPICE blocks above them and the kit cells."""
+    parts = [p.read_text() for p in sorted((ROOT / "build" / "spice").glob("*.spice"))]
+    parts += [p.read_text() for p in sorted((ROOT / "spice").glob("*.sp"))]
+    parts.append(kit_cells())
+    return "\n".join(parts)
+
+
+def prepare(folder, header_text, cells_text):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "header.spice").write_text(header_text)
+    (folder / "cells.spice").write_text(cells_text)
+
+
+def run_ngspice(deck, folder, timeout=None):
+    """Run ngspice in batch mode in folder; fail on any error line."""
+    log = folder / (Path(deck).stem + ".log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, timeout=timeout)
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines()
+           if re.search(r"\b(error|aborted|singular matrix|timestep too small)\b", line, re.I)
+           and "no error" not in line.lower()]
+    if result.returncode != 0 or bad:
+        raise RuntimeError(f"ngspice failed on {deck} (see {log}): " + "; ".join(bad[:3]))
+    return text
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--param", action="append", default=[], help="name=value")
+    args = parser.parse_args(argv)
+
+    deck = Path(args.deck).resolve()
+    overrides = dict(p.split("=", 1) for p in args.param)
+    folder = ROOT / "build" / "run" / f"{deck.stem}_{args.corner}"
+    prepare(folder, header(args.corner, overrides), cell_library())
+    shutil.copy(deck, folder / deck.name)
+    print(f"sim: {deck.name} at {args.corner} in {folder}", flush=True)
+    try:
+        text = run_ngspice(deck.name, folder)
+    except RuntimeError as error:
+        print(f"sim: {error}", file=sys.stderr)
+        return 1
+    for line in text.splitlines():
+        if "=" in line or line.startswith("RES"):
+            print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
