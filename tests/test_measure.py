@@ -1,0 +1,268 @@
+"""Measurement tests."""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from riolock.measure import (
+    WaveformError,
+    duty_cycle,
+    edges,
+    freq_error_ppm,
+    frequency,
+    phase_error,
+    phase_errors,
+    read_wrdata,
+    settling_time,
+    supply_power,
+)
+
+CASES = Path(__file__).resolve().parent / "cases"
+PERIOD = 2.5e-9
+VDD = 0.7
+HALF = VDD / 2
+
+
+def clock(period=PERIOD, delay=0.0, duty=0.4, cycles=12, ramp=20e-12, seed=1):
+    """Trapezoid clock of 0 to VDD on an irregular grid that holds its corners.
+
+    The high time is measured at VDD/2, and the first rising edge crosses VDD/2 at delay + period.
+    """
+    corners, levels = [0.0], [0.0]
+    for cycle in range(1, cycles + 1):
+        rise = delay + cycle * period - ramp / 2
+        fall = rise + duty * period
+        corners += [rise, rise + ramp, fall, fall + ramp]
+        levels += [0.0, VDD, VDD, 0.0]
+    stop = delay + (cycles + 1.5) * period
+    corners.append(stop)
+    levels.append(0.0)
+
+    # Add random samples between the corners, as an adaptive step would
+    rng = np.random.default_rng(seed)
+    time = np.unique(np.concatenate((corners, rng.uniform(0.0, stop, 40 * cycles))))
+    return time, np.interp(time, corners, levels)
+
+
+def rising(time, signal):
+    return edges(time, signal, HALF, rising=True)
+
+
+# Edges and phase
+
+def test_edges_of_a_ramp():
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    signal = np.array([0.0, 0.7, 0.7, 0.0])
+    assert np.allclose(edges(time, signal, 0.175), [0.25e-9], rtol=0, atol=1e-18)
+    assert np.allclose(edges(time, signal, 0.175, rising=False), [2.75e-9], rtol=0, atol=1e-18)
+    print("edges: rising and falling crossings interpolated")
+
+
+def test_clock_delay_and_frequency():
+    ref = rising(*clock())
+    div = rising(*clock(delay=30e-12, seed=2))
+    assert ref.size == 12 and div.size == 12
+    assert phase_error(ref, div, 3e-9, 30e-9) == pytest.approx(30e-12, abs=1e-15)
+    assert frequency(div, 0.0, 40e-9) == pytest.approx(400e6, rel=1e-9)
+    print("phase: 30 ps lag and 400 MHz recovered")
+
+
+def test_swapped_clocks_flip_the_sign():
+    ref = rising(*clock())
+    div = rising(*clock(delay=30e-12, seed=2))
+    assert phase_error(div, ref, 3e-9, 30e-9) == pytest.approx(-30e-12, abs=1e-15)
+    print("phase: swapped clocks give -30 ps")
+
+
+def test_nearest_divider_edge_in_both_orders():
+    ref = np.array([10e-9])
+    _, lead = phase_errors(ref, [9.7e-9, 10.5e-9])
+    _, lag = phase_errors(ref, [9.5e-9, 10.3e-9])
+    assert lead == pytest.approx([-0.3e-9], abs=1e-18)
+    assert lag == pytest.approx([0.3e-9], abs=1e-18)
+    print("phase: nearest divider edge picked on either side")
+
+
+def test_phase_errors_over_a_run():
+    ref = PERIOD * np.arange(1, 11)
+    div = ref + 40e-12 * 0.5 ** np.arange(10)
+    times, errors = phase_errors(ref, div)
+    assert np.allclose(times, ref)
+    assert np.allclose(errors, 40e-12 * 0.5 ** np.arange(10), rtol=0, atol=1e-18)
+    print("phase: per-edge errors over a run")
+
+
+@pytest.mark.parametrize("where", [0, 7])
+def test_slipped_edge_fails_wherever_it_is(where):
+    ref = PERIOD * np.arange(1, 9)
+    div = ref + 10e-12
+    div[where] += 0.3 * PERIOD
+    with pytest.raises(WaveformError, match="quarter period"):
+        phase_error(ref, div, 0.0, 30e-9)
+    print(f"phase: slip at edge {where} caught")
+
+
+def test_missing_divider_edge_fails():
+    ref = PERIOD * np.arange(1, 9)
+    div = np.delete(ref + 10e-12, 4)
+    with pytest.raises(WaveformError, match="quarter period"):
+        phase_error(ref, div, 0.0, 30e-9)
+    print("phase: missing divider edge caught")
+
+
+def test_phase_needs_four_pairs():
+    ref = PERIOD * np.arange(1, 9)
+    with pytest.raises(WaveformError, match="need at least 4"):
+        phase_error(ref, ref, 0.0, 3.5 * PERIOD)
+    print("phase: three pairs refused")
+
+
+# Frequency
+
+def test_frequency_error_in_ppm():
+    target = 400e6
+    for offset in (+150.0, -150.0):
+        period = 1 / (target * (1 + offset * 1e-6))
+        measured = frequency(rising(*clock(period=period, cycles=20)), 0.0, 60e-9)
+        assert freq_error_ppm(measured, target) == pytest.approx(offset, abs=1e-3)
+    assert freq_error_ppm(3.2e9 * (1 - 250e-6), 3.2e9) == pytest.approx(-250.0, abs=1e-6)
+    print("frequency: +-150 ppm and -250 ppm recovered")
+
+
+def test_frequency_needs_three_edges():
+    with pytest.raises(WaveformError, match="need at least 3"):
+        frequency([1e-9, 3.5e-9], 0.0, 10e-9)
+    print("frequency: two edges refused")
+
+
+# Supply power
+
+def test_power_of_a_constant_supply():
+    time = np.linspace(0.0, 10e-9, 101)
+    voltage = np.full(time.size, VDD)
+    delivered = supply_power(time, voltage, np.full(time.size, -10e-3), 2e-9, 8e-9)
+    absorbed = supply_power(time, voltage, np.full(time.size, 10e-3), 2e-9, 8e-9)
+    assert delivered == pytest.approx(7e-3, rel=1e-12)
+    assert absorbed == pytest.approx(-7e-3, rel=1e-12)
+    print("power: 7 mW delivered, sign of i(vdd) respected")
+
+
+def test_power_window_ends_are_interpolated():
+    time = np.array([0.0, 1e-9, 4e-9, 10e-9])
+    current = -1e-3 * time / 1e-9
+    power = supply_power(time, np.full(time.size, 1.0), current, 0.5e-9, 6.5e-9)
+    assert power == pytest.approx(3.5e-3, rel=1e-12)
+    print("power: ramp averaged over an off-grid window")
+
+
+def test_power_of_an_empty_window_fails():
+    time = np.linspace(0.0, 10e-9, 11)
+    ones = np.ones(time.size)
+    for start, stop in ((5e-9, 5e-9), (6e-9, 4e-9), (5.2e-9, 5.8e-9), (8e-9, 12e-9)):
+        with pytest.raises(WaveformError):
+            supply_power(time, ones, -ones, start, stop)
+    print("power: empty and out-of-range windows refused")
+
+
+# Duty cycle
+
+def test_duty_cycle_of_a_known_wave():
+    time, signal = clock(duty=0.4)
+    assert duty_cycle(time, signal, HALF, 0.0, 40e-9) == pytest.approx(0.4, abs=1e-9)
+    assert duty_cycle(time, VDD - signal, HALF, 0.0, 40e-9) == pytest.approx(0.6, abs=1e-9)
+    print("duty: 40 % and inverted 60 % recovered")
+
+
+def test_duty_cycle_needs_two_cycles():
+    time, signal = clock(cycles=2)
+    with pytest.raises(WaveformError, match="need at least 2"):
+        duty_cycle(time, signal, HALF, 0.0, 10e-9)
+    print("duty: one whole cycle refused")
+
+
+# Settling
+
+def test_settling_of_a_decaying_error():
+    times = PERIOD * np.arange(10)
+    errors = 100e-12 * (-0.5) ** np.arange(10)
+    assert settling_time(times, errors, 10e-12) == pytest.approx(4 * PERIOD)
+    print("settling: 100 ps halving each edge settles on edge 4")
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_settling_takes_the_last_excursion(sign):
+    times = PERIOD * np.arange(8)
+    errors = np.array([50, 5, 2, sign * 20, -sign * 15, 3, 1, 0]) * 1e-12
+    assert settling_time(times, errors, 10e-12) == pytest.approx(5 * PERIOD)
+    errors[[3, 4]] = errors[[4, 3]]
+    assert settling_time(times, errors, 10e-12) == pytest.approx(5 * PERIOD)
+    print(f"settling: late excursion of sign {sign:+d} found")
+
+
+def test_unsettled_run_fails():
+    with pytest.raises(WaveformError, match="not settled"):
+        settling_time([0.0, 1e-9, 2e-9], [1e-12, 2e-12, 30e-12], 10e-12)
+    print("settling: error outside tolerance at the end refused")
+
+
+# ngspice output
+
+def test_read_ngspice_output():
+    data = read_wrdata(CASES / "clock.txt", ["v(ref)", "v(div)", "i(vdd)"])
+    assert list(data) == ["time", "v(ref)", "v(div)", "i(vdd)"]
+    ref = rising(data["time"], data["v(ref)"])
+    div = rising(data["time"], data["v(div)"])
+    assert phase_error(ref, div, 0.0, 13e-9) == pytest.approx(30e-12, abs=1e-15)
+    assert frequency(ref, 0.0, 13e-9) == pytest.approx(400e6, rel=1e-9)
+    assert duty_cycle(data["time"], data["v(ref)"], HALF, 0.0, 13e-9) == pytest.approx(0.4, abs=1e-9)
+    power = supply_power(data["time"], np.full(data["time"].size, VDD), data["i(vdd)"], 1e-9, 9e-9)
+    assert power == pytest.approx(0.49e-3, rel=1e-9)
+    print("read: ngspice clock table measured")
+
+
+def test_read_all_columns_and_branch_name():
+    data = read_wrdata(CASES / "clock.txt")
+    assert set(data) == {"time", "v(ref)", "v(div)", "i(vdd)"}
+    older = read_wrdata(CASES / "clock.txt", ["vdd#branch"])
+    assert np.array_equal(older["vdd#branch"], data["i(vdd)"])
+    print("read: all columns, and i(vdd) as vdd#branch")
+
+
+def test_absent_column_fails():
+    with pytest.raises(WaveformError, match="no column 'v\\(vctrl\\)'"):
+        read_wrdata(CASES / "clock.txt", ["v(vctrl)"])
+    print("read: absent column refused")
+
+
+@pytest.mark.parametrize("name, message", [
+    ("absent.txt", "no such file"),
+    ("empty.txt", "empty file"),
+    ("header_only.txt", "0 data rows"),
+    ("no_header.txt", "no header"),
+    ("two_rows.txt", "2 data rows"),
+    ("non_numeric.txt", "line 4: '7.0000000Oe-01' is not a number"),
+    ("nan.txt", "line 4 has nan"),
+    ("short_row.txt", "line 4 has 2 values"),
+    ("backwards.txt", "time does not increase at line 4"),
+    ("repeated_time.txt", "time does not increase at line 4"),
+])
+def test_garbled_file_fails(name, message):
+    assert name != "absent.txt" or not (CASES / name).exists()
+    with pytest.raises(WaveformError, match=message):
+        read_wrdata(CASES / name)
+    print(f"read: {name} refused")
+
+
+def test_flat_signal_has_no_edges_to_measure():
+    data = read_wrdata(CASES / "flat.txt")
+    ref = rising(data["time"], data["v(ref)"])
+    div = rising(data["time"], data["v(div)"])
+    assert ref.size == 0 and div.size == 0
+    with pytest.raises(WaveformError, match="0 edges"):
+        frequency(ref, 0.0, 1e-9)
+    with pytest.raises(WaveformError, match="0 reference and 0 divider edges"):
+        phase_error(ref, div, 0.0, 1e-9)
+    with pytest.raises(WaveformError, match="0 whole cycles"):
+        duty_cycle(data["time"], data["v(ref)"], HALF, 0.0, 1e-9)
+    print("read: flat signal refused by every measurement")

@@ -1,0 +1,22 @@
+# Measurement test inputs
+
+These files are test inputs written for the project's measurement tests (`tests/test_measure.py`). They are small ngspice `wrdata` tables in the layout the benches write, with `wr_singlescale` and `wr_vecnames` set, so the first line names the columns.
+
+`clock.txt` is real ngspice output. You can regenerate it by running `ngspice -b clock.sp` in this folder. Every other file was written by hand, and each must make `read_wrdata` or a measurement fail.
+
+| File | Content | Expected result |
+| --- | --- | --- |
+| `clock.sp` | Deck for `clock.txt` | |
+| `clock.txt` | 400 MHz reference, divider 30 ps late, 40 % duty at 0.35 V, 0.7 V supply into 1 kOhm | 30 ps, 400 MHz, 0.40, 0.49 mW |
+| `empty.txt` | Nothing | Empty file |
+| `header_only.txt` | Header line only | No data rows |
+| `no_header.txt` | Numbers on the first line | No header |
+| `two_rows.txt` | Header and two rows | Too few rows |
+| `non_numeric.txt` | A letter O in place of a zero | Not a number |
+| `nan.txt` | A `nan` cell | Not finite |
+| `short_row.txt` | A row with one value missing | Wrong row length |
+| `backwards.txt` | Time steps back on the third row | Time not increasing |
+| `repeated_time.txt` | The same time on two rows | Time not increasing |
+| `flat.txt` | Valid table, reference held high | No edges to measure |
+
+A missing file is tested with `absent.txt`, which must never be added here.
