@@ -3,15 +3,21 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all netlist sim loop test signoff clean
+.PHONY: all setup netlist sim loop test signoff clean
 
 all: netlist
+
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
 
 netlist:
 	$(PYTHON) -m riolock.netlist --all
 
 sim: netlist
 	$(PYTHON) -m riolock.sim $(DECK) --corner $(CORNER)
+
+loop: netlist
+	$(PYTHON) -m riolock.bench_loop --corner $(CORNER) --plot build/loop/lock_$(CORNER).png
 
 test:
 	$(PYTHON) -m pytest -q tests
