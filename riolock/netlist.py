@@ -27,7 +27,8 @@ def xschem_netlist(schematic, out_dir):
     result = subprocess.run(command, capture_output=True, text=True)
     target = out_dir / (schematic.stem + ".spice")
     if result.returncode != 0 or not target.exists():
-        raise RuntimeError(f"xschem failed on {schematic}: {result.stderr.strip()}")
+        detail = (result.stderr + result.stdout).strip() or "no message; check that pin directions match the symbol"
+        raise RuntimeError(f"xschem exited {result.returncode} on {schematic}: {detail}")
     return target.read_text()
 
 
