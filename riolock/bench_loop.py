@@ -19,10 +19,12 @@ LOCK_N = 8
 PHASE_STEP = 200e-12
 
 # run lengths, counted in reference cycles at a 1 ps maximum step
-TUNE_NS = 6.0
-PRE_NS = 4.0
-LOOP_CYCLES = 120
+TUNE_NS = 5.0
+PRE_NS = 5.0
+LOOP_CYCLES = 60
 WINDOW_CYCLES = 20
+
+SIGNALS = ["v(xtop.ref)", "v(clk_div)", "v(xtop.vctrl)", "v(xtop.vreg)", "v(clk_out)", "i(vdd)", "v(vdd)"]
 
 
 def say(text):
@@ -56,13 +58,10 @@ class Setup:
 
 
 def tune_deck(setup, band, points):
-    """Regulated ring, shifter and its loads with vctrl from a source."""
+    """Regulated ring and shifter with vctrl from a source; 5 fF stands for the divider and buffer."""
     runs = "\n".join(
-        f"alterparam vc={vc:.4f}\nreset\nrun\n"
-        f"meas tran t1 when v(clk_vco)={setup.vdd / 2:.4f} rise=6\n"
-        f"meas tran t2 when v(clk_vco)={setup.vdd / 2:.4f} rise=16\n"
-        f"let f = 10/(t2-t1)\necho \"TUNE {band} {vc:.4f} $&f\""
-        for vc in points)
+        f"alterparam vc={vc:.4f}\nreset\nrun\nwrdata tune_{band}_{index}.txt v(clk_vco)"
+        for index, vc in enumerate(points))
     return f"""* riolock tuning at one band
 .include header.spice
 .include cells.spice
@@ -74,55 +73,68 @@ xbias enable ibias_reg ibias_buf vref_cp vmid vlow vhigh vdd 0 bias
 xreg vctrl vreg enable ibias_reg vdd 0 regulator
 xring vreg band0 band1 band2 ring_out vdd 0 ring
 xshift ring_out vreg clk_vco vdd 0 level_shifter
-xdiv clk_vco swallow0 swallow1 clk_div vdd 0 divider
-xbuf clk_vco enable ibias_buf clk_out vdd 0 output_buffer
-cload clk_out 0 20f
+cload clk_vco 0 5f
 .ic v(vreg)={{vc}}
 .option method=trap
+.save v(clk_vco)
 .tran 1p {TUNE_NS}n 0 1p uic
 .control
+set wr_singlescale
+set wr_vecnames
 {runs}
 .endc
 .end
 """
 
 
+def tune_run(setup, band, points):
+    """Frequency at each vctrl point, over the last 60 % of the run."""
+    deck = setup.work / f"tune_{band}.sp"
+    deck.write_text(tune_deck(setup, band, points))
+    sim.run_ngspice(deck.name, setup.work)
+    curve = {}
+    for index, vc in enumerate(points):
+        wave = measure.read_wrdata(setup.work / f"tune_{band}_{index}.txt", ["v(clk_vco)"])
+        rising = measure.edges(wave["time"], wave["v(clk_vco)"], setup.vdd / 2)
+        try:
+            curve[vc] = measure.frequency(rising, TUNE_NS * 0.4e-9, TUNE_NS * 1e-9)
+        except measure.WaveformError:
+            curve[vc] = None
+    return curve
+
+
 def tune(setup):
-    """Pick the band whose curve crosses the lock frequency nearest vmid, and its vctrl."""
+    """Binary band search at vmid, as the sequencer does, then a fit of the chosen band."""
     target = LOCK_N * FREF
     found = {}
-    for band in range(8):
-        deck = setup.work / f"tune_{band}.sp"
-        deck.write_text(tune_deck(setup, band, [setup.vmid]))
-        text = sim.run_ngspice(deck.name, setup.work)
-        found[band] = parse_tune(text)[setup.vmid]
-        say(f"band {band} at vmid {setup.vmid:.3f} V: {found[band] / 1e9:.3f} GHz")
 
-    band = min(found, key=lambda b: abs(math.log(found[b] / target)))
-    points = [setup.vmid - 0.04, setup.vmid, setup.vmid + 0.04]
-    deck = setup.work / "tune_fit.sp"
-    deck.write_text(tune_deck(setup, band, points))
-    curve = parse_tune(sim.run_ngspice(deck.name, setup.work))
+    def at_vmid(band):
+        if band not in found:
+            found[band] = tune_run(setup, band, [setup.vmid])[setup.vmid] or 0.0
+            say(f"band {band} at vmid {setup.vmid:.3f} V: {found[band] / 1e9:.3f} GHz")
+        return found[band]
+
+    low, high = 0, 7
+    while low < high:
+        middle = (low + high) // 2
+        if at_vmid(middle) < target:
+            low = middle + 1
+        else:
+            high = middle
+    candidates = [b for b in (low - 1, low) if 0 <= b <= 7 and at_vmid(b) > 0]
+    if not candidates:
+        raise RuntimeError("no band oscillates at vmid")
+    band = min(candidates, key=lambda b: abs(math.log(found[b] / target)))
+
+    points = [setup.vmid - 0.03, setup.vmid + 0.03]
+    curve = {v: f for v, f in tune_run(setup, band, points).items() if f}
+    curve[setup.vmid] = found[band]
     volts = np.array(sorted(curve))
     logf = np.log([curve[v] for v in volts])
     slope, offset = np.polyfit(volts, logf, 1)
     vctrl = (math.log(target) - offset) / slope
     say(f"band {band}: Sv {slope:.2f} /V, {target / 1e9:.1f} GHz at vctrl {vctrl:.4f} V")
     return band, vctrl, slope
-
-
-def parse_tune(text):
-    values = {}
-    for line in text.splitlines():
-        fields = line.split()
-        if len(fields) == 4 and fields[0] == "TUNE":
-            try:
-                values[round(float(fields[2]), 4)] = float(fields[3])
-            except ValueError:
-                raise RuntimeError(f"tuning run gave no frequency: '{line}'") from None
-    if not values:
-        raise RuntimeError("tuning run printed no result")
-    return {v: f for v, f in values.items()}
 
 
 def loop_deck(setup, band, vctrl, ref_delay, stop_ns, name):
@@ -140,13 +152,13 @@ xtop ref_in enable hold band0 band1 band2 swallow0 swallow1 clk_out clk_div wide
 cload clk_out 0 20f
 .ic v(xtop.vctrl)={vctrl:.4f} v(xtop.xfilter.vzero)={vctrl:.4f} v(xtop.vreg)={vctrl:.4f}
 .option method=trap
-.save v(xtop.ref) v(clk_div) v(xtop.vctrl) v(xtop.vreg) v(clk_out) i(vdd) v(vdd)
+.save {" ".join(SIGNALS)}
 .tran 1p {stop_ns:.3f}n 0 1p uic
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.txt v(xtop.ref) v(clk_div) v(xtop.vctrl) v(xtop.vreg) v(clk_out) i(vdd) v(vdd)
+wrdata {name}.txt {" ".join(SIGNALS)}
 .endc
 .end
 """
@@ -157,10 +169,13 @@ def first_divider_edge(setup, band, vctrl):
     deck = setup.work / "loop_pre.sp"
     deck.write_text(loop_deck(setup, band, vctrl, 1e-6, PRE_NS, "loop_pre"))
     sim.run_ngspice(deck.name, setup.work)
-    wave = measure.read_wrdata(setup.work / "loop_pre.txt")
+    wave = measure.read_wrdata(setup.work / "loop_pre.txt", ["v(clk_div)"])
     div = measure.edges(wave["time"], wave["v(clk_div)"], setup.vdd / 2)
+
+    # skip edges of the start-up, before the ring and divider run
+    div = div[div > PRE_NS * 0.4e-9]
     if len(div) == 0:
-        raise RuntimeError(f"divider gave no edge in the first {PRE_NS} ns")
+        raise RuntimeError(f"divider gave no edge between {PRE_NS * 0.4} and {PRE_NS} ns")
     return div[0]
 
 
@@ -208,7 +223,7 @@ def main(argv=None):
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
         say(f"transistor loop took {cpu:.0f} s of CPU ({time.time() - clock:.0f} s wall)")
 
-        wave = measure.read_wrdata(setup.work / "loop.txt")
+        wave = measure.read_wrdata(setup.work / "loop.txt", SIGNALS)
         half = setup.vdd / 2
         ref = measure.edges(wave["time"], wave["v(xtop.ref)"], half)
         div = measure.edges(wave["time"], wave["v(clk_div)"], half)
