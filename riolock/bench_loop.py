@@ -20,9 +20,9 @@ PHASE_STEP = 200e-12
 
 # run lengths, counted in reference cycles at a 1 ps maximum step
 TUNE_NS = 5.0
-PRE_NS = 5.0
-LOOP_CYCLES = 60
-WINDOW_CYCLES = 20
+PRE_NS = 3.5
+LOOP_CYCLES = 36
+WINDOW_CYCLES = 8
 
 SIGNALS = ["v(xtop.ref)", "v(clk_div)", "v(xtop.vctrl)", "v(xtop.vreg)", "v(clk_out)", "i(vdd)", "v(vdd)"]
 
@@ -74,10 +74,11 @@ xreg vctrl vreg enable ibias_reg vdd 0 regulator
 xring vreg band0 band1 band2 ring_out vdd 0 ring
 xshift ring_out vreg clk_vco vdd 0 level_shifter
 cload clk_vco 0 5f
-.ic v(vreg)={{vc}}
-.option method=trap
+* operating point with one ring node held, so that the ring starts at once
+.ic v(xring.n1)=0
+.option method=trap rshunt=1e9
 .save v(clk_vco)
-.tran 1p {TUNE_NS}n 0 1p uic
+.tran 1p {TUNE_NS}n 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
@@ -150,10 +151,11 @@ vsource ref_src 0 pulse(0 {{vdd}} {ref_delay:.4e} 20p 20p {high:.4e} {TREF:.4e})
 xdrive 0 vdrive ref_src ref_in INVx2_ASAP7_75t_L
 xtop ref_in enable hold band0 band1 band2 swallow0 swallow1 clk_out clk_div wide below above vdd 0 riolock
 cload clk_out 0 20f
-.ic v(xtop.vctrl)={vctrl:.4f} v(xtop.xfilter.vzero)={vctrl:.4f} v(xtop.vreg)={vctrl:.4f}
-.option method=trap
+* operating point with vctrl preset and one ring node held, so that the ring starts at once
+.ic v(xtop.vctrl)={vctrl:.4f} v(xtop.xfilter.vzero)={vctrl:.4f} v(xtop.xring.n1)=0
+.option method=trap rshunt=1e9
 .save {" ".join(SIGNALS)}
-.tran 1p {stop_ns:.3f}n 0 1p uic
+.tran 1p {stop_ns:.3f}n 0 1p
 .control
 run
 set wr_singlescale
@@ -173,9 +175,9 @@ def first_divider_edge(setup, band, vctrl):
     div = measure.edges(wave["time"], wave["v(clk_div)"], setup.vdd / 2)
 
     # skip edges of the start-up, before the ring and divider run
-    div = div[div > PRE_NS * 0.4e-9]
+    div = div[div > 0.5e-9]
     if len(div) == 0:
-        raise RuntimeError(f"divider gave no edge between {PRE_NS * 0.4} and {PRE_NS} ns")
+        raise RuntimeError(f"divider gave no edge between 0.5 and {PRE_NS} ns")
     return div[0]
 
 

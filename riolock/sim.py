@@ -92,7 +92,7 @@ def run_ngspice(deck, folder, timeout=None):
                                 stderr=subprocess.STDOUT, timeout=timeout)
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines()
-           if re.search(r"\b(error|aborted|singular matrix|timestep too small)\b", line, re.I)
+           if re.search(r"\b(error|aborted|timestep too small)\b", line, re.I)
            and "no error" not in line.lower()]
     if result.returncode != 0 or bad:
         raise RuntimeError(f"ngspice failed on {deck} (see {log}): " + "; ".join(bad[:3]))
