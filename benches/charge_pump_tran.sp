@@ -21,9 +21,9 @@ xdn_b 0 vdd pulse_p dn_b INVx2_ASAP7_75t_L
 vsupply vddp vdd_pump 0
 xpump up up_b dn dn_b hold enable vref_cp vmid out vdd_pump 0 charge_pump
 vout out vctrl 0
-rfilter vctrl vzero {2k * r_scale}
-cfilter vzero 0 {16p * c_scale}
-cshunt vctrl 0 {160f * c_scale}
+rfilter vctrl vzero {1k * r_scale}
+cfilter vzero 0 {32p * c_scale}
+cshunt vctrl 0 {320f * c_scale}
 .ends
 
 * drift case: enabled, hold low, vctrl preset to the middle of the span
