@@ -15,7 +15,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
    * - R1
      - With C1/C2 = 30 the filter gives at most 70 deg, so the loop margin falls to 48 deg at 28 MHz once the sampling delay and the regulator pole are counted.
      - Serious
-     - C1/C2 of 100 (16 pF and 160 fF), design window 14 to 28 MHz, regulator bandwidth of 200 MHz or more.
+     - C1/C2 of 100 (32 pF and 320 fF with R = 1 kohm), design window 14 to 28 MHz, regulator bandwidth of 200 MHz or more.
      - pll_phase_margin in the blocks bench over the span, bands and N. Not built yet (pending). The filter ratio is in xschem/loop_filter.sch.
    * - R2
      - fc is proportional to Icp R Sv, and Sv moves about 2x over the span and 1.6x over corners, so fc spans more than 12 to 35 MHz.
@@ -76,7 +76,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - With wide sampled only at the delayed reference edge, a divider edge 200 ps ahead of the reference is never flagged, so lock can be declared on a large error.
      - Serious
      - Sample up at the delayed reference edge and dn at the equally delayed divider edge, and combine them. Count wide in the reference domain or capture every cycle.
-     - benches/pfd_tran.sp, leading and lagging divider edges. The logic side is not built yet.
+     - The PFD samples up at the delayed reference edge and dn at the delayed divider edge (xschem/pfd.sch). benches/pfd_tran.sp covers leading and lagging edges, but on the final PFD only the cases up to 35 ps were run. The logic side is not built yet.
    * - S2
      - Only N = 7 switches the prescaler modulus inside an output cycle, and no transistor run covers it, so a late mode could settle the loop on the wrong frequency with lock asserted.
      - Serious
@@ -91,7 +91,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - A resistor ladder cannot charge 16 pF to vmid before the first count, so the search starts with vctrl far below vmid.
      - Serious
      - Buffer vmid onto vctrl during hold, and run from enable with C1 discharged at every corner.
-     - benches/charge_pump_tran.sp hold case from 0 V. The cold-start run is pending (vctrl_settle_run).
+     - benches/charge_pump_tran.sp hold case from 0 V into the 32 pF filter reaches vmid within 5 mV in 38 ns at tt and 70 ns at ss (ff not run with this filter). The cold-start run from enable is pending (vctrl_settle_run).
    * - S5
      - The supply-ripple run names no band or span point, so it can miss the worst point near the ends of the span.
      - Serious

@@ -147,7 +147,8 @@ def loop_deck(setup, band, vctrl, ref_delay, stop_ns, name):
 vdd vdd 0 {{vdd}}
 vdrive vdrive 0 {{vdd}}
 {setup.logic(band, LOCK_N - 6)}
-vsource ref_src 0 pulse(0 {{vdd}} {ref_delay:.4e} 20p 20p {high:.4e} {TREF:.4e})
+* three inversions to the PFD, so the source falls where the reference edge must rise
+vsource ref_src 0 pulse({{vdd}} 0 {ref_delay:.4e} 20p 20p {high:.4e} {TREF:.4e})
 xdrive 0 vdrive ref_src ref_in INVx2_ASAP7_75t_L
 xtop ref_in enable hold band0 band1 band2 swallow0 swallow1 clk_out clk_div wide below above vdd 0 riolock
 cload clk_out 0 20f
@@ -237,10 +238,15 @@ def main(argv=None):
         frequency = measure.frequency(out, start_window, stop)
         ppm = measure.freq_error_ppm(frequency, LOCK_N * FREF)
         power = measure.supply_power(wave["time"], wave["v(vdd)"], wave["i(vdd)"], start_window, stop)
-        settle = measure.settling_time(times, errors, 25e-12)
     except (RuntimeError, measure.WaveformError) as error:
         print(f"loop: error: {error}", file=sys.stderr)
         return 1
+
+    try:
+        settle = measure.settling_time(times, errors, 25e-12)
+    except measure.WaveformError:
+        settle = None
+        say("the phase error is outside 25 ps at the end of the run")
 
     plot(wave, times, errors, setup.work / "lock.png", setup.corner)
     if args.plot:
@@ -252,7 +258,8 @@ def main(argv=None):
     print(f"preset_vctrl_v = {vctrl:.4f}")
     print(f"ring_sv_per_v = {sv:.3f}")
     print(f"initial_phase_error_ps = {errors[0] * 1e12:.1f}")
-    print(f"settling_ns = {(settle - ref_delay) * 1e9:.1f}")
+    if settle is not None:
+        print(f"settling_ns = {(settle - ref_delay) * 1e9:.1f}")
     print(f"final_vctrl_v = {np.mean(wave['v(xtop.vctrl)'][wave['time'] >= start_window]):.4f}")
     print(f"phase_error_ps = {abs(phase) * 1e12:.2f}")
     print(f"freq_error_ppm = {abs(ppm):.1f}")
