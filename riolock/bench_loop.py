@@ -21,7 +21,7 @@ PHASE_STEP = 200e-12
 # run lengths, counted in reference cycles at a 1 ps maximum step
 TUNE_NS = 5.0
 PRE_NS = 3.5
-LOOP_CYCLES = 36
+LOOP_CYCLES = 40
 WINDOW_CYCLES = 8
 
 SIGNALS = ["v(xtop.ref)", "v(clk_div)", "v(xtop.vctrl)", "v(xtop.vreg)", "v(clk_out)", "i(vdd)", "v(vdd)"]
@@ -153,7 +153,10 @@ xdrive 0 vdrive ref_src ref_in INVx2_ASAP7_75t_L
 xtop ref_in enable hold band0 band1 band2 swallow0 swallow1 clk_out clk_div wide below above vdd 0 riolock
 cload clk_out 0 20f
 * operating point with vctrl preset and one ring node held, so that the ring starts at once
+* The PFD's dynamic nodes have no DC value, so both flip-flops are held reset; otherwise a
+* stray reset can swallow the first divider edge.
 .ic v(xtop.vctrl)={vctrl:.4f} v(xtop.xfilter.vzero)={vctrl:.4f} v(xtop.xring.n1)=0
++ v(xtop.xpfd.q_b_up)={setup.vdd} v(xtop.xpfd.q_b_dn)={setup.vdd}
 .option method=trap rshunt=1e9
 .save {" ".join(SIGNALS)}
 .tran 1p {stop_ns:.3f}n 0 1p
