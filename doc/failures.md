@@ -51,3 +51,11 @@ Each entry says what failed, why, and how it was fixed. Figures name the bench a
 **0.7 % error from the complement inverter.** An outb inverter with equal fins tripped below vdd/2 on the slow edges of the 20 fF node. It is sized 4 to 3 now, which brings the averages within 0.26 % of the measured duty.
 
 **One-sided correction lacked range.** Control of the pull-down alone could only lengthen the high time, so a 58 % input could not reach 50 %. Both edges are controlled now.
+
+## Closed-loop bench
+
+**Preset 20 mV off.** The tuning runs started with every node at zero, so the regulator was still recovering while the frequency was measured, and the ring read about 15 % slow. The loop then started far from lock and swung by 1.5 ns before it settled. The tuning and loop runs now start from the operating point with vctrl preset and one ring node held, so the regulator, bias and pump begin settled.
+
+**Reference a half period late.** The source passes through three inverters (the bench's kit driver and the two of the reference buffer), so its rising edge reached the PFD as a falling one and the first error was 1.45 ns instead of 200 ps. The source is inverted now.
+
+**First divider edge swallowed at ss.** The PFD's dynamic nodes have no DC value, and at ss the operating point left the up flip-flop half set. The first divider edge then met a stray reset, up stayed high for 2.1 ns and the loop slipped a cycle. The loop deck holds both flip-flops reset (q_b_up and q_b_dn at vdd) at the operating point.
