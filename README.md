@@ -19,7 +19,7 @@ make setup loop     # install, netlist, run the closed transistor loop at tt and
 make setup test     # install and run the tests
 ```
 
-`make loop` writes `build/loop/lock_tt.png` and prints the figures below. It takes about RUNTIME of CPU. `make sim DECK=benches/ring_tune.sp CORNER=ss` runs one block bench at one corner.
+`make loop` writes `build/loop/lock_tt.png` and prints the figures below. It takes about 37 minutes of CPU. `make sim DECK=benches/ring_tune.sp CORNER=ss` runs one block bench at one corner.
 
 The project needs these tools on the machine: xschem, ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT/asap7`, Python 3.11, and `signoff`, the project's sign-off command. `signoff run signoff/riolock.toml` judges every row of the specification. Only its last line `SIGNOFF PASS` means signed off. While rows stand in `signoff/pending` it ends with `SIGNOFF OPEN`.
 
@@ -27,9 +27,23 @@ The project needs these tools on the machine: xschem, ngspice 45 with OSDI, the 
 
 ### Closed loop on transistors
 
-The loop bench (`python3 -m riolock.bench_loop`, the `loop` bench of `signoff/riolock.toml`) runs the whole IP as transistors in ngspice. It first finds the band as the sequencer would, by a binary search of frequency at vmid, and fits the ring's curve in that band to preset vctrl for 3.2 GHz (N = 8). It then starts the loop from that operating point, with the reference edge 200 ps behind the first divider edge, and runs 36 reference cycles at a 1 ps step. The figures are taken over the last 8 cycles. The reference arrives through a kit inverter, clk_out drives 20 fF, and no behavioural element stands in or between the blocks.
+The loop bench (`python3 -m riolock.bench_loop`, the `loop` bench of `signoff/riolock.toml`) runs the whole IP as transistors in ngspice. It first finds the band as the sequencer would, by a binary search of frequency at vmid, and fits the ring's curve in that band to preset vctrl for 3.2 GHz (N = 8). It then starts the loop from that operating point, with the reference edge 200 ps behind the first divider edge, and runs 40 reference cycles at a 1 ps step. The figures are taken over the last 8 cycles. The reference arrives through a kit inverter, clk_out drives 20 fF, and no behavioural element stands in or between the blocks.
 
-LOOPTABLE
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Band chosen | 6 | 7 | 0 | |
+| Preset vctrl (V) | 0.3982 | 0.4105 | 0.4206 | |
+| Ring sensitivity d(ln f)/dV at lock (1/V) | 6.85 | 6.13 | 7.39 | |
+| Initial phase error (ps) | -199.3 | -203.0 | -196.5 | |
+| Settling to within 25 ps (ns) | 72.5 | not settled | 65.0 | |
+| Residual phase error (ps) | 17.37 | 50.47 | 9.26 | 25 |
+| Output frequency error (ppm) | 297.7 | 1038.8 | 195.0 | 500 |
+| Supply power, locked at 3.2 GHz (mW) | 1.395 | 1.343 | 1.696 | 12 at tt |
+| CPU time of the transistor run (s) | 1972 | 1921 | 1998 | |
+
+These figures come from the transistor loop, in `signoff run signoff/riolock.toml` on a clean clone at commit f433961. At tt and ff the loop meets the lock rows. At ss it has not settled within the 40 cycles: the error overshoots to +113 ps and is still falling by about 2.6 ps a cycle at the end, so lock_phase and lock_freq stand in `signoff/pending` with the ss figures. The power excludes the logic, which is not built yet.
+
+The whole bench takes about 37 minutes a corner, of which the transistor run is 33 (design review R11 asks for this record). Each step of the roughly 640 BSIM-CMG devices costs about 23 ms, and the KLU solver gives no gain. signoff runs the three corners side by side.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
@@ -53,7 +67,7 @@ These figures come from the block design benches in `benches/`, on the schematic
 | Divider counts N = 6, 7, 8 correctly up to (GHz) | 9 | 8 | 8 | divider_tran.sp |
 | Output duty, input 42 to 58 %, no mismatch (%) | 49.91 to 49.95 | 50.07 to 50.14 | 49.78 to 49.83 | output_buffer_tran.sp |
 
-The regulator misses its design target of 26 dB rejection at ss near the top of the span, where the pass device nears triode. The PFD reset delay at ss is above the plan's 30 to 50 ps. The control monitor's below comparator showed about 12 mV sigma of offset in a seeded run outside the benches, against a target well under 10 mV. These stand in `signoff/pending`.
+The regulator misses its design target of 26 dB rejection at ss near the top of the span, where the pass device nears triode. The PFD reset delay at ss is above its 30 to 50 ps target. The control monitor's below comparator showed about 12 mV sigma of offset in a seeded run outside the benches, against a target well under 10 mV. These stand in `signoff/pending`.
 
 ### What is not built yet
 
