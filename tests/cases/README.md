@@ -19,4 +19,6 @@ These files are test inputs written for the project's measurement tests (`tests/
 | `repeated_time.txt` | The same time on two rows | Time not increasing |
 | `flat.txt` | Valid table, reference held high | No edges to measure |
 
+The model's tests read `model_typical.toml`, a stated typical loop written for them (R 1 kOhm, C1 32 pF, C2 320 fF, 40 uA matched pump, one regulator pole at 200 MHz, eight bands 12 % apart with Sv falling from 11.5 to 4.7 /V over 0.32 to 0.48 V). The model gives it a crossover of 13.4 to 25.9 MHz and a least phase margin of 57.1 deg.
+
 A missing file is tested with `absent.txt`, which must never be added here.
