@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all setup netlist sim loop test signoff clean
+.PHONY: all setup netlist sim loop logic monitor-offset test signoff clean
 
 all: netlist
 
@@ -18,6 +18,12 @@ sim: netlist
 
 loop: netlist
 	$(PYTHON) -m riolock.bench_loop --corner $(CORNER) --plot build/loop/lock_$(CORNER).png
+
+logic:
+	$(PYTHON) -m riolock.bench_logic
+
+monitor-offset: netlist
+	$(PYTHON) -m riolock.monitor_offset --corner $(CORNER)
 
 test:
 	$(PYTHON) -m pytest -q tests

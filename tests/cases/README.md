@@ -21,4 +21,6 @@ These files are test inputs written for the project's measurement tests (`tests/
 
 The model's tests read `model_typical.toml`, a stated typical loop written for them (R 1 kOhm, C1 32 pF, C2 320 fF, 40 uA matched pump, one regulator pole at 200 MHz, eight bands 12 % apart with Sv falling from 11.5 to 4.7 /V over 0.32 to 0.48 V). The model gives it a crossover of 13.4 to 25.9 MHz and a least phase margin of 57.1 deg.
 
+The logic bench reads `logic_*.toml`, stated loop parameter sets written by `tb/logic_cases.py` (run `python3 tb/logic_cases.py` to regenerate them). Each file's first line says what it represents: typical, slow and fast loops, a target reachable only in band 0 or band 7, a target 0.9 of a band step above a band, a target outside every band, and a loop held 0.25 % off its target. They are stated sets, not fits of the circuit.
+
 A missing file is tested with `absent.txt`, which must never be added here.
