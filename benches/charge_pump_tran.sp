@@ -35,6 +35,10 @@ nbuf ibuf ibuf 0 0 nmos_lvt l=20n nfin=4
 xdrift pulse_n pulse_p hold_off enable vref_cp vmid vd zd vdd vddp pump_case
 .ic v(vd)=0.4 v(zd)=0.4
 
+* static pump with up on at the drift preset, whose current scales the drift charge into a time
+xref vdd 0 0 vdd hold_off enable vref_cp vmid ref_out vdd 0 charge_pump
+vref ref_out 0 0.4
+
 * hold case: enable rises at 1 ns with hold high, filter from 0 V, hold released at 270 ns
 ven_hold enable_hold 0 pwl(0 0 {start} 0 {start + edge} {vdd})
 vhold hold 0 pwl(0 {vdd} 270n {vdd} {270n + edge} 0)
@@ -47,6 +51,7 @@ xhold pulse_n pulse_p hold enable_hold vref_h vmid_h vh zh vdd vddp pump_case
 .option method=trap
 * A 1 Gohm shunt on every node lets the disabled cells converge at ff, where off devices leave nodes floating.
 .option rshunt=1e9
+.csparam supply={vdd}
 
 .control
 echo "hold case: 300 ns, 10 ps step"
@@ -61,18 +66,23 @@ meas tran error_150ns find error at=151n
 meas tran error_250ns find error at=251n
 meas tran vctrl_peak max v(vh) from=2n to=268n
 meas tran hold_supply avg i(v.xhold.vsupply) from=240n to=265n
+let hold_power_uw = hold_supply * supply * 1e6
+print hold_power_uw
 meas tran release_step find error at=299n
 
 echo "drift case: 26 ns, 1 ps step, charge over 8 cycles"
 tran 1p 26n 0 1p
 meas tran charge integ i(v.xdrift.vout) from=6n to=26n
 let charge_per_cycle_fc = charge / 8 * 1e15
-let offset_ps = charge / 8 / 40e-6 * 1e12
+meas tran icp_preset find i(vref) at=25.9n
+let offset_ps = charge / 8 / abs(icp_preset) * 1e12
 print charge_per_cycle_fc offset_ps
 meas tran vctrl_start find v(vd) at=6n
 meas tran vctrl_end find v(vd) at=25.9n
 meas tran vctrl_ripple_max max v(vd) from=6n to=26n
 meas tran vctrl_ripple_min min v(vd) from=6n to=26n
 meas tran pump_supply avg i(v.xdrift.vsupply) from=6n to=26n
+let pump_power_uw = pump_supply * supply * 1e6
+print pump_power_uw
 .endc
 .end

@@ -1,10 +1,10 @@
-regulator loop gain and closed-loop response
+regulator loop gain and closed-loop response on the running ring's load
 .include header.spice
 .include cells.spice
 .option method=trap rshunt=1e12
-.param vset=0.40 nload=10 vload=0
+.param vset=0.40 nload=10 vload=0 vring=0 code=0
 .nodeset v(vreg)={vset} v(xreg.vsense)={vset} v(ibias)=0.3 v(xreg.tail)={vset-0.27} v(xreg.ina)={vset-0.25} v(xreg.inb)={vset-0.25}
-+ v(xreg.d1)={vdd-0.3} v(xreg.n1)=0.33 v(xreg.nz)=0.33 v(xreg.lda)={vdd-0.03} v(xreg.ldb)={vdd-0.03} v(xreg.pg)={vdd-0.3} v(xreg.enable_b)=0
++ v(xreg.d1)={vdd-0.3} v(xreg.n1)=0.3 v(xreg.lda)={vdd-0.03} v(xreg.ldb)={vdd-0.03} v(xreg.pg)={vdd-0.3} v(xreg.enable_b)=0
 
 * supplies and bias
 vdd vdd 0 {vdd}
@@ -29,24 +29,85 @@ vfit1 fit1 0 {vset+2m}
 vfit2 fit2 0 {vset-2m}
 vsfit sfit 0 0
 
-.control
-set vlist = ( 0.32 0.40 0.48 )
-set ilist = ( 0.2m 1m 2m )
-foreach v $vlist
-  foreach i $ilist
-    echo "point: vctrl $v, load $i A at 3 I/V"
-    alterparam vset = $v
-    reset
+* running ring on an ideal supply, held at 0 V outside its own runs
+vring rsup 0 pwl(0 0 100p {vring})
+vshift ssup 0 pwl(0 0 100p {vring})
+vb0 band0_b 0 {vdd * (1 - (floor(code / 1) - 2 * floor(code / 2)))}
+vb1 band1_b 0 {vdd * (1 - (floor(code / 2) - 2 * floor(code / 4)))}
+vb2 band2_b 0 {vdd * (1 - floor(code / 4))}
+xb0 0 vdd band0_b band0 INVx2_ASAP7_75t_L
+xb1 0 vdd band1_b band1 INVx2_ASAP7_75t_L
+xb2 0 vdd band2_b band2 INVx2_ASAP7_75t_L
+xring rsup band0 band1 band2 rout vdd 0 ring
+xshift rout ssup rclk vdd 0 level_shifter
+crclk rclk 0 5f
 
-    * fit the stand-in to I and dI/dV = 3 I/V
+.control
+set noaskquit
+set wr_singlescale
+set wr_vecnames
+let vnow = 0
+let half = 0
+let tstop = 0
+let value = 0
+set pm_worst = 1000
+set bw_worst = 1e12
+set pm_where = none
+set bw_where = none
+
+* span points at 10, 50 and 90 % of a span that scales with vdd
+op
+let value = v(vdd)
+set vsup = "$&value"
+
+foreach code 0 3 7
+  foreach frac 0.48 0.571429 0.662857
+    let vnow = $frac * $vsup
+    set vpoint = "$&vnow"
+    echo "point: band $code, vctrl $vpoint V"
+
+    * running current and conductance from two runs 10 mV apart
+    foreach dv -0.005 0.005
+      let vnow = $vpoint + $dv
+      alterparam code = $code
+      alterparam vring = $&vnow
+      reset
+      let half = vnow / 2
+      let tstop = 2.5e-9 + 6.5 / (9e9 * (vnow - 0.24))
+      tran 2p $&tstop 0 2p
+      meas tran t_first when v(rout)=$&half rise=1 td=2.5n
+      meas tran t_last when v(rout)=$&half rise=7 td=2.5n
+      meas tran i_ring avg i(vring) from=t_first to=t_last
+      let value = -i_ring
+      if $dv < 0
+        set i_low = "$&value"
+      else
+        set i_high = "$&value"
+      end
+    end
+    let value = 0.5 * ($i_low + $i_high)
+    set i_run = "$&value"
+    let value = ($i_high - $i_low) / 0.01
+    set g_run = "$&value"
+    let value = $i_run * 1e3
+    echo "ring_current_ma = $&value"
+    let value = $g_run * 1e3
+    echo "ring_conductance_ms = $&value"
+
+    * fit the stand-in to the running current and conductance
+    alterparam vring = 0
+    alterparam vset = $vpoint
+    alterparam vload = 0
+    alterparam nload = 10
+    reset
     dc vsfit -0.8 0.25 2m
     let ia = -i(vfit1)
     let ib = -i(vfit2)
     let ratio = (ia - ib) / 4m / (0.5 * (ia + ib))
-    let target = 3 / $v
+    let target = $g_run / $i_run
     meas dc sfit when ratio=target
     meas dc ifin find ia at=sfit
-    let nfit = $i / ifin
+    let nfit = $i_run / ifin
     alterparam vload = $&sfit
     alterparam nload = $&nfit
     reset
@@ -54,9 +115,8 @@ foreach v $vlist
     * loop gain
     alter r.xreg.rsense = 1e12
     op
-    set vreg_dc = $&v(vreg)
-    let ipass = -i(vdd)
-    set ivdd = $&ipass
+    let value = v(vreg) - $vpoint
+    set offset = "$&value"
     ac dec 40 1e3 1e11
     let loop = -v(vreg) / v(xreg.vsense)
     let loopdb = db(loop)
@@ -64,10 +124,11 @@ foreach v $vlist
     meas ac ugf when loopdb=0 fall=1
     meas ac phase find loopdeg at=ugf
     meas ac dcgain find loopdb at=1e3
-    let pm = 180 + phase
-    set pm_deg = $&pm
-    set ugf_hz = $&ugf
-    set dc_db = $&dcgain
+    let value = 180 + phase
+    set pm = "$&value"
+    let value = ugf / 1e6
+    set ugf_mhz = "$&value"
+    set dc_db = "$&dcgain"
 
     * closed loop
     alter r.xreg.rsense = 10
@@ -78,8 +139,33 @@ foreach v $vlist
     let closeddb = db(v(vreg))
     meas ac bw when closeddb=-3 fall=1
     meas ac peak max closeddb
-    echo "RES vctrl $v iload $i vreg $vreg_dc ivdd $ivdd pm_deg $pm_deg ugf_hz $ugf_hz loop_dc_db $dc_db bw_hz $&bw peak_db $&peak"
+    wrdata closed_band{$code}_{$frac}.txt v(vreg)
+    let value = bw / 1e6
+    set bw_mhz = "$&value"
+    alter cinject = 1
+    alter vinject ac = 1
+    alter vctrl ac = 0
+
+    echo "vreg_offset_v = $offset"
+    echo "pm_deg = $pm"
+    echo "ugf_mhz = $ugf_mhz"
+    echo "loop_dc_db = $dc_db"
+    echo "bw_mhz = $bw_mhz"
+    echo "peak_db = $&peak"
+    if $pm < $pm_worst
+      set pm_worst = $pm
+      set pm_where = "band $code at $vpoint V"
+    end
+    if $bw_mhz < $bw_worst
+      set bw_worst = $bw_mhz
+      set bw_where = "band $code at $vpoint V"
+    end
   end
 end
+
+echo "worst phase margin: $pm_where"
+echo "pm_deg_worst = $pm_worst"
+echo "worst bandwidth: $bw_where"
+echo "bw_mhz_worst = $bw_worst"
 .endc
 .end

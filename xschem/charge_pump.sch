@@ -6,7 +6,8 @@ S {}
 E {}
 T {Current-steering charge pump} 0 -260 0 0 0.4 0.4 {}
 T {Replica loop matches up to down at vrep = vctrl, dummy follower holds the idle branch at vctrl} 0 -220 0 0 0.25 0.25 {}
-T {vref_cp is the gate of a 3-stack nfin 8 NMOS diode carrying 10 uA in the bias cell} 0 -190 0 0 0.25 0.25 {}
+T {vctrl less the threshold of a ring NMOS stack, across RTRK, sets the unit current, and each side runs at 4x the unit} 0 -190 0 0 0.25 0.25 {}
+T {vref_cp biases only the amplifier tails} 0 -160 0 0 0.25 0.25 {}
 C {ipin.sym} 0 0 0 1 {name=p1 lab=up}
 C {ipin.sym} 0 40 0 1 {name=p2 lab=up_b}
 C {ipin.sym} 0 80 0 1 {name=p3 lab=dn}
@@ -137,11 +138,11 @@ T {nfin 2: clamps the gate line off} 1570 270 0 0 0.2 0.2 {}
 C {asap7/nmos_lvt.sym} 1480 420 0 0 {name=NGBSN nfin=2}
 C {lab_pin.sym} 1500 390 0 1 {name=l77 lab=vbs}
 C {lab_pin.sym} 1460 420 0 0 {name=l78 lab=run}
-C {lab_pin.sym} 1500 450 0 1 {name=l79 lab=vref_cp}
+C {lab_pin.sym} 1500 450 0 1 {name=l79 lab=vtrk}
 C {lab_pin.sym} 1500 420 0 1 {name=l80 lab=vss}
 T {nfin 2: passes a gate bias, no DC current} 1570 410 0 0 0.2 0.2 {}
 C {asap7/pmos_lvt.sym} 1480 560 0 0 {name=NGBSP nfin=2}
-C {lab_pin.sym} 1500 530 0 1 {name=l81 lab=vref_cp}
+C {lab_pin.sym} 1500 530 0 1 {name=l81 lab=vtrk}
 C {lab_pin.sym} 1460 560 0 0 {name=l82 lab=run_b}
 C {lab_pin.sym} 1500 590 0 1 {name=l83 lab=vbs}
 C {lab_pin.sym} 1500 560 0 1 {name=l84 lab=vdd}
@@ -200,7 +201,7 @@ C {lab_pin.sym} 2620 -30 0 1 {name=l117 lab=vdd}
 C {lab_pin.sym} 2580 0 0 0 {name=l118 lab=vbpm}
 C {lab_pin.sym} 2620 30 0 1 {name=l119 lab=nus_1}
 C {lab_pin.sym} 2620 0 0 1 {name=l120 lab=vdd}
-T {2-stack nfin 32: 8x the amplifier diode, 40 uA} 2690 -10 0 0 0.2 0.2 {}
+T {2-stack nfin 32: 4x the replica source} 2690 -10 0 0 0.2 0.2 {}
 C {asap7/pmos_lvt.sym} 2600 140 0 0 {name=NUS2 nfin=32}
 C {lab_pin.sym} 2620 110 0 1 {name=l121 lab=nus_1}
 C {lab_pin.sym} 2580 140 0 0 {name=l122 lab=vbpm}
@@ -235,7 +236,7 @@ C {lab_pin.sym} 2620 810 0 1 {name=l141 lab=nd}
 C {lab_pin.sym} 2580 840 0 0 {name=l142 lab=vbs}
 C {lab_pin.sym} 2620 870 0 1 {name=l143 lab=nds_1}
 C {lab_pin.sym} 2620 840 0 1 {name=l144 lab=vss}
-T {3-stack nfin 32: 4x the vref_cp unit, flat over the span} 2690 830 0 0 0.2 0.2 {}
+T {3-stack nfin 32: 4x the tracking unit} 2690 830 0 0 0.2 0.2 {}
 C {asap7/nmos_lvt.sym} 2600 980 0 0 {name=NDS2 nfin=32}
 C {lab_pin.sym} 2620 950 0 1 {name=l145 lab=nds_1}
 C {lab_pin.sym} 2580 980 0 0 {name=l146 lab=vbs}
@@ -272,18 +273,18 @@ C {lab_pin.sym} 3740 420 0 1 {name=l168 lab=vss}
 T {quarter of NDV, always on} 3810 410 0 0 0.2 0.2 {}
 C {asap7/nmos_lvt.sym} 3720 560 0 0 {name=NRK1 nfin=8}
 C {lab_pin.sym} 3740 530 0 1 {name=l169 lab=rnd}
-C {lab_pin.sym} 3700 560 0 0 {name=l170 lab=vbn}
+C {lab_pin.sym} 3700 560 0 0 {name=l170 lab=vtrk}
 C {lab_pin.sym} 3740 590 0 1 {name=l171 lab=nrk_1}
 C {lab_pin.sym} 3740 560 0 1 {name=l172 lab=vss}
-T {3-stack nfin 8: one vref_cp unit, 10 uA} 3810 550 0 0 0.2 0.2 {}
+T {3-stack nfin 8: one tracking unit} 3810 550 0 0 0.2 0.2 {}
 C {asap7/nmos_lvt.sym} 3720 700 0 0 {name=NRK2 nfin=8}
 C {lab_pin.sym} 3740 670 0 1 {name=l173 lab=nrk_1}
-C {lab_pin.sym} 3700 700 0 0 {name=l174 lab=vbn}
+C {lab_pin.sym} 3700 700 0 0 {name=l174 lab=vtrk}
 C {lab_pin.sym} 3740 730 0 1 {name=l175 lab=nrk_2}
 C {lab_pin.sym} 3740 700 0 1 {name=l176 lab=vss}
 C {asap7/nmos_lvt.sym} 3720 840 0 0 {name=NRK3 nfin=8}
 C {lab_pin.sym} 3740 810 0 1 {name=l177 lab=nrk_2}
-C {lab_pin.sym} 3700 840 0 0 {name=l178 lab=vbn}
+C {lab_pin.sym} 3700 840 0 0 {name=l178 lab=vtrk}
 C {lab_pin.sym} 3740 870 0 1 {name=l179 lab=vss}
 C {lab_pin.sym} 3740 840 0 1 {name=l180 lab=vss}
 C {asap7/cap_ideal.sym} 3720 980 0 0 {name=CREP value=200f}
@@ -293,10 +294,10 @@ T {dominant pole of the replica loop} 3810 970 0 0 0.2 0.2 {}
 T {Replica amplifier} 4260 -80 0 0 0.3 0.3 {}
 C {asap7/nmos_lvt.sym} 4320 0 0 0 {name=NAT nfin=3}
 C {lab_pin.sym} 4340 -30 0 1 {name=l183 lab=atail}
-C {lab_pin.sym} 4300 0 0 0 {name=l184 lab=vbn}
+C {lab_pin.sym} 4300 0 0 0 {name=l184 lab=vtrk}
 C {lab_pin.sym} 4340 30 0 1 {name=l185 lab=vss}
 C {lab_pin.sym} 4340 0 0 1 {name=l186 lab=vss}
-T {10 uA tail} 4410 -10 0 0 0.2 0.2 {}
+T {tail follows the unit so the pair stays balanced} 4410 -10 0 0 0.2 0.2 {}
 C {asap7/nmos_lvt.sym} 4320 140 0 0 {name=NA1 nfin=16}
 C {lab_pin.sym} 4340 110 0 1 {name=l187 lab=ad1}
 C {lab_pin.sym} 4300 140 0 0 {name=l188 lab=vrep}
@@ -438,3 +439,395 @@ C {lab_pin.sym} 6580 250 0 1 {name=l275 lab=nhk_1}
 C {lab_pin.sym} 6540 280 0 0 {name=l276 lab=vbh}
 C {lab_pin.sym} 6580 310 0 1 {name=l277 lab=vss}
 C {lab_pin.sym} 6580 280 0 1 {name=l278 lab=vss}
+T {Tracking reference} 7100 -80 0 0 0.3 0.3 {}
+C {asap7/nmos_lvt.sym} 7160 0 0 0 {name=NTF1A nfin=4}
+C {lab_pin.sym} 7180 -30 0 1 {name=l279 lab=tdrain}
+C {lab_pin.sym} 7140 0 0 0 {name=l280 lab=vsense}
+C {lab_pin.sym} 7180 30 0 1 {name=l281 lab=ntf_1}
+C {lab_pin.sym} 7180 0 0 1 {name=l282 lab=vss}
+T {ring NMOS stack as a follower: vrp sits one ring threshold below vctrl} 7250 -10 0 0 0.2 0.2 {}
+C {asap7/nmos_lvt.sym} 7160 140 0 0 {name=NTF1B nfin=4}
+C {lab_pin.sym} 7180 110 0 1 {name=l283 lab=ntf_1}
+C {lab_pin.sym} 7140 140 0 0 {name=l284 lab=vsense}
+C {lab_pin.sym} 7180 170 0 1 {name=l285 lab=vrp}
+C {lab_pin.sym} 7180 140 0 1 {name=l286 lab=vss}
+T {8 repeated units: the follower offset sets the gain spread} 7250 130 0 0 0.2 0.2 {}
+C {asap7/nmos_lvt.sym} 7160 280 0 0 {name=NTF2A nfin=4}
+C {lab_pin.sym} 7180 250 0 1 {name=l287 lab=tdrain}
+C {lab_pin.sym} 7140 280 0 0 {name=l288 lab=vsense}
+C {lab_pin.sym} 7180 310 0 1 {name=l289 lab=ntf_2}
+C {lab_pin.sym} 7180 280 0 1 {name=l290 lab=vss}
+C {asap7/nmos_lvt.sym} 7160 420 0 0 {name=NTF2B nfin=4}
+C {lab_pin.sym} 7180 390 0 1 {name=l291 lab=ntf_2}
+C {lab_pin.sym} 7140 420 0 0 {name=l292 lab=vsense}
+C {lab_pin.sym} 7180 450 0 1 {name=l293 lab=vrp}
+C {lab_pin.sym} 7180 420 0 1 {name=l294 lab=vss}
+C {asap7/nmos_lvt.sym} 7160 560 0 0 {name=NTF3A nfin=4}
+C {lab_pin.sym} 7180 530 0 1 {name=l295 lab=tdrain}
+C {lab_pin.sym} 7140 560 0 0 {name=l296 lab=vsense}
+C {lab_pin.sym} 7180 590 0 1 {name=l297 lab=ntf_3}
+C {lab_pin.sym} 7180 560 0 1 {name=l298 lab=vss}
+C {asap7/nmos_lvt.sym} 7160 700 0 0 {name=NTF3B nfin=4}
+C {lab_pin.sym} 7180 670 0 1 {name=l299 lab=ntf_3}
+C {lab_pin.sym} 7140 700 0 0 {name=l300 lab=vsense}
+C {lab_pin.sym} 7180 730 0 1 {name=l301 lab=vrp}
+C {lab_pin.sym} 7180 700 0 1 {name=l302 lab=vss}
+C {asap7/nmos_lvt.sym} 7160 840 0 0 {name=NTF4A nfin=4}
+C {lab_pin.sym} 7180 810 0 1 {name=l303 lab=tdrain}
+C {lab_pin.sym} 7140 840 0 0 {name=l304 lab=vsense}
+C {lab_pin.sym} 7180 870 0 1 {name=l305 lab=ntf_4}
+C {lab_pin.sym} 7180 840 0 1 {name=l306 lab=vss}
+C {asap7/nmos_lvt.sym} 7160 980 0 0 {name=NTF4B nfin=4}
+C {lab_pin.sym} 7180 950 0 1 {name=l307 lab=ntf_4}
+C {lab_pin.sym} 7140 980 0 0 {name=l308 lab=vsense}
+C {lab_pin.sym} 7180 1010 0 1 {name=l309 lab=vrp}
+C {lab_pin.sym} 7180 980 0 1 {name=l310 lab=vss}
+C {asap7/nmos_lvt.sym} 7680 0 0 0 {name=NTF5A nfin=4}
+C {lab_pin.sym} 7700 -30 0 1 {name=l311 lab=tdrain}
+C {lab_pin.sym} 7660 0 0 0 {name=l312 lab=vsense}
+C {lab_pin.sym} 7700 30 0 1 {name=l313 lab=ntf_5}
+C {lab_pin.sym} 7700 0 0 1 {name=l314 lab=vss}
+C {asap7/nmos_lvt.sym} 7680 140 0 0 {name=NTF5B nfin=4}
+C {lab_pin.sym} 7700 110 0 1 {name=l315 lab=ntf_5}
+C {lab_pin.sym} 7660 140 0 0 {name=l316 lab=vsense}
+C {lab_pin.sym} 7700 170 0 1 {name=l317 lab=vrp}
+C {lab_pin.sym} 7700 140 0 1 {name=l318 lab=vss}
+C {asap7/nmos_lvt.sym} 7680 280 0 0 {name=NTF6A nfin=4}
+C {lab_pin.sym} 7700 250 0 1 {name=l319 lab=tdrain}
+C {lab_pin.sym} 7660 280 0 0 {name=l320 lab=vsense}
+C {lab_pin.sym} 7700 310 0 1 {name=l321 lab=ntf_6}
+C {lab_pin.sym} 7700 280 0 1 {name=l322 lab=vss}
+C {asap7/nmos_lvt.sym} 7680 420 0 0 {name=NTF6B nfin=4}
+C {lab_pin.sym} 7700 390 0 1 {name=l323 lab=ntf_6}
+C {lab_pin.sym} 7660 420 0 0 {name=l324 lab=vsense}
+C {lab_pin.sym} 7700 450 0 1 {name=l325 lab=vrp}
+C {lab_pin.sym} 7700 420 0 1 {name=l326 lab=vss}
+C {asap7/nmos_lvt.sym} 7680 560 0 0 {name=NTF7A nfin=4}
+C {lab_pin.sym} 7700 530 0 1 {name=l327 lab=tdrain}
+C {lab_pin.sym} 7660 560 0 0 {name=l328 lab=vsense}
+C {lab_pin.sym} 7700 590 0 1 {name=l329 lab=ntf_7}
+C {lab_pin.sym} 7700 560 0 1 {name=l330 lab=vss}
+C {asap7/nmos_lvt.sym} 7680 700 0 0 {name=NTF7B nfin=4}
+C {lab_pin.sym} 7700 670 0 1 {name=l331 lab=ntf_7}
+C {lab_pin.sym} 7660 700 0 0 {name=l332 lab=vsense}
+C {lab_pin.sym} 7700 730 0 1 {name=l333 lab=vrp}
+C {lab_pin.sym} 7700 700 0 1 {name=l334 lab=vss}
+C {asap7/nmos_lvt.sym} 7680 840 0 0 {name=NTF8A nfin=4}
+C {lab_pin.sym} 7700 810 0 1 {name=l335 lab=tdrain}
+C {lab_pin.sym} 7660 840 0 0 {name=l336 lab=vsense}
+C {lab_pin.sym} 7700 870 0 1 {name=l337 lab=ntf_8}
+C {lab_pin.sym} 7700 840 0 1 {name=l338 lab=vss}
+C {asap7/nmos_lvt.sym} 7680 980 0 0 {name=NTF8B nfin=4}
+C {lab_pin.sym} 7700 950 0 1 {name=l339 lab=ntf_8}
+C {lab_pin.sym} 7660 980 0 0 {name=l340 lab=vsense}
+C {lab_pin.sym} 7700 1010 0 1 {name=l341 lab=vrp}
+C {lab_pin.sym} 7700 980 0 1 {name=l342 lab=vss}
+C {asap7/res_ideal.sym} 8200 0 0 0 {name=RTRK value=12.4k}
+C {lab_pin.sym} 8200 -30 0 1 {name=l343 lab=vrp}
+C {lab_pin.sym} 8200 30 0 1 {name=l344 lab=vss}
+T {filter kind: Icp R holds over r_scale} 8290 -10 0 0 0.2 0.2 {}
+C {asap7/nmos_lvt.sym} 8200 140 0 0 {name=NTEN nfin=8}
+C {lab_pin.sym} 8220 110 0 1 {name=l345 lab=tdiode}
+C {lab_pin.sym} 8180 140 0 0 {name=l346 lab=enable}
+C {lab_pin.sym} 8220 170 0 1 {name=l347 lab=tdrain}
+C {lab_pin.sym} 8220 140 0 1 {name=l348 lab=vss}
+T {drain side, out of the Rp path} 8290 130 0 0 0.2 0.2 {}
+C {asap7/pmos_lvt.sym} 8200 280 0 0 {name=NTPU nfin=2}
+C {lab_pin.sym} 8220 250 0 1 {name=l349 lab=vdd}
+C {lab_pin.sym} 8180 280 0 0 {name=l350 lab=enable}
+C {lab_pin.sym} 8220 310 0 1 {name=l351 lab=tdiode}
+C {lab_pin.sym} 8220 280 0 1 {name=l352 lab=vdd}
+T {nfin 2: parks the mirror gate when off} 8290 270 0 0 0.2 0.2 {}
+C {asap7/pmos_lvt.sym} 8200 420 0 0 {name=NTD1A nfin=1}
+C {lab_pin.sym} 8220 390 0 1 {name=l353 lab=vdd}
+C {lab_pin.sym} 8180 420 0 0 {name=l354 lab=tdiode}
+C {lab_pin.sym} 8220 450 0 1 {name=l355 lab=ntd_1}
+C {lab_pin.sym} 8220 420 0 1 {name=l356 lab=vdd}
+T {mirror and unit diode in 8 repeated units each, for a lower gain spread} 8290 410 0 0 0.2 0.2 {}
+C {asap7/pmos_lvt.sym} 8200 560 0 0 {name=NTD1B nfin=1}
+C {lab_pin.sym} 8220 530 0 1 {name=l357 lab=ntd_1}
+C {lab_pin.sym} 8180 560 0 0 {name=l358 lab=tdiode}
+C {lab_pin.sym} 8220 590 0 1 {name=l359 lab=tdiode}
+C {lab_pin.sym} 8220 560 0 1 {name=l360 lab=vdd}
+C {asap7/pmos_lvt.sym} 8200 700 0 0 {name=NTD2A nfin=1}
+C {lab_pin.sym} 8220 670 0 1 {name=l361 lab=vdd}
+C {lab_pin.sym} 8180 700 0 0 {name=l362 lab=tdiode}
+C {lab_pin.sym} 8220 730 0 1 {name=l363 lab=ntd_2}
+C {lab_pin.sym} 8220 700 0 1 {name=l364 lab=vdd}
+C {asap7/pmos_lvt.sym} 8200 840 0 0 {name=NTD2B nfin=1}
+C {lab_pin.sym} 8220 810 0 1 {name=l365 lab=ntd_2}
+C {lab_pin.sym} 8180 840 0 0 {name=l366 lab=tdiode}
+C {lab_pin.sym} 8220 870 0 1 {name=l367 lab=tdiode}
+C {lab_pin.sym} 8220 840 0 1 {name=l368 lab=vdd}
+C {asap7/pmos_lvt.sym} 8200 980 0 0 {name=NTD3A nfin=1}
+C {lab_pin.sym} 8220 950 0 1 {name=l369 lab=vdd}
+C {lab_pin.sym} 8180 980 0 0 {name=l370 lab=tdiode}
+C {lab_pin.sym} 8220 1010 0 1 {name=l371 lab=ntd_3}
+C {lab_pin.sym} 8220 980 0 1 {name=l372 lab=vdd}
+C {asap7/pmos_lvt.sym} 8720 0 0 0 {name=NTD3B nfin=1}
+C {lab_pin.sym} 8740 -30 0 1 {name=l373 lab=ntd_3}
+C {lab_pin.sym} 8700 0 0 0 {name=l374 lab=tdiode}
+C {lab_pin.sym} 8740 30 0 1 {name=l375 lab=tdiode}
+C {lab_pin.sym} 8740 0 0 1 {name=l376 lab=vdd}
+C {asap7/pmos_lvt.sym} 8720 140 0 0 {name=NTD4A nfin=1}
+C {lab_pin.sym} 8740 110 0 1 {name=l377 lab=vdd}
+C {lab_pin.sym} 8700 140 0 0 {name=l378 lab=tdiode}
+C {lab_pin.sym} 8740 170 0 1 {name=l379 lab=ntd_4}
+C {lab_pin.sym} 8740 140 0 1 {name=l380 lab=vdd}
+C {asap7/pmos_lvt.sym} 8720 280 0 0 {name=NTD4B nfin=1}
+C {lab_pin.sym} 8740 250 0 1 {name=l381 lab=ntd_4}
+C {lab_pin.sym} 8700 280 0 0 {name=l382 lab=tdiode}
+C {lab_pin.sym} 8740 310 0 1 {name=l383 lab=tdiode}
+C {lab_pin.sym} 8740 280 0 1 {name=l384 lab=vdd}
+C {asap7/pmos_lvt.sym} 8720 420 0 0 {name=NTD5A nfin=1}
+C {lab_pin.sym} 8740 390 0 1 {name=l385 lab=vdd}
+C {lab_pin.sym} 8700 420 0 0 {name=l386 lab=tdiode}
+C {lab_pin.sym} 8740 450 0 1 {name=l387 lab=ntd_5}
+C {lab_pin.sym} 8740 420 0 1 {name=l388 lab=vdd}
+C {asap7/pmos_lvt.sym} 8720 560 0 0 {name=NTD5B nfin=1}
+C {lab_pin.sym} 8740 530 0 1 {name=l389 lab=ntd_5}
+C {lab_pin.sym} 8700 560 0 0 {name=l390 lab=tdiode}
+C {lab_pin.sym} 8740 590 0 1 {name=l391 lab=tdiode}
+C {lab_pin.sym} 8740 560 0 1 {name=l392 lab=vdd}
+C {asap7/pmos_lvt.sym} 8720 700 0 0 {name=NTD6A nfin=1}
+C {lab_pin.sym} 8740 670 0 1 {name=l393 lab=vdd}
+C {lab_pin.sym} 8700 700 0 0 {name=l394 lab=tdiode}
+C {lab_pin.sym} 8740 730 0 1 {name=l395 lab=ntd_6}
+C {lab_pin.sym} 8740 700 0 1 {name=l396 lab=vdd}
+C {asap7/pmos_lvt.sym} 8720 840 0 0 {name=NTD6B nfin=1}
+C {lab_pin.sym} 8740 810 0 1 {name=l397 lab=ntd_6}
+C {lab_pin.sym} 8700 840 0 0 {name=l398 lab=tdiode}
+C {lab_pin.sym} 8740 870 0 1 {name=l399 lab=tdiode}
+C {lab_pin.sym} 8740 840 0 1 {name=l400 lab=vdd}
+C {asap7/pmos_lvt.sym} 8720 980 0 0 {name=NTD7A nfin=1}
+C {lab_pin.sym} 8740 950 0 1 {name=l401 lab=vdd}
+C {lab_pin.sym} 8700 980 0 0 {name=l402 lab=tdiode}
+C {lab_pin.sym} 8740 1010 0 1 {name=l403 lab=ntd_7}
+C {lab_pin.sym} 8740 980 0 1 {name=l404 lab=vdd}
+C {asap7/pmos_lvt.sym} 9240 0 0 0 {name=NTD7B nfin=1}
+C {lab_pin.sym} 9260 -30 0 1 {name=l405 lab=ntd_7}
+C {lab_pin.sym} 9220 0 0 0 {name=l406 lab=tdiode}
+C {lab_pin.sym} 9260 30 0 1 {name=l407 lab=tdiode}
+C {lab_pin.sym} 9260 0 0 1 {name=l408 lab=vdd}
+C {asap7/pmos_lvt.sym} 9240 140 0 0 {name=NTD8A nfin=1}
+C {lab_pin.sym} 9260 110 0 1 {name=l409 lab=vdd}
+C {lab_pin.sym} 9220 140 0 0 {name=l410 lab=tdiode}
+C {lab_pin.sym} 9260 170 0 1 {name=l411 lab=ntd_8}
+C {lab_pin.sym} 9260 140 0 1 {name=l412 lab=vdd}
+C {asap7/pmos_lvt.sym} 9240 280 0 0 {name=NTD8B nfin=1}
+C {lab_pin.sym} 9260 250 0 1 {name=l413 lab=ntd_8}
+C {lab_pin.sym} 9220 280 0 0 {name=l414 lab=tdiode}
+C {lab_pin.sym} 9260 310 0 1 {name=l415 lab=tdiode}
+C {lab_pin.sym} 9260 280 0 1 {name=l416 lab=vdd}
+C {asap7/pmos_lvt.sym} 9240 420 0 0 {name=NTM1A nfin=1}
+C {lab_pin.sym} 9260 390 0 1 {name=l417 lab=vdd}
+C {lab_pin.sym} 9220 420 0 0 {name=l418 lab=tdiode}
+C {lab_pin.sym} 9260 450 0 1 {name=l419 lab=ntm_1}
+C {lab_pin.sym} 9260 420 0 1 {name=l420 lab=vdd}
+T {1:1 into the unit diode} 9330 410 0 0 0.2 0.2 {}
+C {asap7/pmos_lvt.sym} 9240 560 0 0 {name=NTM1B nfin=1}
+C {lab_pin.sym} 9260 530 0 1 {name=l421 lab=ntm_1}
+C {lab_pin.sym} 9220 560 0 0 {name=l422 lab=tdiode}
+C {lab_pin.sym} 9260 590 0 1 {name=l423 lab=vtrk}
+C {lab_pin.sym} 9260 560 0 1 {name=l424 lab=vdd}
+C {asap7/pmos_lvt.sym} 9240 700 0 0 {name=NTM2A nfin=1}
+C {lab_pin.sym} 9260 670 0 1 {name=l425 lab=vdd}
+C {lab_pin.sym} 9220 700 0 0 {name=l426 lab=tdiode}
+C {lab_pin.sym} 9260 730 0 1 {name=l427 lab=ntm_2}
+C {lab_pin.sym} 9260 700 0 1 {name=l428 lab=vdd}
+C {asap7/pmos_lvt.sym} 9240 840 0 0 {name=NTM2B nfin=1}
+C {lab_pin.sym} 9260 810 0 1 {name=l429 lab=ntm_2}
+C {lab_pin.sym} 9220 840 0 0 {name=l430 lab=tdiode}
+C {lab_pin.sym} 9260 870 0 1 {name=l431 lab=vtrk}
+C {lab_pin.sym} 9260 840 0 1 {name=l432 lab=vdd}
+C {asap7/pmos_lvt.sym} 9240 980 0 0 {name=NTM3A nfin=1}
+C {lab_pin.sym} 9260 950 0 1 {name=l433 lab=vdd}
+C {lab_pin.sym} 9220 980 0 0 {name=l434 lab=tdiode}
+C {lab_pin.sym} 9260 1010 0 1 {name=l435 lab=ntm_3}
+C {lab_pin.sym} 9260 980 0 1 {name=l436 lab=vdd}
+C {asap7/pmos_lvt.sym} 9760 0 0 0 {name=NTM3B nfin=1}
+C {lab_pin.sym} 9780 -30 0 1 {name=l437 lab=ntm_3}
+C {lab_pin.sym} 9740 0 0 0 {name=l438 lab=tdiode}
+C {lab_pin.sym} 9780 30 0 1 {name=l439 lab=vtrk}
+C {lab_pin.sym} 9780 0 0 1 {name=l440 lab=vdd}
+C {asap7/pmos_lvt.sym} 9760 140 0 0 {name=NTM4A nfin=1}
+C {lab_pin.sym} 9780 110 0 1 {name=l441 lab=vdd}
+C {lab_pin.sym} 9740 140 0 0 {name=l442 lab=tdiode}
+C {lab_pin.sym} 9780 170 0 1 {name=l443 lab=ntm_4}
+C {lab_pin.sym} 9780 140 0 1 {name=l444 lab=vdd}
+C {asap7/pmos_lvt.sym} 9760 280 0 0 {name=NTM4B nfin=1}
+C {lab_pin.sym} 9780 250 0 1 {name=l445 lab=ntm_4}
+C {lab_pin.sym} 9740 280 0 0 {name=l446 lab=tdiode}
+C {lab_pin.sym} 9780 310 0 1 {name=l447 lab=vtrk}
+C {lab_pin.sym} 9780 280 0 1 {name=l448 lab=vdd}
+C {asap7/pmos_lvt.sym} 9760 420 0 0 {name=NTM5A nfin=1}
+C {lab_pin.sym} 9780 390 0 1 {name=l449 lab=vdd}
+C {lab_pin.sym} 9740 420 0 0 {name=l450 lab=tdiode}
+C {lab_pin.sym} 9780 450 0 1 {name=l451 lab=ntm_5}
+C {lab_pin.sym} 9780 420 0 1 {name=l452 lab=vdd}
+C {asap7/pmos_lvt.sym} 9760 560 0 0 {name=NTM5B nfin=1}
+C {lab_pin.sym} 9780 530 0 1 {name=l453 lab=ntm_5}
+C {lab_pin.sym} 9740 560 0 0 {name=l454 lab=tdiode}
+C {lab_pin.sym} 9780 590 0 1 {name=l455 lab=vtrk}
+C {lab_pin.sym} 9780 560 0 1 {name=l456 lab=vdd}
+C {asap7/pmos_lvt.sym} 9760 700 0 0 {name=NTM6A nfin=1}
+C {lab_pin.sym} 9780 670 0 1 {name=l457 lab=vdd}
+C {lab_pin.sym} 9740 700 0 0 {name=l458 lab=tdiode}
+C {lab_pin.sym} 9780 730 0 1 {name=l459 lab=ntm_6}
+C {lab_pin.sym} 9780 700 0 1 {name=l460 lab=vdd}
+C {asap7/pmos_lvt.sym} 9760 840 0 0 {name=NTM6B nfin=1}
+C {lab_pin.sym} 9780 810 0 1 {name=l461 lab=ntm_6}
+C {lab_pin.sym} 9740 840 0 0 {name=l462 lab=tdiode}
+C {lab_pin.sym} 9780 870 0 1 {name=l463 lab=vtrk}
+C {lab_pin.sym} 9780 840 0 1 {name=l464 lab=vdd}
+C {asap7/pmos_lvt.sym} 9760 980 0 0 {name=NTM7A nfin=1}
+C {lab_pin.sym} 9780 950 0 1 {name=l465 lab=vdd}
+C {lab_pin.sym} 9740 980 0 0 {name=l466 lab=tdiode}
+C {lab_pin.sym} 9780 1010 0 1 {name=l467 lab=ntm_7}
+C {lab_pin.sym} 9780 980 0 1 {name=l468 lab=vdd}
+C {asap7/pmos_lvt.sym} 10280 0 0 0 {name=NTM7B nfin=1}
+C {lab_pin.sym} 10300 -30 0 1 {name=l469 lab=ntm_7}
+C {lab_pin.sym} 10260 0 0 0 {name=l470 lab=tdiode}
+C {lab_pin.sym} 10300 30 0 1 {name=l471 lab=vtrk}
+C {lab_pin.sym} 10300 0 0 1 {name=l472 lab=vdd}
+C {asap7/pmos_lvt.sym} 10280 140 0 0 {name=NTM8A nfin=1}
+C {lab_pin.sym} 10300 110 0 1 {name=l473 lab=vdd}
+C {lab_pin.sym} 10260 140 0 0 {name=l474 lab=tdiode}
+C {lab_pin.sym} 10300 170 0 1 {name=l475 lab=ntm_8}
+C {lab_pin.sym} 10300 140 0 1 {name=l476 lab=vdd}
+C {asap7/pmos_lvt.sym} 10280 280 0 0 {name=NTM8B nfin=1}
+C {lab_pin.sym} 10300 250 0 1 {name=l477 lab=ntm_8}
+C {lab_pin.sym} 10260 280 0 0 {name=l478 lab=tdiode}
+C {lab_pin.sym} 10300 310 0 1 {name=l479 lab=vtrk}
+C {lab_pin.sym} 10300 280 0 1 {name=l480 lab=vdd}
+C {asap7/nmos_lvt.sym} 10280 420 0 0 {name=NTK1A nfin=1}
+C {lab_pin.sym} 10300 390 0 1 {name=l481 lab=vtrk}
+C {lab_pin.sym} 10260 420 0 0 {name=l482 lab=vtrk}
+C {lab_pin.sym} 10300 450 0 1 {name=l483 lab=ntk_1a}
+C {lab_pin.sym} 10300 420 0 1 {name=l484 lab=vss}
+T {3-stack: same unit as NRK, a quarter of NDS} 10370 410 0 0 0.2 0.2 {}
+C {asap7/nmos_lvt.sym} 10280 560 0 0 {name=NTK1B nfin=1}
+C {lab_pin.sym} 10300 530 0 1 {name=l485 lab=ntk_1a}
+C {lab_pin.sym} 10260 560 0 0 {name=l486 lab=vtrk}
+C {lab_pin.sym} 10300 590 0 1 {name=l487 lab=ntk_1b}
+C {lab_pin.sym} 10300 560 0 1 {name=l488 lab=vss}
+C {asap7/nmos_lvt.sym} 10280 700 0 0 {name=NTK1C nfin=1}
+C {lab_pin.sym} 10300 670 0 1 {name=l489 lab=ntk_1b}
+C {lab_pin.sym} 10260 700 0 0 {name=l490 lab=vtrk}
+C {lab_pin.sym} 10300 730 0 1 {name=l491 lab=vss}
+C {lab_pin.sym} 10300 700 0 1 {name=l492 lab=vss}
+C {asap7/nmos_lvt.sym} 10280 840 0 0 {name=NTK2A nfin=1}
+C {lab_pin.sym} 10300 810 0 1 {name=l493 lab=vtrk}
+C {lab_pin.sym} 10260 840 0 0 {name=l494 lab=vtrk}
+C {lab_pin.sym} 10300 870 0 1 {name=l495 lab=ntk_2a}
+C {lab_pin.sym} 10300 840 0 1 {name=l496 lab=vss}
+C {asap7/nmos_lvt.sym} 10280 980 0 0 {name=NTK2B nfin=1}
+C {lab_pin.sym} 10300 950 0 1 {name=l497 lab=ntk_2a}
+C {lab_pin.sym} 10260 980 0 0 {name=l498 lab=vtrk}
+C {lab_pin.sym} 10300 1010 0 1 {name=l499 lab=ntk_2b}
+C {lab_pin.sym} 10300 980 0 1 {name=l500 lab=vss}
+C {asap7/nmos_lvt.sym} 10800 0 0 0 {name=NTK2C nfin=1}
+C {lab_pin.sym} 10820 -30 0 1 {name=l501 lab=ntk_2b}
+C {lab_pin.sym} 10780 0 0 0 {name=l502 lab=vtrk}
+C {lab_pin.sym} 10820 30 0 1 {name=l503 lab=vss}
+C {lab_pin.sym} 10820 0 0 1 {name=l504 lab=vss}
+C {asap7/nmos_lvt.sym} 10800 140 0 0 {name=NTK3A nfin=1}
+C {lab_pin.sym} 10820 110 0 1 {name=l505 lab=vtrk}
+C {lab_pin.sym} 10780 140 0 0 {name=l506 lab=vtrk}
+C {lab_pin.sym} 10820 170 0 1 {name=l507 lab=ntk_3a}
+C {lab_pin.sym} 10820 140 0 1 {name=l508 lab=vss}
+C {asap7/nmos_lvt.sym} 10800 280 0 0 {name=NTK3B nfin=1}
+C {lab_pin.sym} 10820 250 0 1 {name=l509 lab=ntk_3a}
+C {lab_pin.sym} 10780 280 0 0 {name=l510 lab=vtrk}
+C {lab_pin.sym} 10820 310 0 1 {name=l511 lab=ntk_3b}
+C {lab_pin.sym} 10820 280 0 1 {name=l512 lab=vss}
+C {asap7/nmos_lvt.sym} 10800 420 0 0 {name=NTK3C nfin=1}
+C {lab_pin.sym} 10820 390 0 1 {name=l513 lab=ntk_3b}
+C {lab_pin.sym} 10780 420 0 0 {name=l514 lab=vtrk}
+C {lab_pin.sym} 10820 450 0 1 {name=l515 lab=vss}
+C {lab_pin.sym} 10820 420 0 1 {name=l516 lab=vss}
+C {asap7/nmos_lvt.sym} 10800 560 0 0 {name=NTK4A nfin=1}
+C {lab_pin.sym} 10820 530 0 1 {name=l517 lab=vtrk}
+C {lab_pin.sym} 10780 560 0 0 {name=l518 lab=vtrk}
+C {lab_pin.sym} 10820 590 0 1 {name=l519 lab=ntk_4a}
+C {lab_pin.sym} 10820 560 0 1 {name=l520 lab=vss}
+C {asap7/nmos_lvt.sym} 10800 700 0 0 {name=NTK4B nfin=1}
+C {lab_pin.sym} 10820 670 0 1 {name=l521 lab=ntk_4a}
+C {lab_pin.sym} 10780 700 0 0 {name=l522 lab=vtrk}
+C {lab_pin.sym} 10820 730 0 1 {name=l523 lab=ntk_4b}
+C {lab_pin.sym} 10820 700 0 1 {name=l524 lab=vss}
+C {asap7/nmos_lvt.sym} 10800 840 0 0 {name=NTK4C nfin=1}
+C {lab_pin.sym} 10820 810 0 1 {name=l525 lab=ntk_4b}
+C {lab_pin.sym} 10780 840 0 0 {name=l526 lab=vtrk}
+C {lab_pin.sym} 10820 870 0 1 {name=l527 lab=vss}
+C {lab_pin.sym} 10820 840 0 1 {name=l528 lab=vss}
+C {asap7/nmos_lvt.sym} 10800 980 0 0 {name=NTK5A nfin=1}
+C {lab_pin.sym} 10820 950 0 1 {name=l529 lab=vtrk}
+C {lab_pin.sym} 10780 980 0 0 {name=l530 lab=vtrk}
+C {lab_pin.sym} 10820 1010 0 1 {name=l531 lab=ntk_5a}
+C {lab_pin.sym} 10820 980 0 1 {name=l532 lab=vss}
+C {asap7/nmos_lvt.sym} 11320 0 0 0 {name=NTK5B nfin=1}
+C {lab_pin.sym} 11340 -30 0 1 {name=l533 lab=ntk_5a}
+C {lab_pin.sym} 11300 0 0 0 {name=l534 lab=vtrk}
+C {lab_pin.sym} 11340 30 0 1 {name=l535 lab=ntk_5b}
+C {lab_pin.sym} 11340 0 0 1 {name=l536 lab=vss}
+C {asap7/nmos_lvt.sym} 11320 140 0 0 {name=NTK5C nfin=1}
+C {lab_pin.sym} 11340 110 0 1 {name=l537 lab=ntk_5b}
+C {lab_pin.sym} 11300 140 0 0 {name=l538 lab=vtrk}
+C {lab_pin.sym} 11340 170 0 1 {name=l539 lab=vss}
+C {lab_pin.sym} 11340 140 0 1 {name=l540 lab=vss}
+C {asap7/nmos_lvt.sym} 11320 280 0 0 {name=NTK6A nfin=1}
+C {lab_pin.sym} 11340 250 0 1 {name=l541 lab=vtrk}
+C {lab_pin.sym} 11300 280 0 0 {name=l542 lab=vtrk}
+C {lab_pin.sym} 11340 310 0 1 {name=l543 lab=ntk_6a}
+C {lab_pin.sym} 11340 280 0 1 {name=l544 lab=vss}
+C {asap7/nmos_lvt.sym} 11320 420 0 0 {name=NTK6B nfin=1}
+C {lab_pin.sym} 11340 390 0 1 {name=l545 lab=ntk_6a}
+C {lab_pin.sym} 11300 420 0 0 {name=l546 lab=vtrk}
+C {lab_pin.sym} 11340 450 0 1 {name=l547 lab=ntk_6b}
+C {lab_pin.sym} 11340 420 0 1 {name=l548 lab=vss}
+C {asap7/nmos_lvt.sym} 11320 560 0 0 {name=NTK6C nfin=1}
+C {lab_pin.sym} 11340 530 0 1 {name=l549 lab=ntk_6b}
+C {lab_pin.sym} 11300 560 0 0 {name=l550 lab=vtrk}
+C {lab_pin.sym} 11340 590 0 1 {name=l551 lab=vss}
+C {lab_pin.sym} 11340 560 0 1 {name=l552 lab=vss}
+C {asap7/nmos_lvt.sym} 11320 700 0 0 {name=NTK7A nfin=1}
+C {lab_pin.sym} 11340 670 0 1 {name=l553 lab=vtrk}
+C {lab_pin.sym} 11300 700 0 0 {name=l554 lab=vtrk}
+C {lab_pin.sym} 11340 730 0 1 {name=l555 lab=ntk_7a}
+C {lab_pin.sym} 11340 700 0 1 {name=l556 lab=vss}
+C {asap7/nmos_lvt.sym} 11320 840 0 0 {name=NTK7B nfin=1}
+C {lab_pin.sym} 11340 810 0 1 {name=l557 lab=ntk_7a}
+C {lab_pin.sym} 11300 840 0 0 {name=l558 lab=vtrk}
+C {lab_pin.sym} 11340 870 0 1 {name=l559 lab=ntk_7b}
+C {lab_pin.sym} 11340 840 0 1 {name=l560 lab=vss}
+C {asap7/nmos_lvt.sym} 11320 980 0 0 {name=NTK7C nfin=1}
+C {lab_pin.sym} 11340 950 0 1 {name=l561 lab=ntk_7b}
+C {lab_pin.sym} 11300 980 0 0 {name=l562 lab=vtrk}
+C {lab_pin.sym} 11340 1010 0 1 {name=l563 lab=vss}
+C {lab_pin.sym} 11340 980 0 1 {name=l564 lab=vss}
+C {asap7/nmos_lvt.sym} 11840 0 0 0 {name=NTK8A nfin=1}
+C {lab_pin.sym} 11860 -30 0 1 {name=l565 lab=vtrk}
+C {lab_pin.sym} 11820 0 0 0 {name=l566 lab=vtrk}
+C {lab_pin.sym} 11860 30 0 1 {name=l567 lab=ntk_8a}
+C {lab_pin.sym} 11860 0 0 1 {name=l568 lab=vss}
+C {asap7/nmos_lvt.sym} 11840 140 0 0 {name=NTK8B nfin=1}
+C {lab_pin.sym} 11860 110 0 1 {name=l569 lab=ntk_8a}
+C {lab_pin.sym} 11820 140 0 0 {name=l570 lab=vtrk}
+C {lab_pin.sym} 11860 170 0 1 {name=l571 lab=ntk_8b}
+C {lab_pin.sym} 11860 140 0 1 {name=l572 lab=vss}
+C {asap7/nmos_lvt.sym} 11840 280 0 0 {name=NTK8C nfin=1}
+C {lab_pin.sym} 11860 250 0 1 {name=l573 lab=ntk_8b}
+C {lab_pin.sym} 11820 280 0 0 {name=l574 lab=vtrk}
+C {lab_pin.sym} 11860 310 0 1 {name=l575 lab=vss}
+C {lab_pin.sym} 11860 280 0 1 {name=l576 lab=vss}
+C {asap7/nmos_lvt.sym} 11840 420 0 0 {name=NTKD nfin=2}
+C {lab_pin.sym} 11860 390 0 1 {name=l577 lab=vtrk}
+C {lab_pin.sym} 11820 420 0 0 {name=l578 lab=enable_b}
+C {lab_pin.sym} 11860 450 0 1 {name=l579 lab=vss}
+C {lab_pin.sym} 11860 420 0 1 {name=l580 lab=vss}
+T {nfin 2: clamps the tracking line off} 11930 410 0 0 0.2 0.2 {}
+C {asap7/cap_ideal.sym} 11840 560 0 0 {name=CTRK value=200f}
+C {lab_pin.sym} 11840 530 0 1 {name=l581 lab=vtrk}
+C {lab_pin.sym} 11840 590 0 1 {name=l582 lab=vss}
+T {soaks up the steering kick on vbs} 11930 550 0 0 0.2 0.2 {}

@@ -6,8 +6,9 @@ S {}
 E {}
 T {Supply regulator for the ring} 0 -300 0 0 0.4 0.4 {}
 T {Two-stage error amplifier and PMOS pass device, unity gain from vctrl to vreg.} 0 -260 0 0 0.25 0.25 {}
-T {Stage 2 drives a diode that the pass device mirrors, so the pass gate follows vdd.} 0 -235 0 0 0.25 0.25 {}
-T {The 1 mA bleed and the decap hold the pass current within 3:1 over the ring's load.} 0 -210 0 0 0.25 0.25 {}
+T {Stage 1 ends in an NMOS diode that stage 2 mirrors, and stage 2 drives a PMOS diode that the pass device mirrors.} 0 -235 0 0 0.25 0.25 {}
+T {Every node but vreg is low impedance, so the decap pole is the only slow one and the pass gate follows vdd.} 0 -222 0 0 0.25 0.25 {}
+T {The 1 mA bleed and the decap hold the pass current within 3:1 over the ring's load.} 0 -209 0 0 0.25 0.25 {}
 C {ipin.sym} -300 -100 0 0 {name=p1 lab=vctrl}
 C {opin.sym} -300 -60 0 1 {name=p2 lab=vreg}
 C {ipin.sym} -300 -20 0 0 {name=p3 lab=enable}
@@ -102,46 +103,44 @@ C {lab_pin.sym} 440 470 0 1 {name=l54 lab=lda}
 C {lab_pin.sym} 400 440 0 0 {name=l55 lab=d1}
 C {lab_pin.sym} 440 440 0 1 {name=l56 lab=vdd}
 T {stack of 2: low gds, sets supply rejection} 480 430 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 840 440 0 0 {name=Nldb nfin=64}
+C {asap7/pmos_lvt.sym} 840 440 0 0 {name=Nldb nfin=76}
 C {lab_pin.sym} 860 410 0 1 {name=l57 lab=ldb}
 C {lab_pin.sym} 860 470 0 1 {name=l58 lab=n1}
 C {lab_pin.sym} 820 440 0 0 {name=l59 lab=d1}
 C {lab_pin.sym} 860 440 0 1 {name=l60 lab=vdd}
-T {matches Nlda} 900 430 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 1260 440 0 0 {name=Nldb2 nfin=64}
+T {nfin 76: 1.19x Nlda, so about 15 uA is left for the n1 diode at balance} 900 430 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 1260 440 0 0 {name=Nldb2 nfin=76}
 C {lab_pin.sym} 1280 410 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 1280 470 0 1 {name=l62 lab=ldb}
 C {lab_pin.sym} 1240 440 0 0 {name=l63 lab=d1}
 C {lab_pin.sym} 1280 440 0 1 {name=l64 lab=vdd}
-T {matches Nlda2} 1320 430 0 0 0.15 0.15 {}
+T {matches Nldb} 1320 430 0 0 0.15 0.15 {}
 T {Stage 2 and pass device} 0 550 0 0 0.3 0.3 {}
 C {asap7/nmos_lvt.sym} 0 620 0 0 {name=Nstage2 nfin=6}
 C {lab_pin.sym} 20 590 0 1 {name=l65 lab=pg}
 C {lab_pin.sym} 20 650 0 1 {name=l66 lab=vss}
 C {lab_pin.sym} -20 620 0 0 {name=l67 lab=n1}
 C {lab_pin.sym} 20 620 0 1 {name=l68 lab=vss}
-T {nfin 6: 20 to 55 uA at Vgs near 0.4 V, above the pair's source} 60 610 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 420 620 0 0 {name=Nmirror nfin=12}
+T {nfin 6: 3x Ndiode, 20 to 55 uA over the pass range} 60 610 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 420 620 0 0 {name=Nmirror nfin=24}
 C {lab_pin.sym} 440 590 0 1 {name=l69 lab=vdd}
 C {lab_pin.sym} 440 650 0 1 {name=l70 lab=pg}
 C {lab_pin.sym} 400 620 0 0 {name=l71 lab=pg}
 C {lab_pin.sym} 440 620 0 1 {name=l72 lab=vdd}
-T {nfin 12: diode ties the pass gate to vdd} 480 610 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 840 620 0 0 {name=Npass nfin=720}
+T {nfin 24: diode ties the pass gate to vdd} 480 610 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 840 620 0 0 {name=Npass nfin=1440}
 C {lab_pin.sym} 860 590 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 860 650 0 1 {name=l74 lab=vreg}
 C {lab_pin.sym} 820 620 0 0 {name=l75 lab=pg}
 C {lab_pin.sym} 860 620 0 1 {name=l76 lab=vdd}
-T {nfin 720: 3.3 mA at 0.185 V drop at ss, 60x the diode} 900 610 0 0 0.15 0.15 {}
-T {Compensation, sense and decap} 0 730 0 0 0.3 0.3 {}
-C {asap7/res_ideal.sym} 0 800 0 0 {name=Rzero value=8k}
-C {lab_pin.sym} 0 770 0 0 {name=l77 lab=n1}
-C {lab_pin.sym} 0 830 0 0 {name=l78 lab=nz}
-T {8k: stage-1 gain of about 15 above the zero} 40 790 0 0 0.15 0.15 {}
-C {asap7/cap_ideal.sym} 420 800 0 0 {name=Czero value=2p}
-C {lab_pin.sym} 420 770 0 0 {name=l79 lab=nz}
-C {lab_pin.sym} 420 830 0 0 {name=l80 lab=vss}
-T {2p: zero at 10 MHz, below the loop crossover} 460 790 0 0 0.15 0.15 {}
+T {nfin 1440: 60x the diode, low Vsg leaves drain room at the top of the span at ss} 900 610 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 1260 620 0 0 {name=Ndiode nfin=2}
+C {lab_pin.sym} 1280 590 0 1 {name=l85 lab=n1}
+C {lab_pin.sym} 1280 650 0 1 {name=l86 lab=vss}
+C {lab_pin.sym} 1240 620 0 0 {name=l87 lab=n1}
+C {lab_pin.sym} 1280 620 0 1 {name=l88 lab=vss}
+T {nfin 2: low-impedance stage-1 load, so n1 has no slow pole} 1320 610 0 0 0.15 0.15 {}
+T {Sense and decap} 0 730 0 0 0.3 0.3 {}
 C {asap7/res_ideal.sym} 840 800 0 0 {name=Rsense value=10}
 C {lab_pin.sym} 840 770 0 0 {name=l81 lab=vreg}
 C {lab_pin.sym} 840 830 0 0 {name=l82 lab=vsense}
