@@ -3,8 +3,9 @@ regulator loop gain and closed-loop response on the running ring's load
 .include cells.spice
 .option method=trap rshunt=1e12
 .param vset=0.40 nload=10 vload=0 vring=0 code=0
-.nodeset v(vreg)={vset} v(xreg.vsense)={vset} v(ibias)=0.3 v(xreg.tail)={vset-0.27} v(xreg.ina)={vset-0.25} v(xreg.inb)={vset-0.25}
-+ v(xreg.d1)={vdd-0.3} v(xreg.n1)=0.3 v(xreg.lda)={vdd-0.03} v(xreg.ldb)={vdd-0.03} v(xreg.pg)={vdd-0.3} v(xreg.enable_b)=0
+.nodeset v(vreg)={vset} v(xreg.vsense)={vset} v(ibias)=0.3 v(xreg.tail)={vset-0.27}
++ v(xreg.ina)={vset-0.24} v(xreg.ina2)={vset-0.255} v(xreg.inb)={vset-0.24} v(xreg.inb2)={vset-0.255}
++ v(xreg.d1)={vdd-0.3} v(xreg.n1)=0.3 v(xreg.lda)={vdd-0.06} v(xreg.lda2)={vdd-0.04} v(xreg.ldb)={vdd-0.06} v(xreg.ldb2)={vdd-0.04} v(xreg.pg)={vdd-0.3} v(xreg.enable_b)=0
 
 * supplies and bias
 vdd vdd 0 {vdd}

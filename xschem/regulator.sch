@@ -66,55 +66,74 @@ C {lab_pin.sym} 820 80 0 0 {name=l31 lab=ibias_reg}
 C {lab_pin.sym} 860 80 0 1 {name=l32 lab=vss}
 T {nfin 400: 1 mA bleed, 100x the reference} 900 70 0 0 0.15 0.15 {}
 T {Input pair} 0 190 0 0 0.3 0.3 {}
-C {asap7/nmos_lvt.sym} 0 260 0 0 {name=Nina nfin=128}
-C {lab_pin.sym} 20 230 0 1 {name=l33 lab=d1}
-C {lab_pin.sym} 20 290 0 1 {name=l34 lab=ina}
-C {lab_pin.sym} -20 260 0 0 {name=l35 lab=vctrl}
-C {lab_pin.sym} 20 260 0 1 {name=l36 lab=vss}
-T {nfin 128: 0.6 uA per fin keeps the tail up at 0.30 V in} 60 250 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 420 260 0 0 {name=Nina2 nfin=128}
-C {lab_pin.sym} 440 230 0 1 {name=l37 lab=ina}
-C {lab_pin.sym} 440 290 0 1 {name=l38 lab=tail}
-C {lab_pin.sym} 400 260 0 0 {name=l39 lab=vctrl}
-C {lab_pin.sym} 440 260 0 1 {name=l40 lab=vss}
-T {stack of 2: low gds, sets supply rejection} 480 250 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 840 260 0 0 {name=Ninb nfin=128}
-C {lab_pin.sym} 860 230 0 1 {name=l41 lab=n1}
-C {lab_pin.sym} 860 290 0 1 {name=l42 lab=inb}
-C {lab_pin.sym} 820 260 0 0 {name=l43 lab=vsense}
-C {lab_pin.sym} 860 260 0 1 {name=l44 lab=vss}
-T {matches Nina} 900 250 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 1260 260 0 0 {name=Ninb2 nfin=128}
-C {lab_pin.sym} 1280 230 0 1 {name=l45 lab=inb}
-C {lab_pin.sym} 1280 290 0 1 {name=l46 lab=tail}
-C {lab_pin.sym} 1240 260 0 0 {name=l47 lab=vsense}
-C {lab_pin.sym} 1280 260 0 1 {name=l48 lab=vss}
-T {matches Nina2} 1320 250 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 0 260 0 0 {name=Nina nfin=192}
+C {lab_pin.sym} 20 230 0 1 {name=l100 lab=d1}
+C {lab_pin.sym} 20 290 0 1 {name=l101 lab=ina}
+C {lab_pin.sym} -20 260 0 0 {name=l102 lab=vctrl}
+C {lab_pin.sym} 20 260 0 1 {name=l103 lab=vss}
+T {nfin 192, stack of 3: as strong as 128 in a stack of 2, keeps the tail up at 0.30 V in} 60 250 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 420 260 0 0 {name=Nina2 nfin=192}
+C {lab_pin.sym} 440 230 0 1 {name=l104 lab=ina}
+C {lab_pin.sym} 440 290 0 1 {name=l105 lab=ina2}
+C {lab_pin.sym} 400 260 0 0 {name=l106 lab=vctrl}
+C {lab_pin.sym} 440 260 0 1 {name=l107 lab=vss}
+T {stack of 3: d1 follows vdd, so low gds here keeps the tail split from following it} 480 250 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 840 260 0 0 {name=Nina3 nfin=192}
+C {lab_pin.sym} 860 230 0 1 {name=l108 lab=ina2}
+C {lab_pin.sym} 860 290 0 1 {name=l109 lab=tail}
+C {lab_pin.sym} 820 260 0 0 {name=l110 lab=vctrl}
+C {lab_pin.sym} 860 260 0 1 {name=l111 lab=vss}
+C {asap7/nmos_lvt.sym} 1680 260 0 0 {name=Ninb nfin=192}
+C {lab_pin.sym} 1700 230 0 1 {name=l116 lab=n1}
+C {lab_pin.sym} 1700 290 0 1 {name=l117 lab=inb}
+C {lab_pin.sym} 1660 260 0 0 {name=l118 lab=vsense}
+C {lab_pin.sym} 1700 260 0 1 {name=l119 lab=vss}
+T {matches Nina} 1740 250 0 0 0.15 0.15 {}
+C {asap7/nmos_lvt.sym} 2100 260 0 0 {name=Ninb2 nfin=192}
+C {lab_pin.sym} 2120 230 0 1 {name=l120 lab=inb}
+C {lab_pin.sym} 2120 290 0 1 {name=l121 lab=inb2}
+C {lab_pin.sym} 2080 260 0 0 {name=l122 lab=vsense}
+C {lab_pin.sym} 2120 260 0 1 {name=l123 lab=vss}
+C {asap7/nmos_lvt.sym} 2520 260 0 0 {name=Ninb3 nfin=192}
+C {lab_pin.sym} 2540 230 0 1 {name=l124 lab=inb2}
+C {lab_pin.sym} 2540 290 0 1 {name=l125 lab=tail}
+C {lab_pin.sym} 2500 260 0 0 {name=l126 lab=vsense}
+C {lab_pin.sym} 2540 260 0 1 {name=l127 lab=vss}
 T {Mirror load} 0 370 0 0 0.3 0.3 {}
-C {asap7/pmos_lvt.sym} 0 440 0 0 {name=Nlda nfin=64}
-C {lab_pin.sym} 20 410 0 1 {name=l49 lab=lda}
-C {lab_pin.sym} 20 470 0 1 {name=l50 lab=d1}
-C {lab_pin.sym} -20 440 0 0 {name=l51 lab=d1}
-C {lab_pin.sym} 20 440 0 1 {name=l52 lab=vdd}
-T {nfin 64: low Vsg leaves the pair its drain room at 0.50 V in} 60 430 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 420 440 0 0 {name=Nlda2 nfin=64}
-C {lab_pin.sym} 440 410 0 1 {name=l53 lab=vdd}
-C {lab_pin.sym} 440 470 0 1 {name=l54 lab=lda}
-C {lab_pin.sym} 400 440 0 0 {name=l55 lab=d1}
-C {lab_pin.sym} 440 440 0 1 {name=l56 lab=vdd}
-T {stack of 2: low gds, sets supply rejection} 480 430 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 840 440 0 0 {name=Nldb nfin=76}
-C {lab_pin.sym} 860 410 0 1 {name=l57 lab=ldb}
-C {lab_pin.sym} 860 470 0 1 {name=l58 lab=n1}
-C {lab_pin.sym} 820 440 0 0 {name=l59 lab=d1}
-C {lab_pin.sym} 860 440 0 1 {name=l60 lab=vdd}
-T {nfin 76: 1.19x Nlda, so about 15 uA is left for the n1 diode at balance} 900 430 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 1260 440 0 0 {name=Nldb2 nfin=76}
-C {lab_pin.sym} 1280 410 0 1 {name=l61 lab=vdd}
-C {lab_pin.sym} 1280 470 0 1 {name=l62 lab=ldb}
-C {lab_pin.sym} 1240 440 0 0 {name=l63 lab=d1}
-C {lab_pin.sym} 1280 440 0 1 {name=l64 lab=vdd}
-T {matches Nldb} 1320 430 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 0 440 0 0 {name=Nlda nfin=192}
+C {lab_pin.sym} 20 410 0 1 {name=l132 lab=lda}
+C {lab_pin.sym} 20 470 0 1 {name=l133 lab=d1}
+C {lab_pin.sym} -20 440 0 0 {name=l134 lab=d1}
+C {lab_pin.sym} 20 440 0 1 {name=l135 lab=vdd}
+T {nfin 192, 192, 48: as strong as 64 in a stack of 2, so Vsg and the pair's drain room are unchanged} 60 430 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 420 440 0 0 {name=Nlda2 nfin=192}
+C {lab_pin.sym} 440 410 0 1 {name=l136 lab=lda2}
+C {lab_pin.sym} 440 470 0 1 {name=l137 lab=lda}
+C {lab_pin.sym} 400 440 0 0 {name=l138 lab=d1}
+C {lab_pin.sym} 440 440 0 1 {name=l139 lab=vdd}
+C {asap7/pmos_lvt.sym} 840 440 0 0 {name=Nlda3 nfin=48}
+C {lab_pin.sym} 860 410 0 1 {name=l140 lab=vdd}
+C {lab_pin.sym} 860 470 0 1 {name=l141 lab=lda2}
+C {lab_pin.sym} 820 440 0 0 {name=l142 lab=d1}
+C {lab_pin.sym} 860 440 0 1 {name=l143 lab=vdd}
+T {nfin 48: the small device at vdd degenerates the stack and raises its output resistance, which sets supply rejection} 900 430 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 1680 440 0 0 {name=Nldb nfin=228}
+C {lab_pin.sym} 1700 410 0 1 {name=l144 lab=ldb}
+C {lab_pin.sym} 1700 470 0 1 {name=l145 lab=n1}
+C {lab_pin.sym} 1660 440 0 0 {name=l146 lab=d1}
+C {lab_pin.sym} 1700 440 0 1 {name=l147 lab=vdd}
+T {nfin 228, 228, 57: 1.19x Nlda, so about 15 uA is left for the n1 diode at balance} 1740 430 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 2100 440 0 0 {name=Nldb2 nfin=228}
+C {lab_pin.sym} 2120 410 0 1 {name=l148 lab=ldb2}
+C {lab_pin.sym} 2120 470 0 1 {name=l149 lab=ldb}
+C {lab_pin.sym} 2080 440 0 0 {name=l150 lab=d1}
+C {lab_pin.sym} 2120 440 0 1 {name=l151 lab=vdd}
+C {asap7/pmos_lvt.sym} 2520 440 0 0 {name=Nldb3 nfin=57}
+C {lab_pin.sym} 2540 410 0 1 {name=l152 lab=vdd}
+C {lab_pin.sym} 2540 470 0 1 {name=l153 lab=ldb2}
+C {lab_pin.sym} 2500 440 0 0 {name=l154 lab=d1}
+C {lab_pin.sym} 2540 440 0 1 {name=l155 lab=vdd}
+T {matches Nlda3} 2580 430 0 0 0.15 0.15 {}
 T {Stage 2 and pass device} 0 550 0 0 0.3 0.3 {}
 C {asap7/nmos_lvt.sym} 0 620 0 0 {name=Nstage2 nfin=6}
 C {lab_pin.sym} 20 590 0 1 {name=l65 lab=pg}
@@ -145,7 +164,7 @@ C {asap7/res_ideal.sym} 840 800 0 0 {name=Rsense value=10}
 C {lab_pin.sym} 840 770 0 0 {name=l81 lab=vreg}
 C {lab_pin.sym} 840 830 0 0 {name=l82 lab=vsense}
 T {10 ohm: loop break point for the ac testbench} 880 790 0 0 0.15 0.15 {}
-C {asap7/cap_ideal.sym} 1260 800 0 0 {name=Cdec value=100p}
+C {asap7/cap_ideal.sym} 1260 800 0 0 {name=Cdec value=130p}
 C {lab_pin.sym} 1260 770 0 0 {name=l83 lab=vreg}
 C {lab_pin.sym} 1260 830 0 0 {name=l84 lab=vss}
-T {100p: decap pole dominant, rejection at 100 MHz} 1300 790 0 0 0.15 0.15 {}
+T {130p: decap pole dominant, rejection at 100 MHz, and 60 deg margin at ff with the stacked load on d1} 1300 790 0 0 0.15 0.15 {}
