@@ -48,8 +48,12 @@ def _find(columns, name):
     return None
 
 
-def read_wrdata(path, names=None):
-    """Columns of an ngspice wrdata table (wr_singlescale, wr_vecnames) by name."""
+def read_wrdata(path, names=None, axis="time"):
+    """Columns of an ngspice wrdata table (wr_singlescale, wr_vecnames) by name.
+
+    The scale column is returned as "time", or under its own name for another axis
+    (frequency for .ac, or the swept source for .dc).
+    """
     path = Path(path)
     if not path.is_file():
         raise WaveformError(f"{path}: no such file")
@@ -64,8 +68,8 @@ def read_wrdata(path, names=None):
         raise WaveformError(f"{path}: no header line naming the columns")
     if len(set(header)) != len(header):
         raise WaveformError(f"{path}: repeated column name in the header")
-    if "time" not in [name.lower() for name in header]:
-        raise WaveformError(f"{path}: no 'time' column (have {', '.join(header)})")
+    if axis.lower() not in [name.lower() for name in header]:
+        raise WaveformError(f"{path}: no '{axis}' column (have {', '.join(header)})")
 
     # Parse the rows
     rows = lines[1:]
@@ -84,17 +88,17 @@ def read_wrdata(path, names=None):
                             f"in column '{header[column]}'")
     columns = dict(zip(header, table.T))
 
-    # Check the time axis
-    time_name = _find(columns, "time")
+    # Check the scale
+    time_name = _find(columns, axis)
     steps = np.diff(columns[time_name])
     if (steps <= 0).any():
         row = int(np.argmax(steps <= 0)) + 1
-        raise WaveformError(f"{path}: time does not increase at line {rows[row][0]}")
+        raise WaveformError(f"{path}: {axis} does not increase at line {rows[row][0]}")
 
     # Pick the columns
     if names is None:
-        return {("time" if key == time_name else key): values for key, values in columns.items()}
-    result = {"time": columns[time_name]}
+        return {(axis if key == time_name else key): values for key, values in columns.items()}
+    result = {axis: columns[time_name]}
     for name in names:
         key = _find(columns, name)
         if key is None:
@@ -275,3 +279,162 @@ def duty_cycle(time, signal, threshold, start, stop):
     if len(ratios) < 2:
         raise WaveformError(f"{len(ratios)} whole cycles in [{start}, {stop}], need at least 2")
     return float(np.mean(ratios))
+
+
+def average(time, signal, start, stop):
+    """Mean of a waveform over the window, by the trapezoid rule with interpolated ends."""
+    time, signal = _trace(time, signal)
+    _window(start, stop)
+    if start < time[0] or stop > time[-1]:
+        raise WaveformError(f"window [{start}, {stop}] runs outside the waveform "
+                            f"[{time[0]}, {time[-1]}]")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, signal)
+    return float(np.sum(np.diff(points) * (values[1:] + values[:-1]) / 2) / (stop - start))
+
+
+def period_shift(edge_times, toggles, settle):
+    """Relative change of the mean period while a supply square wave is high.
+
+    The supply is low before the first toggle time and changes level at every toggle.
+    Edges within settle of a toggle are dropped, and every stretch between toggles must
+    keep at least two whole periods. The result is the mean period at the high level over
+    that at the low level, less one (negative when the ring runs faster on the high level).
+    """
+    times = _edge_times("edges", edge_times)
+    toggles = _series("toggles", toggles)
+    if (np.diff(toggles) <= 0).any():
+        raise WaveformError("toggle times must increase")
+    if not (math.isfinite(settle) and settle >= 0):
+        raise WaveformError(f"settling time {settle} must not be negative")
+
+    # Collect whole periods at each level
+    bounds = np.concatenate(([-np.inf], toggles, [np.inf]))
+    levels = {0: [], 1: []}
+    for index in range(bounds.size - 1):
+        start = bounds[index] + (settle if index else 0.0)
+        stop = bounds[index + 1]
+        inside = times[(times >= start) & (times <= stop)]
+        if inside.size < 3:
+            raise WaveformError(f"{inside.size} edges between {start:.6g} s and {stop:.6g} s, "
+                                "need at least 3")
+        levels[index % 2].extend(np.diff(inside))
+    if not levels[1]:
+        raise WaveformError("the supply never reaches its high level")
+
+    low, high = np.mean(levels[0]), np.mean(levels[1])
+    return float(high / low - 1)
+
+
+def span_around(values, good, centre):
+    """Ends of the unbroken run of good points that holds the centre value."""
+    values = _series("values", values, least=2)
+    good = np.asarray(good, dtype=bool)
+    if good.shape != values.shape:
+        raise WaveformError(f"{values.size} values but {good.size} flags")
+    if (np.diff(values) <= 0).any():
+        raise WaveformError("values must increase")
+    if not values[0] <= centre <= values[-1]:
+        raise WaveformError(f"centre {centre} lies outside [{values[0]}, {values[-1]}]")
+
+    middle = int(np.argmin(np.abs(values - centre)))
+    if not good[middle]:
+        raise WaveformError(f"the point nearest the centre ({values[middle]:.4g}) fails")
+    low = middle
+    while low > 0 and good[low - 1]:
+        low -= 1
+    high = middle
+    while high < values.size - 1 and good[high + 1]:
+        high += 1
+    return float(values[low]), float(values[high])
+
+
+def _log_crossing(freqs, magnitude, level):
+    """Frequency of the first fall of the magnitude through level, interpolated in log-log."""
+    above = magnitude >= level
+    if not above[0]:
+        raise WaveformError(f"the response starts at {magnitude[0]:.4g}, below {level:.4g}")
+    falls = np.flatnonzero(above[:-1] & ~above[1:])
+    if falls.size == 0:
+        raise WaveformError(f"the response never falls below {level:.4g} "
+                            f"up to {freqs[-1]:.4g} Hz")
+    index = falls[0]
+    x0, x1 = np.log(freqs[index]), np.log(freqs[index + 1])
+    y0, y1 = np.log(magnitude[index]), np.log(magnitude[index + 1])
+    fraction = (np.log(level) - y0) / (y1 - y0)
+    return float(np.exp(x0 + fraction * (x1 - x0))), index, fraction
+
+
+def _response(freqs, response):
+    freqs = _series("frequencies", freqs, least=2)
+    response = np.asarray(response, dtype=complex)
+    if response.shape != freqs.shape:
+        raise WaveformError(f"{freqs.size} frequencies but {response.size} response values")
+    if not np.isfinite(response).all():
+        raise WaveformError("the response holds NaN or infinite values")
+    if (freqs <= 0).any() or (np.diff(freqs) <= 0).any():
+        raise WaveformError("frequencies must be positive and increase")
+    return freqs, response
+
+
+def loop_margin(freqs, loop):
+    """Unity-gain frequency and phase margin (degrees) of a loop gain L(j2pi f)."""
+    freqs, loop = _response(freqs, loop)
+    crossover, index, fraction = _log_crossing(freqs, np.abs(loop), 1.0)
+    phase = np.unwrap(np.angle(loop))
+    at = phase[index] + fraction * (phase[index + 1] - phase[index])
+    return crossover, float(180.0 + np.degrees(at))
+
+
+def bandwidth(freqs, response):
+    """Frequency at which a response first falls 3 dB below its value at the lowest frequency."""
+    freqs, response = _response(freqs, response)
+    magnitude = np.abs(response)
+    return _log_crossing(freqs, magnitude / magnitude[0], 10 ** (-3 / 20))[0]
+
+
+def fit_response(freqs, response, poles, zeros, passes=20):
+    """Poles and zeros (rad/s) of a rational fit with unity gain at DC.
+
+    The fit is a Sanathanan-Koerner iteration on H = N/D with N(0) = D(0) = 1. It returns
+    the zeros, the poles and the greatest error of the fit relative to the response's peak.
+    """
+    freqs, response = _response(freqs, response)
+    if not 0 <= zeros <= poles or poles < 1:
+        raise WaveformError(f"cannot fit {zeros} zeros over {poles} poles")
+    if freqs.size < 2 * (poles + zeros):
+        raise WaveformError(f"{freqs.size} points for {poles + zeros} coefficients")
+
+    # Scale s for conditioning
+    scale = 2 * np.pi * np.sqrt(freqs[0] * freqs[-1])
+    s = 1j * 2 * np.pi * freqs / scale
+    weight = np.ones(freqs.size)
+    for _ in range(passes):
+        columns = [s ** k for k in range(1, zeros + 1)]
+        columns += [-response * s ** k for k in range(1, poles + 1)]
+        matrix = np.stack(columns, axis=1) * weight[:, None]
+        target = (response - 1) * weight
+        stacked = np.concatenate((matrix.real, matrix.imag))
+        solution = np.linalg.lstsq(stacked, np.concatenate((target.real, target.imag)), rcond=None)[0]
+        numerator = np.concatenate(([1.0], solution[:zeros]))
+        denominator = np.concatenate(([1.0], solution[zeros:]))
+        weight = 1 / np.abs(np.polyval(denominator[::-1], s))
+
+    model = np.polyval(numerator[::-1], s) / np.polyval(denominator[::-1], s)
+    error = float(np.max(np.abs(model - response)) / np.max(np.abs(response)))
+    found_zeros = np.roots(numerator[::-1]) * scale if zeros else np.array([])
+    found_poles = np.roots(denominator[::-1]) * scale
+    return found_zeros, found_poles, error
+
+
+def divider_counts(clock_edges, divider_edges):
+    """Clock edges counted in each divider period (between consecutive divider edges)."""
+    clock = _edge_times("clock edges", clock_edges)
+    divider = _edge_times("divider edges", divider_edges)
+    if divider.size < 2:
+        raise WaveformError(f"{divider.size} divider edges, need at least 2")
+    if clock.size < 2 or clock[0] > divider[0]:
+        raise WaveformError("no clock edge comes before the first divider edge")
+    positions = np.searchsorted(clock, divider)
+    return [int(count) for count in np.diff(positions)]

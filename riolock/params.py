@@ -147,7 +147,8 @@ class Params:
 def _toml_value(value):
     if isinstance(value, str):
         return f'"{value}"'
-    if isinstance(value, complex):
+    if isinstance(value, (complex, np.complexfloating)):
+        value = complex(value)
         return f"[{value.real!r}, {value.imag!r}]" if value.imag else repr(value.real)
     if isinstance(value, (list, tuple, np.ndarray)):
         return "[" + ", ".join(_toml_value(item) for item in value) + "]"

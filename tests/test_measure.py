@@ -7,14 +7,21 @@ import pytest
 
 from riolock.measure import (
     WaveformError,
+    average,
+    bandwidth,
+    divider_counts,
     duty_cycle,
     edges,
+    fit_response,
     freq_error_ppm,
     frequency,
+    loop_margin,
+    period_shift,
     phase_error,
     phase_errors,
     read_wrdata,
     settling_time,
+    span_around,
     supply_power,
 )
 
@@ -266,3 +273,164 @@ def test_flat_signal_has_no_edges_to_measure():
     with pytest.raises(WaveformError, match="0 whole cycles"):
         duty_cycle(data["time"], data["v(ref)"], HALF, 0.0, 1e-9)
     print("read: flat signal refused by every measurement")
+
+
+# Supply ripple and period shift
+
+def supply_edges(shift, half_period=5e-9, cycles=3, period=400e-12, tau=0.2e-9, settle_from=0.0):
+    """Ring edges whose period follows a supply square wave through a first-order lag.
+
+    The supply starts low and toggles every half_period. On the high level the period
+    settles to period * (1 + shift).
+    """
+    toggles = half_period * np.arange(1, 2 * cycles + 1)
+    grid = np.arange(0.0, toggles[-1] + half_period, 1e-12)
+    level = np.zeros(grid.size)
+    for index, toggle in enumerate(toggles):
+        target = 1.0 if index % 2 == 0 else 0.0
+        after = grid >= toggle
+        level[after] = target + (level[after][0] - target) * np.exp(-(grid[after] - toggle) / tau)
+    phase = np.concatenate(([0.0], np.cumsum(np.diff(grid) / (period * (1 + shift * level[:-1])))))
+    cycles_done = np.arange(1, int(phase[-1]))
+    return np.interp(cycles_done, phase, grid), toggles
+
+
+@pytest.mark.parametrize("shift", [-1.5e-3, 3e-3])
+def test_period_shift_of_an_injected_square_wave(shift):
+    rising, toggles = supply_edges(shift)
+    assert period_shift(rising, toggles, 2e-9) == pytest.approx(shift, rel=2e-3)
+    print(f"ripple: {shift * 100:+.2f} % period shift recovered")
+
+
+def test_period_shift_sees_the_supply_level():
+    rising, toggles = supply_edges(-1.5e-3)
+    rising = rising[rising > toggles[0] + 2e-9]
+    assert period_shift(rising, toggles[1:], 2e-9) == pytest.approx(1.5e-3 / (1 - 1.5e-3), rel=2e-3)
+    print("ripple: a train read from the other level gives the opposite sign")
+
+
+def test_period_shift_of_a_single_step():
+    rising, toggles = supply_edges(2e-3, half_period=8e-9, cycles=1)
+    rising = rising[rising < toggles[1]]
+    assert period_shift(rising, toggles[:1], 2e-9) == pytest.approx(2e-3, rel=2e-3)
+    print("ripple: one supply step measured")
+
+
+def test_period_shift_before_settling_reads_less():
+    rising, toggles = supply_edges(2e-3, tau=1e-9)
+    assert abs(period_shift(rising, toggles, 0.0)) < 0.9 * 2e-3
+    print("ripple: reading through the lag underestimates the shift")
+
+
+@pytest.mark.parametrize("garble", ["nan", "unsorted", "toggles", "short", "settle"])
+def test_garbled_edge_train_fails(garble):
+    rising, toggles = supply_edges(-1.5e-3)
+    settle = 2e-9
+    if garble == "nan":
+        rising[10] = np.nan
+    elif garble == "unsorted":
+        rising[[10, 11]] = rising[[11, 10]]
+    elif garble == "toggles":
+        toggles = toggles[::-1]
+    elif garble == "short":
+        settle = 4.5e-9
+    else:
+        settle = -1e-9
+    with pytest.raises(WaveformError):
+        period_shift(rising, toggles, settle)
+    print(f"ripple: {garble} input refused")
+
+
+def test_average_over_a_window():
+    time = np.array([0.0, 1e-9, 2e-9, 4e-9])
+    signal = np.array([0.0, 1.0, 1.0, 3.0])
+    assert average(time, signal, 0.5e-9, 3e-9) == pytest.approx((0.5 * 0.75 + 1.0 + 1.0 * 1.5) / 2.5)
+    with pytest.raises(WaveformError):
+        average(time, signal, 3e-9, 5e-9)
+    print("average: ramp and step averaged, overrun window refused")
+
+
+# Control span
+
+def test_span_around_the_centre():
+    volts = np.linspace(0.2, 0.6, 41)
+    good = (volts > 0.245) & (volts < 0.515)
+    good[5] = False
+    assert span_around(volts, good, 0.4) == pytest.approx((0.26, 0.51))
+    assert span_around(volts, good[::-1], 0.4) == pytest.approx((0.29, 0.54))
+    print("span: both ends found around the centre, in both orders")
+
+
+def test_span_with_a_failing_centre_fails():
+    volts = np.linspace(0.2, 0.6, 41)
+    with pytest.raises(WaveformError, match="nearest the centre"):
+        span_around(volts, volts > 0.45, 0.4)
+    with pytest.raises(WaveformError, match="outside"):
+        span_around(volts, volts > 0.0, 0.7)
+    print("span: failing or absent centre refused")
+
+
+# Loop gain and closed-loop response
+
+def integrator_loop(freqs, crossing, pole):
+    s = 2j * np.pi * freqs
+    return (2 * np.pi * crossing / s) / (1 + s / (2 * np.pi * pole)) * np.sqrt(1 + (crossing / pole) ** 2)
+
+
+def test_margin_of_a_known_loop():
+    freqs = np.logspace(3, 11, 321)
+    for pole, margin in ((300e6, 90 - np.degrees(np.arctan(1 / 3))), (100e6, 45.0)):
+        crossover, found = loop_margin(freqs, integrator_loop(freqs, 100e6, pole))
+        assert crossover == pytest.approx(100e6, rel=2e-3)
+        assert found == pytest.approx(margin, abs=0.3)
+    print("loop: 100 MHz crossover, 71.6 and 45 deg margins")
+
+
+def test_loop_that_never_crosses_fails():
+    freqs = np.logspace(3, 8, 101)
+    with pytest.raises(WaveformError, match="never falls"):
+        loop_margin(freqs, integrator_loop(freqs, 1e9, 1e10))
+    print("loop: no crossover refused")
+
+
+def test_bandwidth_of_one_pole():
+    freqs = np.logspace(3, 11, 321)
+    for corner in (200e6, 400e6):
+        response = 1 / (1 + 1j * freqs / corner)
+        assert bandwidth(freqs, response) == pytest.approx(corner, rel=5e-3)
+    print("closed loop: 200 and 400 MHz corners found")
+
+
+def test_fit_of_a_known_response():
+    freqs = np.logspace(3, 9.3, 200)
+    s = 2j * np.pi * freqs
+    zero, poles = -2 * np.pi * 8e6, [-2 * np.pi * 7e6, -2 * np.pi * 400e6]
+    response = (1 - s / zero) / ((1 - s / poles[0]) * (1 - s / poles[1]))
+    zeros, found, error = fit_response(freqs, response, 2, 1)
+    assert error < 1e-6
+    assert zeros.real == pytest.approx([zero], rel=1e-4)
+    assert sorted(found.real, reverse=True) == pytest.approx(poles, rel=1e-4)
+    print("fit: 8 MHz doublet and 400 MHz pole recovered")
+
+
+# Divider
+
+def test_divider_counts_in_both_orders():
+    clock = np.arange(0.0, 100e-9, 0.3125e-9)
+    assert divider_counts(clock, clock[[2, 10, 18, 26]] + 1e-12) == [8, 8, 8]
+    assert divider_counts(clock, clock[[2, 9, 17, 23]] + 1e-12) == [7, 8, 6]
+    with pytest.raises(WaveformError):
+        divider_counts(clock, clock[[2]])
+    with pytest.raises(WaveformError):
+        divider_counts(clock[5:], clock[[2, 10]])
+    print("divider: counts of 8, then 7, 8, 6, and short inputs refused")
+
+
+def test_read_an_ac_table(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text(" frequency  re  im\n 1e3 1.0 0.0\n 1e4 0.9 -0.1\n 1e5 0.5 -0.5\n")
+    data = read_wrdata(path, ["re", "im"], axis="frequency")
+    assert list(data["frequency"]) == [1e3, 1e4, 1e5]
+    with pytest.raises(WaveformError, match="no 'time' column"):
+        read_wrdata(path)
+    print("read: .ac table read by its frequency column")

@@ -1,0 +1,100 @@
+"""Block bench at one corner"""
+
+import argparse
+import os
+import resource
+import sys
+from pathlib import Path
+
+from riolock import blocks, measure, sim
+from riolock.params import ParameterError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+FORMATS = {
+    "span_low_v": ".4f", "span_high_v": ".4f", "pump_mismatch_pct": ".2f",
+    "icp_up_ua_10": ".2f", "icp_up_ua_50": ".2f", "icp_up_ua_90": ".2f",
+    "icp_dn_ua_10": ".2f", "icp_dn_ua_50": ".2f", "icp_dn_ua_90": ".2f",
+    "band_low_ghz": ".4f", "band_high_ghz": ".4f", "band_overlap_pct": ".1f", "tune_check_pct": ".3f",
+    "reg_pm_deg": ".1f", "reg_bw_mhz": ".1f", "reg_step_unsettled_pct": ".2f",
+    "supply_sens_pct": ".4f", "supply_step_pct": ".4f", "supply_step_model_pct": ".4f",
+    "pfd_reset_ps": ".1f", "pfd_gain_up_ua": ".2f", "pfd_gain_dn_ua": ".2f",
+    "divider_wrong_counts": "d", "divider_max_ghz": ".3f", "cold_start_ns": ".1f",
+}
+
+
+def say(text):
+    print(f"blocks: {text}", flush=True)
+
+
+def cpu_seconds():
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
+def setup(corner=None):
+    """Work folder, corner, supply, header and leaf-cell netlist, from signoff or built here."""
+    corner = corner or os.environ.get("SIGNOFF_CORNER", "tt")
+    if os.environ.get("SIGNOFF_DIR"):
+        work = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    else:
+        work = ROOT / "build" / "blocks" / corner
+        header = sim.header(corner)
+        netlist = "\n".join(p.read_text() for p in sorted((ROOT / "build" / "spice").glob("*.spice")))
+    vdd = float(os.environ.get("SIGNOFF_VDD", sim.corners()[corner]["vdd"]))
+    return corner, work, header, netlist, vdd
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="corner when run outside signoff (default tt)")
+    args = parser.parse_args(argv)
+
+    corner, work, header, netlist, vdd = setup(args.corner)
+    say(f"corner {corner}, vdd {vdd} V, folder {work}")
+    try:
+        result = blocks.measure_blocks(work, header, netlist, vdd, say)
+        blocks.finish_blocks(result, work, header, netlist, say)
+    except (blocks.BlockError, measure.WaveformError, RuntimeError) as error:
+        print(f"blocks: error: {error}", file=sys.stderr)
+        print(f"cpu_s = {cpu_seconds():.0f}")
+        return 1
+
+    # Block figures
+    figures = result["figures"]
+    for name, form in FORMATS.items():
+        print(f"{name} = {figures[name]:{form}}")
+    for name, seconds in blocks.LEDGER:
+        say(f"cpu: {name} {seconds:.1f} s")
+
+    # Model from these figures alone
+    try:
+        params = blocks.fit_params(result, corner)
+        (work / "params.toml").write_text(params.to_toml())
+        say(f"model parameters written to {work / 'params.toml'}")
+        from riolock import logic_run, model
+        loop = model.loop_figures(params)
+        for point in loop.get("points", []):
+            say("model: " + ", ".join(f"{key} {value:.4g}" if isinstance(value, float) else f"{key} {value}"
+                                      for key, value in point.items()))
+        print(f"pll_bw_min_mhz = {loop['bw_min_mhz']:.2f}")
+        print(f"pll_bw_max_mhz = {loop['bw_max_mhz']:.2f}")
+        print(f"pll_pm_deg = {loop['pm_min_deg']:.1f}")
+        locks = logic_run.lock_times(work / "params.toml", work / "logic")
+        say("lock: " + ", ".join(f"N = {n} in {seconds * 1e6:.2f} us" for n, seconds in sorted(locks.items())))
+        print(f"lock_time_us = {max(locks.values()) * 1e6:.3f}")
+    except (ParameterError, RuntimeError, ImportError) as error:
+        print(f"blocks: error: {error}", file=sys.stderr)
+        print(f"cpu_s = {cpu_seconds():.0f}")
+        return 1
+    print(f"cpu_s = {cpu_seconds():.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

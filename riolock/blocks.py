@@ -1,0 +1,1137 @@
+"""Block measurements on transistors"""
+
+import math
+import re
+import resource
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import CubicHermiteSpline
+
+from riolock import measure, sim
+from riolock.params import Params
+
+ROOT = Path(__file__).resolve().parent.parent
+FREF = 400e6
+SPAN_POINTS = (0.1, 0.5, 0.9)
+REGULATOR_BANDS = (0, 3, 7)
+BANDS = 8
+
+# Ring runs read the frequency at vreg +- PAIR, so that one pair gives Sv and the conductance.
+PAIR = 3e-3
+SUPPLY_STEP = 0.01
+REG_STEP = 10e-3
+REG_WATCH = 100e-9
+
+# Maximum time step of each ring deck, as a fraction of the ring period and never under the
+# 1 ps of the reference runs (doc/step_size.md). A slow ring can stop with "timestep too small"
+# at its band switches (xring.sw0) at 4 ps and above, so no step exceeds 3 ps, and a run that
+# stops all the same runs again at half the step.
+STEP_FRACTION = {"ring": 1 / 200, "regulated": 1 / 200, "divider": 1 / 200}
+STEP_FLOOR = 1e-12
+STEP_LIMIT = 3e-12
+RING_OPTIONS = ".option method=trap rshunt=1e9"
+
+# CPU seconds of every ngspice run, in order
+LEDGER = []
+
+
+class BlockError(RuntimeError):
+    """A block run that failed or could not be measured."""
+
+
+# Work folder and runs
+
+class Workspace:
+    """A work folder holding the corner's header and every cell a block deck needs."""
+
+    def __init__(self, folder, header, netlist, vdd=None):
+        self.folder = Path(folder)
+        above = "\n".join((ROOT / "spice" / name).read_text() for name in ("divider.sp", "riolock.sp"))
+        sim.prepare(self.folder, header, "\n".join([netlist, above, sim.kit_cells()]))
+        self.netlist = netlist
+        self.vdd = float(vdd) if vdd else header_vdd(header)
+
+    def run(self, name, text):
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(text)
+        before = _child_cpu()
+        try:
+            return sim.run_ngspice(deck.name, self.folder)
+        finally:
+            LEDGER.append((name, _child_cpu() - before))
+
+    def run_stepped(self, name, deck, step):
+        """Run a deck at its step, halving the step down to 1 ps while the kit stops it."""
+        while True:
+            try:
+                return self.run(name, deck(step))
+            except RuntimeError as error:
+                text = str(error).lower()
+                if "timestep too small" not in text or "operating point" in text or step <= 1e-12:
+                    raise
+                step = max(step / 2, 1e-12)
+
+    def table(self, name, names=None, axis="time"):
+        return measure.read_wrdata(self.folder / name, names, axis)
+
+
+def ring_step(deck, period):
+    return min(max(period * STEP_FRACTION[deck], STEP_FLOOR), STEP_LIMIT)
+
+
+def _child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def header_vdd(header):
+    found = re.search(r"^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)", header, re.M | re.I)
+    if not found:
+        raise BlockError("the header sets no vdd parameter")
+    return float(found.group(1))
+
+
+def subckt_nodes(netlist, cell):
+    """Inner nodes of a leaf cell, ports excluded, read from the netlist."""
+    found = re.search(rf"^\.subckt\s+{cell}\s+(.*?)$(.*?)^\.ends", netlist, re.S | re.M | re.I)
+    if not found:
+        raise BlockError(f"no subcircuit {cell} in the netlist")
+    ports = set(found.group(1).split())
+    nodes = set()
+    for line in found.group(2).splitlines():
+        fields = line.split()
+        if not fields or fields[0][0] in "*.+":
+            continue
+        count = {"N": 4, "M": 4, "R": 2, "C": 2}.get(fields[0][0].upper(), 0)
+        nodes.update(net for net in fields[1:1 + count] if "=" not in net)
+    return sorted(nodes - ports - {"0"})
+
+
+def _printed(log, names):
+    """Values of 'name = number' lines in an ngspice log."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log, re.M | re.I)
+        if not found:
+            raise BlockError(f"ngspice printed no value for {name}")
+        values[name] = float(found[-1])
+    return values
+
+
+def _band_sources(band):
+    return "\n".join(f"vband{bit} band{bit} 0 {'{vdd}' if band >> bit & 1 else 0}" for bit in range(3))
+
+
+def _control(body):
+    return f""".control
+set wr_singlescale
+set wr_vecnames
+{body}
+.endc
+.end
+"""
+
+
+# Charge pump
+
+def pump_sweep(folder, header, netlist, vdd=None):
+    """Up and down currents over vctrl, each with its own side held on, and the bias outputs."""
+    space = Workspace(folder, header, netlist, vdd)
+    top = space.vdd - 0.05
+    deck = f"""* riolock pump currents over vctrl
+.include header.spice
+.include cells.spice
+vdd vdd 0 {{vdd}}
+ven enable 0 {{vdd}}
+xbias enable ibias_reg ibias_buf vref_cp vmid vlow vhigh vdd 0 bias
+nreg ibias_reg ibias_reg 0 0 nmos_lvt l=20n nfin=4
+nbuf ibias_buf ibias_buf 0 0 nmos_lvt l=20n nfin=4
+vlo lo 0 0
+vhi hi 0 {{vdd}}
+xhold 0 vdd hi hold INVx2_ASAP7_75t_L
+xon 0 vdd lo on INVx2_ASAP7_75t_L
+xoff 0 vdd hi off INVx2_ASAP7_75t_L
+xup on off off on hold enable vref_cp vmid cup vdd 0 charge_pump
+xdn off on on off hold enable vref_cp vmid cdn vdd 0 charge_pump
+vctrl vc 0 0.4
+vmup cup vc 0
+vmdn cdn vc 0
+.option method=trap
+""" + _control(f"""dc vctrl 0.05 {top:.3f} 2m
+let up = i(vmup)
+let down = -i(vmdn)
+let mid = v(vmid)
+let low = v(vlow)
+let high = v(vhigh)
+wrdata pump.txt v(vc) up down mid low high""")
+    space.run("pump", deck)
+    data = space.table("pump.txt", ["v(vc)", "up", "down", "mid", "low", "high"], axis="v-sweep")
+    return {"vctrl": data["v(vc)"], "up": data["up"], "down": data["down"],
+            "vmid": float(np.median(data["mid"])), "vlow": float(np.median(data["low"])),
+            "vhigh": float(np.median(data["high"]))}
+
+
+def pump_law(sweep, side):
+    """Tracking law of one pump current, I = g (vctrl - v0), fitted over the monitor window."""
+    volts = sweep["vctrl"]
+    inside = (volts >= sweep["vlow"]) & (volts <= sweep["vhigh"])
+    if inside.sum() < 3:
+        raise BlockError(f"{inside.sum()} sweep points between vlow and vhigh, need 3")
+    slope, offset = np.polyfit(volts[inside], sweep[side][inside], 1)
+    return slope * volts + offset
+
+
+def pump_span(sweep, tolerance=0.1):
+    """Span around vmid over which each pump current stays within tolerance of its own law.
+
+    The law is a line fitted between vlow and vhigh, so a fixed current has a flat law and a
+    current that tracks the ring's gain has a sloped one.
+    """
+    volts = sweep["vctrl"]
+    good = np.ones(volts.size, dtype=bool)
+    for side in ("up", "down"):
+        law = pump_law(sweep, side)
+        if not np.interp(sweep["vmid"], volts, law) > 0:
+            raise BlockError(f"the pump's {side} current has no positive law at vmid")
+        good &= (law > 0) & (np.abs(sweep[side] / np.where(law > 0, law, 1) - 1) <= tolerance)
+    return measure.span_around(volts, good, sweep["vmid"])
+
+
+def pump_at(sweep, vctrl):
+    return (float(np.interp(vctrl, sweep["vctrl"], sweep["up"])),
+            float(np.interp(vctrl, sweep["vctrl"], sweep["down"])))
+
+
+# Loop filter
+
+def loop_filter(folder, header, netlist, vdd=None):
+    """R, C1 and C2 of the filter, read from its impedance far below and far above the zero."""
+    space = Workspace(folder, header, netlist, vdd)
+    deck = """* riolock loop filter impedance
+.include header.spice
+.include cells.spice
+iin 0 vctrl dc 0 ac 1
+rdc vctrl 0 1e15
+xfilter vctrl 0 loop_filter
+""" + _control("""ac dec 4 1 1e13
+let zr = real(v(vctrl))
+let zi = imag(v(vctrl))
+wrdata filter.txt zr zi""")
+    space.run("filter", deck)
+    data = space.table("filter.txt", ["zr", "zi"], axis="frequency")
+    omega = 2 * np.pi * data["frequency"]
+    impedance = data["zr"] + 1j * data["zi"]
+    total = -1 / (omega[0] * impedance[0].imag)
+    admittance = 1 / impedance[-1]
+    c2 = admittance.imag / omega[-1]
+    r = 1 / admittance.real
+    return {"r": float(r), "c1": float(total - c2), "c2": float(c2)}
+
+
+# Ring on an ideal vreg
+
+@dataclass
+class RingRun:
+    """One ring run through up to three levels: vreg low, vreg high, then vdd raised."""
+
+    band: int
+    vreg: float
+    supply: bool = False
+    period: float = None
+    frequency: list = field(default_factory=list)
+    current: list = field(default_factory=list)
+
+    @property
+    def levels(self):
+        return [self.vreg - PAIR, self.vreg + PAIR] + ([self.vreg + PAIR] if self.supply else [])
+
+
+def _ring_window(time, signal, threshold, start, stop, skip):
+    rising = measure.edges(time, signal, threshold)
+    rising = rising[(rising > start) & (rising < stop)][skip:]
+    if rising.size < 5:
+        raise BlockError(f"{rising.size} ring edges in [{start:.4g}, {stop:.4g}] s "
+                         f"after {skip} skipped, need 5")
+    periods = np.diff(rising)
+    half = periods.size // 2
+    drift = periods[half:].mean() / periods[:half].mean() - 1
+    if abs(drift) > 2e-4:
+        raise BlockError(f"ring period still moving by {drift * 100:.3f} % across the window")
+    return rising
+
+
+def ring_probe(space, name, band, vreg, step=3e-12):
+    """Rough period of a ring from a short run, to set a full run's step and length."""
+    for stop in (2.5e-9, 8e-9, 25e-9):
+
+        def deck(step):
+            return f"""* riolock ring period probe
+.include header.spice
+.include cells.spice
+vdd vdd 0 {{vdd}}
+vvreg vreg 0 {vreg:.5f}
+{_band_sources(band)}
+xring vreg band0 band1 band2 ring_out vdd 0 ring
+xshift ring_out vreg clk vdd 0 level_shifter
+cload clk 0 {{5f * c_scale}}
+xnext 0 vdd clk clk_next INVx2_ASAP7_75t_L
+.ic v(xring.n1)=0
+{RING_OPTIONS}
+""" + _control(f"""save v(ring_out)
+tran {step:.4e} {stop:.4e} 0 {step:.4e}
+wrdata {name}.txt v(ring_out)""")
+
+        space.run_stepped(name, deck, step)
+        wave = space.table(f"{name}.txt", ["v(ring_out)"])
+        rising = measure.edges(wave["time"], wave["v(ring_out)"], vreg / 2)[1:]
+        if rising.size >= 3:
+            return float(np.median(np.diff(rising)))
+    raise BlockError(f"band {band} at vreg {vreg:.4f} V: {rising.size + 1} ring edges in "
+                     f"{stop * 1e9:.0f} ns, too slow to measure")
+
+
+def ring_times(run):
+    """Level changes and stop time of a ring run."""
+    first = 0.3e-9 + 10 * run.period
+    later = 6 * run.period
+    changes = [first + index * later for index in range(len(run.levels) - 1)]
+    return changes, first + later * (len(run.levels) - 1)
+
+
+def ring_runs(folder, header, netlist, runs, name="ring", vdd=None, retry_short=True):
+    """Frequency and average vreg current at each level of each run (ring and shifter on an ideal vreg).
+
+    Each run starts at vreg - PAIR, steps to vreg + PAIR, and may then raise vdd by SUPPLY_STEP.
+    A run whose period estimate was too long or too short for its windows and step runs once more
+    with the period it measured.
+    """
+    space = Workspace(folder, header, netlist, vdd)
+    for index, run in enumerate(runs):
+        if run.period is None:
+            run.period = ring_probe(space, f"{name}_{index}_probe", run.band, run.vreg - PAIR)
+        changes, stop = ring_times(run)
+
+        def deck(step):
+            return f"""* riolock ring and level shifter on an ideal vreg
+.include header.spice
+.include cells.spice
+.param code={run.band}
+vdd vdd 0 pwl(0 {{vdd}} {changes[-1] if run.supply else 1:.4e} {{vdd}} {(changes[-1] if run.supply else 1) + 20e-12:.4e} {{vdd * {1 + SUPPLY_STEP}}})
+vvreg vreg 0 pwl(0 {run.vreg - PAIR:.5f} {changes[0]:.4e} {run.vreg - PAIR:.5f} {changes[0] + 20e-12:.4e} {run.vreg + PAIR:.5f})
+eband0 band0 0 vdd 0 {{floor(code / 1) - 2 * floor(code / 2)}}
+eband1 band1 0 vdd 0 {{floor(code / 2) - 2 * floor(code / 4)}}
+eband2 band2 0 vdd 0 {{floor(code / 4)}}
+xring vreg band0 band1 band2 ring_out vdd 0 ring
+xshift ring_out vreg clk vdd 0 level_shifter
+cload clk 0 {{5f * c_scale}}
+xnext 0 vdd clk clk_next INVx2_ASAP7_75t_L
+* one ring node held at the operating point, so that the ring starts at once
+.ic v(xring.n1)=0
+{RING_OPTIONS}
+""" + _control(f"""save v(ring_out) i(vvreg)
+tran {step:.4e} {stop:.4e} 0 {step:.4e}
+wrdata {name}_{index}.txt v(ring_out) i(vvreg)""")
+
+        space.run_stepped(f"{name}_{index}", deck, ring_step("ring", run.period))
+
+    retry = []
+    for index, run in enumerate(runs):
+        wave = space.table(f"{name}_{index}.txt", ["v(ring_out)", "i(vvreg)"])
+        estimate = run.period
+        try:
+            _ring_levels(run, wave)
+        except BlockError:
+            if not retry_short:
+                raise
+            rising = measure.edges(wave["time"], wave["v(ring_out)"], (run.vreg - PAIR) / 2)
+            rising = rising[rising < ring_times(run)[0][0]]
+            if rising.size < 4:
+                raise
+            run.period = float(np.median(np.diff(rising[2:])))
+            retry.append(run)
+            continue
+        # A ring much faster than its estimate ran with too long a step, so it runs again.
+        if run.period < 0.87 * estimate and retry_short:
+            retry.append(run)
+    if retry:
+        ring_runs(folder, header, netlist, retry, name + "_again", vdd, retry_short=False)
+    return runs
+
+
+def _ring_levels(run, wave):
+    changes, stop = ring_times(run)
+    bounds = [0.0] + changes + [stop]
+    run.frequency, run.current = [], []
+    for level, vreg in enumerate(run.levels):
+        try:
+            rising = _ring_window(wave["time"], wave["v(ring_out)"], vreg / 2,
+                                  bounds[level], bounds[level + 1], 5 if level == 0 else 1)
+        except (BlockError, measure.WaveformError) as error:
+            raise BlockError(f"band {run.band} at vreg {vreg:.4f} V, level {level}: {error}") from None
+        run.frequency.append((rising.size - 1) / (rising[-1] - rising[0]))
+        run.current.append(-measure.average(wave["time"], wave["i(vvreg)"], rising[0], rising[-1]))
+    run.period = 1 / run.frequency[0]
+
+
+@dataclass
+class Tuning:
+    """Ring frequency, current and their slopes per band, against vreg, from run pairs."""
+
+    vdd: float
+    points: dict = field(default_factory=dict)
+
+    def add(self, run):
+        low, high = run.frequency[:2]
+        row = {
+            "vreg": run.vreg,
+            "logf": (math.log(low) + math.log(high)) / 2,
+            "sv": (math.log(high) - math.log(low)) / (2 * PAIR),
+            "current": (run.current[0] + run.current[1]) / 2,
+            "conductance": (run.current[1] - run.current[0]) / (2 * PAIR),
+        }
+        if run.supply:
+            row["svdd"] = math.log(run.frequency[2] / high) / (self.vdd * SUPPLY_STEP)
+        self.points.setdefault(run.band, []).append(row)
+
+    def curve(self, band):
+        rows = sorted(self.points[band], key=lambda row: row["vreg"])
+        volts = [row["vreg"] for row in rows]
+        return CubicHermiteSpline(volts, [row["logf"] for row in rows], [row["sv"] for row in rows])
+
+    def frequency(self, band, vreg):
+        return float(np.exp(self.curve(band)(vreg)))
+
+    def sv(self, band, vreg):
+        return float(self.curve(band).derivative()(vreg))
+
+    def row(self, band, vreg):
+        rows = self.points[band]
+        return min(rows, key=lambda row: abs(row["vreg"] - vreg))
+
+
+# Regulator on a ring stand-in
+
+def standins(folder, header, netlist, targets, vdd=None):
+    """Diode-connected kit devices with the running ring's current and conductance.
+
+    Each target is (vreg, current, conductance). A pair of one-fin devices 2 mV apart finds the
+    source voltage that gives the ratio g/I, then the fin count scales the current.
+    """
+    space = Workspace(folder, header, netlist, vdd)
+    levels = sorted({round(target[0], 5) for target in targets})
+    devices = []
+    for index, level in enumerate(levels):
+        devices.append(f"nfa{index} fa{index} fa{index} sfit 0 nmos_lvt l=20n nfin=1\n"
+                       f"vfa{index} fa{index} 0 {level + 2e-3:.5f}\n"
+                       f"nfb{index} fb{index} fb{index} sfit 0 nmos_lvt l=20n nfin=1\n"
+                       f"vfb{index} fb{index} 0 {level - 2e-3:.5f}")
+    columns = " ".join(f"ia{i} ib{i}" for i in range(len(levels)))
+    lets = "\n".join(f"let ia{i} = -i(vfa{i})\nlet ib{i} = -i(vfb{i})" for i in range(len(levels)))
+    deck = f"""* riolock ring stand-in fit
+.include header.spice
+.include cells.spice
+{chr(10).join(devices)}
+vsfit sfit 0 0
+""" + _control(f"dc vsfit -0.8 0.3 1m\n{lets}\nwrdata standin.txt {columns}")
+    space.run("standin", deck)
+    data = space.table("standin.txt", axis="v-sweep")
+    source = data["v-sweep"]
+
+    fits = []
+    for vreg, current, conductance in targets:
+        index = levels.index(round(vreg, 5))
+        upper, lower = data[f"ia{index}"], data[f"ib{index}"]
+        middle = (upper + lower) / 2
+        ratio = (upper - lower) / 4e-3 / np.maximum(middle, 1e-30)
+        target = conductance / current
+        usable = middle > 1e-9
+        side = np.sign(ratio - target)
+        crossing = np.flatnonzero(usable[:-1] & usable[1:] & (side[:-1] != side[1:]))
+        if crossing.size == 0:
+            raise BlockError(f"no stand-in gives g/I = {target:.2f} /V at vreg {vreg:.3f} V")
+        k = crossing[0]
+        fraction = (target - ratio[k]) / (ratio[k + 1] - ratio[k])
+        level = source[k] + fraction * (source[k + 1] - source[k])
+        per_fin = middle[k] + fraction * (middle[k + 1] - middle[k])
+        fits.append((float(level), float(current / per_fin)))
+    return fits
+
+
+@dataclass
+class RegulatorCase:
+    name: str
+    vctrl: float
+    source: float
+    fins: float
+    ac: bool = False
+    sweep: tuple = None
+    vreg: float = 0.0
+    nodes: dict = field(default_factory=dict)
+    loop: tuple = None
+    closed: tuple = None
+    supply: tuple = None
+    tracking: tuple = None
+
+
+def regulator(folder, header, netlist, cases, vdd=None):
+    """Operating point, loop gain, closed loop and supply rejection on a stand-in load."""
+    space = Workspace(folder, header, netlist, vdd)
+    inner = subckt_nodes(netlist, "regulator")
+    probes = ["v(vreg)"] + [f"v(xreg.{node})" for node in inner]
+    body = ["let rsense = @r.xreg.rsense[resistance]"]
+    for case in cases:
+        body.append(f"alterparam vset={case.vctrl:.5f}\nalterparam vload={case.source:.5f}\n"
+                    f"alterparam nload={case.fins:.4f}\nreset\nop\nprint {' '.join(probes)}")
+        if case.ac:
+            body.append(f"""alter r.xreg.rsense = 1e12
+alter cinject = 1
+alter vinject ac = 1
+ac dec 20 1e3 1e11
+let loop = -v(vreg) / v(xreg.vsense)
+let re = real(loop)
+let im = imag(loop)
+wrdata {case.name}_loop.txt re im
+alter r.xreg.rsense = rsense
+alter cinject = 1e-18
+alter vinject ac = 0
+alter vctrl ac = 1
+ac dec 20 1e3 1e11
+let re = real(v(vreg))
+let im = imag(v(vreg))
+wrdata {case.name}_closed.txt re im
+alter vctrl ac = 0
+alter vdd ac = 1
+ac dec 20 1e3 1e9
+let re = real(v(vreg))
+let im = imag(v(vreg))
+wrdata {case.name}_supply.txt re im
+alter vdd ac = 0""")
+        if case.sweep:
+            body.append(f"dc vctrl {case.sweep[0]:.4f} {case.sweep[1]:.4f} 2m\n"
+                        f"wrdata {case.name}_track.txt v(vreg)")
+        body.append("destroy all")
+    deck = f"""* riolock regulator on a ring stand-in
+.include header.spice
+.include cells.spice
+.param vset=0.40 nload=10 vload=0
+vdd vdd 0 dc {{vdd}} ac 0
+ven enable 0 {{vdd}}
+xbias enable ibias_reg ibias_buf vref_cp vmid vlow vhigh vdd 0 bias
+nbuf ibias_buf ibias_buf 0 0 nmos_lvt l=20n nfin=4
+vctrl vctrl 0 dc {{vset}} ac 0
+xreg vctrl vreg enable ibias_reg vdd 0 regulator
+nload vreg vreg sload 0 nmos_lvt l=20n nfin={{nload}}
+vsload sload 0 {{vload}}
+* loop break at the sense input, opened by raising the regulator's sense resistor
+rbreak vreg xreg.vsense 1e8
+cinject inject xreg.vsense 1e-18
+vinject inject 0 dc 0 ac 0
+.option method=trap rshunt=1e12
+""" + _control("\n".join(body))
+    log = space.run("regulator", deck)
+
+    # Split the log at each operating point
+    chunks = re.split(r"^\s*v\(vreg\)\s*=", log, flags=re.M | re.I)[1:]
+    if len(chunks) != len(cases):
+        raise BlockError(f"regulator: {len(chunks)} operating points printed for {len(cases)} cases")
+    for case, chunk in zip(cases, chunks):
+        values = _printed("v(vreg) =" + chunk, probes)
+        case.vreg = values["v(vreg)"]
+        case.nodes = {probe[2:-1]: value for probe, value in values.items()}
+        if case.ac:
+            for kind in ("loop", "closed", "supply"):
+                data = space.table(f"{case.name}_{kind}.txt", ["re", "im"], axis="frequency")
+                setattr(case, kind, (data["frequency"], data["re"] + 1j * data["im"]))
+        if case.sweep:
+            data = space.table(f"{case.name}_track.txt", ["v(vreg)"], axis="v-sweep")
+            case.tracking = (data["v-sweep"], data["v(vreg)"])
+    return cases
+
+
+# Regulator and ring together
+
+def regulated_ring(folder, header, netlist, name, band, vctrl, nodes, stop, period,
+                   vctrl_step=None, supply_step=None, vdd=None):
+    """Regulator, ring and level shifter from a settled operating point, with one step."""
+    space = Workspace(folder, header, netlist, vdd)
+    if vctrl_step:
+        at, size = vctrl_step
+        control = f"pwl(0 {vctrl:.5f} {at:.4e} {vctrl:.5f} {at + 20e-12:.4e} {vctrl + size:.5f})"
+    else:
+        control = f"{vctrl:.5f}"
+    if supply_step:
+        at, size = supply_step
+        supply = (f"pwl(0 {{vdd}} {at:.4e} {{vdd}} {at + 20e-12:.4e} {{vdd * {1 + size:.5f}}})")
+    else:
+        supply = "{vdd}"
+    held = " ".join(f"v({node})={value:.5f}" for node, value in sorted(nodes.items()))
+
+    def deck(step):
+        return f"""* riolock regulator, ring and level shifter
+.include header.spice
+.include cells.spice
+vdd vdd 0 {supply}
+ven enable 0 {{vdd}}
+{_band_sources(band)}
+xbias enable ibias_reg ibias_buf vref_cp vmid vlow vhigh vdd 0 bias
+nbuf ibias_buf ibias_buf 0 0 nmos_lvt l=20n nfin=4
+vctrl vctrl 0 {control}
+xreg vctrl vreg enable ibias_reg vdd 0 regulator
+xring vreg band0 band1 band2 ring_out vdd 0 ring
+xshift ring_out vreg clk vdd 0 level_shifter
+cload clk 0 {{5f * c_scale}}
+xnext 0 vdd clk clk_next INVx2_ASAP7_75t_L
+* regulator held at its operating point on the ring's stand-in, so that it starts settled
+.ic v(xring.n1)=0 {held}
+{RING_OPTIONS}
+""" + _control(f"""save v(ring_out) v(vreg) v(vdd)
+tran {step:.4e} {stop:.4e} 0 {step:.4e}
+wrdata {name}.txt v(ring_out) v(vreg) v(vdd)""")
+
+    space.run_stepped(name, deck, ring_step("regulated", period))
+    return space.table(f"{name}.txt", ["v(ring_out)", "v(vreg)", "v(vdd)"])
+
+
+def cycle_average(time, signal, edges_at):
+    """Signal averaged over each ring period, at the period's midpoint."""
+    middles, values = [], []
+    for start, stop in zip(edges_at[:-1], edges_at[1:]):
+        middles.append((start + stop) / 2)
+        values.append(measure.average(time, signal, start, stop))
+    return np.array(middles), np.array(values)
+
+
+# Phase detector and pump
+
+def pfd_pump(folder, header, netlist, vctrl, lags=(0.0, 10e-12, -10e-12), flags=(40e-12, 70e-12), vdd=None):
+    """PFD cases with kit-inverter edges: with the pump into vctrl held by a source at each lag,
+    and the detector alone at each of the flag lags, for the wide threshold."""
+    space = Workspace(folder, header, netlist, vdd)
+    tref = 1 / FREF
+    cases = [(lag, True) for lag in lags] + [(lag, False) for lag in flags]
+    instances, ics, probes = [], [], []
+    for index, (lag, pump) in enumerate(cases):
+        kind = "pfd_pump" if pump else "pfd_alone"
+        instances.append(f"xcase{index} vdd enable vref_cp vmid vctrl up{index} dn{index} wide{index} "
+                         f"{kind} lag={lag:.4e}")
+        ics.append(f"v(xcase{index}.xpfd.q_b_up)={{vdd}} v(xcase{index}.xpfd.q_b_dn)={{vdd}}")
+        probes += [f"v(up{index})", f"v(dn{index})", f"v(wide{index})"]
+        if pump:
+            probes.append(f"i(v.xcase{index}.vout)")
+    drive = f"""vref ref_src 0 pulse(0 {{vdd}} 1n 20p 20p {tref / 2 - 20e-12:.4e} {tref:.4e})
+vdiv div_src 0 pulse(0 {{vdd}} {{1n + lag}} 20p 20p {tref / 2 - 20e-12:.4e} {tref:.4e})
+xref 0 vdd ref_src ref INVx2_ASAP7_75t_L
+xdiv 0 vdd div_src div INVx2_ASAP7_75t_L
+xpfd ref div up up_b dn dn_b wide vdd 0 pfd
+xwide 0 vdd wide wide_b INVx2_ASAP7_75t_L"""
+
+    # The first reference edge reaches the PFD at 1 ns + Tref/2, since the drivers invert the sources
+    edge = 1e-9 + tref / 2
+    stop = edge + 0.7 * tref
+    deck = f"""* riolock phase detector and pump gain
+.include header.spice
+.include cells.spice
+.subckt pfd_pump vdd enable vref_cp vmid vctrl up dn wide params: lag=0
+{drive}
+vhold hold 0 0
+xpump up up_b dn dn_b hold enable vref_cp vmid out vdd 0 charge_pump
+vout out vctrl 0
+.ends
+.subckt pfd_alone vdd enable vref_cp vmid vctrl up dn wide params: lag=0
+{drive}
+cup up 0 {{1f * c_scale}}
+cdn dn 0 {{1f * c_scale}}
+.ends
+vdd vdd 0 {{vdd}}
+ven enable 0 {{vdd}}
+xbias enable ibias_reg ibias_buf vref_cp vmid vlow vhigh vdd 0 bias
+nreg ibias_reg ibias_reg 0 0 nmos_lvt l=20n nfin=4
+nbuf ibias_buf ibias_buf 0 0 nmos_lvt l=20n nfin=4
+vctrl vctrl 0 {vctrl:.5f}
+{chr(10).join(instances)}
+* The detector's dynamic nodes have no DC value, so both flip-flops start reset.
+.ic {' '.join(ics)}
+.option method=trap rshunt=1e9
+""" + _control(f"""save {' '.join(probes)}
+tran 2p {stop:.4e} 0 2p
+wrdata pfd.txt {' '.join(probes)}""")
+    space.run("pfd", deck)
+    wave = space.table("pfd.txt", probes)
+    time = wave["time"]
+    half = space.vdd / 2
+
+    # Pulse widths, charge and wide flag at the first reference edge
+    start, stop_window = edge - 0.4 * tref, stop
+    results = []
+    for index, (lag, pump) in enumerate(cases):
+        widths = {}
+        for side in ("up", "dn"):
+            rises = measure.edges(time, wave[f"v({side}{index})"], half)
+            falls = measure.edges(time, wave[f"v({side}{index})"], half, rising=False)
+            rises = rises[(rises > start) & (rises < stop_window)]
+            if rises.size != 1:
+                raise BlockError(f"pfd lag {lag * 1e12:.0f} ps: {rises.size} {side} pulses in one cycle")
+            later = falls[falls > rises[0]]
+            if later.size == 0:
+                raise BlockError(f"pfd lag {lag * 1e12:.0f} ps: the {side} pulse never ends")
+            widths[side] = later[0] - rises[0]
+        charge = None
+        if pump:
+            charge = measure.average(time, wave[f"i(v.xcase{index}.vout)"], start, stop_window) \
+                * (stop_window - start)
+        wide = measure.average(time, wave[f"v(wide{index})"], edge + 0.3 * tref, stop_window) / space.vdd
+        results.append({"lag": lag, "up": widths["up"], "dn": widths["dn"], "charge": charge, "wide": wide})
+    return results
+
+
+# Divider
+
+def divider(folder, header, netlist, runs, vdd=None):
+    """Ring, level shifter and one divider for each swallow count of a run, on one clock."""
+    space = Workspace(folder, header, netlist, vdd)
+    for index, run in enumerate(runs):
+        swallows = run["swallows"]
+        stop = 1e-9 + 5 * (6 + max(swallows)) * run["period"]
+        dividers = "\n".join(
+            f"vswallow0_{s} swallow0_{s} 0 {'{vdd}' if s & 1 else 0}\n"
+            f"vswallow1_{s} swallow1_{s} 0 {'{vdd}' if s >> 1 else 0}\n"
+            f"xdivider{s} clk swallow0_{s} swallow1_{s} div{s} vdd 0 divider\n"
+            f"xload{s} 0 vdd div{s} load{s} INVx2_ASAP7_75t_L" for s in swallows)
+        probes = "v(clk) " + " ".join(f"v(div{s})" for s in swallows)
+
+        def deck(step, ramp=False):
+            # Without an operating point the supplies ramp from zero and the run starts with uic.
+            supply = "pwl(0 0 200p {vdd})" if ramp else "{vdd}"
+            control = f"pwl(0 0 200p {run['vreg']:.5f})" if ramp else f"{run['vreg']:.5f}"
+            return f"""* riolock divider on the ring
+.include header.spice
+.include cells.spice
+vdd vdd 0 {supply}
+vvreg vreg 0 {control}
+{_band_sources(run['band'])}
+xring vreg band0 band1 band2 ring_out vdd 0 ring
+xshift ring_out vreg clk vdd 0 level_shifter
+{dividers}
+{'' if ramp else '.ic v(xring.n1)=0'}
+{RING_OPTIONS}
+""" + _control(f"""save {probes}
+tran {step:.4e} {stop + (2e-9 if ramp else 0):.4e} 0 {step:.4e}{' uic' if ramp else ''}
+wrdata divider_{index}.txt {probes}""")
+
+        # The dividers' dynamic nodes can leave the operating point without a solution (ss).
+        try:
+            space.run_stepped(f"divider_{index}", deck, ring_step("divider", run["period"]))
+        except RuntimeError as error:
+            if "operating point" not in str(error).lower():
+                raise
+            space.run_stepped(f"divider_{index}_ramp", lambda step: deck(step, ramp=True),
+                              ring_step("divider", run["period"]))
+
+        # Count clock edges in each divider period after the first two, which belong to the start-up
+        wave = space.table(f"divider_{index}.txt", probes.split())
+        half = space.vdd / 2
+        clock = measure.edges(wave["time"], wave["v(clk)"], half)
+        run["frequency"] = measure.frequency(clock, clock[3], clock[-1])
+        run["counts"] = {}
+        for swallow in swallows:
+            div = measure.edges(wave["time"], wave[f"v(div{swallow})"], half)
+            run["counts"][swallow] = measure.divider_counts(clock, div[2:]) if div.size > 3 else []
+    return runs
+
+
+# Cold start
+
+def cold_start(folder, header, netlist, source, fins, stop=300e-9, vdd=None):
+    """Bias, pump on hold, filter from 0 V and regulator on the ring stand-in, from enable."""
+    space = Workspace(folder, header, netlist, vdd)
+
+    def deck(step):
+        return f"""* riolock cold start on hold
+.include header.spice
+.include cells.spice
+vdd vdd 0 {{vdd}}
+ven enable 0 pwl(0 0 1n 0 1.02n {{vdd}})
+xbias enable ibias_reg ibias_buf vref_cp vmid vlow vhigh vdd 0 bias
+nbuf ibias_buf ibias_buf 0 0 nmos_lvt l=20n nfin=4
+vhold hold 0 {{vdd}}
+vlo lo 0 0
+vhi hi 0 {{vdd}}
+xpump lo hi lo hi hold enable vref_cp vmid vctrl vdd 0 charge_pump
+xfilter vctrl 0 loop_filter
+xreg vctrl vreg enable ibias_reg vdd 0 regulator
+nload vreg vreg sload 0 nmos_lvt l=20n nfin={fins:.4f}
+vsload sload 0 {source:.5f}
+.ic v(vctrl)=0 v(xfilter.vzero)=0
+.option method=trap rshunt=1e9
+""" + _control(f"""save v(vctrl) v(vreg) v(vmid)
+tran {step:.4e} {stop:.4e} 0 {step:.4e}
+wrdata cold.txt v(vctrl) v(vreg) v(vmid)""")
+
+    space.run_stepped("cold", deck, 20e-12)
+    return space.table("cold.txt", ["v(vctrl)", "v(vreg)", "v(vmid)"])
+
+
+# Whole measurement
+
+def _points(low, high):
+    return [low + fraction * (high - low) for fraction in SPAN_POINTS]
+
+
+def _estimate(tuning_runs, band, point):
+    """Ring period at a band and point, interpolated over the band code from bands 0 and 7."""
+    low = next(run for run in tuning_runs if run.band == 0 and abs(run.vreg - point) < 1e-6)
+    high = next(run for run in tuning_runs if run.band == 7 and abs(run.vreg - point) < 1e-6)
+    return low.period + (high.period - low.period) * band / 7
+
+
+def _tracking_span(cases, centre, tolerance=0.02):
+    low, high = -math.inf, math.inf
+    for case in cases:
+        volts, vreg = case.tracking
+        ends = measure.span_around(volts, np.abs(vreg - volts) <= tolerance, centre)
+        low, high = max(low, ends[0]), min(high, ends[1])
+    return low, high
+
+
+def measure_blocks(folder, header, netlist, vdd=None, say=print):
+    """Control span, tuning and regulator runs of one corner; finish_blocks takes the result on."""
+    folder = Path(folder)
+    vdd = float(vdd) if vdd else header_vdd(header)
+    args = (folder, header, netlist)
+    result = {"vdd": vdd, "figures": {}}
+
+    # Pump compliance
+    sweep = pump_sweep(*args, vdd=vdd)
+    pump_low, pump_high = pump_span(sweep)
+    result["pump"] = sweep
+    say(f"pump: vmid {sweep['vmid']:.4f} V, each current within 10 % of its law from {pump_low:.3f} "
+        f"to {pump_high:.3f} V")
+    result["filter"] = loop_filter(*args, vdd=vdd)
+
+    # Bands 0 and 7 first, for the stand-ins that set the tracking span
+    points = _points(pump_low, pump_high)
+    for attempt in range(2):
+        ends = [RingRun(band, point, supply=True) for band in (0, 7) for point in points]
+        ring_runs(*args, ends, f"ring_ends{attempt}", vdd=vdd)
+        tuning = Tuning(vdd)
+        for run in ends:
+            tuning.add(run)
+        rows = [tuning.row(band, point) for band in (0, 7) for point in points]
+        fits = standins(*args, [(row["vreg"], row["current"], row["conductance"]) for row in rows], vdd=vdd)
+        cases = [RegulatorCase(f"track{index}", sweep["vmid"], *fit, sweep=(0.05, vdd - 0.02))
+                 for index, fit in enumerate(fits)]
+        regulator(*args, cases, vdd=vdd)
+        track_low, track_high = _tracking_span(cases, sweep["vmid"])
+        low, high = max(pump_low, track_low), min(pump_high, track_high)
+        say(f"span: vreg within 20 mV of vctrl from {track_low:.3f} to {track_high:.3f} V, "
+            f"control span {low:.3f} to {high:.3f} V")
+        moved = max(abs(a - b) for a, b in zip(points, _points(low, high)))
+        points = _points(low, high)
+        if moved < 1e-3:
+            break
+    else:
+        raise BlockError("the control span moved again after the ring ran at its new points")
+    result["span"] = (low, high)
+    result["points"] = points
+
+    # Remaining bands
+    middle = [RingRun(band, point, supply=band in REGULATOR_BANDS, period=_estimate(ends, band, point))
+              for band in range(1, 7) for point in points]
+    ring_runs(*args, middle, "ring_bands", vdd=vdd)
+    for run in middle:
+        tuning.add(run)
+    result["tuning"] = tuning
+    say("tuning: " + ", ".join(f"band {band} {tuning.frequency(band, points[1]) / 1e9:.3f}"
+                               for band in range(BANDS)) + " GHz at the middle of the span (ideal vreg)")
+
+    # Regulator at every band and point
+    rows = [(band, point, tuning.row(band, point)) for band in range(BANDS) for point in points]
+    fits = standins(*args, [(row["vreg"], row["current"], row["conductance"]) for _, _, row in rows],
+                    vdd=vdd)
+    cases = []
+    for (band, point, _), fit in zip(rows, fits):
+        cases.append(RegulatorCase(f"reg_b{band}_{int(round((point - low) / (high - low) * 100))}",
+                                   point, *fit, ac=band in REGULATOR_BANDS))
+    # Step where the regulator's margin is least (band 0 at 10 % of the span)
+    step_fit = fits[0]
+    cases.append(RegulatorCase("reg_before_step", points[0] - REG_STEP, *step_fit))
+    regulator(*args, cases, vdd=vdd)
+    result["regulator"] = {(band, index): case for (band, _, _), case, index
+                           in zip(rows, cases, [0, 1, 2] * BANDS)}
+    result["before_step"] = cases[-1]
+    result["standins"] = {(band, index): fit for (band, _, _), fit, index
+                          in zip(rows, fits, [0, 1, 2] * BANDS)}
+    return result
+
+
+def finish_blocks(result, folder, header, netlist, say=print):
+    """Figures from the tuning and regulator runs, then the step, PFD, divider and cold-start runs."""
+    args = (folder, header, netlist)
+    vdd = result["vdd"]
+    figures = result["figures"]
+    low, high = result["span"]
+    points = result["points"]
+    tuning = result["tuning"]
+    regulators = result["regulator"]
+    sweep = result["pump"]
+
+    # Control span and pump
+    figures["span_low_v"] = low
+    figures["span_high_v"] = high
+    inside = (sweep["vctrl"] >= low) & (sweep["vctrl"] <= high)
+    up, down = sweep["up"][inside], sweep["down"][inside]
+    figures["pump_mismatch_pct"] = float(np.max(np.abs(up - down) / ((up + down) / 2)) * 100)
+    for fraction, point in zip(SPAN_POINTS, points):
+        icp_up, icp_down = pump_at(sweep, point)
+        figures[f"icp_up_ua_{int(fraction * 100)}"] = icp_up * 1e6
+        figures[f"icp_dn_ua_{int(fraction * 100)}"] = icp_down * 1e6
+
+    # Tuning through the regulator's static tracking
+    def vreg_at(band, vctrl):
+        offsets = [regulators[(band, index)].vreg - points[index] for index in range(3)]
+        return vctrl + float(np.interp(vctrl, points, offsets))
+
+    def settled_frequency(band, vctrl):
+        return tuning.frequency(band, vreg_at(band, vctrl))
+
+    result["vreg_at"] = vreg_at
+    table_vctrl = [point + offset for point in points for offset in (-PAIR, PAIR)]
+    result["table"] = (table_vctrl, [[settled_frequency(band, v) for v in table_vctrl]
+                                     for band in range(BANDS)])
+    ends = [(settled_frequency(band, points[0]), settled_frequency(band, points[2])) for band in range(BANDS)]
+    figures["band_low_ghz"] = ends[0][0] / 1e9
+    figures["band_high_ghz"] = ends[7][1] / 1e9
+    overlaps = []
+    for band in range(BANDS - 1):
+        widest = max(ends[band][1] - ends[band][0], ends[band + 1][1] - ends[band + 1][0])
+        overlaps.append((ends[band][1] - ends[band + 1][0]) / widest * 100)
+    figures["band_overlap_pct"] = min(overlaps)
+    for band in range(BANDS):
+        say(f"tuning: band {band} {ends[band][0] / 1e9:.3f} to {ends[band][1] / 1e9:.3f} GHz "
+            f"at 10 and 90 % of the span")
+
+    # Regulator loop and closed-loop response
+    margins, widths = [], []
+    for band in REGULATOR_BANDS:
+        for index in range(3):
+            case = regulators[(band, index)]
+            crossover, margin = measure.loop_margin(*case.loop)
+            width = measure.bandwidth(*case.closed)
+            margins.append(margin)
+            widths.append(width)
+            say(f"regulator: band {band} at {SPAN_POINTS[index] * 100:.0f} % (vctrl {case.vctrl:.3f} V, "
+                f"vreg {case.vreg:.4f} V): unity gain {crossover / 1e6:.0f} MHz, margin {margin:.1f} deg, "
+                f"bandwidth {width / 1e6:.0f} MHz")
+    figures["reg_pm_deg"] = min(margins)
+    figures["reg_bw_mhz"] = min(widths) / 1e6
+
+    # The static offset already sits in the tuning table, so the fit is normalised to unity at DC.
+    # Above 1 GHz the response is more than 8 dB down and does not move a 20 MHz loop.
+    freqs, closed = regulators[(3, 1)].closed
+    keep = freqs <= 1e9
+    for poles, zeros in ((2, 1), (2, 0), (3, 1), (3, 2), (4, 2), (4, 3)):
+        found_zeros, found_poles, error = measure.fit_response(freqs[keep], closed[keep] / closed[0],
+                                                               poles, zeros)
+        if error < 1e-3 and (found_poles.real < 0).all():
+            break
+    else:
+        raise BlockError(f"no stable fit of the regulator's closed-loop response (last error {error:.4f})")
+
+    # The model takes zeros in the left half plane only. A right-half-plane zero of the pass
+    # device lies near 8 GHz, so it is mirrored: the magnitude stays, and the phase it would
+    # lose at 20 MHz is under 0.3 deg.
+    mirrored = [z for z in found_zeros if z.real >= 0]
+    found_zeros = np.array([complex(-abs(z.real), z.imag) for z in found_zeros])
+    if mirrored:
+        say("regulator: right-half-plane zero at " + ", ".join(f"{abs(z) / 2 / np.pi / 1e9:.2f} GHz"
+                                                                 for z in mirrored)
+            + " mirrored for the model")
+    result["hreg"] = tuple([float(root.real) if root.imag == 0 else complex(root) for root in roots]
+                           for roots in (found_zeros, found_poles))
+    slowest = 1 / min(abs(pole.real) for pole in found_poles)
+    result["reg_tau"] = slowest
+    say(f"regulator: closed loop fitted with {poles} poles and {zeros} zeros (error {error * 100:.2f} %), "
+        f"slowest time constant {slowest * 1e9:.2f} ns")
+
+    # Supply sensitivity from the .ac rejection and the ring's own sensitivities
+    worst = None
+    for band in REGULATOR_BANDS:
+        for index in range(3):
+            case = regulators[(band, index)]
+            row = tuning.row(band, points[index])
+            freqs, rejection = case.supply
+            keep = freqs <= 100e6
+            sensitivity = (row["sv"] * np.abs(rejection[keep]) + abs(row["svdd"])) * vdd
+            at = int(np.argmax(sensitivity))
+            if worst is None or sensitivity[at] > worst[0]:
+                worst = (float(sensitivity[at]), band, index, float(freqs[keep][at]))
+    figures["supply_sens_pct"] = worst[0]
+    say(f"supply: worst {worst[0]:.3f} %/% at band {worst[1]}, {SPAN_POINTS[worst[2]] * 100:.0f} % "
+        f"of the span, {worst[3] / 1e6:.2f} MHz")
+
+    # Regulator step on the running ring, and the tuning cross-check
+    before = result["before_step"]
+    period = 1 / settled_frequency(0, points[0])
+    start = 3e-9
+    watch = max(REG_WATCH, 5 * slowest + 2e-9)
+    wave = regulated_ring(*args, "reg_step", 0, before.vctrl, before.nodes, start + watch, period,
+                          vctrl_step=(start, REG_STEP), vdd=vdd)
+    rising = measure.edges(wave["time"], wave["v(ring_out)"], points[0] / 2)
+    middles, vreg = cycle_average(wave["time"], wave["v(vreg)"], rising)
+    level_before = vreg[(middles > start - 1.5e-9) & (middles < start)].mean()
+    final = vreg[middles > middles[-1] - 2e-9].mean()
+    late = float(np.interp(start + 10e-9, middles, vreg))
+    figures["reg_step_unsettled_pct"] = abs(late - final) / abs(final - level_before) * 100
+    tail = rising[rising > rising[-1] - 2e-9]
+    measured = (tail.size - 1) / (tail[-1] - tail[0])
+    figures["tune_check_pct"] = (measured / settled_frequency(0, points[0]) - 1) * 100
+    say(f"regulator step: vreg {level_before * 1e3:.2f} to {final * 1e3:.2f} mV, "
+        f"{late * 1e3:.2f} mV 10 ns after the step; band 0 at 10 % runs at {measured / 1e9:.4f} GHz "
+        f"after {watch * 1e9:.0f} ns against {settled_frequency(0, points[0]) / 1e9:.4f} GHz from tuning")
+
+    # Supply step at the worst point
+    band, index = worst[1], worst[2]
+    case = regulators[(band, index)]
+    row = tuning.row(band, points[index])
+    settle = max(5 * slowest, 10e-9)
+    period = 1 / settled_frequency(band, points[index])
+    ahead = 1e-9 + 6 * period
+    wave = regulated_ring(*args, "supply_step", band, case.vctrl, case.nodes, ahead + settle + 6 * period,
+                          period, supply_step=(ahead, SUPPLY_STEP), vdd=vdd)
+    rising = measure.edges(wave["time"], wave["v(ring_out)"], points[index] / 2)
+    rising = rising[rising > 1e-9]
+    shift = measure.period_shift(rising, [ahead], settle)
+    figures["supply_step_pct"] = abs(shift) * 100 / (SUPPLY_STEP * 100)
+    freqs, rejection = case.supply
+    figures["supply_step_model_pct"] = abs(row["sv"] * rejection[0].real + row["svdd"]) * vdd
+    say(f"supply step: period shift {shift * 100:.4f} % for a 1 % step, read {settle * 1e9:.0f} ns after it")
+
+    # Phase detector and pump gain
+    cases = pfd_pump(*args, points[1], vdd=vdd)
+    zero = next(case for case in cases if case["lag"] == 0 and case["charge"] is not None)
+    figures["pfd_reset_ps"] = min(zero["up"], zero["dn"]) * 1e12
+    for case in cases:
+        charge = f", charge {case['charge'] * 1e15:+.3f} fC" if case["charge"] is not None else ""
+        say(f"pfd: lag {case['lag'] * 1e12:+.0f} ps, up {case['up'] * 1e12:.1f} ps, "
+            f"dn {case['dn'] * 1e12:.1f} ps{charge}, wide {case['wide']:.2f} of vdd")
+    for name, lag in (("up", 10e-12), ("dn", -10e-12)):
+        case = next(item for item in cases if item["lag"] == lag and item["charge"] is not None)
+        figures[f"pfd_gain_{name}_ua"] = (case["charge"] - zero["charge"]) / lag * 1e6
+    flagged = [max(case["up"], case["dn"]) for case in cases if case["wide"] > 0.5]
+    clear = [max(case["up"], case["dn"]) for case in cases if case["wide"] <= 0.5]
+    if not flagged or not clear or min(flagged) < max(clear):
+        raise BlockError("the wide flag does not separate the narrow pulses from the wide ones")
+    result["wide_threshold"] = (min(flagged) + max(clear)) / 2
+    result["pfd_reset"] = figures["pfd_reset_ps"] * 1e-12
+
+    # Divider at the lock frequencies and the fastest ring
+    runs = []
+    for swallow, target in enumerate((2.4e9, 2.8e9, 3.2e9)):
+        band = min(range(BANDS), key=lambda b: abs(math.log(settled_frequency(b, points[1]) / target)))
+        runs.append({"band": band, "vreg": _solve_vreg(tuning, band, target), "target": target,
+                     "swallows": [swallow]})
+    fastest = max(range(BANDS), key=lambda b: settled_frequency(b, points[2]))
+    row = tuning.row(fastest, points[2])
+    top_vreg = vreg_at(fastest, high)
+    top = settled_frequency(fastest, points[2]) * math.exp(row["sv"] * (top_vreg - vreg_at(fastest, points[2])))
+    runs.append({"band": fastest, "vreg": top_vreg + math.log(1.01) / row["sv"], "target": top * 1.01,
+                 "swallows": [0, 1, 2]})
+    for run in runs:
+        run["period"] = 1 / run["target"]
+    divider(*args, runs, vdd=vdd)
+    wrong = 0
+    for run in runs:
+        for swallow, counts in run["counts"].items():
+            ratio = 6 + swallow
+            bad = sum(count != ratio for count in counts) + max(0, 2 - len(counts))
+            wrong += bad
+            say(f"divider: {run['frequency'] / 1e9:.3f} GHz (band {run['band']}), N = {ratio}, "
+                f"counts {counts}{'' if not bad else ', wrong'}")
+    for run in runs[:-1]:
+        if abs(run["frequency"] / run["target"] - 1) > 0.02:
+            wrong += 1
+            say(f"divider: the run for {run['target'] / 1e9:.1f} GHz reached {run['frequency'] / 1e9:.3f} GHz, "
+                "outside 2 %, since no band gets there inside the span")
+    if runs[-1]["frequency"] < top:
+        wrong += 1
+        say(f"divider: the fastest run reached {runs[-1]['frequency'] / 1e9:.3f} GHz, "
+            f"short of the ring's {top / 1e9:.3f} GHz")
+    figures["divider_wrong_counts"] = wrong
+    figures["divider_max_ghz"] = runs[-1]["frequency"] / 1e9
+
+    # Cold start on hold
+    source, fins = result["standins"][(3, 1)]
+    for stop in (150e-9, 400e-9):
+        wave = cold_start(*args, source, fins, stop=stop, vdd=vdd)
+        try:
+            result.update(_cold_figures(wave, figures, say))
+            break
+        except BlockError:
+            if stop > 150e-9:
+                raise
+            say(f"cold start: not settled in {stop * 1e9:.0f} ns, running longer")
+    return result
+
+
+def _solve_vreg(tuning, band, target):
+    rows = sorted(tuning.points[band], key=lambda row: row["vreg"])
+    low, high = rows[0]["vreg"] - PAIR, rows[-1]["vreg"] + PAIR
+    for _ in range(60):
+        middle = (low + high) / 2
+        if tuning.frequency(band, middle) < target:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def _cold_figures(wave, figures, say):
+    time = wave["time"]
+    enable = 1e-9
+    tail = time > time[-1] - 20e-9
+    vmid = wave["v(vmid)"][tail].mean()
+    vreg_final = wave["v(vreg)"][tail].mean()
+
+    def last_outside(values, target, tolerance):
+        outside = np.flatnonzero(np.abs(values - target) > tolerance)
+        if outside.size == 0:
+            return time[0]
+        if outside[-1] >= time.size - 1 or time[outside[-1]] > 0.8 * time[-1]:
+            raise BlockError("the cold start has not settled by the end of its run")
+        return time[outside[-1] + 1]
+
+    settled_vctrl = last_outside(wave["v(vctrl)"], vmid, 5e-3)
+    settled_vreg = last_outside(wave["v(vreg)"], vreg_final, 2e-3)
+    bias_up = last_outside(wave["v(vmid)"], vmid, 0.01 * vmid)
+    cold = max(settled_vctrl, settled_vreg) - enable
+    figures["cold_start_ns"] = cold * 1e9
+    enable_time = bias_up - enable
+    hold_tau = (settled_vctrl - enable - enable_time) / math.log(vmid / 5e-3)
+    say(f"cold start: bias up {enable_time * 1e9:.1f} ns, vctrl within 5 mV of vmid "
+        f"{(settled_vctrl - enable) * 1e9:.1f} ns, vreg settled {(settled_vreg - enable) * 1e9:.1f} ns "
+        f"after enable")
+    return {"enable_time": enable_time, "hold_tau": hold_tau, "vmid_cold": vmid}
+
+
+def fit_params(result, corner):
+    """Model parameters of one corner from the block measurements alone."""
+    sweep = result["pump"]
+    low, high = result["span"]
+    table_vctrl, table_freq = result["table"]
+    pump_volts = list(np.linspace(low, high, 9))
+    zeros, poles = result["hreg"]
+    return Params(
+        corner=corner, fref=FREF, vdd=result["vdd"],
+        vmid=sweep["vmid"], vlow=sweep["vlow"], vhigh=sweep["vhigh"],
+        span_low=low, span_high=high,
+        tune_vctrl=list(table_vctrl), tune_freq=[list(row) for row in table_freq],
+        hreg_zeros=zeros, hreg_poles=poles,
+        icp_vctrl=pump_volts,
+        icp_up=[pump_at(sweep, v)[0] for v in pump_volts],
+        icp_dn=[pump_at(sweep, v)[1] for v in pump_volts],
+        pfd_reset=result["pfd_reset"], wide_threshold=result["wide_threshold"],
+        r_ohm=result["filter"]["r"], c1_f=result["filter"]["c1"], c2_f=result["filter"]["c2"],
+        enable_time=result["enable_time"], hold_tau=result["hold_tau"],
+    ).check()
