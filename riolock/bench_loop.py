@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 import resource
 import sys
 import time
@@ -10,44 +11,75 @@ from pathlib import Path
 
 import numpy as np
 
-from riolock import measure, sim
+from riolock import blocks, measure, model, sim
 
 ROOT = Path(__file__).resolve().parent.parent
 FREF = 400e6
 TREF = 1 / FREF
 LOCK_N = 8
 PHASE_STEP = 200e-12
+FREQ_STEP = 0.005
+EDGE = 20e-12
 
-# run lengths, counted in reference cycles at a 1 ps maximum step
-TUNE_NS = 5.0
-PRE_NS = 3.5
-LOOP_CYCLES = 40
+# loop deck step, from doc/step_size_loop.md
+STEP_PS = 3
+
+# Tightened abstol and chgtol, as in the block decks. The TSPC prescaler still stops the ring's
+# decks with "timestep too small" at 4 ps and more, which sets the step.
+OPTIONS = ".option method=trap rshunt=1e9 abstol=1e-13 chgtol=1e-16"
+
+# run lengths
+TUNE_NS = 20.0
+VCO_NS = 60.0
+VCO_WINDOW_NS = 20.0
 WINDOW_CYCLES = 8
+SEGMENT_TAUS = 5.0
+LEAD_NS = 1.0
+
+# source edge to the PFD's reference input, through the kit inverter and the buffer
+REF_DELAY = 15e-12
+
+# settling criterion, on the phase error at each reference edge
+SETTLE_BAND = 2e-12
+SETTLE_DRIFT = 0.5e-12
 
 SIGNALS = ["v(xtop.ref)", "v(clk_div)", "v(xtop.vctrl)", "v(xtop.vreg)", "v(clk_out)", "i(vdd)", "v(vdd)"]
+
+OPEN_LOOP = r"^x(bias|reg|ring|shift|div|buf)\s"
+
+# nets that the loop deck sets itself, or that the open-loop deck does not hold
+UNSET = re.compile(r"^xtop\.(xpfd_load|pfd_load|xpfd|xpump|xfilter|xmon|ref|ref_b|up|up_b|dn|dn_b|wide|below|above|vctrl)\b")
 
 
 def say(text):
     print(f"loop: {text}", flush=True)
 
 
-class Setup:
-    """Where the run works and what it simulates."""
+class BenchError(RuntimeError):
+    """A run or reading that stops the bench."""
 
-    def __init__(self, corner=None):
+
+class Setup:
+    """Where the run works, what it simulates and at which step."""
+
+    def __init__(self, corner=None, step_ps=STEP_PS, folder=None):
         self.corner = corner or os.environ.get("SIGNOFF_CORNER", "tt")
         table = sim.corners()
         self.vdd = float(os.environ.get("SIGNOFF_VDD", table[self.corner]["vdd"]))
+        self.step = step_ps * 1e-12
         if os.environ.get("SIGNOFF_DIR"):
             self.work = Path(os.environ["SIGNOFF_DIR"])
             header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
             cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         else:
-            self.work = ROOT / "build" / "loop" / self.corner
+            self.work = Path(folder) if folder else ROOT / "build" / "loop" / self.corner
             header = sim.header(self.corner)
             cells = "\n".join(p.read_text() for p in sorted((ROOT / "build" / "spice").glob("*.spice")))
         above = "\n".join((ROOT / "spice" / name).read_text() for name in ("divider.sp", "riolock.sp"))
-        sim.prepare(self.work, header, "\n".join([cells, above, sim.kit_cells()]))
+        self.header = header
+        self.netlist = cells
+        self.cells = "\n".join([cells, above, open_loop_top(above), sim.kit_cells()])
+        sim.prepare(self.work, header, self.cells)
         self.vmid = self.vdd * 4 / 7
 
     def logic(self, band, swallow, hold=0):
@@ -56,11 +88,64 @@ class Setup:
         levels.update({f"band{bit}": band >> bit & 1 for bit in range(3)})
         return "\n".join(f"v{name} {name} 0 {self.vdd * value:.4f}" for name, value in levels.items())
 
+    def tran(self, stop, start=0.0):
+        step = f"{self.step * 1e12:g}p"
+        return f".tran {step} {stop * 1e9:.4f}n {start * 1e9:.4f}n {step}"
 
-def tune_deck(setup, band, points):
+
+def open_loop_top(text):
+    """The ring's side of the top level: bias, regulator, ring, shifter, divider and buffer.
+
+    Instance names and nets follow spice/riolock.sp, so that the state at the end of an
+    open-loop run can start the closed loop. A kit inverter stands for the PFD's divider input.
+    """
+    match = re.search(r"^\.subckt riolock .*?$(.*?)^\.ends riolock\s*$", text, re.S | re.M)
+    if not match:
+        raise BenchError("spice/riolock.sp holds no riolock subcircuit")
+    kept = [line for line in match.group(1).splitlines() if re.match(OPEN_LOOP, line)]
+    if len(kept) != 6:
+        raise BenchError(f"spice/riolock.sp: found {len(kept)} of the 6 open-loop instances")
+    return "\n".join([
+        ".subckt riolock_open enable band0 band1 band2 swallow0 swallow1 clk_out clk_div vctrl vdd vss",
+        *kept,
+        "xpfd_load vss vdd clk_div pfd_load INVx2_ASAP7_75t_L",
+        ".ends riolock_open", ""])
+
+
+def cpu_children():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def cpu_total():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return own.ru_utime + own.ru_stime + cpu_children()
+
+
+def run_stepped(setup, deck, text):
+    """Run a deck at the bench's step, and again at half the step each time the kit stops it
+    with "timestep too small", down to 1 ps."""
+    keep = setup.step
+    try:
+        while True:
+            deck.write_text(text())
+            try:
+                return sim.run_ngspice(deck.name, setup.work)
+            except RuntimeError as error:
+                if "timestep too small" not in str(error).lower() or setup.step <= 1e-12:
+                    raise
+                setup.step = max(setup.step / 2, 1e-12)
+                say(f"{deck.stem}: timestep too small, running again at {setup.step * 1e12:g} ps")
+    finally:
+        setup.step = keep
+
+
+# Band search and preset
+
+def tune_deck(setup, band, points, stop):
     """Regulated ring and shifter with vctrl from a source; 5 fF stands for the divider and buffer."""
     runs = "\n".join(
-        f"alterparam vc={vc:.4f}\nreset\nrun\nwrdata tune_{band}_{index}.txt v(clk_vco)"
+        f"alterparam vc={vc:.5f}\nreset\nrun\nwrdata tune_{band}_{index}.txt v(clk_vco)"
         for index, vc in enumerate(points))
     return f"""* riolock tuning at one band
 .include header.spice
@@ -76,9 +161,9 @@ xshift ring_out vreg clk_vco vdd 0 level_shifter
 cload clk_vco 0 5f
 * operating point with one ring node held, so that the ring starts at once
 .ic v(xring.n1)=0
-.option method=trap rshunt=1e9
+{OPTIONS}
 .save v(clk_vco)
-.tran 1p {TUNE_NS}n 0 1p
+{setup.tran(stop)}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -88,17 +173,16 @@ set wr_vecnames
 """
 
 
-def tune_run(setup, band, points):
-    """Frequency at each vctrl point, over the last 60 % of the run."""
+def tune_run(setup, band, points, stop=TUNE_NS * 1e-9):
+    """Frequency at each vctrl point, over the second half of the run."""
     deck = setup.work / f"tune_{band}.sp"
-    deck.write_text(tune_deck(setup, band, points))
-    sim.run_ngspice(deck.name, setup.work)
+    run_stepped(setup, deck, lambda: tune_deck(setup, band, points, stop))
     curve = {}
     for index, vc in enumerate(points):
         wave = measure.read_wrdata(setup.work / f"tune_{band}_{index}.txt", ["v(clk_vco)"])
         rising = measure.edges(wave["time"], wave["v(clk_vco)"], setup.vdd / 2)
         try:
-            curve[vc] = measure.frequency(rising, TUNE_NS * 0.4e-9, TUNE_NS * 1e-9)
+            curve[vc] = measure.frequency(rising, stop / 2, stop)
         except measure.WaveformError:
             curve[vc] = None
     return curve
@@ -112,7 +196,7 @@ def tune(setup):
     def at_vmid(band):
         if band not in found:
             found[band] = tune_run(setup, band, [setup.vmid])[setup.vmid] or 0.0
-            say(f"band {band} at vmid {setup.vmid:.3f} V: {found[band] / 1e9:.3f} GHz")
+            say(f"band {band} at vmid {setup.vmid:.3f} V: {found[band] / 1e9:.4f} GHz")
         return found[band]
 
     low, high = 0, 7
@@ -124,12 +208,14 @@ def tune(setup):
             high = middle
     candidates = [b for b in (low - 1, low) if 0 <= b <= 7 and at_vmid(b) > 0]
     if not candidates:
-        raise RuntimeError("no band oscillates at vmid")
+        raise BenchError("no band oscillates at vmid")
     band = min(candidates, key=lambda b: abs(math.log(found[b] / target)))
 
     points = [setup.vmid - 0.03, setup.vmid + 0.03]
     curve = {v: f for v, f in tune_run(setup, band, points).items() if f}
     curve[setup.vmid] = found[band]
+    if len(curve) < 3:
+        raise BenchError(f"band {band} stops oscillating within 30 mV of vmid")
     volts = np.array(sorted(curve))
     logf = np.log([curve[v] for v in volts])
     slope, offset = np.polyfit(volts, logf, 1)
@@ -138,28 +224,184 @@ def tune(setup):
     return band, vctrl, slope
 
 
-def loop_deck(setup, band, vctrl, ref_delay, stop_ns, name):
-    """Whole transistor loop, preset band and vctrl, reference from a kit inverter."""
-    high = TREF / 2 - 20e-12
+# Settled open loop
+
+def vco_deck(setup, band, vctrl, stop, start):
+    """The ring's side of the IP at a fixed vctrl."""
+    return f"""* riolock open loop at a fixed vctrl
+.include header.spice
+.include cells.spice
+vdd vdd 0 {{vdd}}
+vctrl vctrl 0 {vctrl:.6f}
+{setup.logic(band, LOCK_N - 6)}
+xtop enable band0 band1 band2 swallow0 swallow1 clk_out clk_div vctrl vdd 0 riolock_open
+cload clk_out 0 20f
+.ic v(xtop.xring.n1)=0
+{OPTIONS}
+{setup.tran(stop, start)}
+.control
+run
+write vco.raw
+.endc
+.end
+"""
+
+
+def _node(name):
+    return name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+
+
+def read_raw(path):
+    """Vectors of a binary ngspice raw file of one real transient, by lower-case name.
+
+    Node voltages are named by the node alone (xtop.vreg, not v(xtop.vreg)).
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise BenchError(f"{path}: not a binary raw file")
+    lines = data[:marker].decode(errors="replace").splitlines()
+    fields = {}
+    names = []
+    for index, line in enumerate(lines):
+        key, _, value = line.partition(":")
+        if key.strip() == "Variables":
+            names = [_node(row.split()[1].lower()) for row in lines[index + 1:] if len(row.split()) >= 3]
+            break
+        fields[key.strip()] = value.strip()
+    if "complex" in fields.get("Flags", ""):
+        raise BenchError(f"{path}: complex data, expected a transient")
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise BenchError(f"{path}: header gives no variable or point count") from None
+    if len(names) != count or not names or names[0] != "time":
+        raise BenchError(f"{path}: {len(names)} variable names for {count} variables")
+    size = len(data) - marker - len("Binary:\n")
+    if size != 8 * count * points:
+        raise BenchError(f"{path}: {size / 8:g} values where {count} x {points} were expected")
+    body = np.frombuffer(data, dtype="<f8", offset=marker + len("Binary:\n"))
+    table = body.reshape(points, count)
+    if not np.isfinite(table).all():
+        raise BenchError(f"{path}: non-finite values")
+    return {name: table[:, column] for column, name in enumerate(names)}
+
+
+def settle_open_loop(setup, band, vctrl, sv):
+    """Run the open loop until settled; return the corrected vctrl, the state to start the
+    closed loop from, and the time of its first divider edge."""
+    stop = VCO_NS * 1e-9
+    start = stop - VCO_WINDOW_NS * 1e-9
+    deck = setup.work / "vco.sp"
+    run_stepped(setup, deck, lambda: vco_deck(setup, band, vctrl, stop, start))
+    wave = read_raw(setup.work / "vco.raw")
+    span = wave["time"]
+    half = setup.vdd / 2
+
+    # Read the frequency on the divider's clock over two halves of the window, so that a drift
+    # shows. clk_out is not used, because the buffer's duty-cycle loop still moves its edges.
+    out = measure.edges(span, wave["xtop.clk_vco"], half)
+    middle = (start + stop) / 2
+    first = measure.frequency(out, start, middle)
+    second = measure.frequency(out, middle, stop)
+    target = LOCK_N * FREF
+    drift = (second - first) / target
+    corrected = vctrl + math.log(target / second) / sv
+    say(f"open loop at vctrl {vctrl:.5f} V: {second / 1e9:.5f} GHz, drift {drift * 1e6:.0f} ppm "
+        f"over {VCO_WINDOW_NS / 2:.0f} ns; vctrl for {target / 1e9:.1f} GHz {corrected:.5f} V")
+
+    # Take the state LEAD_NS ahead of the last divider edge in the window, so that the closed
+    # loop starts with a whole nanosecond before its first divider edge.
+    div = measure.edges(span, wave["clk_div"], half)
+    div = div[div > start + LEAD_NS * 1e-9]
+    if div.size == 0:
+        raise BenchError(f"open loop: no divider edge in the last {VCO_WINDOW_NS} ns")
+    index = int(np.searchsorted(span, div[-1] - LEAD_NS * 1e-9))
+    next_edge = div[-1] - span[index]
+    state = {name: values[index] for name, values in wave.items()
+             if name.startswith("xtop.") and "#" not in name and not UNSET.match(name)}
+    for name in ("clk_out", "clk_div"):
+        state[name] = wave[name][index]
+
+    # Move vctrl to the corrected value, and vreg with it
+    shift = corrected - vctrl
+    for name in ("xtop.vreg", "xtop.xreg.vsense"):
+        if name in state:
+            state[name] += shift
+    state["xtop.vctrl"] = corrected
+    state["xtop.xfilter.vzero"] = corrected
+    return corrected, state, next_edge, {"vco_freq_ghz": second / 1e9, "vco_drift_ppm": drift * 1e6}
+
+
+# Loop deck
+
+def reference_edges(first, segments):
+    """Rising reference edges, segment by segment, the first at first.
+
+    Each segment is (cycles, delay, period): its first edge follows the previous edge by
+    period plus delay, and its period holds to its end.
+    """
+    times = []
+    previous = first - segments[0][2] - segments[0][1]
+    for cycles, delay, period in segments:
+        now = previous + period + delay
+        for _ in range(cycles):
+            times.append(now)
+            previous = now
+            now += period
+    return np.array(times)
+
+
+def reference_source(rises):
+    """PWL source text for the inverter ahead of the reference buffer.
+
+    The kit inverter and the two buffer stages invert three times, so the source falls
+    where the reference at the PFD must rise. Before the first edge the source sits high.
+    """
+    points = [(0.0, "{vdd}")]
+    for index, rise in enumerate(rises):
+        if index + 1 < len(rises):
+            period = rises[index + 1] - rise
+        else:
+            period = rise - rises[index - 1]
+        fall = rise + period / 2
+        points += [(rise - EDGE / 2, "{vdd}"), (rise + EDGE / 2, "0"),
+                   (fall - EDGE / 2, "0"), (fall + EDGE / 2, "{vdd}")]
+    if any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+        raise BenchError("reference edges overlap")
+    body = "\n".join(f"+ {t * 1e9:.6f}n {v}" for t, v in points)
+    return f"vsource ref_src 0 pwl(\n{body}\n+ )"
+
+
+def loop_deck(setup, band, state, rises, stop, name):
+    """Whole transistor loop, started from the settled open-loop state."""
+    values = dict(state)
+    values["xtop.xpfd.q_b_up"] = setup.vdd
+    values["xtop.xpfd.q_b_dn"] = setup.vdd
+    conditions = [f"v({node})={value:.6f}" for node, value in sorted(values.items())]
+    lines = [".ic " + " ".join(conditions[:4])]
+    lines += ["+ " + " ".join(conditions[i:i + 4]) for i in range(4, len(conditions), 4)]
+    ic = "\n".join(lines)
     return f"""* riolock closed loop on transistors
 .include header.spice
 .include cells.spice
 vdd vdd 0 {{vdd}}
 vdrive vdrive 0 {{vdd}}
 {setup.logic(band, LOCK_N - 6)}
-* three inversions to the PFD, so the source falls where the reference edge must rise
-vsource ref_src 0 pulse({{vdd}} 0 {ref_delay:.4e} 20p 20p {high:.4e} {TREF:.4e})
+{reference_source(rises)}
 xdrive 0 vdrive ref_src ref_in INVx2_ASAP7_75t_L
 xtop ref_in enable hold band0 band1 band2 swallow0 swallow1 clk_out clk_div wide below above vdd 0 riolock
 cload clk_out 0 20f
-* operating point with vctrl preset and one ring node held, so that the ring starts at once
-* The PFD's dynamic nodes have no DC value, so both flip-flops are held reset; otherwise a
-* stray reset can swallow the first divider edge.
-.ic v(xtop.vctrl)={vctrl:.4f} v(xtop.xfilter.vzero)={vctrl:.4f} v(xtop.xring.n1)=0
-+ v(xtop.xpfd.q_b_up)={setup.vdd} v(xtop.xpfd.q_b_dn)={setup.vdd}
-.option method=trap rshunt=1e9
+* State of the settled open loop. The PFD's dynamic nodes have no DC value, so both
+* flip-flops are held reset; otherwise a stray reset can swallow the first divider edge.
+{ic}
+{OPTIONS}
 .save {" ".join(SIGNALS)}
-.tran 1p {stop_ns:.3f}n 0 1p
+{setup.tran(stop)}
 .control
 run
 set wr_singlescale
@@ -170,105 +412,370 @@ wrdata {name}.txt {" ".join(SIGNALS)}
 """
 
 
-def first_divider_edge(setup, band, vctrl):
-    """Divider edge before any reference edge: the same deck, reference held back."""
-    deck = setup.work / "loop_pre.sp"
-    deck.write_text(loop_deck(setup, band, vctrl, 1e-6, PRE_NS, "loop_pre"))
-    sim.run_ngspice(deck.name, setup.work)
-    wave = measure.read_wrdata(setup.work / "loop_pre.txt", ["v(clk_div)"])
-    div = measure.edges(wave["time"], wave["v(clk_div)"], setup.vdd / 2)
-
-    # skip edges of the start-up, before the ring and divider run
-    div = div[div > 0.5e-9]
-    if len(div) == 0:
-        raise RuntimeError(f"divider gave no edge between 0.5 and {PRE_NS} ns")
-    return div[0]
+def run_loop(setup, band, state, rises, stop, name):
+    deck = setup.work / f"{name}.sp"
+    start = cpu_children()
+    clock = time.time()
+    run_stepped(setup, deck, lambda: loop_deck(setup, band, state, rises, stop, name))
+    cpu = cpu_children() - start
+    say(f"{name}: {stop * 1e9:.1f} ns took {cpu:.0f} s of CPU ({time.time() - clock:.0f} s wall)")
+    wave = measure.read_wrdata(setup.work / f"{name}.txt", SIGNALS)
+    return wave, cpu
 
 
-def plot(wave, times, errors, path, corner):
+# Segments and settling
+
+def slowest_tau(params, band, vctrl):
+    tau = float(model.settling_time_constant(params, band, vctrl))
+    if not (math.isfinite(tau) and tau > 0):
+        raise BenchError(f"model gives a slowest time constant of {tau} s")
+    return tau
+
+
+def segment_cycles(tau):
+    """Reference cycles a segment runs: five time constants, and room for two windows."""
+    return max(math.ceil(SEGMENT_TAUS * tau / TREF), 2 * WINDOW_CYCLES)
+
+
+def planned_cycles(params, band, kind, size, tau):
+    """Reference cycles a step segment runs: five time constants at least, and as many more as
+    the model needs to come within half the settling band of its final error and meet the
+    settling check at half its band and drift, for margin."""
+    least = segment_cycles(tau)
+    most = 4 * least
+    _, errors = model.step_response(params, band, LOCK_N, kind, size, most)
+    errors = errors - errors[-1]
+    for cycles in range(least, most):
+        check = settled(errors[:cycles], band=SETTLE_BAND / 2, drift=SETTLE_DRIFT / 2)
+        if check["ok"] and abs(check["mean"]) <= SETTLE_BAND / 2:
+            return cycles
+    raise BenchError(f"the model's {kind} step does not settle within {most} reference cycles")
+
+
+def settled(errors, band=SETTLE_BAND, drift=SETTLE_DRIFT, window=WINDOW_CYCLES):
+    """Settling check on the phase errors that end a segment.
+
+    The last window of errors must lie within band of their mean, and the mean of its
+    second half may move by less than drift from the mean of its first half.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < window or window < 4:
+        raise BenchError(f"{errors.size} phase errors, need a window of {window}")
+    if not np.isfinite(errors).all():
+        raise BenchError("phase errors hold values that are not finite")
+    last = errors[-window:]
+    mean = float(last.mean())
+    spread = float(np.abs(last - mean).max())
+    half = window // 2
+    moved = float(last[half:].mean() - last[:half].mean())
+    return {"ok": spread <= band and abs(moved) < drift, "mean": mean, "spread": spread,
+            "drift": moved}
+
+
+def settling_time(times, errors, final, tolerance=SETTLE_BAND):
+    """Time of the first edge from which every error stays within tolerance of final."""
+    outside = np.flatnonzero(np.abs(np.asarray(errors) - final) > tolerance)
+    if outside.size == 0:
+        return float(times[0])
+    if outside[-1] == len(errors) - 1:
+        return None
+    return float(times[outside[-1] + 1])
+
+
+def match_edges(planned, measured, delay_limit=100e-12):
+    """Reference edges at the PFD, one for each planned source edge, and the path delay."""
+    planned = np.asarray(planned, dtype=float)
+    measured = np.asarray(measured, dtype=float)
+    if measured.size < planned.size:
+        raise BenchError(f"{measured.size} reference edges at the PFD for {planned.size} planned")
+    measured = measured[:planned.size]
+    delay = measured - planned
+    if not (0 < delay.min() and delay.max() < delay_limit and np.ptp(delay) < 5e-12):
+        raise BenchError(f"reference path delay runs from {delay.min() * 1e12:.1f} to "
+                         f"{delay.max() * 1e12:.1f} ps, not one steady delay")
+    return measured, float(delay.mean())
+
+
+# Model
+
+def model_params(setup):
+    """Model parameters of the corner, fitted to the block runs made here."""
+    folder = setup.work / "blocks"
+    result = blocks.measure_blocks(folder, setup.header, setup.netlist, setup.vdd, say)
+    blocks.finish_blocks(result, folder, setup.header, setup.netlist, say, model_only=True)
+    return blocks.fit_params(result, setup.corner)
+
+
+def model_step(params, band, kind, size, cycles, tran_times=None, tran_errors=None, tail=None):
+    """Model step response from lock, less its static offset, and its agreement in % with the
+    transistor one where that is given. tail is added to the model's response first."""
+    times, errors = model.step_response(params, band, LOCK_N, kind, size, cycles)
+    errors = errors - model.static_offset(params, model.lock_vctrl(params, band, LOCK_N))
+    if tail is not None:
+        errors = errors + tail[:cycles]
+    if tran_errors is None:
+        return times, errors, None
+    if np.abs(times - tran_times).max() > 5e-12:
+        raise BenchError(f"{kind} step: model and transistor reference edges differ by "
+                         f"{np.abs(times - tran_times).max() * 1e12:.1f} ps")
+    step = size if kind == "phase" else float(tran_errors[np.argmax(np.abs(tran_errors))])
+    try:
+        error = model.trajectory_error(times, errors, tran_errors, step)
+    except ValueError as reason:
+        say(f"{kind} step: no agreement figure: {reason}")
+        error = None
+    return times, errors, error
+
+
+# Lock plot
+
+def plot(path, corner, wave, times, errors, model_runs):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
-    top.plot(times * 1e9, errors * 1e12, ".", markersize=3)
+    top.plot(times * 1e9, errors * 1e12, ".", markersize=3, label="transistor")
+    for index, (start, offset, model_times, model_errors) in enumerate(model_runs):
+        top.plot((start + model_times) * 1e9, (model_errors + offset) * 1e12, "-", linewidth=0.8,
+                 color="tab:orange", label="model" if index == 0 else None)
     top.axhline(0, color="gray", linewidth=0.5)
     top.set_ylabel("phase error (ps)")
-    top.set_title(f"riolock transistor loop, {corner}, N = {LOCK_N}")
-    bottom.plot(wave["time"] * 1e9, wave["v(xtop.vctrl)"] * 1e3, label="vctrl")
+    top.set_title(f"riolock loop, {corner}, N = {LOCK_N}: phase step, then frequency step")
+    top.legend(fontsize=8)
+    bottom.plot(wave["time"] * 1e9, wave["v(xtop.vctrl)"] * 1e3, label="vctrl", linewidth=0.6)
     bottom.plot(wave["time"] * 1e9, wave["v(xtop.vreg)"] * 1e3, label="vreg", linewidth=0.6)
     bottom.set_xlabel("time (ns)")
     bottom.set_ylabel("mV")
-    bottom.legend()
+    bottom.legend(fontsize=8)
     figure.tight_layout()
-    figure.savefig(path, dpi=80)
+    figure.savefig(path, dpi=72)
     plt.close(figure)
+
+
+def cycle_average(wave, name, start, stop):
+    inside = (wave["time"] >= start) & (wave["time"] <= stop)
+    return float(np.trapezoid(wave[name][inside], wave["time"][inside]) /
+                 (wave["time"][inside][-1] - wave["time"][inside][0]))
+
+
+# Whole bench
+
+def lock(setup, plot_paths):
+    band, preset, sv = tune(setup)
+    params = model_params(setup)
+    tau = slowest_tau(params, band, preset)
+    # The loop starts from the settled open-loop state, so the first segment only has to show
+    # two windows of settled error before the phase step.
+    counts = [2 * WINDOW_CYCLES, planned_cycles(params, band, "phase", PHASE_STEP, tau),
+              planned_cycles(params, band, "freq", FREQ_STEP, tau)]
+    say(f"slowest closed-loop pole {tau * 1e9:.1f} ns (model); segments of "
+        + ", ".join(f"{count} cycles" for count in counts))
+    vctrl, state, next_edge, open_figures = settle_open_loop(setup, band, preset, sv)
+
+    # Reference edges: settled lock, phase step, frequency step
+    offset = float(model.static_offset(params, vctrl))
+    first = next_edge - offset - REF_DELAY
+    new_period = TREF / (1 + FREQ_STEP)
+    rises = reference_edges(first, [(counts[0], 0.0, TREF), (counts[1], PHASE_STEP, TREF),
+                                    (counts[2], 0.0, new_period)])
+    stop = rises[-1] + TREF / 2
+    bounds = np.cumsum([0] + counts)
+    say(f"transistor loop: {stop * 1e9:.1f} ns, phase step at edge {bounds[1]}, "
+        f"frequency step of {FREQ_STEP * 100:g} % at edge {bounds[2]}")
+    wave, loop_cpu = run_loop(setup, band, state, rises, stop, "loop")
+
+    # Phase error at each reference edge
+    half = setup.vdd / 2
+    ref = measure.edges(wave["time"], wave["v(xtop.ref)"], half)
+    div = measure.edges(wave["time"], wave["v(clk_div)"], half)
+    out = measure.edges(wave["time"], wave["v(clk_out)"], half)
+    ref, delay = match_edges(rises, ref)
+    times, errors = measure.phase_errors(ref, div)
+    segments = [slice(bounds[index], bounds[index + 1]) for index in range(3)]
+    names = ("start", "phase", "freq")
+    checks = {name: settled(errors[part]) for name, part in zip(names, segments)}
+    for name in names:
+        check = checks[name]
+        say(f"{name} segment: last {WINDOW_CYCLES} errors within {check['spread'] * 1e12:.2f} ps "
+            f"of {check['mean'] * 1e12:.2f} ps, drift {check['drift'] * 1e12:.2f} ps: "
+            + ("settled" if check["ok"] else "NOT settled"))
+
+    # Step responses against the model. The frequency step starts on what is left of the phase
+    # step's tail, so the model's phase response, run on through both segments, is added to it.
+    model_runs = []
+    figures = {}
+    tail = None
+    before = checks["start"]["mean"]
+    for name, part, kind, size in (("phase", segments[1], "phase", PHASE_STEP),
+                                   ("freq", segments[2], "freq", FREQ_STEP)):
+        last = ref[part.start - 1]
+        tran = errors[part] - before
+        model_times, model_errors, error = model_step(params, band, kind, size, part.stop - part.start,
+                                                      ref[part] - last, tran, tail)
+        if kind == "phase":
+            tail = model_step(params, band, kind, size, counts[1] + counts[2])[1][counts[1]:]
+        model_runs.append((last, before, model_times, model_errors))
+        figures[f"{name}_step_err_pct"] = error
+        settle = settling_time(ref[part], errors[part], checks[name]["mean"])
+        figures[f"{name}_settle_ns"] = None if settle is None else (settle - last) * 1e9
+
+    # Lock figures over the last cycles, after the frequency step
+    window = slice(bounds[3] - WINDOW_CYCLES, bounds[3])
+    phase = float(np.mean(np.abs(errors[window])))
+    frequency = measure.frequency(out, ref[window][0], ref[window][-1])
+    ppm = measure.freq_error_ppm(frequency, LOCK_N / new_period)
+    before_step = slice(bounds[1] - WINDOW_CYCLES, bounds[1])
+    power = measure.supply_power(wave["time"], wave["v(vdd)"], wave["i(vdd)"],
+                                 ref[before_step][0], ref[before_step][-1])
+
+    # vctrl over the first cycle of the run and the first after the phase step
+    start_shift = cycle_average(wave, "v(xtop.vctrl)", ref[0], ref[1]) - vctrl
+    settled_vctrl = cycle_average(wave, "v(xtop.vctrl)", ref[before_step][0], ref[before_step][-1])
+    step_shift = cycle_average(wave, "v(xtop.vctrl)", ref[bounds[1]], ref[bounds[1] + 1]) - settled_vctrl
+
+    for path in plot_paths:
+        plot(path, setup.corner, wave, times, errors, model_runs)
+
+    say(f"run: transistor loop deck at {setup.corner}, {setup.step * 1e12:g} ps step, band {band}, "
+        f"N = {LOCK_N}; model step responses beside it")
+    print(f"step_ps = {setup.step * 1e12:g}")
+    print(f"lock_band = {band}")
+    print(f"preset_vctrl_v = {preset:.4f}")
+    print(f"start_vctrl_v = {vctrl:.5f}")
+    print(f"ring_sv_per_v = {sv:.3f}")
+    print(f"open_loop_drift_ppm = {open_figures['vco_drift_ppm']:.0f}")
+    print(f"tau_ns = {tau * 1e9:.2f}")
+    for name, count in zip(names, counts):
+        print(f"{name}_segment_ns = {count * TREF * 1e9:.1f}")
+    print(f"ref_delay_ps = {delay * 1e12:.1f}")
+    print(f"static_phase_ps = {checks['start']['mean'] * 1e12:.2f}")
+    print(f"start_spread_ps = {np.abs(errors[segments[0]] - checks['start']['mean']).max() * 1e12:.2f}")
+    print(f"start_vctrl_shift_mv = {start_shift * 1e3:.3f}")
+    print(f"step_vctrl_shift_mv = {step_shift * 1e3:.3f}")
+    for name in ("phase", "freq"):
+        if figures[f"{name}_settle_ns"] is not None:
+            print(f"{name}_settle_ns = {figures[f'{name}_settle_ns']:.1f}")
+        if figures[f"{name}_step_err_pct"] is not None:
+            print(f"{name}_step_err_pct = {figures[f'{name}_step_err_pct']:.2f}")
+    print(f"final_vctrl_v = {cycle_average(wave, 'v(xtop.vctrl)', ref[window][0], ref[window][-1]):.5f}")
+    print(f"phase_error_ps = {phase * 1e12:.2f}")
+    print(f"freq_error_ppm = {abs(ppm):.1f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"loop_cpu_s = {loop_cpu:.0f}")
+
+    failed = [name for name in names if not checks[name]["ok"]]
+    failed += [f"{name} agreement" for name in ("phase", "freq") if figures[f"{name}_step_err_pct"] is None]
+    if failed:
+        print(f"loop: error: not settled or not compared: {', '.join(failed)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+# Step-size comparison
+
+def stretch(setup, length_ns):
+    """Settled start, a phase step after two cycles, and a short stretch of the loop."""
+    band, preset, sv = tune(setup)
+    vctrl, state, next_edge, _ = settle_open_loop(setup, band, preset, sv)
+    first = next_edge - REF_DELAY
+    cycles = int(length_ns * 1e-9 / TREF)
+    rises = reference_edges(first, [(2, 0.0, TREF), (cycles, PHASE_STEP, TREF)])
+    name = f"stretch_{setup.step * 1e12:g}ps"
+    wave, cpu = run_loop(setup, band, state, rises, rises[-1] + TREF / 2, name)
+
+    half = setup.vdd / 2
+    ref, _ = match_edges(rises, measure.edges(wave["time"], wave["v(xtop.ref)"], half))
+    times, errors = measure.phase_errors(ref, measure.edges(wave["time"], wave["v(clk_div)"], half))
+    periods = cycle_periods(ref, measure.edges(wave["time"], wave["v(clk_out)"], half))
+    vctrl_mean = [cycle_average(wave, "v(xtop.vctrl)", a, b) for a, b in zip(ref[:-1], ref[1:])]
+    table = np.column_stack((times[:-1], errors[:-1], periods, vctrl_mean))
+    np.savetxt(setup.work / f"{name}.csv", table, delimiter=",",
+               header="time_s,phase_error_s,out_period_s,vctrl_v", comments="")
+    say(f"wrote {setup.work / (name + '.csv')}")
+    print(f"stretch_cpu_s = {cpu:.0f}")
+    return 0
+
+
+def cycle_periods(ref, out):
+    """Mean output period within each reference cycle."""
+    periods = []
+    for start, stop in zip(ref[:-1], ref[1:]):
+        inside = out[(out >= start) & (out < stop)]
+        if inside.size < 2:
+            raise BenchError(f"{inside.size} output edges in the reference cycle at {start:.4g} s")
+        periods.append((inside[-1] - inside[0]) / (inside.size - 1))
+    return np.array(periods)
+
+
+def compare(paths):
+    """Phase and period of each stretch against the first one, cycle by cycle."""
+    tables = []
+    for path in map(Path, paths):
+        if not path.is_file():
+            raise BenchError(f"{path}: no such stretch; run it with --stretch first")
+        tables.append((path.stem, np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)))
+    (_, reference), rest = tables[0], tables[1:]
+    if not rest:
+        raise BenchError("give the 1 ps stretch and at least one other")
+    for name, table in rest:
+        count = min(len(table), len(reference))
+        if count < 8:
+            raise BenchError(f"{count} common cycles between {tables[0][0]} and {name}")
+        phase = np.abs(table[:count, 1] - reference[:count, 1]).max()
+        period = np.abs(table[:count, 2] / reference[:count, 2] - 1).max()
+        print(f"{name}_phase_diff_ps = {phase * 1e12:.3f}")
+        print(f"{name}_period_diff_pct = {period * 100:.4f}")
+    return 0
+
+
+def lock_at_largest_step(setup, plots):
+    """The whole bench, rerun 1 ps finer each time ngspice stops with "timestep too small".
+
+    The TSPC prescaler can stop a deck even at 3 ps (ff, open-loop run). Every deck of the
+    run then restarts at the finer step, so that the preset and the loop share one step.
+    """
+    while True:
+        try:
+            return lock(setup, plots)
+        except RuntimeError as error:
+            if "timestep too small" not in str(error).lower() or setup.step < 1.5e-12:
+                raise
+            setup.step -= 1e-12
+            say(f"ngspice stopped with 'timestep too small'; the run restarts at {setup.step * 1e12:g} ps")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="corner when run outside signoff (default tt)")
     parser.add_argument("--plot", help="also write the lock plot here")
+    parser.add_argument("--step", type=float, default=STEP_PS, help="maximum step in ps")
+    parser.add_argument("--stretch", type=float, help="run only a short stretch of this many ns")
+    parser.add_argument("--compare", nargs="+", metavar="CSV",
+                        help="compare stretch tables with the first, a 1 ps one")
+    parser.add_argument("--folder", help="work folder outside signoff")
     args = parser.parse_args(argv)
 
-    setup = Setup(args.corner)
-    say(f"corner {setup.corner}, vdd {setup.vdd} V, folder {setup.work}")
+    if args.compare:
+        try:
+            return compare(args.compare)
+        except (BenchError, ValueError) as error:
+            print(f"loop: error: {error}", file=sys.stderr)
+            return 1
+
+    setup = Setup(args.corner, args.step, args.folder)
+    say(f"corner {setup.corner}, vdd {setup.vdd} V, step {args.step:g} ps, folder {setup.work}")
+    start = cpu_total()
     try:
-        band, vctrl, sv = tune(setup)
-        first = first_divider_edge(setup, band, vctrl)
-
-        # reference edge lags the first divider edge by the phase step
-        ref_delay = first + PHASE_STEP - 25e-12
-        stop_ns = (ref_delay + LOOP_CYCLES * TREF) * 1e9
-        deck = setup.work / "loop.sp"
-        deck.write_text(loop_deck(setup, band, vctrl, ref_delay, stop_ns, "loop"))
-        say(f"transistor loop: {stop_ns:.1f} ns, reference from {ref_delay * 1e9:.3f} ns")
-        start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        clock = time.time()
-        sim.run_ngspice(deck.name, setup.work)
-        cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
-        say(f"transistor loop took {cpu:.0f} s of CPU ({time.time() - clock:.0f} s wall)")
-
-        wave = measure.read_wrdata(setup.work / "loop.txt", SIGNALS)
-        half = setup.vdd / 2
-        ref = measure.edges(wave["time"], wave["v(xtop.ref)"], half)
-        div = measure.edges(wave["time"], wave["v(clk_div)"], half)
-        out = measure.edges(wave["time"], wave["v(clk_out)"], half)
-        times, errors = measure.phase_errors(ref, div)
-        stop = wave["time"][-1]
-        start_window = stop - WINDOW_CYCLES * TREF
-        phase = measure.phase_error(ref, div, start_window, stop)
-        frequency = measure.frequency(out, start_window, stop)
-        ppm = measure.freq_error_ppm(frequency, LOCK_N * FREF)
-        power = measure.supply_power(wave["time"], wave["v(vdd)"], wave["i(vdd)"], start_window, stop)
-    except (RuntimeError, measure.WaveformError) as error:
+        if args.stretch:
+            return stretch(setup, args.stretch)
+        plots = [setup.work / f"lock_{setup.corner}.png"] + ([args.plot] if args.plot else [])
+        status = lock_at_largest_step(setup, plots)
+    except (BenchError, RuntimeError, ValueError, measure.WaveformError) as error:
         print(f"loop: error: {error}", file=sys.stderr)
-        return 1
-
-    try:
-        settle = measure.settling_time(times, errors, 25e-12)
-    except measure.WaveformError:
-        settle = None
-        say("the phase error is outside 25 ps at the end of the run")
-
-    plot(wave, times, errors, setup.work / "lock.png", setup.corner)
-    if args.plot:
-        plot(wave, times, errors, args.plot, setup.corner)
-
-    say(f"run: transistor loop at {setup.corner}, band {band}, N = {LOCK_N}, "
-        f"{LOOP_CYCLES} reference cycles, figures over the last {WINDOW_CYCLES}")
-    print(f"lock_band = {band}")
-    print(f"preset_vctrl_v = {vctrl:.4f}")
-    print(f"ring_sv_per_v = {sv:.3f}")
-    print(f"initial_phase_error_ps = {errors[0] * 1e12:.1f}")
-    if settle is not None:
-        print(f"settling_ns = {(settle - ref_delay) * 1e9:.1f}")
-    print(f"final_vctrl_v = {np.mean(wave['v(xtop.vctrl)'][wave['time'] >= start_window]):.4f}")
-    print(f"phase_error_ps = {abs(phase) * 1e12:.2f}")
-    print(f"freq_error_ppm = {abs(ppm):.1f}")
-    print(f"power_mw = {power * 1e3:.3f}")
-    print(f"loop_cpu_s = {cpu:.0f}")
-    return 0
+        status = 1
+    print(f"cpu_s = {cpu_total() - start:.0f}")
+    return status
 
 
 if __name__ == "__main__":

@@ -866,7 +866,7 @@ def measure_blocks(folder, header, netlist, vdd=None, say=print):
     return result
 
 
-def finish_blocks(result, folder, header, netlist, say=print):
+def finish_blocks(result, folder, header, netlist, say=print, model_only=False):
     """Figures from the tuning and regulator runs, then the step, PFD, divider and cold-start runs."""
     args = (folder, header, netlist)
     vdd = result["vdd"]
@@ -971,42 +971,47 @@ def finish_blocks(result, folder, header, netlist, say=print):
     say(f"supply: worst {worst[0]:.3f} %/% at band {worst[1]}, {SPAN_POINTS[worst[2]] * 100:.0f} % "
         f"of the span, {worst[3] / 1e6:.2f} MHz")
 
-    # Regulator step on the running ring, and the tuning cross-check
-    before = result["before_step"]
-    period = 1 / settled_frequency(0, points[0])
-    start = 3e-9
-    watch = max(REG_WATCH, 5 * slowest + 2e-9)
-    wave = regulated_ring(*args, "reg_step", 0, before.vctrl, before.nodes, start + watch, period,
-                          vctrl_step=(start, REG_STEP), vdd=vdd)
-    rising = measure.edges(wave["time"], wave["v(ring_out)"], points[0] / 2)
-    middles, vreg = cycle_average(wave["time"], wave["v(vreg)"], rising)
-    level_before = vreg[(middles > start - 1.5e-9) & (middles < start)].mean()
-    final = vreg[middles > middles[-1] - 2e-9].mean()
-    late = float(np.interp(start + 10e-9, middles, vreg))
-    figures["reg_step_unsettled_pct"] = abs(late - final) / abs(final - level_before) * 100
-    tail = rising[rising > rising[-1] - 2e-9]
-    measured = (tail.size - 1) / (tail[-1] - tail[0])
-    figures["tune_check_pct"] = (measured / settled_frequency(0, points[0]) - 1) * 100
-    say(f"regulator step: vreg {level_before * 1e3:.2f} to {final * 1e3:.2f} mV, "
-        f"{late * 1e3:.2f} mV 10 ns after the step; band 0 at 10 % runs at {measured / 1e9:.4f} GHz "
-        f"after {watch * 1e9:.0f} ns against {settled_frequency(0, points[0]) / 1e9:.4f} GHz from tuning")
+    def step_runs():
+        # Regulator step on the running ring, and the tuning cross-check
+        before = result["before_step"]
+        period = 1 / settled_frequency(0, points[0])
+        start = 3e-9
+        watch = max(REG_WATCH, 5 * slowest + 2e-9)
+        wave = regulated_ring(*args, "reg_step", 0, before.vctrl, before.nodes, start + watch, period,
+                              vctrl_step=(start, REG_STEP), vdd=vdd)
+        rising = measure.edges(wave["time"], wave["v(ring_out)"], points[0] / 2)
+        middles, vreg = cycle_average(wave["time"], wave["v(vreg)"], rising)
+        level_before = vreg[(middles > start - 1.5e-9) & (middles < start)].mean()
+        final = vreg[middles > middles[-1] - 2e-9].mean()
+        late = float(np.interp(start + 10e-9, middles, vreg))
+        figures["reg_step_unsettled_pct"] = abs(late - final) / abs(final - level_before) * 100
+        tail = rising[rising > rising[-1] - 2e-9]
+        measured = (tail.size - 1) / (tail[-1] - tail[0])
+        figures["tune_check_pct"] = (measured / settled_frequency(0, points[0]) - 1) * 100
+        say(f"regulator step: vreg {level_before * 1e3:.2f} to {final * 1e3:.2f} mV, "
+            f"{late * 1e3:.2f} mV 10 ns after the step; band 0 at 10 % runs at {measured / 1e9:.4f} GHz "
+            f"after {watch * 1e9:.0f} ns against {settled_frequency(0, points[0]) / 1e9:.4f} GHz from tuning")
 
-    # Supply step at the worst point
-    band, index = worst[1], worst[2]
-    case = regulators[(band, index)]
-    row = tuning.row(band, points[index])
-    settle = max(5 * slowest, 10e-9)
-    period = 1 / settled_frequency(band, points[index])
-    ahead = 1e-9 + 6 * period
-    wave = regulated_ring(*args, "supply_step", band, case.vctrl, case.nodes, ahead + settle + 6 * period,
-                          period, supply_step=(ahead, SUPPLY_STEP), vdd=vdd)
-    rising = measure.edges(wave["time"], wave["v(ring_out)"], points[index] / 2)
-    rising = rising[rising > 1e-9]
-    shift = measure.period_shift(rising, [ahead], settle)
-    figures["supply_step_pct"] = abs(shift) * 100 / (SUPPLY_STEP * 100)
-    freqs, rejection = case.supply
-    figures["supply_step_model_pct"] = abs(row["sv"] * rejection[0].real + row["svdd"]) * vdd
-    say(f"supply step: period shift {shift * 100:.4f} % for a 1 % step, read {settle * 1e9:.0f} ns after it")
+        # Supply step at the worst point
+        band, index = worst[1], worst[2]
+        case = regulators[(band, index)]
+        row = tuning.row(band, points[index])
+        settle = max(5 * slowest, 10e-9)
+        period = 1 / settled_frequency(band, points[index])
+        ahead = 1e-9 + 6 * period
+        wave = regulated_ring(*args, "supply_step", band, case.vctrl, case.nodes, ahead + settle + 6 * period,
+                              period, supply_step=(ahead, SUPPLY_STEP), vdd=vdd)
+        rising = measure.edges(wave["time"], wave["v(ring_out)"], points[index] / 2)
+        rising = rising[rising > 1e-9]
+        shift = measure.period_shift(rising, [ahead], settle)
+        figures["supply_step_pct"] = abs(shift) * 100 / (SUPPLY_STEP * 100)
+        freqs, rejection = case.supply
+        figures["supply_step_model_pct"] = abs(row["sv"] * rejection[0].real + row["svdd"]) * vdd
+        say(f"supply step: period shift {shift * 100:.4f} % for a 1 % step, read {settle * 1e9:.0f} ns after it")
+
+    # The loop bench fits the model alone and leaves these runs to the blocks bench
+    if not model_only:
+        step_runs()
 
     # Phase detector and pump gain
     cases = pfd_pump(*args, points[1], vdd=vdd)
@@ -1026,40 +1031,44 @@ def finish_blocks(result, folder, header, netlist, say=print):
     result["wide_threshold"] = (min(flagged) + max(clear)) / 2
     result["pfd_reset"] = figures["pfd_reset_ps"] * 1e-12
 
-    # Divider at the lock frequencies and the fastest ring
-    runs = []
-    for swallow, target in enumerate((2.4e9, 2.8e9, 3.2e9)):
-        band = min(range(BANDS), key=lambda b: abs(math.log(settled_frequency(b, points[1]) / target)))
-        runs.append({"band": band, "vreg": _solve_vreg(tuning, band, target), "target": target,
-                     "swallows": [swallow]})
-    fastest = max(range(BANDS), key=lambda b: settled_frequency(b, points[2]))
-    row = tuning.row(fastest, points[2])
-    top_vreg = vreg_at(fastest, high)
-    top = settled_frequency(fastest, points[2]) * math.exp(row["sv"] * (top_vreg - vreg_at(fastest, points[2])))
-    runs.append({"band": fastest, "vreg": top_vreg + math.log(1.01) / row["sv"], "target": top * 1.01,
-                 "swallows": [0, 1, 2]})
-    for run in runs:
-        run["period"] = 1 / run["target"]
-    divider(*args, runs, vdd=vdd)
-    wrong = 0
-    for run in runs:
-        for swallow, counts in run["counts"].items():
-            ratio = 6 + swallow
-            bad = sum(count != ratio for count in counts) + max(0, 2 - len(counts))
-            wrong += bad
-            say(f"divider: {run['frequency'] / 1e9:.3f} GHz (band {run['band']}), N = {ratio}, "
-                f"counts {counts}{'' if not bad else ', wrong'}")
-    for run in runs[:-1]:
-        if abs(run["frequency"] / run["target"] - 1) > 0.02:
+    def divider_runs():
+        # Divider at the lock frequencies and the fastest ring
+        runs = []
+        for swallow, target in enumerate((2.4e9, 2.8e9, 3.2e9)):
+            band = min(range(BANDS), key=lambda b: abs(math.log(settled_frequency(b, points[1]) / target)))
+            runs.append({"band": band, "vreg": _solve_vreg(tuning, band, target), "target": target,
+                         "swallows": [swallow]})
+        fastest = max(range(BANDS), key=lambda b: settled_frequency(b, points[2]))
+        row = tuning.row(fastest, points[2])
+        top_vreg = vreg_at(fastest, high)
+        top = settled_frequency(fastest, points[2]) * math.exp(row["sv"] * (top_vreg - vreg_at(fastest, points[2])))
+        runs.append({"band": fastest, "vreg": top_vreg + math.log(1.01) / row["sv"], "target": top * 1.01,
+                     "swallows": [0, 1, 2]})
+        for run in runs:
+            run["period"] = 1 / run["target"]
+        divider(*args, runs, vdd=vdd)
+        wrong = 0
+        for run in runs:
+            for swallow, counts in run["counts"].items():
+                ratio = 6 + swallow
+                bad = sum(count != ratio for count in counts) + max(0, 2 - len(counts))
+                wrong += bad
+                say(f"divider: {run['frequency'] / 1e9:.3f} GHz (band {run['band']}), N = {ratio}, "
+                    f"counts {counts}{'' if not bad else ', wrong'}")
+        for run in runs[:-1]:
+            if abs(run["frequency"] / run["target"] - 1) > 0.02:
+                wrong += 1
+                say(f"divider: the run for {run['target'] / 1e9:.1f} GHz reached {run['frequency'] / 1e9:.3f} GHz, "
+                    "outside 2 %, since no band gets there inside the span")
+        if runs[-1]["frequency"] < top:
             wrong += 1
-            say(f"divider: the run for {run['target'] / 1e9:.1f} GHz reached {run['frequency'] / 1e9:.3f} GHz, "
-                "outside 2 %, since no band gets there inside the span")
-    if runs[-1]["frequency"] < top:
-        wrong += 1
-        say(f"divider: the fastest run reached {runs[-1]['frequency'] / 1e9:.3f} GHz, "
-            f"short of the ring's {top / 1e9:.3f} GHz")
-    figures["divider_wrong_counts"] = wrong
-    figures["divider_max_ghz"] = runs[-1]["frequency"] / 1e9
+            say(f"divider: the fastest run reached {runs[-1]['frequency'] / 1e9:.3f} GHz, "
+                f"short of the ring's {top / 1e9:.3f} GHz")
+        figures["divider_wrong_counts"] = wrong
+        figures["divider_max_ghz"] = runs[-1]["frequency"] / 1e9
+
+    if not model_only:
+        divider_runs()
 
     # Cold start on hold
     source, fins = result["standins"][(3, 1)]

@@ -1,0 +1,319 @@
+"""Loop bench measurement tests."""
+
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from riolock import bench_loop
+from riolock.bench_loop import (
+    ROOT,
+    TREF,
+    BenchError,
+    cycle_periods,
+    match_edges,
+    open_loop_top,
+    read_raw,
+    reference_edges,
+    reference_source,
+    segment_cycles,
+    settled,
+    settling_time,
+)
+
+RC_DECK = """* rc step for the raw reader
+vin in 0 pwl(0 0 1p 1)
+r1 in out 1k
+c1 out 0 1p
+.tran 10p 3n 0 10p
+.control
+run
+write rc.raw
+.endc
+.end
+"""
+
+
+# Raw files
+
+@pytest.fixture(scope="module")
+def rc_raw(tmp_path_factory):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    folder = tmp_path_factory.mktemp("raw")
+    (folder / "rc.sp").write_text(RC_DECK)
+    subprocess.run(["ngspice", "-b", "rc.sp"], cwd=folder, check=True, capture_output=True)
+    return folder / "rc.raw"
+
+
+def test_raw_reads_an_rc_step(rc_raw):
+    wave = read_raw(rc_raw)
+    assert {"time", "in", "out"} <= set(wave)
+    at_tau = np.interp(1e-9, wave["time"], wave["out"])
+    assert at_tau == pytest.approx(1 - np.exp(-1), abs=0.01)
+    assert wave["out"][-1] == pytest.approx(1 - np.exp(-3), abs=0.01)
+    print("raw: RC step reads 0.632 at one time constant")
+
+
+def test_raw_refuses_a_truncated_file(rc_raw, tmp_path):
+    cut = tmp_path / "cut.raw"
+    cut.write_bytes(rc_raw.read_bytes()[:-12])
+    with pytest.raises(BenchError, match="values where"):
+        read_raw(cut)
+    print("raw: truncated file refused")
+
+
+def test_raw_refuses_ascii_and_missing_files(tmp_path):
+    text = tmp_path / "text.raw"
+    text.write_text("Title: x\nNo. Variables: 2\nNo. Points: 1\nVariables:\n 0 time time\n"
+                    " 1 out voltage\nValues:\n 0 0 1\n")
+    with pytest.raises(BenchError, match="not a binary raw file"):
+        read_raw(text)
+    with pytest.raises(BenchError, match="no such file"):
+        read_raw(tmp_path / "absent.raw")
+    print("raw: text and missing files refused")
+
+
+# Reference edges
+
+def test_reference_edges_follow_the_steps():
+    fast = TREF / 1.005
+    rises = reference_edges(1e-9, [(2, 0.0, TREF), (2, 200e-12, TREF), (2, 0.0, fast)])
+    expected = [1e-9, 1e-9 + TREF]
+    expected += [expected[-1] + TREF + 200e-12, expected[-1] + 2 * TREF + 200e-12]
+    expected += [expected[-1] + fast, expected[-1] + 2 * fast]
+    assert np.allclose(rises, expected, rtol=0, atol=1e-18)
+    print("reference: phase step delays, frequency step shortens the period")
+
+
+def test_reference_source_falls_at_each_rise():
+    rises = reference_edges(1e-9, [(3, 0.0, TREF)])
+    text = reference_source(rises)
+    points = [line.split() for line in text.splitlines() if line.startswith("+ ") and len(line.split()) == 3]
+    times = np.array([float(t.rstrip("n")) * 1e-9 for _, t, _ in points])
+    levels = [level for _, _, level in points]
+    assert levels[0] == "{vdd}"
+    falls = [(a + b) / 2 for a, b, x, y in zip(times, times[1:], levels, levels[1:]) if x == "{vdd}" and y == "0"]
+    assert np.allclose(falls, rises, rtol=0, atol=1e-15)
+    print("reference: the source falls where the PFD's reference must rise")
+
+
+def test_reference_source_refuses_overlapping_edges():
+    with pytest.raises(BenchError, match="overlap"):
+        reference_source(np.array([1e-9, 1.01e-9, 1.02e-9]))
+    print("reference: overlapping edges refused")
+
+
+# Matching and periods
+
+def test_match_edges_gives_the_path_delay():
+    planned = 1e-9 + TREF * np.arange(10)
+    measured = np.append(planned + 25e-12, planned[-1] + TREF + 25e-12)
+    edges, delay = match_edges(planned, measured)
+    assert delay == pytest.approx(25e-12, abs=1e-16)
+    assert edges.size == planned.size
+    print("match: 25 ps path delay found")
+
+
+def test_match_edges_refuses_missing_or_slipped_edges():
+    planned = 1e-9 + TREF * np.arange(10)
+    with pytest.raises(BenchError, match="for 10 planned"):
+        match_edges(planned, planned[:-1] + 25e-12)
+    slipped = planned + 25e-12
+    slipped[4] += 10e-12
+    with pytest.raises(BenchError, match="not one steady delay"):
+        match_edges(planned, slipped)
+    with pytest.raises(BenchError, match="not one steady delay"):
+        match_edges(planned, planned - 5e-12)
+    print("match: missing, slipped and early edges refused")
+
+
+def test_cycle_periods_of_an_eight_times_clock():
+    ref = TREF * np.arange(3)
+    first = 10e-12 + np.arange(8) * TREF / 8
+    second = TREF + 10e-12 + np.arange(8) * TREF / 8 * 1.001
+    periods = cycle_periods(ref, np.concatenate((first, second)))
+    assert periods[0] == pytest.approx(TREF / 8, rel=1e-9)
+    assert periods[1] == pytest.approx(TREF / 8 * 1.001, rel=1e-9)
+    with pytest.raises(BenchError, match="output edges"):
+        cycle_periods(ref, first)
+    print("periods: one cycle 0.1 % long found")
+
+
+# Settling
+
+def decay(cycles=60, size=100e-12, tau=6.0):
+    return size * np.exp(-np.arange(cycles) / tau)
+
+
+def test_settled_on_a_decay():
+    check = settled(decay())
+    assert check["ok"]
+    assert abs(check["mean"]) < 0.1e-12
+    print("settled: a decay of 10 time constants is settled")
+
+
+def test_not_settled_early_in_a_decay():
+    check = settled(decay(cycles=20))
+    assert not check["ok"]
+    assert check["spread"] > 2e-12
+    print("settled: a decay of 3 time constants is not")
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_not_settled_on_a_drift_of_either_sign(sign):
+    drift = sign * 0.2e-12 * np.arange(40)
+    check = settled(drift)
+    assert not check["ok"]
+    assert check["drift"] == pytest.approx(sign * 0.8e-12, rel=1e-6)
+    print(f"settled: a drift of {sign * 0.2} ps a cycle is not")
+
+
+def test_settled_refuses_short_or_garbled_errors():
+    with pytest.raises(BenchError, match="need a window"):
+        settled(np.zeros(5))
+    garbled = np.zeros(20)
+    garbled[-1] = np.nan
+    with pytest.raises(BenchError, match="not finite"):
+        settled(garbled)
+    print("settled: short and garbled inputs refused")
+
+
+def test_settling_time_from_the_last_edge_outside():
+    times = np.arange(10) * TREF
+    errors = np.array([50, -30, 10, 3, 1.5, 0.5, -1, 0.2, 0, 0.1]) * 1e-12
+    assert settling_time(times, errors, 0.0, 2.5e-12) == pytest.approx(times[4])
+    assert settling_time(times, errors, 2e-12, 2.5e-12) == pytest.approx(times[7])
+    assert settling_time(times, -errors, 0.0, 2.5e-12) == pytest.approx(times[4])
+    tail = errors.copy()
+    tail[-1] = 5e-12
+    assert settling_time(times, tail, 0.0, 2.5e-12) is None
+    print("settling time: found from the last edge outside the band")
+
+
+def test_segment_cycles_cover_five_time_constants():
+    assert segment_cycles(18e-9) == 36
+    assert segment_cycles(18.1e-9) == 37
+    assert segment_cycles(1e-9) == 2 * bench_loop.WINDOW_CYCLES
+    print("segments: five time constants in whole reference cycles")
+
+
+# Open-loop top level
+
+def test_open_loop_top_keeps_the_ring_side():
+    text = (ROOT / "spice" / "riolock.sp").read_text()
+    top = open_loop_top(text)
+    names = [line.split()[0] for line in top.splitlines() if line.startswith("x")]
+    assert sorted(names) == sorted(["xbias", "xreg", "xring", "xshift", "xdiv", "xbuf", "xpfd_load"])
+    assert top.splitlines()[0].endswith(" vctrl vdd vss")
+    print("open loop: pump, filter, PFD and monitor taken out")
+
+
+def test_open_loop_top_refuses_a_changed_top():
+    text = (ROOT / "spice" / "riolock.sp").read_text()
+    with pytest.raises(BenchError, match="of the 6"):
+        open_loop_top(text.replace("xreg ", "xregulator "))
+    with pytest.raises(BenchError, match="no riolock subcircuit"):
+        open_loop_top(text.replace(".subckt riolock ", ".subckt other "))
+    print("open loop: a top level without the expected instances refused")
+
+
+# Step-size comparison
+
+def stretch_table(path, phase_shift=0.0, period_scale=1.0):
+    times = 1e-9 + TREF * np.arange(12)
+    errors = -200e-12 * np.exp(-np.arange(12) / 4) + phase_shift
+    periods = np.full(12, TREF / 8) * period_scale
+    vctrl = np.full(12, 0.4)
+    np.savetxt(path, np.column_stack((times, errors, periods, vctrl)), delimiter=",",
+               header="time_s,phase_error_s,out_period_s,vctrl_v", comments="")
+    return path
+
+
+def test_compare_reports_phase_and_period(tmp_path, capsys):
+    fine = stretch_table(tmp_path / "stretch_1ps.csv")
+    coarse = stretch_table(tmp_path / "stretch_3ps.csv", phase_shift=0.4e-12, period_scale=1.0002)
+    assert bench_loop.compare([fine, coarse]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["stretch_3ps_phase_diff_ps"]) == pytest.approx(0.4, abs=1e-3)
+    assert float(printed["stretch_3ps_period_diff_pct"]) == pytest.approx(0.02, abs=1e-4)
+    print("compare: 0.4 ps and 0.02 % found")
+
+
+def test_compare_refuses_missing_or_lone_tables(tmp_path):
+    fine = stretch_table(tmp_path / "stretch_1ps.csv")
+    with pytest.raises(BenchError, match="no such stretch"):
+        bench_loop.compare([fine, tmp_path / "stretch_9ps.csv"])
+    with pytest.raises(BenchError, match="at least one other"):
+        bench_loop.compare([fine])
+    print("compare: missing and lone tables refused")
+
+
+# Segment planning
+
+def test_planned_cycles_wait_for_the_model_to_settle(monkeypatch):
+    from riolock import model
+
+    def late_step(params, band, n, kind, size, cycles):
+        errors = np.where(np.arange(cycles) < 50, 100e-12, 0.0)
+        return TREF * np.arange(1, cycles + 1), errors
+
+    monkeypatch.setattr(model, "step_response", late_step)
+    assert bench_loop.planned_cycles(None, 6, "phase", 200e-12, 30e-9) == 60
+    assert bench_loop.planned_cycles(None, 6, "phase", 200e-12, 2.5e-9) == 58
+    print("planning: a segment runs until the model's error has settled, five time constants at least")
+
+
+def test_planned_cycles_refuse_a_model_that_never_settles(monkeypatch):
+    from riolock import model
+
+    def ringing(params, band, n, kind, size, cycles):
+        return TREF * np.arange(1, cycles + 1), 10e-12 * (-1.0) ** np.arange(cycles)
+
+    monkeypatch.setattr(model, "step_response", ringing)
+    with pytest.raises(BenchError, match="does not settle"):
+        bench_loop.planned_cycles(None, 6, "freq", 0.005, 18e-9)
+    print("planning: a model that never settles stops the bench")
+
+
+# Step fallback
+
+class StepSetup:
+    def __init__(self, step):
+        self.step = step
+
+
+def test_a_stopped_run_restarts_one_picosecond_finer(monkeypatch):
+    steps = []
+
+    def stop_once(setup, plots):
+        steps.append(setup.step)
+        if len(steps) == 1:
+            raise RuntimeError("ngspice failed on vco.sp: doAnalyses: TRAN:  Timestep too small")
+        return 0
+
+    monkeypatch.setattr(bench_loop, "lock", stop_once)
+    setup = StepSetup(3e-12)
+    assert bench_loop.lock_at_largest_step(setup, []) == 0
+    assert steps == pytest.approx([3e-12, 2e-12], abs=1e-18)
+    print("fallback: a stopped run restarts at 2 ps")
+
+
+def test_other_failures_and_the_finest_step_are_not_retried(monkeypatch):
+    def other(setup, plots):
+        raise RuntimeError("ngspice failed on loop.sp: singular matrix")
+
+    monkeypatch.setattr(bench_loop, "lock", other)
+    with pytest.raises(RuntimeError, match="singular"):
+        bench_loop.lock_at_largest_step(StepSetup(3e-12), [])
+
+    def stopped(setup, plots):
+        raise RuntimeError("timestep too small")
+
+    monkeypatch.setattr(bench_loop, "lock", stopped)
+    setup = StepSetup(3e-12)
+    with pytest.raises(RuntimeError, match="timestep too small"):
+        bench_loop.lock_at_largest_step(setup, [])
+    assert setup.step == pytest.approx(1e-12, abs=1e-18)
+    print("fallback: other failures and a stop at 1 ps end the run")
