@@ -124,15 +124,26 @@ def cpu_total():
 
 def run_stepped(setup, deck, text):
     """Run a deck at the bench's step, and again at half the step each time the kit stops it
-    with "timestep too small", down to 1 ps."""
+    with "timestep too small", down to 1 ps.
+
+    At ss the open-loop deck's operating point does not converge with rshunt on every node,
+    though it does without, so a deck whose first time point fails runs again without rshunt.
+    """
     keep = setup.step
+    shunt = True
     try:
         while True:
-            deck.write_text(text())
+            body = text()
+            deck.write_text(body if shunt else body.replace(" rshunt=1e9", ""))
             try:
                 return sim.run_ngspice(deck.name, setup.work)
             except RuntimeError as error:
-                if "timestep too small" not in str(error).lower() or setup.step <= 1e-12:
+                message = str(error).lower()
+                if "initial timepoint" in message and shunt:
+                    shunt = False
+                    say(f"{deck.stem}: no operating point, running again without rshunt")
+                    continue
+                if "timestep too small" not in message or setup.step <= 1e-12:
                     raise
                 setup.step = max(setup.step / 2, 1e-12)
                 say(f"{deck.stem}: timestep too small, running again at {setup.step * 1e12:g} ps")
