@@ -12,6 +12,12 @@ Each entry says what failed, why, and how it was fixed. Figures name the bench a
 
 **Operating point failed at ff.** Gmin stepping met a singular matrix at the OSDI thermal nodes, and changing gmin or the iteration limit did not help. A `.nodeset` on the amplifier's inner nodes in the benches fixed it.
 
+**Slow tail after a control step.** A 10 mV step on vctrl on the running band 3 ring reached 97 % in about 1 ns, and the rest followed with a time constant near 20 ns (benches/regulator_step.sp, tt). The 8 kohm and 2 pF network at n1 let the stage-1 gain fall above 10 MHz, which left a pole-zero pair near 10 MHz inside the PLL bandwidth. The network was removed, and n1 now ends in an NMOS diode that stage 2 mirrors 3:1, so the decap pole is the only slow one. The n1-side loads were widened to feed the diode. A first try, 8 kohm from n1 to d1 with no capacitor, removed the tail but dropped the rejection to 15 dB, because Czero had also tied n1 to vss at high frequency.
+
+**Supply rejection short at the bottom of the span.** benches/regulator_psrr.sp gave 31.3 dB at the bottom of the span at ff, where the ring needs about 32 dB. The n1-side half of the mirror load sees the whole ripple across its stack while the diode side does not, and d1 follows vdd and moves the drain of the diode-side input device. Each load half is now a stack of three with a small device at vdd, and the input pair a stack of three, each as strong as before. The rejection is now 34.7 to 35.8 dB at the bottom of the span.
+
+**Phase margin lost to the stacked load.** An input pair in a stack of four of 256 fins with a 100 pF decap reached 35 to 37 dB of rejection, but its phase margin at the bottom of the span at ff fell to 52.4 deg (benches/regulator_ac.sp). The larger devices load d1 and n1 and raise the unity-gain frequency. The input stack went back to three devices and the decap to 130 pF, which gives 61.9 deg at ff.
+
 ## Charge pump and bias
 
 **Replica amplifier out of range at ss.** With a 12:1 mirror ratio the replica's diode-loaded amplifier sat off its tail midpoint, which left a 45 mV offset and up to 18 % mismatch (benches/charge_pump_dc.sp, ss). The ratio went back to 8:1, with a 2-stack nfin 32 up source and nfin 24 switches for headroom.
@@ -19,6 +25,12 @@ Each entry says what failed, why, and how it was fixed. Figures name the bench a
 **Up current overshoot on a vctrl step.** A 50 mV step pushed the up current to 190 % of nominal because the replica compared against vctrl directly. A 10 ns input filter (20 kohm, 500 fF) and a 200 fF replica capacitor brought the overshoot under 10 %.
 
 **Operating point failed at ff with the blocks disabled.** A disabled pump and bias at -40 C gave a singular matrix. The decks that hold these cells disabled use `.option rshunt=1e9`.
+
+**Loop bandwidth fell across the span with a fixed pump current.** The fixed 40 uA pump gave a crossover of about 29 MHz at the bottom of the span and 12 MHz at the top, because the ring's Sv falls 2 to 2.7 times across the span. The pump current is now set by vctrl less the threshold of a ring NMOS stack, across a resistor that scales with r_scale. The crossover from the blocks bench's model now stays within 15.7 to 29.0 MHz at tt, ss and ff.
+
+**Up and down parted at the top of the span once the current tracked.** The replica sink followed the tracking current while the replica amplifier's tail stayed at 10 uA, so the diode-loaded amplifier ran off balance. The mismatch reached 3.1 % at 0.5 V at tt and 9.4 % at ss (benches/charge_pump_dc.sp). The tail now takes its gate from the tracking line.
+
+**Drift offset scaled by a fixed 40 uA.** benches/charge_pump_tran.sp turned the drift charge into a time using 40 uA, which no longer holds. It now divides by the up current of a static pump at the preset, measured in the same run.
 
 ## Phase-frequency detector
 
@@ -29,6 +41,8 @@ Each entry says what failed, why, and how it was fixed. Figures name the bench a
 ## Control monitor
 
 **Gain stages unbalanced.** A gain-stage device sat 0.1 V off its mirror, giving a large nominal offset. Both gain stages were rebuilt as copies of the mirror's output side, which brought the nominal offset within about 1 mV.
+
+**Below comparator stuck under mismatch.** The seeded run (`make monitor-offset`, tt, 15 mV sigma on every device) shows the below comparator never tripping between 0.25 and 0.55 V at seeds 2, 14 and 15, offsets up to 13 mV (above) and 32 mV (below), and a DC sweep that does not converge at seed 16. The comparators are not built from repeated unit instances and their first stage has too little gain. A redesign with 96 unit-fin input pairs per side, resistor loads and steered-tail hysteresis was drawn, but its DC sweeps fail at the hysteresis folds and its slow transients stop with "timestep too small" as an output switches, so it has no seeded result and was not adopted. This is still open.
 
 ## Divider
 
@@ -59,3 +73,21 @@ Each entry says what failed, why, and how it was fixed. Figures name the bench a
 **Reference a half period late.** The source passes through three inverters (the bench's kit driver and the two of the reference buffer), so its rising edge reached the PFD as a falling one and the first error was 1.45 ns instead of 200 ps. The source is inverted now.
 
 **First divider edge swallowed at ss.** The PFD's dynamic nodes have no DC value, and at ss the operating point left the up flip-flop half set. The first divider edge then met a stray reset, up stayed high for 2.1 ns and the loop slipped a cycle. The loop deck holds both flip-flops reset (q_b_up and q_b_dn at vdd) at the operating point.
+
+## Blocks bench
+
+**Ring decks stopped with "timestep too small".** Slow rings (band 0 and 7 near vreg 0.28 V at tt) stopped at the band-switch node xring.sw0 at a 4 ps step and above. The ring decks are limited to 3 ps and run again at half the step when the kit stops them.
+
+**Control span collapsed with the tracking pump.** The span rule compared each current with its value at vmid, so a pump whose current follows vctrl by design gave a span of 0.36 to 0.40 V at ss. Each current is now compared with its own law, a line fitted between vlow and vhigh.
+
+**Right-half-plane zero in the regulator's fit.** The closed-loop response carries a zero of the pass device between 9.6 and 37 GHz. The model takes zeros in the left half plane only, so the zero is mirrored, which keeps the magnitude and leaves the phase at 20 MHz optimistic by 0.1 to 0.2 deg.
+
+**Wide flag never set at ss.** A 40 ps lag gives a 91 ps pulse at ss, short of the flag, so the flag cases moved to 40 and 70 ps.
+
+**Divider operating point failed at ss.** The divider's TSPC nodes have no DC solution at ss, so the deck falls back to ramped supplies with uic.
+
+## Logic
+
+**Lock lost at once after relock.** In the lost-lock case of the logic bench, the four-wide-pulse flag latched during the pull-in stayed set through detection, so the first cycle in lock counted as a loss. The burst is now latched only while locked, and the running count difference restarts at lock.
+
+**Divide select lost at start-up.** The testbench wrote the divide select before clk_ctl's reset synchroniser had released, so the loop ran at N = 8 in the N = 6 and 7 cold starts. The vctrl and search checks caught it, and the testbench now waits for enable before writing.
