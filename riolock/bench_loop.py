@@ -650,7 +650,6 @@ def lock(setup, plot_paths):
 
     say(f"run: transistor loop deck at {setup.corner}, {setup.step * 1e12:g} ps step, band {band}, "
         f"N = {LOCK_N}; model step responses beside it")
-    print(f"step_ps = {setup.step * 1e12:g}")
     print(f"lock_band = {band}")
     print(f"preset_vctrl_v = {preset:.4f}")
     print(f"start_vctrl_v = {vctrl:.5f}")
@@ -740,22 +739,6 @@ def compare(paths):
     return 0
 
 
-def lock_at_largest_step(setup, plots):
-    """The whole bench, rerun 1 ps finer each time ngspice stops with "timestep too small".
-
-    The TSPC prescaler can stop a deck even at 3 ps (ff, open-loop run). Every deck of the
-    run then restarts at the finer step, so that the preset and the loop share one step.
-    """
-    while True:
-        try:
-            return lock(setup, plots)
-        except RuntimeError as error:
-            if "timestep too small" not in str(error).lower() or setup.step < 1.5e-12:
-                raise
-            setup.step -= 1e-12
-            say(f"ngspice stopped with 'timestep too small'; the run restarts at {setup.step * 1e12:g} ps")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="corner when run outside signoff (default tt)")
@@ -781,7 +764,7 @@ def main(argv=None):
         if args.stretch:
             return stretch(setup, args.stretch)
         plots = [setup.work / f"lock_{setup.corner}.png"] + ([args.plot] if args.plot else [])
-        status = lock_at_largest_step(setup, plots)
+        status = lock(setup, plots)
     except (BenchError, RuntimeError, ValueError, measure.WaveformError) as error:
         print(f"loop: error: {error}", file=sys.stderr)
         status = 1

@@ -28,7 +28,7 @@ The runs were made at tt on the circuits of commit b983870, both in band 6.
 
 At 4, 5 and 6 ps the open-loop deck stopped with "timestep too small" between 1 and 31 ns into its run. The same deck without the divider ran through at 5 ps, so the TSPC prescaler sets the limit. A damped trapezoid (`xmu=0.4`) and `trtol=1` did not give a usable step either: the first still stopped at 5 ps in a 60 ns run, and the second cut the step to about 1.7 ps on average. The two CPU times were taken while other simulations shared the machine, so only their ratio is meaningful.
 
-At ff the open-loop deck also stopped at 3 ps, 40 ns into its run. When ngspice stops with "timestep too small", the bench therefore restarts its whole run 1 ps finer, so that the preset and the loop keep one step, and it prints the step it used (step_ps). The 2 ps step that ff then uses has not been compared with a 1 ps run.
+At ff the open-loop deck also stopped at 3 ps, 40 ns into its run. When ngspice stops a deck with "timestep too small", the bench therefore runs that deck again at half the step, down to 1 ps, and says so in its log. The open-loop run then reads the ring at a finer step than the loop deck uses, which starts the loop about 0.02 % off in frequency (the period difference above), and the first segment takes that up. The finer steps have not been compared with the 1 ps run.
 
 ## Phase trajectory
 
