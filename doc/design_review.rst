@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. Each finding below is a failing case worked through the plan by hand, with the fix that the plan now carries and the test or run that covers it. The status column says plainly whether that test or run exists yet. A second reading of the plan added the cases S1 to S5.
+The plan was reviewed before design work by reviewers who had no part in it, again after the first closed loop and again before the model and logic were built. Each finding below is a failing case worked through the plan or a run, with the fix taken and the test or run that covers it. The last column says plainly whether that test or run exists and what it gave. A second reading of the plan added the cases S1 to S5. Figures name the bench that made them in the signoff run of the commit that carries this table.
 
 .. list-table::
    :header-rows: 1
@@ -16,84 +16,154 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - With C1/C2 = 30 the filter gives at most 70 deg, so the loop margin falls to 48 deg at 28 MHz once the sampling delay and the regulator pole are counted.
      - Serious
      - C1/C2 of 100 (32 pF and 320 fF with R = 1 kohm), design window 14 to 28 MHz, regulator bandwidth of 200 MHz or more.
-     - pll_phase_margin in the blocks bench over the span, bands and N. Not built yet (pending). The filter ratio is in xschem/loop_filter.sch.
+     - pll_phase_margin in the blocks bench, over every band at 10, 50 and 90 % of the span (N cancels at lock). Met: least margin 60.9, 62.7 and 54.0 deg at tt, ss and ff (model fitted to the corner's block runs). The regulator's bandwidth is 182 MHz at ss, under the 200 MHz design target but above the 100 MHz row.
    * - R2
      - fc is proportional to Icp R Sv, and Sv moves about 2x over the span and 1.6x over corners, so fc spans more than 12 to 35 MHz.
      - Serious
-     - Pump current set from vctrl through a ring replica and from a reference across a resistor of the filter's kind. Fallback is a pump-current code from two counts.
-     - pll_bw_low and pll_bw_high in the blocks bench. Not built yet. The first-cut pump has a fixed 40 uA (pending row icp_tracking).
+     - Pump current set from vctrl through a replica of the ring's NMOS stack, across a resistor that scales with r_scale, so Icp R does not move with r_scale.
+     - Built in xschem/charge_pump.sch. pll_bw_low and pll_bw_high in the blocks bench: 16.3 to 23.8, 15.8 to 19.8 and 15.7 to 29.0 MHz at tt, ss and ff. Met.
    * - R3
      - One count at vmid can leave the chosen band a whole step from the target, so vctrl rails.
      - Serious
      - After the search, release hold, settle, and step the band toward the window while vctrl is outside it (vctrl_monitor). Design overlap 40 %.
-     - Logic bench cases near a band edge. Logic not built yet. The monitor cell exists.
+     - Logic bench case with the target 0.9 of a band step above a band: the search stops one band low and the check steps once (passes, stated parameters). The monitor's comparators have a large offset under mismatch (pending monitor_offset).
    * - R4
      - End bands misjudged from counts at vmid, either failing legal targets or handing a railed loop to the lock detector.
      - Serious
      - Search failure only after settling, at band 0 below vlow or band 7 above vhigh.
-     - Logic bench end-band cases and the unreachable target. Logic not built yet.
+     - Logic bench cases for targets reachable only in band 0 and only in band 7, and for a target outside every band, which ends in search failed with lock low. All pass.
    * - R5
      - A loop railed 0.25 % off counts 32 in most windows and is declared locked, and a wrapping counter reads 96 as 32.
      - Serious
      - Lock needs 128 cycles with no wide pulse, vctrl in the window and a running count within one. Counters saturate.
-     - Logic bench case with the loop 0.25 % off. Logic not built yet.
+     - Logic bench case with the loop held 0.25 % slow: never locks in 8 us. Passes.
    * - R6
      - The regulator .ac at the ring's DC point sees 0.35 of the running current and the wrong conductance.
      - Serious
-     - Load the .ac with kit devices biased to the running ring's current and conductance, taken by transient, and check against a step on the running ring.
-     - benches/regulator_ac.sp and benches/regulator_step.sp (design benches). The signoff row waits for the blocks bench.
+     - Load the .ac with kit devices biased to the running ring's current and conductance, taken by transient at two vreg values, and check against a step on the running ring.
+     - Blocks bench: regulator .ac at 10, 50 and 90 % of the span in bands 0, 3 and 7 on stand-ins fitted to the running ring, and the step on the running ring at the least-margin point. reg_phase_margin and reg_bandwidth met at every corner.
    * - R7
      - The ring's current changes 4 to 10x over the span and bands, so the regulator cannot hold both bandwidth and margin.
      - Serious
      - Constant bleed current on vreg holds the pass current within 3:1.
-     - The regulator .ac at both span ends on bands 0 and 7 (design bench). The signoff row waits for the blocks bench.
+     - The running ring's current changes 3.3 to 4.5 times over the span and hardly with the band. With the 1 mA bleed the regulator holds 60.9 to 76.4 deg and 182 to 557 MHz over the nine points (blocks bench).
    * - R8
      - Detector offset of 28 mV sigma gives 4 % duty per sigma against vdd/2.
      - Serious
      - Compare the averages of out and its complement after the last stage, with each detector device built from 16 unit instances.
-     - Buffer bench with ten seeds. Not built yet. The structure is in xschem/output_buffer.sch.
+     - Buffer bench with ten seeds. Not built yet (pending). The structure is in xschem/output_buffer.sch.
    * - R9
      - A divide-select write while locked moves the target by a third and passes through the refused S = 3.
      - Minor
      - Shadow register applied only while hold is high, and a write starts a search.
-     - Logic bench case. Logic not built yet.
+     - Logic bench cases for a write while locked and a write of S = 3. Both pass.
    * - R10
      - The divide-by-four runs on the reference, so reset from clk_ctl never releases it.
      - Minor
      - A reset synchroniser of its own on the reference.
-     - Icarus reset test. Logic not built yet.
+     - Icarus reset test: no unknown output after reset. tests/test_logic.py shows that a copy without that reset fails it.
    * - R11
      - The plan's benches need about 190 CPU minutes, and a 30-minute loop run sits at signoff's default limit.
      - Minor
-     - minutes = 45 on the loop bench, time the tt loop first, two-run form at any corner over 20 minutes.
-     - The loop bench CPU time is printed as loop_cpu_s and recorded in the README.
+     - Each bench prints its CPU time, and the loop bench has its own limit.
+     - Each bench prints cpu_s, and CI prints the CPU of the whole signoff run. The loop bench takes 2753, 3353 and 2830 s of CPU at tt, ss and ff (limit minutes = 90), over the 25 CPU-minutes planned (pending loop_cpu).
    * - R12
      - Pump and resistor noise is 1.9 ps at 20 uA, not 1.0 ps.
      - Minor
      - Icp of 40 uA or more, ring and regulator each budgeted at 2.0 ps.
-     - Phase noise by source in the blocks bench. Not built yet. The pump runs at 40 uA.
+     - The tracking pump gives 50.6, 38.2 and 68.6 uA at the middle of the span at tt, ss and ff. Phase noise by source is not built yet (pending jitter).
+   * - R13
+     - The regulator's step on the running ring settles with a 20 ns tail from a pole-zero pair near 10 MHz, inside the loop bandwidth.
+     - Serious
+     - The 8 kohm and 2 pF lag network at n1 is removed. n1 ends in an NMOS diode that stage 2 mirrors, so the decap pole is the only slow one.
+     - Blocks bench: a 10 mV step on the running ring at band 0, 10 % of the span, watched 100 ns. Under 0.01 % of the step is unsettled 10 ns after it at every corner. Tuning is read on an ideal vreg and mapped through the regulator's static tracking, and the whole regulated ring agrees within 0.07 % after 100 ns (tune_check_pct).
+   * - R14
+     - The lock figures were read in the tail of a run that had not settled.
+     - Serious
+     - Each segment runs at least five time constants of the slowest closed-loop pole, and its last eight errors must lie within 2 ps of their mean with a drift under 0.5 ps. A run that has not settled prints its figures and exits non-zero.
+     - Loop bench at every corner. Every segment settled at tt and ff. At ss the 16-cycle start segment had not settled (drift 0.53 ps against 0.5), so the bench exits non-zero and lock_phase and lock_freq stand in pending; the figures it printed there were 8.83 ps and 16.2 ppm. At tt and ff: 10.47 and 9.03 ps, 17.3 and 19.0 ppm.
+   * - R15
+     - The phase step was also a frequency step, worst at ss, because the run started away from lock.
+     - Serious
+     - The loop starts from the state of a settled open-loop run, with vctrl corrected so that the open loop runs at 3.2 GHz. The reference then holds the lock point for two windows before the phase step.
+     - Loop bench: the first cycle moves vctrl by under 0.5 mV. The old run's shift came from the bench's start, not from the circuit. The first cycle moves vctrl by 0.025, -0.41 and 0.20 mV at tt, ss and ff. The shift of the old run was the pump's answer to a start 200 ps away from lock, and the slow drift after it was the regulator tail of R13.
+   * - R16
+     - The 1 ps loop deck costs 33 CPU-minutes for 100 ns.
+     - Serious
+     - Each deck's maximum step is chosen from a comparison with a 1 ps run, recorded in doc/step_size.md and doc/step_size_loop.md.
+     - The ring decks run at T/200 between 1 and 3 ps, the loop deck at 3 ps (phase trajectory within 0.7 ps of the 1 ps run). Any deck that the kit stops at its step runs again at half the step.
+   * - R17
+     - Figures in the docs came from runs that no bench makes.
+     - Minor
+     - Every figure names a run that the repository makes.
+     - README figures come from the blocks, loop and logic benches and from make targets. The monitor's offset comes from make monitor-offset.
+   * - R18
+     - The blocks bench's first run list cost about twenty times its budget.
+     - Serious
+     - Supply rejection from the regulator's .ac on the running ring's load and the ring's measured sensitivities, checked by a 1 % supply step. The sine sweep becomes a make target.
+     - supply_sensitivity met at every corner (0.171, 0.192 and 0.209 %/%). The blocks bench takes 475, 544 and 673 s of CPU at tt, ss and ff against 480 (pending blocks_cpu). The sine sweep target is not built yet (pending ripple_sweep).
+   * - R19
+     - Three settled segments do not fit the loop's budget, and the two-run form would void the agreement rows.
+     - Serious
+     - Both steps stay on transistors in one run that starts settled from the open-loop state.
+     - Both steps on transistors in one 3 ps run per corner (phase within 0.7 ps of a 1 ps run at tt). The whole bench takes 46, 56 and 47 CPU-minutes at tt, ss and ff against 25 planned (pending loop_cpu). The start segment was cut to 16 cycles to save time, and at ss that was too short.
+   * - R20
+     - The CPU total with the faults exceeds the budget.
+     - Serious
+     - A CPU table in the plan, and each bench prints its CPU time.
+     - CI prints the CPU of the whole signoff run. The blocks, loop and logic benches take about 177 CPU-minutes in all before any fault is planted, over the 160 planned (pending loop_cpu, blocks_cpu).
+   * - R21
+     - A settling-time agreement figure jumps where the overshoot is near 10 %.
+     - Serious
+     - Whole trajectories are compared edge by edge: the largest of the greatest difference as a share of the step, the overshoot error and the first zero-crossing error.
+     - riolock.model.trajectory_error with tests of known answers. model_freq_step 8.8 % at tt and 15.2 % at ff. model_phase_step 24.6 % at tt and 32.8 % at ff, not met: the model's ring gain at lock (7.55 /V at tt, from the ideal-vreg tuning table) is 13 % above the regulated ring's (6.69 /V), which damps the model. At ss the model's frequency step never crosses zero while the transistors overshoot 18.3 %, so that figure is undecided. All four stand in pending.
+   * - R22
+     - A mismatched pump empties a span defined by matching, and the loop gain is that of the weaker side.
+     - Serious
+     - The span is set by each current's compliance to its own law and by the regulator's tracking. Matching is printed as pump_mismatch_pct, and the model's gain is the smaller current at the lock point.
+     - Blocks bench: span 0.266 to 0.550, 0.236 to 0.500 and 0.284 to 0.596 V at tt, ss and ff, mismatch at most 4.9, 5.6 and 4.4 % over it (largest at the span's ends).
+   * - R23
+     - The spur cannot come from the bench that prints it.
+     - Minor
+     - A short PFD, pump, filter and regulator deck inside the blocks bench.
+     - Not built yet (ref_spur is a stretch row and is not printed).
+   * - R24
+     - clk_div is faster than 400 MHz during the search.
+     - Minor
+     - Constrain clk_div at the fastest search frequency over 6, and add clk_ref.
+     - Waits for the logic flow (pending flow_bench).
+   * - R25
+     - A committed fit for the logic bench would go stale.
+     - Minor
+     - The logic bench uses stated parameter sets in tests/cases, and the fitted model drives the cold starts of the blocks bench.
+     - Built. lock_time from the fitted model at every corner: 1.579 us.
+   * - R26
+     - With a fixed 40 uA the crossover runs from about 29 MHz at the bottom of the span to near 10 MHz at ff at the top.
+     - Serious
+     - The pump current that tracks Sv (R2).
+     - Built. See R2.
    * - S1
      - With wide sampled only at the delayed reference edge, a divider edge 200 ps ahead of the reference is never flagged, so lock can be declared on a large error.
      - Serious
-     - Sample up at the delayed reference edge and dn at the equally delayed divider edge, and combine them. Count wide in the reference domain or capture every cycle.
-     - The PFD samples up at the delayed reference edge and dn at the delayed divider edge (xschem/pfd.sch). benches/pfd_tran.sp covers leading and lagging edges, but on the final PFD only the cases up to 35 ps were run. The logic side is not built yet.
+     - Sample up at the delayed reference edge and dn at the equally delayed divider edge, and combine them. Count wide in the reference domain.
+     - The PFD does both (xschem/pfd.sch), and the blocks bench checks that the flag is clear at 0 and 10 ps and set at 40 and 70 ps. The logic counts wide on clk_ref.
    * - S2
-     - Only N = 7 switches the prescaler modulus inside an output cycle, and no transistor run covers it, so a late mode could settle the loop on the wrong frequency with lock asserted.
+     - Only N = 7 switches the prescaler modulus inside an output cycle, and no transistor run covers it.
      - Serious
      - A transistor run of the divider at S = 0, 1 and 2 at the locked and highest ring frequencies, failing on any wrong count.
-     - benches/divider_tran.sp (design bench at every corner). Not yet a signoff row (pending divider_all_n).
+     - Blocks bench: divider_wrong_counts is 0 at every corner, up to 7.0, 4.7 and 10.1 GHz at tt, ss and ff.
    * - S3
      - With the window at 20 to 80 % of the span and the overlap at its 20 % limit, the band check can step between two bands for ever.
      - Serious
-     - vlow and vhigh at 10 and 90 % of the span, the same points as the tuning rows, and a fail state when the step direction reverses twice.
-     - The bias ladder sets 10 and 90 % (xschem/bias.sch). The reversal rule waits for the logic.
+     - vlow and vhigh at 10 and 90 % of the span, and a fail state when the step direction reverses twice.
+     - The bias ladder sets 10 and 90 %, and the logic fails on the second reversal.
    * - S4
-     - A resistor ladder cannot charge 16 pF to vmid before the first count, so the search starts with vctrl far below vmid.
+     - A resistor ladder cannot charge the filter to vmid before the first count.
      - Serious
      - Buffer vmid onto vctrl during hold, and run from enable with C1 discharged at every corner.
-     - benches/charge_pump_tran.sp hold case from 0 V into the 32 pF filter reaches vmid within 5 mV in 38 ns at tt and 70 ns at ss (ff not run with this filter). The cold-start run from enable is pending (vctrl_settle_run).
+     - Blocks bench cold start: vctrl and vreg settled 47, 87 and 25 ns after enable at tt, ss and ff. It sets the model's enable_time and hold_tau.
    * - S5
-     - The supply-ripple run names no band or span point, so it can miss the worst point near the ends of the span.
+     - The supply-ripple run names no band or span point.
      - Serious
-     - Run the ripple at 10, 50 and 90 % of the span in bands 0, 3 and 7 at every listed frequency, and report the worst.
-     - Blocks bench, not built yet. The rule is in the pending row for supply_sensitivity.
+     - Rejection at 10, 50 and 90 % of the span in bands 0, 3 and 7, worst reported.
+     - Blocks bench, supply_sens_pct at those nine points from DC to 100 MHz.

@@ -1,6 +1,6 @@
 # riolock
 
-riolock is the clock IP of a DRAM PHY. It is an integer-N charge-pump PLL on the ASAP7 low-threshold FinFETs that multiplies a 400 MHz reference by 6, 7 or 8 to give 2.4, 2.8 or 3.2 GHz. Its five-stage inverter ring runs from its own rail, vreg, which a regulator drives to follow the loop-filter voltage, so supply noise reaches the ring only through the regulator's rejection. This is a pre-layout design on predictive models: nothing analog is drawn.
+riolock is the clock IP of a DRAM PHY. It is an integer-N charge-pump PLL on the ASAP7 low-threshold FinFETs that multiplies a 400 MHz reference by 6, 7 or 8 to give 2.4, 2.8 or 3.2 GHz. Its five-stage inverter ring runs from its own rail, vreg, which a regulator drives to follow the loop-filter voltage, so supply noise reaches the ring only through the regulator's rejection. The pump current follows vctrl through a replica of the ring's devices, so the loop bandwidth holds over the tuning span and the corners. Control logic in SystemVerilog starts the loop, picks the band and reports lock. This is a pre-layout design on predictive models: nothing analog is drawn.
 
 ```
 ref_in -> ref buffer -> PFD -> charge pump -> loop filter -> vctrl -> regulator -> vreg
@@ -8,6 +8,8 @@ ref_in -> ref buffer -> PFD -> charge pump -> loop filter -> vctrl -> regulator 
                          |                                            ring (band[2:0], on vreg)
                          |                                                          |
                       clk_div <- divider (3/4 prescaler, P = 2, S = 0..2) <- level shifter -> output buffer (DCC) -> clk_out
+logic on clk_ref/4: sequencer, band search (counter on clk_div), band check, lock detector, registers
+        -> enable, hold, band[2:0], swallow[1:0]
 ```
 
 ## Quick start
@@ -19,59 +21,77 @@ make setup loop     # install, netlist, run the closed transistor loop at tt and
 make setup test     # install and run the tests
 ```
 
-`make loop` writes `build/loop/lock_tt.png` and prints the figures below. It takes about 37 minutes of CPU. `make sim DECK=benches/ring_tune.sp CORNER=ss` runs one block bench at one corner.
+`make loop` writes `build/loop/lock_tt.png` and prints the loop figures below. It takes about an hour of CPU. `make sim DECK=benches/ring_tune.sp CORNER=ss` runs one block design deck at one corner, `python3 -m riolock.bench_blocks --corner ss` the blocks bench, and `make logic` the logic bench.
 
-The project needs these tools on the machine: xschem, ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT/asap7`, Python 3.11, and `signoff`, the project's sign-off command. `signoff run signoff/riolock.toml` judges every row of the specification. Only its last line `SIGNOFF PASS` means signed off. While rows stand in `signoff/pending` it ends with `SIGNOFF OPEN`.
+The project needs these tools on the machine: xschem, ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT/asap7`, Icarus Verilog, Python 3.11 with the packages of requirements.txt (cocotb among them), and `signoff`, the project's sign-off command. `signoff run signoff/riolock.toml` judges every row of the specification. Only its last line `SIGNOFF PASS` means signed off. While rows stand in `signoff/pending` it ends with `SIGNOFF OPEN`.
 
 ## Results
 
+Each table below names the run that made its figures. The source column says whether the figure comes from the schematic (transistor decks of the leaf cells), the transistor loop (the whole IP on transistors) or the model (riolock/model.py fitted at that corner to the same bench's block runs). The limits are the specification's.
+
+### Blocks bench
+
+`python3 -m riolock.bench_blocks` (the `blocks` bench) measures every block at its corner and fits the model from those figures alone. The figures below come from `python3 -m riolock.bench_blocks --corner C` at commit d2eda5a, with the repaired regulator and pump. The control span is the range of vctrl over which each pump current stays within 10 % of its own law and vreg within 20 mV of vctrl.
+
+| Figure | tt | ss | ff | Limit | Source |
+|---|---|---|---|---|---|
+| Control span (V) | 0.266 to 0.550 | 0.236 to 0.500 | 0.284 to 0.596 | | schematic |
+| Lowest band at 10 % of the span (GHz) | 0.712 | 0.503 | 0.974 | at most 2.4 | schematic |
+| Highest band at 90 % of the span (GHz) | 6.358 | 4.208 | 9.261 | at least 3.2 | schematic |
+| Least overlap of adjacent bands (% of the wider band's range) | 90.8 | 88.6 | 93.1 | at least 20 | schematic |
+| Regulator phase margin, worst of 9 points (deg) | 70.1 | 76.4 | 60.9 | at least 50 | schematic, .ac |
+| Regulator closed-loop bandwidth, worst of 9 points (MHz) | 306 | 182 | 557 | at least 100 | schematic, .ac |
+| Regulator step unsettled 10 ns after it (%) | 0.00 | 0.00 | 0.00 | | schematic |
+| Period shift per 1 % supply ripple, DC to 100 MHz (%/%) | 0.171 | 0.192 | 0.209 | at most 0.25 | schematic |
+| Period shift after a 1 % supply step (%/%) | 0.060 | 0.129 | 0.190 | | schematic |
+| Pump up current at 10, 50, 90 % of the span (uA) | 23.4, 50.6, 76.4 | 18.6, 38.2, 56.5 | 29.3, 68.6, 106.2 | | schematic |
+| Pump up and down mismatch over the span, worst (%) | 4.86 | 5.62 | 4.41 | | schematic |
+| PFD reset delay (ps) | 43.7 | 55.9 | 33.5 | | schematic |
+| Divider wrong counts, S = 0, 1, 2, up to the fastest ring (GHz) | 0, 7.02 | 0, 4.67 | 0, 10.12 | | schematic |
+| Cold start from enable to vctrl and vreg settled (ns) | 47.3 | 86.8 | 25.3 | | schematic |
+| PLL bandwidth over bands and the span (MHz) | 16.3 to 23.8 | 15.8 to 19.8 | 15.7 to 29.0 | 12 to 35 | model |
+| PLL phase margin, regulator and sampling delay included (deg) | 60.9 | 62.7 | 54.0 | at least 50 | model |
+| Lock time, reset release to lock, worst of N = 6, 7, 8 (us) | 1.579 | 1.579 | 1.579 | at most 3 | logic against the model |
+| CPU time of the bench (s) | 475 | 544 | 673 | | |
+
+The supply row is taken as (Sv·|vreg/vdd| + |Svdd|)·vdd at 10, 50 and 90 % of the span in bands 0, 3 and 7, with the regulator's .ac rejection on stand-ins fitted to the running ring, so it bounds the step from above. The mismatch of the pump is largest at the ends of the span. The PFD's reset delay at ss is above its 30 to 50 ps design target. These CPU times were taken on a shared machine, and ss and ff exceed the 480 s planned for the bench (see `signoff/pending`).
+
+![Tuning curves](doc/plots/tuning.png)
+
+The tuning curves are drawn by `python3 -m riolock.plots` from the parameters that the blocks bench fitted at each corner. Dots are the measured points, lines the model's interpolation, and the dashed lines the ends of the middle 80 % of the span.
+
 ### Closed loop on transistors
 
-The loop bench (`python3 -m riolock.bench_loop`, the `loop` bench of `signoff/riolock.toml`) runs the whole IP as transistors in ngspice. It first finds the band as the sequencer would, by a binary search of frequency at vmid, and fits the ring's curve in that band to preset vctrl for 3.2 GHz (N = 8). It then starts the loop from that operating point, with the reference edge 200 ps behind the first divider edge, and runs 40 reference cycles at a 1 ps step. The figures are taken over the last 8 cycles. The reference arrives through a kit inverter, clk_out drives 20 fF, and no behavioural element stands in or between the blocks.
+The loop bench (`python3 -m riolock.bench_loop`, the `loop` bench) runs the whole IP as transistors in ngspice with the model beside it. It finds the band as the sequencer does, by a binary search of frequency at vmid, presets vctrl for 3.2 GHz (N = 8), and fits the model to its own block runs at the corner. An open-loop run of the ring's side of the IP (bias, regulator, ring, level shifter, divider and output buffer) then runs 60 ns at the preset, and its settled frequency corrects vctrl. Every node voltage of that run, taken 1 ns before a divider edge, starts the closed loop, so the loop begins settled in lock. The reference is a PWL source with 20 ps edges through a kit inverter, and clk_out drives 20 fF. It holds the lock point for 16 cycles, arrives 200 ps late from the next edge on, and later runs 0.5 % fast (402 MHz). Each step segment lasts at least five time constants of the slowest closed-loop pole that the model gives, and a segment has settled when its last 8 phase errors lie within 2 ps of their mean and the mean of the last 4 moves by less than 0.5 ps. A segment that has not settled makes the bench exit non-zero. The agreement figure compares the whole phase-error trajectories edge by edge, as the largest of the greatest difference as a share of the step, the overshoot error and the first zero-crossing error. The lock rows are read over the last 8 reference cycles, and the power over the 8 cycles before the phase step. The loop deck runs at 3 ps (doc/step_size_loop.md), and a deck that ngspice stops with "timestep too small" runs again at half the step.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Band chosen | 6 | 7 | 0 | |
-| Preset vctrl (V) | 0.3982 | 0.4105 | 0.4206 | |
-| Ring sensitivity d(ln f)/dV at lock (1/V) | 6.85 | 6.13 | 7.39 | |
-| Initial phase error (ps) | -199.3 | -203.0 | -196.5 | |
-| Settling to within 25 ps (ns) | 72.5 | not settled | 65.0 | |
-| Residual phase error (ps) | 17.37 | 50.47 | 9.26 | 25 |
-| Output frequency error (ppm) | 297.7 | 1038.8 | 195.0 | 500 |
-| Supply power, locked at 3.2 GHz (mW) | 1.395 | 1.343 | 1.696 | 12 at tt |
-| CPU time of the transistor run (s) | 1972 | 1921 | 1998 | |
+| Slowest closed-loop pole, model (ns) | 23.2 | 34.9 | 9.6 | |
+| Phase step: agreement with the model (%) | 24.6 | 11.4 (run exits non-zero) | 32.8 | at most 20 |
+| Frequency step: agreement with the model (%) | 8.8 | no figure | 15.2 | at most 20 |
+| Phase step settled within 2 ps (ns) | 100.2 | 127.7 | 72.7 | |
+| Residual phase error after both steps (ps) | 10.47 | 8.83 (run exits non-zero) | 9.03 | at most 25 |
+| Output frequency error after both steps (ppm) | 17.3 | 16.2 (run exits non-zero) | 19.0 | at most 500 |
+| Supply power locked at 3.2 GHz (mW) | 1.424 | 1.367 | 1.748 | 12 at tt |
+| CPU of the transistor loop deck (s) | 2291 | 2757 | 2032 | |
+| CPU of the whole bench (s) | 2753 | 3353 | 2830 | 1500 planned |
 
-These figures come from the transistor loop, in `signoff run signoff/riolock.toml` on a clean clone at commit f433961. At tt and ff the loop meets the lock rows. At ss it has not settled within the 40 cycles: the error overshoots to +113 ps and is still falling by about 2.6 ps a cycle at the end, so lock_phase and lock_freq stand in `signoff/pending` with the ss figures. The power excludes the logic, which is not built yet.
-
-The whole bench takes about 37 minutes a corner, of which the transistor run is 33 (design review R11 asks for this record). Each step of the roughly 640 BSIM-CMG devices costs about 23 ms, and the KLU solver gives no gain. signoff runs the three corners side by side.
+These figures come from the transistor loop and, for the agreement rows, from the model beside it, in `signoff sim signoff/riolock.toml loop` at commit 8e9265d for tt and ff and b209be0 for ss (b209be0 adds only the rerun without rshunt that the ss open-loop deck needed). The residual phase error is the static offset of the pump's up and down mismatch and the PFD, not a tail. The model's phase step overshoots less than the transistors' (see the plot), so model_phase_step is not met at tt and ff. At ss the bench exits non-zero, so signoff takes none of its figures: its 16-cycle start segment had not settled (the last 8 errors drift 0.53 ps against 0.5), after an open-loop state that had to be taken without rshunt, and the model's frequency step never crosses zero while the transistors overshoot by 18.3 % of the largest error, so the agreement figure is undecided. The model's ring gain at the lock point, from the blocks bench's tuning table on an ideal vreg, is 7.55 /V at tt (an earlier run of the same bench on the same circuits), while the regulated-ring reads of the loop bench give 6.69 /V, and a loop gain 13 % too high damps the model's overshoot. This is open in `signoff/pending`. The bench costs about 46 to 56 CPU-minutes a corner, against the 25 planned.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
-### Block benches
+### Logic
 
-These figures come from the block design benches in `benches/`, on the schematics at each corner, with `make sim DECK=... CORNER=...`. They are design runs, not signoff rows: the blocks bench that turns them into rows is not built yet (see `signoff/pending`).
+The control logic is described in `tb/README.md`. The logic bench (`make logic`, the `logic` bench) runs 19 self-checking cases in cocotb on Icarus around the model with stated parameter sets, and the Icarus reset test. It reports 0 failures and 0 unknown outputs, in about 30 s of CPU. Yosys reads the RTL and maps it to 678 generic cells, 103 of them flip-flops. The logic has not been through the OpenROAD flow yet.
 
-| Figure | tt | ss | ff | Bench |
-|---|---|---|---|---|
-| Slowest band at vreg 0.32 V (GHz) | 0.97 | 0.92 | 0.99 | ring_tune.sp, ideal vreg |
-| Fastest band at vreg 0.48 V (GHz) | 5.42 | 4.27 | 6.89 | ring_tune.sp, ideal vreg |
-| Least overlap of adjacent bands (%) | 95 | 93 | 97 | ring_tune.sp, ideal vreg |
-| Ring current from vreg at 3.2 GHz (mA) | 0.65 | not run | not run | ring_tune.sp |
-| Regulator phase margin, worst load and span point (deg) | 78.2 | 81.5 | 73.6 | regulator_ac.sp, kit-device load |
-| Regulator closed-loop bandwidth, worst (MHz) | 266 | 105 | 614 | regulator_ac.sp, kit-device load |
-| Regulator supply rejection, worst from DC to 100 MHz (dB) | 26.8 | 19.0 | 29.7 | regulator_psrr.sp |
-| Pump up/down mismatch, 0.30 to 0.50 V (%) | 0.42 | 0.52 | 0.27 | charge_pump_dc.sp |
-| Hold from 0 V to within 5 mV of vmid (ns) | 38 | 70 | not run | charge_pump_tran.sp, 32 pF filter |
-| PFD reset delay (ps) | 41 to 44 | 55 to 60 | 31 to 34 | pfd_tran.sp cases 0 to 35 ps |
-| Level-shifter duty distortion at 3.2 GHz (%) | +0.09 | -0.87 | +0.72 | level_shifter_tran.sp |
-| Divider counts N = 6, 7, 8 correctly up to (GHz) | 9 | 8 | 8 | divider_tran.sp |
-| Output duty, input 42 to 58 %, no mismatch (%) | 49.91 to 49.95 | 50.07 to 50.14 | 49.78 to 49.83 | output_buffer_tran.sp |
+### Other runs
 
-The regulator misses its design target of 26 dB rejection at ss near the top of the span, where the pass device nears triode. The PFD reset delay at ss is above its 30 to 50 ps target. The control monitor's below comparator showed about 12 mV sigma of offset in a seeded run outside the benches, against a target well under 10 mV. These stand in `signoff/pending`.
+`make monitor-offset` runs the control monitor's trip points at twenty fixed seeds with 15 mV sigma of threshold shift on every device. At tt the below comparator never trips at seeds 2, 14 and 15, the offsets reach 13 mV (above) and 32 mV (below), and the DC sweep of seed 16 does not converge. This is open in `signoff/pending`.
 
 ### What is not built yet
 
-The SystemVerilog logic, the Python loop model, the blocks, buffer, logic and flow benches, the four planted faults, the wire-load study, the crossings and the datasheets are not built yet. Every row that waits for them is listed in `signoff/pending`, which CI prints.
+The random jitter estimate, the buffer bench, the OpenROAD flow of the logic, the four planted faults, the supply-ripple sweep target, the wire-load study, the crossings and the datasheets are not built yet. Every row and part that waits for them is listed in `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 
@@ -79,10 +99,12 @@ The SystemVerilog logic, the Python loop model, the blocks, buffer, logic and fl
 |---|---|
 | xschem/ | leaf cells (.sch and .sym), the ASAP7 device symbols, xschemrc |
 | spice/ | hand-written SPICE above the leaves: the divider and the top level |
-| benches/ | plain ngspice block benches, run with `make sim DECK=... CORNER=...` |
-| riolock/ | Python: netlist flow, deck runner, measurement code, the loop bench |
+| benches/ | plain ngspice block design decks, run with `make sim DECK=... CORNER=...` |
+| rtl/ | SystemVerilog control logic |
+| tb/ | cocotb testbench around the model, Icarus reset test, parameter-set generator |
+| riolock/ | Python: netlist flow, deck runner, measurements, the loop model, the blocks, loop and logic benches |
 | signoff/ | riolock.toml, the locked limits, pending |
-| tests/ | tests of the measurement code (cases/ written here) |
-| doc/ | design_review.rst, failures.md, plots/ |
+| tests/ | tests of the measurements, the model and the logic runner (cases/ written here) |
+| doc/ | design_review.rst, failures.md, step-size records, plots/ |
 
 The build netlists each schematic with xschem and adds the wire load `{c_wire}` from every net of the leaf cell to vss. Ideal resistors and capacitors carry `r_scale` and `c_scale`, so the corners move them by 20 %.

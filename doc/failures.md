@@ -91,3 +91,19 @@ Each entry says what failed, why, and how it was fixed. Figures name the bench a
 **Lock lost at once after relock.** In the lost-lock case of the logic bench, the four-wide-pulse flag latched during the pull-in stayed set through detection, so the first cycle in lock counted as a loss. The burst is now latched only while locked, and the running count difference restarts at lock.
 
 **Divide select lost at start-up.** The testbench wrote the divide select before clk_ctl's reset synchroniser had released, so the loop ran at N = 8 in the N = 6 and 7 cold starts. The vctrl and search checks caught it, and the testbench now waits for enable before writing.
+
+## Settled loop bench
+
+**A lone divider edge at the settled start.** The first reference edge came one cycle after the first divider edge, so the pump pulled down for a whole cycle and vctrl fell 40 mV (tt, a 1 ps stretch). The open-loop state is now taken 1 ns before a divider edge, and the first reference edge meets that edge.
+
+**Open-loop deck ten times slower than the loop.** With only the pump and filter removed, the PFD sat with dn latched and ngspice took 17 to 32 Newton iterations a step. The open-loop deck now holds only the ring's side, with a kit inverter for the PFD's input, and takes 3.6 iterations a step.
+
+**The TSPC prescaler stops decks at 4 ps and more.** "Timestep too small" is reported at xtop.xbias.enable_b, at 3 ps too in the ff open-loop run. The loop deck runs at 3 ps, and a deck that stops runs again at half the step.
+
+**No operating point for the open loop at ss.** With `rshunt=1e9` on every node, gmin and source stepping both fail at ss on the repaired regulator, and the same deck converges without rshunt. A deck whose first time point fails now runs again without rshunt.
+
+**Open-loop frequency misread on clk_out.** clk_out moved 2900 ppm in 10 ns while clk_vco moved 260 ppm, because the buffer's duty-cycle loop was still settling. The frequency is read on clk_vco.
+
+**Segment planning accepted a flat plateau.** A flat window far from the final error passed the settling check in the bench's test. Planning now also requires the window's mean to lie within half the band of the final error.
+
+**Model overshoots less than the transistors on a phase step.** The agreement of the phase step is 24.6 % at tt and 32.8 % at ff against 20 % (loop bench). The model's ring gain at lock, from the blocks bench's tuning table on an ideal vreg, is 7.55 /V at tt, while the loop bench's regulated-ring reads give 6.69 /V, and the higher gain damps the model. Still open.
