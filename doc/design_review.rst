@@ -116,7 +116,7 @@ The plan was reviewed before design work by reviewers who had no part in it, aga
      - A settling-time agreement figure jumps where the overshoot is near 10 %.
      - Serious
      - Whole trajectories are compared edge by edge: the largest of the greatest difference as a share of the step, the overshoot error and the first zero-crossing error.
-     - riolock.model.trajectory_error with tests of known answers. model_freq_step 8.8 % at tt and 15.2 % at ff. model_phase_step 24.6 % at tt and 32.8 % at ff, not met: the model's ring gain at lock (7.55 /V at tt, from the ideal-vreg tuning table) is 13 % above the regulated ring's (6.69 /V), which damps the model. At ss the model's frequency step never crosses zero while the transistors overshoot 18.3 %, so that figure is undecided. All four stand in pending.
+     - riolock.model.trajectory_error with tests of known answers. model_freq_step 8.8 % at tt and 15.2 % at ff. model_phase_step 24.6 % at tt and 32.8 % at ff, not met: the model's ring gain at lock (7.6 /V at tt) is 13 % above the regulated ring's (6.7 /V), because its interpolation of the tuning table takes a knot's slope as a mean of a 3 mV secant and a 108 mV one, which damps the model. At ss the model's frequency step never crosses zero while the transistors overshoot 18.3 %, so that figure is undecided. All four stand in pending.
    * - R22
      - A mismatched pump empties a span defined by matching, and the loop gain is that of the weaker side.
      - Serious

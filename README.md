@@ -77,7 +77,7 @@ The loop bench (`python3 -m riolock.bench_loop`, the `loop` bench) runs the whol
 | CPU of the transistor loop deck (s) | 2291 | 2757 | 2032 | |
 | CPU of the whole bench (s) | 2753 | 3353 | 2830 | 1500 planned |
 
-These figures come from the transistor loop and, for the agreement rows, from the model beside it, in `signoff sim signoff/riolock.toml loop` at commit 8e9265d for tt and ff and b209be0 for ss (b209be0 adds only the rerun without rshunt that the ss open-loop deck needed). The residual phase error is the static offset of the pump's up and down mismatch and the PFD, not a tail. The model's phase step overshoots less than the transistors' (see the plot), so model_phase_step is not met at tt and ff. At ss the bench exits non-zero, so signoff takes none of its figures: its 16-cycle start segment had not settled (the last 8 errors drift 0.53 ps against 0.5), after an open-loop state that had to be taken without rshunt, and the model's frequency step never crosses zero while the transistors overshoot by 18.3 % of the largest error, so the agreement figure is undecided. The model's ring gain at the lock point, from the blocks bench's tuning table on an ideal vreg, is 7.55 /V at tt (an earlier run of the same bench on the same circuits), while the regulated-ring reads of the loop bench give 6.69 /V, and a loop gain 13 % too high damps the model's overshoot. This is open in `signoff/pending`. The bench costs about 46 to 56 CPU-minutes a corner, against the 25 planned.
+These figures come from the transistor loop and, for the agreement rows, from the model beside it, in `signoff sim signoff/riolock.toml loop` at commit 8e9265d for tt and ff and b209be0 for ss (b209be0 adds only the rerun without rshunt that the ss open-loop deck needed). The residual phase error is the static offset of the pump's up and down mismatch and the PFD, not a tail. The model's phase step overshoots less than the transistors' (see the plot), so model_phase_step is not met at tt and ff. At ss the bench exits non-zero, so signoff takes none of its figures: its 16-cycle start segment had not settled (the last 8 errors drift 0.53 ps against 0.5), after an open-loop state that had to be taken without rshunt, and the model's frequency step never crosses zero while the transistors overshoot by 18.3 % of the largest error, so the agreement figure is undecided. The model's ring gain at the lock point is 7.6 /V at tt, while the regulated-ring reads of the loop bench give 6.7 /V, and a loop gain 13 % too high damps the model's overshoot. It comes from the model's interpolation of the tuning table, whose monotone cubic takes the slope at the 50 % knot as a mean of the 3 mV pair's secant and the much steeper secant below it (doc/failures.md). This is open in `signoff/pending`. The bench costs about 46 to 56 CPU-minutes a corner, against the 25 planned.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 

@@ -106,4 +106,4 @@ Each entry says what failed, why, and how it was fixed. Figures name the bench a
 
 **Segment planning accepted a flat plateau.** A flat window far from the final error passed the settling check in the bench's test. Planning now also requires the window's mean to lie within half the band of the final error.
 
-**Model overshoots less than the transistors on a phase step.** The agreement of the phase step is 24.6 % at tt and 32.8 % at ff against 20 % (loop bench). The model's ring gain at lock, from the blocks bench's tuning table on an ideal vreg, is 7.55 /V at tt, while the loop bench's regulated-ring reads give 6.69 /V, and the higher gain damps the model. Still open.
+**Model overshoots less than the transistors on a phase step.** The agreement of the phase step is 24.6 % at tt and 32.8 % at ff against 20 % (loop bench). The model's ring gain at lock is 7.6 /V at tt, while the loop bench's regulated-ring reads give 6.7 /V, and the higher gain damps the model. The cause is the model's monotone cubic in ln f: the tuning table holds pairs of points 6 mV apart at 10, 50 and 90 % of the span, and the cubic takes its slope at a knot as a mean of the pair's secant (6.3 /V at the 50 % pair, tt, band 6) and the 108 mV secant on the other side (9.8 /V). The fix, a Hermite interpolation that keeps each pair's slope, needs a rerun of the loop bench at every corner and is not made yet.
