@@ -54,7 +54,7 @@ Each table below names the run that made its figures. The source column says whe
 | Lock time, reset release to lock, worst of N = 6, 7, 8 (us) | 1.579 | 1.579 | 1.579 | at most 3 | logic against the model |
 | CPU time of the bench (s) | 475 | 544 | 673 | | |
 
-The supply row is taken as (Sv·|vreg/vdd| + |Svdd|)·vdd at 10, 50 and 90 % of the span in bands 0, 3 and 7, with the regulator's .ac rejection on stand-ins fitted to the running ring, so it bounds the step from above. The mismatch of the pump is largest at the ends of the span. The PFD's reset delay at ss is above its 30 to 50 ps design target. These CPU times were taken on a shared machine, and ss and ff exceed the 480 s planned for the bench (see `signoff/pending`).
+The supply row is taken as (Sv·|vreg/vdd| + |Svdd|)·vdd at 10, 50 and 90 % of the span in bands 0, 3 and 7, with the regulator's .ac rejection on stand-ins fitted to the running ring, so it bounds the step from above. The mismatch of the pump is largest at the ends of the span. The PFD's reset delay at ss is above its 30 to 50 ps design target. These CPU times were taken on a shared machine and move from run to run (460, 540 and 749 s under `signoff sim` at commit b209be0, with the same figures), and ss and ff exceed the 480 s planned for the bench (see `signoff/pending`).
 
 ![Tuning curves](doc/plots/tuning.png)
 
