@@ -5,7 +5,7 @@ import heapq
 import math
 
 import numpy as np
-from scipy.interpolate import PchipInterpolator
+from scipy.interpolate import CubicHermiteSpline, PchipInterpolator
 from scipy.linalg import expm
 from scipy.optimize import brentq
 
@@ -27,15 +27,43 @@ TIME_TOLERANCE = 1e-15
 
 # Tables
 
+def paired_knots(volts):
+    """Indices i where knots i and i + 1 form a close pair: their gap is under a quarter of
+    each neighbouring gap."""
+    gaps = np.diff(volts)
+    pairs = []
+    for i, gap in enumerate(gaps):
+        neighbours = [gaps[j] for j in (i - 1, i + 1) if 0 <= j < gaps.size]
+        if neighbours and all(gap < 0.25 * other for other in neighbours):
+            pairs.append(i)
+    return pairs
+
+
+def knot_slopes(volts, values):
+    """Slope at each knot: a close pair's own secant, otherwise the PCHIP slope."""
+    slopes = PchipInterpolator(volts, values).derivative()(volts)
+    for i in paired_knots(volts):
+        secant = (values[i + 1] - values[i]) / (volts[i + 1] - volts[i])
+        slopes[i] = slopes[i + 1] = secant
+    return slopes
+
+
 class Tuning:
-    """Ring frequency of each band over vreg, monotone cubic in ln f, held at the table's ends."""
+    """Ring frequency of each band over vreg, cubic Hermite in ln f, held at the table's ends.
+
+    The bench reads the ring at pairs of points a few mV apart, so that each pair's secant is
+    the local Sv. A knot of such a pair keeps that secant as its slope; any other knot takes
+    the monotone (PCHIP) slope. A PCHIP through the whole table would instead blend the
+    pair's secant with the long secant to the next pair and misstate Sv at the knots.
+    """
 
     def __init__(self, params):
         self.volts = np.asarray(params.tune_vctrl, dtype=float)
         self.low = float(self.volts[0])
         self.high = float(self.volts[-1])
         log_freq = np.log(np.asarray(params.tune_freq, dtype=float))
-        self.curves = [PchipInterpolator(self.volts, row) for row in log_freq]
+        self.curves = [CubicHermiteSpline(self.volts, row, knot_slopes(self.volts, row))
+                       for row in log_freq]
         self.slopes = [curve.derivative() for curve in self.curves]
         self._knots = [float(v) for v in self.volts]
         self._pieces = [curve.c.T.tolist() for curve in self.curves]

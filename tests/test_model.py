@@ -153,6 +153,34 @@ def test_regulator_realisation_matches_its_response():
     print(f"regulator realisation: {len(b)} states match Hreg")
 
 
+def test_tuning_keeps_each_close_pair_slope():
+    """A ring read in pairs 6 mV apart, as the bench reads it: f = a (v - 0.18)^2 / v.
+
+    Sv at a pair's midpoint is its secant, within 1 % of the curve's own slope, where a PCHIP
+    through the whole table would blend it with the long secants to the next pair.
+    """
+    def curve(v):
+        return 3e10 * (v - 0.18) ** 2 / v
+
+    def sv(v):
+        return 2 / (v - 0.18) - 1 / v
+
+    points = (0.30, 0.40, 0.50)
+    volts = [p + d for p in points for d in (-3e-3, 3e-3)]
+    table = [[curve(v) * 1.1 ** band for v in volts] for band in range(8)]
+    params = make_params(tune_vctrl=volts, tune_freq=table, vlow=0.32, vhigh=0.48,
+                         span_low=0.32, span_high=0.48)
+    tuning = model.Tuning(params)
+    for p in points:
+        assert float(tuning.sensitivity(3, p)) == pytest.approx(sv(p), rel=0.01)
+    assert model.paired_knots(np.array(volts)) == [0, 2, 4]
+    between = np.linspace(volts[0], volts[-1], 400)
+    assert np.all(np.diff(tuning.log_frequency(3, between)) > 0)
+    print("tuning: Sv at 0.30, 0.40, 0.50 V is "
+          + ", ".join(f"{float(tuning.sensitivity(3, p)):.3f}" for p in points)
+          + " /V against " + ", ".join(f"{sv(p):.3f}" for p in points))
+
+
 # Edge-by-edge loop
 
 def test_enable_low_runs_nothing():
