@@ -28,11 +28,15 @@ STEP_PS = 3
 # decks with "timestep too small" at 4 ps and more, which sets the step.
 OPTIONS = ".option method=trap rshunt=1e9 abstol=1e-13 chgtol=1e-16"
 
+# the model's table holds the lock band alone
+MODEL_BAND = 0
+
 # run lengths
 TUNE_NS = 20.0
 VCO_NS = 60.0
 VCO_WINDOW_NS = 20.0
 WINDOW_CYCLES = 8
+START_CYCLES = WINDOW_CYCLES + 4
 SEGMENT_TAUS = 5.0
 LEAD_NS = 1.0
 
@@ -43,12 +47,27 @@ REF_DELAY = 15e-12
 SETTLE_BAND = 2e-12
 SETTLE_DRIFT = 0.5e-12
 
-SIGNALS = ["v(xtop.ref)", "v(clk_div)", "v(xtop.vctrl)", "v(xtop.vreg)", "v(clk_out)", "i(vdd)", "v(vdd)"]
+SIGNALS = ["v(xtop.ref)", "v(clk_div)", "v(xtop.vctrl)", "v(xtop.vreg)", "v(xtop.clk_vco)", "i(vdd)", "v(vdd)"]
 
-OPEN_LOOP = r"^x(bias|reg|ring|shift|div|buf)\s"
+# instances of spice/riolock.sp in each deck's top level
+OPEN_LOOP = ("bias", "reg", "ring", "shift", "div", "buf")
+CLOSED_LOOP = ("refbuf1", "refbuf2", "bias", "pfd", "pump", "filter", "reg", "ring", "shift", "div")
+MONITOR = ("bias", "mon")
+
+# The output buffer and the monitor sit outside the loop, which cuts the loop deck's CPU by about
+# a third. The buffer runs in the open-loop deck on a supply of its own, where its current is
+# read, and the loop deck keeps only its input stage as the load on clk_vco. The monitor is
+# static at lock, so an operating point at the lock vctrl gives its current.
+AUX_SUPPLY = ("buf", "mon")
+BUFFER_INPUT = """* output buffer's input gates and bias diode, as loads on clk_vco and ibias_buf
+* The gates are tied as capacitors, because a stand-in inverter's unloaded output stops the
+* deck with timestep too small.
+nbuffer_p vdd clk_vco vdd vdd pmos_lvt l=20n nfin=2
+nbuffer_n vss clk_vco vss vss nmos_lvt l=20n nfin=2
+nbuffer_bias ibias_buf ibias_buf vss vss nmos_lvt l=20n nfin=2"""
 
 # nets that the loop deck sets itself, or that the open-loop deck does not hold
-UNSET = re.compile(r"^xtop\.(xpfd_load|pfd_load|xpfd|xpump|xfilter|xmon|ref|ref_b|up|up_b|dn|dn_b|wide|below|above|vctrl)\b")
+UNSET = re.compile(r"^xtop\.(xpfd_load|pfd_load|xpfd|xpump|xfilter|xmon|xbuf|clk_out|ref|ref_b|up|up_b|dn|dn_b|wide|below|above|vctrl)\b")
 
 
 def say(text):
@@ -78,9 +97,11 @@ class Setup:
         above = "\n".join((ROOT / "spice" / name).read_text() for name in ("divider.sp", "riolock.sp"))
         self.header = header
         self.netlist = cells
-        self.cells = "\n".join([cells, above, open_loop_top(above), sim.kit_cells()])
+        self.cells = "\n".join([cells, above, open_loop_top(above), closed_loop_top(above), monitor_top(above),
+                                sim.kit_cells()])
         sim.prepare(self.work, header, self.cells)
         self.vmid = self.vdd * 4 / 7
+        self.shunt = True
 
     def logic(self, band, swallow, hold=0):
         """Static logic levels: the sequencer holds them during the run."""
@@ -93,23 +114,64 @@ class Setup:
         return f".tran {step} {stop * 1e9:.4f}n {start * 1e9:.4f}n {step}"
 
 
+def top_instances(text, names):
+    """Instance lines of the riolock subcircuit, by name without the leading x."""
+    match = re.search(r"^\.subckt riolock .*?$(.*?)^\.ends riolock\s*$", text, re.S | re.M)
+    if not match:
+        raise BenchError("spice/riolock.sp holds no riolock subcircuit")
+    lines = {}
+    for line in match.group(1).splitlines():
+        found = re.match(r"^x(\w+)\s", line)
+        if found and found.group(1) in names:
+            lines[found.group(1)] = line
+    missing = [name for name in names if name not in lines]
+    if missing:
+        raise BenchError(f"spice/riolock.sp: no instance {', '.join('x' + name for name in missing)}")
+    return [lines[name] for name in names]
+
+
+def aux_lines(text, names):
+    """Instance lines with the buffer and monitor moved to vdd_aux, and the monitor's input to
+    vctrl_monitor, so that a deck can read their currents."""
+    kept = []
+    for name, line in zip(names, top_instances(text, names)):
+        if name in AUX_SUPPLY:
+            line = re.sub(r"\svdd\s+vss\s", " vdd_aux vss ", line + " ")
+        if name == "mon":
+            line = re.sub(r"^(xmon\s+)vctrl\s", r"\1vctrl_monitor ", line)
+        kept.append(line.rstrip())
+    return kept
+
+
 def open_loop_top(text):
-    """The ring's side of the top level: bias, regulator, ring, shifter, divider and buffer.
+    """The ring's side of the top level at a fixed vctrl, with the output buffer on vdd_aux.
 
     Instance names and nets follow spice/riolock.sp, so that the state at the end of an
     open-loop run can start the closed loop. A kit inverter stands for the PFD's divider input.
     """
-    match = re.search(r"^\.subckt riolock .*?$(.*?)^\.ends riolock\s*$", text, re.S | re.M)
-    if not match:
-        raise BenchError("spice/riolock.sp holds no riolock subcircuit")
-    kept = [line for line in match.group(1).splitlines() if re.match(OPEN_LOOP, line)]
-    if len(kept) != 6:
-        raise BenchError(f"spice/riolock.sp: found {len(kept)} of the 6 open-loop instances")
     return "\n".join([
-        ".subckt riolock_open enable band0 band1 band2 swallow0 swallow1 clk_out clk_div vctrl vdd vss",
-        *kept,
+        ".subckt riolock_open enable band0 band1 band2 swallow0 swallow1 clk_out clk_div vctrl "
+        "vdd vdd_aux vss",
+        *aux_lines(text, OPEN_LOOP),
         "xpfd_load vss vdd clk_div pfd_load INVx2_ASAP7_75t_L",
         ".ends riolock_open", ""])
+
+
+def monitor_top(text):
+    """Bias and monitor, the monitor on vdd_aux and sensing vctrl_monitor."""
+    return "\n".join([
+        ".subckt riolock_monitor enable vctrl_monitor below above vdd vdd_aux vss",
+        *aux_lines(text, MONITOR),
+        ".ends riolock_monitor", ""])
+
+
+def closed_loop_top(text):
+    """The loop's own blocks of the top level, from the reference buffer to the divider."""
+    return "\n".join([
+        ".subckt riolock_loop ref_in enable hold band0 band1 band2 swallow0 swallow1 clk_div wide vdd vss",
+        *top_instances(text, CLOSED_LOOP),
+        BUFFER_INPUT,
+        ".ends riolock_loop", ""])
 
 
 def cpu_children():
@@ -130,18 +192,17 @@ def run_stepped(setup, deck, text):
     though it does without, so a deck whose first time point fails runs again without rshunt.
     """
     keep = setup.step
-    shunt = True
     try:
         while True:
             body = text()
-            deck.write_text(body if shunt else body.replace(" rshunt=1e9", ""))
+            deck.write_text(body if setup.shunt else body.replace(" rshunt=1e9", ""))
             try:
                 return sim.run_ngspice(deck.name, setup.work)
             except RuntimeError as error:
                 message = str(error).lower()
-                if "initial timepoint" in message and shunt:
-                    shunt = False
-                    say(f"{deck.stem}: no operating point, running again without rshunt")
+                if "initial timepoint" in message and setup.shunt:
+                    setup.shunt = False
+                    say(f"{deck.stem}: no operating point, running it and every later deck without rshunt")
                     continue
                 if "timestep too small" not in message or setup.step <= 1e-12:
                     raise
@@ -244,8 +305,9 @@ def vco_deck(setup, band, vctrl, stop, start):
 .include cells.spice
 vdd vdd 0 {{vdd}}
 vctrl vctrl 0 {vctrl:.6f}
+vaux vdd_aux 0 {{vdd}}
 {setup.logic(band, LOCK_N - 6)}
-xtop enable band0 band1 band2 swallow0 swallow1 clk_out clk_div vctrl vdd 0 riolock_open
+xtop enable band0 band1 band2 swallow0 swallow1 clk_out clk_div vctrl vdd vdd_aux 0 riolock_open
 cload clk_out 0 20f
 .ic v(xtop.xring.n1)=0
 {OPTIONS}
@@ -325,6 +387,10 @@ def settle_open_loop(setup, band, vctrl, sv):
     say(f"open loop at vctrl {vctrl:.5f} V: {second / 1e9:.5f} GHz, drift {drift * 1e6:.0f} ppm "
         f"over {VCO_WINDOW_NS / 2:.0f} ns; vctrl for {target / 1e9:.1f} GHz {corrected:.5f} V")
 
+    # Read the output buffer's supply power
+    aux_power = measure.supply_power(span, wave["vdd_aux"], wave["i(vaux)"], span[0], span[-1])
+    say(f"open loop: output buffer {aux_power * 1e3:.3f} mW")
+
     # Take the state LEAD_NS ahead of the last divider edge in the window, so that the closed
     # loop starts with a whole nanosecond before its first divider edge.
     div = measure.edges(span, wave["clk_div"], half)
@@ -335,8 +401,7 @@ def settle_open_loop(setup, band, vctrl, sv):
     next_edge = div[-1] - span[index]
     state = {name: values[index] for name, values in wave.items()
              if name.startswith("xtop.") and "#" not in name and not UNSET.match(name)}
-    for name in ("clk_out", "clk_div"):
-        state[name] = wave[name][index]
+    state["clk_div"] = wave["clk_div"][index]
 
     # Move vctrl to the corrected value, and vreg with it
     shift = corrected - vctrl
@@ -345,7 +410,45 @@ def settle_open_loop(setup, band, vctrl, sv):
             state[name] += shift
     state["xtop.vctrl"] = corrected
     state["xtop.xfilter.vzero"] = corrected
-    return corrected, state, next_edge, {"vco_freq_ghz": second / 1e9, "vco_drift_ppm": drift * 1e6}
+    return corrected, state, next_edge, {"vco_freq_ghz": second / 1e9, "vco_drift_ppm": drift * 1e6,
+                                         "buffer_power": aux_power}
+
+
+def monitor_deck(setup, vctrl):
+    return f"""* riolock monitor at the lock point
+.include header.spice
+.include cells.spice
+vdd vdd 0 {{vdd}}
+vaux vdd_aux 0 {{vdd}}
+venable enable 0 {{vdd}}
+vctrl vctrl 0 {vctrl:.6f}
+vmonitor vctrl_monitor vctrl 0
+xtop enable vctrl_monitor below above vdd vdd_aux 0 riolock_monitor
+{OPTIONS}
+.dc vctrl {vctrl - 1e-3:.6f} {vctrl + 1e-3:.6f} 1m
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata monitor.txt i(vaux) i(vmonitor)
+.endc
+.end
+"""
+
+
+def monitor_point(setup, vctrl):
+    """Monitor supply power and input current at the lock vctrl, from an operating point."""
+    deck = setup.work / "monitor.sp"
+    deck.write_text(monitor_deck(setup, vctrl))
+    sim.run_ngspice(deck.name, setup.work)
+    table = measure.read_wrdata(setup.work / "monitor.txt", ["i(vaux)", "i(vmonitor)"], axis="v-sweep")
+    middle = int(np.argmin(np.abs(table["v-sweep"] - vctrl)))
+    power = -setup.vdd * float(table["i(vaux)"][middle])
+    current = abs(float(table["i(vmonitor)"][middle]))
+    if not (math.isfinite(power) and power > 0):
+        raise BenchError(f"monitor: supply power {power} W at vctrl {vctrl:.4f} V is not positive")
+    say(f"monitor at vctrl {vctrl:.4f} V: {power * 1e6:.2f} uW, input current {current * 1e9:.3f} nA")
+    return power, current
 
 
 # Loop deck
@@ -405,8 +508,7 @@ vdrive vdrive 0 {{vdd}}
 {setup.logic(band, LOCK_N - 6)}
 {reference_source(rises)}
 xdrive 0 vdrive ref_src ref_in INVx2_ASAP7_75t_L
-xtop ref_in enable hold band0 band1 band2 swallow0 swallow1 clk_out clk_div wide below above vdd 0 riolock
-cload clk_out 0 20f
+xtop ref_in enable hold band0 band1 band2 swallow0 swallow1 clk_div wide vdd 0 riolock_loop
 * State of the settled open loop. The PFD's dynamic nodes have no DC value, so both
 * flip-flops are held reset; otherwise a stray reset can swallow the first divider edge.
 {ic}
@@ -509,11 +611,16 @@ def match_edges(planned, measured, delay_limit=100e-12):
 
 # Model
 
-def model_params(setup):
-    """Model parameters of the corner, fitted to the block runs made here."""
+def model_params(setup, band):
+    """Model parameters of the corner, fitted to block runs of the lock band made here.
+
+    The table holds that band alone, so the model knows it as MODEL_BAND.
+    """
     folder = setup.work / "blocks"
-    result = blocks.measure_blocks(folder, setup.header, setup.netlist, setup.vdd, say)
+    result = blocks.measure_blocks(folder, setup.header, setup.netlist, setup.vdd, say, bands=(band,))
     blocks.finish_blocks(result, folder, setup.header, setup.netlist, say, model_only=True)
+    say("model: the lock band alone, without the cold start, whose parameters a step from lock "
+        "does not use")
     return blocks.fit_params(result, setup.corner)
 
 
@@ -564,25 +671,29 @@ def plot(path, corner, wave, times, errors, model_runs):
     plt.close(figure)
 
 
+def time_average(times, values):
+    return float(np.trapezoid(values, times) / (times[-1] - times[0]))
+
+
 def cycle_average(wave, name, start, stop):
     inside = (wave["time"] >= start) & (wave["time"] <= stop)
-    return float(np.trapezoid(wave[name][inside], wave["time"][inside]) /
-                 (wave["time"][inside][-1] - wave["time"][inside][0]))
+    return time_average(wave["time"][inside], wave[name][inside])
 
 
 # Whole bench
 
 def lock(setup, plot_paths):
     band, preset, sv = tune(setup)
-    params = model_params(setup)
-    tau = slowest_tau(params, band, preset)
+    params = model_params(setup, band)
+    tau = slowest_tau(params, MODEL_BAND, preset)
     # The loop starts from the settled open-loop state, so the first segment only has to show
-    # two windows of settled error before the phase step.
-    counts = [2 * WINDOW_CYCLES, planned_cycles(params, band, "phase", PHASE_STEP, tau),
-              planned_cycles(params, band, "freq", FREQ_STEP, tau)]
+    # one window of settled error before the phase step.
+    counts = [START_CYCLES, planned_cycles(params, MODEL_BAND, "phase", PHASE_STEP, tau),
+              planned_cycles(params, MODEL_BAND, "freq", FREQ_STEP, tau)]
     say(f"slowest closed-loop pole {tau * 1e9:.1f} ns (model); segments of "
         + ", ".join(f"{count} cycles" for count in counts))
     vctrl, state, next_edge, open_figures = settle_open_loop(setup, band, preset, sv)
+    monitor_power, monitor_current = monitor_point(setup, vctrl)
 
     # Reference edges: settled lock, phase step, frequency step
     offset = float(model.static_offset(params, vctrl))
@@ -600,7 +711,7 @@ def lock(setup, plot_paths):
     half = setup.vdd / 2
     ref = measure.edges(wave["time"], wave["v(xtop.ref)"], half)
     div = measure.edges(wave["time"], wave["v(clk_div)"], half)
-    out = measure.edges(wave["time"], wave["v(clk_out)"], half)
+    out = measure.edges(wave["time"], wave["v(xtop.clk_vco)"], half)
     ref, delay = match_edges(rises, ref)
     times, errors = measure.phase_errors(ref, div)
     segments = [slice(bounds[index], bounds[index + 1]) for index in range(3)]
@@ -622,10 +733,10 @@ def lock(setup, plot_paths):
                                    ("freq", segments[2], "freq", FREQ_STEP)):
         last = ref[part.start - 1]
         tran = errors[part] - before
-        model_times, model_errors, error = model_step(params, band, kind, size, part.stop - part.start,
+        model_times, model_errors, error = model_step(params, MODEL_BAND, kind, size, part.stop - part.start,
                                                       ref[part] - last, tran, tail)
         if kind == "phase":
-            tail = model_step(params, band, kind, size, counts[1] + counts[2])[1][counts[1]:]
+            tail = model_step(params, MODEL_BAND, kind, size, counts[1] + counts[2])[1][counts[1]:]
         model_runs.append((last, before, model_times, model_errors))
         figures[f"{name}_step_err_pct"] = error
         settle = settling_time(ref[part], errors[part], checks[name]["mean"])
@@ -637,8 +748,9 @@ def lock(setup, plot_paths):
     frequency = measure.frequency(out, ref[window][0], ref[window][-1])
     ppm = measure.freq_error_ppm(frequency, LOCK_N / new_period)
     before_step = slice(bounds[1] - WINDOW_CYCLES, bounds[1])
-    power = measure.supply_power(wave["time"], wave["v(vdd)"], wave["i(vdd)"],
-                                 ref[before_step][0], ref[before_step][-1])
+    loop_power = measure.supply_power(wave["time"], wave["v(vdd)"], wave["i(vdd)"],
+                                      ref[before_step][0], ref[before_step][-1])
+    power = loop_power + open_figures["buffer_power"] + monitor_power
 
     # vctrl over the first cycle of the run and the first after the phase step
     start_shift = cycle_average(wave, "v(xtop.vctrl)", ref[0], ref[1]) - vctrl
@@ -671,6 +783,10 @@ def lock(setup, plot_paths):
     print(f"final_vctrl_v = {cycle_average(wave, 'v(xtop.vctrl)', ref[window][0], ref[window][-1]):.5f}")
     print(f"phase_error_ps = {phase * 1e12:.2f}")
     print(f"freq_error_ppm = {abs(ppm):.1f}")
+    print(f"loop_power_mw = {loop_power * 1e3:.3f}")
+    print(f"buffer_power_mw = {open_figures['buffer_power'] * 1e3:.3f}")
+    print(f"monitor_power_mw = {monitor_power * 1e3:.4f}")
+    print(f"monitor_input_na = {monitor_current * 1e9:.3f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"loop_cpu_s = {loop_cpu:.0f}")
 
@@ -697,7 +813,7 @@ def stretch(setup, length_ns):
     half = setup.vdd / 2
     ref, _ = match_edges(rises, measure.edges(wave["time"], wave["v(xtop.ref)"], half))
     times, errors = measure.phase_errors(ref, measure.edges(wave["time"], wave["v(clk_div)"], half))
-    periods = cycle_periods(ref, measure.edges(wave["time"], wave["v(clk_out)"], half))
+    periods = cycle_periods(ref, measure.edges(wave["time"], wave["v(xtop.clk_vco)"], half))
     vctrl_mean = [cycle_average(wave, "v(xtop.vctrl)", a, b) for a, b in zip(ref[:-1], ref[1:])]
     table = np.column_stack((times[:-1], errors[:-1], periods, vctrl_mean))
     np.savetxt(setup.work / f"{name}.csv", table, delimiter=",",

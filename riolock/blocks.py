@@ -775,6 +775,11 @@ wrdata cold.txt v(vctrl) v(vreg) v(vmid)""")
 
 # Whole measurement
 
+def _regulator_bands(chosen):
+    """Bands whose regulator runs take the .ac analyses: 0, 3 and 7, or every chosen band."""
+    return REGULATOR_BANDS if len(chosen) == BANDS else chosen
+
+
 def _points(low, high):
     return [low + fraction * (high - low) for fraction in SPAN_POINTS]
 
@@ -795,9 +800,15 @@ def _tracking_span(cases, centre, tolerance=0.02):
     return low, high
 
 
-def measure_blocks(folder, header, netlist, vdd=None, say=print):
-    """Control span, tuning and regulator runs of one corner; finish_blocks takes the result on."""
+def measure_blocks(folder, header, netlist, vdd=None, say=print, bands=None):
+    """Control span, tuning and regulator runs of one corner; finish_blocks takes the result on.
+
+    bands limits the ring and regulator runs to those bands, and the span is then set by them
+    alone. The loop bench measures its lock band this way.
+    """
     folder = Path(folder)
+    chosen = tuple(range(BANDS)) if bands is None else tuple(bands)
+    span_bands = (0, 7) if bands is None else chosen
     vdd = float(vdd) if vdd else header_vdd(header)
     args = (folder, header, netlist)
     result = {"vdd": vdd, "figures": {}}
@@ -813,12 +824,12 @@ def measure_blocks(folder, header, netlist, vdd=None, say=print):
     # Bands 0 and 7 first, for the stand-ins that set the tracking span
     points = _points(pump_low, pump_high)
     for attempt in range(2):
-        ends = [RingRun(band, point, supply=True) for band in (0, 7) for point in points]
+        ends = [RingRun(band, point, supply=True) for band in span_bands for point in points]
         ring_runs(*args, ends, f"ring_ends{attempt}", vdd=vdd)
         tuning = Tuning(vdd)
         for run in ends:
             tuning.add(run)
-        rows = [tuning.row(band, point) for band in (0, 7) for point in points]
+        rows = [tuning.row(band, point) for band in span_bands for point in points]
         fits = standins(*args, [(row["vreg"], row["current"], row["conductance"]) for row in rows], vdd=vdd)
         cases = [RegulatorCase(f"track{index}", sweep["vmid"], *fit, sweep=(0.05, vdd - 0.02))
                  for index, fit in enumerate(fits)]
@@ -835,32 +846,34 @@ def measure_blocks(folder, header, netlist, vdd=None, say=print):
         raise BlockError("the control span moved again after the ring ran at its new points")
     result["span"] = (low, high)
     result["points"] = points
+    result["bands"] = chosen
 
     # Remaining bands
     middle = [RingRun(band, point, supply=band in REGULATOR_BANDS, period=_estimate(ends, band, point))
-              for band in range(1, 7) for point in points]
-    ring_runs(*args, middle, "ring_bands", vdd=vdd)
+              for band in chosen if band not in span_bands for point in points]
+    if middle:
+        ring_runs(*args, middle, "ring_bands", vdd=vdd)
     for run in middle:
         tuning.add(run)
     result["tuning"] = tuning
     say("tuning: " + ", ".join(f"band {band} {tuning.frequency(band, points[1]) / 1e9:.3f}"
-                               for band in range(BANDS)) + " GHz at the middle of the span (ideal vreg)")
+                               for band in chosen) + " GHz at the middle of the span (ideal vreg)")
 
     # Regulator at every band and point
-    rows = [(band, point, tuning.row(band, point)) for band in range(BANDS) for point in points]
+    rows = [(band, point, tuning.row(band, point)) for band in chosen for point in points]
     fits = standins(*args, [(row["vreg"], row["current"], row["conductance"]) for _, _, row in rows],
                     vdd=vdd)
     cases = []
     for (band, point, _), fit in zip(rows, fits):
         cases.append(RegulatorCase(f"reg_b{band}_{int(round((point - low) / (high - low) * 100))}",
-                                   point, *fit, ac=band in REGULATOR_BANDS))
+                                   point, *fit, ac=band in _regulator_bands(chosen)))
     # Step where the regulator's margin is least (band 0 at 10 % of the span)
-    step_fit = fits[0]
-    cases.append(RegulatorCase("reg_before_step", points[0] - REG_STEP, *step_fit))
+    if bands is None:
+        cases.append(RegulatorCase("reg_before_step", points[0] - REG_STEP, *fits[0]))
     regulator(*args, cases, vdd=vdd)
     result["regulator"] = {(band, index): case for (band, _, _), case, index
                            in zip(rows, cases, [0, 1, 2] * BANDS)}
-    result["before_step"] = cases[-1]
+    result["before_step"] = cases[-1] if bands is None else None
     result["standins"] = {(band, index): fit for (band, _, _), fit, index
                           in zip(rows, fits, [0, 1, 2] * BANDS)}
     return result
@@ -876,6 +889,8 @@ def finish_blocks(result, folder, header, netlist, say=print, model_only=False):
     tuning = result["tuning"]
     regulators = result["regulator"]
     sweep = result["pump"]
+    chosen = result["bands"]
+    every = len(chosen) == BANDS
 
     # Control span and pump
     figures["span_low_v"] = low
@@ -899,22 +914,23 @@ def finish_blocks(result, folder, header, netlist, say=print, model_only=False):
     result["vreg_at"] = vreg_at
     table_vctrl = [point + offset for point in points for offset in (-PAIR, PAIR)]
     result["table"] = (table_vctrl, [[settled_frequency(band, v) for v in table_vctrl]
-                                     for band in range(BANDS)])
-    ends = [(settled_frequency(band, points[0]), settled_frequency(band, points[2])) for band in range(BANDS)]
-    figures["band_low_ghz"] = ends[0][0] / 1e9
-    figures["band_high_ghz"] = ends[7][1] / 1e9
-    overlaps = []
-    for band in range(BANDS - 1):
-        widest = max(ends[band][1] - ends[band][0], ends[band + 1][1] - ends[band + 1][0])
-        overlaps.append((ends[band][1] - ends[band + 1][0]) / widest * 100)
-    figures["band_overlap_pct"] = min(overlaps)
-    for band in range(BANDS):
+                                     for band in chosen])
+    ends = {band: (settled_frequency(band, points[0]), settled_frequency(band, points[2])) for band in chosen}
+    if every:
+        figures["band_low_ghz"] = ends[0][0] / 1e9
+        figures["band_high_ghz"] = ends[7][1] / 1e9
+        overlaps = []
+        for band in range(BANDS - 1):
+            widest = max(ends[band][1] - ends[band][0], ends[band + 1][1] - ends[band + 1][0])
+            overlaps.append((ends[band][1] - ends[band + 1][0]) / widest * 100)
+        figures["band_overlap_pct"] = min(overlaps)
+    for band in chosen:
         say(f"tuning: band {band} {ends[band][0] / 1e9:.3f} to {ends[band][1] / 1e9:.3f} GHz "
             f"at 10 and 90 % of the span")
 
     # Regulator loop and closed-loop response
     margins, widths = [], []
-    for band in REGULATOR_BANDS:
+    for band in _regulator_bands(chosen):
         for index in range(3):
             case = regulators[(band, index)]
             crossover, margin = measure.loop_margin(*case.loop)
@@ -929,7 +945,8 @@ def finish_blocks(result, folder, header, netlist, say=print, model_only=False):
 
     # The static offset already sits in the tuning table, so the fit is normalised to unity at DC.
     # Above 1 GHz the response is more than 8 dB down and does not move a 20 MHz loop.
-    freqs, closed = regulators[(3, 1)].closed
+    fit_band = 3 if every else chosen[0]
+    freqs, closed = regulators[(fit_band, 1)].closed
     keep = freqs <= 1e9
     for poles, zeros in ((2, 1), (2, 0), (3, 1), (3, 2), (4, 2), (4, 3)):
         found_zeros, found_poles, error = measure.fit_response(freqs[keep], closed[keep] / closed[0],
@@ -957,7 +974,7 @@ def finish_blocks(result, folder, header, netlist, say=print, model_only=False):
 
     # Supply sensitivity from the .ac rejection and the ring's own sensitivities
     worst = None
-    for band in REGULATOR_BANDS:
+    for band in _regulator_bands(chosen):
         for index in range(3):
             case = regulators[(band, index)]
             row = tuning.row(band, points[index])
@@ -1070,7 +1087,9 @@ def finish_blocks(result, folder, header, netlist, say=print, model_only=False):
     if not model_only:
         divider_runs()
 
-    # Cold start on hold
+    # Cold start on hold, which the loop bench's step responses do not need
+    if model_only:
+        return result
     source, fins = result["standins"][(3, 1)]
     for stop in (150e-9, 400e-9):
         wave = cold_start(*args, source, fins, stop=stop, vdd=vdd)
@@ -1125,8 +1144,13 @@ def _cold_figures(wave, figures, say):
 
 
 def fit_params(result, corner):
-    """Model parameters of one corner from the block measurements alone."""
+    """Model parameters of one corner from the block measurements alone.
+
+    The table holds the measured bands in order. Without a cold-start run (the loop bench)
+    enable_time and hold_tau keep their Params defaults, which a step from lock never uses.
+    """
     sweep = result["pump"]
+    cold = {name: result[name] for name in ("enable_time", "hold_tau") if name in result}
     low, high = result["span"]
     table_vctrl, table_freq = result["table"]
     pump_volts = list(np.linspace(low, high, 9))
@@ -1142,5 +1166,5 @@ def fit_params(result, corner):
         icp_dn=[pump_at(sweep, v)[1] for v in pump_volts],
         pfd_reset=result["pfd_reset"], wide_threshold=result["wide_threshold"],
         r_ohm=result["filter"]["r"], c1_f=result["filter"]["c1"], c2_f=result["filter"]["c2"],
-        enable_time=result["enable_time"], hold_tau=result["hold_tau"],
+        **cold,
     ).check()

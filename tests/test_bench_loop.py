@@ -8,11 +8,14 @@ import pytest
 
 from riolock import bench_loop
 from riolock.bench_loop import (
+    CLOSED_LOOP,
     ROOT,
     TREF,
     BenchError,
     cycle_periods,
     match_edges,
+    monitor_top,
+    closed_loop_top,
     open_loop_top,
     read_raw,
     reference_edges,
@@ -204,16 +207,38 @@ def test_segment_cycles_cover_five_time_constants():
 def test_open_loop_top_keeps_the_ring_side():
     text = (ROOT / "spice" / "riolock.sp").read_text()
     top = open_loop_top(text)
-    names = [line.split()[0] for line in top.splitlines() if line.startswith("x")]
+    lines = [line for line in top.splitlines() if line.startswith("x")]
+    names = [line.split()[0] for line in lines]
     assert sorted(names) == sorted(["xbias", "xreg", "xring", "xshift", "xdiv", "xbuf", "xpfd_load"])
-    assert top.splitlines()[0].endswith(" vctrl vdd vss")
-    print("open loop: pump, filter, PFD and monitor taken out")
+    assert top.splitlines()[0].endswith(" vctrl vdd vdd_aux vss")
+    assert {line.split()[0] for line in lines if " vdd_aux vss " in line + " "} == {"xbuf"}
+    print("open loop: pump, filter, PFD and monitor taken out; buffer on its own supply")
+
+
+def test_monitor_top_reads_its_own_supply_and_input():
+    top = monitor_top((ROOT / "spice" / "riolock.sp").read_text())
+    lines = [line for line in top.splitlines() if line.startswith("x")]
+    monitor = next(line for line in lines if line.startswith("xmon")).split()
+    assert monitor[1] == "vctrl_monitor" and monitor[-3:] == ["vdd_aux", "vss", "vctrl_monitor"]
+    assert next(line for line in lines if line.startswith("xbias")).split()[-3:] == ["vdd", "vss", "bias"]
+    print("monitor: its own supply and its input through a probe source")
+
+
+def test_closed_loop_top_leaves_out_the_buffer_and_monitor():
+    text = (ROOT / "spice" / "riolock.sp").read_text()
+    top = closed_loop_top(text)
+    names = [line.split()[0] for line in top.splitlines() if line.startswith("x")]
+    assert sorted(names) == sorted("x" + name for name in CLOSED_LOOP)
+    assert "clk_vco" in next(line for line in top.splitlines() if line.startswith("nbuffer_n")).split()
+    print("closed loop: the loop's blocks and the buffer's input stage")
 
 
 def test_open_loop_top_refuses_a_changed_top():
     text = (ROOT / "spice" / "riolock.sp").read_text()
-    with pytest.raises(BenchError, match="of the 6"):
+    with pytest.raises(BenchError, match="no instance xreg"):
         open_loop_top(text.replace("xreg ", "xregulator "))
+    with pytest.raises(BenchError, match="no instance xpump"):
+        closed_loop_top(text.replace("xpump ", "xcp "))
     with pytest.raises(BenchError, match="no riolock subcircuit"):
         open_loop_top(text.replace(".subckt riolock ", ".subckt other "))
     print("open loop: a top level without the expected instances refused")

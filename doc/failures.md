@@ -106,4 +106,12 @@ Each entry says what failed, why, and how it was fixed. Figures name the bench a
 
 **Segment planning accepted a flat plateau.** A flat window far from the final error passed the settling check in the bench's test. Planning now also requires the window's mean to lie within half the band of the final error.
 
-**Model overshoots less than the transistors on a phase step.** The agreement of the phase step is 24.6 % at tt and 32.8 % at ff against 20 % (loop bench). The model's ring gain at lock is 7.6 /V at tt, while the loop bench's regulated-ring reads give 6.7 /V, and the higher gain damps the model. The cause is the model's monotone cubic in ln f: the tuning table holds pairs of points 6 mV apart at 10, 50 and 90 % of the span, and the cubic takes its slope at a knot as a mean of the pair's secant (6.3 /V at the 50 % pair, tt, band 6) and the 108 mV secant on the other side (9.8 /V). The fix, a Hermite interpolation that keeps each pair's slope, needs a rerun of the loop bench at every corner and is not made yet.
+**Model overshoots less than the transistors on a phase step.** The agreement of the phase step was 24.6 % at tt and 32.8 % at ff against 20 % (loop bench at 8e9265d). The model's ring gain at lock was 7.6 /V at tt, while the loop bench's regulated-ring reads gave 6.7 /V, and the higher gain damped the model. The cause was the model's monotone cubic in ln f: the tuning table holds pairs of points 6 mV apart at 10, 50 and 90 % of the span, and the cubic took its slope at a knot as a mean of the pair's secant (6.3 /V at the 50 % pair, tt, band 6) and the 108 mV secant on the other side (9.8 /V). The model now uses a cubic Hermite curve whose slope at each knot of a close pair is that pair's own secant.
+
+**Loop deck over its CPU budget.** The whole IP on transistors cost about 7.7 CPU-seconds a simulated nanosecond under signoff, so the two steps took 2300 s of a 1500 s budget. Each BSIM-CMG instance is evaluated at every step, and the output buffer (switching at 3.2 GHz) and the monitor made about a third of that cost without being part of the loop. The loop deck now holds the loop's blocks only. The buffer runs in the open-loop deck on a supply of its own, and the monitor's current comes from an operating point at the lock vctrl.
+
+**Stand-in inverter stopped the loop deck.** An inverter standing for the buffer's input stage, with nothing on its output, stopped the deck with "timestep too small" within 1 ns at 3 ps. The stand-in's gates are now tied as capacitors, and a diode stands for the buffer's bias input, so that ibias_buf does not float.
+
+**Monitor in a transient stops the open-loop deck.** With the monitor added to the open-loop deck, ngspice stopped at 0.1 ns with "timestep too small" at every step down to 1 ps, as the monitor's own transient deck does. Its current is read from an operating point instead.
+
+**Start segment unsettled at ss.** The open-loop deck at ss ran without rshunt after its operating point failed, and the loop deck then ran with rshunt from that state. The two decks differed by the shunt conductance on every node, so the loop drifted by 0.53 ps in its start segment. Once a deck drops rshunt, every later deck of the bench now drops it too.
