@@ -26,7 +26,7 @@ The runs were made at tt on the deck of the loop's own blocks (reference buffer,
 | 5 ps | not compared | not compared | | open-loop deck stopped |
 | 6 ps | not compared | not compared | | open-loop deck stopped |
 
-The 1 ps and 3 ps rows are the runs of the commands above. The 4, 5 and 6 ps rows come from the first comparison, made on the whole IP at commit b983870: at those steps the open-loop deck stopped with "timestep too small" between 1 and 31 ns into its run. The same deck without the divider ran through at 5 ps, so the TSPC prescaler sets the limit. A damped trapezoid (`xmu=0.4`) and `trtol=1` did not give a usable step either: the first still stopped at 5 ps in a 60 ns run, and the second cut the step to about 1.7 ps on average. The two CPU times were taken while other simulations shared the machine, so only their ratio is meaningful.
+The 1 ps and 3 ps rows are the runs of the commands above, on the bench of commit efaa198. The 4, 5 and 6 ps rows come from the first comparison, made on the whole IP at commit b983870: at those steps the open-loop deck stopped with "timestep too small" between 1 and 31 ns into its run. The same deck without the divider ran through at 5 ps, so the TSPC prescaler sets the limit. A damped trapezoid (`xmu=0.4`) and `trtol=1` did not give a usable step either: the first still stopped at 5 ps in a 60 ns run, and the second cut the step to about 1.7 ps on average. The two CPU times were taken while other simulations shared the machine, so only their ratio is meaningful.
 
 At ff the open-loop deck also stops at 3 ps. When ngspice stops a deck with "timestep too small", the bench therefore runs that deck again at half the step, down to 1 ps, and says so in its log. The open-loop run then reads the ring at a finer step than the loop deck uses, which starts the loop about 0.02 % off in frequency, and the start segment takes that up. The finer steps have not been compared with the 1 ps run.
 
