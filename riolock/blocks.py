@@ -25,9 +25,10 @@ REG_STEP = 10e-3
 REG_WATCH = 100e-9
 
 # Maximum time step of each ring deck, as a fraction of the ring period and never under the
-# 1 ps of the reference runs (doc/step_size.md). A slow ring can stop with "timestep too small"
-# at its band switches (xring.sw0) at 4 ps and above, so no step exceeds 3 ps, and a run that
-# stops all the same runs again at half the step.
+# 1 ps of the reference runs (doc/step_size.md). A slow ring often stops with "timestep too
+# small" at 4 ps and above, so no step exceeds 3 ps, and a run that stops all the same runs
+# again at half the step. The node that ngspice names in the message is only the first node of
+# the matrix (xring.sw0 or xbias.enable_b), not the cause.
 STEP_FRACTION = {"ring": 1 / 200, "regulated": 1 / 200, "divider": 1 / 200}
 STEP_FLOOR = 1e-12
 STEP_LIMIT = 3e-12
@@ -620,15 +621,17 @@ def pfd_pump(folder, header, netlist, vctrl, lags=(0.0, 10e-12, -10e-12), flags=
         probes += [f"v(up{index})", f"v(dn{index})", f"v(wide{index})"]
         if pump:
             probes.append(f"i(v.xcase{index}.vout)")
-    drive = f"""vref ref_src 0 pulse(0 {{vdd}} 1n 20p 20p {tref / 2 - 20e-12:.4e} {tref:.4e})
-vdiv div_src 0 pulse(0 {{vdd}} {{1n + lag}} 20p 20p {tref / 2 - 20e-12:.4e} {tref:.4e})
+    # The deck starts from its operating point, so the sources need no idle time ahead of their first edge
+    lead = 0.1e-9
+    drive = f"""vref ref_src 0 pulse(0 {{vdd}} {lead:.4e} 20p 20p {tref / 2 - 20e-12:.4e} {tref:.4e})
+vdiv div_src 0 pulse(0 {{vdd}} {{{lead:.4e} + lag}} 20p 20p {tref / 2 - 20e-12:.4e} {tref:.4e})
 xref 0 vdd ref_src ref INVx2_ASAP7_75t_L
 xdiv 0 vdd div_src div INVx2_ASAP7_75t_L
 xpfd ref div up up_b dn dn_b wide vdd 0 pfd
 xwide 0 vdd wide wide_b INVx2_ASAP7_75t_L"""
 
-    # The first reference edge reaches the PFD at 1 ns + Tref/2, since the drivers invert the sources
-    edge = 1e-9 + tref / 2
+    # The first reference edge reaches the PFD at lead + Tref/2, since the drivers invert the sources
+    edge = lead + tref / 2
     stop = edge + 0.7 * tref
     deck = f"""* riolock phase detector and pump gain
 .include header.spice
@@ -764,7 +767,9 @@ xreg vctrl vreg enable ibias_reg vdd 0 regulator
 nload vreg vreg sload 0 nmos_lvt l=20n nfin={fins:.4f}
 vsload sload 0 {source:.5f}
 .ic v(vctrl)=0 v(xfilter.vzero)=0
-.option method=trap rshunt=1e9
+* chgtol at a tenth of its default, since at the default the enable edge stops the ff run at
+* 20 ps and 10 ps with "timestep too small"
+.option method=trap rshunt=1e9 chgtol=1e-15
 """ + _control(f"""save v(vctrl) v(vreg) v(vmid)
 tran {step:.4e} {stop:.4e} 0 {step:.4e}
 wrdata cold.txt v(vctrl) v(vreg) v(vmid)""")

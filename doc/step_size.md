@@ -55,6 +55,8 @@ Every divider run counted 6, 7 and 8 correctly at every step. The period errors 
 
 Every deck runs at T/200, clamped to 1 to 3 ps. T/150 meets the period rule on each deck but misses the edge rule by 0.1 to 0.2 ps on the regulated and divider decks, and on the ring deck at band 3. The regulator step runs 100 ns, over which a 0.007 % period error moves the last edges by about 7 ps. Its figures are read from vreg and from the period, not from edge times, so the 8 ns comparison is the one that applies.
 
-The 3 ps limit is set by the kit, not by accuracy. At 4 ps and above a slow ring (vreg near 0.28 V) can stop with "timestep too small" at the band-switch node `xring.sw0`. The bench then runs the deck again at half the step, down to 1 ps. A slow ring gains little from a long step anyway, because the adaptive step around each edge dominates its cost (compare the 3 ps and 16 ps runs of band 0).
+The 3 ps limit is set by the kit, not by accuracy. At 4 ps and above a slow ring (vreg near 0.28 V) often stops with "timestep too small". At ff the slow rings stop at 3 ps as well, and the 103 ns regulator step at band 0 stopped at 3 ps in every run with the default tolerances, while runs at 2.4, 2 and 1.5 ps finished. The bench then runs the deck again at half the step, down to 1 ps. A slow ring gains little from a long step anyway, because the adaptive step around each edge dominates its cost (compare the 3 ps and 16 ps runs of band 0).
+
+The node that the message names (`xring.sw0` in the ring deck, `xbias.enable_b` in the regulated deck) is only the first node of the matrix, so it does not locate the fault. The stop moves to `xshift.a` when the level shifter is placed ahead of the ring in the deck. A run that does not stop rejects no time point at all, and once a point is rejected the step falls to its floor however many iterations `itl4` allows. In the ff runs no single change of `reltol`, `abstol`, `chgtol`, `vntol`, `trtol`, `gmin`, `rshunt`, `itl4`, `pivtol` or `pivrel` removed the stops, although some of them moved the stop to another time.
 
 Tightening the tolerances (`reltol=1e-4`, `abstol=1e-13`, `chgtol=1e-16`) also removes the stops, at 15 ps, but costs about 1.5 times as much at every band, so the bench keeps the default tolerances and the 3 ps limit.
