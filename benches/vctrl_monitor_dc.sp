@@ -3,7 +3,7 @@ Control-voltage monitor trip points
 .include cells.spice
 .option method=trap
 
-* the monitor alone on vdd, the rest on vdd_aux
+* monitor alone on vdd, the rest on vdd_aux
 Vdd vdd 0 {vdd}
 Vdd_aux vdd_aux 0 {vdd}
 
@@ -12,16 +12,12 @@ Rlow_bottom vlow 0 {32k * r_scale}
 Rlow_high vhigh vlow {16k * r_scale}
 Rhigh_top vdd_aux vhigh {22k * r_scale}
 
-* vctrl steps 20 mV past each threshold in 5 ns, then rises with the monitor off
-.param mid = {4 / 7 * vdd}
-.param over = {4.8 / 7 * vdd + 0.02}
-.param under = {3.2 / 7 * vdd - 0.02}
-Vctrl vctrl_src 0 pwl(0 {mid} 0.2u {mid} 0.205u {over} 0.6u {over} 0.605u {mid} 1u {mid} 1.005u {under}
-+ 1.4u {under} 1.405u {mid} 1.8u {mid} 1.805u {over + 0.03} 3u {over + 0.03})
+* vctrl through the filter's source resistance
+Vctrl vctrl_src 0 0.4
 Rctrl vctrl_src vctrl 2k
 
-* enable through a kit inverter, dropped at 2 us
-Venable enable_src 0 pwl(0 0 2u 0 2.001u {vdd})
+* enable held high through a kit inverter
+Venable enable_src 0 0
 Xenable_drive 0 vdd_aux enable_src enable INVx2_ASAP7_75t_L
 
 Xmonitor vctrl vlow vhigh enable below above vdd 0 vctrl_monitor
@@ -30,8 +26,8 @@ Xabove_load 0 vdd_aux above above_b INVx2_ASAP7_75t_L
 
 .control
 
-* trip points on slow ramps up and down
-echo "monitor: vctrl ramps in 0.25 mV steps"
+* sweep up
+echo "monitor: vctrl up from 0.25 to 0.55 V in 0.25 mV steps"
 dc vctrl 0.25 0.55 0.25m
 let full = v(vdd)[0]
 let half = full / 2
@@ -39,44 +35,43 @@ meas dc vlow_level find v(vlow) at=0.4
 meas dc vhigh_level find v(vhigh) at=0.4
 meas dc above_on find v(vctrl) when v(above)=$&half rise=1
 meas dc below_off find v(vctrl) when v(below)=$&half fall=1
-meas dc current_on find i(vdd) at=0.4
-let monitor_ua = -current_on * 1e6
+
+* supply and vctrl currents
+meas dc supply_at_mid find i(vdd) at=0.4
+let supply_draw = -i(vdd)
+meas dc supply_peak max supply_draw
+let input_current = abs(i(vctrl))
+meas dc input_peak max input_current
+let monitor_ua = -supply_at_mid * 1e6
 let monitor_uw = monitor_ua * full
-echo "supply: monitor draws $&monitor_ua uA, $&monitor_uw uW, at vctrl = 0.4 V"
+let monitor_peak_ua = supply_peak * 1e6
+let vctrl_current_pa = input_peak * 1e12
+echo "monitor_ua = $&monitor_ua"
+echo "monitor_uw = $&monitor_uw"
+echo "monitor_peak_ua = $&monitor_peak_ua"
+echo "vctrl_current_pa = $&vctrl_current_pa"
 set half = "$&half"
 set vlow_level = "$&vlow_level"
 set vhigh_level = "$&vhigh_level"
 set above_on = "$&above_on"
 set below_off = "$&below_off"
 
+* sweep down
+echo "monitor: vctrl down from 0.55 to 0.25 V"
 dc vctrl 0.55 0.25 -0.25m
 meas dc above_off find v(vctrl) when v(above)=$half fall=1
 meas dc below_on find v(vctrl) when v(below)=$half rise=1
+
+* offsets and hysteresis
 let above_offset_mv = (($above_on + above_off) / 2 - $vhigh_level) * 1000
 let above_hysteresis_mv = ($above_on - above_off) * 1000
 let below_offset_mv = (($below_off + below_on) / 2 - $vlow_level) * 1000
 let below_hysteresis_mv = ($below_off - below_on) * 1000
-echo "above: vhigh = $vhigh_level V, trips up at $above_on V, down at $&above_off V, offset = $&above_offset_mv mV, hysteresis = $&above_hysteresis_mv mV"
-echo "below: vlow = $vlow_level V, trips down at $below_off V, up at $&below_on V, offset = $&below_offset_mv mV, hysteresis = $&below_hysteresis_mv mV"
-
-* settling after 20 mV steps past each threshold
-tran 1n 3u 0 0.1n
-meas tran above_rise trig v(vctrl) val=$vhigh_level rise=1 targ v(above) val=$half rise=1
-meas tran above_fall trig v(vctrl) val=$vhigh_level fall=1 targ v(above) val=$half fall=1
-meas tran below_rise trig v(vctrl) val=$vlow_level fall=1 targ v(below) val=$half rise=1
-meas tran below_fall trig v(vctrl) val=$vlow_level rise=1 targ v(below) val=$half fall=1
-let ns = 1e9
-let above_rise_ns = above_rise * ns
-let above_fall_ns = above_fall * ns
-let below_rise_ns = below_rise * ns
-let below_fall_ns = below_fall * ns
-echo "settling: above rises in $&above_rise_ns ns, falls in $&above_fall_ns ns; below rises in $&below_rise_ns ns, falls in $&below_fall_ns ns"
-
-* monitor off with vctrl above vhigh
-meas tran supply_off avg i(vdd) from=2.5u to=3u
-meas tran above_disabled max v(above) from=2.1u to=3u
-meas tran below_disabled max v(below) from=2.1u to=3u
-let off_na = -supply_off * 1e9
-echo "disabled: monitor draws $&off_na nA, above peaks at $&above_disabled V, below at $&below_disabled V"
+echo "vlow_v = $vlow_level"
+echo "vhigh_v = $vhigh_level"
+echo "above_offset_mv = $&above_offset_mv"
+echo "above_hysteresis_mv = $&above_hysteresis_mv"
+echo "below_offset_mv = $&below_offset_mv"
+echo "below_hysteresis_mv = $&below_hysteresis_mv"
 .endc
 .end

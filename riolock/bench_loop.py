@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from riolock import blocks, measure, model, sim
+from riolock.params import ParameterError
 
 ROOT = Path(__file__).resolve().parent.parent
 FREF = 400e6
@@ -36,7 +37,7 @@ TUNE_NS = 20.0
 VCO_NS = 60.0
 VCO_WINDOW_NS = 20.0
 WINDOW_CYCLES = 8
-START_CYCLES = WINDOW_CYCLES + 4
+START_CYCLES = 2 * WINDOW_CYCLES
 SEGMENT_TAUS = 5.0
 LEAD_NS = 1.0
 
@@ -260,8 +261,8 @@ def tune_run(setup, band, points, stop=TUNE_NS * 1e-9):
     return curve
 
 
-def tune(setup):
-    """Binary band search at vmid, as the sequencer does, then a fit of the chosen band."""
+def search(setup):
+    """Binary band search at vmid, as the sequencer does."""
     target = LOCK_N * FREF
     found = {}
 
@@ -281,19 +282,18 @@ def tune(setup):
     candidates = [b for b in (low - 1, low) if 0 <= b <= 7 and at_vmid(b) > 0]
     if not candidates:
         raise BenchError("no band oscillates at vmid")
-    band = min(candidates, key=lambda b: abs(math.log(found[b] / target)))
+    return min(candidates, key=lambda b: abs(math.log(found[b] / target)))
 
-    points = [setup.vmid - 0.03, setup.vmid + 0.03]
-    curve = {v: f for v, f in tune_run(setup, band, points).items() if f}
-    curve[setup.vmid] = found[band]
-    if len(curve) < 3:
-        raise BenchError(f"band {band} stops oscillating within 30 mV of vmid")
-    volts = np.array(sorted(curve))
-    logf = np.log([curve[v] for v in volts])
-    slope, offset = np.polyfit(volts, logf, 1)
-    vctrl = (math.log(target) - offset) / slope
-    say(f"band {band}: Sv {slope:.2f} /V, {target / 1e9:.1f} GHz at vctrl {vctrl:.4f} V")
-    return band, vctrl, slope
+
+def preset(params):
+    """vctrl for N times the reference in the lock band, and Sv there, from the model's table."""
+    try:
+        vctrl = model.lock_vctrl(params, MODEL_BAND, LOCK_N)
+    except ParameterError as error:
+        raise BenchError(f"preset: {error}") from None
+    sv = float(model.Tuning(params).sensitivity(MODEL_BAND, vctrl))
+    say(f"preset: Sv {sv:.2f} /V, {LOCK_N * FREF / 1e9:.1f} GHz at vctrl {vctrl:.4f} V (model)")
+    return vctrl, sv
 
 
 # Settled open loop
@@ -536,6 +536,24 @@ def run_loop(setup, band, state, rises, stop, name):
     return wave, cpu
 
 
+def align(setup, band, state, first, target):
+    """First reference edge that gives the loop a first phase error of target.
+
+    The divider edge reaches the PFD through its own load and the reference through the
+    bench's drivers, and both delays move with the corner, so a probe run of two reference
+    cycles reads the first error, and the reference moves by its difference from the target.
+    """
+    rises = reference_edges(first, [(2, 0.0, TREF)])
+    wave, _ = run_loop(setup, band, state, rises, rises[-1] + TREF / 4, "probe")
+    half = setup.vdd / 2
+    ref, _ = match_edges(rises, measure.edges(wave["time"], wave["v(xtop.ref)"], half))
+    _, errors = measure.phase_errors(ref, measure.edges(wave["time"], wave["v(clk_div)"], half))
+    shift = float(errors[0]) - target
+    say(f"probe: first phase error {errors[0] * 1e12:.2f} ps against {target * 1e12:.2f} ps, "
+        f"reference moved by {shift * 1e12:+.2f} ps")
+    return first + shift
+
+
 # Segments and settling
 
 def slowest_tau(params, band, vctrl):
@@ -621,7 +639,22 @@ def model_params(setup, band):
     blocks.finish_blocks(result, folder, setup.header, setup.netlist, say, model_only=True)
     say("model: the lock band alone, without the cold start, whose parameters a step from lock "
         "does not use")
-    return blocks.fit_params(result, setup.corner)
+    params = blocks.fit_params(result, setup.corner)
+    (setup.work / "params.toml").write_text(params.to_toml())
+    return params, result["figures"]
+
+
+def pfd_offset(figures):
+    """Static phase error at which the PFD run's pump puts no net charge in a cycle.
+
+    The charge at zero lag comes from the pulse widths and the switches as well as from the
+    currents, so the model's own static offset leaves part of it out.
+    """
+    charge = figures["pfd_charge_fc"] * 1e-15
+    gain = figures["pfd_gain_up_ua"] if charge < 0 else figures["pfd_gain_dn_ua"]
+    if not gain > 0:
+        raise BenchError(f"the PFD run gives a gain of {gain} uA")
+    return -charge / (gain * 1e-6)
 
 
 def model_step(params, band, kind, size, cycles, tran_times=None, tran_errors=None, tail=None):
@@ -683,21 +716,25 @@ def cycle_average(wave, name, start, stop):
 # Whole bench
 
 def lock(setup, plot_paths):
-    band, preset, sv = tune(setup)
-    params = model_params(setup, band)
-    tau = slowest_tau(params, MODEL_BAND, preset)
+    band = search(setup)
+    params, block_figures = model_params(setup, band)
+    start_vctrl, sv = preset(params)
+    tau = slowest_tau(params, MODEL_BAND, start_vctrl)
     # The loop starts from the settled open-loop state, so the first segment only has to show
-    # one window of settled error before the phase step.
+    # two windows of settled error before the phase step. One is too short at ff, where the
+    # open-loop deck runs at a finer step than the loop deck.
     counts = [START_CYCLES, planned_cycles(params, MODEL_BAND, "phase", PHASE_STEP, tau),
               planned_cycles(params, MODEL_BAND, "freq", FREQ_STEP, tau)]
     say(f"slowest closed-loop pole {tau * 1e9:.1f} ns (model); segments of "
         + ", ".join(f"{count} cycles" for count in counts))
-    vctrl, state, next_edge, open_figures = settle_open_loop(setup, band, preset, sv)
+    vctrl, state, next_edge, open_figures = settle_open_loop(setup, band, start_vctrl, sv)
     monitor_power, monitor_current = monitor_point(setup, vctrl)
 
     # Reference edges: settled lock, phase step, frequency step
-    offset = float(model.static_offset(params, vctrl))
-    first = next_edge - offset - REF_DELAY
+    offset = pfd_offset(block_figures)
+    say(f"static phase error {offset * 1e12:.2f} ps from the PFD run, "
+        f"{float(model.static_offset(params, vctrl)) * 1e12:.2f} ps in the model")
+    first = align(setup, band, state, next_edge - offset - REF_DELAY, offset)
     new_period = TREF / (1 + FREQ_STEP)
     rises = reference_edges(first, [(counts[0], 0.0, TREF), (counts[1], PHASE_STEP, TREF),
                                     (counts[2], 0.0, new_period)])
@@ -723,20 +760,22 @@ def lock(setup, plot_paths):
             f"of {check['mean'] * 1e12:.2f} ps, drift {check['drift'] * 1e12:.2f} ps: "
             + ("settled" if check["ok"] else "NOT settled"))
 
-    # Step responses against the model. The frequency step starts on what is left of the phase
-    # step's tail, so the model's phase response, run on through both segments, is added to it.
+    # Step responses against the model, each from the settled error of the window before it.
+    # The frequency step starts on what is left of the phase step's tail, so the model's phase
+    # response, run on through both segments and taken from the same window, is added to it.
     model_runs = []
     figures = {}
     tail = None
-    before = checks["start"]["mean"]
-    for name, part, kind, size in (("phase", segments[1], "phase", PHASE_STEP),
-                                   ("freq", segments[2], "freq", FREQ_STEP)):
+    for name, part, kind, size, previous in (("phase", segments[1], "phase", PHASE_STEP, "start"),
+                                             ("freq", segments[2], "freq", FREQ_STEP, "phase")):
         last = ref[part.start - 1]
+        before = checks[previous]["mean"]
         tran = errors[part] - before
         model_times, model_errors, error = model_step(params, MODEL_BAND, kind, size, part.stop - part.start,
                                                       ref[part] - last, tran, tail)
         if kind == "phase":
-            tail = model_step(params, MODEL_BAND, kind, size, counts[1] + counts[2])[1][counts[1]:]
+            whole = model_step(params, MODEL_BAND, kind, size, counts[1] + counts[2])[1]
+            tail = whole[counts[1]:] - whole[counts[1] - WINDOW_CYCLES:counts[1]].mean()
         model_runs.append((last, before, model_times, model_errors))
         figures[f"{name}_step_err_pct"] = error
         settle = settling_time(ref[part], errors[part], checks[name]["mean"])
@@ -763,7 +802,7 @@ def lock(setup, plot_paths):
     say(f"run: transistor loop deck at {setup.corner}, {setup.step * 1e12:g} ps step, band {band}, "
         f"N = {LOCK_N}; model step responses beside it")
     print(f"lock_band = {band}")
-    print(f"preset_vctrl_v = {preset:.4f}")
+    print(f"preset_vctrl_v = {start_vctrl:.4f}")
     print(f"start_vctrl_v = {vctrl:.5f}")
     print(f"ring_sv_per_v = {sv:.3f}")
     print(f"open_loop_drift_ppm = {open_figures['vco_drift_ppm']:.0f}")
@@ -802,8 +841,9 @@ def lock(setup, plot_paths):
 
 def stretch(setup, length_ns):
     """Settled start, a phase step after two cycles, and a short stretch of the loop."""
-    band, preset, sv = tune(setup)
-    vctrl, state, next_edge, _ = settle_open_loop(setup, band, preset, sv)
+    band = search(setup)
+    start_vctrl, sv = preset(model_params(setup, band)[0])
+    vctrl, state, next_edge, _ = settle_open_loop(setup, band, start_vctrl, sv)
     first = next_edge - REF_DELAY
     cycles = int(length_ns * 1e-9 / TREF)
     rises = reference_edges(first, [(2, 0.0, TREF), (cycles, PHASE_STEP, TREF)])

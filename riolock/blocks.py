@@ -1039,6 +1039,7 @@ def finish_blocks(result, folder, header, netlist, say=print, model_only=False):
     cases = pfd_pump(*args, points[1], vdd=vdd)
     zero = next(case for case in cases if case["lag"] == 0 and case["charge"] is not None)
     figures["pfd_reset_ps"] = min(zero["up"], zero["dn"]) * 1e12
+    figures["pfd_charge_fc"] = zero["charge"] * 1e15
     for case in cases:
         charge = f", charge {case['charge'] * 1e15:+.3f} fC" if case["charge"] is not None else ""
         say(f"pfd: lag {case['lag'] * 1e12:+.0f} ps, up {case['up'] * 1e12:.1f} ps, "

@@ -11,7 +11,9 @@ from riolock import measure, sim
 from riolock.mismatch import SIGMA, with_mismatch
 
 ROOT = Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "build" / "spice" / "vctrl_monitor.spice"
 SEEDS = range(1, 21)
+COMPARATORS = (("above", "v(vhigh)", True), ("below", "v(vlow)", False))
 
 
 def deck():
@@ -57,64 +59,107 @@ def _trip(wave, name, level, rising):
 
 def _sweep(path):
     """Columns of a DC sweep written by wrdata, by name."""
-    lines = path.read_text().splitlines()
-    names = lines[0].split()
-    table = np.loadtxt(lines[1:], ndmin=2)
+    try:
+        lines = path.read_text().splitlines()
+        names = lines[0].split()
+        table = np.loadtxt(lines[1:], ndmin=2)
+    except (OSError, IndexError, ValueError) as error:
+        raise RuntimeError(f"{path}: no sweep table ({error})") from error
     if table.shape[1] != len(names) or table.shape[0] < 10 or not np.isfinite(table).all():
         raise RuntimeError(f"{path}: the sweep table is short or garbled")
     return dict(zip(names, table.T))
 
 
 def trip_offsets(folder):
-    """Offset of each comparator: the mean of its two trip points less its threshold."""
+    """Offset and hysteresis of each comparator, in mV, from the sweeps up and down.
+
+    The offset is the mean of the two trip points less the threshold. The hysteresis is the
+    trip on the way up less the trip on the way down, positive when a comparator holds its
+    state.
+    """
     result = {}
     waves = [_sweep(folder / f"monitor_{way}.txt") for way in ("up", "down")]
     half = waves[0]["v(vdd)"][0] / 2
-    for name, threshold, rising in (("above", "v(vhigh)", True), ("below", "v(vlow)", False)):
-        trips = [_trip(wave, f"v({name})", half, rising) for wave in waves]
+    for name, threshold, rising in COMPARATORS:
+        up, down = (_trip(wave, f"v({name})", half, rising) for wave in waves)
         level = float(np.mean(waves[0][threshold]))
-        result[f"{name}_mv"] = None if None in trips else (np.mean(trips) - level) * 1e3
+        if up is None or down is None:
+            result[f"{name}_mv"] = result[f"{name}_hysteresis_mv"] = None
+            continue
+        result[f"{name}_mv"] = ((up + down) / 2 - level) * 1e3
+        result[f"{name}_hysteresis_mv"] = (up - down) * 1e3
     return result
 
 
-def offsets(corner, seeds=SEEDS, sigma=SIGMA):
-    """Offset of each comparator at each seed, in mV."""
-    folder = ROOT / "build" / "monitor_offset" / corner
-    netlist = (ROOT / "build" / "spice" / "vctrl_monitor.spice").read_text()
-    rows = []
+def offsets(corner, seeds=SEEDS, sigma=SIGMA, netlist=NETLIST, folder=None):
+    """Trip offsets of each comparator at each seed; a seed whose run fails maps to None."""
+    folder = Path(folder or ROOT / "build" / "monitor_offset" / corner)
+    text = Path(netlist).read_text()
+    rows = {}
     for seed in seeds:
-        cells = with_mismatch(netlist, seed, sigma) + sim.kit_cells()
+        cells = with_mismatch(text, seed, sigma) + sim.kit_cells()
         sim.prepare(folder, sim.header(corner), cells)
         (folder / "monitor.sp").write_text(deck())
-        sim.run_ngspice("monitor.sp", folder)
-        values = trip_offsets(folder)
-        rows.append((seed, values["above_mv"], values["below_mv"]))
+        try:
+            sim.run_ngspice("monitor.sp", folder)
+            values = trip_offsets(folder)
+        except RuntimeError as error:
+            rows[seed] = None
+            print(f"monitor: seed {seed}: run failed: {error}", flush=True)
+            continue
+        rows[seed] = values
         print(f"monitor: seed {seed}: above {_show(values['above_mv'])}, "
               f"below {_show(values['below_mv'])}", flush=True)
     return rows
 
 
+def summary(rows):
+    """Figures over the seeds, as (name, value) pairs."""
+    figures = [("seeds_failed", sum(values is None for values in rows.values()))]
+    done = [values for values in rows.values() if values is not None]
+    for name, _, _ in COMPARATORS:
+        tripped = np.array([values[f"{name}_mv"] for values in done
+                            if values[f"{name}_mv"] is not None])
+        figures.append((f"{name}_seeds_without_trip", len(done) - tripped.size))
+        if tripped.size >= 2:
+            hysteresis = np.array([values[f"{name}_hysteresis_mv"] for values in done
+                                   if values[f"{name}_hysteresis_mv"] is not None])
+            figures += [(f"{name}_offset_sigma_mv", tripped.std(ddof=1)),
+                        (f"{name}_offset_mean_mv", tripped.mean()),
+                        (f"{name}_offset_worst_mv", np.abs(tripped).max()),
+                        (f"{name}_hysteresis_worst_mv", np.abs(hysteresis).max())]
+    return figures
+
+
+def seed_range(text):
+    """Seeds from 'first-last' or a single number."""
+    first, _, last = text.partition("-")
+    seeds = range(int(first), int(last or first) + 1)
+    if not seeds:
+        raise argparse.ArgumentTypeError(f"empty seed range '{text}'")
+    return seeds
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--seeds", type=seed_range, default=SEEDS, help="first-last")
+    parser.add_argument("--netlist", default=str(NETLIST))
     args = parser.parse_args(argv)
     start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     try:
-        rows = offsets(args.corner)
+        rows = offsets(args.corner, args.seeds, netlist=args.netlist)
     except (RuntimeError, ValueError, OSError) as error:
         print(f"monitor: {error}", file=sys.stderr)
         return 1
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
-    print(f"monitor: {args.corner}, {len(rows)} seeds at {SIGMA * 1e3:.0f} mV sigma on every device")
-    for column, name in ((1, "above"), (2, "below")):
-        tripped = np.array([row[column] for row in rows if row[column] is not None])
-        print(f"{name}_seeds_without_trip = {len(rows) - tripped.size}")
-        if tripped.size >= 2:
-            print(f"{name}_offset_sigma_mv = {tripped.std(ddof=1):.2f}")
-            print(f"{name}_offset_mean_mv = {tripped.mean():.2f}")
-            print(f"{name}_offset_worst_mv = {np.abs(tripped).max():.2f}")
+    print(f"monitor: {args.corner}, seeds {args.seeds.start} to {args.seeds.stop - 1} "
+          f"at {SIGMA * 1e3:.0f} mV sigma on every device")
+    figures = summary(rows)
+    for name, value in figures:
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.2f}")
     print(f"cpu_s = {cpu:.0f}")
-    return 0
+    return 1 if figures[0][1] else 0
 
 
 if __name__ == "__main__":
