@@ -24,6 +24,12 @@ SUPPLY_STEP = 0.01
 REG_STEP = 10e-3
 REG_WATCH = 100e-9
 
+# The pass device only sources current, so vreg falls no faster than the load discharges the
+# decap. A vctrl fall of this size, larger than the proportional path's kick after a 200 ps
+# phase step, reads that rate.
+FALL_STEP = 40e-3
+FALL_WATCH = 5e-9
+
 # Maximum time step of each ring deck, as a fraction of the ring period and never under the
 # 1 ps of the reference runs (doc/step_size.md). A slow ring often stops with "timestep too
 # small" at 4 ps and above, so no step exceeds 3 ps, and a run that stops all the same runs
@@ -977,6 +983,17 @@ def finish_blocks(result, folder, header, netlist, say=print, model_only=False):
     say(f"regulator: closed loop fitted with {poles} poles and {zeros} zeros (error {error * 100:.2f} %), "
         f"slowest time constant {slowest * 1e9:.2f} ns")
 
+    # Falling slew of vreg on the running ring, where the fit's point sits
+    case = regulators[(fit_band, 1)]
+    period = 1 / settled_frequency(fit_band, points[1])
+    start = 1e-9
+    wave = regulated_ring(*args, "reg_fall", fit_band, case.vctrl, case.nodes, start + FALL_WATCH, period,
+                          vctrl_step=(start, -FALL_STEP), vdd=vdd)
+    result["reg_fall_rate"] = measure.fall_rate(wave["time"], wave["v(vreg)"], start)
+    figures["reg_fall_mv_ns"] = result["reg_fall_rate"] * 1e-6
+    say(f"regulator: vreg falls at {figures['reg_fall_mv_ns']:.1f} mV/ns after a {FALL_STEP * 1e3:.0f} mV "
+        f"fall of vctrl (band {fit_band}, middle of the span)")
+
     # Supply sensitivity from the .ac rejection and the ring's own sensitivities
     worst = None
     for band in _regulator_bands(chosen):
@@ -1172,5 +1189,6 @@ def fit_params(result, corner):
         icp_dn=[pump_at(sweep, v)[1] for v in pump_volts],
         pfd_reset=result["pfd_reset"], wide_threshold=result["wide_threshold"],
         r_ohm=result["filter"]["r"], c1_f=result["filter"]["c1"], c2_f=result["filter"]["c2"],
+        reg_fall_rate=result["reg_fall_rate"],
         **cold,
     ).check()

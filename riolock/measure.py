@@ -294,6 +294,30 @@ def average(time, signal, start, stop):
     return float(np.sum(np.diff(points) * (values[1:] + values[:-1]) / 2) / (stop - start))
 
 
+def fall_rate(time, signal, step_at, before=0.5e-9, after=1e-9):
+    """Mean falling rate (V/s) between 20 and 80 % of a settled fall that starts at step_at.
+
+    The levels are the mean over before ahead of the step and over after at the end of the
+    waveform, which must have settled there.
+    """
+    time, signal = _trace(time, signal)
+    high = average(time, signal, step_at - before, step_at)
+    low = average(time, signal, time[-1] - after, time[-1])
+    if not high > low:
+        raise WaveformError(f"the signal does not fall: {high:.4g} before the step, {low:.4g} at the end")
+    late = time >= step_at
+    crossings = []
+    for share in (0.2, 0.8):
+        level = high - share * (high - low)
+        found = edges(time[late], signal[late], level, rising=False)
+        if found.size == 0:
+            raise WaveformError(f"the signal never falls through {share * 100:.0f} % of its step")
+        crossings.append(float(found[0]))
+    if not crossings[1] > crossings[0]:
+        raise WaveformError("the 80 % crossing comes before the 20 % one")
+    return 0.6 * (high - low) / (crossings[1] - crossings[0])
+
+
 def period_shift(edge_times, toggles, settle):
     """Relative change of the mean period while a supply square wave is high.
 

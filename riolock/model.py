@@ -471,6 +471,7 @@ class Loop:
         self.pump = PumpTable(params)
         self.plant = Plant(params)
         self._state = self.plant.rest(float(vctrl))
+        self._slewing = None
         self._time = 0.0
 
         # Controls
@@ -517,7 +518,7 @@ class Loop:
 
     @property
     def vreg(self):
-        return self.plant.vreg(self._state)
+        return self.plant.vreg(self._state) if self._slewing is None else self._slewing
 
     @property
     def frequency(self):
@@ -645,18 +646,20 @@ class Loop:
             return False
         if not self._running:
             self._state = self.plant.step(self._state, mode, span, 0.0)
+            self._slewing = None
             self._time = target
             return False
 
         steps = max(1, math.ceil(span / MAX_STEP - 1e-9))
         step = span / steps
         band = self._band
-        frequency = self.tuning.scalar_frequency(band, self.plant.vreg(self._state))
+        frequency = self.tuning.scalar_frequency(band, self.vreg)
         for index in range(steps):
             start = self._time
             current = self._current()
             state = self.plant.step(self._state, mode, step, current)
-            after = self.tuning.scalar_frequency(band, self.plant.vreg(state))
+            vreg = self._slewed(state, step)
+            after = self.tuning.scalar_frequency(band, vreg)
             phase = self._phase + 0.5 * (frequency + after) * step
 
             # Stop at the divider edge
@@ -667,8 +670,12 @@ class Loop:
                 elapsed = min(max(2 * left / (frequency + root), 0.0), step)
                 if elapsed > 0:
                     state = self.plant.step(self._state, mode, elapsed, current)
+                    vreg = self._slewed(state, elapsed)
+                else:
+                    state, vreg = self._state, self.vreg
                 self._monitor(start, start + elapsed, self._state[0], state[0])
                 self._state = state
+                self._hold_slew(vreg, state)
                 self._time = start + elapsed
                 self._phase = float(self._count)
                 self._divider_edge()
@@ -677,10 +684,22 @@ class Loop:
             self._monitor(start, target if index == steps - 1 else start + step,
                           self._state[0], state[0])
             self._state = state
+            self._hold_slew(vreg, state)
             self._phase = phase
             frequency = after
             self._time = target if index == steps - 1 else start + step
         return False
+
+    def _slewed(self, state, step):
+        """vreg at the end of a step, falling no faster than reg_fall_rate."""
+        linear = self.plant.vreg(state)
+        rate = self.params.reg_fall_rate
+        if rate <= 0:
+            return linear
+        return max(linear, self.vreg - rate * step)
+
+    def _hold_slew(self, vreg, state):
+        self._slewing = vreg if vreg > self.plant.vreg(state) else None
 
     def _monitor(self, start, end, before, after):
         if not self._running:

@@ -60,13 +60,16 @@ class Params:
     enable_time: float = 200e-9
     hold_tau: float = 10e-9
 
+    # fastest fall of vreg (V/s) on the running ring, 0 for none
+    reg_fall_rate: float = 0.0
+
     def check(self):
         """Stop on a parameter that is missing or impossible, naming it."""
         for name in ("fref", "vdd", "r_ohm", "c1_f", "c2_f", "hold_tau"):
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
                 raise ParameterError(f"{self.corner}: {name} = {value} must be positive")
-        for name in ("pfd_reset", "wide_threshold", "enable_time"):
+        for name in ("pfd_reset", "wide_threshold", "enable_time", "reg_fall_rate"):
             value = getattr(self, name)
             if not (math.isfinite(value) and value >= 0):
                 raise ParameterError(f"{self.corner}: {name} = {value} must not be negative")

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from riolock import measure
 from riolock.measure import (
     WaveformError,
     average,
@@ -434,3 +435,22 @@ def test_read_an_ac_table(tmp_path):
     with pytest.raises(WaveformError, match="no 'time' column"):
         read_wrdata(path)
     print("read: .ac table read by its frequency column")
+
+
+def test_fall_rate_of_a_ramp_and_of_an_exponential():
+    time = np.linspace(0, 6e-9, 6001)
+    ramp = np.where(time < 1e-9, 0.42, np.maximum(0.42 - 16e6 * (time - 1e-9), 0.38))
+    assert measure.fall_rate(time, ramp, 1e-9) == pytest.approx(16e6, rel=1e-3)
+    tau = 0.2e-9
+    exponential = np.where(time < 1e-9, 0.42, 0.38 + 0.04 * np.exp(-(time - 1e-9) / tau))
+    expected = 0.6 * 0.04 / (tau * np.log(0.8 / 0.2))
+    assert measure.fall_rate(time, exponential, 1e-9) == pytest.approx(expected, rel=1e-2)
+    print(f"fall rate: ramp 16 mV/ns, exponential {expected / 1e6:.1f} mV/ns")
+
+
+def test_fall_rate_refuses_a_rise():
+    time = np.linspace(0, 6e-9, 601)
+    rise = np.where(time < 1e-9, 0.38, 0.42)
+    with pytest.raises(measure.WaveformError, match="does not fall"):
+        measure.fall_rate(time, rise, 1e-9)
+    print("fall rate: a rising step refused")

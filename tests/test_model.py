@@ -299,6 +299,29 @@ def test_small_phase_step_matches_the_sampled_linear_loop():
           f"loop, overshoot {100 * overshoot:.2f} %")
 
 
+def test_regulator_fall_rate_limits_vreg_and_slows_the_pull_in():
+    """A 200 ps phase step pulls vctrl down by tens of mV for a few hundred ps. With a fall
+    rate of 5 mV/ns, vreg never falls faster, and the first correction comes out smaller."""
+    free = make_params()
+    slewed = make_params(reg_fall_rate=5e6)
+    loop = model.Loop.in_lock(slewed, 3, 8)
+    loop.advance(50 * PERIOD)
+    loop.set_reference(51 * PERIOD + 200e-12, PERIOD)
+    times = 50 * PERIOD + np.arange(1, 801) * 5e-12
+    vreg = []
+    for t in times:
+        loop.advance(t)
+        vreg.append(loop.vreg)
+    rates = np.diff(vreg) / 5e-12
+    assert rates.min() >= -5e6 * (1 + 1e-6)
+    assert rates.min() <= -0.99 * 5e6
+    _, limited = model.step_response(slewed, 3, 8, "phase", 200e-12, 4)
+    _, linear = model.step_response(free, 3, 8, "phase", 200e-12, 4)
+    assert (limited[1] - limited[0]) < 0.9 * (linear[1] - linear[0])
+    print(f"fall rate: steepest fall {-rates.min() / 1e6:.2f} mV/ns; first correction "
+          f"{(limited[1] - limited[0]) * 1e12:.1f} ps against {(linear[1] - linear[0]) * 1e12:.1f} ps")
+
+
 def test_frequency_step_settles_to_zero_phase_error():
     params = make_params(poles=[-2 * math.pi * 300e6])
     times, errors = model.step_response(params, 3, 8, "freq", 0.005, 300)
