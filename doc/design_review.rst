@@ -16,17 +16,17 @@ The plan was reviewed before design work by reviewers who had no part in it, aga
      - With C1/C2 = 30 the filter gives at most 70 deg, so the loop margin falls to 48 deg at 28 MHz once the sampling delay and the regulator pole are counted.
      - Serious
      - C1/C2 of 100 (32 pF and 320 fF with R = 1 kohm), design window 14 to 28 MHz, regulator bandwidth of 200 MHz or more.
-     - pll_phase_margin in the blocks bench, over every band at 10, 50 and 90 % of the span (N cancels at lock). Met: least margin 60.9, 62.7 and 54.0 deg at tt, ss and ff (model fitted to the corner's block runs). The regulator's bandwidth is 182 MHz at ss, under the 200 MHz design target but above the 100 MHz row.
+     - pll_phase_margin in the blocks bench, over every band at 10, 50 and 90 % of the span (N cancels at lock). Met: least margin 61.1, 62.7 and 54.2 deg at tt, ss and ff (model fitted to the corner's block runs, signoff sim at abfa985). The regulator's bandwidth is 182 MHz at ss, under the 200 MHz design target but above the 100 MHz row.
    * - R2
      - fc is proportional to Icp R Sv, and Sv moves about 2x over the span and 1.6x over corners, so fc spans more than 12 to 35 MHz.
      - Serious
      - Pump current set from vctrl through a replica of the ring's NMOS stack, across a resistor that scales with r_scale, so Icp R does not move with r_scale.
-     - Built in xschem/charge_pump.sch. pll_bw_low and pll_bw_high in the blocks bench: 16.3 to 23.8, 15.8 to 19.8 and 15.7 to 29.0 MHz at tt, ss and ff. Met.
+     - Built in xschem/charge_pump.sch. pll_bw_low and pll_bw_high in the blocks bench: 16.56 to 23.08, 16.10 to 19.92 and 16.03 to 27.81 MHz at tt, ss and ff (signoff sim at abfa985). Met.
    * - R3
      - One count at vmid can leave the chosen band a whole step from the target, so vctrl rails.
      - Serious
      - After the search, release hold, settle, and step the band toward the window while vctrl is outside it (vctrl_monitor). Design overlap 40 %.
-     - Logic bench case with the target 0.9 of a band step above a band: the search stops one band low and the check steps once (passes, stated parameters). The monitor's comparators have a large offset under mismatch (pending monitor_offset).
+     - Logic bench case with the target 0.9 of a band step above a band: the search stops one band low and the check steps once (passes, stated parameters). make monitor-offset at 20 seeds of 15 mV sigma on every device: every comparator trips at tt, ss and ff, worst offset 7.8 mV (ss), sigma 2.7 to 3.1 mV (doc/monitor.md).
    * - R4
      - End bands misjudged from counts at vmid, either failing legal targets or handing a railed loop to the lock detector.
      - Serious
@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had no part in it, aga
      - The plan's benches need about 190 CPU minutes, and a 30-minute loop run sits at signoff's default limit.
      - Minor
      - Each bench prints its CPU time, and the loop bench has its own limit.
-     - Each bench prints cpu_s, and CI prints the CPU of the whole signoff run. The loop bench takes 2753, 3353 and 2830 s of CPU at tt, ss and ff (limit minutes = 90), over the 25 CPU-minutes planned (pending loop_cpu).
+     - Each bench prints cpu_s, and CI prints the CPU of the whole signoff run. The loop bench takes 1386, 1672 and 1378 s of CPU at tt, ss and ff (signoff sim at abfa985, limit minutes = 90), so ss is over the 25 CPU-minutes planned (pending loop_cpu).
    * - R12
      - Pump and resistor noise is 1.9 ps at 20 uA, not 1.0 ps.
      - Minor
@@ -81,47 +81,47 @@ The plan was reviewed before design work by reviewers who had no part in it, aga
      - The lock figures were read in the tail of a run that had not settled.
      - Serious
      - Each segment runs at least five time constants of the slowest closed-loop pole, and its last eight errors must lie within 2 ps of their mean with a drift under 0.5 ps. A run that has not settled prints its figures and exits non-zero.
-     - Loop bench at every corner. Every segment settled at tt and ff. At ss the 16-cycle start segment had not settled (drift 0.53 ps against 0.5), so the bench exits non-zero and lock_phase and lock_freq stand in pending; the figures it printed there were 8.83 ps and 16.2 ppm. At tt and ff: 10.47 and 9.03 ps, 17.3 and 19.0 ppm.
+     - Loop bench at every corner (signoff sim at abfa985). Every segment settled at tt, ss and ff. lock_phase 10.40, 8.56 and 9.08 ps and lock_freq 13.5, 12.6 and 16.2 ppm at tt, ss and ff. Met.
    * - R15
      - The phase step was also a frequency step, worst at ss, because the run started away from lock.
      - Serious
      - The loop starts from the state of a settled open-loop run, with vctrl corrected so that the open loop runs at 3.2 GHz. The reference then holds the lock point for two windows before the phase step.
-     - Loop bench: the first cycle moves vctrl by under 0.5 mV. The old run's shift came from the bench's start, not from the circuit. The first cycle moves vctrl by 0.025, -0.41 and 0.20 mV at tt, ss and ff. The shift of the old run was the pump's answer to a start 200 ps away from lock, and the slow drift after it was the regulator tail of R13.
+     - Loop bench: the first cycle moves vctrl by 0.005, 0.012 and -0.008 mV at tt, ss and ff (signoff sim at abfa985). The shift of the old run was the pump's answer to a start 200 ps away from lock, and the slow drift after it was the regulator tail of R13. A probe run of two cycles now places the first reference edge at the static error that the PFD run gives, since the divider's delay into the PFD moves with the corner.
    * - R16
      - The 1 ps loop deck costs 33 CPU-minutes for 100 ns.
      - Serious
      - Each deck's maximum step is chosen from a comparison with a 1 ps run, recorded in doc/step_size.md and doc/step_size_loop.md.
-     - The ring decks run at T/200 between 1 and 3 ps, the loop deck at 3 ps (phase trajectory within 0.7 ps of the 1 ps run). Any deck that the kit stops at its step runs again at half the step.
+     - The ring decks run at T/200 between 1 and 3 ps, the loop deck at 3 ps (phase trajectory within 0.70 ps and period within 0.0181 % of the 1 ps run, tt, loop deck of commit efaa198). Any deck that the kit stops at its step runs again at half the step.
    * - R17
      - Figures in the docs came from runs that no bench makes.
      - Minor
      - Every figure names a run that the repository makes.
-     - README figures come from the blocks, loop and logic benches and from make targets. The monitor's offset comes from make monitor-offset.
+     - README figures come from the blocks, loop and logic benches and from make targets, each naming its run. The monitor's offset comes from make monitor-offset at 20 fixed seeds.
    * - R18
      - The blocks bench's first run list cost about twenty times its budget.
      - Serious
      - Supply rejection from the regulator's .ac on the running ring's load and the ring's measured sensitivities, checked by a 1 % supply step. The sine sweep becomes a make target.
-     - supply_sensitivity met at every corner (0.171, 0.192 and 0.209 %/%). The blocks bench takes 475, 544 and 673 s of CPU at tt, ss and ff against 480 (pending blocks_cpu). The sine sweep target is not built yet (pending ripple_sweep).
+     - supply_sensitivity met at every corner (0.171, 0.192 and 0.209 %/%). The blocks bench takes 419, 484 and 591 s of CPU at tt, ss and ff against 480 (signoff sim at abfa985, pending blocks_cpu). The sine sweep target is not built yet (pending ripple_sweep).
    * - R19
      - Three settled segments do not fit the loop's budget, and the two-run form would void the agreement rows.
      - Serious
      - Both steps stay on transistors in one run that starts settled from the open-loop state.
-     - Both steps on transistors in one 3 ps run per corner (phase within 0.7 ps of a 1 ps run at tt). The whole bench takes 46, 56 and 47 CPU-minutes at tt, ss and ff against 25 planned (pending loop_cpu). The start segment was cut to 16 cycles to save time, and at ss that was too short.
+     - Both steps on transistors in one 3 ps run per corner (phase within 0.70 ps of a 1 ps run at tt). The loop deck holds the loop's blocks only, and the model's parameters come from runs of the lock band alone. The whole bench takes 23.1, 27.9 and 23.0 CPU-minutes at tt, ss and ff against 25 planned (pending loop_cpu for ss, whose 35 ns slowest pole sets 177.5 ns segments).
    * - R20
      - The CPU total with the faults exceeds the budget.
      - Serious
      - A CPU table in the plan, and each bench prints its CPU time.
-     - CI prints the CPU of the whole signoff run. The blocks, loop and logic benches take about 177 CPU-minutes in all before any fault is planted, over the 160 planned (pending loop_cpu, blocks_cpu).
+     - CI prints the CPU of the whole signoff run. Under signoff sim at abfa985 the blocks and loop benches take 1494 and 4436 s over three corners, about 100 CPU-minutes with the logic bench, within the 160 planned. ss and ff are over the per-bench figures (pending loop_cpu, blocks_cpu).
    * - R21
      - A settling-time agreement figure jumps where the overshoot is near 10 %.
      - Serious
      - Whole trajectories are compared edge by edge: the largest of the greatest difference as a share of the step, the overshoot error and the first zero-crossing error.
-     - riolock.model.trajectory_error with tests of known answers. model_freq_step 8.8 % at tt and 15.2 % at ff. model_phase_step 24.6 % at tt and 32.8 % at ff, not met: the model's ring gain at lock (7.6 /V at tt) is 13 % above the regulated ring's (6.7 /V), because its interpolation of the tuning table takes a knot's slope as a mean of a 3 mV secant and a 108 mV one, which damps the model. At ss the model's frequency step never crosses zero while the transistors overshoot 18.3 %, so that figure is undecided. All four stand in pending.
+     - riolock.model.trajectory_error with tests of known answers, each step taken from the settled window before it. model_phase_step 13.11, 12.96 and 9.33 % and model_freq_step 6.41, 4.33 and 10.57 % at tt, ss and ff (signoff sim at abfa985). Met. It took three changes: a tuning curve that keeps each close pair's secant as its slope (the model's Sv at lock had been 13 % high), each step compared from its own settled window, and the regulator's measured fall rate in the model (doc/failures.md).
    * - R22
      - A mismatched pump empties a span defined by matching, and the loop gain is that of the weaker side.
      - Serious
      - The span is set by each current's compliance to its own law and by the regulator's tracking. Matching is printed as pump_mismatch_pct, and the model's gain is the smaller current at the lock point.
-     - Blocks bench: span 0.266 to 0.550, 0.236 to 0.500 and 0.284 to 0.596 V at tt, ss and ff, mismatch at most 4.9, 5.6 and 4.4 % over it (largest at the span's ends).
+     - Blocks bench: span 0.266 to 0.550, 0.236 to 0.500 and 0.284 to 0.596 V at tt, ss and ff, mismatch at most 4.9, 5.6 and 4.4 % over it (largest at the span's ends). The model's gain is the DC current of each side at vctrl; the PFD run's charge per unit of phase (55.4 and 52.6 uA at tt) is printed beside it.
    * - R23
      - The spur cannot come from the bench that prints it.
      - Minor
@@ -136,7 +136,7 @@ The plan was reviewed before design work by reviewers who had no part in it, aga
      - A committed fit for the logic bench would go stale.
      - Minor
      - The logic bench uses stated parameter sets in tests/cases, and the fitted model drives the cold starts of the blocks bench.
-     - Built. lock_time from the fitted model at every corner: 1.579 us.
+     - Built. lock_time from the fitted model: 1.579, 1.589 and 1.579 us at tt, ss and ff.
    * - R26
      - With a fixed 40 uA the crossover runs from about 29 MHz at the bottom of the span to near 10 MHz at ff at the top.
      - Serious
@@ -161,7 +161,7 @@ The plan was reviewed before design work by reviewers who had no part in it, aga
      - A resistor ladder cannot charge the filter to vmid before the first count.
      - Serious
      - Buffer vmid onto vctrl during hold, and run from enable with C1 discharged at every corner.
-     - Blocks bench cold start: vctrl and vreg settled 47, 87 and 25 ns after enable at tt, ss and ff. It sets the model's enable_time and hold_tau.
+     - Blocks bench cold start: vctrl and vreg settled 47.3, 86.8 and 25.4 ns after enable at tt, ss and ff. It sets the model's enable_time and hold_tau.
    * - S5
      - The supply-ripple run names no band or span point.
      - Serious

@@ -21,7 +21,7 @@ make setup loop     # install, netlist, run the closed transistor loop at tt and
 make setup test     # install and run the tests
 ```
 
-`make loop` writes `build/loop/lock_tt.png` and prints the loop figures below. It takes about an hour of CPU. `make sim DECK=benches/ring_tune.sp CORNER=ss` runs one block design deck at one corner, `python3 -m riolock.bench_blocks --corner ss` the blocks bench, and `make logic` the logic bench.
+`make loop` writes `build/loop/lock_tt.png` and prints the loop figures below. It takes about 25 minutes of CPU. `make sim DECK=benches/ring_tune.sp CORNER=ss` runs one block design deck at one corner, `python3 -m riolock.bench_blocks --corner ss` the blocks bench, and `make logic` the logic bench.
 
 The project needs these tools on the machine: xschem, ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT/asap7`, Icarus Verilog, Python 3.11 with the packages of requirements.txt (cocotb among them), and `signoff`, the project's sign-off command. `signoff run signoff/riolock.toml` judges every row of the specification. Only its last line `SIGNOFF PASS` means signed off. While rows stand in `signoff/pending` it ends with `SIGNOFF OPEN`.
 
@@ -31,7 +31,7 @@ Each table below names the run that made its figures. The source column says whe
 
 ### Blocks bench
 
-`python3 -m riolock.bench_blocks` (the `blocks` bench) measures every block at its corner and fits the model from those figures alone. The figures below come from `python3 -m riolock.bench_blocks --corner C` at commit d2eda5a, with the repaired regulator and pump. The control span is the range of vctrl over which each pump current stays within 10 % of its own law and vreg within 20 mV of vctrl.
+`python3 -m riolock.bench_blocks` (the `blocks` bench) measures every block at its corner and fits the model from those figures alone. The figures below come from `signoff sim signoff/riolock.toml blocks` at commit abfa985, three corners at once. The control span is the range of vctrl over which each pump current stays within 10 % of its own law and vreg within 20 mV of vctrl.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -47,14 +47,16 @@ Each table below names the run that made its figures. The source column says whe
 | Pump up current at 10, 50, 90 % of the span (uA) | 23.4, 50.6, 76.4 | 18.6, 38.2, 56.5 | 29.3, 68.6, 106.2 | | schematic |
 | Pump up and down mismatch over the span, worst (%) | 4.86 | 5.62 | 4.41 | | schematic |
 | PFD reset delay (ps) | 43.7 | 55.9 | 33.5 | | schematic |
+| PFD and pump gain around zero, up and down (uA) | 55.4, 52.6 | 41.5, 40.4 | 75.7, 71.3 | | schematic |
+| Fastest fall of vreg on the running ring, band 3 (mV/ns) | 11.2 | 8.2 | 17.2 | | schematic |
 | Divider wrong counts, S = 0, 1, 2, up to the fastest ring (GHz) | 0, 7.02 | 0, 4.67 | 0, 10.12 | | schematic |
-| Cold start from enable to vctrl and vreg settled (ns) | 47.3 | 86.8 | 25.3 | | schematic |
-| PLL bandwidth over bands and the span (MHz) | 16.3 to 23.8 | 15.8 to 19.8 | 15.7 to 29.0 | 12 to 35 | model |
-| PLL phase margin, regulator and sampling delay included (deg) | 60.9 | 62.7 | 54.0 | at least 50 | model |
-| Lock time, reset release to lock, worst of N = 6, 7, 8 (us) | 1.579 | 1.579 | 1.579 | at most 3 | logic against the model |
-| CPU time of the bench (s) | 475 | 544 | 673 | | |
+| Cold start from enable to vctrl and vreg settled (ns) | 47.3 | 86.8 | 25.4 | | schematic |
+| PLL bandwidth over bands and the span (MHz) | 16.56 to 23.08 | 16.10 to 19.92 | 16.03 to 27.81 | 12 to 35 | model |
+| PLL phase margin, regulator and sampling delay included (deg) | 61.1 | 62.7 | 54.2 | at least 50 | model |
+| Lock time, reset release to lock, worst of N = 6, 7, 8 (us) | 1.579 | 1.589 | 1.579 | at most 3 | logic against the model |
+| CPU time of the bench (s) | 419 | 484 | 591 | 480 planned | |
 
-The supply row is taken as (Sv·|vreg/vdd| + |Svdd|)·vdd at 10, 50 and 90 % of the span in bands 0, 3 and 7, with the regulator's .ac rejection on stand-ins fitted to the running ring, so it bounds the step from above. The mismatch of the pump is largest at the ends of the span. The PFD's reset delay at ss is above its 30 to 50 ps design target. These CPU times were taken on a shared machine and move from run to run (460, 540 and 749 s under `signoff sim` at commit b209be0, with the same figures), and ss and ff exceed the 480 s planned for the bench (see `signoff/pending`).
+The supply row is taken as (Sv·|vreg/vdd| + |Svdd|)·vdd at 10, 50 and 90 % of the span in bands 0, 3 and 7, with the regulator's .ac rejection on stand-ins fitted to the running ring, so it bounds the step from above. The mismatch of the pump is largest at the ends of the span. The PFD's reset delay at ss is above its 30 to 50 ps design target. The fall of vreg is read between 20 and 80 % of a 40 mV fall of vctrl, because the pass device only sources current and vreg then falls as the ring and the bleed discharge the decap. The model holds vreg to that rate. The CPU times were taken while the loop bench ran beside the blocks bench and move from run to run, and ss and ff exceed the 480 s planned for the bench (see `signoff/pending`). At ff most of the excess is the 100 ns regulator step, which ngspice stops at 3 ps and which then runs at 1.5 ps.
 
 ![Tuning curves](doc/plots/tuning.png)
 
@@ -62,24 +64,30 @@ The tuning curves are drawn by `python3 -m riolock.plots` from the parameters th
 
 ### Closed loop on transistors
 
-The loop bench (`python3 -m riolock.bench_loop`, the `loop` bench) runs the whole IP as transistors in ngspice with the model beside it. It finds the band as the sequencer does, by a binary search of frequency at vmid, presets vctrl for 3.2 GHz (N = 8), and fits the model to its own block runs at the corner. An open-loop run of the ring's side of the IP (bias, regulator, ring, level shifter, divider and output buffer) then runs 60 ns at the preset, and its settled frequency corrects vctrl. Every node voltage of that run, taken 1 ns before a divider edge, starts the closed loop, so the loop begins settled in lock. The reference is a PWL source with 20 ps edges through a kit inverter, and clk_out drives 20 fF. It holds the lock point for 16 cycles, arrives 200 ps late from the next edge on, and later runs 0.5 % fast (402 MHz). Each step segment lasts at least five time constants of the slowest closed-loop pole that the model gives, and a segment has settled when its last 8 phase errors lie within 2 ps of their mean and the mean of the last 4 moves by less than 0.5 ps. A segment that has not settled makes the bench exit non-zero. The agreement figure compares the whole phase-error trajectories edge by edge, as the largest of the greatest difference as a share of the step, the overshoot error and the first zero-crossing error. The lock rows are read over the last 8 reference cycles, and the power over the 8 cycles before the phase step. The loop deck runs at 3 ps (doc/step_size_loop.md), and a deck that ngspice stops with "timestep too small" runs again at half the step.
+The loop bench (`python3 -m riolock.bench_loop`, the `loop` bench) runs the loop on transistors in ngspice with the model beside it. It finds the band as the sequencer does, by a binary search of frequency at vmid, and fits the model to its own block runs of that band at the corner (pump, filter, tuning through the regulator, regulator .ac and fall rate, PFD). The model then presets vctrl for 3.2 GHz (N = 8). An open-loop run of the ring's side of the IP (bias, regulator, ring, level shifter, divider and output buffer) runs 60 ns at the preset, and its settled frequency corrects vctrl. Every node voltage of that run, taken 1 ns before a divider edge, starts the closed loop, so the loop begins settled in lock. A probe run of two reference cycles reads the first phase error, and the reference moves so that the loop starts at the static error that the PFD run gives.
 
-| Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| Band chosen | 6 | 7 | 0 | |
-| Slowest closed-loop pole, model (ns) | 23.2 | 34.9 | 9.6 | |
-| Phase step: agreement with the model (%) | 24.6 | 11.4 (run exits non-zero) | 32.8 | at most 20 |
-| Frequency step: agreement with the model (%) | 8.8 | no figure | 15.2 | at most 20 |
-| Phase step settled within 2 ps (ns) | 100.2 | 127.7 | 72.7 | |
-| Residual phase error after both steps (ps) | 10.47 | 8.83 (run exits non-zero) | 9.03 | at most 25 |
-| Output frequency error after both steps (ppm) | 17.3 | 16.2 (run exits non-zero) | 19.0 | at most 500 |
-| Supply power locked at 3.2 GHz (mW) | 1.424 | 1.367 | 1.748 | 12 at tt |
-| CPU of the transistor loop deck (s) | 2291 | 2757 | 2032 | |
-| CPU of the whole bench (s) | 2753 | 3353 | 2830 | 1500 planned |
+The loop deck holds the loop's own blocks: the reference buffer, bias, PFD, pump, filter, regulator, ring, level shifter and divider, with the output buffer's input gates and bias diode as loads. The output buffer and the monitor sit outside the loop and cost a third of the deck's CPU, so the buffer's power is read in the open-loop run on a supply of its own and the monitor's from an operating point at the lock vctrl. The reference is a PWL source with 20 ps edges through a kit inverter. It holds the lock point for 16 cycles, arrives 200 ps late from the next edge on, and later runs 0.5 % fast (402 MHz). Each step segment lasts at least five time constants of the slowest closed-loop pole that the model gives, and a segment has settled when its last 8 phase errors lie within 2 ps of their mean and the mean of the last 4 moves by less than 0.5 ps. A segment that has not settled makes the bench exit non-zero. Each step is compared from the settled window before it, as the largest of the greatest difference as a share of the step, the overshoot error and the first zero-crossing error, edge by edge. The lock rows are read over the last 8 reference cycles, and the power over the 8 cycles before the phase step. The loop deck runs at 3 ps (doc/step_size_loop.md), and a deck that ngspice stops with "timestep too small" runs again at half the step.
 
-These figures come from the transistor loop and, for the agreement rows, from the model beside it, in `signoff sim signoff/riolock.toml loop` at commit 8e9265d for tt and ff and b209be0 for ss (b209be0 adds only the rerun without rshunt that the ss open-loop deck needed). The residual phase error is the static offset of the pump's up and down mismatch and the PFD, not a tail. The model's phase step overshoots less than the transistors' (see the plot), so model_phase_step is not met at tt and ff. At ss the bench exits non-zero, so signoff takes none of its figures: its 16-cycle start segment had not settled (the last 8 errors drift 0.53 ps against 0.5), after an open-loop state that had to be taken without rshunt, and the model's frequency step never crosses zero while the transistors overshoot by 18.3 % of the largest error, so the agreement figure is undecided. The model's ring gain at the lock point is 7.6 /V at tt, while the regulated-ring reads of the loop bench give 6.7 /V, and a loop gain 13 % too high damps the model's overshoot. It comes from the model's interpolation of the tuning table, whose monotone cubic takes the slope at the 50 % knot as a mean of the 3 mV pair's secant and the much steeper secant below it (doc/failures.md). This is open in `signoff/pending`. The bench costs about 46 to 56 CPU-minutes a corner, against the 25 planned.
+| Figure | tt | ss | ff | Limit | Source |
+|---|---|---|---|---|---|
+| Band chosen | 6 | 7 | 0 | | transistor loop |
+| Slowest closed-loop pole (ns) | 20.9 | 35.0 | 12.3 | | model |
+| Phase step: agreement with the model (%) | 13.11 | 12.96 | 9.33 | at most 20 | transistor loop and model |
+| Frequency step: agreement with the model (%) | 6.41 | 4.33 | 10.57 | at most 20 | transistor loop and model |
+| Phase step settled within 2 ps (ns) | 100.2 | 127.7 | 72.7 | | transistor loop |
+| Residual phase error after both steps (ps) | 10.40 | 8.56 | 9.08 | at most 25 | transistor loop |
+| Output frequency error after both steps (ppm) | 13.5 | 12.6 | 16.2 | at most 500 | transistor loop |
+| Supply power locked at 3.2 GHz (mW) | 1.419 | 1.363 | 1.741 | 12 at tt | transistor loop |
+| of which output buffer and monitor (mW) | 0.060 | 0.054 | 0.070 | | open loop, operating point |
+| Monitor input current on vctrl (nA) | 0.394 | 0.410 | 0.417 | | operating point |
+| CPU of the transistor loop deck (s) | 1111 | 1391 | 926 | | |
+| CPU of the whole bench (s) | 1386 | 1672 | 1378 | 1500 planned | |
+
+These figures come from `signoff sim signoff/riolock.toml loop` at commit abfa985, three corners at once. The residual phase error is the static offset of the PFD and pump, which put about 0.55 fC of net down charge in a cycle at zero lag (tt); the PFD run alone predicts 9.8, 8.7 and 8.6 ps. The regulator's pass device only sources current, so after the 200 ps step, which pulls vctrl down by about 28 mV for a few hundred ps, vreg falls at the rate that the ring and the bleed discharge the decap. The model holds vreg to the fall rate read in the block runs, and without it the phase step agreed only within 17.7 % at tt and 25.7 % at ff (doc/failures.md). At ss the bench takes 1672 s against the 1500 s planned, because its slowest pole of 35 ns makes each step segment 177.5 ns long (see `signoff/pending`).
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
+
+The plots of ss and ff are doc/plots/lock_ss.png and doc/plots/lock_ff.png.
 
 ### Logic
 
@@ -87,7 +95,7 @@ The control logic is described in `tb/README.md`. The logic bench (`make logic`,
 
 ### Other runs
 
-`make monitor-offset` runs the control monitor's trip points at twenty fixed seeds with 15 mV sigma of threshold shift on every device. At tt the below comparator never trips at seeds 2, 14 and 15, the offsets reach 13 mV (above) and 32 mV (below), and the DC sweep of seed 16 does not converge. This is open in `signoff/pending`.
+`make monitor-offset CORNER=C` runs the control monitor's trip points at twenty fixed seeds with 15 mV sigma of threshold shift on every device (doc/monitor.md). With the monitor of commit 28eed5c every comparator trips at every seed at tt, ss and ff, with an offset sigma of 2.7 to 3.1 mV and a worst offset of 7.8 mV (ss), from the schematic. The monitor's transient deck still stops with "timestep too small" at the first flag edge, which is open in `signoff/pending`.
 
 ### What is not built yet
 

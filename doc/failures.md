@@ -42,7 +42,13 @@ Each entry says what failed, why, and how it was fixed. Figures name the bench a
 
 **Gain stages unbalanced.** A gain-stage device sat 0.1 V off its mirror, giving a large nominal offset. Both gain stages were rebuilt as copies of the mirror's output side, which brought the nominal offset within about 1 mV.
 
-**Below comparator stuck under mismatch.** The seeded run (`make monitor-offset`, tt, 15 mV sigma on every device) shows the below comparator never tripping between 0.25 and 0.55 V at seeds 2, 14 and 15, offsets up to 13 mV (above) and 32 mV (below), and a DC sweep that does not converge at seed 16. The comparators are not built from repeated unit instances and their first stage has too little gain. A redesign with 96 unit-fin input pairs per side, resistor loads and steered-tail hysteresis was drawn, but its DC sweeps fail at the hysteresis folds and its slow transients stop with "timestep too small" as an output switches, so it has no seeded result and was not adopted. This is still open.
+**Below comparator stuck under mismatch.** The seeded run (`make monitor-offset`, tt, 15 mV sigma on every device) showed the below comparator never tripping between 0.25 and 0.55 V at seeds 2, 14 and 15, offsets up to 13 mV (above) and 41 mV (below) over seeds 1 to 20, and a DC sweep that did not converge at seed 16. Each comparator had single-unit bias mirrors, whose current moves by 40 to 60 % per device in weak inversion under that mismatch. Both comparators are now a 64-unit NMOS pair with resistor loads and a resistor tail, a 16-unit mirror stage and a PMOS flag stage, so no mirror sets a level. Every seed trips at tt, ss and ff, with a worst offset of 7.8 mV (doc/monitor.md).
+
+**No operating point while disabled.** The first redesign switched off only the tail footers, which left the tails and mirrors floating. A PMOS pull-up on each tail and each mirror holds them.
+
+**DC sweep lost its solution at the trip.** With two inverters after each flag, the sweep turned every node to NaN at the above trip at seeds 1 and 2 (tt). It converged with the gate-tunnelling model off or with the unit arrays merged. The inverter chain is removed, so the PMOS stage drives the flag directly.
+
+**Monitor transient stops at the first flag edge.** benches/vctrl_monitor_tran.sp stops with "timestep too small" at the first flag edge at 2 ns and 0.5 ns maximum steps, with or without mismatch, rshunt, a series resistor or a load capacitor on the flag. It runs through when each kit inverter on a flag is replaced by a two-transistor inverter or a capacitor. The cause is not found, so the transient is still open.
 
 ## Divider
 
@@ -86,6 +92,8 @@ Each entry says what failed, why, and how it was fixed. Figures name the bench a
 
 **Divider operating point failed at ss.** The divider's TSPC nodes have no DC solution at ss, so the deck falls back to ramped supplies with uic.
 
+**Cold start stopped at ff.** At the default chgtol, the cold-start deck stopped at the enable edge at 20 ps and at 10 ps and finished only at 5 ps. With chgtol at a tenth of its default it finishes at 20 ps at every corner. The ring and regulated decks that stop at 3 ps at ff still run again at half the step, and the cause of those stops is not found: none of reltol, abstol, chgtol, vntol, trtol, gmin, rshunt, itl4, pivtol or pivrel removed them, and the node named in the message is only the first node of the matrix.
+
 ## Logic
 
 **Lock lost at once after relock.** In the lost-lock case of the logic bench, the four-wide-pulse flag latched during the pull-in stayed set through detection, so the first cycle in lock counted as a loss. The burst is now latched only while locked, and the running count difference restarts at lock.
@@ -114,4 +122,8 @@ Each entry says what failed, why, and how it was fixed. Figures name the bench a
 
 **Monitor in a transient stops the open-loop deck.** With the monitor added to the open-loop deck, ngspice stopped at 0.1 ns with "timestep too small" at every step down to 1 ps, as the monitor's own transient deck does. Its current is read from an operating point instead.
 
-**Start segment unsettled at ss.** The open-loop deck at ss ran without rshunt after its operating point failed, and the loop deck then ran with rshunt from that state. The two decks differed by the shunt conductance on every node, so the loop drifted by 0.53 ps in its start segment. Once a deck drops rshunt, every later deck of the bench now drops it too.
+**Start segment unsettled at ss and ff.** The loop deck placed its first reference edge from the model's static phase error (about 0 ps) and an assumed 15 ps reference delay. The transistor loop settles at 8 to 14 ps, and its divider edge reaches the PFD later than in the open-loop deck, by an amount that moves with the corner, so the first errors were 11 ps (ff) and 24 ps (ss) away from lock and the 12-cycle start segment had not settled. A probe run of two reference cycles now reads the first error, and the reference moves so that the loop starts at the static error of the PFD run (its charge at zero lag over its gain). The open-loop deck at ss also ran without rshunt after its operating point failed, while the loop deck kept it. Once a deck drops rshunt, every later deck of the bench now drops it too.
+
+**Model pulls in faster than the transistors after a phase step.** With the tuning fixed, the phase step still agreed only within 17.7 % at tt and 25.7 % at ff. The transistor loop corrected 41 ps in the first cycle where the model corrected 62 ps, and it overshot further. The proportional path pulls vctrl down by about 28 mV for a few hundred ps after the 200 ps step, and the regulator's pass device only sources current, so vreg falls no faster than the ring and the bleed discharge the decap (11 to 17 mV/ns), while the model's linear regulator followed the whole kick. The blocks runs now read that rate from a 40 mV fall of vctrl on the running ring, and the model holds vreg to it. Against the same transistor runs the agreement became 10.3 % at tt, 8.8 % at ss and 11.0 % at ff. Scaling the model's pump currents to the PFD run's charge per unit of phase was tried first and made tt worse (22.9 %), so it was dropped.
+
+**Frequency step compared against a drifting baseline.** Both steps were taken from the error before the phase step, and the static error drifted by 0.4 ps over the phase segment. The frequency step's small swing past zero was then read as a 27 % overshoot error at tt. Each step is now taken from the settled window just before it, for the model and for the transistors alike.
