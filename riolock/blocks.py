@@ -127,6 +127,13 @@ def _printed(log, names):
     return values
 
 
+# ring and level shifter with the divider's and buffer's load on clk
+RING_LOAD = """xring vreg band0 band1 band2 ring_out vdd 0 ring
+xshift ring_out vreg clk vdd 0 level_shifter
+cload clk 0 {5f * c_scale}
+xnext 0 vdd clk clk_next INVx2_ASAP7_75t_L"""
+
+
 def _band_sources(band):
     return "\n".join(f"vband{bit} band{bit} 0 {'{vdd}' if band >> bit & 1 else 0}" for bit in range(3))
 
@@ -280,10 +287,7 @@ def ring_probe(space, name, band, vreg, step=3e-12):
 vdd vdd 0 {{vdd}}
 vvreg vreg 0 {vreg:.5f}
 {_band_sources(band)}
-xring vreg band0 band1 band2 ring_out vdd 0 ring
-xshift ring_out vreg clk vdd 0 level_shifter
-cload clk 0 {{5f * c_scale}}
-xnext 0 vdd clk clk_next INVx2_ASAP7_75t_L
+{RING_LOAD}
 .ic v(xring.n1)=0
 {RING_OPTIONS}
 """ + _control(f"""save v(ring_out)
@@ -330,10 +334,7 @@ vvreg vreg 0 pwl(0 {run.vreg - PAIR:.5f} {changes[0]:.4e} {run.vreg - PAIR:.5f} 
 eband0 band0 0 vdd 0 {{floor(code / 1) - 2 * floor(code / 2)}}
 eband1 band1 0 vdd 0 {{floor(code / 2) - 2 * floor(code / 4)}}
 eband2 band2 0 vdd 0 {{floor(code / 4)}}
-xring vreg band0 band1 band2 ring_out vdd 0 ring
-xshift ring_out vreg clk vdd 0 level_shifter
-cload clk 0 {{5f * c_scale}}
-xnext 0 vdd clk clk_next INVx2_ASAP7_75t_L
+{RING_LOAD}
 * one ring node held at the operating point, so that the ring starts at once
 .ic v(xring.n1)=0
 {RING_OPTIONS}
@@ -586,10 +587,7 @@ xbias enable ibias_reg ibias_buf vref_cp vmid vlow vhigh vdd 0 bias
 nbuf ibias_buf ibias_buf 0 0 nmos_lvt l=20n nfin=4
 vctrl vctrl 0 {control}
 xreg vctrl vreg enable ibias_reg vdd 0 regulator
-xring vreg band0 band1 band2 ring_out vdd 0 ring
-xshift ring_out vreg clk vdd 0 level_shifter
-cload clk 0 {{5f * c_scale}}
-xnext 0 vdd clk clk_next INVx2_ASAP7_75t_L
+{RING_LOAD}
 * regulator held at its operating point on the ring's stand-in, so that it starts settled
 .ic v(xring.n1)=0 {held}
 {RING_OPTIONS}
