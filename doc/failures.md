@@ -92,6 +92,8 @@ Each entry says what failed, why, and how it was fixed. Figures name the bench a
 
 **Divider operating point failed at ss.** The divider's TSPC nodes have no DC solution at ss, so the deck falls back to ramped supplies with uic.
 
+**Blocks bench over its CPU budget at ss and ff.** The PFD run now starts its edges 0.1 ns in instead of 1 ns, since the deck starts from its operating point, and the cold start runs through at ff (below). That took ff from 645 to 598 s in runs beside other work. A 4 ps PFD step moved the reset delay by 1.5 ps and was dropped. Retrying at two thirds of the step instead of half cost more at ff, because more decks stopped again. KLU was slower (7.5 s against 5.6 s on a short deck). Under signoff sim at abfa985 the bench takes 419, 484 and 591 s at tt, ss and ff against 480 s. At ff the 100 ns regulator step alone takes 144 s, since ngspice stops it at 3 ps and it runs again at 1.5 ps.
+
 **Cold start stopped at ff.** At the default chgtol, the cold-start deck stopped at the enable edge at 20 ps and at 10 ps and finished only at 5 ps. With chgtol at a tenth of its default it finishes at 20 ps at every corner. The ring and regulated decks that stop at 3 ps at ff still run again at half the step, and the cause of those stops is not found: none of reltol, abstol, chgtol, vntol, trtol, gmin, rshunt, itl4, pivtol or pivrel removed them, and the node named in the message is only the first node of the matrix.
 
 ## Logic
@@ -116,7 +118,7 @@ Each entry says what failed, why, and how it was fixed. Figures name the bench a
 
 **Model overshoots less than the transistors on a phase step.** The agreement of the phase step was 24.6 % at tt and 32.8 % at ff against 20 % (loop bench at 8e9265d). The model's ring gain at lock was 7.6 /V at tt, while the loop bench's regulated-ring reads gave 6.7 /V, and the higher gain damped the model. The cause was the model's monotone cubic in ln f: the tuning table holds pairs of points 6 mV apart at 10, 50 and 90 % of the span, and the cubic took its slope at a knot as a mean of the pair's secant (6.3 /V at the 50 % pair, tt, band 6) and the 108 mV secant on the other side (9.8 /V). The model now uses a cubic Hermite curve whose slope at each knot of a close pair is that pair's own secant.
 
-**Loop deck over its CPU budget.** The whole IP on transistors cost about 7.7 CPU-seconds a simulated nanosecond under signoff, so the two steps took 2300 s of a 1500 s budget. Each BSIM-CMG instance is evaluated at every step, and the output buffer (switching at 3.2 GHz) and the monitor made about a third of that cost without being part of the loop. The loop deck now holds the loop's blocks only. The buffer runs in the open-loop deck on a supply of its own, and the monitor's current comes from an operating point at the lock vctrl.
+**Loop deck over its CPU budget.** The whole IP on transistors cost about 7.7 CPU-seconds a simulated nanosecond under signoff, so the two steps took 2300 s of a 1500 s budget. Each BSIM-CMG instance is evaluated at every step, and the output buffer (switching at 3.2 GHz) and the monitor made about a third of that cost without being part of the loop. The loop deck now holds the loop's blocks only. The buffer runs in the open-loop deck on a supply of its own, and the monitor's current comes from an operating point at the lock vctrl. Default abstol and chgtol in place of the tightened ones took 110 s against 111 s for 20 ns of the loop at tt, and KLU took as long as Sparse 1.3, so neither was kept. With the loop's blocks alone and the model fitted to the lock band, the bench takes 1386, 1672 and 1378 s at tt, ss and ff (signoff sim at abfa985). At ss the slowest closed-loop pole is 35 ns, so five time constants for each step and the start segment need 394 ns of loop deck, which alone takes 1391 s at 3 ps. The ss corner stays over its 1500 s until a step above 3 ps runs, which the TSPC prescaler prevents.
 
 **Stand-in inverter stopped the loop deck.** An inverter standing for the buffer's input stage, with nothing on its output, stopped the deck with "timestep too small" within 1 ns at 3 ps. The stand-in's gates are now tied as capacitors, and a diode stands for the buffer's bias input, so that ibias_buf does not float.
 
