@@ -118,7 +118,7 @@ Each entry says what failed, why, and how it was fixed. Figures name the bench a
 
 **Model overshoots less than the transistors on a phase step.** The agreement of the phase step was 24.6 % at tt and 32.8 % at ff against 20 % (loop bench at 8e9265d). The model's ring gain at lock was 7.6 /V at tt, while the loop bench's regulated-ring reads gave 6.7 /V, and the higher gain damped the model. The cause was the model's monotone cubic in ln f: the tuning table holds pairs of points 6 mV apart at 10, 50 and 90 % of the span, and the cubic took its slope at a knot as a mean of the pair's secant (6.3 /V at the 50 % pair, tt, band 6) and the 108 mV secant on the other side (9.8 /V). The model now uses a cubic Hermite curve whose slope at each knot of a close pair is that pair's own secant.
 
-**Loop deck over its CPU budget.** The whole IP on transistors cost about 7.7 CPU-seconds a simulated nanosecond under signoff, so the two steps took 2300 s of a 1500 s budget. Each BSIM-CMG instance is evaluated at every step, and the output buffer (switching at 3.2 GHz) and the monitor made about a third of that cost without being part of the loop. The loop deck now holds the loop's blocks only. The buffer runs in the open-loop deck on a supply of its own, and the monitor's current comes from an operating point at the lock vctrl. Default abstol and chgtol in place of the tightened ones took 110 s against 111 s for 20 ns of the loop at tt, and KLU took as long as Sparse 1.3, so neither was kept. With the loop's blocks alone and the model fitted to the lock band, the bench takes 1386, 1672 and 1378 s at tt, ss and ff (signoff sim at abfa985). At ss the slowest closed-loop pole is 35 ns, so five time constants for each step and the start segment need 394 ns of loop deck, which alone takes 1391 s at 3 ps. The ss corner stays over its 1500 s until a step above 3 ps runs, which the TSPC prescaler prevents.
+**Loop deck over its CPU budget.** The whole IP on transistors cost about 7.7 CPU-seconds a simulated nanosecond under signoff, so the two steps took 2300 s of a 1500 s budget. Each BSIM-CMG instance is evaluated at every step, and the output buffer (switching at 3.2 GHz) and the monitor made about a third of that cost without being part of the loop. The loop deck now holds the loop's blocks only. The buffer runs in the open-loop deck on a supply of its own, and the monitor's current comes from an operating point at the lock vctrl. Default abstol and chgtol in place of the tightened ones took 110 s against 111 s for 20 ns of the loop at tt, and KLU took as long as Sparse 1.3, so neither was kept. A reltol of 2e-3 took 68 s against 74 s for 20 ns at tt (abfa985), a gain of 7 % that would not bring ss within its budget, so it was not compared with the 1 ps run or kept. With the loop's blocks alone and the model fitted to the lock band, the bench takes 1386, 1672 and 1378 s at tt, ss and ff (signoff sim at abfa985). At ss the slowest closed-loop pole is 35 ns, so five time constants for each step and the start segment need 394 ns of loop deck, which alone takes 1391 s at 3 ps. The ss corner stays over its 1500 s until a step above 3 ps runs, which the TSPC prescaler prevents.
 
 **Stand-in inverter stopped the loop deck.** An inverter standing for the buffer's input stage, with nothing on its output, stopped the deck with "timestep too small" within 1 ns at 3 ps. The stand-in's gates are now tied as capacitors, and a diode stands for the buffer's bias input, so that ibias_buf does not float.
 
