@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all setup netlist sim loop logic monitor-offset test signoff clean
+.PHONY: all setup netlist sim loop logic monitor-offset ripple test signoff clean
 
 all: netlist
 
@@ -24,6 +24,9 @@ logic:
 
 monitor-offset: netlist
 	$(PYTHON) -m riolock.monitor_offset --corner $(CORNER)
+
+ripple: netlist
+	$(PYTHON) -m riolock.ripple --corner $(CORNER) $(RIPPLE_OPTIONS)
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -101,7 +101,7 @@ The plan was reviewed before design work by reviewers who had no part in it, aga
      - The blocks bench's first run list cost about twenty times its budget.
      - Serious
      - Supply rejection from the regulator's .ac on the running ring's load and the ring's measured sensitivities, checked by a 1 % supply step. The sine sweep becomes a make target.
-     - supply_sensitivity met at every corner (0.171, 0.192 and 0.209 %/%). The blocks bench takes 419, 484 and 591 s of CPU at tt, ss and ff against 480 (signoff sim at abfa985, pending blocks_cpu). The sine sweep target is not built yet (pending ripple_sweep).
+     - supply_sensitivity met at every corner (0.171, 0.192 and 0.209 %/%). The blocks bench takes 419, 484 and 591 s of CPU at tt, ss and ff against 480 (signoff sim at abfa985, pending blocks_cpu). make ripple at tt (doc/ripple.md): worst 0.1629 %/% at band 0, 10 % of the span, 100 MHz, every point under its .ac prediction. 1 MHz at bands 3 and 7 and the ss and ff corners are not run (pending ripple_sweep).
    * - R19
      - Three settled segments do not fit the loop's budget, and the two-run form would void the agreement rows.
      - Serious

@@ -561,8 +561,14 @@ vinject inject 0 dc 0 ac 0
 # Regulator and ring together
 
 def regulated_ring(folder, header, netlist, name, band, vctrl, nodes, stop, period,
-                   vctrl_step=None, supply_step=None, vdd=None):
-    """Regulator, ring and level shifter from a settled operating point, with one step."""
+                   vctrl_step=None, supply_step=None, vdd=None, supply_sine=None):
+    """Regulator, ring and level shifter from a settled operating point, with one step.
+
+    supply_sine is (frequency, amplitude as a fraction of vdd, start time) and takes the place
+    of a supply step. The sine starts at vdd, rising.
+    """
+    if supply_step and supply_sine:
+        raise BlockError(f"{name}: a supply step and a supply sine cannot share one run")
     space = Workspace(folder, header, netlist, vdd)
     if vctrl_step:
         at, size = vctrl_step
@@ -572,6 +578,9 @@ def regulated_ring(folder, header, netlist, name, band, vctrl, nodes, stop, peri
     if supply_step:
         at, size = supply_step
         supply = (f"pwl(0 {{vdd}} {at:.4e} {{vdd}} {at + 20e-12:.4e} {{vdd * {1 + size:.5f}}})")
+    elif supply_sine:
+        frequency, fraction, at = supply_sine
+        supply = f"sin({{vdd}} {{vdd * {fraction:.6g}}} {frequency:.6e} {at:.4e})"
     else:
         supply = "{vdd}"
     held = " ".join(f"v({node})={value:.5f}" for node, value in sorted(nodes.items()))

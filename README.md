@@ -97,9 +97,11 @@ The control logic is described in `tb/README.md`. The logic bench (`make logic`,
 
 `make monitor-offset CORNER=C` runs the control monitor's trip points at twenty fixed seeds with 15 mV sigma of threshold shift on every device (doc/monitor.md). With the monitor of commit 28eed5c every comparator trips at every seed at tt, ss and ff, with an offset sigma of 2.7 to 3.1 mV and a worst offset of 7.8 mV (ss), from the schematic. The monitor's transient deck still stops with "timestep too small" at the first flag edge, which is open in `signoff/pending`.
 
+`make ripple CORNER=C` puts a 1 % sine on vdd under the regulator, ring and level shifter at the nine points of the blocks bench and reads the period modulation at 1, 10, 30 and 100 MHz (doc/ripple.md). At tt the largest figure is 0.1629 %/% at band 0, 10 % of the span, 100 MHz, against the 0.25 %/% limit and 3.4 % under the blocks bench's prediction for that point, from transistor runs. The 1 MHz tone ran at the band-0 points only, and ss and ff have not been run. The same runs show that the blocks bench's 1 % supply step is read inside the regulated deck's start tail, so its supply_step_pct reads low (see `signoff/pending`).
+
 ### What is not built yet
 
-The random jitter estimate, the buffer bench, the OpenROAD flow of the logic, the four planted faults, the supply-ripple sweep target, the wire-load study, the crossings and the datasheets are not built yet. Every row and part that waits for them is listed in `signoff/pending`, which CI prints.
+The random jitter estimate, the buffer bench, the OpenROAD flow of the logic, the four planted faults, the wire-load study, the crossings and the datasheets are not built yet. Every row and part that waits for them is listed in `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 

@@ -94,6 +94,8 @@ Each entry says what failed, why, and how it was fixed. Figures name the bench a
 
 **Blocks bench over its CPU budget at ss and ff.** The PFD run now starts its edges 0.1 ns in instead of 1 ns, since the deck starts from its operating point, and the cold start runs through at ff (below). That took ff from 645 to 598 s in runs beside other work. A 4 ps PFD step moved the reset delay by 1.5 ps and was dropped. Retrying at two thirds of the step instead of half cost more at ff, because more decks stopped again. KLU was slower (7.5 s against 5.6 s on a short deck). Under signoff sim at abfa985 the bench takes 419, 484 and 591 s at tt, ss and ff against 480 s. At ff the 100 ns regulator step alone takes 144 s, since ngspice stops it at 3 ps and it runs again at 1.5 ps.
 
+**Supply step read in the deck's start tail.** The sine sweep (doc/ripple.md) found the regulated deck's period creeping by about 0.1 % with a 13 ns time constant after it starts, largest in band 7. The level shifter's AC-coupled input biases itself through 2 Mohm, and the switched-off band capacitors' bottom plates float. The blocks bench's 1 % supply step compares periods 1 ns and 10 ns into that tail, so supply_step_pct reads 0.060 %/% at tt where the sine measures 0.149 %/%. supply_sensitivity comes from the .ac rejection and is not affected. The step has not been moved yet (pending supply_step_window).
+
 **Cold start stopped at ff.** At the default chgtol, the cold-start deck stopped at the enable edge at 20 ps and at 10 ps and finished only at 5 ps. With chgtol at a tenth of its default it finishes at 20 ps at every corner. The ring and regulated decks that stop at 3 ps at ff still run again at half the step, and the cause of those stops is not found: none of reltol, abstol, chgtol, vntol, trtol, gmin, rshunt, itl4, pivtol or pivrel removed them, and the node named in the message is only the first node of the matrix.
 
 ## Logic
