@@ -604,13 +604,11 @@ def settled(errors, band=SETTLE_BAND, drift=SETTLE_DRIFT, window=WINDOW_CYCLES):
 
 
 def settling_time(times, errors, final, tolerance=SETTLE_BAND):
-    """Time of the first edge from which every error stays within tolerance of final."""
-    outside = np.flatnonzero(np.abs(np.asarray(errors) - final) > tolerance)
-    if outside.size == 0:
-        return float(times[0])
-    if outside[-1] == len(errors) - 1:
+    """Time of the first edge from which every error stays within tolerance of final, or None."""
+    try:
+        return measure.settling_time(times, np.asarray(errors) - final, tolerance)
+    except measure.WaveformError:
         return None
-    return float(times[outside[-1] + 1])
 
 
 def match_edges(planned, measured, delay_limit=100e-12):
@@ -704,13 +702,8 @@ def plot(path, corner, wave, times, errors, model_runs):
     plt.close(figure)
 
 
-def time_average(times, values):
-    return float(np.trapezoid(values, times) / (times[-1] - times[0]))
-
-
 def cycle_average(wave, name, start, stop):
-    inside = (wave["time"] >= start) & (wave["time"] <= stop)
-    return time_average(wave["time"][inside], wave[name][inside])
+    return measure.average(wave["time"], wave[name], start, stop)
 
 
 # Whole bench

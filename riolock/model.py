@@ -675,7 +675,7 @@ class Loop:
                     state, vreg = self._state, self.vreg
                 self._monitor(start, start + elapsed, self._state[0], state[0])
                 self._state = state
-                self._hold_slew(vreg, state)
+                self._keep_slew(vreg, state)
                 self._time = start + elapsed
                 self._phase = float(self._count)
                 self._divider_edge()
@@ -684,7 +684,7 @@ class Loop:
             self._monitor(start, target if index == steps - 1 else start + step,
                           self._state[0], state[0])
             self._state = state
-            self._hold_slew(vreg, state)
+            self._keep_slew(vreg, state)
             self._phase = phase
             frequency = after
             self._time = target if index == steps - 1 else start + step
@@ -698,7 +698,7 @@ class Loop:
             return linear
         return max(linear, self.vreg - rate * step)
 
-    def _hold_slew(self, vreg, state):
+    def _keep_slew(self, vreg, state):
         self._slewing = vreg if vreg > self.plant.vreg(state) else None
 
     def _monitor(self, start, end, before, after):

@@ -83,7 +83,7 @@ The loop deck holds the loop's own blocks: the reference buffer, bias, PFD, pump
 | CPU of the transistor loop deck (s) | 1111 | 1391 | 926 | | |
 | CPU of the whole bench (s) | 1386 | 1672 | 1378 | 1500 planned | |
 
-These figures come from `signoff sim signoff/riolock.toml loop` at commit abfa985, three corners at once. The residual phase error is the static offset of the PFD and pump, which put about 0.55 fC of net down charge in a cycle at zero lag (tt); the PFD run alone predicts 9.8, 8.7 and 8.6 ps. The regulator's pass device only sources current, so after the 200 ps step, which pulls vctrl down by about 28 mV for a few hundred ps, vreg falls at the rate that the ring and the bleed discharge the decap. The model holds vreg to the fall rate read in the block runs, and without it the phase step agreed only within 17.7 % at tt and 25.7 % at ff (doc/failures.md). At ss the bench takes 1672 s against the 1500 s planned, because its slowest pole of 35 ns makes each step segment 177.5 ns long (see `signoff/pending`).
+These figures come from `signoff sim signoff/riolock.toml loop` at commit abfa985, three corners at once. The residual phase error is the static offset of the PFD and pump, which put about 0.55 fC of net down charge in a cycle at zero lag (tt); the PFD run alone predicts 9.8, 8.7 and 8.6 ps. The regulator's pass device only sources current, so after the 200 ps step, which pulls vctrl down by about 28 mV for a few hundred ps, vreg falls at the rate that the ring and the bleed discharge the decap. The model holds vreg to the fall rate read in the block runs, and without it the phase step agreed only within 17.7 % at tt and 25.7 % at ff (loop bench at efaa198, doc/failures.md). At ss the bench takes 1672 s against the 1500 s planned, because its slowest pole of 35 ns makes each step segment 177.5 ns long (see `signoff/pending`).
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 

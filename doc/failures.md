@@ -120,14 +120,14 @@ Each entry says what failed, why, and how it was fixed. Figures name the bench a
 
 **Model overshoots less than the transistors on a phase step.** The agreement of the phase step was 24.6 % at tt and 32.8 % at ff against 20 % (loop bench at 8e9265d). The model's ring gain at lock was 7.6 /V at tt, while the loop bench's regulated-ring reads gave 6.7 /V, and the higher gain damped the model. The cause was the model's monotone cubic in ln f: the tuning table holds pairs of points 6 mV apart at 10, 50 and 90 % of the span, and the cubic took its slope at a knot as a mean of the pair's secant (6.3 /V at the 50 % pair, tt, band 6) and the 108 mV secant on the other side (9.8 /V). The model now uses a cubic Hermite curve whose slope at each knot of a close pair is that pair's own secant.
 
-**Loop deck over its CPU budget.** The whole IP on transistors cost about 7.7 CPU-seconds a simulated nanosecond under signoff, so the two steps took 2300 s of a 1500 s budget. Each BSIM-CMG instance is evaluated at every step, and the output buffer (switching at 3.2 GHz) and the monitor made about a third of that cost without being part of the loop. The loop deck now holds the loop's blocks only. The buffer runs in the open-loop deck on a supply of its own, and the monitor's current comes from an operating point at the lock vctrl. Default abstol and chgtol in place of the tightened ones took 110 s against 111 s for 20 ns of the loop at tt, and KLU took as long as Sparse 1.3, so neither was kept. A reltol of 2e-3 took 68 s against 74 s for 20 ns at tt (abfa985), a gain of 7 % that would not bring ss within its budget, so it was not compared with the 1 ps run or kept. With the loop's blocks alone and the model fitted to the lock band, the bench takes 1386, 1672 and 1378 s at tt, ss and ff (signoff sim at abfa985). At ss the slowest closed-loop pole is 35 ns, so five time constants for each step and the start segment need 394 ns of loop deck, which alone takes 1391 s at 3 ps. The ss corner stays over its 1500 s until a step above 3 ps runs, which the TSPC prescaler prevents.
+**Loop deck over its CPU budget.** The whole IP on transistors cost about 7.7 CPU-seconds a simulated nanosecond (signoff sim at 8e9265d, tt), so the two steps took 2300 s of a 1500 s budget. Each BSIM-CMG instance is evaluated at every step, and the output buffer (switching at 3.2 GHz) and the monitor made about a third of that cost without being part of the loop. The loop deck now holds the loop's blocks only. The buffer runs in the open-loop deck on a supply of its own, and the monitor's current comes from an operating point at the lock vctrl. On the loop deck that the bench wrote at 8e9265d (tt), cut by hand to 20 ns, default abstol and chgtol in place of the tightened ones took 110 s against 111 s, and KLU took as long as Sparse 1.3, so neither was kept. On the deck of abfa985 cut the same way, a reltol of 2e-3 took 68 s against 74 s, a gain of 7 % that would not bring ss within its budget, so it was not compared with the 1 ps run or kept. With the loop's blocks alone and the model fitted to the lock band, the bench takes 1386, 1672 and 1378 s at tt, ss and ff (signoff sim at abfa985). At ss the slowest closed-loop pole is 35 ns, so five time constants for each step and the start segment need 394 ns of loop deck, which alone takes 1391 s at 3 ps. The ss corner stays over its 1500 s until a step above 3 ps runs, which the TSPC prescaler prevents.
 
-**Stand-in inverter stopped the loop deck.** An inverter standing for the buffer's input stage, with nothing on its output, stopped the deck with "timestep too small" within 1 ns at 3 ps. The stand-in's gates are now tied as capacitors, and a diode stands for the buffer's bias input, so that ibias_buf does not float.
+**Stand-in inverter stopped the loop deck.** An inverter standing for the buffer's input stage, with nothing on its output, stopped the tt loop deck with "timestep too small" within 1 ns at 3 ps (the bench's loop deck before efaa198). The stand-in's gates are now tied as capacitors, and a diode stands for the buffer's bias input, so that ibias_buf does not float.
 
 **Monitor in a transient stops the open-loop deck.** With the monitor added to the open-loop deck, ngspice stopped at 0.1 ns with "timestep too small" at every step down to 1 ps, as the monitor's own transient deck does. Its current is read from an operating point instead.
 
 **Start segment unsettled at ss and ff.** The loop deck placed its first reference edge from the model's static phase error (about 0 ps) and an assumed 15 ps reference delay. The transistor loop settles at 8 to 14 ps, and its divider edge reaches the PFD later than in the open-loop deck, by an amount that moves with the corner, so the first errors were 11 ps (ff) and 24 ps (ss) away from lock and the 12-cycle start segment had not settled. A probe run of two reference cycles now reads the first error, and the reference moves so that the loop starts at the static error of the PFD run (its charge at zero lag over its gain). The open-loop deck at ss also ran without rshunt after its operating point failed, while the loop deck kept it. Once a deck drops rshunt, every later deck of the bench now drops it too.
 
-**Model pulls in faster than the transistors after a phase step.** With the tuning fixed, the phase step still agreed only within 17.7 % at tt and 25.7 % at ff. The transistor loop corrected 41 ps in the first cycle where the model corrected 62 ps, and it overshot further. The proportional path pulls vctrl down by about 28 mV for a few hundred ps after the 200 ps step, and the regulator's pass device only sources current, so vreg falls no faster than the ring and the bleed discharge the decap (11 to 17 mV/ns), while the model's linear regulator followed the whole kick. The blocks runs now read that rate from a 40 mV fall of vctrl on the running ring, and the model holds vreg to it. Against the same transistor runs the agreement became 10.3 % at tt, 8.8 % at ss and 11.0 % at ff. Scaling the model's pump currents to the PFD run's charge per unit of phase was tried first and made tt worse (22.9 %), so it was dropped.
+**Model pulls in faster than the transistors after a phase step.** With the tuning fixed, the phase step still agreed only within 17.7 % at tt and 25.7 % at ff (`python3 -m riolock.bench_loop --corner C` at efaa198). The transistor loop corrected 41 ps in the first cycle where the model corrected 62 ps, and it overshot further. The proportional path pulls vctrl down by about 28 mV for a few hundred ps after the 200 ps step, and the regulator's pass device only sources current, so vreg falls no faster than the ring and the bleed discharge the decap (8 to 17 mV/ns in the blocks runs at abfa985), while the model's linear regulator followed the whole kick. The blocks runs now read that rate from a 40 mV fall of vctrl on the running ring, and the model holds vreg to it. The loop bench at abfa985 then gives 13.11, 12.96 and 9.33 % at tt, ss and ff (signoff sim). Scaling the model's pump currents to the PFD run's charge per unit of phase was tried first, in a recomputation of the efaa198 tt run outside the bench, and moved the model's overshoot further from the transistors', so it was dropped.
 
-**Frequency step compared against a drifting baseline.** Both steps were taken from the error before the phase step, and the static error drifted by 0.4 ps over the phase segment. The frequency step's small swing past zero was then read as a 27 % overshoot error at tt. Each step is now taken from the settled window just before it, for the model and for the transistors alike.
+**Frequency step compared against a drifting baseline.** Both steps were taken from the error before the phase step, and the static error drifted by 0.4 ps over the phase segment. The frequency step's small swing past zero was then read as a 27 % overshoot error at tt (loop bench at efaa198). Each step is now taken from the settled window just before it, for the model and for the transistors alike.
