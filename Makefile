@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all setup netlist sim loop logic monitor-offset ripple test signoff clean
+.PHONY: all setup netlist sim loop logic monitor-offset ripple wire-loads test signoff clean
 
 all: netlist
 
@@ -27,6 +27,9 @@ monitor-offset: netlist
 
 ripple: netlist
 	$(PYTHON) -m riolock.ripple --corner $(CORNER) $(RIPPLE_OPTIONS)
+
+wire-loads: netlist
+	$(PYTHON) -m riolock.wire_loads --run $(WIRE_LOAD_OPTIONS)
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,158 @@
+"""Margins at the stated and the doubled wire load"""
+
+import argparse
+import csv
+import math
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/riolock.toml"
+LIMITS = "signoff/riolock.limits.toml"
+STATED = 1.5e-16
+DOUBLED = 3e-16
+BENCHES = ("blocks", "loop", "buffer")
+
+
+class ReportError(ValueError):
+    """A run's table that is missing, garbled or does not match the limits."""
+
+
+def limits(path):
+    """Rows of the limits file by name: figure, min, max, unit, stretch."""
+    data = tomllib.loads(Path(path).read_text())
+    rows = {}
+    for row in data.get("spec", []):
+        rows[row["name"]] = {key: row.get(key) for key in ("figure", "min", "max", "unit", "stretch", "about")}
+    if not rows:
+        raise ReportError(f"{path} holds no [[spec]] row")
+    return rows
+
+
+def values(path):
+    """Figures of one signoff sim run: {(row, corner): value}."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"no table {path}")
+    found = {}
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise ReportError(f"{path} has no row, where and value columns")
+        for record in reader:
+            if record["value"] in ("", None):
+                continue
+            try:
+                value = float(record["value"])
+            except ValueError:
+                raise ReportError(f"{path}: row {record['row']} at {record['where']} reads "
+                                  f"{record['value']!r}") from None
+            found[(record["row"], record["where"].split()[0])] = value
+    if not found:
+        raise ReportError(f"{path} holds no figure")
+    return found
+
+
+def margin(row, value):
+    """Distance from a figure to its nearest limit, positive inside; None for a row with no limit."""
+    sides = []
+    if row.get("min") is not None:
+        sides.append(value - row["min"])
+    if row.get("max") is not None:
+        sides.append(row["max"] - value)
+    return min(sides) if sides else None
+
+
+def _number(value):
+    if value is None:
+        return ""
+    if value == 0 or 1e-3 <= abs(value) < 1e5:
+        return f"{value:.4g}"
+    return f"{value:.3e}"
+
+
+def table(rows, stated, doubled, runs):
+    """Markdown table of every row measured in either run, corner by corner."""
+    keys = sorted(set(stated) | set(doubled), key=lambda key: (list(rows).index(key[0])
+                                                               if key[0] in rows else math.inf, key))
+    lines = ["| Row | Corner | Limit | Figure, stated load | Margin | Figure, doubled load | Margin | Move |",
+             "|---|---|---|---|---|---|---|---|"]
+    for name, corner in keys:
+        if name not in rows:
+            raise ReportError(f"row {name} is not in the limits")
+        row = rows[name]
+        bounds = " to ".join(_number(row[side]) for side in ("min", "max") if row[side] is not None)
+        if row["min"] is not None and row["max"] is None:
+            bounds = f"at least {_number(row['min'])}"
+        elif row["max"] is not None and row["min"] is None:
+            bounds = f"at most {_number(row['max'])}"
+        elif not bounds:
+            bounds = "reported only"
+        unit = row["unit"] or ""
+        if row["stretch"]:
+            bounds += " (stretch)"
+        first, second = stated.get((name, corner)), doubled.get((name, corner))
+        move = "" if first is None or second is None else _number(second - first)
+        cells = []
+        for value in (first, second):
+            if value is None:
+                cells += ["missing", ""]
+            else:
+                cells += [_number(value), _number(margin(row, value))]
+        lines.append(f"| {name} | {corner} | {bounds} {unit} | " + " | ".join(cells) + f" | {move} |")
+    lines.append("")
+    lines.append(f"Stated load: {runs[0]}. Doubled load: {runs[1]}.")
+    return "\n".join(lines) + "\n"
+
+
+def run(benches, out, cores):
+    """signoff sim of each bench at every corner, at the stated and the doubled wire load."""
+    folders = []
+    for label, load in (("stated", STATED), ("doubled", DOUBLED)):
+        folder = Path(out) / label
+        command = ["signoff", "sim", CONFIG, *benches, "-j", str(cores), "--out", str(folder),
+                   "--at", f"c_wire={load:g}"]
+        print("wire loads: " + " ".join(command), flush=True)
+        code = subprocess.run(command, cwd=ROOT).returncode
+        print(f"wire loads: {label} load runs ended with exit code {code}", flush=True)
+        folders.append(folder)
+    return folders
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", action="store_true", help="run the benches first")
+    parser.add_argument("--benches", default=",".join(BENCHES))
+    parser.add_argument("--out", default=str(ROOT / "build" / "wire_loads"))
+    parser.add_argument("-j", type=int, default=3, help="cores for signoff sim")
+    parser.add_argument("--label", default="signoff sim at the working tree",
+                        help="words naming the runs, for the table's footnote")
+    args = parser.parse_args(argv)
+
+    out = Path(args.out)
+    try:
+        if args.run:
+            run(args.benches.split(","), out, args.j)
+        rows = limits(ROOT / LIMITS)
+        stated = values(out / "stated" / "spec" / "values.csv")
+        doubled = values(out / "doubled" / "spec" / "values.csv")
+        text = table(rows, stated, doubled,
+                     (f"{args.label}, c_wire = {STATED:g} F", f"{args.label}, c_wire = {DOUBLED:g} F"))
+    except (ReportError, OSError, tomllib.TOMLDecodeError) as error:
+        print(f"wire loads: error: {error}", file=sys.stderr)
+        return 1
+    (out / "table.md").write_text(text)
+    print(text, end="")
+    print(f"wire loads: table written to {out / 'table.md'}")
+    missing = set(stated) ^ set(doubled)
+    if missing:
+        print("wire loads: error: measured at one load only: "
+              + ", ".join(f"{name} at {corner}" for name, corner in sorted(missing)), file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
