@@ -131,3 +131,13 @@ Each entry says what failed, why, and how it was fixed. Figures name the bench a
 **Model pulls in faster than the transistors after a phase step.** With the tuning fixed, the phase step still agreed only within 17.7 % at tt and 25.7 % at ff (`python3 -m riolock.bench_loop --corner C` at efaa198). The transistor loop corrected 41 ps in the first cycle where the model corrected 62 ps, and it overshot further. The proportional path pulls vctrl down by about 28 mV for a few hundred ps after the 200 ps step, and the regulator's pass device only sources current, so vreg falls no faster than the ring and the bleed discharge the decap (8 to 17 mV/ns in the blocks runs at abfa985), while the model's linear regulator followed the whole kick. The blocks runs now read that rate from a 40 mV fall of vctrl on the running ring, and the model holds vreg to it. The loop bench at abfa985 then gives 13.11, 12.96 and 9.33 % at tt, ss and ff (signoff sim). Scaling the model's pump currents to the PFD run's charge per unit of phase was tried first, in a recomputation of the efaa198 tt run outside the bench, and moved the model's overshoot further from the transistors', so it was dropped.
 
 **Frequency step compared against a drifting baseline.** Both steps were taken from the error before the phase step, and the static error drifted by 0.4 ps over the phase segment. The frequency step's small swing past zero was then read as a 27 % overshoot error at tt (loop bench at efaa198). Each step is now taken from the settled window just before it, for the model and for the transistors alike.
+
+## Reference spur deck
+
+**Spur read in the start tail at ss.** Read five time constants of the filter's and the fitted regulator's poles after the first edge (2.28 ns), the 400 MHz component on vreg moved 0.69 µV from one period to the next. The regulator on the band-7 load and the pump's dummy branch settle with about 0.75 ns at ss, slower than the fitted band-3 pole of 0.448 ns. The read now starts no sooner than 3.75 ns, and each period's component must agree before a figure is printed.
+
+**Spur deck stopped with "timestep too small".** At default tolerances ngspice stopped the deck at 1.40 ns with a 10 ps step, and `chgtol=1e-15` still stopped it. The deck runs with `chgtol=1e-16 abstol=1e-13`, as the loop deck does.
+
+**Drift read over one period.** A straight line fitted with the harmonics over one period read the drift of vreg as +37.6 mV/µs where the means of whole periods gave -1.3 mV/µs, because over one period a ramp is close to a sum of harmonics. The drift is now the line through whole-period means over two periods or more.
+
+**Ripple set by the offset error.** Each picosecond of error in the divider edge's lag puts about 20 µV of 400 MHz ripple on vreg, so a single case at the PFD run's offset read mostly its own error. Two cases 4 ps apart now run side by side, and the tones are interpolated to the lag at which vctrl holds still.
