@@ -23,6 +23,8 @@ PAIR = 3e-3
 SUPPLY_STEP = 0.01
 REG_STEP = 10e-3
 REG_WATCH = 100e-9
+# bottom of the pump sweep; from 0.05 V the ss corner at -40 C finds no operating point
+PUMP_SWEEP_LOW = 0.1
 
 # The pass device only sources current, so vreg falls no faster than the load discharges the
 # decap. A vctrl fall of this size, larger than the proportional path's kick after a 200 ps
@@ -173,7 +175,7 @@ vctrl vc 0 0.4
 vmup cup vc 0
 vmdn cdn vc 0
 .option method=trap
-""" + _control(f"""dc vctrl 0.05 {top:.3f} 2m
+""" + _control(f"""dc vctrl {PUMP_SWEEP_LOW} {top:.3f} 2m
 let up = i(vmup)
 let down = -i(vmdn)
 let mid = v(vmid)
@@ -1031,7 +1033,11 @@ def finish_blocks(result, folder, header, netlist, say=print, model_only=False):
         final = vreg[middles > middles[-1] - 2e-9].mean()
         late = float(np.interp(start + 10e-9, middles, vreg))
         figures["reg_step_unsettled_pct"] = abs(late - final) / abs(final - level_before) * 100
-        tail = rising[rising > rising[-1] - 2e-9]
+        # Read the frequency over the last 2 ns or four periods, whichever is longer
+        tail = rising[rising > rising[-1] - max(2e-9, 4 * period)]
+        if tail.size < 3:
+            raise BlockError(f"regulator step: {tail.size} ring edges in the last "
+                             f"{max(2e-9, 4 * period) * 1e9:.1f} ns")
         measured = (tail.size - 1) / (tail[-1] - tail[0])
         figures["tune_check_pct"] = (measured / settled_frequency(0, points[0]) - 1) * 100
         say(f"regulator step: vreg {level_before * 1e3:.2f} to {final * 1e3:.2f} mV, "

@@ -91,6 +91,13 @@ def read_wrdata(path, names=None, axis="time"):
     # Check the scale
     time_name = _find(columns, axis)
     steps = np.diff(columns[time_name])
+
+    # Drop the point before a repeated last one. ngspice writes the stop time as a point of its
+    # own even when its last step has already landed within print rounding of it.
+    if axis == "time" and steps.size > 1 and steps[-1] == 0 and (steps[:-1] > 0).all():
+        columns = {key: np.delete(values, -2) for key, values in columns.items()}
+        rows = rows[:-2] + rows[-1:]
+        steps = np.diff(columns[time_name])
     if (steps <= 0).any():
         row = int(np.argmax(steps <= 0)) + 1
         raise WaveformError(f"{path}: {axis} does not increase at line {rows[row][0]}")

@@ -262,6 +262,14 @@ def test_garbled_file_fails(name, message):
     print(f"read: {name} refused")
 
 
+def test_repeated_stop_time_keeps_the_last_point():
+    data = read_wrdata(CASES / "repeated_stop.txt")
+    assert data["time"].size == 4
+    assert data["v(ref)"][-1] == pytest.approx(0.2)
+    assert data["v(ref)"][-2] == pytest.approx(0.7)
+    print("read: a stop time written twice keeps its last point")
+
+
 def test_flat_signal_has_no_edges_to_measure():
     data = read_wrdata(CASES / "flat.txt")
     ref = rising(data["time"], data["v(ref)"])
