@@ -141,3 +141,11 @@ Each entry says what failed, why, and how it was fixed. Figures name the bench a
 **Drift read over one period.** A straight line fitted with the harmonics over one period read the drift of vreg as +37.6 mV/µs where the means of whole periods gave -1.3 mV/µs, because over one period a ramp is close to a sum of harmonics. The drift is now the line through whole-period means over two periods or more.
 
 **Ripple set by the offset error.** Each picosecond of error in the divider edge's lag puts about 20 µV of 400 MHz ripple on vreg, so a single case at the PFD run's offset read mostly its own error. Two cases 4 ps apart now run side by side, and the tones are interpolated to the lag at which vctrl holds still.
+
+## Crossings
+
+**Pump sweep without an operating point at ss and -40 °C.** The blocks bench stopped at its first deck, the pump sweep from vctrl = 0.05 V, with "Timestep too small" at xbias.enable_b (signoff sim at a54f7fe). Far below the control span both pump copies carry only a few nA, and gmin stepping, source stepping and the transient operating point all fail. The sweep now starts at 0.1 V, below every corner's span.
+
+**Tuning check with too few ring edges.** At the same crossing the regulator step's tuning check read nan, because band 0 at 10 % of the span runs at 0.392 GHz and fewer than two rising edges fell in the last 2 ns. The check now reads the last 2 ns or four periods, whichever is longer, and fails with fewer than three edges.
+
+**Stop time written twice.** At tt with the passives at 1.2 a ring tuning table ended with two rows at the same time, 3.14130000e-09 s, and the waveform reader stopped the bench. One time point had fallen within print rounding of the stop time, and ngspice still wrote the stop time as a point of its own. The reader now drops the point before a repeated last time.
