@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all setup netlist sim loop logic monitor-offset ripple wire-loads test signoff clean
+.PHONY: all setup netlist sim loop logic monitor-offset ripple phase-noise wire-loads test signoff clean
 
 all: netlist
 
@@ -27,6 +27,9 @@ monitor-offset: netlist
 
 ripple: netlist
 	$(PYTHON) -m riolock.ripple --corner $(CORNER) $(RIPPLE_OPTIONS)
+
+phase-noise:
+	$(PYTHON) -m riolock.plots --phase-noise build/blocks/$(CORNER)/phase_noise.txt --out doc/plots/phase_noise_$(CORNER).png
 
 wire-loads: netlist
 	$(PYTHON) -m riolock.wire_loads --run $(WIRE_LOAD_OPTIONS)

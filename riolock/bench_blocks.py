@@ -92,6 +92,53 @@ def main(argv=None):
         print(f"blocks: error: {error}", file=sys.stderr)
         print(f"cpu_s = {cpu_seconds():.0f}")
         return 1
+
+    # Random jitter at every lock point
+    say("jitter: an estimate from .noise of each block on its own transistors and the ring's ISF, "
+        "shaped by the model's loop at this corner, since ngspice has no periodic noise analysis "
+        "and its devices are silent in transient")
+    first = len(blocks.LEDGER)
+    try:
+        from riolock import jitter, plots
+        found = blocks.random_jitter(result, params, work, header, netlist, say)
+        worst = found["worst"]
+        split = worst.split()
+        say(f"jitter: worst at {worst.point} ({worst.point.f0 / 1e9:.1f} GHz), "
+            f"{worst.jitter * 1e12:.3f} ps rms from 100 kHz to 200 MHz: "
+            + ", ".join(f"{name} {value * 1e12:.3f}" for name, value in split.items()) + " ps")
+        parts = jitter.ring_split(params, found["rings"], worst)
+        say("jitter: the ring's share by its own parts: "
+            + ", ".join(f"{name} {value * 1e12:.3f}" for name, value in parts.items()) + " ps")
+        table = work / "phase_noise.txt"
+        jitter.write_table(table, worst, f"blocks bench, {corner}: phase noise at {worst.point} "
+                                         f"(model loop, .noise and ISF)")
+        plots.phase_noise_plot(table, work / "phase_noise.png")
+        say(f"jitter: phase noise by source written to {table} and {work / 'phase_noise.png'}")
+    except (blocks.BlockError, measure.WaveformError, ParameterError, RuntimeError, ValueError,
+            ImportError) as error:
+        print(f"blocks: error: {error}", file=sys.stderr)
+        print(f"cpu_s = {cpu_seconds():.0f}")
+        return 1
+    for name, seconds in blocks.LEDGER[first:]:
+        say(f"cpu: {name} {seconds:.1f} s")
+    print(f"rj_ps = {worst.jitter * 1e12:.2f}")
+
+    # Reference spur at the 3.2 GHz lock point, and the area of devices and passives
+    first = len(blocks.LEDGER)
+    try:
+        from riolock import area, spur
+        found = spur.reference_spur(work / "spur", header, netlist, **spur.lock_inputs(result, params),
+                                    vdd=vdd, say=say)
+        counted = area.active_area(netlist, say=say)
+    except (blocks.BlockError, measure.WaveformError, ParameterError, RuntimeError, ValueError,
+            ImportError) as error:
+        print(f"blocks: error: {error}", file=sys.stderr)
+        print(f"cpu_s = {cpu_seconds():.0f}")
+        return 1
+    for name, seconds in blocks.LEDGER[first:]:
+        say(f"cpu: {name} {seconds:.1f} s")
+    print(f"spur_dbc = {found['spur_dbc']:.1f}")
+    print(f"active_area_um2 = {counted['active_area_um2']:.0f}")
     print(f"cpu_s = {cpu_seconds():.0f}")
     return 0
 

@@ -1205,3 +1205,94 @@ def fit_params(result, corner):
         reg_fall_rate=result["reg_fall_rate"],
         **cold,
     ).check()
+
+
+# Random jitter
+
+# The ring's phase noise comes from ISF runs at N = 8 and N = 6, each in the band that locks
+# nearest vmid, and every lock point scales them (jitter.ring_phase_noise).
+RING_NOISE_RATIOS = (8, 6)
+
+# The pump's noise runs at this many points from vlow to vhigh, and each lock point takes it
+# interpolated between them, since every run spends most of its time on its operating point.
+PUMP_NOISE_POINTS = 4
+
+
+def random_jitter(result, params, folder, header, netlist, say=print):
+    """Phase noise and random jitter at every lock point of the fitted loop.
+
+    Each block's noise comes from .noise on its own transistors at the lock point, the ring's
+    from its ISF runs, and the model's loop at the corner shapes them. Returns the estimates,
+    the worst of them and the ring runs.
+    """
+    try:
+        from riolock import isf
+    except ImportError as error:
+        raise BlockError(f"the ring's phase noise needs riolock.isf, which cannot be imported ({error})") from None
+    from riolock import jitter, noise
+
+    vdd = result["vdd"]
+    tuning = result["tuning"]
+    args = (Path(folder) / "noise", header, netlist)
+    points = jitter.lock_points(params)
+    say("jitter: lock points " + "; ".join(str(point) for point in points))
+
+    # Ring stand-ins at each lock point's vreg
+    targets = []
+    for point in points:
+        vreg = result["vreg_at"](point.band, point.vctrl)
+        rows = sorted(tuning.points[point.band], key=lambda row: row["vreg"])
+        volts = [row["vreg"] for row in rows]
+        targets.append((vreg, float(np.interp(vreg, volts, [row["current"] for row in rows])),
+                        float(np.interp(vreg, volts, [row["conductance"] for row in rows]))))
+    fits = standins(*args, targets, vdd=vdd)
+
+    # Block noise at the lock points
+    regulated = noise.regulator_noise(*args, [(point.vctrl, *fit) for point, fit in zip(points, fits)], vdd=vdd)
+    pump_volts = list(np.linspace(params.vlow, params.vhigh, PUMP_NOISE_POINTS))
+    pump_runs = noise.pump_noise(*args, pump_volts, vdd=vdd)
+    pumps = [noise.between(pump_runs, pump_volts, point.vctrl) for point in points]
+    resistor = noise.filter_noise(*args, params.r_ohm, params.c1_f, params.c2_f, vdd=vdd)
+    edges = noise.edge_jitter(*args, ratio=max(jitter.RATIOS), vctrl=params.vmid, vdd=vdd, say=say)
+    floors = {name: noise.edge_floor(item.sigma, params.fref) for name, item in edges.items()}
+    for name, item in edges.items():
+        noisiest = max(item.stages, key=lambda stage: stage.sigma_t)
+        say(f"jitter: {name} edge {item.sigma * 1e15:.1f} fs rms over {len(item.stages)} stages, most at "
+            f"{noisiest.node} ({noisiest.sigma_t * 1e15:.1f} fs: {noisiest.sigma_v * 1e3:.2f} mV over "
+            f"{abs(noisiest.slope) * 1e-9:.1f} V/ns, mostly {noisiest.noisiest}); "
+            f"floor {10 * math.log10(floors[name] / 2):.1f} dBc/Hz at the reference")
+    say(f"jitter: filter resistor {math.sqrt(resistor.at(1e6)[0]) * 1e9:.2f} nV/rtHz at vctrl at 1 MHz")
+    share = max(float(np.max(spectrum.parts["load"] / (spectrum.parts["regulator"] + spectrum.parts["bias"])))
+                for spectrum in regulated)
+    say(f"jitter: the stand-in's own noise at vreg, left out since the ring's noise is its ISF run's, "
+        f"is at most {share * 100:.2g} % of the regulator's")
+
+    # Ring phase noise from the ISF runs
+    rings = []
+    for n in RING_NOISE_RATIOS:
+        point = min((item for item in points if item.n == n), key=lambda item: abs(item.vctrl - params.vmid))
+        ring = isf.ring_noise(Path(folder) / "isf" / f"n{n}", header, netlist, point.band, point.vctrl,
+                              vdd=vdd, say=say)
+        say(f"jitter: ring ISF run at {point}: free-running {ring.frequency / 1e9:.4f} GHz, "
+            f"L(1 MHz) {float(jitter.dbc(ring.phase_psd(np.array([1e6])))[0]):.1f} dBc/Hz")
+        rings.append(ring)
+
+    # Shape every source by the loop at each point
+    estimates = []
+    for point, target, regulator, pump in zip(points, targets, regulated, pumps):
+        duty = jitter.pump_duty(params, point.vctrl)
+        kvreg = point.f0 * tuning.sv(point.band, target[0])
+        sources = jitter.Sources(
+            ring=jitter.ring_phase_noise(rings, point.f0),
+            vreg=lambda freqs, spectrum=regulator: spectrum.at(freqs, "regulator") + spectrum.at(freqs, "bias"),
+            kvreg=kvreg,
+            pump=lambda freqs, spectrum=pump, duty=duty: duty * spectrum.at(freqs),
+            vctrl=resistor.at,
+            edges=floors)
+        estimates.append(jitter.estimate(params, point, sources))
+        at = np.array([1e6])
+        say(f"jitter: {point}: {estimates[-1].jitter * 1e12:.3f} ps; vreg {target[0]:.4f} V, "
+            f"{math.sqrt(sources.vreg(at)[0]) * 1e9:.2f} nV/rtHz "
+            f"at 1 MHz, Kvreg {kvreg / 1e9:.2f} GHz/V; pump {math.sqrt(pump.at(at)[0]) * 1e12:.2f} pA/rtHz "
+            f"at 1 MHz with both switches on, on {duty * 100:.2f} % of the period")
+    return {"estimates": estimates, "worst": jitter.worst(estimates), "rings": rings}

@@ -1,11 +1,13 @@
-"""Tuning-curve plot from the blocks bench's fitted parameters"""
+"""Plots from the blocks bench's results"""
 
 import argparse
 import sys
+import textwrap
 from pathlib import Path
 
 import numpy as np
 
+from riolock import jitter
 from riolock.model import Tuning
 from riolock.params import ParameterError, Params
 
@@ -40,17 +42,52 @@ def tuning_plot(paths, out):
     plt.close(figure)
 
 
+def phase_noise_plot(table, out):
+    """L(f) of each noise source and their total at one lock point, from the blocks bench's table."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    title, columns = jitter.read_table(table)
+    freqs = columns.pop("frequency")
+    total = columns.pop("total")
+    figure, axis = plt.subplots(figsize=(5.4, 3.6))
+    for name, psd in columns.items():
+        axis.semilogx(freqs, jitter.dbc(np.maximum(psd, 1e-30)), linewidth=1, label=name)
+    axis.semilogx(freqs, jitter.dbc(total), color="black", linewidth=1.8, label="total")
+
+    # Show 50 dB below the total's peak, where the small sources stop mattering
+    top = float(jitter.dbc(total).max())
+    axis.set_ylim(top - 50, top + 5)
+    axis.set_xlim(freqs[0], freqs[-1])
+    axis.set_xlabel("offset (Hz)")
+    axis.set_ylabel("L(f) (dBc/Hz)")
+    axis.set_title(textwrap.fill(title, 70), fontsize=8)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=6, ncol=2, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("params", nargs="+", help="params.toml of a blocks run, one a corner")
+    parser.add_argument("params", nargs="*", help="params.toml of a blocks run, one a corner")
+    parser.add_argument("--phase-noise", help="phase_noise.txt of a blocks run, in place of params")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
+    if bool(args.params) == bool(args.phase_noise):
+        parser.error("give either params files or --phase-noise")
     try:
-        tuning_plot([Path(path) for path in args.params], args.out)
-    except ParameterError as error:
+        if args.phase_noise:
+            phase_noise_plot(args.phase_noise, args.out)
+            print(f"plots: phase noise by source written to {args.out}")
+        else:
+            tuning_plot([Path(path) for path in args.params], args.out)
+            print(f"plots: tuning curves written to {args.out}")
+    except (ParameterError, jitter.JitterError, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
-    print(f"plots: tuning curves written to {args.out}")
     return 0
 
 
