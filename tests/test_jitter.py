@@ -395,7 +395,9 @@ def test_phase_noise_table_round_trip(tmp_path):
 
 
 def test_jitter_without_the_ring_module_fails(monkeypatch):
+    import riolock
     monkeypatch.setitem(sys.modules, "riolock.isf", None)
+    monkeypatch.delattr(riolock, "isf", raising=False)
     with pytest.raises(blocks.BlockError, match="riolock.isf"):
         blocks.random_jitter({}, make_params(), "unused", "", "")
 
