@@ -149,3 +149,17 @@ Each entry says what failed, why, and how it was fixed. Figures name the bench a
 **Tuning check with too few ring edges.** At the same crossing the regulator step's tuning check read nan, because band 0 at 10 % of the span runs at 0.392 GHz and fewer than two rising edges fell in the last 2 ns. The check now reads the last 2 ns or four periods, whichever is longer, and fails with fewer than three edges.
 
 **Stop time written twice.** At tt with the passives at 1.2 a ring tuning table ended with two rows at the same time, 3.14130000e-09 s, and the waveform reader stopped the bench. One time point had fallen within print rounding of the stop time, and ngspice still wrote the stop time as a point of its own. The reader now drops the point before a repeated last time.
+
+## Random jitter estimate
+
+**Kick phase taken from the kick's own crossing.** A 2.5 fC kick in the middle of a falling edge of the ring's node n3 pushed the node back over the threshold, and that crossing was taken as the kick's phase. One sample of the impulse sensitivity function read -0.38 where +0.7 was right (ss, band 6, 2.4 GHz). A kick's phase now comes from a crossing at least one kick width before it.
+
+**ISF steps off by up to 8 % at ss.** The regulated ring's period creeps for some nanoseconds after the deck starts (the level shifter's self-biased input and the floating band-capacitor plates), and a cubic trend through the edges did not follow it. The trend is now a degree-7 polynomial, and degrees 5 to 9 agree within 1 %.
+
+**Small kicks read the ring's noise 19 % high.** With kicks of 1 % of a stage's charge at a 3 ps step, the phase steps were only ten times the deck's 0.04 ps numerical period noise, which the fit's residual does not show. The kicks now carry 4 % (2 % and 4 % agree within 1.3 % at 1 ps), and the check for a step above the noise uses 0.04 ps.
+
+**Kick run stopped at 3 ps at ff.** The kit stops it with "timestep too small", so the run goes again at 2 ps.
+
+**Edge run over its CPU share.** The first reference and divider edge run took 121 CPU-s at tt: it saved every node, carried the whole pump and bias and ran 11.5 ns at 1 ps. It now saves the nodes of the traced stages only, loads the PFD with the pump's four switches, stops after the first edges (stage jitter within 0.5 % of edges three periods later) and steps at 2 ps (within 8 % of 1 ps), for 4.5 to 13 CPU-s.
+
+**Pump noise over its CPU share.** A .noise run at each of the 24 lock points took 35 to 42 CPU-s, mostly operating points. The pump's noise now runs at four points from vlow to vhigh and is interpolated between them.
