@@ -57,6 +57,11 @@ GRID = 1024
 RING_OPTIONS = ".option method=trap rshunt=1e9"
 NOISE_OPTIONS = ".option rshunt=1e9"
 
+# A stage's current never comes near this; an operating point past it is a false solution
+SENSE_LIMIT = 0.1
+# kick-node shift for a bias point whose operating point is false
+NUDGE = 0.5e-3
+
 
 class IsfError(RuntimeError):
     """An ISF or noise run that failed or could not be measured."""
@@ -385,7 +390,7 @@ wrdata isf_kick.txt {saved}
     return deck
 
 
-def _noise_deck(elements, group, held, bias, white_frequency):
+def _noise_deck(elements, group, held, bias, white_frequency, points=None, nudge=0.0):
     names = [f"h{index}" for index in range(len(held))]
     sources = []
     for index, net in enumerate(held):
@@ -396,13 +401,14 @@ def _noise_deck(elements, group, held, bias, white_frequency):
     devices = [fields[0].lower() for fields in elements if fields[0][0].upper() in "NM"]
     columns = " ".join(f"onoise_{device} onoise_{device}_1overf" for device in devices)
     low, high = NOISE_DECADES
-    points = bias[KICK_NODE].size
+    points = range(bias[KICK_NODE].size) if points is None else points
     control = []
-    for point in range(points):
+    for point in points:
         values = " ".join(f"{names[i]}={bias[net][point]:.6f}" for i, net in enumerate(held))
-        control.append(f"alterparam hk={bias[KICK_NODE][point]:.6f}")
+        control.append(f"alterparam hk={bias[KICK_NODE][point] + nudge:.6f}")
         control += [f"alterparam {item}" for item in values.split()]
         control.append("reset")
+        control.append(f"op\necho sense_{point} = $&i(vsense)")
         control.append(f"noise v(sense) vh0 dec 1 1e{low} 1e{high} 1\nsetplot noise1\n"
                        f"wrdata isf_noise_{point}.txt {columns}\ndestroy all")
         control.append(f"noise v(sense) vh0 lin 3 {white_frequency / 2:.6e} {white_frequency * 1.5:.6e} 1\n"
@@ -421,6 +427,23 @@ set wr_vecnames
 .endc
 .end
 """
+
+
+def false_points(log, count, points=None):
+    """Bias points whose operating point drives more than SENSE_LIMIT through the sense source."""
+    points = range(count) if points is None else points
+    false = []
+    for point in points:
+        found = re.findall(rf"^\s*sense_{point}\s*=\s*(\S+)", log, re.M)
+        if len(found) != 1:
+            raise IsfError(f"the stage noise log gives {len(found)} sense currents for bias point {point}")
+        try:
+            current = float(found[0])
+        except ValueError:
+            raise IsfError(f"bias point {point}: sense current {found[0]!r} is not a number") from None
+        if not abs(current) <= SENSE_LIMIT:
+            false.append(point)
+    return false
 
 
 def ring_noise(folder, header, netlist, band, vctrl, vdd=None, say=print):
@@ -499,7 +522,19 @@ def ring_noise(folder, header, netlist, band, vctrl, vdd=None, say=print):
 
     # Device noise at each bias point
     frequency = 1 / period
-    space.run("isf_noise", _noise_deck(elements, group, held, bias, frequency))
+    log = space.run("isf_noise", _noise_deck(elements, group, held, bias, frequency))
+    false = false_points(log, BIAS_POINTS)
+    if false:
+        # Run those points again a little off their bias, since the kit's model can settle on a
+        # false operating point (hundreds of MA through the sense source) at one exact bias
+        say(f"isf: false operating point at bias point {', '.join(map(str, false))}, "
+            f"running {'it' if len(false) == 1 else 'them'} again {NUDGE * 1e3:g} mV off")
+        log = space.run("isf_noise_again", _noise_deck(elements, group, held, bias, frequency,
+                                                         points=false, nudge=NUDGE))
+        still = false_points(log, BIAS_POINTS, false)
+        if still:
+            raise IsfError(f"false operating point at bias point {', '.join(map(str, still))} "
+                           f"{NUDGE * 1e3:g} mV off too")
     low, high = NOISE_DECADES
     flicker_freqs = np.logspace(low, high, high - low + 1)
     white = np.zeros((len(devices), BIAS_POINTS))

@@ -269,3 +269,18 @@ def test_stage_without_ring_fails():
         isf.stage_elements(RING.replace("subckt ring", "subckt loop"), "n1")
     with pytest.raises(IsfError, match="no device"):
         isf.stage_elements(RING, "d9")
+
+
+def test_false_operating_points_are_found():
+    log = "sense_0 = -1.2E-04\nsense_1 = -6.43963E+08\n  sense_2 = 3.1e-4\nsense_3 = nan\n"
+    assert isf.false_points(log, 4) == [1, 3]
+    assert isf.false_points(log, 4, [0, 2]) == []
+    print("isf: a false operating point and a nan are found, the others pass")
+
+
+def test_missing_or_garbled_sense_current_fails():
+    with pytest.raises(isf.IsfError, match="0 sense currents"):
+        isf.false_points("sense_0 = 1e-4\n", 2)
+    with pytest.raises(isf.IsfError, match="not a number"):
+        isf.false_points("sense_0 = fast\n", 1)
+    print("isf: a missing or garbled sense current fails")
