@@ -163,3 +163,5 @@ Each entry says what failed, why, and how it was fixed. Figures name the bench a
 **Edge run over its CPU share.** The first reference and divider edge run took 121 CPU-s at tt: it saved every node, carried the whole pump and bias and ran 11.5 ns at 1 ps. It now saves the nodes of the traced stages only, loads the PFD with the pump's four switches, stops after the first edges (stage jitter within 0.5 % of edges three periods later) and steps at 2 ps (within 8 % of 1 ps), for 4.5 to 13 CPU-s.
 
 **Pump noise over its CPU share.** A .noise run at each of the 24 lock points took 35 to 42 CPU-s, mostly operating points. The pump's noise now runs at four points from vlow to vhigh and is interpolated between them.
+
+**Ring noise 3000 times too large at ff.** The first blocks bench with the jitter estimate read 56.9 ps at ff (signoff sim at 089a7c5), with the ring's thermal term 4.5e-6 rad^2/Hz at 1 MHz where tt read 2.5e-9. At one of the 40 bias points the operating point of the stage noise deck was false: ngspice accepted a solution with 6.4e8 A through the sense source, and the upper nmos of the stack then gave 3.6e-9 A^2/Hz of white noise. The same bias 0.5 mV either way solves normally. Each bias point now prints its sense current from an operating point, and a point above 0.1 A runs again 0.5 mV off, or the bench fails.
