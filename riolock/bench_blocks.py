@@ -23,6 +23,10 @@ FORMATS = {
 }
 
 
+# errors of the jitter, spur and area steps
+LATE_ERRORS = (blocks.BlockError, measure.WaveformError, ParameterError, RuntimeError, ValueError, ImportError)
+
+
 def say(text):
     print(f"blocks: {text}", flush=True)
 
@@ -50,6 +54,17 @@ def setup(corner=None):
     return corner, work, header, netlist, vdd
 
 
+def failed(error):
+    print(f"blocks: error: {error}", file=sys.stderr)
+    print(f"cpu_s = {cpu_seconds():.0f}")
+    return 1
+
+
+def report_cpu(first=0):
+    for name, seconds in blocks.LEDGER[first:]:
+        say(f"cpu: {name} {seconds:.1f} s")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="corner when run outside signoff (default tt)")
@@ -61,16 +76,13 @@ def main(argv=None):
         result = blocks.measure_blocks(work, header, netlist, vdd, say)
         blocks.finish_blocks(result, work, header, netlist, say)
     except (blocks.BlockError, measure.WaveformError, RuntimeError) as error:
-        print(f"blocks: error: {error}", file=sys.stderr)
-        print(f"cpu_s = {cpu_seconds():.0f}")
-        return 1
+        return failed(error)
 
     # Block figures
     figures = result["figures"]
     for name, form in FORMATS.items():
         print(f"{name} = {figures[name]:{form}}")
-    for name, seconds in blocks.LEDGER:
-        say(f"cpu: {name} {seconds:.1f} s")
+    report_cpu()
 
     # Model from these figures alone
     try:
@@ -89,9 +101,7 @@ def main(argv=None):
         say("lock: " + ", ".join(f"N = {n} in {seconds * 1e6:.2f} us" for n, seconds in sorted(locks.items())))
         print(f"lock_time_us = {max(locks.values()) * 1e6:.3f}")
     except (ParameterError, RuntimeError, ImportError) as error:
-        print(f"blocks: error: {error}", file=sys.stderr)
-        print(f"cpu_s = {cpu_seconds():.0f}")
-        return 1
+        return failed(error)
 
     # Random jitter at every lock point
     say("jitter: an estimate from .noise of each block on its own transistors and the ring's ISF, "
@@ -114,13 +124,9 @@ def main(argv=None):
                                          f"(model loop, .noise and ISF)")
         plots.phase_noise_plot(table, work / "phase_noise.png")
         say(f"jitter: phase noise by source written to {table} and {work / 'phase_noise.png'}")
-    except (blocks.BlockError, measure.WaveformError, ParameterError, RuntimeError, ValueError,
-            ImportError) as error:
-        print(f"blocks: error: {error}", file=sys.stderr)
-        print(f"cpu_s = {cpu_seconds():.0f}")
-        return 1
-    for name, seconds in blocks.LEDGER[first:]:
-        say(f"cpu: {name} {seconds:.1f} s")
+    except LATE_ERRORS as error:
+        return failed(error)
+    report_cpu(first)
     print(f"rj_ps = {worst.jitter * 1e12:.2f}")
 
     # Reference spur at the 3.2 GHz lock point, and the area of devices and passives
@@ -130,13 +136,9 @@ def main(argv=None):
         found = spur.reference_spur(work / "spur", header, netlist, **spur.lock_inputs(result, params),
                                     vdd=vdd, say=say)
         counted = area.active_area(netlist, say=say)
-    except (blocks.BlockError, measure.WaveformError, ParameterError, RuntimeError, ValueError,
-            ImportError) as error:
-        print(f"blocks: error: {error}", file=sys.stderr)
-        print(f"cpu_s = {cpu_seconds():.0f}")
-        return 1
-    for name, seconds in blocks.LEDGER[first:]:
-        say(f"cpu: {name} {seconds:.1f} s")
+    except LATE_ERRORS as error:
+        return failed(error)
+    report_cpu(first)
     print(f"spur_dbc = {found['spur_dbc']:.1f}")
     print(f"active_area_um2 = {counted['active_area_um2']:.0f}")
     print(f"cpu_s = {cpu_seconds():.0f}")

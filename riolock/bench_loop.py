@@ -272,17 +272,10 @@ def search(setup):
             say(f"band {band} at vmid {setup.vmid:.3f} V: {found[band] / 1e9:.4f} GHz")
         return found[band]
 
-    low, high = 0, 7
-    while low < high:
-        middle = (low + high) // 2
-        if at_vmid(middle) < target:
-            low = middle + 1
-        else:
-            high = middle
-    candidates = [b for b in (low - 1, low) if 0 <= b <= 7 and at_vmid(b) > 0]
-    if not candidates:
-        raise BenchError("no band oscillates at vmid")
-    return min(candidates, key=lambda b: abs(math.log(found[b] / target)))
+    try:
+        return model.search_band(at_vmid, target, 8)
+    except ParameterError:
+        raise BenchError("no band oscillates at vmid") from None
 
 
 def preset(params):

@@ -336,6 +336,25 @@ def lock_vctrl(params, band, n, ref_period=None):
                   tuning.low, tuning.high, xtol=1e-15)
 
 
+def search_band(at_vmid, target, bands):
+    """Band that the sequencer's binary search at vmid picks for a target frequency.
+
+    at_vmid(band) gives a band's frequency at vmid, 0 where it does not run. Of the two bands
+    around the target, the nearer one in ln f is kept.
+    """
+    low, high = 0, bands - 1
+    while low < high:
+        middle = (low + high) // 2
+        if at_vmid(middle) < target:
+            low = middle + 1
+        else:
+            high = middle
+    candidates = [band for band in (low - 1, low) if 0 <= band < bands and at_vmid(band) > 0]
+    if not candidates:
+        raise ParameterError("no band runs at vmid")
+    return min(candidates, key=lambda band: abs(math.log(at_vmid(band) / target)))
+
+
 def static_offset(params, vctrl):
     """Phase error (s) at which a mismatched pump puts no net charge in a cycle."""
     up, dn = PumpTable(params).currents(vctrl)

@@ -173,20 +173,8 @@ def ring_load(tuning, band, vreg):
 def search_band(params, n):
     """Band that the sequencer's binary search at vmid picks for N times the reference."""
     tuning = model.Tuning(params)
-    target = n * params.fref
-
-    def at_vmid(band):
-        return math.exp(float(tuning.log_frequency(band, params.vmid)))
-
-    low, high = 0, params.bands - 1
-    while low < high:
-        middle = (low + high) // 2
-        if at_vmid(middle) < target:
-            low = middle + 1
-        else:
-            high = middle
-    candidates = [band for band in (low - 1, low) if 0 <= band < params.bands]
-    return min(candidates, key=lambda band: abs(math.log(at_vmid(band) / target)))
+    return model.search_band(lambda band: math.exp(float(tuning.log_frequency(band, params.vmid))),
+                             n * params.fref, params.bands)
 
 
 def deck_taus(params):
