@@ -108,17 +108,27 @@ def table(rows, stated, doubled, runs):
 
 
 def run(benches, out, cores):
-    """signoff sim of each bench at every corner, at the stated and the doubled wire load."""
-    folders = []
+    """signoff sim of each bench at every corner, at the stated and the doubled wire load at once."""
+    started = []
     for label, load in (("stated", STATED), ("doubled", DOUBLED)):
         folder = Path(out) / label
         command = ["signoff", "sim", CONFIG, *benches, "-j", str(cores), "--out", str(folder),
                    "--at", f"c_wire={load:g}"]
         print("wire loads: " + " ".join(command), flush=True)
-        code = subprocess.run(command, cwd=ROOT).returncode
-        print(f"wire loads: {label} load runs ended with exit code {code}", flush=True)
-        folders.append(folder)
-    return folders
+        started.append((label, subprocess.Popen(command, cwd=ROOT)))
+    for label, process in started:
+        print(f"wire loads: {label} load runs ended with exit code {process.wait()}", flush=True)
+
+
+def merged(folders):
+    """Figures of several runs at one load, each row and corner from one run only."""
+    found = {}
+    for folder in folders:
+        for key, value in values(Path(folder) / "spec" / "values.csv").items():
+            if key in found:
+                raise ReportError(f"{key[0]} at {key[1]} is in more than one run at this load")
+            found[key] = value
+    return found
 
 
 def main(argv=None):
@@ -129,6 +139,8 @@ def main(argv=None):
     parser.add_argument("-j", type=int, default=3, help="cores for signoff sim")
     parser.add_argument("--label", default="signoff sim at the working tree",
                         help="words naming the runs, for the table's footnote")
+    parser.add_argument("--stated", nargs="+", help="run folders at the stated load (default OUT/stated)")
+    parser.add_argument("--doubled", nargs="+", help="run folders at the doubled load (default OUT/doubled)")
     args = parser.parse_args(argv)
 
     out = Path(args.out)
@@ -136,13 +148,14 @@ def main(argv=None):
         if args.run:
             run(args.benches.split(","), out, args.j)
         rows = limits(ROOT / LIMITS)
-        stated = values(out / "stated" / "spec" / "values.csv")
-        doubled = values(out / "doubled" / "spec" / "values.csv")
+        stated = merged(args.stated or [out / "stated"])
+        doubled = merged(args.doubled or [out / "doubled"])
         text = table(rows, stated, doubled,
                      (f"{args.label}, c_wire = {STATED:g} F", f"{args.label}, c_wire = {DOUBLED:g} F"))
     except (ReportError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"wire loads: error: {error}", file=sys.stderr)
         return 1
+    out.mkdir(parents=True, exist_ok=True)
     (out / "table.md").write_text(text)
     print(text, end="")
     print(f"wire loads: table written to {out / 'table.md'}")

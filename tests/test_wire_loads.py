@@ -56,3 +56,14 @@ def test_garbled_tables_fail(tmp_path):
     unknown.write_text("row,where,value\nno_such_row,tt,1\n")
     with pytest.raises(wire_loads.ReportError):
         wire_loads.table(rows(), wire_loads.values(unknown), {}, ("a", "b"))
+
+
+def test_runs_at_one_load_merge(tmp_path):
+    for name, text in (("a", "row,where,value\npll_bw_low,tt,16.5\n"), ("b", "row,where,value\nlock_phase,tt,10.4\n")):
+        (tmp_path / name / "spec").mkdir(parents=True)
+        (tmp_path / name / "spec" / "values.csv").write_text(text)
+    found = wire_loads.merged([tmp_path / "a", tmp_path / "b"])
+    assert found == {("pll_bw_low", "tt"): 16.5, ("lock_phase", "tt"): 10.4}
+    with pytest.raises(wire_loads.ReportError, match="more than one run"):
+        wire_loads.merged([tmp_path / "a", tmp_path / "a"])
+    print("wire loads: two runs at one load merge, and a row in both is refused")
