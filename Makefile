@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all setup netlist sim loop logic monitor-offset ripple phase-noise wire-loads test signoff clean
+.PHONY: all setup netlist sim loop buffer logic monitor-offset ripple phase-noise wire-loads test signoff clean
 
 all: netlist
 
@@ -18,6 +18,9 @@ sim: netlist
 
 loop: netlist
 	$(PYTHON) -m riolock.bench_loop --corner $(CORNER) --plot build/loop/lock_$(CORNER).png
+
+buffer: netlist
+	$(PYTHON) -m riolock.bench_buffer --corner $(CORNER)
 
 logic:
 	$(PYTHON) -m riolock.bench_logic

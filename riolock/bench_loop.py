@@ -65,7 +65,7 @@ BUFFER_INPUT = """* output buffer's input gates and bias diode, as loads on clk_
 * deck with timestep too small.
 nbuffer_p vdd clk_vco vdd vdd pmos_lvt l=20n nfin=2
 nbuffer_n vss clk_vco vss vss nmos_lvt l=20n nfin=2
-nbuffer_bias ibias_buf ibias_buf vss vss nmos_lvt l=20n nfin=2"""
+nbuffer_bias ibias_buf ibias_buf vss vss nmos_lvt l=20n nfin=16"""
 
 # nets that the loop deck sets itself, or that the open-loop deck does not hold
 UNSET = re.compile(r"^xtop\.(xpfd_load|pfd_load|xpfd|xpump|xfilter|xmon|xbuf|clk_out|ref|ref_b|up|up_b|dn|dn_b|wide|below|above|vctrl)\b")

@@ -270,9 +270,17 @@ def settling_time(times, errors, tolerance):
 
 def duty_cycle(time, signal, threshold, start, stop):
     """High time over period (a fraction), averaged over the whole cycles in the window."""
-    _window(start, stop)
     rises = edges(time, signal, threshold, rising=True)
     falls = edges(time, signal, threshold, rising=False)
+    return duty_from_edges(rises, falls, start, stop)
+
+
+def duty_from_edges(rises, falls, start, stop):
+    """High time over period (a fraction), averaged over the whole cycles that start with a rising
+    edge in the window. Swapping the two edge lists gives one less the duty."""
+    _window(start, stop)
+    rises = _edge_times("rising edges", rises)
+    falls = _edge_times("falling edges", falls)
     rises = rises[(rises >= start) & (rises <= stop)]
 
     # Measure each whole cycle
@@ -286,6 +294,51 @@ def duty_cycle(time, signal, threshold, start, stop):
     if len(ratios) < 2:
         raise WaveformError(f"{len(ratios)} whole cycles in [{start}, {stop}], need at least 2")
     return float(np.mean(ratios))
+
+
+def farthest_from_half(duties_pct):
+    """The duty (in %) farthest from 50 %, returned as the duty itself."""
+    values = _series("duties", duties_pct)
+    if ((values <= 0) | (values >= 100)).any():
+        raise WaveformError("duties must lie between 0 and 100 %")
+    return float(values[int(np.argmax(np.abs(values - 50.0)))])
+
+
+def decay(times, values, final=None):
+    """Time constant and final value of a first-order decay sampled at even steps.
+
+    With the final value unknown, the fit is v[n + 1] = a v[n] + b by least squares, so that
+    tau = -step / ln(a) and the final value is b / (1 - a). That needs the window to hold most
+    of the decay. With the final value given, ln|v - final| is fitted against time, which also
+    serves a window short against tau, but the values must stay on one side of the final value.
+    """
+    times = _series("times", times, least=4)
+    values = _series("values", values, least=4)
+    if times.size != values.size:
+        raise WaveformError(f"{times.size} times but {values.size} values")
+    steps = np.diff(times)
+    if (steps <= 0).any():
+        raise WaveformError("times must increase")
+    step = float(steps.mean())
+    if np.abs(steps / step - 1).max() > 0.1:
+        raise WaveformError("the samples are not evenly spaced (within 10 %)")
+
+    # Known final value
+    if final is not None:
+        distance = values - final
+        if not ((distance > 0).all() or (distance < 0).all()):
+            raise WaveformError("the values cross their final value")
+        slope = float(np.polyfit(times, np.log(np.abs(distance)), 1)[0])
+        if not slope < 0:
+            raise WaveformError(f"the values do not decay (rate {slope:.4g} /s)")
+        return -1 / slope, float(final)
+
+    # Unknown final value
+    matrix = np.column_stack((values[:-1], np.ones(values.size - 1)))
+    (ratio, offset), *_ = np.linalg.lstsq(matrix, values[1:], rcond=None)
+    if not 0 < ratio < 1:
+        raise WaveformError(f"the values do not decay (ratio {ratio:.4g} a step)")
+    return float(-step / math.log(ratio)), float(offset / (1 - ratio))
 
 
 def average(time, signal, start, stop):

@@ -1,17 +1,20 @@
 """Threshold mismatch on transistor instances"""
 
 import re
+import zlib
 
 import numpy as np
 
 SIGMA = 0.015
 
 
-def with_mismatch(text, seed, sigma=SIGMA, cells=None):
+def with_mismatch(text, seed, sigma=SIGMA, cells=None, by_name=False):
     """Netlist text with delvtrand on every transistor instance, drawn normal with a fixed seed.
 
     Instances are drawn in the order they appear, so a netlist and seed always give the same
-    shifts. With cells given, only the subcircuits of those names get a shift.
+    shifts. With by_name, each instance's shift comes from the seed and its own cell and name
+    alone, so that adding or removing other instances leaves it as it was. With cells given,
+    only the subcircuits of those names get a shift.
     """
     if not sigma > 0:
         raise ValueError(f"sigma {sigma} must be positive")
@@ -28,7 +31,12 @@ def with_mismatch(text, seed, sigma=SIGMA, cells=None):
               and re.search(r"\b[np]mos_\w+", line)):
             if "delvtrand" in line.lower():
                 raise ValueError(f"instance {fields[0]} already carries delvtrand")
-            line = f"{line} delvtrand={generator.normal(0.0, sigma):.6f}"
+            if by_name:
+                key = zlib.crc32(f"{inside}/{fields[0]}".lower().encode())
+                shift = np.random.default_rng([seed, key]).normal(0.0, sigma)
+            else:
+                shift = generator.normal(0.0, sigma)
+            line = f"{line} delvtrand={shift:.6f}"
             count += 1
         out.append(line)
     if count == 0:

@@ -10,9 +10,12 @@ from riolock.measure import (
     WaveformError,
     average,
     bandwidth,
+    decay,
     divider_counts,
     duty_cycle,
+    duty_from_edges,
     edges,
+    farthest_from_half,
     fit_response,
     freq_error_ppm,
     frequency,
@@ -182,11 +185,114 @@ def test_duty_cycle_of_a_known_wave():
     print("duty: 40 % and inverted 60 % recovered")
 
 
+def test_duty_with_the_edges_swapped():
+    time, signal = clock(duty=0.473)
+    rises = edges(time, signal, HALF, rising=True)
+    falls = edges(time, signal, HALF, rising=False)
+    assert duty_from_edges(rises, falls, 0.0, 40e-9) == pytest.approx(0.473, abs=1e-9)
+    assert duty_from_edges(falls, rises, 0.0, 40e-9) == pytest.approx(1 - 0.473, abs=1e-9)
+    print("duty: 47.3 % recovered, and 52.7 % with rising and falling edges swapped")
+
+
+def test_duty_of_a_fast_clock_with_slow_edges():
+    period = 312.5e-12
+    time, signal = clock(period=period, duty=0.512, cycles=20, ramp=60e-12, seed=3)
+    assert duty_cycle(time, signal, HALF, 0.0, 20 * period) == pytest.approx(0.512, abs=1e-9)
+    assert duty_cycle(time, signal, 0.2 * VDD, 0.0, 20 * period) != pytest.approx(0.512, abs=1e-3)
+    print("duty: 51.2 % at 3.2 GHz with 60 ps edges, read at mid-supply")
+
+
+@pytest.mark.parametrize("garble", ["nan", "backwards", "unsorted edges"])
+def test_garbled_duty_inputs_fail(garble):
+    time, signal = clock(duty=0.45)
+    with pytest.raises(WaveformError):
+        if garble == "nan":
+            signal = signal.copy()
+            signal[len(signal) // 2] = np.nan
+            duty_cycle(time, signal, HALF, 0.0, 40e-9)
+        elif garble == "backwards":
+            duty_cycle(time[::-1], signal, HALF, 0.0, 40e-9)
+        else:
+            rises = edges(time, signal, HALF)
+            falls = edges(time, signal, HALF, rising=False)
+            duty_from_edges(rises[::-1], falls, 0.0, 40e-9)
+    print(f"duty: {garble} input refused")
+
+
+def test_duty_needs_a_falling_edge_in_each_cycle():
+    rises = PERIOD * np.arange(1, 6)
+    falls = rises[[0, 1, 3, 4]] + 0.4 * PERIOD
+    with pytest.raises(WaveformError, match="no falling edge"):
+        duty_from_edges(rises, falls, 0.0, 20e-9)
+    print("duty: a missing falling edge refused")
+
+
+@pytest.mark.parametrize("duties, worst", [
+    ([51.3, 48.6], 48.6), ([48.6, 51.3], 48.6),
+    ([48.9, 51.3], 51.3), ([51.3, 48.9], 51.3),
+    ([50.2, 49.9, 52.4, 47.5], 47.5), ([47.5, 52.4, 49.9, 50.2], 47.5),
+])
+def test_worst_duty_in_both_orders(duties, worst):
+    assert farthest_from_half(duties) == worst
+    print(f"duty: worst of {duties} is {worst}")
+
+
+@pytest.mark.parametrize("duties", [[], [50.0, np.nan], [0.0, 50.0], [50.0, 100.0]])
+def test_worst_duty_refuses_garbled_input(duties):
+    with pytest.raises(WaveformError):
+        farthest_from_half(duties)
+    print(f"duty: {duties} refused")
+
+
 def test_duty_cycle_needs_two_cycles():
     time, signal = clock(cycles=2)
     with pytest.raises(WaveformError, match="need at least 2"):
         duty_cycle(time, signal, HALF, 0.0, 10e-9)
     print("duty: one whole cycle refused")
+
+
+# Decay
+
+def test_decay_with_an_unknown_final_value():
+    times = 0.3e-9 * np.arange(20)
+    values = 12e-3 + 30e-3 * np.exp(-times / 0.5e-9)
+    tau, final = decay(times, values)
+    assert tau == pytest.approx(0.5e-9, rel=1e-6)
+    assert final == pytest.approx(12e-3, rel=1e-6)
+    tau, _ = decay(times, 12e-3 - 30e-3 * np.exp(-times / 1.2e-9))
+    assert tau == pytest.approx(1.2e-9, rel=1e-6)
+    print("decay: 0.5 ns to 12 mV and 1.2 ns from below recovered")
+
+
+def test_decay_over_a_short_window_with_its_final_value():
+    times = 0.4e-9 * np.arange(8)
+    values = -25e-3 * np.exp(-times / 10e-9)
+    assert decay(times, values, final=0.0)[0] == pytest.approx(10e-9, rel=1e-6)
+    assert decay(times, -values, final=0.0)[0] == pytest.approx(10e-9, rel=1e-6)
+    print("decay: a 10 ns pole from 3 ns of its tail, of either sign")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("growing", "do not decay"), ("crossing", "cross their final value"),
+    ("uneven", "evenly spaced"), ("nan", "NaN"), ("short", "need at least 4"),
+])
+def test_decay_refuses_what_does_not_decay(case, message):
+    times = 0.4e-9 * np.arange(10)
+    values = 5e-3 * np.exp(-times / 2e-9)
+    final = None
+    if case == "growing":
+        values = 5e-3 * np.exp(times / 2e-9)
+    elif case == "crossing":
+        values, final = values - 3e-3, 0.0
+    elif case == "uneven":
+        times = np.cumsum(np.where(np.arange(10) % 2, 0.6e-9, 0.4e-9))
+    elif case == "nan":
+        values[3] = np.nan
+    else:
+        times, values = times[:3], values[:3]
+    with pytest.raises(WaveformError, match=message):
+        decay(times, values, final=final)
+    print(f"decay: {case} refused")
 
 
 # Settling

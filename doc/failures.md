@@ -165,3 +165,9 @@ Each entry says what failed, why, and how it was fixed. Figures name the bench a
 **Pump noise over its CPU share.** A .noise run at each of the 24 lock points took 35 to 42 CPU-s, mostly operating points. The pump's noise now runs at four points from vlow to vhigh and is interpolated between them.
 
 **Ring noise 3000 times too large at ff.** The first blocks bench with the jitter estimate read 56.9 ps at ff (signoff sim at 089a7c5), with the ring's thermal term 4.5e-6 rad^2/Hz at 1 MHz where tt read 2.5e-9. At one of the 40 bias points the operating point of the stage noise deck was false: ngspice accepted a solution with 6.4e8 A through the sense source, and the upper nmos of the stack then gave 3.6e-9 A^2/Hz of white noise. The same bias 0.5 mV either way solves normally. Each bias point now prints its sense current from an operating point, and a point above 0.1 A runs again 0.5 mV off, or the bench fails.
+
+## Output buffer under mismatch
+
+**Duty 52.0 % at tt and ss.** With every detector device built of 16 unit instances, one die of ten in the buffer bench kept a +31 mV detector offset, about 2.2 % of duty, and the complement inverter and the output edge added 0.2 to 0.3 % at ss. Each detector device is now 32 unit instances, and N19 has 64 fins to keep its current density equal to the mirror units. The worst of ten seeds is then 49.2 % at tt.
+
+**Correction loop hung at ff.** On one die at -40 °C, N20, a single device mirrored from a single N13, sank 4.2 µA instead of 10 µA. The integrator's second stage lost to the Miller path through R3 and C3, vctl latched high and the duty sat at 8 to 28 % for over 20 ns. N13, N15 and N20 are now 16 unit instances of one fin each.
