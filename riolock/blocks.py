@@ -40,6 +40,8 @@ FALL_WATCH = 5e-9
 STEP_FRACTION = {"ring": 1 / 200, "regulated": 1 / 200, "divider": 1 / 200}
 STEP_FLOOR = 1e-12
 STEP_LIMIT = 3e-12
+# last try for a deck that the kit stops at 1 ps (a ring deck at ff with doubled wire loads)
+LAST_STEP = 0.8e-12
 RING_OPTIONS = ".option method=trap rshunt=1e9"
 
 # CPU seconds of every ngspice run, in order
@@ -72,15 +74,19 @@ class Workspace:
             LEDGER.append((name, _child_cpu() - before))
 
     def run_stepped(self, name, deck, step):
-        """Run a deck at its step, halving the step down to 1 ps while the kit stops it."""
+        """Run a deck at its step, halving the step down to 1 ps while the kit stops it.
+
+        A deck that the kit stops at 1 ps runs once more at LAST_STEP, whose time points fall
+        elsewhere against the sources' breakpoints.
+        """
         while True:
             try:
                 return self.run(name, deck(step))
             except RuntimeError as error:
                 text = str(error).lower()
-                if "timestep too small" not in text or "operating point" in text or step <= 1e-12:
+                if "timestep too small" not in text or "operating point" in text or step <= LAST_STEP:
                     raise
-                step = max(step / 2, 1e-12)
+                step = max(step / 2, 1e-12) if step > 1e-12 else LAST_STEP
 
     def table(self, name, names=None, axis="time"):
         return measure.read_wrdata(self.folder / name, names, axis)
