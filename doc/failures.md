@@ -171,3 +171,7 @@ Each entry says what failed, why, and how it was fixed. Figures name the bench a
 **Duty 52.0 % at tt and ss.** With every detector device built of 16 unit instances, one die of ten in the buffer bench kept a +31 mV detector offset, about 2.2 % of duty, and the complement inverter and the output edge added 0.2 to 0.3 % at ss. Each detector device is now 32 unit instances, and N19 has 64 fins to keep its current density equal to the mirror units. The worst of ten seeds is then 49.2 % at tt.
 
 **Correction loop hung at ff.** On one die at -40 °C, N20, a single device mirrored from a single N13, sank 4.2 µA instead of 10 µA. The integrator's second stage lost to the Miller path through R3 and C3, vctl latched high and the duty sat at 8 to 28 % for over 20 ns. N13, N15 and N20 are now 16 unit instances of one fin each.
+
+## Wire loads doubled
+
+**Ring deck stopped at 1 ps at ff.** With c_wire = 3e-16 the blocks bench stopped at ff in a tuning run of band 0 at 90 % of the span, with "timestep too small" at the 1.01 supply step (2.844 ns) and the deck already at its 1 ps floor (signoff sim at 236c180). The same deck runs through at 0.8 ps and at 0.5 ps. A deck that the kit stops at 1 ps now runs once more at 0.8 ps.
