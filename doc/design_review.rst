@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had no part in it, aga
      - Detector offset of 28 mV sigma gives 4 % duty per sigma against vdd/2.
      - Serious
      - Compare the averages of out and its complement after the last stage, with each detector device built from 16 unit instances.
-     - Buffer bench with ten seeds. Not built yet (pending). The structure is in xschem/output_buffer.sch.
+     - Buffer bench, ten seeds at 2.4 and 3.2 GHz at every corner. With 16 units one die kept a 31 mV offset and 52.0 % duty at tt, so each detector device is now 32 unit instances, and the bias mirrors are 16 units each after one die hung at ff. Worst duty 49.24, 50.75 and 49.06 % at tt, ss and ff (signoff sim at 236c180).
    * - R9
      - A divide-select write while locked moves the target by a third and passes through the refused S = 3.
      - Minor
@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who had no part in it, aga
      - Pump and resistor noise is 1.9 ps at 20 uA, not 1.0 ps.
      - Minor
      - Icp of 40 uA or more, ring and regulator each budgeted at 2.0 ps.
-     - The tracking pump gives 50.6, 38.2 and 68.6 uA at the middle of the span at tt, ss and ff. Phase noise by source is not built yet (pending jitter).
+     - The tracking pump gives 50.6, 38.2 and 68.6 uA at the middle of the span at tt, ss and ff. Blocks bench jitter estimate (signoff sim at 236c180): 3.06, 2.91 and 3.23 ps at tt, ss and ff, worst at N = 6 in band 7. Pump 0.70 to 0.74 ps and resistor 1.74 to 2.01 ps, so pump and resistor together take 1.9 to 2.1 ps against their 1.5 ps share. The regulator takes 1.95 to 2.31 ps and the ring 0.74 to 1.03 ps.
    * - R13
      - The regulator's step on the running ring settles with a 20 ns tail from a pole-zero pair near 10 MHz, inside the loop bandwidth.
      - Serious
@@ -126,7 +126,7 @@ The plan was reviewed before design work by reviewers who had no part in it, aga
      - The spur cannot come from the bench that prints it.
      - Minor
      - A short PFD, pump, filter and regulator deck inside the blocks bench.
-     - Not built yet (ref_spur is a stretch row and is not printed).
+     - Built. ref_spur (stretch) reads -75.7, -66.6 and -77.5 dBc at tt, ss and ff at the 3.2 GHz lock point (signoff sim at 236c180).
    * - R24
      - clk_div is faster than 400 MHz during the search.
      - Minor

@@ -1,8 +1,8 @@
 """Margins at the stated and the doubled wire load"""
 
 import argparse
-import csv
 import math
+import re
 import subprocess
 import sys
 import tomllib
@@ -25,34 +25,11 @@ def limits(path):
     data = tomllib.loads(Path(path).read_text())
     rows = {}
     for row in data.get("spec", []):
-        rows[row["name"]] = {key: row.get(key) for key in ("figure", "min", "max", "unit", "stretch", "about")}
+        rows[row["name"]] = {key: row.get(key) for key in ("figure", "min", "max", "unit", "stretch", "about",
+                                                           "corners")}
     if not rows:
         raise ReportError(f"{path} holds no [[spec]] row")
     return rows
-
-
-def values(path):
-    """Figures of one signoff sim run: {(row, corner): value}."""
-    path = Path(path)
-    if not path.is_file():
-        raise ReportError(f"no table {path}")
-    found = {}
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise ReportError(f"{path} has no row, where and value columns")
-        for record in reader:
-            if record["value"] in ("", None):
-                continue
-            try:
-                value = float(record["value"])
-            except ValueError:
-                raise ReportError(f"{path}: row {record['row']} at {record['where']} reads "
-                                  f"{record['value']!r}") from None
-            found[(record["row"], record["where"].split()[0])] = value
-    if not found:
-        raise ReportError(f"{path} holds no figure")
-    return found
 
 
 def margin(row, value):
@@ -120,11 +97,36 @@ def run(benches, out, cores):
         print(f"wire loads: {label} load runs ended with exit code {process.wait()}", flush=True)
 
 
-def merged(folders):
+def printed(folder, rows):
+    """Figures that each bench printed in one signoff sim run: {(row, corner): value}.
+
+    signoff's values.csv leaves out a row that is missing at any corner, so the figures are read
+    from each bench's own log, spec/BENCH/CORNER.../command.log, as the last 'name = number' line.
+    """
+    found = {}
+    for name, row in rows.items():
+        bench, figure = row["figure"].split(".", 1)
+        for log in sorted((Path(folder) / "spec" / bench).glob("*/command.log")):
+            corner = log.parent.name.split("_")[0]
+            if row.get("corners") and corner not in row["corners"]:
+                continue
+            lines = re.findall(rf"^{re.escape(figure)} = (\S+)\s*$", log.read_text(errors="replace"), re.M)
+            if not lines:
+                continue
+            try:
+                found[(name, corner)] = float(lines[-1])
+            except ValueError:
+                raise ReportError(f"{log}: {figure} reads {lines[-1]!r}") from None
+    return found
+
+
+def merged(folders, rows):
     """Figures of several runs at one load, each row and corner from one run only."""
     found = {}
     for folder in folders:
-        for key, value in values(Path(folder) / "spec" / "values.csv").items():
+        if not (Path(folder) / "spec").is_dir():
+            raise ReportError(f"no signoff sim run in {folder}")
+        for key, value in printed(folder, rows).items():
             if key in found:
                 raise ReportError(f"{key[0]} at {key[1]} is in more than one run at this load")
             found[key] = value
@@ -148,8 +150,8 @@ def main(argv=None):
         if args.run:
             run(args.benches.split(","), out, args.j)
         rows = limits(ROOT / LIMITS)
-        stated = merged(args.stated or [out / "stated"])
-        doubled = merged(args.doubled or [out / "doubled"])
+        stated = merged(args.stated or [out / "stated"], rows)
+        doubled = merged(args.doubled or [out / "doubled"], rows)
         text = table(rows, stated, doubled,
                      (f"{args.label}, c_wire = {STATED:g} F", f"{args.label}, c_wire = {DOUBLED:g} F"))
     except (ReportError, OSError, tomllib.TOMLDecodeError) as error:

@@ -4,7 +4,10 @@ import pytest
 
 from riolock import wire_loads
 
-CASES = wire_loads.ROOT / "tests" / "cases" / "wire_loads"
+STATED = {("pll_bw_low", "tt"): 16.56, ("pll_bw_low", "ss"): 16.1, ("pll_bw_high", "tt"): 23.08,
+          ("duty_cycle", "tt"): 51.0, ("active_area", "tt"): 1200.0}
+DOUBLED = {("pll_bw_low", "tt"): 15.06, ("pll_bw_low", "ss"): 11.5, ("pll_bw_high", "tt"): 24.08,
+           ("duty_cycle", "tt"): 47.5, ("active_area", "tt"): 1200.0}
 
 
 def rows():
@@ -23,9 +26,7 @@ def test_margin_sides():
 
 def test_table_moves_and_signs():
     print("wire loads: table from the two test runs")
-    stated = wire_loads.values(CASES / "stated.csv")
-    doubled = wire_loads.values(CASES / "doubled.csv")
-    text = wire_loads.table(rows(), stated, doubled, ("stated run", "doubled run"))
+    text = wire_loads.table(rows(), STATED, DOUBLED, ("stated run", "doubled run"))
     line = next(line for line in text.splitlines() if line.startswith("| pll_bw_low | ss"))
     assert "| 16.1 | 4.1 | 11.5 | -0.5 | -4.6 |" in line
     line = next(line for line in text.splitlines() if line.startswith("| duty_cycle | tt"))
@@ -34,36 +35,37 @@ def test_table_moves_and_signs():
 
 
 def test_missing_figure_is_marked():
-    stated = wire_loads.values(CASES / "stated.csv")
-    doubled = dict(stated)
+    doubled = dict(STATED)
     del doubled[("pll_bw_high", "tt")]
-    text = wire_loads.table(rows(), stated, doubled, ("a", "b"))
+    text = wire_loads.table(rows(), STATED, doubled, ("a", "b"))
     assert "missing" in next(line for line in text.splitlines() if line.startswith("| pll_bw_high"))
 
 
-def test_garbled_tables_fail(tmp_path):
+def test_unknown_row_fails():
     with pytest.raises(wire_loads.ReportError):
-        wire_loads.values(tmp_path / "absent.csv")
-    bad = tmp_path / "bad.csv"
-    bad.write_text("row,where,value\npll_bw_low,tt,fast\n")
-    with pytest.raises(wire_loads.ReportError):
-        wire_loads.values(bad)
-    headless = tmp_path / "headless.csv"
-    headless.write_text("a,b\n1,2\n")
-    with pytest.raises(wire_loads.ReportError):
-        wire_loads.values(headless)
-    unknown = tmp_path / "unknown.csv"
-    unknown.write_text("row,where,value\nno_such_row,tt,1\n")
-    with pytest.raises(wire_loads.ReportError):
-        wire_loads.table(rows(), wire_loads.values(unknown), {}, ("a", "b"))
+        wire_loads.table(rows(), {("no_such_row", "tt"): 1.0}, {}, ("a", "b"))
 
 
 def test_runs_at_one_load_merge(tmp_path):
-    for name, text in (("a", "row,where,value\npll_bw_low,tt,16.5\n"), ("b", "row,where,value\nlock_phase,tt,10.4\n")):
-        (tmp_path / name / "spec").mkdir(parents=True)
-        (tmp_path / name / "spec" / "values.csv").write_text(text)
-    found = wire_loads.merged([tmp_path / "a", tmp_path / "b"])
-    assert found == {("pll_bw_low", "tt"): 16.5, ("lock_phase", "tt"): 10.4}
+    logs = {"a/spec/blocks/tt_c_wire_3e-16": "blocks: start\npll_bw_min_mhz = 16.5\nrj_ps = 3.08\n",
+            "a/spec/blocks/ss_c_wire_3e-16": "pll_bw_min_mhz = 11.0\npll_bw_min_mhz = 15.0\n",
+            "b/spec/loop/tt_c_wire_3e-16": "phase_error_ps = 10.4\n",
+            "b/spec/loop/ss_c_wire_3e-16": "phase_error_ps = 8.5\n"}
+    for folder, text in logs.items():
+        (tmp_path / folder).mkdir(parents=True)
+        (tmp_path / folder / "command.log").write_text(text)
+    found = wire_loads.merged([tmp_path / "a", tmp_path / "b"], rows())
+    assert found[("pll_bw_low", "tt")] == 16.5
+    assert found[("pll_bw_low", "ss")] == 15.0
+    assert found[("jitter", "tt")] == 3.08 and found[("jitter_stretch", "tt")] == 3.08
+    assert found[("lock_phase", "tt")] == 10.4 and found[("lock_typical", "tt")] == 10.4
+    assert ("jitter", "ss") not in found
+    assert ("lock_typical", "ss") not in found
     with pytest.raises(wire_loads.ReportError, match="more than one run"):
-        wire_loads.merged([tmp_path / "a", tmp_path / "a"])
-    print("wire loads: two runs at one load merge, and a row in both is refused")
+        wire_loads.merged([tmp_path / "a", tmp_path / "a"], rows())
+    with pytest.raises(wire_loads.ReportError, match="no signoff sim run"):
+        wire_loads.merged([tmp_path / "absent"], rows())
+    (tmp_path / "a/spec/blocks/tt_c_wire_3e-16/command.log").write_text("rj_ps = fast\n")
+    with pytest.raises(wire_loads.ReportError, match="reads"):
+        wire_loads.merged([tmp_path / "a"], rows())
+    print("wire loads: bench logs of two runs merge, the last line of a figure counts, garbled ones fail")

@@ -21,7 +21,7 @@ make setup loop     # install, netlist, run the closed transistor loop at tt and
 make setup test     # install and run the tests
 ```
 
-`make loop` writes `build/loop/lock_tt.png` and prints the loop figures below. It takes about 25 minutes of CPU. `make sim DECK=benches/ring_tune.sp CORNER=ss` runs one block design deck at one corner, `python3 -m riolock.bench_blocks --corner ss` the blocks bench, and `make logic` the logic bench.
+`make loop` writes `build/loop/lock_tt.png` and prints the loop figures below. It takes about 25 minutes of CPU. `make sim DECK=benches/ring_tune.sp CORNER=ss` runs one block design deck at one corner, `python3 -m riolock.bench_blocks --corner ss` the blocks bench, `make buffer CORNER=ss` the buffer bench, and `make logic` the logic bench.
 
 The project needs these tools on the machine: xschem, ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT/asap7`, Icarus Verilog, Python 3.11 with the packages of requirements.txt (cocotb among them), and `signoff`, the project's sign-off command. `signoff run signoff/riolock.toml` judges every row of the specification. Only its last line `SIGNOFF PASS` means signed off. While rows stand in `signoff/pending` it ends with `SIGNOFF OPEN`.
 
@@ -31,7 +31,7 @@ Each table below names the run that made its figures. The source column says whe
 
 ### Blocks bench
 
-`python3 -m riolock.bench_blocks` (the `blocks` bench) measures every block at its corner and fits the model from those figures alone. The figures below come from `signoff sim signoff/riolock.toml blocks` at commit abfa985, three corners at once. The control span is the range of vctrl over which each pump current stays within 10 % of its own law and vreg within 20 mV of vctrl.
+`python3 -m riolock.bench_blocks` (the `blocks` bench) measures every block at its corner and fits the model from those figures alone. The figures below come from `signoff sim signoff/riolock.toml blocks` at commit abfa985, three corners at once, apart from the jitter, spur and area rows, which come from `signoff sim signoff/riolock.toml blocks buffer --at c_wire=1.5e-16` at commit 236c180 (the stated wire load), where every earlier row gave the same figure. The control span is the range of vctrl over which each pump current stays within 10 % of its own law and vreg within 20 mV of vctrl.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -54,9 +54,18 @@ Each table below names the run that made its figures. The source column says whe
 | PLL bandwidth over bands and the span (MHz) | 16.56 to 23.08 | 16.10 to 19.92 | 16.03 to 27.81 | 12 to 35 | model |
 | PLL phase margin, regulator and sampling delay included (deg) | 61.1 | 62.7 | 54.2 | at least 50 | model |
 | Lock time, reset release to lock, worst of N = 6, 7, 8 (us) | 1.579 | 1.589 | 1.579 | at most 3 | logic against the model |
+| Random jitter, 100 kHz to 200 MHz, worst band and N (ps rms) | 3.06 | 2.91 | 3.23 | at most 5 (stretch 4) | estimate: .noise and ISF of the schematic, model loop |
+| Reference spur at 3.2 GHz (dBc) | -75.7 | -66.6 | -77.5 | at most -35 (stretch) | schematic deck, model Kvreg |
+| Area of devices and passives (um2) | 12706 | 12706 | 12706 | reported | count of the netlist |
 | CPU time of the bench (s) | 419 | 484 | 591 | 480 planned | |
 
 The supply row is taken as (Sv·|vreg/vdd| + |Svdd|)·vdd at 10, 50 and 90 % of the span in bands 0, 3 and 7, with the regulator's .ac rejection on stand-ins fitted to the running ring, so it bounds the step from above. The mismatch of the pump is largest at the ends of the span. The PFD's reset delay at ss is above its 30 to 50 ps design target. The fall of vreg is read between 20 and 80 % of a 40 mV fall of vctrl, because the pass device only sources current and vreg then falls as the ring and the bleed discharge the decap. The model holds vreg to that rate. The CPU times were taken while the loop bench ran beside the blocks bench and move from run to run, and ss and ff exceed the 480 s planned for the bench (see `signoff/pending`). At ff most of the excess is the 100 ns regulator step, which ngspice stops at 3 ps and which then runs at 1.5 ps.
+
+The jitter is an estimate, since ngspice has no periodic noise analysis and its devices are silent in transient. The ring's phase noise comes from 20 charge kicks in one transient at a lock point, which give its impulse sensitivity function, and from `.noise` of each ring device at 40 bias points along the cycle (riolock/isf.py). Those runs are made at the 3.2 and 2.4 GHz lock points in the band nearest vmid, and other lock points scale them by frequency. The regulator's output noise, the pump's noise with both switches on (times the share of the period that the pump conducts), the filter resistor's noise and the edge jitter of the reference buffer, divider and PFD each come from `.noise` on their own transistors (riolock/noise.py). The model's loop at the corner shapes each source, and the total is integrated from 100 kHz to 200 MHz at every band that locks N = 6, 7 and 8 inside the control window (riolock/jitter.py). The worst point is N = 6 in band 7 at every corner. There the regulator (1.95 to 2.31 ps) and the filter resistor (1.74 to 2.01 ps) are the largest sources, ahead of the ring (0.74 to 1.03 ps) and the pump (0.70 to 0.74 ps), and the reference path, divider and PFD add under 0.2 ps each. The ring's thermal noise sets its part, so its flicker adds at most 0.04 ps.
+
+![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
+
+The plot shows the phase noise of each source at the worst point at tt, drawn by `make phase-noise` from the table that the blocks bench writes (blocks bench at commit 089a7c5, whose tt figures equal those above). The spur is read from a deck of the bias, PFD, pump, filter and regulator on the ring's stand-in at the 3.2 GHz lock point and its static phase offset (riolock/spur.py). The area counts every transistor by its fins on the kit's grid, the kit cells by their footprint, capacitors of 1 pF or more to vss as MOS capacitors at 15 fF/um2 and the rest as metal-finger capacitors at 2 fF/um2, and resistors at 500 ohm/sq (riolock/area.py). The regulator's 130 pF decap takes 8677 um2 of it.
 
 ![Tuning curves](doc/plots/tuning.png)
 
@@ -89,6 +98,18 @@ These figures come from `signoff sim signoff/riolock.toml loop` at commit abfa98
 
 The plots of ss and ff are doc/plots/lock_ss.png and doc/plots/lock_ff.png.
 
+### Output duty cycle
+
+The buffer bench (`make buffer CORNER=C`, the `buffer` bench) runs the bias cell, ring, level shifter and output buffer at 2.4 and 3.2 GHz with the duty-cycle correction loop closed and no trim. Each of ten seeds (1 to 10) sets a threshold shift on every transistor of those cells, drawn normal with 15 mV sigma from the seed and the device's name. The ring sits on an ideal vreg set for the target frequency, as the locked loop holds it, and each seed gets its own vreg. clk_out drives a clock-tree root (15 fF of wire into an inverter that drives 20 fF). Each point starts at its die's own balance of the correction loop and is read over five cycles after five time constants of the loop's fast pole, once the slow pole owes less than 0.1 % of duty (see `signoff/pending`). The deck runs at 4.5 ps, within 0.01 % of a 1 ps run.
+
+| Figure | tt | ss | ff | Limit | Source |
+|---|---|---|---|---|---|
+| Duty cycle, worst of ten seeds and two points (%) | 49.244 | 50.746 | 49.055 | 48 to 52 | schematic with mismatch |
+| Slowest pole of the correction loop (ns) | 11.9 | 14.4 | 9.0 | | schematic |
+| CPU time of the bench (s) | 301 | 314 | 381 | 300 planned | |
+
+The duty figures come from `signoff sim signoff/riolock.toml blocks buffer --at c_wire=1.5e-16` at commit 236c180. The poles and CPU times come from `python3 -m riolock.bench_buffer` at the same design, one corner at a time. Under that signoff sim, beside five other benches on a loaded machine, the bench took 360, 369 and 447 s. Each detector device of the output buffer is 32 unit instances, because with 16 one die in ten kept a 31 mV offset and 52.0 % duty at tt (doc/failures.md).
+
 ### Logic
 
 The control logic is described in `tb/README.md`. The logic bench (`make logic`, the `logic` bench) runs 19 self-checking cases in cocotb on Icarus around the model with stated parameter sets, and the Icarus reset test. It reports 0 failures and 0 unknown outputs, in about 30 s of CPU. Yosys reads the RTL and maps it to 678 generic cells, 103 of them flip-flops. The logic has not been through the OpenROAD flow yet.
@@ -99,9 +120,11 @@ The control logic is described in `tb/README.md`. The logic bench (`make logic`,
 
 `make ripple CORNER=C` puts a 1 % sine on vdd under the regulator, ring and level shifter at the nine points of the blocks bench and reads the period modulation at 1, 10, 30 and 100 MHz (doc/ripple.md). At tt the largest figure is 0.1629 %/% at band 0, 10 % of the span, 100 MHz, against the 0.25 %/% limit and 3.4 % under the blocks bench's prediction for that point, from transistor runs. The 1 MHz tone ran at the band-0 points only, and ss and ff have not been run. The same runs show that the blocks bench's 1 % supply step is read inside the regulated deck's start tail, so its supply_step_pct reads low (see `signoff/pending`).
 
+The blocks bench ran once at the crossings that the specification's ranges allow (ss at -40 °C, ff at 105 °C and 0.665 V, and each process corner with the opposite passive spread). Every row with a figure is met there (doc/crossings.md). `make wire-loads` runs every bench at every corner with the stated wire load and with it doubled, and doc/wire_loads.md gives each row's margin at both.
+
 ### What is not built yet
 
-The random jitter estimate, the buffer bench, the OpenROAD flow of the logic, the four planted faults, the wire-load study, the crossings and the datasheets are not built yet. Every row and part that waits for them is listed in `signoff/pending`, which CI prints.
+The OpenROAD flow of the logic, the four planted faults and the datasheets are not built yet. Every row and part that waits for them is listed in `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 
@@ -112,9 +135,9 @@ The random jitter estimate, the buffer bench, the OpenROAD flow of the logic, th
 | benches/ | plain ngspice block design decks, run with `make sim DECK=... CORNER=...` |
 | rtl/ | SystemVerilog control logic |
 | tb/ | cocotb testbench around the model, Icarus reset test, parameter-set generator |
-| riolock/ | Python: netlist flow, deck runner, measurements, the loop model, the blocks, loop and logic benches |
+| riolock/ | Python: netlist flow, deck runner, measurements, the loop model, the noise estimate, the blocks, loop, buffer and logic benches |
 | signoff/ | riolock.toml, the locked limits, pending |
 | tests/ | tests of the measurements, the model and the logic runner (cases/ written here) |
-| doc/ | design_review.rst, failures.md, step-size records, plots/ |
+| doc/ | design_review.rst, failures.md, crossings.md, wire_loads.md, step-size records, plots/ |
 
 The build netlists each schematic with xschem and adds the wire load `{c_wire}` from every net of the leaf cell to vss. Ideal resistors and capacitors carry `r_scale` and `c_scale`, so the corners move them by 20 %.

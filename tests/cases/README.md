@@ -20,7 +20,6 @@ These files are test inputs written for the project's measurement tests (`tests/
 | `repeated_stop.txt` | The stop time on the last two rows, as ngspice can write it | Reads, keeping the last row |
 | `flat.txt` | Valid table, reference held high | No edges to measure |
 
-`wire_loads/` holds two small tables in the layout of signoff's `spec/values.csv`, read by `tests/test_wire_loads.py`: the same rows at the stated and the doubled wire load, with one row moved past its limit.
 
 The model's tests read `model_typical.toml`, a stated typical loop written for them (R 1 kOhm, C1 32 pF, C2 320 fF, 40 uA matched pump, one regulator pole at 200 MHz, eight bands 12 % apart with Sv falling from 11.5 to 4.7 /V over 0.32 to 0.48 V). The model gives it a crossover of 13.4 to 25.9 MHz and a least phase margin of 57.1 deg.
 
