@@ -80,8 +80,15 @@ These figures come from `signoff sim signoff/riolock.toml blocks` at commit abfa
 
 ## Output buffer
 
-The buffer bench, which gives the duty_cycle row, is not built yet, so it has not been run at the crossings.
+The buffer bench gives the duty_cycle row, over ten mismatch seeds at 2.4 and 3.2 GHz. It ran at each crossing with `signoff sim signoff/riolock.toml buffer -j 1 --corner C --at ...` at commit ab79cca, whose output buffer is the one in the README.
+
+| Row | Limit | ss, -40 °C | ff, 105 °C, 0.665 V | ss, 0.8 | ff, 1.2 | Source |
+|---|---|---|---|---|---|---|
+| duty_cycle (%) | 48 to 52 | bench stopped | 49.199 met | 49.233 met | 49.158 met | schematic with mismatch |
+| CPU of the bench (s) | 300 planned | 81 | 406 | 308 | 551 | |
+
+At ss and -40 °C the bench stops before its first seed, while it reads the correction loop's poles on the nominal die. It reads a slowest pole of 7.4 ns at 2.4 GHz and 4.5 ns at 3.2 GHz, and then fails with `no fast pole after the nominal move: the values do not decay (ratio -0.03505 a step)`, because the remainder of the fast part changes sign and falls thirty times in one sample step instead of decaying over several. The duty cycle at this crossing is therefore not measured, and the case stands in `signoff/pending` (buffer_cold).
 
 ## What was not run
 
-The loop bench was not run at the crossings. The jitter, ref_spur and active_area rows had no figure in the blocks bench when these runs were made.
+The loop bench was not run at the crossings. The jitter, ref_spur and active_area rows had no figure in the blocks bench when these runs were made. The buffer bench has no figure at ss and -40 °C.
