@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -31,14 +30,6 @@ def say(text):
     print(f"blocks: {text}", flush=True)
 
 
-def cpu_seconds():
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
-
-
 def setup(corner=None):
     """Work folder, corner, supply, header and leaf-cell netlist, from signoff or built here."""
     corner = corner or os.environ.get("SIGNOFF_CORNER", "tt")
@@ -56,7 +47,7 @@ def setup(corner=None):
 
 def failed(error):
     print(f"blocks: error: {error}", file=sys.stderr)
-    print(f"cpu_s = {cpu_seconds():.0f}")
+    print(f"cpu_s = {sim.cpu_seconds():.0f}")
     return 1
 
 
@@ -141,7 +132,7 @@ def main(argv=None):
     report_cpu(first)
     print(f"spur_dbc = {found['spur_dbc']:.1f}")
     print(f"active_area_um2 = {counted['active_area_um2']:.0f}")
-    print(f"cpu_s = {cpu_seconds():.0f}")
+    print(f"cpu_s = {sim.cpu_seconds():.0f}")
     return 0
 
 

@@ -4,7 +4,6 @@ import argparse
 import math
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -106,19 +105,6 @@ def say(text):
     print(f"buffer: {text}", flush=True)
 
 
-def cpu_seconds():
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
-
-
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 # Work folder and runs
 
 class Bench:
@@ -157,7 +143,7 @@ class Bench:
         A deck whose operating point fails with rshunt on every node runs again without it.
         """
         step = step or self.step_for(max(TARGETS))
-        before = child_cpu()
+        before = sim.child_cpu()
         try:
             while True:
                 text = deck(step)
@@ -177,15 +163,15 @@ class Bench:
                     step = max(step / 2, 1e-12)
                     say(f"{name}: timestep too small, running again at {step * 1e12:g} ps")
         finally:
-            self.ledger.append((name, child_cpu() - before))
+            self.ledger.append((name, sim.child_cpu() - before))
 
     def run_once(self, name, text):
-        before = child_cpu()
+        before = sim.child_cpu()
         (self.work / f"{name}.sp").write_text(text)
         try:
             return sim.run_ngspice(f"{name}.sp", self.work)
         finally:
-            self.ledger.append((name, child_cpu() - before))
+            self.ledger.append((name, sim.child_cpu() - before))
 
     def wave(self, name):
         return read_raw(self.work / f"{name}.raw")
@@ -944,7 +930,7 @@ def main(argv=None):
         status = 1
     for name, seconds in bench.ledger:
         say(f"cpu: {name} {seconds:.1f} s")
-    print(f"cpu_s = {cpu_seconds():.0f}")
+    print(f"cpu_s = {sim.cpu_seconds():.0f}")
     return status
 
 

@@ -4,7 +4,6 @@ import argparse
 import math
 import os
 import re
-import resource
 import sys
 import time
 from pathlib import Path
@@ -173,16 +172,6 @@ def closed_loop_top(text):
         *top_instances(text, CLOSED_LOOP),
         BUFFER_INPUT,
         ".ends riolock_loop", ""])
-
-
-def cpu_children():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def cpu_total():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    return own.ru_utime + own.ru_stime + cpu_children()
 
 
 def run_stepped(setup, deck, text):
@@ -520,10 +509,10 @@ wrdata {name}.txt {" ".join(SIGNALS)}
 
 def run_loop(setup, band, state, rises, stop, name):
     deck = setup.work / f"{name}.sp"
-    start = cpu_children()
+    start = sim.child_cpu()
     clock = time.time()
     run_stepped(setup, deck, lambda: loop_deck(setup, band, state, rises, stop, name))
-    cpu = cpu_children() - start
+    cpu = sim.child_cpu() - start
     say(f"{name}: {stop * 1e9:.1f} ns took {cpu:.0f} s of CPU ({time.time() - clock:.0f} s wall)")
     wave = measure.read_wrdata(setup.work / f"{name}.txt", SIGNALS)
     return wave, cpu
@@ -901,7 +890,7 @@ def main(argv=None):
 
     setup = Setup(args.corner, args.step, args.folder)
     say(f"corner {setup.corner}, vdd {setup.vdd} V, step {args.step:g} ps, folder {setup.work}")
-    start = cpu_total()
+    start = sim.cpu_seconds()
     try:
         if args.stretch:
             return stretch(setup, args.stretch)
@@ -910,7 +899,7 @@ def main(argv=None):
     except (BenchError, RuntimeError, ValueError, measure.WaveformError) as error:
         print(f"loop: error: {error}", file=sys.stderr)
         status = 1
-    print(f"cpu_s = {cpu_total() - start:.0f}")
+    print(f"cpu_s = {sim.cpu_seconds() - start:.0f}")
     return status
 
 

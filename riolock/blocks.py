@@ -2,7 +2,6 @@
 
 import math
 import re
-import resource
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -67,11 +66,11 @@ class Workspace:
     def run(self, name, text):
         deck = self.folder / f"{name}.sp"
         deck.write_text(text)
-        before = _child_cpu()
+        before = sim.child_cpu()
         try:
             return sim.run_ngspice(deck.name, self.folder)
         finally:
-            LEDGER.append((name, _child_cpu() - before))
+            LEDGER.append((name, sim.child_cpu() - before))
 
     def run_stepped(self, name, deck, step):
         """Run a deck at its step, halving the step down to 1 ps while the kit stops it.
@@ -94,11 +93,6 @@ class Workspace:
 
 def ring_step(deck, period):
     return min(max(period * STEP_FRACTION[deck], STEP_FLOOR), STEP_LIMIT)
-
-
-def _child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def header_vdd(header):

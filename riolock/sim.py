@@ -3,6 +3,7 @@
 import argparse
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -75,6 +76,18 @@ def cell_library():
     parts += [p.read_text() for p in sorted((ROOT / "spice").glob("*.sp"))]
     parts.append(kit_cells())
     return "\n".join(parts)
+
+
+def child_cpu():
+    """CPU seconds of every finished child process, ngspice runs among them."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def cpu_seconds():
+    """CPU seconds of this process and its finished children."""
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime + child_cpu()
 
 
 def prepare(folder, header_text, cells_text):
