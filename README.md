@@ -57,9 +57,9 @@ Each table below names the run that made its figures. The source column says whe
 | Random jitter, 100 kHz to 200 MHz, worst band and N (ps rms) | 3.06 | 2.91 | 3.23 | at most 5 (stretch 4) | estimate: .noise and ISF of the schematic, model loop |
 | Reference spur at 3.2 GHz (dBc) | -75.7 | -66.6 | -77.5 | at most -35 (stretch) | schematic deck, model Kvreg |
 | Area of devices and passives (um2) | 12706 | 12706 | 12706 | reported | count of the netlist |
-| CPU time of the bench (s) | 419 | 484 | 591 | 480 planned | |
+| CPU time of the bench (s) | 537 | 582 | 661 | 480 planned | |
 
-The supply row is taken as (Sv·|vreg/vdd| + |Svdd|)·vdd at 10, 50 and 90 % of the span in bands 0, 3 and 7, with the regulator's .ac rejection on stand-ins fitted to the running ring, so it bounds the step from above. The mismatch of the pump is largest at the ends of the span. The PFD's reset delay at ss is above its 30 to 50 ps design target. The fall of vreg is read between 20 and 80 % of a 40 mV fall of vctrl, because the pass device only sources current and vreg then falls as the ring and the bleed discharge the decap. The model holds vreg to that rate. The CPU times were taken while the loop bench ran beside the blocks bench and move from run to run, and ss and ff exceed the 480 s planned for the bench (see `signoff/pending`). At ff most of the excess is the 100 ns regulator step, which ngspice stops at 3 ps and which then runs at 1.5 ps.
+The supply row is taken as (Sv·|vreg/vdd| + |Svdd|)·vdd at 10, 50 and 90 % of the span in bands 0, 3 and 7, with the regulator's .ac rejection on stand-ins fitted to the running ring, so it bounds the step from above. The mismatch of the pump is largest at the ends of the span. The PFD's reset delay at ss is above its 30 to 50 ps design target. The fall of vreg is read between 20 and 80 % of a 40 mV fall of vctrl, because the pass device only sources current and vreg then falls as the ring and the bleed discharge the decap. The model holds vreg to that rate. The CPU times come from `signoff sim` with the jitter estimate in place (tt and ss at 089a7c5, three corners at once, ff at 7ad2ac7 alone), and they exceed the 480 s planned for the bench at every corner (see `signoff/pending`). The jitter estimate adds 40 to 100 s, most of it the two ring ISF runs, and at ff the 100 ns regulator step, which ngspice stops at 3 ps and which then runs at 1.5 ps, costs about 125 s.
 
 The jitter is an estimate, since ngspice has no periodic noise analysis and its devices are silent in transient. The ring's phase noise comes from 20 charge kicks in one transient at a lock point, which give its impulse sensitivity function, and from `.noise` of each ring device at 40 bias points along the cycle (riolock/isf.py). Those runs are made at the 3.2 and 2.4 GHz lock points in the band nearest vmid, and other lock points scale them by frequency. The regulator's output noise, the pump's noise with both switches on (times the share of the period that the pump conducts), the filter resistor's noise and the edge jitter of the reference buffer, divider and PFD each come from `.noise` on their own transistors (riolock/noise.py). The model's loop at the corner shapes each source, and the total is integrated from 100 kHz to 200 MHz at every band that locks N = 6, 7 and 8 inside the control window (riolock/jitter.py). The worst point is N = 6 in band 7 at every corner. There the regulator (1.95 to 2.31 ps) and the filter resistor (1.74 to 2.01 ps) are the largest sources, ahead of the ring (0.74 to 1.03 ps) and the pump (0.70 to 0.74 ps), and the reference path, divider and PFD add under 0.2 ps each. The ring's thermal noise sets its part, so its flicker adds at most 0.04 ps.
 
