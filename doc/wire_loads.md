@@ -10,7 +10,7 @@ make wire-loads WIRE_LOAD_OPTIONS="-j 4"
 python3 -m riolock.wire_loads --stated DIR... --doubled DIR... --label "words"
 ```
 
-`make wire-loads` starts `signoff sim signoff/riolock.toml blocks loop buffer --at c_wire=...` once at each load, with its runs in `build/wire_loads/stated` and `build/wire_loads/doubled`, and then writes `build/wire_loads/table.md` from the figures that each bench printed in its own log. The last form builds the table from runs made elsewhere, several at each load. It exits with 1 when a figure exists at one load only. Both loads together take about 250 CPU-minutes, most of it in the loop bench.
+`make wire-loads` starts `signoff sim signoff/riolock.toml blocks loop buffer --at c_wire=...` once at each load, with its runs in `build/wire_loads/stated` and `build/wire_loads/doubled`, and then writes `build/wire_loads/table.md` from the figures that each bench printed in its own log. The last form builds the table from runs made elsewhere, several at each load. It exits with 1 when a figure exists at one load only. On the loaded machine of the runs below, both loads together took about 300 CPU-minutes, two thirds of it in the loop bench.
 
 ## Runs
 
@@ -96,7 +96,7 @@ Stated load: signoff sim, runs listed above, c_wire = 1.5e-16 F. Doubled load: s
 
 **The PFD at ss.** With the doubled load the PFD's reset delay at ss grows from 55.9 to 80.3 ps, and its wide flag stays clear at a 70 ps lag, where the up pulse is 143 ps long. The blocks and loop benches check that the flag separates the 0 and 10 ps lags from the 40 and 70 ps ones, so both benches stop at ss with "the wide flag does not separate the narrow pulses from the wide ones", and no blocks or loop row has a figure there. The duty cycle at ss, from the buffer bench, moves by 0.02 %. The PFD's reset path, kit flip-flops and the delay that follows them, carries the wire load on every net, so its delay follows the load (43.7 to 62.2 ps at tt, 33.5 to 46.4 ps at ff). The wide flag is the lock detector's input, so with twice the wire load at ss a 70 ps error would not be flagged.
 
-**Residual phase error.** The longer reset lets the mismatched pump put more net charge into each cycle at zero lag (-0.64 fC against -0.55 fC at tt), so the static phase error grows from 9.84 to 11.94 ps at tt, and lock_phase moves by 1.5 ps at tt and 1.6 ps at ff. It keeps at least 13 ps of margin. lock_freq falls at both corners, since the frequency error over the last cycles is a residue of the steps and sits far inside its limit either way.
+**Residual phase error.** The longer reset lets the mismatched pump put more net charge into each cycle at zero lag (-0.64 fC against -0.55 fC at tt), so the static phase error grows from 9.84 to 11.94 ps at tt, and lock_phase moves by 1.5 ps at tt and 1.6 ps at ff. It keeps at least 13 ps of margin. lock_freq falls at both corners and stays far inside its limit.
 
 **Reference spur.** The spur falls by about 7 dB at tt and ff. The 400 MHz component on vreg is 2.7 µV against 5.9 µV at tt, and 2.1 µV against 4.6 µV at ff.
 
