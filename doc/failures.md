@@ -175,3 +175,13 @@ Each entry says what failed, why, and how it was fixed. Figures name the bench a
 ## Wire loads doubled
 
 **Ring deck stopped at 1 ps at ff.** With c_wire = 3e-16 the blocks bench stopped at ff in a tuning run of band 0 at 90 % of the span, with "timestep too small" at the 1.01 supply step (2.844 ns) and the deck already at its 1 ps floor (signoff sim at 236c180). The same deck runs through at 0.8 ps and at 0.5 ps. A deck that the kit stops at 1 ps now runs once more at 0.8 ps.
+
+## Charge pump under mismatch
+
+**Up and down parted on one die in ten with 32 units.** With the sources, switches, a full-scale replica and the tracking chain built of 32 units of one fin, seed 3 at tt parted up and down by 18.6 % at vmid and 24.4 % at 10 % of the span (blocks.pump_sweep over seeds 1 to 10, mismatch on the pump alone). On that die the up source, the replica and the down source each moved the ratio by 5 to 7 % in the same direction. The sources, the replica and the tracking chain are now 64 units.
+
+**Pump current rose with 64 follower units.** With the follower at 64 units of 4 fins, its current density halved and the pump current at 10, 50 and 90 % of the span rose by 24, 16 and 15 % at tt. The follower units are now 2 fins, which restores the density of the single devices, and RTRK is 3.2 kohm instead of 12.4/4 kohm to take out the last 3 %.
+
+**Control span grew at the top.** With a 2-stack up source of 64 fins the up current held its law up to 0.584 V at tt instead of 0.550 V, so the control span ended there. The blocks bench then read the supply sensitivity at band 0, 90 % of the span (vctrl 0.552 V), as 0.262 %/% against the 0.25 limit (bench_blocks at tt on merged units, design of 55b63e6). The up source and the replica source are now 3-stacks, and the pump's span is 0.268 to 0.558 V at tt.
+
+**Unmerged pump sweep stops near 0.1 V.** With every unit as its own instance, the nominal blocks.pump_sweep at tt stopped at vctrl = 0.104 V after gmin stepping, source stepping and the transient operating point all failed, about 8 CPU-minutes in. Every mismatch seed ran through, and an operating point at 0.104 V on its own converges. With identical parallel units merged into one device of summed fins, the sweep runs in about 3 CPU-seconds at tt, ss and ff. The nominal benches must therefore merge the units. The cause in the unmerged netlist is not found.
