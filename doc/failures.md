@@ -172,6 +172,22 @@ Each entry says what failed, why, and how it was fixed. Figures name the bench a
 
 **Correction loop hung at ff.** On one die at -40 °C, N20, a single device mirrored from a single N13, sank 4.2 µA instead of 10 µA. The integrator's second stage lost to the Miller path through R3 and C3, vctl latched high and the duty sat at 8 to 28 % for over 20 ns. N13, N15 and N20 are now 16 unit instances of one fin each.
 
+## Regulator under mismatch
+
+Each figure here comes from the regulator's .ac in `blocks.regulator` on stand-ins fitted to the nominal ring at that corner, with a 15 mV threshold shift (`riolock.mismatch`, by name) on every transistor of the regulator and bias cells, seeds 1 to 10.
+
+**Margin and bandwidth lost on single-instance mirrors.** The first run gave 43.7 deg at ff, 10 % of the span (seed 5), 86 MHz at ss, 10 % (seed 8), and vreg 32 mV under vctrl at ff, 90 % (seed 9). Every current ratio of the loop gain was set by one instance a side (stage 2 against the n1 diode, the pass device against its diode, the tail and bleed against Nref, and the bias core and its copy), so at tt the stage-2 current spread from -53 to +158 % and the tail from -59 to +100 %. The input pair, the load and every one of those mirrors are now unit instances, and the n1 diode and stage 2 are 2-stacks of one-fin units, so that 12 and 36 instances set their ratio. The worst seed then gives 54.7 deg at ff and 115 MHz at ss.
+
+**Bias current 4 % high after the split.** With the bias cell's PMOS mirrors at 8 one-fin units a stack position and its NMOS core as 2-stacks, ibias_reg rose from 10.10 to 10.55 uA at tt, because the copies' Vds moved with vpg. RCORE went from 7.8k to 8.15k, which gives 9.99, 10.36 and 10.24 uA at tt, ss and ff against 10.10, 10.35 and 10.34 uA before.
+
+**Deeper stacks in the bias cell bought no margin.** Four-stack PMOS mirrors and core (RCORE 9.6k) and 2-stack tail and bleed mirrors narrowed the unity-gain spread at ff, 10 % from 402 to 668 MHz down to 436 to 669 MHz, but the nominal margin there fell from 59.8 to 58.9 deg, and the worst seed gave 53.9 deg, for 112 more transistors. They were not kept.
+
+**More n1 diode current cost supply rejection.** With mismatch on the n1 diode and stage 2 alone, the margin at ff, 10 % spreads from 53.9 to 62.0 deg, because the n1 pole follows the diode's current. A 1:2 diode ratio with a 240 uA tail raised the nominal margin there from 59.8 to 67.3 deg, and 1:2.5 with 200 uA to 63.0 deg, but the lower DC loop gain let the supply sensitivity at ss, 90 % rise from 0.210 to 0.311 and 0.250 %/%. Both were dropped.
+
+**A 0.75 mA bleed lost the margin at ff.** With Nbleed at 75 fins a unit (0.75 mA nominal), the nominal margin at ff, 10 % of the span fell from 59.8 to 56.0 deg and the worst seed to 49.6 deg (seed 3). The bleed stays at 1 mA, since the pass diode's pole at the ring's lightest load follows it.
+
+**Three-stack n1 diode and stage 2 bought no margin.** With 6 and 18 one-fin units a position in 3-stacks (18 and 54 instances), the nominal margin at ff, 10 % fell from 59.8 to 58.5 deg and the worst seed gave 53.8 deg (seed 4) against 54.7. The 2-stacks were kept.
+
 ## Wire loads doubled
 
 **Ring deck stopped at 1 ps at ff.** With c_wire = 3e-16 the blocks bench stopped at ff in a tuning run of band 0 at 90 % of the span, with "timestep too small" at the 1.01 supply step (2.844 ns) and the deck already at its 1 ps floor (signoff sim at 236c180). The same deck runs through at 0.8 ps and at 0.5 ps. A deck that the kit stops at 1 ps now runs once more at 0.8 ps.
