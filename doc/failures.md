@@ -188,6 +188,8 @@ Each figure here comes from the regulator's .ac in `blocks.regulator` on stand-i
 
 **Three-stack n1 diode and stage 2 bought no margin.** With 6 and 18 one-fin units a position in 3-stacks (18 and 54 instances), the nominal margin at ff, 10 % fell from 59.8 to 58.5 deg and the worst seed gave 53.8 deg (seed 4) against 54.7. The 2-stacks were kept.
 
+**Blocks bench 4.6 times slower.** The units take the regulator and bias cells from 52 to 502 transistors, and every deck that carries them slows with the count. At tt the blocks bench took 2468 CPU-s on a loaded machine against the README's 537 s, of which the 100 ns regulator step took 1132 s, the supply step 248 s and the two ISF kick runs 152 and 189 s. Parallel units share every node, so a nominal deck can merge each group into one device of summed fins and win this back. Until it does, the bench is over its budget.
+
 ## Wire loads doubled
 
 **Ring deck stopped at 1 ps at ff.** With c_wire = 3e-16 the blocks bench stopped at ff in a tuning run of band 0 at 90 % of the span, with "timestep too small" at the 1.01 supply step (2.844 ns) and the deck already at its 1 ps floor (signoff sim at 236c180). The same deck runs through at 0.8 ps and at 0.5 ps. A deck that the kit stops at 1 ps now runs once more at 0.8 ps.
