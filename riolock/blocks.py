@@ -621,33 +621,34 @@ def cycle_average(time, signal, edges_at):
 
 # Phase detector and pump
 
-def pfd_pump(folder, header, netlist, vctrl, lags=(0.0, 10e-12, -10e-12), flags=(40e-12, 70e-12), vdd=None):
-    """PFD cases with kit-inverter edges: with the pump into vctrl held by a source at each lag,
-    and the detector alone at each of the flag lags, for the wide threshold."""
+def pfd_pump(folder, header, netlist, vctrl, lags=(0.0, 10e-12, -10e-12), flags=(40e-12, 70e-12), vdd=None,
+             stop_after=0.4):
+    """PFD and pump into vctrl held by a source, one case a lag, the flag lags after the gain lags.
+
+    Every case carries the pump, as in the IP. stop_after is the time read after the first
+    reference edge, as a share of its period.
+    """
     space = Workspace(folder, header, netlist, vdd)
     tref = 1 / FREF
-    cases = [(lag, True) for lag in lags] + [(lag, False) for lag in flags]
+    cases = list(lags) + list(flags)
     instances, ics, probes = [], [], []
-    for index, (lag, pump) in enumerate(cases):
-        kind = "pfd_pump" if pump else "pfd_alone"
+    for index, lag in enumerate(cases):
         instances.append(f"xcase{index} vdd enable vref_cp vmid vctrl up{index} dn{index} wide{index} "
-                         f"{kind} lag={lag:.4e}")
+                         f"pfd_pump lag={lag:.4e}")
         ics.append(f"v(xcase{index}.xpfd.q_b_up)={{vdd}} v(xcase{index}.xpfd.q_b_dn)={{vdd}}")
-        probes += [f"v(up{index})", f"v(dn{index})", f"v(wide{index})"]
-        if pump:
-            probes.append(f"i(v.xcase{index}.vout)")
-    # The deck starts from its operating point, so the sources need no idle time ahead of their first edge
-    lead = 0.1e-9
-    drive = f"""vref ref_src 0 pulse(0 {{vdd}} {lead:.4e} 20p 20p {tref / 2 - 20e-12:.4e} {tref:.4e})
-vdiv div_src 0 pulse(0 {{vdd}} {{{lead:.4e} + lag}} 20p 20p {tref / 2 - 20e-12:.4e} {tref:.4e})
+        probes += [f"v(up{index})", f"v(dn{index})", f"v(wide{index})", f"i(v.xcase{index}.vout)"]
+
+    # Sources start high, so ref and div start low with the detector precharged, and the first
+    # rising edges reach it right after the start.
+    lead = max([0.1e-9] + [0.05e-9 - lag for lag in cases])
+    drive = f"""vref ref_src 0 pulse({{vdd}} 0 {lead:.4e} 20p 20p {tref / 2 - 20e-12:.4e} {tref:.4e})
+vdiv div_src 0 pulse({{vdd}} 0 {{{lead:.4e} + lag}} 20p 20p {tref / 2 - 20e-12:.4e} {tref:.4e})
 xref 0 vdd ref_src ref INVx2_ASAP7_75t_L
 xdiv 0 vdd div_src div INVx2_ASAP7_75t_L
 xpfd ref div up up_b dn dn_b wide vdd 0 pfd
 xwide 0 vdd wide wide_b INVx2_ASAP7_75t_L"""
-
-    # The first reference edge reaches the PFD at lead + Tref/2, since the drivers invert the sources
-    edge = lead + tref / 2
-    stop = edge + 0.7 * tref
+    edge = lead
+    stop = edge + stop_after * tref
     deck = f"""* riolock phase detector and pump gain
 .include header.spice
 .include cells.spice
@@ -656,11 +657,6 @@ xwide 0 vdd wide wide_b INVx2_ASAP7_75t_L"""
 vhold hold 0 0
 xpump up up_b dn dn_b hold enable vref_cp vmid out vdd 0 charge_pump
 vout out vctrl 0
-.ends
-.subckt pfd_alone vdd enable vref_cp vmid vctrl up dn wide params: lag=0
-{drive}
-cup up 0 {{1f * c_scale}}
-cdn dn 0 {{1f * c_scale}}
 .ends
 vdd vdd 0 {{vdd}}
 ven enable 0 {{vdd}}
@@ -681,25 +677,21 @@ wrdata pfd.txt {' '.join(probes)}""")
     half = space.vdd / 2
 
     # Pulse widths, charge and wide flag at the first reference edge
-    start, stop_window = edge - 0.4 * tref, stop
     results = []
-    for index, (lag, pump) in enumerate(cases):
+    for index, lag in enumerate(cases):
+        current = wave[f"i(v.xcase{index}.vout)"]
         widths = {}
         for side in ("up", "dn"):
             rises = measure.edges(time, wave[f"v({side}{index})"], half)
             falls = measure.edges(time, wave[f"v({side}{index})"], half, rising=False)
-            rises = rises[(rises > start) & (rises < stop_window)]
             if rises.size != 1:
                 raise BlockError(f"pfd lag {lag * 1e12:.0f} ps: {rises.size} {side} pulses in one cycle")
             later = falls[falls > rises[0]]
             if later.size == 0:
                 raise BlockError(f"pfd lag {lag * 1e12:.0f} ps: the {side} pulse never ends")
             widths[side] = later[0] - rises[0]
-        charge = None
-        if pump:
-            charge = measure.average(time, wave[f"i(v.xcase{index}.vout)"], start, stop_window) \
-                * (stop_window - start)
-        wide = measure.average(time, wave[f"v(wide{index})"], edge + 0.3 * tref, stop_window) / space.vdd
+        charge = measure.average(time, current, 0, time[-1]) * time[-1]
+        wide = measure.average(time, wave[f"v(wide{index})"], time[-1] - 0.1 * tref, time[-1]) / space.vdd
         results.append({"lag": lag, "up": widths["up"], "dn": widths["dn"], "charge": charge, "wide": wide})
     return results
 

@@ -1,0 +1,76 @@
+"""PFD reset delay and wide window"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from riolock import blocks, measure, mismatch, sim
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def window(cases):
+    """Width difference at which each side's flag sets, as the mean of the nearest clear and flagged cases."""
+    sides = {}
+    for name, sign in (("up", 1), ("dn", -1)):
+        own = sorted((sign * (case["up"] - case["dn"]), case["wide"] > 0.5) for case in cases if sign * case["lag"] > 0)
+        flagged = [diff for diff, wide in own if wide]
+        clear = [diff for diff, wide in own if not wide]
+        if not flagged or not clear or min(flagged) < max(clear):
+            sides[name] = None
+        else:
+            sides[name] = (max(clear), min(flagged))
+    return sides
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--c-wire", type=float, default=None)
+    parser.add_argument("--vctrl", type=float, required=True)
+    parser.add_argument("--seed", type=int, default=None)
+    parser.add_argument("--flags", default="20,30,40,50,60,70", help="lags of the flag cases, ps, each taken either way")
+    args = parser.parse_args(argv)
+
+    netlist = "\n".join(p.read_text() for p in sorted((ROOT / "build" / "spice").glob("*.spice")))
+    if args.seed is not None:
+        netlist = mismatch.with_mismatch(netlist, args.seed, 0.015, cells=["pfd"], by_name=True)
+    header = sim.header(args.corner, {"c_wire": args.c_wire} if args.c_wire else None)
+    folder = ROOT / "build" / "pfd_window" / f"{args.corner}_{args.c_wire or 'stated'}_{args.seed or 'nominal'}"
+    flags = [float(lag) * 1e-12 for lag in args.flags.split(",")]
+    flags = flags + [-lag for lag in flags]
+
+    # Gain lags and the flag sweep in one deck
+    print(f"pfd window: {args.corner}, c_wire {args.c_wire or 'stated'}, seed {args.seed}, "
+          f"{len(flags) + 3} cases", flush=True)
+    before = sim.child_cpu()
+    cases = blocks.pfd_pump(folder, header, netlist, args.vctrl, flags=flags)
+    cpu = sim.child_cpu() - before
+    for case in cases:
+        print(f"lag {case['lag'] * 1e12:+6.1f} ps: up {case['up'] * 1e12:6.1f}, dn {case['dn'] * 1e12:6.1f}, "
+              f"difference {(case['up'] - case['dn']) * 1e12:+6.1f} ps, charge {case['charge'] * 1e15:+.3f} fC, "
+              f"wide {case['wide']:.2f}")
+
+    # Reset delay, rails and gain at zero lag
+    zero, late, early = cases[0], cases[1], cases[2]
+    wave = measure.read_wrdata(folder / "pfd.txt")
+    vdd = blocks.header_vdd(header)
+    peaks = [float(np.max(wave[f"v({side}0)"])) / vdd for side in ("up", "dn")]
+    print(f"reset delay {min(zero['up'], zero['dn']) * 1e12:.1f} ps, peaks of up and dn at zero lag "
+          f"{peaks[0]:.3f} and {peaks[1]:.3f} of vdd")
+    print(f"charge at zero lag {zero['charge'] * 1e15:+.3f} fC, gain up "
+          f"{(late['charge'] - zero['charge']) / late['lag'] * 1e6:.1f} uA, dn "
+          f"{(early['charge'] - zero['charge']) / early['lag'] * 1e6:.1f} uA")
+    for side, bounds in window(cases).items():
+        if bounds is None:
+            print(f"window {side}: not bracketed by the flag cases")
+        else:
+            print(f"window {side}: between {bounds[0] * 1e12:.1f} and {bounds[1] * 1e12:.1f} ps of width difference")
+    print(f"CPU of the deck {cpu:.1f} s")
+    return 0 if all(window(cases).values()) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
