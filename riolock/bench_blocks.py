@@ -17,7 +17,7 @@ FORMATS = {
     "band_low_ghz": ".4f", "band_high_ghz": ".4f", "band_overlap_pct": ".1f", "tune_check_pct": ".3f",
     "reg_pm_deg": ".1f", "reg_bw_mhz": ".1f", "reg_step_unsettled_pct": ".2f",
     "supply_sens_pct": ".4f", "supply_step_pct": ".4f", "supply_step_model_pct": ".4f",
-    "pfd_reset_ps": ".1f", "pfd_gain_up_ua": ".2f", "pfd_gain_dn_ua": ".2f",
+    "pfd_reset_ps": ".1f", "pfd_gain_up_ua": ".2f", "pfd_gain_dn_ua": ".2f", "pfd_window_ps": ".1f",
     "divider_wrong_counts": "d", "divider_max_ghz": ".3f", "cold_start_ns": ".1f",
 }
 

@@ -621,6 +621,10 @@ def cycle_average(time, signal, edges_at):
 
 # Phase detector and pump
 
+# Flag lags of the blocks bench, 10 ps apart so that the window is read within 5 ps
+PFD_FLAGS = (30e-12, 40e-12, 50e-12, 60e-12, 70e-12)
+
+
 def pfd_pump(folder, header, netlist, vctrl, lags=(0.0, 10e-12, -10e-12), flags=(40e-12, 70e-12), vdd=None,
              stop_after=0.4):
     """PFD and pump into vctrl held by a source, one case a lag, the flag lags after the gain lags.
@@ -1058,22 +1062,29 @@ def finish_blocks(result, folder, header, netlist, say=print, model_only=False):
         step_runs()
 
     # Phase detector and pump gain
-    cases = pfd_pump(*args, points[1], vdd=vdd)
-    zero = next(case for case in cases if case["lag"] == 0 and case["charge"] is not None)
+    cases = pfd_pump(*args, points[1], flags=PFD_FLAGS, vdd=vdd)
+    zero = next(case for case in cases if case["lag"] == 0)
     figures["pfd_reset_ps"] = min(zero["up"], zero["dn"]) * 1e12
     figures["pfd_charge_fc"] = zero["charge"] * 1e15
     for case in cases:
-        charge = f", charge {case['charge'] * 1e15:+.3f} fC" if case["charge"] is not None else ""
         say(f"pfd: lag {case['lag'] * 1e12:+.0f} ps, up {case['up'] * 1e12:.1f} ps, "
-            f"dn {case['dn'] * 1e12:.1f} ps{charge}, wide {case['wide']:.2f} of vdd")
+            f"dn {case['dn'] * 1e12:.1f} ps, charge {case['charge'] * 1e15:+.3f} fC, wide {case['wide']:.2f} of vdd")
     for name, lag in (("up", 10e-12), ("dn", -10e-12)):
-        case = next(item for item in cases if item["lag"] == lag and item["charge"] is not None)
+        case = next(item for item in cases if item["lag"] == lag)
         figures[f"pfd_gain_{name}_ua"] = (case["charge"] - zero["charge"]) / lag * 1e6
-    flagged = [max(case["up"], case["dn"]) for case in cases if case["wide"] > 0.5]
-    clear = [max(case["up"], case["dn"]) for case in cases if case["wide"] <= 0.5]
-    if not flagged or not clear or min(flagged) < max(clear):
+
+    # Wide window as a difference of the pulse widths
+    flagged = [abs(case["up"] - case["dn"]) for case in cases if case["wide"] > 0.5]
+    clear = [abs(case["up"] - case["dn"]) for case in cases if case["wide"] <= 0.5]
+    widest = next(case for case in cases if case["lag"] == max(PFD_FLAGS))
+    if widest["wide"] <= 0.5:
+        raise BlockError(f"the wide flag misses a {max(PFD_FLAGS) * 1e12:.0f} ps lag")
+    if not clear or min(flagged) < max(clear):
         raise BlockError("the wide flag does not separate the narrow pulses from the wide ones")
     result["wide_threshold"] = (min(flagged) + max(clear)) / 2
+    figures["pfd_window_ps"] = result["wide_threshold"] * 1e12
+    say(f"pfd: wide window {figures['pfd_window_ps']:.1f} ps of pulse difference, "
+        f"between {max(clear) * 1e12:.1f} and {min(flagged) * 1e12:.1f} ps")
     result["pfd_reset"] = figures["pfd_reset_ps"] * 1e-12
 
     def divider_runs():

@@ -794,7 +794,7 @@ class Loop:
                 self._up = True
                 if self._dn:
                     self._reset_at = now + self.params.pfd_reset
-        sample = now + self.params.pfd_reset + WIDE_DELAY
+        sample = now + max(self.params.pfd_reset, self.params.wide_threshold) + WIDE_DELAY
         heapq.heappush(self._samples, (sample, id(pulse), pulse))
 
     def _divider_edge(self):
@@ -821,13 +821,17 @@ class Loop:
             self._pulse = None
 
     def _sample_wide(self, now, pulse):
+        # The detector flags the time between the two edges, which is the difference of the pulse widths
         if pulse.lost:
             wide = True
         else:
-            end = pulse.end
-            if end is None:
-                end = self._reset_at if self._reset_at is not None else now + self.params.pfd_reset
-            wide = end - pulse.start > self.params.wide_threshold
+            if pulse.end is not None:
+                second = pulse.end - self.params.pfd_reset
+            elif self._reset_at is not None:
+                second = self._reset_at - self.params.pfd_reset
+            else:
+                second = now
+            wide = second - pulse.start > self.params.wide_threshold
         self._wide = wide
         self._emit(now, "wide", int(wide))
 

@@ -49,7 +49,7 @@ class Params:
 
     # phase detector
     pfd_reset: float = 40e-12
-    wide_threshold: float = 65e-12
+    wide_threshold: float = 38e-12
 
     # loop filter
     r_ohm: float = 1e3

@@ -34,7 +34,7 @@ def pump(current, mismatch):
 
 
 def make(corner, band_mid, step, gain, current, scale=1.0, regulator_hz=250e6, mismatch=0.02,
-         pfd_reset=40e-12, hold_tau=10e-9):
+         pfd_reset=40e-12, wide_threshold=38e-12, hold_tau=10e-9):
     up, down = pump(current, mismatch)
     return Params(
         corner=corner, fref=400e6, vdd=0.7,
@@ -42,7 +42,7 @@ def make(corner, band_mid, step, gain, current, scale=1.0, regulator_hz=250e6, m
         tune_vctrl=TUNE_VCTRL, tune_freq=tuning(band_mid, step, gain),
         hreg_zeros=[], hreg_poles=[-2 * math.pi * regulator_hz],
         icp_vctrl=PUMP_VCTRL, icp_up=up, icp_dn=down,
-        pfd_reset=pfd_reset, wide_threshold=65e-12,
+        pfd_reset=pfd_reset, wide_threshold=wide_threshold,
         r_ohm=1e3 * scale, c1_f=32e-12 * scale, c2_f=320e-15 * scale,
         enable_time=200e-9, hold_tau=hold_tau,
     ).check()
@@ -54,13 +54,13 @@ SETS = [
                 "passives as drawn, regulator pole at 250 MHz.",
      make("typical", 2.9e9 / 1.25 ** 3, 1.25, 6.0, 40e-6)),
     ("slow", "Slow loop: ring 8 % slower, Sv 5 /V, 36 uA pump, passives 1.2 times, "
-             "regulator pole at 105 MHz, 50 ps PFD reset.",
+             "regulator pole at 105 MHz, 50 ps PFD reset and wide window.",
      make("slow", 2.67e9 / 1.25 ** 3, 1.25, 5.0, 36e-6, scale=1.2, regulator_hz=105e6,
-          pfd_reset=50e-12, hold_tau=14e-9)),
+          pfd_reset=50e-12, wide_threshold=50e-12, hold_tau=14e-9)),
     ("fast", "Fast loop: ring 7 % faster, Sv 7.5 /V, 44 uA pump, passives 0.8 times, "
-             "regulator pole at 600 MHz, 30 ps PFD reset.",
+             "regulator pole at 600 MHz, 30 ps PFD reset and 32 ps wide window.",
      make("fast", 3.1e9 / 1.25 ** 3, 1.25, 7.5, 44e-6, scale=0.8, regulator_hz=600e6,
-          pfd_reset=30e-12, hold_tau=7e-9)),
+          pfd_reset=30e-12, wide_threshold=32e-12, hold_tau=7e-9)),
     ("band0", "Narrow bands (step 1.45, Sv 3 /V): 2.4 GHz only in band 0, which counts 34 at vmid.",
      make("band0", 2.4e9 * 34 / 32, 1.45, 3.0, 80e-6)),
     ("band7", "Narrow bands (step 1.45, Sv 3 /V): 3.2 GHz only in band 7, which counts 30.5 at vmid.",

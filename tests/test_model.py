@@ -240,7 +240,7 @@ def test_hold_relaxes_to_vmid_and_flags_follow():
 
 
 @pytest.mark.parametrize("shift", [80e-12, -80e-12])
-def test_wide_follows_the_pulse_width(shift):
+def test_wide_follows_the_pulse_difference(shift):
     params = make_params()
     loop = model.Loop.in_lock(params, 3, 8)
     loop.advance(20 * PERIOD + PERIOD / 2)
@@ -251,11 +251,12 @@ def test_wide_follows_the_pulse_width(shift):
     errors = model.phase_errors(edges, loop.divider_edges)
     wide = [(t, value) for t, name, value in events if name == "wide"]
     assert len(wide) == len(edges)
-    widths = np.abs(errors) + params.pfd_reset
-    for edge, width, (when, value) in zip(edges, widths, wide):
-        assert when == pytest.approx(edge + params.pfd_reset + 25e-12, abs=1e-18)
-        if abs(width - params.wide_threshold) > 0.1e-12:
-            assert value == int(width > params.wide_threshold)
+    differences = np.abs(errors)
+    delay = max(params.pfd_reset, params.wide_threshold) + 25e-12
+    for edge, difference, (when, value) in zip(edges, differences, wide):
+        assert when == pytest.approx(edge + delay, abs=1e-18)
+        if abs(difference - params.wide_threshold) > 0.1e-12:
+            assert value == int(difference > params.wide_threshold)
     assert wide[0][1] == 1 and wide[-1][1] == 0
     count = sum(value for _, value in wide)
     print(f"wide: {count} wide pulses after a {shift * 1e12:+.0f} ps shift")

@@ -1,4 +1,4 @@
-# Fast loop: ring 7 % faster, Sv 7.5 /V, 44 uA pump, passives 0.8 times, regulator pole at 600 MHz, 30 ps PFD reset.
+# Fast loop: ring 7 % faster, Sv 7.5 /V, 44 uA pump, passives 0.8 times, regulator pole at 600 MHz, 30 ps PFD reset and 32 ps wide window.
 # Stated parameter set of the logic bench, not a fit. Written by tb/logic_cases.py, which is the place to change it.
 corner = "fast"
 fref = 400000000.0
@@ -16,9 +16,10 @@ icp_vctrl = [0.0, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0
 icp_up = [4.444e-05, 4.444e-05, 4.444e-05, 4.444e-05, 4.444e-05, 4.444e-05, 4.444e-05, 4.444e-05, 4.444e-05, 4.444e-05, 4.444e-05, 4.444e-05, 2.963e-05, 1.481e-05, 2.222e-06]
 icp_dn = [2.178e-06, 1.452e-05, 2.904e-05, 4.356e-05, 4.356e-05, 4.356e-05, 4.356e-05, 4.356e-05, 4.356e-05, 4.356e-05, 4.356e-05, 4.356e-05, 4.356e-05, 4.356e-05, 4.356e-05]
 pfd_reset = 3e-11
-wide_threshold = 6.5e-11
+wide_threshold = 3.2e-11
 r_ohm = 800.0
 c1_f = 2.56e-11
 c2_f = 2.56e-13
 enable_time = 2e-07
 hold_tau = 7e-09
+reg_fall_rate = 0.0

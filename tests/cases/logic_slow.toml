@@ -1,4 +1,4 @@
-# Slow loop: ring 8 % slower, Sv 5 /V, 36 uA pump, passives 1.2 times, regulator pole at 105 MHz, 50 ps PFD reset.
+# Slow loop: ring 8 % slower, Sv 5 /V, 36 uA pump, passives 1.2 times, regulator pole at 105 MHz, 50 ps PFD reset and wide window.
 # Stated parameter set of the logic bench, not a fit. Written by tb/logic_cases.py, which is the place to change it.
 corner = "slow"
 fref = 400000000.0
@@ -16,9 +16,10 @@ icp_vctrl = [0.0, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0
 icp_up = [3.636e-05, 3.636e-05, 3.636e-05, 3.636e-05, 3.636e-05, 3.636e-05, 3.636e-05, 3.636e-05, 3.636e-05, 3.636e-05, 3.636e-05, 3.636e-05, 2.424e-05, 1.212e-05, 1.818e-06]
 icp_dn = [1.782e-06, 1.188e-05, 2.376e-05, 3.564e-05, 3.564e-05, 3.564e-05, 3.564e-05, 3.564e-05, 3.564e-05, 3.564e-05, 3.564e-05, 3.564e-05, 3.564e-05, 3.564e-05, 3.564e-05]
 pfd_reset = 5e-11
-wide_threshold = 6.5e-11
+wide_threshold = 5e-11
 r_ohm = 1200.0
 c1_f = 3.84e-11
 c2_f = 3.84e-13
 enable_time = 2e-07
 hold_tau = 1.4e-08
+reg_fall_rate = 0.0

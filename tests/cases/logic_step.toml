@@ -16,9 +16,10 @@ icp_vctrl = [0.0, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0
 icp_up = [8.08e-05, 8.08e-05, 8.08e-05, 8.08e-05, 8.08e-05, 8.08e-05, 8.08e-05, 8.08e-05, 8.08e-05, 8.08e-05, 8.08e-05, 8.08e-05, 5.387e-05, 2.693e-05, 4.04e-06]
 icp_dn = [3.96e-06, 2.64e-05, 5.28e-05, 7.92e-05, 7.92e-05, 7.92e-05, 7.92e-05, 7.92e-05, 7.92e-05, 7.92e-05, 7.92e-05, 7.92e-05, 7.92e-05, 7.92e-05, 7.92e-05]
 pfd_reset = 4e-11
-wide_threshold = 6.5e-11
+wide_threshold = 3.8e-11
 r_ohm = 1000.0
 c1_f = 3.2e-11
 c2_f = 3.2e-13
 enable_time = 2e-07
 hold_tau = 1e-08
+reg_fall_rate = 0.0

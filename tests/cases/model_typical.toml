@@ -28,7 +28,7 @@ icp_vctrl = [0.32, 0.48]
 icp_up = [40e-6, 40e-6]
 icp_dn = [40e-6, 40e-6]
 pfd_reset = 40e-12
-wide_threshold = 65e-12
+wide_threshold = 38e-12
 r_ohm = 1e3
 c1_f = 32e-12
 c2_f = 320e-15
