@@ -304,7 +304,7 @@ N 300 1830 300 1850 {lab=rst_1}
 C {lab_pin.sym} 300 1850 0 1 {name=l119 lab=rst_1}
 N 300 1800 360 1800 {lab=vdd}
 C {lab_pin.sym} 360 1800 0 1 {name=l120 lab=vdd}
-C {asap7/nmos_lvt.sym} 560 1800 0 0 {name=NR2c nfin=18}
+C {asap7/nmos_lvt.sym} 560 1800 0 0 {name=NR2c nfin=19}
 N 540 1800 520 1800 {lab=rst_1}
 C {lab_pin.sym} 520 1800 0 0 {name=l121 lab=rst_1}
 N 580 1770 580 1750 {lab=vss}
@@ -313,8 +313,8 @@ N 580 1830 580 1850 {lab=vss}
 C {lab_pin.sym} 580 1850 0 1 {name=l123 lab=vss}
 N 580 1800 640 1800 {lab=vss}
 C {lab_pin.sym} 640 1800 0 1 {name=l124 lab=vss}
-T {18-fin gate loads set most of the reset delay, which then spreads less than on wire} 630 1710 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 840 1800 0 0 {name=NR2cp nfin=18}
+T {19-fin gate loads set most of the reset delay, which then spreads less than on wire} 630 1710 0 0 0.15 0.15 {}
+C {asap7/pmos_lvt.sym} 840 1800 0 0 {name=NR2cp nfin=19}
 N 820 1800 800 1800 {lab=rst_1}
 C {lab_pin.sym} 800 1800 0 0 {name=l125 lab=rst_1}
 N 860 1770 860 1750 {lab=vdd}
@@ -464,7 +464,7 @@ N 20 2820 20 2840 {lab=vss}
 C {lab_pin.sym} 20 2840 0 1 {name=l187 lab=vss}
 N 20 2790 80 2790 {lab=vss}
 C {lab_pin.sym} 80 2790 0 1 {name=l188 lab=vss}
-T {nfin 1 into 10-fin gate loads: sets the window, little wire share} 70 2700 0 0 0.15 0.15 {}
+T {nfin 1 into 13-fin gate loads: sets the window, little wire share} 70 2700 0 0 0.15 0.15 {}
 C {asap7/pmos_lvt.sym} 280 2790 0 0 {name=NA2p nfin=1}
 N 260 2790 240 2790 {lab=up_seen}
 C {lab_pin.sym} 240 2790 0 0 {name=l189 lab=up_seen}
@@ -474,7 +474,7 @@ N 300 2820 300 2840 {lab=up_late_1}
 C {lab_pin.sym} 300 2840 0 1 {name=l191 lab=up_late_1}
 N 300 2790 360 2790 {lab=vdd}
 C {lab_pin.sym} 360 2790 0 1 {name=l192 lab=vdd}
-C {asap7/nmos_lvt.sym} 560 2790 0 0 {name=NA2c nfin=12}
+C {asap7/nmos_lvt.sym} 560 2790 0 0 {name=NA2c nfin=13}
 N 540 2790 520 2790 {lab=up_late_1}
 C {lab_pin.sym} 520 2790 0 0 {name=l193 lab=up_late_1}
 N 580 2760 580 2740 {lab=vss}
@@ -484,7 +484,7 @@ C {lab_pin.sym} 580 2840 0 1 {name=l195 lab=vss}
 N 580 2790 640 2790 {lab=vss}
 C {lab_pin.sym} 640 2790 0 1 {name=l196 lab=vss}
 T {gate loads, no c_scale spread} 630 2700 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 840 2790 0 0 {name=NA2cp nfin=12}
+C {asap7/pmos_lvt.sym} 840 2790 0 0 {name=NA2cp nfin=13}
 N 820 2790 800 2790 {lab=up_late_1}
 C {lab_pin.sym} 800 2790 0 0 {name=l197 lab=up_late_1}
 N 860 2760 860 2740 {lab=vdd}
@@ -511,7 +511,7 @@ N 1420 2820 1420 2840 {lab=up_late_2}
 C {lab_pin.sym} 1420 2840 0 1 {name=l207 lab=up_late_2}
 N 1420 2790 1480 2790 {lab=vdd}
 C {lab_pin.sym} 1480 2790 0 1 {name=l208 lab=vdd}
-C {asap7/nmos_lvt.sym} 1680 2790 0 0 {name=NA3c nfin=12}
+C {asap7/nmos_lvt.sym} 1680 2790 0 0 {name=NA3c nfin=13}
 N 1660 2790 1640 2790 {lab=up_late_2}
 C {lab_pin.sym} 1640 2790 0 0 {name=l209 lab=up_late_2}
 N 1700 2760 1700 2740 {lab=vss}
@@ -520,7 +520,7 @@ N 1700 2820 1700 2840 {lab=vss}
 C {lab_pin.sym} 1700 2840 0 1 {name=l211 lab=vss}
 N 1700 2790 1760 2790 {lab=vss}
 C {lab_pin.sym} 1760 2790 0 1 {name=l212 lab=vss}
-C {asap7/pmos_lvt.sym} 1960 2790 0 0 {name=NA3cp nfin=12}
+C {asap7/pmos_lvt.sym} 1960 2790 0 0 {name=NA3cp nfin=13}
 N 1940 2790 1920 2790 {lab=up_late_2}
 C {lab_pin.sym} 1920 2790 0 0 {name=l213 lab=up_late_2}
 N 1980 2760 1980 2740 {lab=vdd}
@@ -809,7 +809,7 @@ N 300 4140 300 4160 {lab=dn_late_1}
 C {lab_pin.sym} 300 4160 0 1 {name=l335 lab=dn_late_1}
 N 300 4110 360 4110 {lab=vdd}
 C {lab_pin.sym} 360 4110 0 1 {name=l336 lab=vdd}
-C {asap7/nmos_lvt.sym} 560 4110 0 0 {name=NB2c nfin=12}
+C {asap7/nmos_lvt.sym} 560 4110 0 0 {name=NB2c nfin=13}
 N 540 4110 520 4110 {lab=dn_late_1}
 C {lab_pin.sym} 520 4110 0 0 {name=l337 lab=dn_late_1}
 N 580 4080 580 4060 {lab=vss}
@@ -819,7 +819,7 @@ C {lab_pin.sym} 580 4160 0 1 {name=l339 lab=vss}
 N 580 4110 640 4110 {lab=vss}
 C {lab_pin.sym} 640 4110 0 1 {name=l340 lab=vss}
 T {as NA2c} 630 4020 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 840 4110 0 0 {name=NB2cp nfin=12}
+C {asap7/pmos_lvt.sym} 840 4110 0 0 {name=NB2cp nfin=13}
 N 820 4110 800 4110 {lab=dn_late_1}
 C {lab_pin.sym} 800 4110 0 0 {name=l341 lab=dn_late_1}
 N 860 4080 860 4060 {lab=vdd}
@@ -846,7 +846,7 @@ N 1420 4140 1420 4160 {lab=dn_late_2}
 C {lab_pin.sym} 1420 4160 0 1 {name=l351 lab=dn_late_2}
 N 1420 4110 1480 4110 {lab=vdd}
 C {lab_pin.sym} 1480 4110 0 1 {name=l352 lab=vdd}
-C {asap7/nmos_lvt.sym} 1680 4110 0 0 {name=NB3c nfin=12}
+C {asap7/nmos_lvt.sym} 1680 4110 0 0 {name=NB3c nfin=13}
 N 1660 4110 1640 4110 {lab=dn_late_2}
 C {lab_pin.sym} 1640 4110 0 0 {name=l353 lab=dn_late_2}
 N 1700 4080 1700 4060 {lab=vss}
@@ -855,7 +855,7 @@ N 1700 4140 1700 4160 {lab=vss}
 C {lab_pin.sym} 1700 4160 0 1 {name=l355 lab=vss}
 N 1700 4110 1760 4110 {lab=vss}
 C {lab_pin.sym} 1760 4110 0 1 {name=l356 lab=vss}
-C {asap7/pmos_lvt.sym} 1960 4110 0 0 {name=NB3cp nfin=12}
+C {asap7/pmos_lvt.sym} 1960 4110 0 0 {name=NB3cp nfin=13}
 N 1940 4110 1920 4110 {lab=dn_late_2}
 C {lab_pin.sym} 1920 4110 0 0 {name=l357 lab=dn_late_2}
 N 1980 4080 1980 4060 {lab=vdd}
