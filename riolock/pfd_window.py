@@ -31,7 +31,8 @@ def main(argv=None):
     parser.add_argument("--c-wire", type=float, default=None)
     parser.add_argument("--vctrl", type=float, required=True)
     parser.add_argument("--seed", type=int, default=None)
-    parser.add_argument("--flags", default="20,30,40,50,60,70", help="lags of the flag cases, ps, each taken either way")
+    parser.add_argument("--flags", default="20,30,40,50,60,70", help="lags of the flag cases with ref leading, ps")
+    parser.add_argument("--flags-dn", default=None, help="lags of the flag cases with div leading, ps (default as --flags)")
     args = parser.parse_args(argv)
 
     netlist = "\n".join(p.read_text() for p in sorted((ROOT / "build" / "spice").glob("*.spice")))
@@ -40,7 +41,7 @@ def main(argv=None):
     header = sim.header(args.corner, {"c_wire": args.c_wire} if args.c_wire else None)
     folder = ROOT / "build" / "pfd_window" / f"{args.corner}_{args.c_wire or 'stated'}_{args.seed or 'nominal'}"
     flags = [float(lag) * 1e-12 for lag in args.flags.split(",")]
-    flags = flags + [-lag for lag in flags]
+    flags += [-float(lag) * 1e-12 for lag in (args.flags_dn or args.flags).split(",")]
 
     # Gain lags and the flag sweep in one deck
     print(f"pfd window: {args.corner}, c_wire {args.c_wire or 'stated'}, seed {args.seed}, "
