@@ -46,8 +46,9 @@ Each table below names the run that made its figures. The source column says whe
 | Period shift after a 1 % supply step (%/%) | 0.060 | 0.129 | 0.190 | | schematic |
 | Pump up current at 10, 50, 90 % of the span (uA) | 23.4, 50.6, 76.4 | 18.6, 38.2, 56.5 | 29.3, 68.6, 106.2 | | schematic |
 | Pump up and down mismatch over the span, worst (%) | 4.86 | 5.62 | 4.41 | | schematic |
-| PFD reset delay (ps) | 43.7 | 55.9 | 33.5 | | schematic |
-| PFD and pump gain around zero, up and down (uA) | 55.4, 52.6 | 41.5, 40.4 | 75.7, 71.3 | | schematic |
+| PFD reset delay (ps) | 38.5 | 48.8 | 30.7 | | schematic |
+| PFD and pump gain around zero, up and down (uA) | 60.6, 56.8 | 45.7, 43.9 | 81.5, 74.7 | | schematic |
+| PFD wide window, up and dn (ps of pulse difference) | 41.3, 40.3 | 53.2, 54.1 | 33.8, 34.7 | | schematic |
 | Fastest fall of vreg on the running ring, band 3 (mV/ns) | 11.2 | 8.2 | 17.2 | | schematic |
 | Divider wrong counts, S = 0, 1, 2, up to the fastest ring (GHz) | 0, 7.02 | 0, 4.67 | 0, 10.12 | | schematic |
 | Cold start from enable to vctrl and vreg settled (ns) | 47.3 | 86.8 | 25.4 | | schematic |
@@ -59,7 +60,9 @@ Each table below names the run that made its figures. The source column says whe
 | Area of devices and passives (um2) | 12706 | 12706 | 12706 | reported | count of the netlist |
 | CPU time of the bench (s) | 537 | 582 | 661 | 480 planned | |
 
-The supply row is taken as (Sv·|vreg/vdd| + |Svdd|)·vdd at 10, 50 and 90 % of the span in bands 0, 3 and 7, with the regulator's .ac rejection on stand-ins fitted to the running ring, so it bounds the step from above. The mismatch of the pump is largest at the ends of the span. The PFD's reset delay at ss is above its 30 to 50 ps design target. The fall of vreg is read between 20 and 80 % of a 40 mV fall of vctrl, because the pass device only sources current and vreg then falls as the ring and the bleed discharge the decap. The model holds vreg to that rate. The CPU times come from `signoff sim` with the jitter estimate in place (tt and ss at 089a7c5, three corners at once, ff at 7ad2ac7 alone), and they exceed the 480 s planned for the bench at every corner (see `signoff/pending`). The jitter estimate adds 40 to 100 s, most of it the two ring ISF runs, and at ff the 100 ns regulator step, which ngspice stops at 3 ps and which then runs at 1.5 ps, costs about 125 s.
+The supply row is taken as (Sv·|vreg/vdd| + |Svdd|)·vdd at 10, 50 and 90 % of the span in bands 0, 3 and 7, with the regulator's .ac rejection on stand-ins fitted to the running ring, so it bounds the step from above. The mismatch of the pump is largest at the ends of the span. The three PFD rows come from `python3 -m riolock.pfd_window` at commit 6e7eaf2, which runs the blocks bench's own PFD and pump deck at the same vctrl with flag lags 2 to 3 ps apart. Each window is the middle of the nearest clear and flagged cases, so it is known within 1.5 ps. The fall of vreg is read between 20 and 80 % of a 40 mV fall of vctrl, because the pass device only sources current and vreg then falls as the ring and the bleed discharge the decap. The model holds vreg to that rate. The CPU times come from `signoff sim` with the jitter estimate in place (tt and ss at 089a7c5, three corners at once, ff at 7ad2ac7 alone), and they exceed the 480 s planned for the bench at every corner (see `signoff/pending`). The jitter estimate adds 40 to 100 s, most of it the two ring ISF runs, and at ff the 100 ns regulator step, which ngspice stops at 3 ps and which then runs at 1.5 ps, costs about 125 s.
+
+The PFD's wide flag compares its two pulses, not their length. Each side sets a latch with its own edge, and two inverters into 13-fin gate loads delay that edge to a flip-flop that samples whether its pulse still runs alone (up and not dn, dn and not up). wide is the OR of the two flip-flops, so it holds each reference cycle's verdict until the next, and the reset delay is not part of the window. The window spreads 1.7 times from ff to ss with the wire load doubled, where it reads 57.0 ps on the up side, so the blocks bench's 70 ps flag case is flagged at every corner but its 40 ps case at ff only. The window must stay above the worst static error under mismatch plus 10 ps, which sets its lower end at ff. With the doubled load at ss the reset delay is 59.3 ps. Both outputs reach the rail before reset at every corner.
 
 The jitter is an estimate, since ngspice has no periodic noise analysis and its devices are silent in transient. The ring's phase noise comes from 20 charge kicks in one transient at a lock point, which give its impulse sensitivity function, and from `.noise` of each ring device at 40 bias points along the cycle (riolock/isf.py). Those runs are made at the 3.2 and 2.4 GHz lock points in the band nearest vmid, and other lock points scale them by frequency. The regulator's output noise, the pump's noise with both switches on (times the share of the period that the pump conducts), the filter resistor's noise and the edge jitter of the reference buffer, divider and PFD each come from `.noise` on their own transistors (riolock/noise.py). The model's loop at the corner shapes each source, and the total is integrated from 100 kHz to 200 MHz at every band that locks N = 6, 7 and 8 inside the control window (riolock/jitter.py). The worst point is N = 6 in band 7 at every corner. There the regulator (1.95 to 2.31 ps) and the filter resistor (1.74 to 2.01 ps) are the largest sources, ahead of the ring (0.74 to 1.03 ps) and the pump (0.70 to 0.74 ps), and the reference path, divider and PFD add under 0.2 ps each. The ring's thermal noise sets its part, so its flicker adds at most 0.04 ps.
 
