@@ -180,6 +180,6 @@ Each entry says what failed, why, and how it was fixed. Figures name the bench a
 
 **Flag stuck on the lagging side.** The first sampler took its clock from q_up and q_dn through two inverters into 12-fin gate loads. At ff the lagging pulse lasts only the reset delay, 25 ps, and the loaded stages swallowed it, so that side's flip-flop was never clocked and kept its start-up state: a 20 ps lag read wide. Each side now sets a latch with its own edge and clears it while ref (div) is low, and the delay line runs from that latch, so every pulse clocks its sampler.
 
-**Window 10 ps short at ff.** With a static master latch, a data edge that fell 10 ps before the clock was lost, because the hold loop still drove the old value when the clock closed it, so a 20 ps lag flagged at ff. The master is now dynamic. It holds only while the clock is high, for under 100 ps.
+**Window 10 ps short at ff.** With a static master latch, a data edge that fell 10 ps before the clock was lost, because the hold loop still drove the old value when the clock closed it, so a 20 ps lag flagged at ff. The master is now dynamic. It holds only while the clock is high, until ref (div) falls, and the slave then holds the verdict statically.
 
 **Reset delay spread 1.66 from ff to ss.** Two light inverters in place of four brought ss to 45 ps but ff to 27 ps, since wire load set most of the delay. The reset path is now wider (NOR 2 and 4 fins, x reset 2 fins, inverters 2 and 4 fins) and a 19-fin gate load on the first inverter sets most of the delay, which gives 30.5 to 48.5 ps over ff to ss.
