@@ -94,7 +94,7 @@ Stated load: signoff sim, runs listed above, c_wire = 1.5e-16 F. Doubled load: s
 
 ## Findings
 
-**The PFD at ss.** With the doubled load the PFD's reset delay at ss grows from 55.9 to 80.3 ps, and its wide flag stays clear at a 70 ps lag, where the up pulse is 143 ps long. The blocks and loop benches check that the flag separates the 0 and 10 ps lags from the 40 and 70 ps ones, so both benches stop at ss with "the wide flag does not separate the narrow pulses from the wide ones", and no blocks or loop row has a figure there. The duty cycle at ss, from the buffer bench, moves by 0.02 %. The PFD's reset path, kit flip-flops and the delay that follows them, carries the wire load on every net, so its delay follows the load (43.7 to 62.2 ps at tt, 33.5 to 46.4 ps at ff). The wide flag is the lock detector's input, so with twice the wire load at ss a 70 ps error would not be flagged.
+**The PFD at ss.** With the doubled load the PFD's reset delay at ss grows from 55.9 to 80.3 ps, and its wide flag stays clear at a 70 ps lag, where the up pulse is 143 ps long. The blocks and loop benches check that the flag separates the 0 and 10 ps lags from the 40 and 70 ps ones, so both benches stop at ss with "the wide flag does not separate the narrow pulses from the wide ones", and no blocks or loop row has a figure there. The duty cycle at ss, from the buffer bench, moves by 0.02 %. The PFD's reset path, kit flip-flops and the delay that follows them, carries the wire load on every net, so its delay follows the load (43.7 to 62.2 ps at tt, 33.5 to 46.4 ps at ff). The wide flag is the lock detector's input, so with twice the wire load at ss a 70 ps error would not be flagged. The PFD now flags the difference of its pulses against a delay of its own, set mostly by gate loads, and at ss with the doubled load its reset delay is 59.3 ps and its window 57.0 ps, so a 70 ps lag is flagged (`python3 -m riolock.pfd_window --corner ss --c-wire 3e-16 --vctrl 0.368` at 6e7eaf2).
 
 **Residual phase error.** The longer reset lets the mismatched pump put more net charge into each cycle at zero lag (-0.64 fC against -0.55 fC at tt), so the static phase error grows from 9.84 to 11.94 ps at tt, and lock_phase moves by 1.5 ps at tt and 1.6 ps at ff. It keeps at least 13 ps of margin. lock_freq falls at both corners and stays far inside its limit.
 
