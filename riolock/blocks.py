@@ -621,33 +621,38 @@ def cycle_average(time, signal, edges_at):
 
 # Phase detector and pump
 
-def pfd_pump(folder, header, netlist, vctrl, lags=(0.0, 10e-12, -10e-12), flags=(40e-12, 70e-12), vdd=None):
-    """PFD cases with kit-inverter edges: with the pump into vctrl held by a source at each lag,
-    and the detector alone at each of the flag lags, for the wide threshold."""
+# Flag lags of the blocks bench, 10 ps apart so that the window is read within 5 ps
+PFD_FLAGS = (30e-12, 40e-12, 50e-12, 60e-12, 70e-12)
+
+
+def pfd_pump(folder, header, netlist, vctrl, lags=(0.0, 10e-12, -10e-12), flags=(40e-12, 70e-12), vdd=None,
+             stop_after=0.4):
+    """PFD and pump into vctrl held by a source, one case a lag, the flag lags after the gain lags.
+
+    Every case carries the pump, as in the IP. stop_after is the time read after the first
+    reference edge, as a share of its period.
+    """
     space = Workspace(folder, header, netlist, vdd)
     tref = 1 / FREF
-    cases = [(lag, True) for lag in lags] + [(lag, False) for lag in flags]
+    cases = list(lags) + list(flags)
     instances, ics, probes = [], [], []
-    for index, (lag, pump) in enumerate(cases):
-        kind = "pfd_pump" if pump else "pfd_alone"
+    for index, lag in enumerate(cases):
         instances.append(f"xcase{index} vdd enable vref_cp vmid vctrl up{index} dn{index} wide{index} "
-                         f"{kind} lag={lag:.4e}")
+                         f"pfd_pump lag={lag:.4e}")
         ics.append(f"v(xcase{index}.xpfd.q_b_up)={{vdd}} v(xcase{index}.xpfd.q_b_dn)={{vdd}}")
-        probes += [f"v(up{index})", f"v(dn{index})", f"v(wide{index})"]
-        if pump:
-            probes.append(f"i(v.xcase{index}.vout)")
-    # The deck starts from its operating point, so the sources need no idle time ahead of their first edge
-    lead = 0.1e-9
-    drive = f"""vref ref_src 0 pulse(0 {{vdd}} {lead:.4e} 20p 20p {tref / 2 - 20e-12:.4e} {tref:.4e})
-vdiv div_src 0 pulse(0 {{vdd}} {{{lead:.4e} + lag}} 20p 20p {tref / 2 - 20e-12:.4e} {tref:.4e})
+        probes += [f"v(up{index})", f"v(dn{index})", f"v(wide{index})", f"i(v.xcase{index}.vout)"]
+
+    # Sources start high, so ref and div start low with the detector precharged, and the first
+    # rising edges reach it right after the start.
+    lead = max([0.1e-9] + [0.05e-9 - lag for lag in cases])
+    drive = f"""vref ref_src 0 pulse({{vdd}} 0 {lead:.4e} 20p 20p {tref / 2 - 20e-12:.4e} {tref:.4e})
+vdiv div_src 0 pulse({{vdd}} 0 {{{lead:.4e} + lag}} 20p 20p {tref / 2 - 20e-12:.4e} {tref:.4e})
 xref 0 vdd ref_src ref INVx2_ASAP7_75t_L
 xdiv 0 vdd div_src div INVx2_ASAP7_75t_L
 xpfd ref div up up_b dn dn_b wide vdd 0 pfd
 xwide 0 vdd wide wide_b INVx2_ASAP7_75t_L"""
-
-    # The first reference edge reaches the PFD at lead + Tref/2, since the drivers invert the sources
-    edge = lead + tref / 2
-    stop = edge + 0.7 * tref
+    edge = lead
+    stop = edge + stop_after * tref
     deck = f"""* riolock phase detector and pump gain
 .include header.spice
 .include cells.spice
@@ -656,11 +661,6 @@ xwide 0 vdd wide wide_b INVx2_ASAP7_75t_L"""
 vhold hold 0 0
 xpump up up_b dn dn_b hold enable vref_cp vmid out vdd 0 charge_pump
 vout out vctrl 0
-.ends
-.subckt pfd_alone vdd enable vref_cp vmid vctrl up dn wide params: lag=0
-{drive}
-cup up 0 {{1f * c_scale}}
-cdn dn 0 {{1f * c_scale}}
 .ends
 vdd vdd 0 {{vdd}}
 ven enable 0 {{vdd}}
@@ -681,25 +681,21 @@ wrdata pfd.txt {' '.join(probes)}""")
     half = space.vdd / 2
 
     # Pulse widths, charge and wide flag at the first reference edge
-    start, stop_window = edge - 0.4 * tref, stop
     results = []
-    for index, (lag, pump) in enumerate(cases):
+    for index, lag in enumerate(cases):
+        current = wave[f"i(v.xcase{index}.vout)"]
         widths = {}
         for side in ("up", "dn"):
             rises = measure.edges(time, wave[f"v({side}{index})"], half)
             falls = measure.edges(time, wave[f"v({side}{index})"], half, rising=False)
-            rises = rises[(rises > start) & (rises < stop_window)]
             if rises.size != 1:
                 raise BlockError(f"pfd lag {lag * 1e12:.0f} ps: {rises.size} {side} pulses in one cycle")
             later = falls[falls > rises[0]]
             if later.size == 0:
                 raise BlockError(f"pfd lag {lag * 1e12:.0f} ps: the {side} pulse never ends")
             widths[side] = later[0] - rises[0]
-        charge = None
-        if pump:
-            charge = measure.average(time, wave[f"i(v.xcase{index}.vout)"], start, stop_window) \
-                * (stop_window - start)
-        wide = measure.average(time, wave[f"v(wide{index})"], edge + 0.3 * tref, stop_window) / space.vdd
+        charge = measure.average(time, current, 0, time[-1]) * time[-1]
+        wide = measure.average(time, wave[f"v(wide{index})"], time[-1] - 0.1 * tref, time[-1]) / space.vdd
         results.append({"lag": lag, "up": widths["up"], "dn": widths["dn"], "charge": charge, "wide": wide})
     return results
 
@@ -1066,22 +1062,29 @@ def finish_blocks(result, folder, header, netlist, say=print, model_only=False):
         step_runs()
 
     # Phase detector and pump gain
-    cases = pfd_pump(*args, points[1], vdd=vdd)
-    zero = next(case for case in cases if case["lag"] == 0 and case["charge"] is not None)
+    cases = pfd_pump(*args, points[1], flags=PFD_FLAGS, vdd=vdd)
+    zero = next(case for case in cases if case["lag"] == 0)
     figures["pfd_reset_ps"] = min(zero["up"], zero["dn"]) * 1e12
     figures["pfd_charge_fc"] = zero["charge"] * 1e15
     for case in cases:
-        charge = f", charge {case['charge'] * 1e15:+.3f} fC" if case["charge"] is not None else ""
         say(f"pfd: lag {case['lag'] * 1e12:+.0f} ps, up {case['up'] * 1e12:.1f} ps, "
-            f"dn {case['dn'] * 1e12:.1f} ps{charge}, wide {case['wide']:.2f} of vdd")
+            f"dn {case['dn'] * 1e12:.1f} ps, charge {case['charge'] * 1e15:+.3f} fC, wide {case['wide']:.2f} of vdd")
     for name, lag in (("up", 10e-12), ("dn", -10e-12)):
-        case = next(item for item in cases if item["lag"] == lag and item["charge"] is not None)
+        case = next(item for item in cases if item["lag"] == lag)
         figures[f"pfd_gain_{name}_ua"] = (case["charge"] - zero["charge"]) / lag * 1e6
-    flagged = [max(case["up"], case["dn"]) for case in cases if case["wide"] > 0.5]
-    clear = [max(case["up"], case["dn"]) for case in cases if case["wide"] <= 0.5]
-    if not flagged or not clear or min(flagged) < max(clear):
+
+    # Wide window as a difference of the pulse widths
+    flagged = [abs(case["up"] - case["dn"]) for case in cases if case["wide"] > 0.5]
+    clear = [abs(case["up"] - case["dn"]) for case in cases if case["wide"] <= 0.5]
+    widest = next(case for case in cases if case["lag"] == max(PFD_FLAGS))
+    if widest["wide"] <= 0.5:
+        raise BlockError(f"the wide flag misses a {max(PFD_FLAGS) * 1e12:.0f} ps lag")
+    if not clear or min(flagged) < max(clear):
         raise BlockError("the wide flag does not separate the narrow pulses from the wide ones")
     result["wide_threshold"] = (min(flagged) + max(clear)) / 2
+    figures["pfd_window_ps"] = result["wide_threshold"] * 1e12
+    say(f"pfd: wide window {figures['pfd_window_ps']:.1f} ps of pulse difference, "
+        f"between {max(clear) * 1e12:.1f} and {min(flagged) * 1e12:.1f} ps")
     result["pfd_reset"] = figures["pfd_reset_ps"] * 1e-12
 
     def divider_runs():

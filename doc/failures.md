@@ -203,3 +203,11 @@ Each figure here comes from the regulator's .ac in `blocks.regulator` on stand-i
 **Control span grew at the top.** With a 2-stack up source of 64 fins the up current held its law up to 0.584 V at tt instead of 0.550 V, so the control span ended there. The blocks bench then read the supply sensitivity at band 0, 90 % of the span (vctrl 0.552 V), as 0.262 %/% against the 0.25 limit (bench_blocks at tt on merged units, design of 55b63e6). The up source and the replica source are now 3-stacks, and the pump's span is 0.268 to 0.558 V at tt.
 
 **Unmerged pump sweep stops near 0.1 V.** With every unit as its own instance, the nominal blocks.pump_sweep at tt stopped at vctrl = 0.104 V after gmin stepping, source stepping and the transient operating point all failed, about 8 CPU-minutes in. Every mismatch seed ran through, and an operating point at 0.104 V on its own converges. With identical parallel units merged into one device of summed fins, the sweep runs in about 3 CPU-seconds at tt, ss and ff. The nominal benches must therefore merge the units. The cause in the unmerged netlist is not found.
+
+## PFD wide window
+
+**Flag stuck on the lagging side.** The first sampler took its clock from q_up and q_dn through two inverters into 12-fin gate loads. At ff the lagging pulse lasts only the reset delay, 25 ps, and the loaded stages swallowed it, so that side's flip-flop was never clocked and kept its start-up state: a 20 ps lag read wide. Each side now sets a latch with its own edge and clears it while ref (div) is low, and the delay line runs from that latch, so every pulse clocks its sampler.
+
+**Window 10 ps short at ff.** With a static master latch, a data edge that fell 10 ps before the clock was lost, because the hold loop still drove the old value when the clock closed it, so a 20 ps lag flagged at ff. The master is now dynamic. It holds only while the clock is high, until ref (div) falls, and the slave then holds the verdict statically.
+
+**Reset delay spread 1.66 from ff to ss.** Two light inverters in place of four brought ss to 45 ps but ff to 27 ps, since wire load set most of the delay. The reset path is now wider (NOR 2 and 4 fins, x reset 2 fins, inverters 2 and 4 fins) and a 19-fin gate load on the first inverter sets most of the delay, which gives 30.5 to 48.5 ps over ff to ss.
