@@ -9,6 +9,7 @@ import numpy as np
 from scipy.interpolate import CubicHermiteSpline
 
 from riolock import measure, sim
+from riolock.model import moving_side
 from riolock.params import Params
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -964,33 +965,17 @@ def finish_blocks(result, folder, header, netlist, say=print, model_only=False):
     figures["reg_bw_mhz"] = min(widths) / 1e6
 
     # The static offset already sits in the tuning table, so the fit is normalised to unity at DC.
-    # Above 1 GHz the response is more than 8 dB down and does not move a 20 MHz loop.
     fit_band = 3 if every else chosen[0]
-    freqs, closed = regulators[(fit_band, 1)].closed
-    keep = freqs <= 1e9
-    for poles, zeros in ((2, 1), (2, 0), (3, 1), (3, 2), (4, 2), (4, 3)):
-        found_zeros, found_poles, error = measure.fit_response(freqs[keep], closed[keep] / closed[0],
-                                                               poles, zeros)
-        if error < 1e-3 and (found_poles.real < 0).all():
-            break
-    else:
-        raise BlockError(f"no stable fit of the regulator's closed-loop response (last error {error:.4f})")
-
-    # The model takes zeros in the left half plane only. A right-half-plane zero of the pass
-    # device lies near 8 GHz, so it is mirrored: the magnitude stays, and the phase it would
-    # lose at 20 MHz is under 0.3 deg.
-    mirrored = [z for z in found_zeros if z.real >= 0]
-    found_zeros = np.array([complex(-abs(z.real), z.imag) for z in found_zeros])
-    if mirrored:
+    fit = regulator_fit(*regulators[(fit_band, 1)].closed)
+    if fit["mirrored"]:
         say("regulator: right-half-plane zero at " + ", ".join(f"{abs(z) / 2 / np.pi / 1e9:.2f} GHz"
-                                                                 for z in mirrored)
+                                                                 for z in fit["mirrored"])
             + " mirrored for the model")
-    result["hreg"] = tuple([float(root.real) if root.imag == 0 else complex(root) for root in roots]
-                           for roots in (found_zeros, found_poles))
-    slowest = 1 / min(abs(pole.real) for pole in found_poles)
+    result["hreg"] = (fit["zeros"], fit["poles"])
+    slowest = fit["tau"]
     result["reg_tau"] = slowest
-    say(f"regulator: closed loop fitted with {poles} poles and {zeros} zeros (error {error * 100:.2f} %), "
-        f"slowest time constant {slowest * 1e9:.2f} ns")
+    say(f"regulator: closed loop fitted with {fit['order'][0]} poles and {fit['order'][1]} zeros "
+        f"(error {fit['error'] * 100:.2f} %), slowest time constant {slowest * 1e9:.2f} ns")
 
     # Falling slew of vreg on the running ring, where the fit's point sits
     case = regulators[(fit_band, 1)]
@@ -1139,6 +1124,32 @@ def finish_blocks(result, folder, header, netlist, say=print, model_only=False):
     return result
 
 
+def regulator_fit(freqs, closed):
+    """Poles and zeros of the regulator's closed-loop response, normalised to unity at DC.
+
+    Above 1 GHz the response is more than 8 dB down and does not move a 20 MHz loop, so the fit
+    stops there.
+    """
+    keep = freqs <= 1e9
+    for poles, zeros in ((2, 1), (2, 0), (3, 1), (3, 2), (4, 2), (4, 3)):
+        found_zeros, found_poles, error = measure.fit_response(freqs[keep], closed[keep] / closed[0],
+                                                               poles, zeros)
+        if error < 1e-3 and (found_poles.real < 0).all():
+            break
+    else:
+        raise BlockError(f"no stable fit of the regulator's closed-loop response (last error {error:.4f})")
+
+    # The model takes zeros in the left half plane only. A right-half-plane zero of the pass
+    # device lies near 8 GHz, so it is mirrored: the magnitude stays, and the phase it would
+    # lose at 20 MHz is under 0.3 deg.
+    mirrored = [z for z in found_zeros if z.real >= 0]
+    found_zeros = np.array([complex(-abs(z.real), z.imag) for z in found_zeros])
+    listed = [[float(root.real) if root.imag == 0 else complex(root) for root in roots]
+              for roots in (found_zeros, found_poles)]
+    return {"zeros": listed[0], "poles": listed[1], "mirrored": mirrored, "order": (poles, zeros),
+            "error": error, "tau": 1 / min(abs(pole.real) for pole in found_poles)}
+
+
 def _solve_vreg(tuning, band, target):
     rows = sorted(tuning.points[band], key=lambda row: row["vreg"])
     low, high = rows[0]["vreg"] - PAIR, rows[-1]["vreg"] + PAIR
@@ -1191,6 +1202,11 @@ def fit_params(result, corner):
     table_vctrl, table_freq = result["table"]
     pump_volts = list(np.linspace(low, high, 9))
     zeros, poles = result["hreg"]
+
+    # Pump gain of the moving side, from the PFD run at the middle of the span
+    figures = result["figures"]
+    side = moving_side(figures["pfd_charge_fc"])
+    current = dict(zip(("up", "dn"), pump_at(sweep, result["points"][1])))[side]
     return Params(
         corner=corner, fref=FREF, vdd=result["vdd"],
         vmid=sweep["vmid"], vlow=sweep["vlow"], vhigh=sweep["vhigh"],
@@ -1200,6 +1216,7 @@ def fit_params(result, corner):
         icp_vctrl=pump_volts,
         icp_up=[pump_at(sweep, v)[0] for v in pump_volts],
         icp_dn=[pump_at(sweep, v)[1] for v in pump_volts],
+        pump_gain_side=side, pump_gain_scale=figures[f"pfd_gain_{side}_ua"] * 1e-6 / current,
         pfd_reset=result["pfd_reset"], wide_threshold=result["wide_threshold"],
         r_ohm=result["filter"]["r"], c1_f=result["filter"]["c1"], c2_f=result["filter"]["c2"],
         reg_fall_rate=result["reg_fall_rate"],

@@ -178,8 +178,18 @@ def check(params):
 # Linear loop
 
 def pump_gain(params, vctrl):
-    """Small-signal pump gain at a lock point, the smaller of the two currents."""
-    return min(PumpTable(params).currents(float(vctrl)))
+    """Small-signal pump gain at a lock point, from the side whose pulse moves there."""
+    up, dn = PumpTable(params).currents(float(vctrl))
+    current = {"up": up, "dn": dn}.get(params.pump_gain_side, min(up, dn))
+    return current * params.pump_gain_scale
+
+
+def moving_side(charge):
+    """Pump side whose pulse moves at lock, from the net charge (C) of a cycle at zero lag.
+
+    Net down charge puts the lock at a positive lag, where the up pulse widens.
+    """
+    return "up" if charge < 0 else "dn"
 
 
 def tuning_sensitivity(params, band, vctrl):

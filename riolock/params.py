@@ -8,6 +8,9 @@ from pathlib import Path
 import numpy as np
 
 
+PUMP_SIDES = ("up", "dn", "least")
+
+
 class ParameterError(ValueError):
     """A model parameter that is missing or impossible."""
 
@@ -46,6 +49,11 @@ class Params:
     icp_vctrl: list = field(default_factory=list)
     icp_up: list = field(default_factory=list)
     icp_dn: list = field(default_factory=list)
+
+    # small-signal pump gain: the DC current of the side whose pulse moves at lock ("up", "dn",
+    # or "least" for the smaller one), times the PFD run's gain over that current
+    pump_gain_side: str = "least"
+    pump_gain_scale: float = 1.0
 
     # phase detector
     pfd_reset: float = 40e-12
@@ -101,6 +109,12 @@ class Params:
                                      f"{pump_volts.size} icp_vctrl points")
             if not np.isfinite(values).all() or (values <= 0).any():
                 raise ParameterError(f"{self.corner}: {name} holds a current that is not positive")
+
+        if self.pump_gain_side not in PUMP_SIDES:
+            raise ParameterError(f"{self.corner}: pump_gain_side '{self.pump_gain_side}' is not one of "
+                                 f"{', '.join(PUMP_SIDES)}")
+        if not (math.isfinite(self.pump_gain_scale) and self.pump_gain_scale > 0):
+            raise ParameterError(f"{self.corner}: pump_gain_scale = {self.pump_gain_scale} must be positive")
 
         for name in ("hreg_zeros", "hreg_poles"):
             roots = np.asarray(getattr(self, name), dtype=complex)

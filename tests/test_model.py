@@ -113,6 +113,28 @@ def test_loop_gain_value():
     print(f"loop gain at 20 MHz: {abs(expected):.4f}")
 
 
+
+@pytest.mark.parametrize("side, expected", [("least", 40e-6), ("up", 48e-6), ("dn", 40e-6)])
+def test_pump_gain_takes_the_moving_side_scaled(side, expected):
+    params = make_params(icp_up=[48e-6, 48e-6], icp_dn=[40e-6, 40e-6], pump_gain_side=side,
+                         pump_gain_scale=1.1)
+    assert model.pump_gain(params, VMID) == pytest.approx(expected * 1.1)
+    print(f"pump gain, {side} side: {model.pump_gain(params, VMID) * 1e6:.1f} uA")
+
+
+def test_moving_side_follows_the_zero_lag_charge():
+    assert model.moving_side(-0.55e-15) == "up"
+    assert model.moving_side(0.3e-15) == "dn"
+    print("moving side: up for net down charge, dn for net up charge")
+
+
+def test_parameter_file_without_pump_gain_fields_keeps_the_least_current():
+    params = typical()
+    assert (params.pump_gain_side, params.pump_gain_scale) == ("least", 1.0)
+    up, dn = model.PumpTable(params).currents(params.vmid)
+    assert model.pump_gain(params, params.vmid) == min(up, dn)
+    print(f"old parameter file: pump gain {model.pump_gain(params, params.vmid) * 1e6:.2f} uA")
+
 @pytest.mark.parametrize("falling", [True, False])
 def test_loop_figures_pick_the_extremes(falling):
     params = typical()
@@ -418,6 +440,10 @@ def broken(name):
         params.hreg_poles = [-1e9 + 1e9j]
     elif name == "pump volts":
         params.icp_vctrl = [0.5, 0.3]
+    elif name == "pump side":
+        params.pump_gain_side = "both"
+    elif name == "pump scale":
+        params.pump_gain_scale = 0.0
     elif name == "narrow table":
         params.tune_vctrl = [0.35, 0.40, 0.45, 0.50, 0.55]
     return params
@@ -430,6 +456,8 @@ ERRORS = {
     "empty table": "tune_vctrl",
     "unpaired pole": "hreg_poles",
     "pump volts": "icp_vctrl",
+    "pump side": "pump_gain_side 'both'",
+    "pump scale": "pump_gain_scale",
 }
 
 
