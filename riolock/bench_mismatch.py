@@ -1,0 +1,432 @@
+"""Matching bench over mismatch seeds"""
+
+import argparse
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from riolock import blocks, measure, mismatch, model, sim
+from riolock.params import ParameterError, Params
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Fixed seeds and the specification's threshold sigma, on every transistor instance of these
+# cells. Each shift comes from the seed and the instance's own name, so a seed is one die in
+# every deck of the bench.
+SEEDS = tuple(range(1, 11))
+SIGMA = 0.015
+CELLS = ("bias", "pfd", "charge_pump", "loop_filter", "regulator", "ring", "level_shifter")
+
+# The ring runs, stand-ins and the regulator's .ac are taken in band 0, where the blocks bench
+# finds the regulator's least margin. The loop's bandwidth follows Sv, which barely moves with
+# the band.
+BAND = 0
+SPAN_SHARES = (0.1, 0.9)
+POINT_NAMES = ("10 %", "lock", "90 %")
+
+# The lock flag is read at the die's static phase error plus this margin, on the same side. The
+# flag case must sit within FLAG_TOLERANCE of that lag, and a die that needs more than
+# FLAG_RUNS flag cases fails.
+FLAG_MARGIN = 10e-12
+FLAG_TOLERANCE = 1e-12
+FLAG_RUNS = 3
+PUMP_STEP = 2e-3
+
+FORMATS = {
+    "static_phase_ps": ".2f", "wide_at_lock": "d", "reg_pm_deg": ".1f", "reg_bw_mhz": ".1f",
+    "pll_bw_min_mhz": ".2f", "pll_bw_max_mhz": ".2f", "pll_pm_deg": ".1f",
+    "pump_mismatch_pct": ".2f", "tracking_mv": ".2f",
+}
+
+# (figure, which seed is worst, the words of its say line)
+WORST = (
+    ("static_phase_ps", "abs", "static phase error"),
+    ("reg_pm_deg", "min", "regulator phase margin at the span's ends"),
+    ("reg_bw_mhz", "min", "regulator bandwidth at the span's ends"),
+    ("pll_bw_min_mhz", "min", "least PLL bandwidth"),
+    ("pll_bw_max_mhz", "max", "greatest PLL bandwidth"),
+    ("pll_pm_deg", "min", "least PLL phase margin"),
+    ("pump_mismatch_pct", "abs", "pump up and down mismatch over the span"),
+    ("tracking_mv", "abs", "vreg - vctrl at the span's ends"),
+)
+
+
+class MismatchError(RuntimeError):
+    """A run or reading that fails a seed or the bench."""
+
+
+def say(text):
+    print(f"mismatch: {text}", flush=True)
+
+
+def setup(corner=None):
+    """Work folder, corner, supply, header and leaf-cell netlist, from signoff or built here."""
+    corner = corner or os.environ.get("SIGNOFF_CORNER", "tt")
+    if os.environ.get("SIGNOFF_DIR"):
+        work = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    else:
+        work = ROOT / "build" / "mismatch" / corner
+        header = sim.header(corner)
+        netlist = "\n".join(path.read_text() for path in sorted((ROOT / "build" / "spice").glob("*.spice")))
+    vdd = float(os.environ.get("SIGNOFF_VDD", sim.corners()[corner]["vdd"]))
+    return corner, work, header, netlist, vdd
+
+
+def die_netlist(netlist, seed):
+    return mismatch.with_mismatch(netlist, seed, SIGMA, cells=list(CELLS), by_name=True)
+
+
+def renamed(text, cells, suffix):
+    """The subcircuits of cells in text, each renamed NAME_suffix, with their calls to each other."""
+    found = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b.*?$", text, re.S | re.M | re.I):
+        if match.group(1) in cells:
+            found[match.group(1)] = match.group(0)
+    missing = [cell for cell in cells if cell not in found]
+    if missing:
+        raise MismatchError(f"no subcircuit {', '.join(missing)} in the netlist")
+    out = []
+    for cell in cells:
+        for line in found[cell].splitlines():
+            fields = line.split()
+            if fields and fields[0].lower() == ".subckt":
+                fields[1] = f"{cell}_{suffix}"
+                line = " ".join(fields)
+            elif fields and fields[0][0] in "xX":
+                names = [index for index, word in enumerate(fields) if "=" not in word]
+                if fields[names[-1]] in cells:
+                    fields[names[-1]] = f"{fields[names[-1]]}_{suffix}"
+                    line = " ".join(fields)
+            out.append(line)
+    return "\n".join(out) + "\n"
+
+
+# Nominal die
+
+@dataclass
+class Nominal:
+    """Span, lock point, filter, band-0 tuning and ring stand-ins of the die without mismatch."""
+
+    span: tuple
+    vmid: float
+    vlow: float
+    vhigh: float
+    points: list
+    filter: dict
+    tuning: blocks.Tuning
+    standins: list = field(default_factory=list)
+
+
+def measure_nominal(work, header, netlist, vdd):
+    args = (work / "nominal", header, netlist)
+    sweep = blocks.pump_sweep(*args, vdd=vdd)
+    low, high = blocks.pump_span(sweep)
+    points = [low + SPAN_SHARES[0] * (high - low), sweep["vmid"], low + SPAN_SHARES[1] * (high - low)]
+    say(f"nominal: control span {low:.3f} to {high:.3f} V, points {', '.join(f'{p:.4f}' for p in points)} V "
+        f"(10 %, vmid, 90 %)")
+    filter_values = blocks.loop_filter(*args, vdd=vdd)
+
+    # Ring in one band at the three points, for Sv and the stand-ins
+    runs = [blocks.RingRun(BAND, point) for point in points]
+    blocks.ring_runs(*args, runs, "ring", vdd=vdd)
+    tuning = blocks.Tuning(vdd)
+    for run in runs:
+        tuning.add(run)
+    rows = [tuning.row(BAND, point) for point in points]
+    fits = blocks.standins(*args, [(row["vreg"], row["current"], row["conductance"]) for row in rows], vdd=vdd)
+    for name, row in zip(POINT_NAMES, rows):
+        say(f"nominal: band {BAND} at {name} (vreg {row['vreg']:.4f} V): {math.exp(row['logf']) / 1e9:.3f} GHz, "
+            f"Sv {row['sv']:.2f} /V, ring {row['current'] * 1e6:.1f} uA, {row['conductance'] * 1e3:.3f} mS")
+    return Nominal((low, high), sweep["vmid"], sweep["vlow"], sweep["vhigh"], points, filter_values, tuning, fits)
+
+
+# Pump sweeps of every seed in one deck
+
+def pump_sweeps(folder, header, netlist, seeds, span, vdd):
+    """Up and down currents of each seed's pump over the span, each seed on its own bias copy."""
+    space = blocks.Workspace(folder, header, netlist, vdd)
+    copies, lines, columns, lets = [], [], ["v(vc)"], []
+    for seed in seeds:
+        copies.append(renamed(die_netlist(netlist, seed), ("bias", "charge_pump"), f"s{seed}"))
+        lines.append(f"""xbias{seed} enable ibias_reg{seed} ibias_buf{seed} vref_cp{seed} vmid{seed} vlow{seed} vhigh{seed} vdd 0 bias_s{seed}
+nreg{seed} ibias_reg{seed} ibias_reg{seed} 0 0 nmos_lvt l=20n nfin=4
+nbuf{seed} ibias_buf{seed} ibias_buf{seed} 0 0 nmos_lvt l=20n nfin=4
+xup{seed} on off off on hold enable vref_cp{seed} vmid{seed} cup{seed} vdd 0 charge_pump_s{seed}
+xdn{seed} off on on off hold enable vref_cp{seed} vmid{seed} cdn{seed} vdd 0 charge_pump_s{seed}
+vmup{seed} cup{seed} vc 0
+vmdn{seed} cdn{seed} vc 0""")
+        lets.append(f"let up{seed} = i(vmup{seed})\nlet down{seed} = -i(vmdn{seed})")
+        columns += [f"up{seed}", f"down{seed}"]
+    (space.folder / "seeds.spice").write_text("\n".join(copies))
+    deck = f"""* riolock pump currents of every seed over the span
+.include header.spice
+.include cells.spice
+.include seeds.spice
+vdd vdd 0 {{vdd}}
+ven enable 0 {{vdd}}
+vlo lo 0 0
+vhi hi 0 {{vdd}}
+xhold 0 vdd hi hold INVx2_ASAP7_75t_L
+xon 0 vdd lo on INVx2_ASAP7_75t_L
+xoff 0 vdd hi off INVx2_ASAP7_75t_L
+{chr(10).join(lines)}
+vctrl vc 0 0.4
+.option method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+dc vctrl {span[0]:.4f} {span[1] + PUMP_STEP / 2:.4f} {PUMP_STEP:g}
+{chr(10).join(lets)}
+wrdata pump.txt {' '.join(columns)}
+.endc
+.end
+"""
+    space.run("pump_seeds", deck)
+    data = space.table("pump.txt", columns, axis="v-sweep")
+    return {seed: {"vctrl": data["v(vc)"], "up": data[f"up{seed}"], "down": data[f"down{seed}"]} for seed in seeds}
+
+
+def pump_mismatch(sweep):
+    """Largest up and down difference over the sweep, as a share of their mean, with its sign."""
+    up, down = sweep["up"], sweep["down"]
+    share = (up - down) / ((up + down) / 2)
+    return float(share[np.argmax(np.abs(share))])
+
+
+# Phase detector and pump at lock
+
+def pfd_case(folder, header, netlist, vctrl, lag, vdd):
+    """One PFD and pump case at one lag, the pump attached; the bench's only call of pfd_pump."""
+    cases = blocks.pfd_pump(folder, header, netlist, vctrl, lags=(lag,), flags=(), vdd=vdd)
+    return checked_case(cases, lag)
+
+
+def checked_case(cases, lag):
+    """The single case of a PFD run, with every number present and finite."""
+    if not isinstance(cases, list) or len(cases) != 1:
+        raise MismatchError(f"pfd lag {lag * 1e12:+.1f} ps: expected one case, got {cases!r}")
+    case = cases[0]
+    for key in ("lag", "up", "dn", "charge", "wide"):
+        value = case.get(key) if isinstance(case, dict) else None
+        if not isinstance(value, (int, float, np.floating)) or not math.isfinite(value):
+            raise MismatchError(f"pfd lag {lag * 1e12:+.1f} ps: {key} is {value!r}")
+    if abs(case["lag"] - lag) > 1e-15:
+        raise MismatchError(f"pfd run returned lag {case['lag'] * 1e12:+.2f} ps for {lag * 1e12:+.2f} ps")
+    return {key: float(case[key]) for key in ("lag", "up", "dn", "charge", "wide")}
+
+
+def static_error(zero_charge, lag, charge):
+    """Lag of zero net charge and the moving side's gain, from the charge of a cycle at zero lag
+    and at one lag on the moving side."""
+    if lag == 0 or lag * zero_charge > 0:
+        raise MismatchError(f"a lag of {lag * 1e12:+.2f} ps is not on the moving side for a zero-lag "
+                            f"charge of {zero_charge * 1e15:+.3f} fC")
+    gain = (charge - zero_charge) / lag
+    if not gain > 0:
+        raise MismatchError(f"charge {zero_charge * 1e15:+.3f} fC at zero lag and {charge * 1e15:+.3f} fC at "
+                            f"{lag * 1e12:+.2f} ps give a pump gain of {gain * 1e6:.2f} uA")
+    return -zero_charge / gain, gain
+
+
+def flag_lag(error, side):
+    return error + (FLAG_MARGIN if side == "up" else -FLAG_MARGIN)
+
+
+def pfd_die(run, moving_current):
+    """Static phase error, moving side, its gain and the wide flag of one die.
+
+    run(lag) gives one checked PFD case. The zero-lag case sets the moving side, the die's DC
+    current of that side places the first flag case, and the flag case's charge then gives the
+    gain and the static error. A flag case more than FLAG_TOLERANCE from the error plus
+    FLAG_MARGIN runs again at the corrected lag.
+    """
+    zero = run(0.0)
+    side = model.moving_side(zero["charge"])
+    current = moving_current(side)
+    if not current > 0:
+        raise MismatchError(f"the pump's {side} current is {current} A at lock")
+    lag = flag_lag(-zero["charge"] / current, side)
+    cases = [zero]
+    for _ in range(FLAG_RUNS):
+        case = run(lag)
+        cases.append(case)
+        error, gain = static_error(zero["charge"], lag, case["charge"])
+        target = flag_lag(error, side)
+        if abs(target - lag) <= FLAG_TOLERANCE:
+            return {"side": side, "error": error, "gain": gain, "flag_lag": lag,
+                    "wide": case["wide"] > 0.5, "cases": cases}
+        lag = target
+    raise MismatchError(f"the flag case is still {abs(target - lag) * 1e12:.2f} ps from the static error "
+                        f"plus {FLAG_MARGIN * 1e12:.0f} ps after {FLAG_RUNS} runs")
+
+
+# Model loop of one die
+
+def die_params(nominal, corner, vdd, sweep, offsets, side, scale, hreg):
+    """Model parameters of one die: its pump, its regulator offsets and response, nominal Sv."""
+    points = nominal.points
+
+    def vreg_at(vctrl):
+        return vctrl + float(np.interp(vctrl, points, offsets))
+
+    volts = [point + offset for point in points for offset in (-blocks.PAIR, blocks.PAIR)]
+    pump_volts = list(np.linspace(*nominal.span, 9))
+    zeros, poles = hreg
+    return Params(
+        corner=corner, fref=blocks.FREF, vdd=vdd,
+        vmid=nominal.vmid, vlow=nominal.vlow, vhigh=nominal.vhigh,
+        span_low=nominal.span[0], span_high=nominal.span[1],
+        tune_vctrl=volts, tune_freq=[[nominal.tuning.frequency(BAND, vreg_at(v)) for v in volts]],
+        hreg_zeros=zeros, hreg_poles=poles,
+        icp_vctrl=pump_volts,
+        icp_up=[blocks.pump_at(sweep, v)[0] for v in pump_volts],
+        icp_dn=[blocks.pump_at(sweep, v)[1] for v in pump_volts],
+        pump_gain_side=side, pump_gain_scale=scale,
+        r_ohm=nominal.filter["r"], c1_f=nominal.filter["c1"], c2_f=nominal.filter["c2"],
+    ).check()
+
+
+# One die
+
+def measure_die(work, header, netlist, nominal, corner, vdd, seed, sweep):
+    """Every figure of one seed, from its PFD and pump run, its regulator runs and the model."""
+    text = die_netlist(netlist, seed)
+    folder = work / f"seed{seed}"
+    lock = nominal.vmid
+    figures = {"pump_mismatch_pct": pump_mismatch(sweep) * 100}
+    currents = [blocks.pump_at(sweep, point) for point in nominal.points]
+
+    # Static phase error and wide flag at lock
+    runs = []
+
+    def run(lag):
+        runs.append(lag)
+        return pfd_case(folder / f"pfd{len(runs) - 1}", header, text, lock, lag, vdd)
+
+    pfd = pfd_die(run, lambda side: currents[1][0 if side == "up" else 1])
+    figures["static_phase_ps"] = pfd["error"] * 1e12
+    figures["wide_at_lock"] = int(pfd["wide"])
+    scale = pfd["gain"] / currents[1][0 if pfd["side"] == "up" else 1]
+
+    # Regulator on the nominal ring's stand-ins at the span's ends and the lock point
+    cases = [blocks.RegulatorCase(f"reg{index}", point, *fit, ac=True)
+             for index, (point, fit) in enumerate(zip(nominal.points, nominal.standins))]
+    blocks.regulator(folder / "regulator", header, text, cases, vdd=vdd)
+    margins, widths = [], []
+    for case in cases:
+        margins.append(measure.loop_margin(*case.loop)[1])
+        widths.append(measure.bandwidth(*case.closed))
+    offsets = [case.vreg - case.vctrl for case in cases]
+    figures["reg_pm_deg"] = min(margins[0], margins[2])
+    figures["reg_bw_mhz"] = min(widths[0], widths[2]) / 1e6
+    figures["tracking_mv"] = max((offsets[0], offsets[2]), key=abs) * 1e3
+
+    # Model loop with the die's pump gain and regulator at each point
+    loops = []
+    for point, case, offset in zip(nominal.points, cases, offsets):
+        fit = blocks.regulator_fit(*case.closed)
+        params = die_params(nominal, corner, vdd, sweep, offsets, pfd["side"], scale, (fit["zeros"], fit["poles"]))
+        fc, margin = model.crossover(params, 0, point)
+        loops.append((fc / 1e6, margin, model.pump_gain(params, point)))
+    figures["pll_bw_min_mhz"] = min(loop[0] for loop in loops)
+    figures["pll_bw_max_mhz"] = max(loop[0] for loop in loops)
+    figures["pll_pm_deg"] = min(loop[1] for loop in loops)
+
+    say(f"seed {seed}: pump up/down " + ", ".join(
+        f"{name} {up * 1e6:.1f}/{down * 1e6:.1f}" for name, (up, down) in zip(POINT_NAMES, currents))
+        + f" uA, worst {figures['pump_mismatch_pct']:+.1f} % over the span")
+    say(f"seed {seed}: pfd at zero lag up {pfd['cases'][0]['up'] * 1e12:.1f} ps, dn {pfd['cases'][0]['dn'] * 1e12:.1f} ps, "
+        f"{pfd['cases'][0]['charge'] * 1e15:+.3f} fC; {pfd['side']} side moves, gain {pfd['gain'] * 1e6:.1f} uA "
+        f"({scale:.3f} of DC); static error {pfd['error'] * 1e12:+.2f} ps; wide {'set' if pfd['wide'] else 'clear'} "
+        f"at {pfd['flag_lag'] * 1e12:+.2f} ps ({len(pfd['cases'])} PFD runs)")
+    say(f"seed {seed}: regulator " + ", ".join(
+        f"{name} margin {pm:.1f} deg, bandwidth {width / 1e6:.0f} MHz, vreg - vctrl {offset * 1e3:+.1f} mV"
+        for name, pm, width, offset in zip(POINT_NAMES, margins, widths, offsets)))
+    say(f"seed {seed}: model " + ", ".join(
+        f"{name} {fc:.2f} MHz, {pm:.1f} deg at {gain * 1e6:.1f} uA" for name, (fc, pm, gain) in zip(POINT_NAMES, loops)))
+    return figures
+
+
+# Worst of the seeds
+
+def worst(by_seed, kind):
+    """Seed and value of the worst die: the largest, the smallest, or the largest in magnitude."""
+    if not by_seed:
+        raise MismatchError("no seed to take the worst of")
+    for seed, value in by_seed.items():
+        if not isinstance(value, (int, float, np.integer, np.floating)) or not math.isfinite(value):
+            raise MismatchError(f"seed {seed} has no figure ({value!r})")
+    key = {"max": lambda item: item[1], "min": lambda item: -item[1], "abs": lambda item: abs(item[1])}[kind]
+    return max(sorted(by_seed.items()), key=key)
+
+
+def summary(results, seeds):
+    """The bench's figures over every seed, each with the seed behind it."""
+    missing = [seed for seed in seeds if seed not in results]
+    if missing:
+        raise MismatchError(f"no figures for seed {', '.join(map(str, missing))}")
+    figures, behind = {}, {}
+    for name, kind, _ in WORST:
+        seed, value = worst({seed: results[seed][name] for seed in seeds}, kind)
+        figures[name] = abs(value) if kind == "abs" else value
+        behind[name] = (seed, value)
+    flagged = [seed for seed in seeds if results[seed]["wide_at_lock"]]
+    figures["wide_at_lock"] = len(flagged)
+    return figures, behind, flagged
+
+
+def run_bench(work, header, netlist, corner, vdd, seeds):
+    nominal = measure_nominal(work, header, netlist, vdd)
+    sweeps = pump_sweeps(work / "pump", header, netlist, seeds, nominal.span, vdd)
+    results, failed = {}, []
+    for seed in seeds:
+        try:
+            results[seed] = measure_die(work, header, netlist, nominal, corner, vdd, seed, sweeps[seed])
+        except (MismatchError, blocks.BlockError, measure.WaveformError, ParameterError, RuntimeError,
+                ValueError) as error:
+            say(f"seed {seed}: failed: {error}")
+            failed.append(f"seed {seed}: {error}")
+    if failed:
+        raise MismatchError("; ".join(failed))
+    return summary(results, seeds)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="corner when run outside signoff (default tt)")
+    parser.add_argument("--seeds", type=int, nargs="+", default=list(SEEDS), help="seeds to run")
+    args = parser.parse_args(argv)
+
+    corner, work, header, netlist, vdd = setup(args.corner)
+    say(f"corner {corner}, vdd {vdd} V, seeds {' '.join(map(str, args.seeds))} at {SIGMA * 1e3:.0f} mV sigma "
+        f"on {', '.join(CELLS)}, folder {work}")
+    status = 0
+    try:
+        figures, behind, flagged = run_bench(work, header, netlist, corner, vdd, args.seeds)
+    except (MismatchError, blocks.BlockError, measure.WaveformError, ParameterError, RuntimeError,
+            ValueError) as error:
+        print(f"mismatch: error: {error}", file=sys.stderr)
+        status = 1
+    else:
+        for name, _, words in WORST:
+            seed, value = behind[name]
+            say(f"worst {words}: {value:+.2f} at seed {seed}")
+        say("wide flag at the static error plus 10 ps: "
+            + (f"seed {', '.join(map(str, flagged))}" if flagged else "no seed"))
+        for name, form in FORMATS.items():
+            print(f"{name} = {figures[name]:{form}}")
+    for name, seconds in blocks.LEDGER:
+        say(f"cpu: {name} {seconds:.1f} s")
+    print(f"cpu_s = {sim.cpu_seconds():.0f}")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())
