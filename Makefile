@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all setup netlist sim loop buffer logic monitor-offset ripple phase-noise wire-loads test signoff clean
+.PHONY: all setup netlist sim loop buffer mismatch logic monitor-offset ripple phase-noise wire-loads test signoff clean
 
 all: netlist
 
@@ -21,6 +21,9 @@ loop: netlist
 
 buffer: netlist
 	$(PYTHON) -m riolock.bench_buffer --corner $(CORNER)
+
+mismatch: netlist
+	$(PYTHON) -m riolock.bench_mismatch --corner $(CORNER)
 
 logic:
 	$(PYTHON) -m riolock.bench_logic

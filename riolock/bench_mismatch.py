@@ -374,10 +374,14 @@ def summary(results, seeds):
         raise MismatchError(f"no figures for seed {', '.join(map(str, missing))}")
     figures, behind = {}, {}
     for name, kind, _ in WORST:
-        seed, value = worst({seed: results[seed][name] for seed in seeds}, kind)
+        seed, value = worst({seed: results[seed].get(name) for seed in seeds}, kind)
         figures[name] = abs(value) if kind == "abs" else value
         behind[name] = (seed, value)
-    flagged = [seed for seed in seeds if results[seed]["wide_at_lock"]]
+    flags = {seed: results[seed].get("wide_at_lock") for seed in seeds}
+    garbled = [seed for seed, flag in flags.items() if flag not in (0, 1)]
+    if garbled:
+        raise MismatchError(f"seed {', '.join(map(str, garbled))} has no wide flag")
+    flagged = [seed for seed in seeds if flags[seed]]
     figures["wide_at_lock"] = len(flagged)
     return figures, behind, flagged
 

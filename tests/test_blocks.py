@@ -1,5 +1,6 @@
 """Block run helpers"""
 
+import numpy as np
 import pytest
 
 from riolock import blocks
@@ -48,3 +49,25 @@ def test_other_errors_are_not_retried():
         space.run_stepped("ring", lambda step: repr(step), 3e-12)
     assert len(tried) == 1
     print("blocks: an operating point failure is not retried")
+
+
+def block_result(charge_fc):
+    volts = np.linspace(0.1, 0.65, 276)
+    sweep = {"vctrl": volts, "up": 100e-6 * volts, "down": 90e-6 * volts,
+             "vmid": 0.40, "vlow": 0.32, "vhigh": 0.48}
+    table_vctrl = [0.29, 0.30, 0.40, 0.41, 0.52, 0.53]
+    return {
+        "vdd": 0.7, "pump": sweep, "span": (0.27, 0.55), "points": [0.298, 0.41, 0.522],
+        "table": (table_vctrl, [[1e9 * (1 + 10 * (v - 0.29)) for v in table_vctrl]]),
+        "hreg": ([], [-2e9]), "filter": {"r": 1e3, "c1": 32e-12, "c2": 320e-15},
+        "pfd_reset": 44e-12, "wide_threshold": 60e-12, "reg_fall_rate": 11e6,
+        "figures": {"pfd_charge_fc": charge_fc, "pfd_gain_up_ua": 45.1, "pfd_gain_dn_ua": 40.59},
+    }
+
+
+@pytest.mark.parametrize("charge_fc, side, scale", [(-0.55, "up", 45.1 / 41.0), (0.3, "dn", 40.59 / 36.9)])
+def test_fit_params_takes_the_moving_side_at_the_pfd_point(charge_fc, side, scale):
+    params = blocks.fit_params(block_result(charge_fc), "tt")
+    assert params.pump_gain_side == side
+    assert params.pump_gain_scale == pytest.approx(scale, rel=1e-6)
+    print(f"zero-lag charge {charge_fc:+.2f} fC: {side} side, scale {params.pump_gain_scale:.4f}")

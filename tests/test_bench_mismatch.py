@@ -1,0 +1,269 @@
+"""Mismatch bench tests."""
+
+import math
+import re
+
+import numpy as np
+import pytest
+
+from riolock import bench_mismatch
+from riolock.bench_mismatch import (
+    MismatchError,
+    checked_case,
+    flag_lag,
+    pfd_die,
+    pump_mismatch,
+    renamed,
+    static_error,
+    summary,
+    worst,
+)
+
+CELLS = """.subckt bias enable vmid vdd vss
+N1 vmid enable vss vss nmos_lvt l=20n nfin=2
+R1 vdd vmid 1k
+.ends
+.subckt charge_pump up out vdd vss
+N1 out up vss vss nmos_lvt l=20n nfin=4
+xinner up out vdd vss bias
+xkit 0 vdd up upb INVx2_ASAP7_75t_L
+.ends
+.subckt ring vreg out vss
+N1 out vreg vss vss nmos_lvt l=20n nfin=4
+.ends
+"""
+
+FIGURES = ("static_phase_ps", "wide_at_lock", "reg_pm_deg", "reg_bw_mhz", "pll_bw_min_mhz",
+           "pll_bw_max_mhz", "pll_pm_deg", "pump_mismatch_pct", "tracking_mv")
+
+
+def case(lag, charge, wide=0.0, up=45e-12, dn=45e-12):
+    return [{"lag": lag, "up": up, "dn": dn, "charge": charge, "wide": wide}]
+
+
+# Static phase error from charges
+
+def test_static_error_on_the_up_side():
+    error, gain = static_error(-0.5e-15, 20e-12, 0.5e-15)
+    assert gain == pytest.approx(50e-6)
+    assert error == pytest.approx(10e-12)
+    print(f"up side: {error * 1e12:.2f} ps at {gain * 1e6:.1f} uA")
+
+
+def test_static_error_on_the_down_side():
+    error, gain = static_error(0.4e-15, -18e-12, -0.5e-15)
+    assert gain == pytest.approx(50e-6)
+    assert error == pytest.approx(-8e-12)
+    print(f"down side: {error * 1e12:.2f} ps at {gain * 1e6:.1f} uA")
+
+
+@pytest.mark.parametrize("zero, lag, charge, words", [
+    (-0.5e-15, -20e-12, -1.5e-15, "not on the moving side"),
+    (0.5e-15, 20e-12, 1.5e-15, "not on the moving side"),
+    (-0.5e-15, 20e-12, -0.7e-15, "pump gain"),
+    (-0.5e-15, 0.0, 0.1e-15, "not on the moving side"),
+])
+def test_static_error_refuses_a_wrong_lag_or_gain(zero, lag, charge, words):
+    with pytest.raises(MismatchError, match=words):
+        static_error(zero, lag, charge)
+    print(f"zero-lag {zero * 1e15:+.1f} fC, {lag * 1e12:+.0f} ps: refused")
+
+
+def test_flag_lag_keeps_the_sign():
+    assert flag_lag(3e-12, "up") == pytest.approx(13e-12)
+    assert flag_lag(-3e-12, "dn") == pytest.approx(-13e-12)
+    print("flag lag: 10 ps past the error on its own side")
+
+
+def linear_die(zero, up_gain, dn_gain, threshold=40e-12):
+    """Charge piecewise linear in lag, and the wide flag past a lag threshold."""
+    lags = []
+
+    def run(lag):
+        lags.append(lag)
+        gain = up_gain if lag > 0 else dn_gain
+        return checked_case(case(lag, zero + gain * lag, 1.0 if abs(lag) > threshold else 0.0), lag)
+
+    return run, lags
+
+
+@pytest.mark.parametrize("zero, estimate, side, runs", [
+    (-0.5e-15, 50e-6, "up", 2),
+    (-1.5e-15, 40e-6, "up", 3),
+    (0.6e-15, 60e-6, "dn", 2),
+])
+def test_pfd_die_converges_on_the_flag_case(zero, estimate, side, runs):
+    run, lags = linear_die(zero, 50e-6, 60e-6)
+    found = pfd_die(run, lambda moving: estimate)
+    gain = 50e-6 if side == "up" else 60e-6
+    assert found["side"] == side
+    assert found["error"] == pytest.approx(-zero / gain)
+    assert found["gain"] == pytest.approx(gain)
+    assert abs(found["flag_lag"] - flag_lag(found["error"], side)) <= bench_mismatch.FLAG_TOLERANCE
+    assert len(lags) == runs and lags[0] == 0.0
+    assert found["wide"] == (abs(found["flag_lag"]) > 40e-12)
+    print(f"{side}: {found['error'] * 1e12:+.2f} ps after {len(lags)} runs, wide {found['wide']}")
+
+
+def test_pfd_die_fails_when_the_flag_case_never_settles():
+    calls = []
+
+    def run(lag):
+        calls.append(lag)
+        # The charge grows with the square of the lag, so each estimate moves again
+        charge = -2e-15 if lag == 0 else -2e-15 + 1e9 * lag * lag * 1e-6
+        return checked_case(case(lag, charge), lag)
+
+    with pytest.raises(MismatchError, match="still"):
+        pfd_die(run, lambda moving: 1e-6)
+    assert len(calls) == 1 + bench_mismatch.FLAG_RUNS
+    print(f"unsettled flag case: failed after {len(calls)} runs")
+
+
+def test_pfd_die_refuses_a_dead_side():
+    run, _ = linear_die(-0.5e-15, 50e-6, 60e-6)
+    with pytest.raises(MismatchError, match="current is 0.0"):
+        pfd_die(run, lambda moving: 0.0)
+    print("no DC current on the moving side: refused")
+
+
+# Garbled or missing PFD results
+
+@pytest.mark.parametrize("cases, words", [
+    ([], "expected one case"),
+    (case(10e-12, 0.1e-15) * 2, "expected one case"),
+    (case(10e-12, None), "charge is None"),
+    (case(10e-12, float("nan")), "charge is nan"),
+    ([{"lag": 10e-12, "up": 4e-11, "dn": 4e-11, "charge": 1e-16}], "wide is None"),
+    (case(12e-12, 0.1e-15), "returned lag"),
+    (None, "expected one case"),
+    (["garbled"], "lag is None"),
+])
+def test_garbled_pfd_result_fails(cases, words):
+    with pytest.raises(MismatchError, match=words):
+        checked_case(cases, 10e-12)
+    print(f"pfd result {str(cases)[:40]}: refused")
+
+
+# Worst of the seeds
+
+@pytest.mark.parametrize("values", [{3: 12.0, 7: 30.0}, {3: 30.0, 7: 12.0}])
+def test_worst_picks_the_right_seed_in_both_orders(values):
+    high = max(values, key=values.get)
+    low = min(values, key=values.get)
+    assert worst(values, "max") == (high, values[high])
+    assert worst(values, "min") == (low, values[low])
+    assert worst(dict(reversed(list(values.items()))), "max") == (high, values[high])
+    print(f"worst of {values}: max at seed {high}, min at seed {low}")
+
+
+@pytest.mark.parametrize("values, seed", [({1: -31.0, 2: 20.0}, 1), ({1: 20.0, 2: -31.0}, 2)])
+def test_worst_magnitude_keeps_the_sign(values, seed):
+    assert worst(values, "abs") == (seed, -31.0)
+    print(f"largest magnitude of {values}: seed {seed}")
+
+
+@pytest.mark.parametrize("values", [{}, {1: float("nan")}, {1: None}, {1: 5.0, 2: "12"}])
+def test_worst_of_missing_or_garbled_figures_fails(values):
+    with pytest.raises(MismatchError):
+        worst(values, "max")
+    print(f"worst of {values}: refused")
+
+
+def seed_figures(static, wide, bandwidth):
+    return {"static_phase_ps": static, "wide_at_lock": wide, "reg_pm_deg": 70.0, "reg_bw_mhz": 150.0,
+            "pll_bw_min_mhz": bandwidth, "pll_bw_max_mhz": bandwidth + 10, "pll_pm_deg": 55.0,
+            "pump_mismatch_pct": -5.0, "tracking_mv": 3.0}
+
+
+def test_summary_takes_every_seed():
+    results = {1: seed_figures(8.0, 0, 16.0), 2: seed_figures(-27.0, 1, 12.5), 3: seed_figures(11.0, 1, 14.0)}
+    figures, behind, flagged = summary(results, [1, 2, 3])
+    assert set(figures) == set(FIGURES)
+    assert figures["static_phase_ps"] == 27.0 and behind["static_phase_ps"] == (2, -27.0)
+    assert figures["wide_at_lock"] == 2 and flagged == [2, 3]
+    assert figures["pll_bw_min_mhz"] == 12.5 and behind["pll_bw_min_mhz"][0] == 2
+    assert figures["pll_bw_max_mhz"] == 26.0 and behind["pll_bw_max_mhz"][0] == 1
+    print(f"summary: {figures}")
+
+
+def test_summary_fails_on_a_missing_seed():
+    results = {1: seed_figures(8.0, 0, 16.0), 3: seed_figures(11.0, 0, 14.0)}
+    with pytest.raises(MismatchError, match="no figures for seed 2"):
+        summary(results, [1, 2, 3])
+    print("missing seed: refused")
+
+
+def test_summary_fails_on_a_missing_figure():
+    broken = seed_figures(8.0, 0, 16.0)
+    del broken["reg_bw_mhz"]
+    with pytest.raises(MismatchError, match="seed 1 has no figure"):
+        summary({1: broken}, [1])
+    unflagged = seed_figures(8.0, None, 16.0)
+    with pytest.raises(MismatchError, match="seed 1 has no wide flag"):
+        summary({1: unflagged}, [1])
+    print("missing figure: refused")
+
+
+# Pump sweeps and cell copies
+
+def test_pump_mismatch_keeps_its_sign():
+    sweep = {"up": np.array([20e-6, 50e-6, 80e-6]), "down": np.array([30e-6, 50e-6, 78e-6])}
+    assert pump_mismatch(sweep) == pytest.approx(-0.4)
+    print(f"pump mismatch: {pump_mismatch(sweep) * 100:+.1f} %")
+
+
+def test_renamed_copies_keep_the_draws_and_rename_the_calls():
+    text = bench_mismatch.mismatch.with_mismatch(CELLS, 5, 0.015, cells=["bias", "charge_pump"], by_name=True)
+    copy = renamed(text, ("bias", "charge_pump"), "s5")
+    assert re.search(r"^\.subckt bias_s5 enable", copy, re.M)
+    assert re.search(r"^\.subckt charge_pump_s5 up", copy, re.M)
+    assert re.search(r"^xinner up out vdd vss bias_s5$", copy, re.M)
+    assert "INVx2_ASAP7_75t_L" in copy and "INVx2_ASAP7_75t_L_s5" not in copy
+    assert "ring" not in copy
+    draws = re.findall(r"delvtrand=(\S+)", text)[:2]
+    assert re.findall(r"delvtrand=(\S+)", copy) == draws
+    print(f"renamed copy: {copy.count('.subckt')} cells, draws {draws}")
+
+
+def test_renamed_fails_on_a_missing_cell():
+    with pytest.raises(MismatchError, match="no subcircuit regulator"):
+        renamed(CELLS, ("bias", "regulator"), "s1")
+    print("missing cell: refused")
+
+
+def test_setup_reads_signoff_variables(tmp_path, monkeypatch):
+    (tmp_path / "header.spice").write_text("* tt\n.param vdd=0.7\n")
+    (tmp_path / "netlist.spice").write_text(CELLS)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    monkeypatch.setenv("SIGNOFF_VDD", "0.665")
+    corner, work, header, netlist, vdd = bench_mismatch.setup()
+    assert (corner, work, vdd) == ("ss", tmp_path, 0.665)
+    assert netlist == CELLS and header.startswith("* tt")
+    print(f"setup from signoff: {corner}, {vdd} V")
+
+
+def test_failed_seed_fails_the_bench(tmp_path, monkeypatch, capsys):
+    nominal = bench_mismatch.Nominal((0.27, 0.55), 0.40, 0.32, 0.48, [0.3, 0.4, 0.52], {}, None)
+    monkeypatch.setattr(bench_mismatch, "setup", lambda corner=None: ("tt", tmp_path, "", "", 0.7))
+    monkeypatch.setattr(bench_mismatch, "measure_nominal", lambda *args: nominal)
+    monkeypatch.setattr(bench_mismatch, "pump_sweeps", lambda folder, header, netlist, seeds, span, vdd:
+                        {seed: None for seed in seeds})
+
+    def die(work, header, netlist, nominal, corner, vdd, seed, sweep):
+        if seed == 2:
+            raise RuntimeError("ngspice failed on pfd.sp")
+        return seed_figures(5.0, 0, 15.0)
+
+    monkeypatch.setattr(bench_mismatch, "measure_die", die)
+    monkeypatch.setattr(bench_mismatch, "say", lambda text: print(f"mismatch: {text}"))
+    status = bench_mismatch.main(["--seeds", "1", "2", "3"])
+    out = capsys.readouterr()
+    assert status == 1
+    assert "seed 2: ngspice failed" in out.err
+    assert "static_phase_ps" not in out.out and "cpu_s = " in out.out
+    with capsys.disabled():
+        print("failed seed: bench exits 1 without figures")
