@@ -147,10 +147,14 @@ def measure_nominal(work, header, netlist, vdd):
     return Nominal((low, high), sweep["vmid"], sweep["vlow"], sweep["vhigh"], points, filter_values, tuning, fits)
 
 
-# Pump sweeps of every seed in one deck
+# Pump sweeps
 
 def pump_sweeps(folder, header, netlist, seeds, span, vdd):
-    """Up and down currents of each seed's pump over the span, each seed on its own bias copy."""
+    """Up and down currents of each seed's pump over the span, each seed on its own bias copy.
+
+    The bench runs one seed a deck, because ten seeds in one DC sweep took 53.5 s of CPU at tt
+    against 1.9 s for one seed alone.
+    """
     space = blocks.Workspace(folder, header, netlist, vdd)
     copies, lines, columns, lets = [], [], ["v(vc)"], []
     for seed in seeds:
@@ -295,10 +299,11 @@ def die_params(nominal, corner, vdd, sweep, offsets, side, scale, hreg):
 
 # One die
 
-def measure_die(work, header, netlist, nominal, corner, vdd, seed, sweep):
-    """Every figure of one seed, from its PFD and pump run, its regulator runs and the model."""
+def measure_die(work, header, netlist, nominal, corner, vdd, seed):
+    """Every figure of one seed, from its pump, PFD and regulator runs and the model."""
     text = die_netlist(netlist, seed)
     folder = work / f"seed{seed}"
+    sweep = pump_sweeps(folder / "pump", header, netlist, [seed], nominal.span, vdd)[seed]
     lock = nominal.vmid
     figures = {"pump_mismatch_pct": pump_mismatch(sweep) * 100}
     currents = [blocks.pump_at(sweep, point) for point in nominal.points]
@@ -388,11 +393,10 @@ def summary(results, seeds):
 
 def run_bench(work, header, netlist, corner, vdd, seeds):
     nominal = measure_nominal(work, header, netlist, vdd)
-    sweeps = pump_sweeps(work / "pump", header, netlist, seeds, nominal.span, vdd)
     results, failed = {}, []
     for seed in seeds:
         try:
-            results[seed] = measure_die(work, header, netlist, nominal, corner, vdd, seed, sweeps[seed])
+            results[seed] = measure_die(work, header, netlist, nominal, corner, vdd, seed)
         except (MismatchError, blocks.BlockError, measure.WaveformError, ParameterError, RuntimeError,
                 ValueError) as error:
             say(f"seed {seed}: failed: {error}")

@@ -250,10 +250,8 @@ def test_failed_seed_fails_the_bench(tmp_path, monkeypatch, capsys):
     nominal = bench_mismatch.Nominal((0.27, 0.55), 0.40, 0.32, 0.48, [0.3, 0.4, 0.52], {}, None)
     monkeypatch.setattr(bench_mismatch, "setup", lambda corner=None: ("tt", tmp_path, "", "", 0.7))
     monkeypatch.setattr(bench_mismatch, "measure_nominal", lambda *args: nominal)
-    monkeypatch.setattr(bench_mismatch, "pump_sweeps", lambda folder, header, netlist, seeds, span, vdd:
-                        {seed: None for seed in seeds})
 
-    def die(work, header, netlist, nominal, corner, vdd, seed, sweep):
+    def die(work, header, netlist, nominal, corner, vdd, seed):
         if seed == 2:
             raise RuntimeError("ngspice failed on pfd.sp")
         return seed_figures(5.0, 0, 15.0)

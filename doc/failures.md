@@ -175,3 +175,7 @@ Each entry says what failed, why, and how it was fixed. Figures name the bench a
 ## Wire loads doubled
 
 **Ring deck stopped at 1 ps at ff.** With c_wire = 3e-16 the blocks bench stopped at ff in a tuning run of band 0 at 90 % of the span, with "timestep too small" at the 1.01 supply step (2.844 ns) and the deck already at its 1 ps floor (signoff sim at 236c180). The same deck runs through at 0.8 ps and at 0.5 ps. A deck that the kit stops at 1 ps now runs once more at 0.8 ps.
+
+## Mismatch bench
+
+**Merged pump sweeps cost more CPU.** The first bench ran the pump sweeps of all ten seeds in one DC deck, each seed with renamed copies of its bias and pump. That deck took 53.5 CPU-s at tt, and 28.8 s at a 6 mV step, where one seed alone over the same span at 2 mV takes 1.9 s. Each seed now runs its own sweep.
