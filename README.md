@@ -61,6 +61,8 @@ Each table below names the run that made its figures. The source column says whe
 
 The supply row is taken as (Sv·|vreg/vdd| + |Svdd|)·vdd at 10, 50 and 90 % of the span in bands 0, 3 and 7, with the regulator's .ac rejection on stand-ins fitted to the running ring, so it bounds the step from above. The mismatch of the pump is largest at the ends of the span. The PFD's reset delay at ss is above its 30 to 50 ps design target. The fall of vreg is read between 20 and 80 % of a 40 mV fall of vctrl, because the pass device only sources current and vreg then falls as the ring and the bleed discharge the decap. The model holds vreg to that rate. The CPU times come from `signoff sim` with the jitter estimate in place (tt and ss at 089a7c5, three corners at once, ff at 7ad2ac7 alone), and they exceed the 480 s planned for the bench at every corner (see `signoff/pending`). The jitter estimate adds 40 to 100 s, most of it the two ring ISF runs, and at ff the 100 ns regulator step, which ngspice stops at 3 ps and which then runs at 1.5 ps, costs about 125 s.
 
+The model's pump gain is the DC current of the side whose pulse moves at lock, scaled by the PFD run's gain over that current at the middle of the span. The table's PLL rows took the smaller DC current, which reads the bandwidth about 9 % low. With the moving side, `python3 -m riolock.bench_blocks --corner tt` at commit 1a5873e gives 18.01 to 25.19 MHz, 60.6 deg and 2.95 ps rms of jitter at tt (the up side at 1.094 of its DC current). Every other tt figure of that run equals the table, apart from its CPU time of 650 s on a loaded machine. ss and ff have not been run again.
+
 The jitter is an estimate, since ngspice has no periodic noise analysis and its devices are silent in transient. The ring's phase noise comes from 20 charge kicks in one transient at a lock point, which give its impulse sensitivity function, and from `.noise` of each ring device at 40 bias points along the cycle (riolock/isf.py). Those runs are made at the 3.2 and 2.4 GHz lock points in the band nearest vmid, and other lock points scale them by frequency. The regulator's output noise, the pump's noise with both switches on (times the share of the period that the pump conducts), the filter resistor's noise and the edge jitter of the reference buffer, divider and PFD each come from `.noise` on their own transistors (riolock/noise.py). The model's loop at the corner shapes each source, and the total is integrated from 100 kHz to 200 MHz at every band that locks N = 6, 7 and 8 inside the control window (riolock/jitter.py). The worst point is N = 6 in band 7 at every corner. There the regulator (1.95 to 2.31 ps) and the filter resistor (1.74 to 2.01 ps) are the largest sources, ahead of the ring (0.74 to 1.03 ps) and the pump (0.70 to 0.74 ps), and the reference path, divider and PFD add under 0.2 ps each. The ring's thermal noise sets its part, so its flicker adds at most 0.04 ps.
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
@@ -109,6 +111,32 @@ The buffer bench (`make buffer CORNER=C`, the `buffer` bench) runs the bias cell
 | CPU time of the bench (s) | 301 | 314 | 381 | 300 planned | |
 
 The duty figures come from `signoff sim signoff/riolock.toml blocks buffer --at c_wire=1.5e-16` at commit 236c180. The poles and CPU times come from `python3 -m riolock.bench_buffer` at the same design, one corner at a time. Under that signoff sim, beside five other benches on a loaded machine, the bench took 360, 369 and 447 s. Each detector device of the output buffer is 32 unit instances, because with 16 one die in ten kept a 31 mV offset and 52.0 % duty at tt (doc/failures.md).
+
+### Matching under mismatch
+
+The mismatch bench (`make mismatch CORNER=C`, the `mismatch` bench) reads how the loop holds on ten dies. Each seed (1 to 10) shifts the threshold of every transistor of the bias, PFD, pump, filter, regulator, ring and level shifter, drawn normal with 15 mV sigma from the seed and the device's name, so a seed is one die in every deck. The bench first measures the nominal die: its pump sweep gives the control span, and three ring runs in band 0 at 10 % of the span, vmid and 90 % give Sv and the running ring's current and conductance for the regulator's stand-ins. Band 0 is where the blocks bench finds the regulator's least margin, and the loop's bandwidth follows Sv rather than the band. The lock point is vmid, where the band search puts the 3.2 GHz lock. Each die then runs:
+
+- its pump sweep over the span
+- the PFD and pump at lock, first at zero lag and then at the die's static phase error plus 10 ps on the same side, the pump attached in both
+- the regulator's .ac at 10 %, vmid and 90 % on the nominal ring's stand-ins
+- the model's linear loop at those points with the die's pump gain, its regulator response fitted at each point and its regulator offsets in the tuning
+
+The static error is the lag of zero net charge, from the charge per lag between the two PFD cases. The side whose pulse moves there sets the pump gain, and the die's DC currents over the span are scaled by that gain over the DC current at lock. A flag case more than 1 ps from its target lag runs again at the corrected lag. The regulator rows are read at 10 and 90 % of the span. The ring keeps its nominal Sv and stand-in, because ten dies of ring runs would triple the bench's CPU. A seed whose run fails fails the bench, and no figure is printed.
+
+| Figure | tt | ss | ff | Limit | Source |
+|---|---|---|---|---|---|
+| Static phase error, worst of ten seeds (ps) | 80.63 (seed 4) | no figure | 86.82 (seed 3) | at most 25 | schematic with mismatch |
+| Dies with the wide flag set at their static error plus 10 ps | 3 | no figure | 5 | 0 | schematic with mismatch |
+| Regulator phase margin at the span's ends, worst (deg) | 60.7 | no figure | 43.7 | at least 50 | schematic with mismatch, .ac |
+| Regulator closed-loop bandwidth at the span's ends, worst (MHz) | 132.5 | no figure | 192.7 | at least 100 | schematic with mismatch, .ac |
+| Least PLL bandwidth (MHz) | 11.69 | no figure | 12.51 | at least 12 | model with each die's pump and regulator |
+| Greatest PLL bandwidth (MHz) | 33.51 | no figure | 42.81 | at most 35 | model with each die's pump and regulator |
+| Least PLL phase margin (deg) | 51.9 | no figure | 49.4 | at least 50 | model with each die's pump and regulator |
+| Pump up and down mismatch over the span, worst (%) | 99.67 | no figure | 117.76 | | schematic with mismatch |
+| vreg - vctrl at the span's ends, worst (mV) | 25.21 | no figure | 32.03 | | schematic with mismatch |
+| CPU time of the bench (s) | 323 | 257 before it stopped | 349 | 480 planned | |
+
+These figures come from `python3 -m riolock.bench_mismatch --corner C` at commit 58a5e6b, on a loaded machine. At ss the PFD runs of six seeds stopped at their first cycle, because the deck of `blocks.pfd_pump` lets the detector start in the set state there (doc/failures.md). The pump's single-instance sources (R27) part up and down by up to 118 %, which sets the static error, the wide flags and both bandwidth rows.
 
 ### Logic
 
