@@ -339,7 +339,7 @@ def measure_die(work, header, netlist, nominal, corner, vdd, seed, ratio=1.0):
 
     # Model loop with the die's pump gain and regulator at each point
     loops = []
-    for point, case, offset in zip(nominal.points, cases, offsets):
+    for point, case in zip(nominal.points, cases):
         fit = blocks.regulator_fit(*case.closed)
         params = die_params(nominal, corner, vdd, sweep, offsets, pfd["side"], scale, (fit["zeros"], fit["poles"]))
         fc, margin = model.crossover(params, 0, point)

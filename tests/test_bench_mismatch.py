@@ -1,6 +1,5 @@
 """Mismatch bench tests."""
 
-import math
 import re
 
 import numpy as np
