@@ -299,11 +299,8 @@ def die_params(nominal, corner, vdd, sweep, offsets, side, scale, hreg):
 
 # One die
 
-def measure_die(work, header, netlist, nominal, corner, vdd, seed, ratio=1.0):
-    """Every figure of one seed, from its pump, PFD and regulator runs and the model.
-
-    ratio is the expected PFD gain over the DC current, which places the first flag case.
-    """
+def measure_die(work, header, netlist, nominal, corner, vdd, seed):
+    """Every figure of one seed, from its pump, PFD and regulator runs and the model."""
     text = die_netlist(netlist, seed)
     folder = work / f"seed{seed}"
     sweep = pump_sweeps(folder / "pump", header, netlist, [seed], nominal.span, vdd)[seed]
@@ -318,11 +315,10 @@ def measure_die(work, header, netlist, nominal, corner, vdd, seed, ratio=1.0):
         runs.append(lag)
         return pfd_case(folder / f"pfd{len(runs) - 1}", header, text, lock, lag, vdd)
 
-    pfd = pfd_die(run, lambda side: ratio * currents[1][0 if side == "up" else 1])
+    pfd = pfd_die(run, lambda side: currents[1][0 if side == "up" else 1])
     figures["static_phase_ps"] = pfd["error"] * 1e12
     figures["wide_at_lock"] = int(pfd["wide"])
     scale = pfd["gain"] / currents[1][0 if pfd["side"] == "up" else 1]
-    figures["gain_ratio"] = scale
 
     # Regulator on the nominal ring's stand-ins at the span's ends and the lock point
     cases = [blocks.RegulatorCase(f"reg{index}", point, *fit, ac=True)
@@ -399,11 +395,8 @@ def run_bench(work, header, netlist, corner, vdd, seeds):
     nominal = measure_nominal(work, header, netlist, vdd)
     results, failed = {}, []
     for seed in seeds:
-        # Place each die's first flag case with the median gain ratio of the dies before it
-        ratios = [result["gain_ratio"] for result in results.values()]
-        ratio = float(np.median(ratios)) if ratios else 1.0
         try:
-            results[seed] = measure_die(work, header, netlist, nominal, corner, vdd, seed, ratio)
+            results[seed] = measure_die(work, header, netlist, nominal, corner, vdd, seed)
         except (MismatchError, blocks.BlockError, measure.WaveformError, ParameterError, RuntimeError,
                 ValueError) as error:
             say(f"seed {seed}: failed: {error}")

@@ -250,13 +250,10 @@ def test_failed_seed_fails_the_bench(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(bench_mismatch, "setup", lambda corner=None: ("tt", tmp_path, "", "", 0.7))
     monkeypatch.setattr(bench_mismatch, "measure_nominal", lambda *args: nominal)
 
-    ratios = []
-
-    def die(work, header, netlist, nominal, corner, vdd, seed, ratio):
-        ratios.append(ratio)
+    def die(work, header, netlist, nominal, corner, vdd, seed):
         if seed == 2:
             raise RuntimeError("ngspice failed on pfd.sp")
-        return {**seed_figures(5.0, 0, 15.0), "gain_ratio": 1.0 + seed / 10}
+        return seed_figures(5.0, 0, 15.0)
 
     monkeypatch.setattr(bench_mismatch, "measure_die", die)
     monkeypatch.setattr(bench_mismatch, "say", lambda text: print(f"mismatch: {text}"))
@@ -265,6 +262,5 @@ def test_failed_seed_fails_the_bench(tmp_path, monkeypatch, capsys):
     assert status == 1
     assert "seed 2: ngspice failed" in out.err
     assert "static_phase_ps" not in out.out and "cpu_s = " in out.out
-    assert ratios == [1.0, 1.1, 1.1]
     with capsys.disabled():
         print("failed seed: bench exits 1 without figures")
