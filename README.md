@@ -21,7 +21,7 @@ make setup loop     # install, netlist, run the closed transistor loop at tt and
 make setup test     # install and run the tests
 ```
 
-`make loop` writes `build/loop/lock_tt.png` and prints the loop figures below. It takes about 25 minutes of CPU. `make sim DECK=benches/ring_tune.sp CORNER=ss` runs one block design deck at one corner, `python3 -m riolock.bench_blocks --corner ss` the blocks bench, `make buffer CORNER=ss` the buffer bench, and `make logic` the logic bench.
+`make loop` writes `build/loop/lock_tt.png` and prints the loop figures below. It takes about 25 minutes of CPU. `make sim DECK=benches/ring_tune.sp CORNER=ss` runs one block design deck at one corner, `python3 -m riolock.bench_blocks --corner ss` the blocks bench, `make buffer CORNER=ss` the buffer bench, `make mismatch CORNER=ss` the mismatch bench, and `make logic` the logic bench.
 
 The project needs these tools on the machine: xschem, ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT/asap7`, Icarus Verilog, Python 3.11 with the packages of requirements.txt (cocotb among them), and `signoff`, the project's sign-off command. `signoff run signoff/riolock.toml` judges every row of the specification. Only its last line `SIGNOFF PASS` means signed off. While rows stand in `signoff/pending` it ends with `SIGNOFF OPEN`.
 
@@ -121,7 +121,7 @@ The mismatch bench (`make mismatch CORNER=C`, the `mismatch` bench) reads how th
 - the regulator's .ac at 10 %, vmid and 90 % on the nominal ring's stand-ins
 - the model's linear loop at those points with the die's pump gain, its regulator response fitted at each point and its regulator offsets in the tuning
 
-The static error is the lag of zero net charge, from the charge per lag between the two PFD cases. The side whose pulse moves there sets the pump gain, and the die's DC currents over the span are scaled by that gain over the DC current at lock. The first flag case is placed from the die's DC current at lock times the median ratio of PFD gain to DC current of the dies before it, and a flag case more than 1 ps from its target lag runs again at the corrected lag. The regulator rows are read at 10 and 90 % of the span. The ring keeps its nominal Sv and stand-in, because ten dies of ring runs would triple the bench's CPU. A seed whose run fails fails the bench, and no figure is printed.
+The static error is the lag of zero net charge, from the charge per lag between the two PFD cases. The side whose pulse moves there sets the pump gain, and the die's DC currents over the span are scaled by that gain over the DC current at lock. The first flag case is placed from the die's DC current at lock, and a flag case more than 1 ps from its target lag runs again at the corrected lag. The regulator rows are read at 10 and 90 % of the span. The ring keeps its nominal Sv and stand-in, because ten dies of ring runs would triple the bench's CPU. A seed whose run fails fails the bench, and no figure is printed.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|

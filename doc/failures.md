@@ -181,3 +181,5 @@ Each entry says what failed, why, and how it was fixed. Figures name the bench a
 **Merged pump sweeps cost more CPU.** The first bench ran the pump sweeps of all ten seeds in one DC deck, each seed with renamed copies of its bias and pump. That deck took 53.5 CPU-s at tt, and 28.8 s at a 6 mV step, where one seed alone over the same span at 2 mV takes 1.9 s. Each seed now runs its own sweep.
 
 **PFD runs stopped at ss on six seeds.** At ss the zero-lag PFD case of seeds 1, 4, 5, 7, 8 and 10 read "0 up pulses in one cycle" (seed 1 on the down side), so the bench exited non-zero (`python3 -m riolock.bench_mismatch --corner ss` at 58a5e6b). The deck of `blocks.pfd_pump` starts from an operating point with ref and div high and only q_b_up and q_b_dn held by `.ic`. With the threshold shifts at ss the flip-flop's own operating point is the set state, so up rose 34 ps after the start, before the first source edge, and was still high when the measured cycle began. The fix belongs to `blocks.pfd_pump`, whose rebuilt deck starts with ref and div low and the detector precharged. The bench is left to fail until then.
+
+**Median gain ratio did not save PFD runs.** Placing each die's first flag case with the median ratio of PFD gain to DC current of the dies before it took 21 PFD runs at tt against 23, but 25 at ff against 22, where the ratio spreads from 0.84 to 1.09 over the dies (`python3 -m riolock.bench_mismatch` at a41c862 and 58a5e6b). The bench places the first flag case from the DC current alone again, which also keeps each die independent of the others.
