@@ -134,9 +134,9 @@ The static error is the lag of zero net charge, from the charge per lag between 
 | Least PLL phase margin (deg) | 51.9 | no figure | 49.4 | at least 50 | model with each die's pump and regulator |
 | Pump up and down mismatch over the span, worst (%) | 99.67 | no figure | 117.76 | | schematic with mismatch |
 | vreg - vctrl at the span's ends, worst (mV) | 25.21 | no figure | 32.03 | | schematic with mismatch |
-| CPU time of the bench (s) | 323 | 257 before it stopped | 349 | 480 planned | |
+| CPU time of the bench (s) | 284 to 381 | 216 to 257 before it stopped | 349 | 480 planned | |
 
-These figures come from `python3 -m riolock.bench_mismatch --corner C` at commit 58a5e6b, on a loaded machine. At ss the PFD runs of six seeds stopped at their first cycle, because the deck of `blocks.pfd_pump` lets the detector start in the set state there (doc/failures.md). The pump's single-instance sources (R27) part up and down by up to 118 %, which sets the static error, the wide flags and both bandwidth rows.
+These figures come from `python3 -m riolock.bench_mismatch --corner C` at commit 58a5e6b, and tt and ss gave the same figures again at 911717a. `signoff sim signoff/riolock.toml mismatch --corner tt` at 58a5e6b read the same seven figures. Every run shared the machine with other simulations, which about doubles the CPU time. At ss the PFD runs of six seeds stopped at their first cycle, because the deck of `blocks.pfd_pump` lets the detector start in the set state there (doc/failures.md). The pump's single-instance sources (R27) part up and down by up to 118 %, which sets the static error, the wide flags and both bandwidth rows.
 
 ### Logic
 
