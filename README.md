@@ -121,7 +121,7 @@ The mismatch bench (`make mismatch CORNER=C`, the `mismatch` bench) reads how th
 - the regulator's .ac at 10 %, vmid and 90 % on the nominal ring's stand-ins
 - the model's linear loop at those points with the die's pump gain, its regulator response fitted at each point and its regulator offsets in the tuning
 
-The static error is the lag of zero net charge, from the charge per lag between the two PFD cases. The side whose pulse moves there sets the pump gain, and the die's DC currents over the span are scaled by that gain over the DC current at lock. The first flag case is placed from the die's DC current at lock, and a flag case more than 1 ps from its target lag runs again at the corrected lag. The regulator rows are read at 10 and 90 % of the span. The ring keeps its nominal Sv and stand-in, because ten dies of ring runs would triple the bench's CPU. A seed whose run fails fails the bench, and no figure is printed.
+The static error is the lag of zero net charge, from the charge per lag between the two PFD cases. The side whose pulse moves there sets the pump gain, and the die's DC currents over the span are scaled by that gain over the DC current at lock. The first flag case is placed from the die's DC current at lock, and a flag case more than 1 ps from its target lag runs again at the corrected lag. The regulator rows are read at 10 and 90 % of the span. The ring keeps its nominal Sv and stand-in, because ring runs on every die would add about 300 s of CPU. A seed whose run fails fails the bench, and no figure is printed.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -136,7 +136,7 @@ The static error is the lag of zero net charge, from the charge per lag between 
 | vreg - vctrl at the span's ends, worst (mV) | 25.21 | no figure | 32.03 | | schematic with mismatch |
 | CPU time of the bench (s) | 284 to 381 | 216 to 257 before it stopped | 349 | 480 planned | |
 
-These figures come from `python3 -m riolock.bench_mismatch --corner C` at commit 58a5e6b, and tt and ss gave the same figures again at 911717a. `signoff sim signoff/riolock.toml mismatch --corner tt` at 58a5e6b read the same seven figures. Every run shared the machine with other simulations, which about doubles the CPU time. At ss the PFD runs of six seeds stopped at their first cycle, because the deck of `blocks.pfd_pump` lets the detector start in the set state there (doc/failures.md). The pump's single-instance sources (R27) part up and down by up to 118 %, which sets the static error, the wide flags and both bandwidth rows.
+These figures come from `python3 -m riolock.bench_mismatch --corner C` at commit 58a5e6b, and tt and ss gave the same figures again at 911717a. `signoff sim signoff/riolock.toml mismatch --corner tt` at 58a5e6b read the same seven figures. Every run shared the machine with other simulations, which about doubles the CPU time. At ss the PFD runs of six seeds stopped at their first cycle, because the deck of `blocks.pfd_pump` lets the detector start in the set state there (doc/failures.md). The pump's single-instance sources part up and down by up to 118 %, which sets the static error, the wide flags and both bandwidth rows.
 
 ### Logic
 
