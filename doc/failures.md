@@ -211,3 +211,11 @@ Each figure here comes from the regulator's .ac in `blocks.regulator` on stand-i
 **Window 10 ps short at ff.** With a static master latch, a data edge that fell 10 ps before the clock was lost, because the hold loop still drove the old value when the clock closed it, so a 20 ps lag flagged at ff. The master is now dynamic. It holds only while the clock is high, until ref (div) falls, and the slave then holds the verdict statically.
 
 **Reset delay spread 1.66 from ff to ss.** Two light inverters in place of four brought ss to 45 ps but ff to 27 ps, since wire load set most of the delay. The reset path is now wider (NOR 2 and 4 fins, x reset 2 fins, inverters 2 and 4 fins) and a 19-fin gate load on the first inverter sets most of the delay, which gives 30.5 to 48.5 ps over ff to ss.
+
+## Mismatch bench
+
+**Merged pump sweeps cost more CPU.** The first bench ran the pump sweeps of all ten seeds in one DC deck, each seed with renamed copies of its bias and pump. That deck took 53.5 CPU-s at tt, and 28.8 s at a 6 mV step, where one seed alone over the same span at 2 mV takes 1.9 s. Each seed now runs its own sweep.
+
+**PFD runs stopped at ss on six seeds.** At ss the zero-lag PFD case of seeds 1, 4, 5, 7, 8 and 10 read "0 up pulses in one cycle" (seed 1 on the down side), so the bench exited non-zero (`python3 -m riolock.bench_mismatch --corner ss` at 58a5e6b). The deck of `blocks.pfd_pump` starts from an operating point with ref and div high and only q_b_up and q_b_dn held by `.ic`. With the threshold shifts at ss the flip-flop's own operating point is the set state, so up rose 34 ps after the start, before the first source edge, and was still high when the measured cycle began. The fix belongs to `blocks.pfd_pump`, whose rebuilt deck starts with ref and div low and the detector precharged. The bench is left to fail until then.
+
+**Median gain ratio did not save PFD runs.** Placing each die's first flag case with the median ratio of PFD gain to DC current of the dies before it took 21 PFD runs at tt against 23, but 25 at ff against 22, where the ratio spreads from 0.84 to 1.09 over the dies (`python3 -m riolock.bench_mismatch` at a41c862 and 58a5e6b). The bench places the first flag case from the DC current alone again, which also keeps each die independent of the others.
