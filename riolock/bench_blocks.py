@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from riolock import blocks, measure, sim
+from riolock import blocks, measure, merge, sim
 from riolock.params import ParameterError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -42,7 +42,12 @@ def setup(corner=None):
         header = sim.header(corner)
         netlist = "\n".join(p.read_text() for p in sorted((ROOT / "build" / "spice").glob("*.spice")))
     vdd = float(os.environ.get("SIGNOFF_VDD", sim.corners()[corner]["vdd"]))
-    return corner, work, header, netlist, vdd
+
+    # Every deck here is nominal, so unit transistors in parallel run as one device. The area
+    # counts every drawn instance, so it keeps the netlist as drawn.
+    merged = merge.merge_units(netlist)
+    say(f"netlist: {merged.summary()}")
+    return corner, work, header, merged.text, netlist, vdd
 
 
 def failed(error):
@@ -61,7 +66,10 @@ def main(argv=None):
     parser.add_argument("--corner", help="corner when run outside signoff (default tt)")
     args = parser.parse_args(argv)
 
-    corner, work, header, netlist, vdd = setup(args.corner)
+    try:
+        corner, work, header, netlist, drawn, vdd = setup(args.corner)
+    except ValueError as error:
+        return failed(error)
     say(f"corner {corner}, vdd {vdd} V, folder {work}")
     try:
         result = blocks.measure_blocks(work, header, netlist, vdd, say)
@@ -126,7 +134,7 @@ def main(argv=None):
         from riolock import area, spur
         found = spur.reference_spur(work / "spur", header, netlist, **spur.lock_inputs(result, params),
                                     vdd=vdd, say=say)
-        counted = area.active_area(netlist, say=say)
+        counted = area.active_area(drawn, say=say)
     except LATE_ERRORS as error:
         return failed(error)
     report_cpu(first)

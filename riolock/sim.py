@@ -70,9 +70,15 @@ def kit_cells(names=KIT_CELLS):
     return "\n".join(out) + "\n"
 
 
-def cell_library():
-    """Every netlisted leaf cell, the SPICE blocks above them and the kit cells."""
+def cell_library(merged=False):
+    """Every netlisted leaf cell, the SPICE blocks above them and the kit cells, with unit
+    transistors in parallel merged if asked."""
     parts = [p.read_text() for p in sorted((ROOT / "build" / "spice").glob("*.spice"))]
+    if merged:
+        from riolock.merge import merge_units
+        found = merge_units("\n".join(parts))
+        print(f"sim: {found.summary()}", flush=True)
+        parts = [found.text]
     parts += [p.read_text() for p in sorted((ROOT / "spice").glob("*.sp"))]
     parts.append(kit_cells())
     return "\n".join(parts)
@@ -117,12 +123,17 @@ def main(argv=None):
     parser.add_argument("deck")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--param", action="append", default=[], help="name=value")
+    parser.add_argument("--merged", action="store_true", help="merge unit transistors in parallel")
     args = parser.parse_args(argv)
 
     deck = Path(args.deck).resolve()
     overrides = dict(p.split("=", 1) for p in args.param)
-    folder = ROOT / "build" / "run" / f"{deck.stem}_{args.corner}"
-    prepare(folder, header(args.corner, overrides), cell_library())
+    folder = ROOT / "build" / "run" / f"{deck.stem}_{args.corner}{'_merged' if args.merged else ''}"
+    try:
+        prepare(folder, header(args.corner, overrides), cell_library(args.merged))
+    except ValueError as error:
+        print(f"sim: error: {error}", file=sys.stderr)
+        return 1
     shutil.copy(deck, folder / deck.name)
     print(f"sim: {deck.name} at {args.corner} in {folder}", flush=True)
     try:
@@ -130,6 +141,7 @@ def main(argv=None):
     except RuntimeError as error:
         print(f"sim: {error}", file=sys.stderr)
         return 1
+    print(f"sim: cpu_s = {child_cpu():.2f}")
     for line in text.splitlines():
         if "=" in line or line.startswith("RES"):
             print(line)
