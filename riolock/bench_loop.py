@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from riolock import blocks, measure, model, sim
+from riolock import blocks, measure, merge, model, sim
 from riolock.params import ParameterError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -94,6 +94,11 @@ class Setup:
             self.work = Path(folder) if folder else ROOT / "build" / "loop" / self.corner
             header = sim.header(self.corner)
             cells = "\n".join(p.read_text() for p in sorted((ROOT / "build" / "spice").glob("*.spice")))
+
+        # Every deck here is nominal, so unit transistors in parallel run as one device
+        merged = merge.merge_units(cells)
+        say(f"netlist: {merged.summary()}")
+        cells = merged.text
         above = "\n".join((ROOT / "spice" / name).read_text() for name in ("divider.sp", "riolock.sp"))
         self.header = header
         self.netlist = cells
@@ -888,7 +893,11 @@ def main(argv=None):
             print(f"loop: error: {error}", file=sys.stderr)
             return 1
 
-    setup = Setup(args.corner, args.step, args.folder)
+    try:
+        setup = Setup(args.corner, args.step, args.folder)
+    except (BenchError, ValueError) as error:
+        print(f"loop: error: {error}", file=sys.stderr)
+        return 1
     say(f"corner {setup.corner}, vdd {setup.vdd} V, step {args.step:g} ps, folder {setup.work}")
     start = sim.cpu_seconds()
     try:
