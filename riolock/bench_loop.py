@@ -6,6 +6,7 @@ import os
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -20,6 +21,10 @@ LOCK_N = 8
 PHASE_STEP = 200e-12
 FREQ_STEP = 0.005
 EDGE = 20e-12
+
+# step decks, run at once from the same settled state
+STEPS = ("phase", "freq")
+SIZES = {"phase": PHASE_STEP, "freq": FREQ_STEP}
 
 # loop deck step, from doc/step_size_loop.md
 STEP_PS = 3
@@ -114,8 +119,8 @@ class Setup:
         levels.update({f"band{bit}": band >> bit & 1 for bit in range(3)})
         return "\n".join(f"v{name} {name} 0 {self.vdd * value:.4f}" for name, value in levels.items())
 
-    def tran(self, stop, start=0.0):
-        step = f"{self.step * 1e12:g}p"
+    def tran(self, stop, start=0.0, step=None):
+        step = f"{(step or self.step) * 1e12:g}p"
         return f".tran {step} {stop * 1e9:.4f}n {start * 1e9:.4f}n {step}"
 
 
@@ -180,36 +185,35 @@ def closed_loop_top(text):
 
 
 def run_stepped(setup, deck, text):
-    """Run a deck at the bench's step, and again at half the step each time the kit stops it
-    with "timestep too small", down to 1 ps.
+    """Run a deck, text(step), at the bench's step, and again at half the step each time the kit
+    stops it with "timestep too small", down to 1 ps. Returns the step that ran.
 
-    At ss the open-loop deck's operating point does not converge with rshunt on every node,
-    though it does without, so a deck whose first time point fails runs again without rshunt.
+    Each deck halves its own step, so decks can run at once. At ss the open-loop deck's
+    operating point does not converge with rshunt on every node, though it does without, so a
+    deck whose first time point fails runs again without rshunt.
     """
-    keep = setup.step
-    try:
-        while True:
-            body = text()
-            deck.write_text(body if setup.shunt else body.replace(" rshunt=1e9", ""))
-            try:
-                return sim.run_ngspice(deck.name, setup.work)
-            except RuntimeError as error:
-                message = str(error).lower()
-                if "initial timepoint" in message and setup.shunt:
-                    setup.shunt = False
-                    say(f"{deck.stem}: no operating point, running it and every later deck without rshunt")
-                    continue
-                if "timestep too small" not in message or setup.step <= 1e-12:
-                    raise
-                setup.step = max(setup.step / 2, 1e-12)
-                say(f"{deck.stem}: timestep too small, running again at {setup.step * 1e12:g} ps")
-    finally:
-        setup.step = keep
+    step = setup.step
+    while True:
+        body = text(step)
+        deck.write_text(body if setup.shunt else body.replace(" rshunt=1e9", ""))
+        try:
+            sim.run_ngspice(deck.name, setup.work)
+            return step
+        except RuntimeError as error:
+            message = str(error).lower()
+            if "initial timepoint" in message and setup.shunt:
+                setup.shunt = False
+                say(f"{deck.stem}: no operating point, running it and every later deck without rshunt")
+                continue
+            if "timestep too small" not in message or step <= 1e-12:
+                raise
+            step = max(step / 2, 1e-12)
+            say(f"{deck.stem}: timestep too small, running again at {step * 1e12:g} ps")
 
 
 # Band search and preset
 
-def tune_deck(setup, band, points, stop):
+def tune_deck(setup, band, points, stop, step=None):
     """Regulated ring and shifter with vctrl from a source; 5 fF stands for the divider and buffer."""
     runs = "\n".join(
         f"alterparam vc={vc:.5f}\nreset\nrun\nwrdata tune_{band}_{index}.txt v(clk_vco)"
@@ -230,7 +234,7 @@ cload clk_vco 0 5f
 .ic v(xring.n1)=0
 {OPTIONS}
 .save v(clk_vco)
-{setup.tran(stop)}
+{setup.tran(stop, step=step)}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -243,7 +247,7 @@ set wr_vecnames
 def tune_run(setup, band, points, stop=TUNE_NS * 1e-9):
     """Frequency at each vctrl point, over the second half of the run."""
     deck = setup.work / f"tune_{band}.sp"
-    run_stepped(setup, deck, lambda: tune_deck(setup, band, points, stop))
+    run_stepped(setup, deck, lambda step: tune_deck(setup, band, points, stop, step))
     curve = {}
     for index, vc in enumerate(points):
         wave = measure.read_wrdata(setup.work / f"tune_{band}_{index}.txt", ["v(clk_vco)"])
@@ -285,7 +289,7 @@ def preset(params):
 
 # Settled open loop
 
-def vco_deck(setup, band, vctrl, stop, start):
+def vco_deck(setup, band, vctrl, stop, start, step=None):
     """The ring's side of the IP at a fixed vctrl."""
     return f"""* riolock open loop at a fixed vctrl
 .include header.spice
@@ -298,7 +302,7 @@ xtop enable band0 band1 band2 swallow0 swallow1 clk_out clk_div vctrl vdd vdd_au
 cload clk_out 0 20f
 .ic v(xtop.xring.n1)=0
 {OPTIONS}
-{setup.tran(stop, start)}
+{setup.tran(stop, start, step)}
 .control
 run
 write vco.raw
@@ -357,7 +361,7 @@ def settle_open_loop(setup, band, vctrl, sv):
     stop = VCO_NS * 1e-9
     start = stop - VCO_WINDOW_NS * 1e-9
     deck = setup.work / "vco.sp"
-    run_stepped(setup, deck, lambda: vco_deck(setup, band, vctrl, stop, start))
+    run_stepped(setup, deck, lambda step: vco_deck(setup, band, vctrl, stop, start, step))
     wave = read_raw(setup.work / "vco.raw")
     span = wave["time"]
     half = setup.vdd / 2
@@ -478,7 +482,7 @@ def reference_source(rises):
     return f"vsource ref_src 0 pwl(\n{body}\n+ )"
 
 
-def loop_deck(setup, band, state, rises, stop, name):
+def loop_deck(setup, band, state, rises, stop, name, step=None):
     """Whole transistor loop, started from the settled open-loop state."""
     values = dict(state)
     values["xtop.xpfd.q_b_up"] = setup.vdd
@@ -501,7 +505,7 @@ xtop ref_in enable hold band0 band1 band2 swallow0 swallow1 clk_div wide vdd 0 r
 {ic}
 {OPTIONS}
 .save {" ".join(SIGNALS)}
-{setup.tran(stop)}
+{setup.tran(stop, step=step)}
 .control
 run
 set wr_singlescale
@@ -512,15 +516,35 @@ wrdata {name}.txt {" ".join(SIGNALS)}
 """
 
 
-def run_loop(setup, band, state, rises, stop, name):
-    deck = setup.work / f"{name}.sp"
+def run_loops(setup, band, state, runs):
+    """Run loop decks at once, one ngspice each, from the same state.
+
+    runs holds (rises, stop, name) for each deck. Returns each deck's waves and step, and the
+    CPU of them all, which is counted once every deck has finished.
+    """
     start = sim.child_cpu()
     clock = time.time()
-    run_stepped(setup, deck, lambda: loop_deck(setup, band, state, rises, stop, name))
+
+    def one(rises, stop, name):
+        began = time.time()
+        step = run_stepped(setup, setup.work / f"{name}.sp",
+                           lambda step: loop_deck(setup, band, state, rises, stop, name, step))
+        say(f"{name}: {stop * 1e9:.1f} ns at {step * 1e12:g} ps in {time.time() - began:.0f} s wall")
+        return step
+
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        started = [pool.submit(one, *run) for run in runs]
+        steps = [job.result() for job in started]
     cpu = sim.child_cpu() - start
-    say(f"{name}: {stop * 1e9:.1f} ns took {cpu:.0f} s of CPU ({time.time() - clock:.0f} s wall)")
-    wave = measure.read_wrdata(setup.work / f"{name}.txt", SIGNALS)
-    return wave, cpu
+    names = ", ".join(name for _, _, name in runs)
+    say(f"{names}: {cpu:.0f} s of CPU in all ({time.time() - clock:.0f} s wall)")
+    waves = [measure.read_wrdata(setup.work / f"{name}.txt", SIGNALS) for _, _, name in runs]
+    return waves, steps, cpu
+
+
+def run_loop(setup, band, state, rises, stop, name):
+    waves, _, cpu = run_loops(setup, band, state, [(rises, stop, name)])
+    return waves[0], cpu
 
 
 def align(setup, band, state, first, target):
@@ -665,25 +689,31 @@ def model_step(params, band, kind, size, cycles, tran_times=None, tran_errors=No
 
 # Lock plot
 
-def plot(path, corner, wave, times, errors, model_runs):
+def plot(path, corner, decks):
+    """Phase error, vctrl and vreg of each step deck, side by side.
+
+    decks holds (title, wave, times, errors, model run) for each deck, the model run as
+    (start, offset, times, errors).
+    """
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
-    top.plot(times * 1e9, errors * 1e12, ".", markersize=3, label="transistor")
-    for index, (start, offset, model_times, model_errors) in enumerate(model_runs):
+    figure, axes = plt.subplots(2, len(decks), figsize=(4.8 * len(decks), 4.8), sharex="col", squeeze=False)
+    for column, (title, wave, times, errors, (start, offset, model_times, model_errors)) in enumerate(decks):
+        top, bottom = axes[0][column], axes[1][column]
+        top.plot(times * 1e9, errors * 1e12, ".", markersize=3, label="transistor")
         top.plot((start + model_times) * 1e9, (model_errors + offset) * 1e12, "-", linewidth=0.8,
-                 color="tab:orange", label="model" if index == 0 else None)
-    top.axhline(0, color="gray", linewidth=0.5)
-    top.set_ylabel("phase error (ps)")
-    top.set_title(f"riolock loop, {corner}, N = {LOCK_N}: phase step, then frequency step")
-    top.legend(fontsize=8)
-    bottom.plot(wave["time"] * 1e9, wave["v(xtop.vctrl)"] * 1e3, label="vctrl", linewidth=0.6)
-    bottom.plot(wave["time"] * 1e9, wave["v(xtop.vreg)"] * 1e3, label="vreg", linewidth=0.6)
-    bottom.set_xlabel("time (ns)")
-    bottom.set_ylabel("mV")
-    bottom.legend(fontsize=8)
+                 color="tab:orange", label="model")
+        top.axhline(0, color="gray", linewidth=0.5)
+        top.set_ylabel("phase error (ps)")
+        top.set_title(f"riolock loop, {corner}, N = {LOCK_N}: {title}", fontsize=9)
+        top.legend(fontsize=8)
+        bottom.plot(wave["time"] * 1e9, wave["v(xtop.vctrl)"] * 1e3, label="vctrl", linewidth=0.6)
+        bottom.plot(wave["time"] * 1e9, wave["v(xtop.vreg)"] * 1e3, label="vreg", linewidth=0.6)
+        bottom.set_xlabel("time (ns)")
+        bottom.set_ylabel("mV")
+        bottom.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=72)
     plt.close(figure)
@@ -691,6 +721,17 @@ def plot(path, corner, wave, times, errors, model_runs):
 
 def cycle_average(wave, name, start, stop):
     return measure.average(wave["time"], wave[name], start, stop)
+
+
+def phase_track(setup, wave, rises):
+    """Reference edges at the PFD, phase error at each, output edges and the path delay."""
+    half = setup.vdd / 2
+    ref = measure.edges(wave["time"], wave["v(xtop.ref)"], half)
+    div = measure.edges(wave["time"], wave["v(clk_div)"], half)
+    out = measure.edges(wave["time"], wave["v(xtop.clk_vco)"], half)
+    ref, delay = match_edges(rises, ref)
+    times, errors = measure.phase_errors(ref, div)
+    return ref, times, errors, out, delay
 
 
 # Whole bench
@@ -701,72 +742,73 @@ def lock(setup, plot_paths):
     start_vctrl, sv = preset(params)
     tau = slowest_tau(params, MODEL_BAND, start_vctrl)
     # The loop starts from the settled open-loop state, so the first segment only has to show
-    # two windows of settled error before the phase step. One is too short at ff, where the
-    # open-loop deck runs at a finer step than the loop deck.
-    counts = [START_CYCLES, planned_cycles(params, MODEL_BAND, "phase", PHASE_STEP, tau),
-              planned_cycles(params, MODEL_BAND, "freq", FREQ_STEP, tau)]
+    # two windows of settled error before the step. One is too short at ff, where the open-loop
+    # deck runs at a finer step than the loop deck.
+    counts = {"start": START_CYCLES,
+              "phase": planned_cycles(params, MODEL_BAND, "phase", PHASE_STEP, tau),
+              "freq": planned_cycles(params, MODEL_BAND, "freq", FREQ_STEP, tau)}
     say(f"slowest closed-loop pole {tau * 1e9:.1f} ns (model); segments of "
-        + ", ".join(f"{count} cycles" for count in counts))
+        + ", ".join(f"{count} cycles" for count in counts.values()))
     vctrl, state, next_edge, open_figures = settle_open_loop(setup, band, start_vctrl, sv)
     monitor_power, monitor_current = monitor_point(setup, vctrl)
 
-    # Reference edges: settled lock, phase step, frequency step
+    # Reference edges of each deck: settled lock, then its own step
     offset = pfd_offset(block_figures)
     say(f"static phase error {offset * 1e12:.2f} ps from the PFD run, "
         f"{float(model.static_offset(params, vctrl)) * 1e12:.2f} ps in the model")
     first = align(setup, band, state, next_edge - offset - REF_DELAY, offset)
     new_period = TREF / (1 + FREQ_STEP)
-    rises = reference_edges(first, [(counts[0], 0.0, TREF), (counts[1], PHASE_STEP, TREF),
-                                    (counts[2], 0.0, new_period)])
-    stop = rises[-1] + TREF / 2
-    bounds = np.cumsum([0] + counts)
-    say(f"transistor loop: {stop * 1e9:.1f} ns, phase step at edge {bounds[1]}, "
-        f"frequency step of {FREQ_STEP * 100:g} % at edge {bounds[2]}")
-    wave, loop_cpu = run_loop(setup, band, state, rises, stop, "loop")
+    steps = {"phase": (PHASE_STEP, TREF), "freq": (0.0, new_period)}
+    plans = {name: reference_edges(first, [(counts["start"], 0.0, TREF), (counts[name], *steps[name])])
+             for name in STEPS}
+    say(f"transistor loop: two decks at once from the same state, a phase step of "
+        f"{PHASE_STEP * 1e12:g} ps and a frequency step of {FREQ_STEP * 100:g} % at edge {counts['start']}, "
+        + ", ".join(f"{(plans[name][-1] + TREF / 2) * 1e9:.1f} ns" for name in STEPS))
+    waves, deck_steps, loop_cpu = run_loops(
+        setup, band, state, [(plans[name], plans[name][-1] + TREF / 2, f"loop_{name}") for name in STEPS])
+    waves = dict(zip(STEPS, waves))
 
-    # Phase error at each reference edge
-    half = setup.vdd / 2
-    ref = measure.edges(wave["time"], wave["v(xtop.ref)"], half)
-    div = measure.edges(wave["time"], wave["v(clk_div)"], half)
-    out = measure.edges(wave["time"], wave["v(xtop.clk_vco)"], half)
-    ref, delay = match_edges(rises, ref)
-    times, errors = measure.phase_errors(ref, div)
-    segments = [slice(bounds[index], bounds[index + 1]) for index in range(3)]
-    names = ("start", "phase", "freq")
-    checks = {name: settled(errors[part]) for name, part in zip(names, segments)}
-    for name in names:
-        check = checks[name]
-        say(f"{name} segment: last {WINDOW_CYCLES} errors within {check['spread'] * 1e12:.2f} ps "
-            f"of {check['mean'] * 1e12:.2f} ps, drift {check['drift'] * 1e12:.2f} ps: "
-            + ("settled" if check["ok"] else "NOT settled"))
+    # Phase error at each reference edge, and the settling of each segment
+    tracks = {name: phase_track(setup, waves[name], plans[name]) for name in STEPS}
+    before = slice(0, counts["start"])
+    after = slice(counts["start"], counts["start"] + counts["phase"])
+    checks = {}
+    for name in STEPS:
+        errors = tracks[name][2]
+        part = slice(counts["start"], counts["start"] + counts[name])
+        for segment, cut in ((f"{name}_start", before), (name, part)):
+            check = checks[segment] = settled(errors[cut])
+            say(f"{segment} segment: last {WINDOW_CYCLES} errors within {check['spread'] * 1e12:.2f} ps "
+                f"of {check['mean'] * 1e12:.2f} ps, drift {check['drift'] * 1e12:.2f} ps: "
+                + ("settled" if check["ok"] else "NOT settled"))
 
-    # Step responses against the model, each from the settled error of the window before it.
-    # The frequency step starts on what is left of the phase step's tail, so the model's phase
-    # response, run on through both segments and taken from the same window, is added to it.
-    model_runs = []
+    # Step responses against the model, each from the settled error of the window before it
     figures = {}
-    tail = None
-    for name, part, kind, size, previous in (("phase", segments[1], "phase", PHASE_STEP, "start"),
-                                             ("freq", segments[2], "freq", FREQ_STEP, "phase")):
+    model_runs = {}
+    for name in STEPS:
+        ref, _, errors, _, _ = tracks[name]
+        part = slice(counts["start"], counts["start"] + counts[name])
         last = ref[part.start - 1]
-        before = checks[previous]["mean"]
-        tran = errors[part] - before
-        model_times, model_errors, error = model_step(params, MODEL_BAND, kind, size, part.stop - part.start,
-                                                      ref[part] - last, tran, tail)
-        if kind == "phase":
-            whole = model_step(params, MODEL_BAND, kind, size, counts[1] + counts[2])[1]
-            tail = whole[counts[1]:] - whole[counts[1] - WINDOW_CYCLES:counts[1]].mean()
-        model_runs.append((last, before, model_times, model_errors))
+        settled_before = checks[f"{name}_start"]["mean"]
+        model_times, model_errors, error = model_step(params, MODEL_BAND, name, SIZES[name],
+                                                      counts[name], ref[part] - last, errors[part] - settled_before)
+        model_runs[name] = (last, settled_before, model_times, model_errors)
         figures[f"{name}_step_err_pct"] = error
         settle = settling_time(ref[part], errors[part], checks[name]["mean"])
         figures[f"{name}_settle_ns"] = None if settle is None else (settle - last) * 1e9
 
-    # Lock figures over the last cycles, after the frequency step
-    window = slice(bounds[3] - WINDOW_CYCLES, bounds[3])
+    # Lock figures over the last cycles of the frequency deck, which has settled at 402 MHz
+    ref, _, errors, out, _ = tracks["freq"]
+    window = slice(counts["start"] + counts["freq"] - WINDOW_CYCLES, counts["start"] + counts["freq"])
     phase = float(np.mean(np.abs(errors[window])))
     frequency = measure.frequency(out, ref[window][0], ref[window][-1])
     ppm = measure.freq_error_ppm(frequency, LOCK_N / new_period)
-    before_step = slice(bounds[1] - WINDOW_CYCLES, bounds[1])
+    final_vctrl = cycle_average(waves["freq"], "v(xtop.vctrl)", ref[window][0], ref[window][-1])
+
+    # Power over the last cycles before the phase step
+    wave = waves["phase"]
+    ref, _, errors, _, delay = tracks["phase"]
+    before_step = slice(counts["start"] - WINDOW_CYCLES, counts["start"])
     loop_power = measure.supply_power(wave["time"], wave["v(vdd)"], wave["i(vdd)"],
                                       ref[before_step][0], ref[before_step][-1])
     power = loop_power + open_figures["buffer_power"] + monitor_power
@@ -774,32 +816,35 @@ def lock(setup, plot_paths):
     # vctrl over the first cycle of the run and the first after the phase step
     start_shift = cycle_average(wave, "v(xtop.vctrl)", ref[0], ref[1]) - vctrl
     settled_vctrl = cycle_average(wave, "v(xtop.vctrl)", ref[before_step][0], ref[before_step][-1])
-    step_shift = cycle_average(wave, "v(xtop.vctrl)", ref[bounds[1]], ref[bounds[1] + 1]) - settled_vctrl
+    step_shift = cycle_average(wave, "v(xtop.vctrl)", ref[after.start], ref[after.start + 1]) - settled_vctrl
 
+    titles = {"phase": f"{PHASE_STEP * 1e12:g} ps phase step", "freq": f"{FREQ_STEP * 100:g} % frequency step"}
+    decks = [(titles[name], waves[name], *tracks[name][1:3], model_runs[name]) for name in STEPS]
     for path in plot_paths:
-        plot(path, setup.corner, wave, times, errors, model_runs)
+        plot(path, setup.corner, decks)
 
-    say(f"run: transistor loop deck at {setup.corner}, {setup.step * 1e12:g} ps step, band {band}, "
-        f"N = {LOCK_N}; model step responses beside it")
+    say(f"run: transistor loop decks at {setup.corner}, "
+        + ", ".join(f"{name} at {step * 1e12:g} ps" for name, step in zip(STEPS, deck_steps))
+        + f", band {band}, N = {LOCK_N}; model step responses beside them")
     print(f"lock_band = {band}")
     print(f"preset_vctrl_v = {start_vctrl:.4f}")
     print(f"start_vctrl_v = {vctrl:.5f}")
     print(f"ring_sv_per_v = {sv:.3f}")
     print(f"open_loop_drift_ppm = {open_figures['vco_drift_ppm']:.0f}")
     print(f"tau_ns = {tau * 1e9:.2f}")
-    for name, count in zip(names, counts):
+    for name, count in counts.items():
         print(f"{name}_segment_ns = {count * TREF * 1e9:.1f}")
     print(f"ref_delay_ps = {delay * 1e12:.1f}")
-    print(f"static_phase_ps = {checks['start']['mean'] * 1e12:.2f}")
-    print(f"start_spread_ps = {np.abs(errors[segments[0]] - checks['start']['mean']).max() * 1e12:.2f}")
+    print(f"static_phase_ps = {checks['phase_start']['mean'] * 1e12:.2f}")
+    print(f"start_spread_ps = {np.abs(errors[before] - checks['phase_start']['mean']).max() * 1e12:.2f}")
     print(f"start_vctrl_shift_mv = {start_shift * 1e3:.3f}")
     print(f"step_vctrl_shift_mv = {step_shift * 1e3:.3f}")
-    for name in ("phase", "freq"):
+    for name in STEPS:
         if figures[f"{name}_settle_ns"] is not None:
             print(f"{name}_settle_ns = {figures[f'{name}_settle_ns']:.1f}")
         if figures[f"{name}_step_err_pct"] is not None:
             print(f"{name}_step_err_pct = {figures[f'{name}_step_err_pct']:.2f}")
-    print(f"final_vctrl_v = {cycle_average(wave, 'v(xtop.vctrl)', ref[window][0], ref[window][-1]):.5f}")
+    print(f"final_vctrl_v = {final_vctrl:.5f}")
     print(f"phase_error_ps = {phase * 1e12:.2f}")
     print(f"freq_error_ppm = {abs(ppm):.1f}")
     print(f"loop_power_mw = {loop_power * 1e3:.3f}")
@@ -809,8 +854,8 @@ def lock(setup, plot_paths):
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"loop_cpu_s = {loop_cpu:.0f}")
 
-    failed = [name for name in names if not checks[name]["ok"]]
-    failed += [f"{name} agreement" for name in ("phase", "freq") if figures[f"{name}_step_err_pct"] is None]
+    failed = [name for name, check in checks.items() if not check["ok"]]
+    failed += [f"{name} agreement" for name in STEPS if figures[f"{name}_step_err_pct"] is None]
     if failed:
         print(f"loop: error: not settled or not compared: {', '.join(failed)}", file=sys.stderr)
         return 1

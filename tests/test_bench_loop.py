@@ -313,3 +313,83 @@ def test_pfd_offset_balances_the_charge_at_zero_lag():
     with pytest.raises(BenchError, match="gain"):
         pfd_offset(figures)
     print("static offset: net dn charge needs a lagging divider, net up charge a leading one")
+
+
+# Whole bench on synthetic decks
+
+def lock_params():
+    """Eight bands 10 % apart with ln f linear in v; band 0 runs 3.2 GHz at 0.44 V."""
+    from riolock.params import Params
+    volts = [0.30, 0.35, 0.40, 0.45, 0.50]
+    table = [[3.2e9 * 1.1 ** (band - 3) * np.exp(7.0 * (v - 0.40)) for v in volts] for band in range(8)]
+    return Params(fref=400e6, vmid=0.40, vlow=0.32, vhigh=0.48, span_low=0.32, span_high=0.48,
+                  tune_vctrl=volts, tune_freq=table, hreg_zeros=[], hreg_poles=[],
+                  icp_vctrl=[0.30, 0.50], icp_up=[40e-6, 40e-6], icp_dn=[40e-6, 40e-6],
+                  r_ohm=1e3, c1_f=32e-12, c2_f=320e-15).check()
+
+
+def square(edges, period, vdd, count=1):
+    """Corner points of a clock with count rising edges a period after each given edge."""
+    points = []
+    edges = np.append(edges, edges[-1] + period)
+    for start, stop in zip(edges[:-1], edges[1:]):
+        for index in range(count):
+            rise = start + (stop - start) * index / count
+            width = (stop - start) / count / 2
+            points += [(rise - 1e-12, 0.0), (rise + 1e-12, vdd), (rise + width - 1e-12, vdd),
+                       (rise + width + 1e-12, 0.0)]
+    return np.array(points).T
+
+
+def synthetic_wave(rises, errors, vdd, delay=15e-12):
+    """Waves of a loop deck whose divider lags each reference edge by its error."""
+    ref = rises + delay
+    div = ref + errors
+    period = float(np.diff(rises).mean())
+    shapes = {"v(xtop.ref)": square(ref, period, vdd), "v(clk_div)": square(div, period, vdd),
+              "v(xtop.clk_vco)": square(div, period, vdd, count=bench_loop.LOCK_N)}
+    time = np.unique(np.concatenate([[0.0, rises[-1] + 2 * period]] + [shape[0] for shape in shapes.values()]))
+    wave = {"time": time, "v(vdd)": np.full(time.size, vdd), "i(vdd)": np.full(time.size, -1e-3),
+            "v(xtop.vctrl)": np.full(time.size, 0.44), "v(xtop.vreg)": np.full(time.size, 0.44)}
+    wave.update({name: np.interp(time, *shape) for name, shape in shapes.items()})
+    return wave
+
+
+def test_lock_reads_each_step_from_its_own_deck(tmp_path, monkeypatch, capsys):
+    params = lock_params()
+    offset = 10e-12
+    figures = {"pfd_charge_fc": -0.4, "pfd_gain_up_ua": 40.0, "pfd_gain_dn_ua": 40.0}
+    monkeypatch.setattr(bench_loop, "search", lambda setup: 3)
+    monkeypatch.setattr(bench_loop, "model_params", lambda setup, band: (params, figures))
+    monkeypatch.setattr(bench_loop, "settle_open_loop", lambda setup, band, vctrl, sv:
+                        (vctrl, {}, 20e-9, {"vco_drift_ppm": 1.0, "buffer_power": 50e-6}))
+    monkeypatch.setattr(bench_loop, "monitor_point", lambda setup, vctrl: (10e-6, 0.4e-9))
+    monkeypatch.setattr(bench_loop, "align", lambda setup, band, state, first, target: first)
+    seen = []
+
+    def run_loops(setup, band, state, runs):
+        waves = []
+        for rises, stop, name in runs:
+            kind = name.split("_")[1]
+            seen.append((kind, len(rises), stop))
+            count = len(rises) - bench_loop.START_CYCLES
+            _, response, _ = bench_loop.model_step(params, bench_loop.MODEL_BAND, kind, bench_loop.SIZES[kind], count)
+            errors = offset + np.concatenate([np.zeros(bench_loop.START_CYCLES), response])
+            waves.append(synthetic_wave(rises, errors, setup.vdd))
+        return waves, [3e-12] * len(runs), 100.0
+
+    monkeypatch.setattr(bench_loop, "run_loops", run_loops)
+    setup = type("Setup", (), {"corner": "tt", "vdd": 0.7, "work": tmp_path, "step": 3e-12})()
+    assert bench_loop.lock(setup, [tmp_path / "lock.png"]) == 0
+    out = capsys.readouterr().out
+    values = dict(line.split(" = ") for line in out.splitlines() if " = " in line and ":" not in line)
+
+    # each deck holds the settled start and its own step
+    assert [kind for kind, _, _ in seen] == ["phase", "freq"]
+    assert float(values["phase_step_err_pct"]) < 1.0
+    assert float(values["freq_step_err_pct"]) < 1.0
+    assert float(values["phase_error_ps"]) == pytest.approx(offset * 1e12, abs=0.5)
+    assert float(values["freq_error_ppm"]) < 100
+    assert float(values["loop_power_mw"]) == pytest.approx(0.7, rel=1e-3)
+    assert float(values["loop_cpu_s"]) == 100
+    assert (tmp_path / "lock.png").is_file()
