@@ -31,7 +31,7 @@ Each table below names the run that made its figures. The source column says whe
 
 ### Blocks bench
 
-`python3 -m riolock.bench_blocks` (the `blocks` bench) measures every block at its corner and fits the model from those figures alone. The figures below come from `signoff sim signoff/riolock.toml blocks` at commit abfa985, three corners at once, apart from the jitter, spur and area rows, which come from `signoff sim signoff/riolock.toml blocks buffer --at c_wire=1.5e-16` at commit 236c180 (the stated wire load), where every earlier row gave the same figure. The control span is the range of vctrl over which each pump current stays within 10 % of its own law and vreg within 20 mV of vctrl.
+`python3 -m riolock.bench_blocks` (the `blocks` bench) measures every block at its corner and fits the model from those figures alone. The figures below come from `signoff sim signoff/riolock.toml blocks` at commit abfa985, three corners at once, apart from the jitter, spur and area rows, which come from `signoff sim signoff/riolock.toml blocks buffer --at c_wire=1.5e-16` at commit 236c180 (the stated wire load), where every earlier row gave the same figure. The control span is the range of vctrl over which each pump current stays within 10 % of its own law and vreg within 20 mV of vctrl. Every deck of the bench runs on a netlist whose unit transistors in parallel are merged into one device each, while the area is counted on the netlist as drawn (doc/merged_units.md).
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -75,7 +75,7 @@ The tuning curves are drawn by `python3 -m riolock.plots` from the parameters th
 
 The loop bench (`python3 -m riolock.bench_loop`, the `loop` bench) runs the loop on transistors in ngspice with the model beside it. It finds the band as the sequencer does, by a binary search of frequency at vmid, and fits the model to its own block runs of that band at the corner (pump, filter, tuning through the regulator, regulator .ac and fall rate, PFD). The model then presets vctrl for 3.2 GHz (N = 8). An open-loop run of the ring's side of the IP (bias, regulator, ring, level shifter, divider and output buffer) runs 60 ns at the preset, and its settled frequency corrects vctrl. Every node voltage of that run, taken 1 ns before a divider edge, starts the closed loop, so the loop begins settled in lock. A probe run of two reference cycles reads the first phase error, and the reference moves so that the loop starts at the static error that the PFD run gives.
 
-The loop deck holds the loop's own blocks: the reference buffer, bias, PFD, pump, filter, regulator, ring, level shifter and divider, with the output buffer's input gates and bias diode as loads. The output buffer and the monitor sit outside the loop and cost a third of the deck's CPU, so the buffer's power is read in the open-loop run on a supply of its own and the monitor's from an operating point at the lock vctrl. The reference is a PWL source with 20 ps edges through a kit inverter. It holds the lock point for 16 cycles, arrives 200 ps late from the next edge on, and later runs 0.5 % fast (402 MHz). Each step segment lasts at least five time constants of the slowest closed-loop pole that the model gives, and a segment has settled when its last 8 phase errors lie within 2 ps of their mean and the mean of the last 4 moves by less than 0.5 ps. A segment that has not settled makes the bench exit non-zero. Each step is compared from the settled window before it, as the largest of the greatest difference as a share of the step, the overshoot error and the first zero-crossing error, edge by edge. The lock rows are read over the last 8 reference cycles, and the power over the 8 cycles before the phase step. The loop deck runs at 3 ps (doc/step_size_loop.md), and a deck that ngspice stops with "timestep too small" runs again at half the step.
+The loop deck holds the loop's own blocks: the reference buffer, bias, PFD, pump, filter, regulator, ring, level shifter and divider, with the output buffer's input gates and bias diode as loads. The output buffer and the monitor sit outside the loop and cost a third of the deck's CPU, so the buffer's power is read in the open-loop run on a supply of its own and the monitor's from an operating point at the lock vctrl. The reference is a PWL source with 20 ps edges through a kit inverter. The two steps run as two loop decks at once, two ngspice processes started together from the same settled state, so the bench's wall time no longer carries the frequency step after the phase step. In both decks the reference holds the lock point for 16 cycles. From the next edge on it arrives 200 ps late in the phase deck and runs 0.5 % fast (402 MHz) in the frequency deck. Each step segment lasts at least five time constants of the slowest closed-loop pole that the model gives, and a segment has settled when its last 8 phase errors lie within 2 ps of their mean and the mean of the last 4 moves by less than 0.5 ps. A segment that has not settled makes the bench exit non-zero. Each step is compared from the settled window before it, as the largest of the greatest difference as a share of the step, the overshoot error and the first zero-crossing error, edge by edge. The lock rows are read over the last 8 reference cycles of the frequency deck, once it has settled at 402 MHz, and the power over the 8 cycles before the step in the phase deck. The loop decks run at 3 ps (doc/step_size_loop.md), and a deck that ngspice stops with "timestep too small" runs again at half the step, each deck on its own. The bench's CPU counts both decks. Like the blocks bench, the loop bench merges unit transistors in parallel into one device before it writes any deck (doc/merged_units.md).
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
