@@ -92,11 +92,24 @@ The loop deck holds the loop's own blocks: the reference buffer, bias, PFD, pump
 | CPU of the transistor loop deck (s) | 1111 | 1391 | 926 | | |
 | CPU of the whole bench (s) | 1386 | 1672 | 1378 | 1500 planned | |
 
-These figures come from `signoff sim signoff/riolock.toml loop` at commit abfa985, three corners at once. The residual phase error is the static offset of the PFD and pump, which put about 0.55 fC of net down charge in a cycle at zero lag (tt); the PFD run alone predicts 9.8, 8.7 and 8.6 ps. The regulator's pass device only sources current, so after the 200 ps step, which pulls vctrl down by about 28 mV for a few hundred ps, vreg falls at the rate that the ring and the bleed discharge the decap. The model holds vreg to the fall rate read in the block runs, and without it the phase step agreed only within 17.7 % at tt and 25.7 % at ff (loop bench at efaa198, doc/failures.md). At ss the bench takes 1672 s against the 1500 s planned, because its slowest pole of 35 ns makes each step segment 177.5 ns long (see `signoff/pending`).
+These figures come from `signoff sim signoff/riolock.toml loop` at commit abfa985, three corners at once, when both steps still ran in one deck. The residual phase error is the static offset of the PFD and pump, which put about 0.55 fC of net down charge in a cycle at zero lag (tt); the PFD run alone predicts 9.8, 8.7 and 8.6 ps. The regulator's pass device only sources current, so after the 200 ps step, which pulls vctrl down by about 28 mV for a few hundred ps, vreg falls at the rate that the ring and the bleed discharge the decap. The model holds vreg to the fall rate read in the block runs, and without it the phase step agreed only within 17.7 % at tt and 25.7 % at ff (loop bench at efaa198, doc/failures.md). At ss the bench takes 1672 s against the 1500 s planned, because its slowest pole of 35 ns makes each step segment 177.5 ns long (see `signoff/pending`).
+
+The table below compares the bench at tt with both steps in one deck and with the two step decks at once, each run by `python3 -m riolock.bench_loop --corner tt` on a loaded machine (load average 6 to 10 on 8 cores, other benches beside it). The one-deck run reads the frequency step after the phase step, so its agreement was set by the overshoot of the phase step's tail (the difference term was 6.13 %). From a settled start neither run overshoots, and the difference term gives the figure. The two decks repeat the 40 ns start, so the CPU rises a little while the wall time falls by the frequency segment.
+
+| Figure at tt | One deck, 646aa3f | Two decks, 699b19b |
+|---|---|---|
+| Phase step: agreement with the model (%) | 13.20 | 12.99 |
+| Frequency step: agreement with the model (%) | 8.63 | 5.16 |
+| Residual phase error after the frequency step (ps) | 10.39 | 10.36 |
+| Output frequency error after the frequency step (ppm) | 19.9 | 11.0 |
+| Supply power locked at 3.2 GHz (mW) | 1.421 | 1.421 |
+| CPU of the transistor loop decks (s) | 1540 | 1702 |
+| CPU of the whole bench (s) | 1971 | 2010 |
+| Wall time of the whole bench (s) | 2099 | 1288 |
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
-The plots of ss and ff are doc/plots/lock_ss.png and doc/plots/lock_ff.png.
+The plot at tt comes from the two-deck run above, with the phase step on the left and the frequency step on the right. The plots of ss and ff, doc/plots/lock_ss.png and doc/plots/lock_ff.png, still show both steps in one deck.
 
 ### Output duty cycle
 
