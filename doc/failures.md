@@ -180,4 +180,4 @@ Each entry says what failed, why, and how it was fixed. Figures name the bench a
 
 **Synthetic lock test lost its last reference edge.** The first test of the two-deck flow built each clock from pairs of edges, so the last planned edge had no partner and `match_edges` found 72 reference edges for 73 planned. The test's clock now runs one period past the last edge.
 
-**Monitor input current read on the shunt.** The loop bench's monitor operating point runs with `rshunt=1e9`, which puts 0.395 nA on vctrl_monitor at 0.395 V, and that is the whole of the 0.394 nA it reports at tt. The same deck without rshunt gives 1.47 pA into the monitor and 4.93 uW from its supply, where the drawn netlist with rshunt read 5.13 uW (the shunts on the internal nodes of its 384 units draw the rest) and the merged one 4.95 uW. The power row moves by 0.2 uW of 1.42 mW. The deck has not been changed yet.
+**Monitor input current read on the shunt.** The loop bench's monitor operating point runs with `rshunt=1e9`, which puts 0.395 nA on vctrl_monitor at 0.395 V, and that is the whole of the 0.394 nA it reports at tt. The same deck without rshunt gives 1.47 pA into the monitor and 4.93 uW from its supply, where the drawn netlist with rshunt read 5.13 uW and the merged one 4.95 uW, which points to the shunts on the inner nodes of the 384 units. The power row moves by 0.2 uW of 1.42 mW. The deck has not been changed yet.
