@@ -393,3 +393,22 @@ def test_lock_reads_each_step_from_its_own_deck(tmp_path, monkeypatch, capsys):
     assert float(values["loop_power_mw"]) == pytest.approx(0.7, rel=1e-3)
     assert float(values["loop_cpu_s"]) == 100
     assert (tmp_path / "lock.png").is_file()
+
+
+def test_each_deck_halves_its_own_step(tmp_path, monkeypatch):
+    calls = []
+
+    def run_ngspice(deck, folder):
+        text = (folder / deck).read_text()
+        calls.append((deck, text))
+        if deck == "slow.sp" and text != "1.5e-12":
+            raise RuntimeError("ngspice failed on slow.sp: doAnalyses: TRAN:  Timestep too small")
+        return "log"
+
+    monkeypatch.setattr(bench_loop.sim, "run_ngspice", run_ngspice)
+    setup = type("Setup", (), {"work": tmp_path, "step": 3e-12, "shunt": True})()
+    print("loop: one deck stopped once, one running through")
+    assert bench_loop.run_stepped(setup, tmp_path / "slow.sp", repr) == 1.5e-12
+    assert bench_loop.run_stepped(setup, tmp_path / "fast.sp", repr) == 3e-12
+    assert setup.step == 3e-12
+    assert [text for deck, text in calls] == ["3e-12", "1.5e-12", "3e-12"]
