@@ -219,3 +219,9 @@ Each figure here comes from the regulator's .ac in `blocks.regulator` on stand-i
 **PFD runs stopped at ss on six seeds.** At ss the zero-lag PFD case of seeds 1, 4, 5, 7, 8 and 10 read "0 up pulses in one cycle" (seed 1 on the down side), so the bench exited non-zero (`python3 -m riolock.bench_mismatch --corner ss` at 58a5e6b). The deck of `blocks.pfd_pump` starts from an operating point with ref and div high and only q_b_up and q_b_dn held by `.ic`. With the threshold shifts at ss the flip-flop's own operating point is the set state, so up rose 34 ps after the start, before the first source edge, and was still high when the measured cycle began. The fix belongs to `blocks.pfd_pump`, whose rebuilt deck starts with ref and div low and the detector precharged. The bench is left to fail until then.
 
 **Median gain ratio did not save PFD runs.** Placing each die's first flag case with the median ratio of PFD gain to DC current of the dies before it took 21 PFD runs at tt against 23, but 25 at ff against 22, where the ratio spreads from 0.84 to 1.09 over the dies (`python3 -m riolock.bench_mismatch` at a41c862 and 58a5e6b). The bench places the first flag case from the DC current alone again, which also keeps each die independent of the others.
+
+## Merged units and parallel step decks
+
+**Synthetic lock test lost its last reference edge.** The first test of the two-deck flow built each clock from pairs of edges, so the last planned edge had no partner and `match_edges` found 72 reference edges for 73 planned. The test's clock now runs one period past the last edge.
+
+**Monitor input current read on the shunt.** The loop bench's monitor operating point runs with `rshunt=1e9`, which puts 0.395 nA on vctrl_monitor at 0.395 V, and that is the whole of the 0.394 nA it reports at tt. The same deck without rshunt gives 1.47 pA into the monitor and 4.93 uW from its supply, where the drawn netlist with rshunt read 5.13 uW and the merged one 4.95 uW, which points to the shunts on the inner nodes of the 384 units. The power row moves by 0.2 uW of 1.42 mW. The deck has not been changed yet.
