@@ -577,9 +577,9 @@ def edge_jitter(folder, header, netlist, ratio=8, vctrl=0.4, vdd=None, say=print
     # three reference periods later (tt), so the run stops after them.
     lead = 0.1e-9
 
-    def deck(ramp):
+    def deck(ramp, cycles=0.75):
         supply = "pwl(0 0 200p {vdd})" if ramp else "{vdd}"
-        stop = (2.75 if ramp else 0.75) * tref
+        stop = (2.75 if ramp else cycles) * tref
         return f"""* riolock reference buffer, divider and phase detector edges
 .include header.spice
 .include cells.spice
@@ -601,25 +601,38 @@ write edges.raw
 .end
 """
 
+    def run(text):
+        space.run("edges", text)
+        vectors = read_raw(space.folder / "edges.raw")
+        waves = {"time": vectors["time"]}
+        for name, values in vectors.items():
+            if name.startswith("v(") and "#" not in name:
+                waves[name[2:-1]] = values
+        return waves
+
+    def rising_edges(waves, node):
+        rising = measure.edges(waves["time"], waves[node], vdd / 2)
+        return rising[(rising > 2 * EDGE_WINDOW) & (rising < waves["time"][-1] - 0.1e-9)]
+
     # The divider's dynamic nodes can leave the operating point without a solution (ss)
     try:
-        space.run("edges", deck(False))
+        waves = run(deck(False))
     except RuntimeError as error:
         if "operating point" not in str(error).lower():
             raise
-        space.run("edges", deck(True))
-    vectors = read_raw(space.folder / "edges.raw")
-    waves = {"time": vectors["time"]}
-    for name, values in vectors.items():
-        if name.startswith("v(") and "#" not in name:
-            waves[name[2:-1]] = values
+        waves = run(deck(True))
+
+    # Run a whole divider cycle longer where the first divider edge came inside the skipped start (ss, doubled load)
+    late = [node for _, node, _ in EDGE_PATHS if rising_edges(waves, node).size == 0]
+    if late and waves["time"][-1] < 1.5 * tref:
+        say(f"edges: no edge of {', '.join(late)} after the start, so the run goes on for another reference cycle")
+        waves = run(deck(False, 1.75))
 
     # Trace each path back from its last rising edge
     half = vdd / 2
     paths = []
     for block, node, stops in EDGE_PATHS:
-        rising = measure.edges(waves["time"], waves[node], half)
-        rising = rising[(rising > 2 * EDGE_WINDOW) & (rising < waves["time"][-1] - 0.1e-9)]
+        rising = rising_edges(waves, node)
         if rising.size == 0:
             raise NoiseError(f"no rising edge of {node} in the edge run")
         stages = trace(groups, waves, node, float(rising[-1]), stops, vdd)
