@@ -225,3 +225,7 @@ Each figure here comes from the regulator's .ac in `blocks.regulator` on stand-i
 **Synthetic lock test lost its last reference edge.** The first test of the two-deck flow built each clock from pairs of edges, so the last planned edge had no partner and `match_edges` found 72 reference edges for 73 planned. The test's clock now runs one period past the last edge.
 
 **Monitor input current read on the shunt.** The loop bench's monitor operating point runs with `rshunt=1e9`, which puts 0.395 nA on vctrl_monitor at 0.395 V, and that is the whole of the 0.394 nA it reports at tt. The same deck without rshunt gives 1.47 pA into the monitor and 4.93 uW from its supply, where the drawn netlist with rshunt read 5.13 uW and the merged one 4.95 uW, which points to the shunts on the inner nodes of the 384 units. The power row moves by 0.2 uW of 1.42 mW. The deck has not been changed yet.
+
+**Up and down part at the top of the span on the nominal die.** With the 3-stack up source the up current falls below the down current above about 0.5 V at tt, so the blocks bench reads the nominal mismatch over the span as 9.42 % where the single devices gave 4.86 % (bench_blocks at tt on merged units, b6245b9). At 90 % of the span the currents are 77.9 and 80.9 uA. At vmid they agree within 0.7 %. This is open.
+
+**Mismatch runs at ff without an operating point.** On the unmerged netlist at ff, blocks.pump_sweep of seed 1 found no operating point at vctrl = 0.1 V, and a sweep of seed 3 that started at 10 % of the span (0.315 V) found none there either. Gmin stepping, source stepping and the transient operating point failed in both. Seed 3 runs through when the sweep starts at 90 % of the span, and also with the bias cell's mismatch added. A mismatch bench on this cell must expect such seeds. This is open.
