@@ -190,6 +190,8 @@ Each figure here comes from the regulator's .ac in `blocks.regulator` on stand-i
 
 **Blocks bench 4.6 times slower.** The units take the regulator and bias cells from 52 to 502 transistors, and every deck that carries them slows with the count. At tt the blocks bench took 2468 CPU-s on a loaded machine against the README's 537 s, of which the 100 ns regulator step took 1132 s, the supply step 248 s and the two ISF kick runs 152 and 189 s. Parallel units share every node, so a nominal deck can merge each group into one device of summed fins and win this back. Until it does, the bench is over its budget.
 
+**No operating point at ff, seed 1, band 3.** The regulator deck on band 3's stand-in at 10 % of the span found no operating point with seed 1 (gmin and source stepping failed, then the .ac stopped at node xbias.enable_b), while the single-instance design solved the same point. The stand-in's fins 0.1 % higher solve it and give 61.5 deg. This is a convergence failure of the larger netlist, not of the design, but a seeded bench on this deck needs a retry from a nearby point.
+
 ## Wire loads doubled
 
 **Ring deck stopped at 1 ps at ff.** With c_wire = 3e-16 the blocks bench stopped at ff in a tuning run of band 0 at 90 % of the span, with "timestep too small" at the 1.01 supply step (2.844 ns) and the deck already at its 1 ps floor (signoff sim at 236c180). The same deck runs through at 0.8 ps and at 0.5 ps. A deck that the kit stops at 1 ps now runs once more at 0.8 ps.
