@@ -62,7 +62,7 @@ Each table below names the run that made its figures. The source column says whe
 
 The supply row is taken as (Sv·|vreg/vdd| + |Svdd|)·vdd at 10, 50 and 90 % of the span in bands 0, 3 and 7, with the regulator's .ac rejection on stand-ins fitted to the running ring, so it bounds the step from above. The mismatch of the pump is largest at the ends of the span. The three PFD rows come from `python3 -m riolock.pfd_window` at commit 6e7eaf2, which runs the blocks bench's own PFD and pump deck at the same vctrl with flag lags 2 to 3 ps apart. Each window is the middle of the nearest clear and flagged cases, so it is known within 1.5 ps. The fall of vreg is read between 20 and 80 % of a 40 mV fall of vctrl, because the pass device only sources current and vreg then falls as the ring and the bleed discharge the decap. The model holds vreg to that rate. The CPU times come from `signoff sim` with the jitter estimate in place (tt and ss at 089a7c5, three corners at once, ff at 7ad2ac7 alone), and they exceed the 480 s planned for the bench at every corner (see `signoff/pending`). The jitter estimate adds 40 to 100 s, most of it the two ring ISF runs, and at ff the 100 ns regulator step, which ngspice stops at 3 ps and which then runs at 1.5 ps, costs about 125 s.
 
-The PFD's wide flag compares its two pulses, not their length. Each side sets a latch with its own edge, and two inverters into 13-fin gate loads delay that edge to a flip-flop that samples whether its pulse still runs alone (up and not dn, dn and not up). wide is the OR of the two flip-flops, so it holds each reference cycle's verdict until the next, and the reset delay is not part of the window. The window spreads 1.7 times from ff to ss with the wire load doubled, where it reads 57.0 ps on the up side, so the blocks bench's 70 ps flag case is flagged at every corner but its 40 ps case at ff only. The window must stay above the worst static error under mismatch plus 10 ps, which sets its lower end at ff. With the doubled load at ss the reset delay is 59.3 ps. Both outputs reach the rail before reset at every corner.
+The PFD's wide flag compares its two pulses, not their length. Each side sets a latch with its own edge, and two inverters into 13-fin gate loads delay that edge to a flip-flop that samples whether its pulse still runs alone (up and not dn, dn and not up). wide is the OR of the two flip-flops, so it holds each reference cycle's verdict until the next, and the reset delay is not part of the window. The window spreads 1.7 times from ff to ss with the wire load doubled, where it reads 57.0 ps on the up side, so the blocks bench's 70 ps flag case is flagged at every corner but its 40 ps case at ff only. The window must stay above the worst static error under mismatch plus 10 ps, which sets its lower end at ff. With the doubled load at ss the reset delay is 59.3 ps. Both outputs reach the rail before reset at every corner. Over seeds 1 to 10 with 15 mV on every PFD transistor (`python3 -m riolock.pfd_window --seed S` at 6e7eaf2), the window spans 35.7 to 48.7 ps at tt and 28.9 to 39.7 ps at ff over both sides, and the reset delay 36.0 to 40.9 and 29.1 to 32.7 ps. Each die's static error plus 10 ps stays at least 11.1 ps inside its window at ff and 16.9 ps at tt, with today's pump.
 
 The jitter is an estimate, since ngspice has no periodic noise analysis and its devices are silent in transient. The ring's phase noise comes from 20 charge kicks in one transient at a lock point, which give its impulse sensitivity function, and from `.noise` of each ring device at 40 bias points along the cycle (riolock/isf.py). Those runs are made at the 3.2 and 2.4 GHz lock points in the band nearest vmid, and other lock points scale them by frequency. The regulator's output noise, the pump's noise with both switches on (times the share of the period that the pump conducts), the filter resistor's noise and the edge jitter of the reference buffer, divider and PFD each come from `.noise` on their own transistors (riolock/noise.py). The model's loop at the corner shapes each source, and the total is integrated from 100 kHz to 200 MHz at every band that locks N = 6, 7 and 8 inside the control window (riolock/jitter.py). The worst point is N = 6 in band 7 at every corner. There the regulator (1.95 to 2.31 ps) and the filter resistor (1.74 to 2.01 ps) are the largest sources, ahead of the ring (0.74 to 1.03 ps) and the pump (0.70 to 0.74 ps), and the reference path, divider and PFD add under 0.2 ps each. The ring's thermal noise sets its part, so its flicker adds at most 0.04 ps.
 

@@ -183,3 +183,5 @@ Each entry says what failed, why, and how it was fixed. Figures name the bench a
 **Window 10 ps short at ff.** With a static master latch, a data edge that fell 10 ps before the clock was lost, because the hold loop still drove the old value when the clock closed it, so a 20 ps lag flagged at ff. The master is now dynamic. It holds only while the clock is high, until ref (div) falls, and the slave then holds the verdict statically.
 
 **Reset delay spread 1.66 from ff to ss.** Two light inverters in place of four brought ss to 45 ps but ff to 27 ps, since wire load set most of the delay. The reset path is now wider (NOR 2 and 4 fins, x reset 2 fins, inverters 2 and 4 fins) and a 19-fin gate load on the first inverter sets most of the delay, which gives 30.5 to 48.5 ps over ff to ss.
+
+**Blocks bench at ss with the doubled load stops in the edge run.** With the new wide flag the bench runs through the PFD (70 ps flagged, window read as 54.4 ps) and the model, then stops in the jitter estimate with "no rising edge of clk_div in the edge run" (`signoff sim signoff/riolock.toml blocks --corner ss --at c_wire=3e-16` at 6e7eaf2). The divider's first rising edge comes at 0.351 ns, inside the 0.4 ns that the edge run skips after its start, and the run ends before the next one. The PFD answers that edge normally (dn rises at 0.381 ns). This is open in riolock/noise.py.
