@@ -62,7 +62,7 @@ Each table below names the run that made its figures. The source column says whe
 
 The supply row is taken as (Sv·|vreg/vdd| + |Svdd|)·vdd at 10, 50 and 90 % of the span in bands 0, 3 and 7, with the regulator's .ac rejection on stand-ins fitted to the running ring, so it bounds the step from above. The mismatch of the pump is largest at the ends of the span. The three PFD rows come from `python3 -m riolock.pfd_window` at commit 6e7eaf2, which runs the blocks bench's own PFD and pump deck at the same vctrl with flag lags 2 to 3 ps apart. Each window is the middle of the nearest clear and flagged cases, so it is known within 1.5 ps. The fall of vreg is read between 20 and 80 % of a 40 mV fall of vctrl, because the pass device only sources current and vreg then falls as the ring and the bleed discharge the decap. The model holds vreg to that rate. The CPU times come from `signoff sim` with the jitter estimate in place (tt and ss at 089a7c5, three corners at once, ff at 7ad2ac7 alone), and they exceed the 480 s planned for the bench at every corner (see `signoff/pending`). The jitter estimate adds 40 to 100 s, most of it the two ring ISF runs, and at ff the 100 ns regulator step, which ngspice stops at 3 ps and which then runs at 1.5 ps, costs about 125 s.
 
-The PFD's wide flag compares its two pulses, not their length. Each side sets a latch with its own edge, and two inverters into 13-fin gate loads delay that edge to a flip-flop that samples whether its pulse still runs alone (up and not dn, dn and not up). wide is the OR of the two flip-flops, so it holds each reference cycle's verdict until the next, and the reset delay is not part of the window. The window spreads 1.7 times from ff to ss with the wire load doubled, where it reads 57.0 ps on the up side, so the blocks bench's 70 ps flag case is flagged at every corner but its 40 ps case at ff only. The window must stay above the worst static error under mismatch plus 10 ps, which sets its lower end at ff. With the doubled load at ss the reset delay is 59.3 ps. Both outputs reach the rail before reset at every corner.
+The PFD's wide flag compares its two pulses, not their length. Each side sets a latch with its own edge, and two inverters into 13-fin gate loads delay that edge to a flip-flop that samples whether its pulse still runs alone (up and not dn, dn and not up). wide is the OR of the two flip-flops, so it holds each reference cycle's verdict until the next, and the reset delay is not part of the window. The window spreads 1.7 times from ff to ss with the wire load doubled, where it reads 57.0 ps on the up side, so the blocks bench's 70 ps flag case is flagged at every corner but its 40 ps case at ff only. The window must stay above the worst static error under mismatch plus 10 ps, which sets its lower end at ff. With the doubled load at ss the reset delay is 59.3 ps. Both outputs reach the rail before reset at every corner. Over seeds 1 to 10 with 15 mV on every PFD transistor (`python3 -m riolock.pfd_window --seed S` at 6e7eaf2), the window spans 35.7 to 48.7 ps at tt and 28.9 to 39.7 ps at ff over both sides, and the reset delay 36.0 to 40.9 and 29.1 to 32.7 ps. Each die's static error plus 10 ps stays at least 11.1 ps inside its window at ff and 16.9 ps at tt, with today's pump.
 
 The model's pump gain is the DC current of the side whose pulse moves at lock, scaled by the PFD run's gain over that current at the middle of the span. The table's PLL rows took the smaller DC current, which reads the bandwidth about 9 % low. With the moving side, `python3 -m riolock.bench_blocks --corner tt` at commit 1a5873e gives 18.01 to 25.19 MHz, 60.6 deg and 2.95 ps rms of jitter at tt (the up side at 1.094 of its DC current). Every other tt figure of that run equals the table, apart from its CPU time of 650 s on a loaded machine. ss and ff have not been run again.
 

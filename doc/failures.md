@@ -231,3 +231,5 @@ Each figure here comes from the regulator's .ac in `blocks.regulator` on stand-i
 **Up and down part at the top of the span on the nominal die.** With the 3-stack up source the up current falls below the down current above about 0.5 V at tt, so the blocks bench reads the nominal mismatch over the span as 9.42 % where the single devices gave 4.86 % (bench_blocks at tt on merged units, b6245b9). At 90 % of the span the currents are 77.9 and 80.9 uA. At vmid they agree within 0.7 %. This is open.
 
 **Mismatch runs at ff without an operating point.** On the unmerged netlist at ff, blocks.pump_sweep of seed 1 found no operating point at vctrl = 0.1 V, and a sweep of seed 3 that started at 10 % of the span (0.315 V) found none there either. Gmin stepping, source stepping and the transient operating point failed in both. Seed 3 runs through when the sweep starts at 90 % of the span, and also with the bias cell's mismatch added. A mismatch bench on this cell must expect such seeds. This is open.
+
+**Blocks bench at ss with the doubled load stops in the edge run.** With the new wide flag the bench runs through the PFD (70 ps flagged, window read as 54.4 ps) and the model, then stops in the jitter estimate with "no rising edge of clk_div in the edge run" (`signoff sim signoff/riolock.toml blocks --corner ss --at c_wire=3e-16` at 6e7eaf2). The divider's first rising edge comes at 0.351 ns, inside the 0.4 ns that the edge run skips after its start, and the run ends before the next one. The PFD answers that edge normally (dn rises at 0.381 ns). This is open in riolock/noise.py.
