@@ -36,3 +36,5 @@ benches/output_buffer_tran.sp runs the output buffer with its duty-cycle loop cl
 The settling times agree at every point as well. The deck took 2231 CPU-s (2420 s wall) as drawn and 399 CPU-s (457 s wall) merged.
 
 benches/vctrl_monitor_dc.sp sweeps vctrl up and down through the control monitor. Its trip points agree within 0.5 uV (above 479.917 mV, below 320.087 mV), its supply current at 0.4 V is 7.06032 uA drawn and 7.06026 uA merged, and its peak input current 9.884 pA on both. The deck took 38.8 CPU-s as drawn and 2.3 CPU-s merged.
+
+The two benches also ran at tt before and after the merge on the same loaded machine. `python3 -m riolock.bench_blocks --corner tt` printed every figure the same at 646aa3f and at a3e1fa2 (616 and 619 CPU-s), area included, since no deck of that bench holds a cell with unit groups yet. `python3 -m riolock.bench_loop --corner tt` at 699b19b read the open-loop frequency 12 ppm higher (3.19558 against 3.19554 GHz), the output buffer's power at 0.057 mW on both, and the monitor's at 4.95 against 5.13 uW, a difference that the deck's rshunt makes on the drawn units' inner nodes (doc/failures.md). The README gives the loop figures of both runs.
