@@ -107,6 +107,8 @@ The table below compares the bench at tt with both steps in one deck and with th
 | CPU of the whole bench (s) | 1971 | 2010 |
 | Wall time of the whole bench (s) | 2099 | 1288 |
 
+At ss the two-deck bench (`python3 -m riolock.bench_loop --corner ss` at 8e62546, the same loaded machine) agreed with the model within 12.97 % on the phase step and 3.47 % on the frequency step, and read 8.55 ps, 12.7 ppm and 1.365 mW, against 12.96 %, 4.33 %, 8.56 ps, 12.6 ppm and 1.363 mW in the table above. Both decks ran 217 ns, and the bench took 2418 CPU-s and 1372 s of wall time. No one-deck run at ss was made beside it, so its CPU is not compared.
+
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
 The plot at tt comes from the two-deck run above, with the phase step on the left and the frequency step on the right. The plots of ss and ff, doc/plots/lock_ss.png and doc/plots/lock_ff.png, still show both steps in one deck.
