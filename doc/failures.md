@@ -184,7 +184,7 @@ Each entry says what failed, why, and how it was fixed. Figures name the bench a
 
 **Control span grew at the top.** With a 2-stack up source of 64 fins the up current held its law up to 0.584 V at tt instead of 0.550 V, so the control span ended there. The blocks bench then read the supply sensitivity at band 0, 90 % of the span (vctrl 0.552 V), as 0.262 %/% against the 0.25 limit (bench_blocks at tt on merged units, design of 55b63e6). The up source and the replica source are now 3-stacks, and the pump's span is 0.268 to 0.558 V at tt.
 
-**Unmerged pump sweep stops near 0.1 V.** With every unit as its own instance, the nominal blocks.pump_sweep at tt stopped at vctrl = 0.104 V after gmin stepping, source stepping and the transient operating point all failed, about 8 CPU-minutes in. Every mismatch seed ran through, and an operating point at 0.104 V on its own converges. With identical parallel units merged into one device of summed fins, the sweep runs in about 3 CPU-seconds at tt, ss and ff. The nominal benches must therefore merge the units. The cause in the unmerged netlist is not found.
+**Unmerged pump sweep stops near 0.1 V.** With every unit as its own instance, the nominal blocks.pump_sweep at tt stopped at vctrl = 0.104 V with the 2-stack up source, and at its first point (0.1 V) with the 3-stack of b6245b9 after 872 CPU-seconds, each time once gmin stepping, source stepping and the transient operating point had failed. Every mismatch seed ran through, and an operating point at 0.104 V on its own converges. With identical parallel units merged into one device of summed fins, the sweep runs in about 3 CPU-seconds at tt, ss and ff. The nominal benches must therefore merge the units. The cause in the unmerged netlist is not found.
 
 **Up and down part at the top of the span on the nominal die.** With the 3-stack up source the up current falls below the down current above about 0.5 V at tt, so the blocks bench reads the nominal mismatch over the span as 9.42 % where the single devices gave 4.86 % (bench_blocks at tt on merged units, b6245b9). At 90 % of the span the currents are 77.9 and 80.9 uA. At vmid they agree within 0.7 %. This is open.
 
