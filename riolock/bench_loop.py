@@ -237,6 +237,7 @@ cload clk_vco 0 5f
 {setup.tran(stop, step=step)}
 .control
 set wr_singlescale
+set numdgt=15
 set wr_vecnames
 {runs}
 .endc
@@ -420,6 +421,7 @@ xtop enable vctrl_monitor below above vdd vdd_aux 0 riolock_monitor
 .control
 run
 set wr_singlescale
+set numdgt=15
 set wr_vecnames
 wrdata monitor.txt i(vaux) i(vmonitor)
 .endc
@@ -509,6 +511,7 @@ xtop ref_in enable hold band0 band1 band2 swallow0 swallow1 clk_div wide vdd 0 r
 .control
 run
 set wr_singlescale
+set numdgt=15
 set wr_vecnames
 wrdata {name}.txt {" ".join(SIGNALS)}
 .endc

@@ -185,6 +185,7 @@ vctrl vc 0 0.4
 .option method=trap
 .control
 set wr_singlescale
+set numdgt=15
 set wr_vecnames
 dc vctrl {span[0]:.4f} {span[1] + PUMP_STEP / 2:.4f} {PUMP_STEP:g}
 {chr(10).join(lets)}

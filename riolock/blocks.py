@@ -141,9 +141,12 @@ def _band_sources(band):
     return "\n".join(f"vband{bit} band{bit} 0 {'{vdd}' if band >> bit & 1 else 0}" for bit in range(3))
 
 
+# Print 15 digits, because ngspice can take steps of 1e-22 s next to a breakpoint, and at the
+# default 8 digits those points repeat a time
 def _control(body):
     return f""".control
 set wr_singlescale
+set numdgt=15
 set wr_vecnames
 {body}
 .endc

@@ -379,6 +379,7 @@ ikick 0 xring.{KICK_NODE} pwl({' '.join(pulses)})
 {RING_OPTIONS}
 .control
 set wr_singlescale
+set numdgt=15
 set wr_vecnames
 save {saved}
 tran {step:.4e} {stop:.4e} 0 {step:.4e}
@@ -422,6 +423,7 @@ def _noise_deck(elements, group, held, bias, white_frequency, points=None, nudge
 {NOISE_OPTIONS}
 .control
 set wr_singlescale
+set numdgt=15
 set wr_vecnames
 {chr(10).join(control)}
 .endc

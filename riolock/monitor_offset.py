@@ -35,6 +35,7 @@ xabove_load 0 vdd_aux above above_b INVx2_ASAP7_75t_L
 
 .control
 set wr_singlescale
+set numdgt=15
 set wr_vecnames
 dc vctrl 0.25 0.55 0.25m
 wrdata monitor_up.txt v(vctrl) v(vlow) v(vhigh) v(above) v(below) v(vdd)

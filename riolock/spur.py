@@ -241,6 +241,7 @@ ven enable 0 {{vdd}}
 {OPTIONS}
 .control
 set wr_singlescale
+set numdgt=15
 set wr_vecnames
 save {' '.join(probes)}
 tran {step:.4e} {stop:.4e} 0 {step:.4e}

@@ -233,3 +233,7 @@ Each figure here comes from the regulator's .ac in `blocks.regulator` on stand-i
 **Mismatch runs at ff without an operating point.** On the unmerged netlist at ff, blocks.pump_sweep of seed 1 found no operating point at vctrl = 0.1 V, and a sweep of seed 3 that started at 10 % of the span (0.315 V) found none there either. Gmin stepping, source stepping and the transient operating point failed in both. Seed 3 runs through when the sweep starts at 90 % of the span, and also with the bias cell's mismatch added. A mismatch bench on this cell must expect such seeds. This is open.
 
 **Blocks bench at ss with the doubled load stops in the edge run.** With the new wide flag the bench runs through the PFD (70 ps flagged, window read as 54.4 ps) and the model, then stops in the jitter estimate with "no rising edge of clk_div in the edge run" (`signoff sim signoff/riolock.toml blocks --corner ss --at c_wire=3e-16` at 6e7eaf2). The divider's first rising edge comes at 0.351 ns, inside the 0.4 ns that the edge run skips after its start, and the run ends before the next one. The PFD answers that edge normally (dn rises at 0.381 ns). This is open in riolock/noise.py.
+
+## Repeated times in a ring run
+
+**A tuning run at tt printed one time twenty times.** The loop bench's band-6 run at 90 % of the span (vreg 0.526 to 0.532 V) stopped with "time does not increase at line 3000" after the regulator and pump were rebuilt. ngspice reached the supply step's breakpoint at 2.9839 ns in steps of about 1e-22 s, and wrdata's default 8 digits printed them as one time. Every deck that writes a table now sets numdgt to 15, and the same run then gives strictly rising times.
