@@ -416,7 +416,8 @@ venable enable 0 {{vdd}}
 vctrl vctrl 0 {vctrl:.6f}
 vmonitor vctrl_monitor vctrl 0
 xtop enable vctrl_monitor below above vdd vdd_aux 0 riolock_monitor
-{OPTIONS}
+* no rshunt here, because its 1 Gohm from vctrl would be the whole input current read
+{OPTIONS.replace(" rshunt=1e9", "")}
 .dc vctrl {vctrl - 1e-3:.6f} {vctrl + 1e-3:.6f} 1m
 .control
 run
