@@ -13,7 +13,7 @@ CONFIG = "signoff/riolock.toml"
 LIMITS = "signoff/riolock.limits.toml"
 STATED = 1.5e-16
 DOUBLED = 3e-16
-BENCHES = ("blocks", "loop", "buffer")
+BENCHES = ("blocks", "loop", "buffer", "mismatch")
 
 
 class ReportError(ValueError):
