@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from riolock import blocks, measure, mismatch, model, sim
+from riolock.merge import merge_units
 from riolock.params import ParameterError, Params
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -35,7 +36,16 @@ POINT_NAMES = ("10 %", "lock", "90 %")
 FLAG_MARGIN = 10e-12
 FLAG_TOLERANCE = 1e-12
 FLAG_RUNS = 3
-PUMP_STEP = 2e-3
+
+# Each die's pump is read at its own operating point at the span's ends and the lock point, each
+# started from the nominal die's nodes there. DC sweeps of the unmerged pump need gmin stepping
+# at nearly every point, from 0.1 V upwards or from the span's top down.
+
+# PFD and pump runs of the dies (doc/mismatch_bench.md)
+PFD_STEP = 3e-12
+PFD_LEAD = 0.05e-9
+PFD_STOP = 0.2
+NOMINAL_LAG = 10e-12
 
 FORMATS = {
     "static_phase_ps": ".2f", "wide_at_lock": "d", "reg_pm_deg": ".1f", "reg_bw_mhz": ".1f",
@@ -83,36 +93,89 @@ def die_netlist(netlist, seed):
     return mismatch.with_mismatch(netlist, seed, SIGMA, cells=list(CELLS), by_name=True)
 
 
-def renamed(text, cells, suffix):
-    """The subcircuits of cells in text, each renamed NAME_suffix, with their calls to each other."""
-    found = {}
-    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b.*?$", text, re.S | re.M | re.I):
-        if match.group(1) in cells:
-            found[match.group(1)] = match.group(0)
-    missing = [cell for cell in cells if cell not in found]
-    if missing:
-        raise MismatchError(f"no subcircuit {', '.join(missing)} in the netlist")
-    out = []
-    for cell in cells:
-        for line in found[cell].splitlines():
-            fields = line.split()
-            if fields and fields[0].lower() == ".subckt":
-                fields[1] = f"{cell}_{suffix}"
-                line = " ".join(fields)
-            elif fields and fields[0][0] in "xX":
-                names = [index for index, word in enumerate(fields) if "=" not in word]
-                if fields[names[-1]] in cells:
-                    fields[names[-1]] = f"{fields[names[-1]]}_{suffix}"
-                    line = " ".join(fields)
-            out.append(line)
-    return "\n".join(out) + "\n"
+# Operating points
+
+def node_values(log, prefixes, top=()):
+    """Node voltages that 'print all' wrote after an operating point, for the nodes under the
+    given instance prefixes and the named top-level nodes.
+
+    Device-internal nodes of the compact model (with '#') and kit cells' nodes are left out, as
+    they differ between the merged and the unmerged netlist.
+    """
+    values = {}
+    for match in re.finditer(r"^\s*([\w.]+)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M):
+        name = match.group(1).lower()
+        if name.startswith(prefixes) or name in top:
+            values[name] = float(match.group(2))
+    if not values:
+        raise MismatchError("the operating point printed no node of " + ", ".join(prefixes))
+    return values
+
+
+BIAS_NODES = ("vref_cp", "vmid", "vlow", "vhigh", "ibias_reg", "ibias_buf")
+
+
+def pump_deck(nodeset, analysis):
+    """Both pump sides on one bias copy, up held on in one and down in the other."""
+    return f"""* riolock pump currents over vctrl
+.include header.spice
+.include cells.spice
+vdd vdd 0 {{vdd}}
+ven enable 0 {{vdd}}
+xbias enable ibias_reg ibias_buf vref_cp vmid vlow vhigh vdd 0 bias
+nreg ibias_reg ibias_reg 0 0 nmos_lvt l=20n nfin=4
+nbuf ibias_buf ibias_buf 0 0 nmos_lvt l=20n nfin=4
+vlo lo 0 0
+vhi hi 0 {{vdd}}
+xhold 0 vdd hi hold INVx2_ASAP7_75t_L
+xon 0 vdd lo on INVx2_ASAP7_75t_L
+xoff 0 vdd hi off INVx2_ASAP7_75t_L
+xup on off off on hold enable vref_cp vmid cup vdd 0 charge_pump
+xdn off on on off hold enable vref_cp vmid cdn vdd 0 charge_pump
+vctrl vc 0 0.4
+vmup cup vc 0
+vmdn cdn vc 0
+{blocks._nodeset(nodeset)}
+.option method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+{analysis}
+.endc
+.end
+"""
+
+
+def pump_operating_point(folder, header, netlist, vctrl, vdd):
+    """Every bias and pump node of the pump deck at one vctrl."""
+    space = blocks.Workspace(folder, header, netlist, vdd)
+    log = space.run("pump_op", pump_deck(None, f"alter vctrl dc = {vctrl:.5f}\nop\nprint all"))
+    return node_values(log, ("xbias.", "xup.", "xdn."), BIAS_NODES)
+
+
+def pump_points(folder, header, netlist, points, vdd, nodesets):
+    """Up and down currents of one die at each point, each its own deck from its own nodeset."""
+    up, down = [], []
+    for index, (point, nodeset) in enumerate(zip(points, nodesets)):
+        space = blocks.Workspace(folder / f"point{index}", header, netlist, vdd)
+        analysis = f"alter vctrl dc = {point:.5f}\nop\nprint i(vmup) i(vmdn)"
+        try:
+            log = space.run(f"pump_point{index}", pump_deck(nodeset, analysis))
+            values = blocks._printed(log, ["i(vmup)", "i(vmdn)"])
+        except (RuntimeError, blocks.BlockError) as error:
+            raise MismatchError(f"the pump found no operating point at {point:.4f} V from the nominal die's "
+                                f"nodes: {error}") from None
+        up.append(values["i(vmup)"])
+        down.append(-values["i(vmdn)"])
+    return {"vctrl": np.array(points), "up": np.array(up), "down": np.array(down)}
 
 
 # Nominal die
 
 @dataclass
 class Nominal:
-    """Span, lock point, filter, band-0 tuning and ring stand-ins of the die without mismatch."""
+    """Span, lock point, filter, band-0 tuning, ring stand-ins and operating points of the die
+    without mismatch, and its PFD gain over the DC current of each side at lock."""
 
     span: tuple
     vmid: float
@@ -122,16 +185,23 @@ class Nominal:
     filter: dict
     tuning: blocks.Tuning
     standins: list = field(default_factory=list)
+    nodesets: dict = field(default_factory=dict)
+    gain_ratio: dict = field(default_factory=dict)
 
 
 def measure_nominal(work, header, netlist, vdd):
-    args = (work / "nominal", header, netlist)
+    """Nominal die on the merged netlist, whose node names are those of the unmerged one."""
+    merged = merge_units(netlist)
+    say(f"nominal: {merged.summary()}")
+    args = (work / "nominal", header, merged.text)
     sweep = blocks.pump_sweep(*args, vdd=vdd)
     low, high = blocks.pump_span(sweep)
     points = [low + SPAN_SHARES[0] * (high - low), sweep["vmid"], low + SPAN_SHARES[1] * (high - low)]
     say(f"nominal: control span {low:.3f} to {high:.3f} V, points {', '.join(f'{p:.4f}' for p in points)} V "
         f"(10 %, vmid, 90 %)")
     filter_values = blocks.loop_filter(*args, vdd=vdd)
+    nodesets = {"pump": [pump_operating_point(work / "nominal" / f"pump_op{index}", header, merged.text, point, vdd)
+                         for index, point in enumerate(points)]}
 
     # Ring in one band at the three points, for Sv and the stand-ins
     runs = [blocks.RingRun(BAND, point) for point in points]
@@ -144,58 +214,32 @@ def measure_nominal(work, header, netlist, vdd):
     for name, row in zip(POINT_NAMES, rows):
         say(f"nominal: band {BAND} at {name} (vreg {row['vreg']:.4f} V): {math.exp(row['logf']) / 1e9:.3f} GHz, "
             f"Sv {row['sv']:.2f} /V, ring {row['current'] * 1e6:.1f} uA, {row['conductance'] * 1e3:.3f} mS")
-    return Nominal((low, high), sweep["vmid"], sweep["vlow"], sweep["vhigh"], points, filter_values, tuning, fits)
+
+    # Regulator at lock, whose nodes start every die's regulator cases
+    case = blocks.RegulatorCase("reg", sweep["vmid"], *fits[1])
+    blocks.regulator(work / "nominal" / "regulator", header, merged.text, [case], vdd=vdd)
+    nodesets["regulator"] = {**{name: value for name, value in case.nodes.items() if name.startswith("xreg.")},
+                             **{name: value for name, value in nodesets["pump"][1].items()
+                                if name.startswith("xbias.") or name in BIAS_NODES}}
+
+    # PFD and pump at lock, for each side's gain over its DC current and the die's start
+    folder = work / "nominal" / "pfd"
+    cases = blocks.pfd_pump(folder, header, merged.text, sweep["vmid"], lags=(0.0, NOMINAL_LAG, -NOMINAL_LAG),
+                            flags=(), vdd=vdd, step=PFD_STEP, stop_after=PFD_STOP, lead=PFD_LEAD, print_op=True)
+    log = (folder / "pfd.log").read_text(errors="replace")
+    values = node_values(log, ("xbias.", "xcase0.xpump."), BIAS_NODES)
+    nodesets["pfd"] = values
+    up, down = blocks.pump_at(sweep, sweep["vmid"])
+    gains = {"up": (cases[1]["charge"] - cases[0]["charge"]) / NOMINAL_LAG,
+             "dn": (cases[0]["charge"] - cases[2]["charge"]) / NOMINAL_LAG}
+    ratio = {"up": gains["up"] / up, "dn": gains["dn"] / down}
+    say(f"nominal: pfd gain at lock up {gains['up'] * 1e6:.1f} uA ({ratio['up']:.3f} of DC), "
+        f"dn {gains['dn'] * 1e6:.1f} uA ({ratio['dn']:.3f} of DC), zero-lag charge {cases[0]['charge'] * 1e15:+.3f} fC")
+    return Nominal((low, high), sweep["vmid"], sweep["vlow"], sweep["vhigh"], points, filter_values, tuning, fits,
+                   nodesets, ratio)
 
 
 # Pump sweeps
-
-def pump_sweeps(folder, header, netlist, seeds, span, vdd):
-    """Up and down currents of each seed's pump over the span, each seed on its own bias copy.
-
-    The bench runs one seed a deck, because ten seeds in one DC sweep took 53.5 s of CPU at tt
-    against 1.9 s for one seed alone.
-    """
-    space = blocks.Workspace(folder, header, netlist, vdd)
-    copies, lines, columns, lets = [], [], ["v(vc)"], []
-    for seed in seeds:
-        copies.append(renamed(die_netlist(netlist, seed), ("bias", "charge_pump"), f"s{seed}"))
-        lines.append(f"""xbias{seed} enable ibias_reg{seed} ibias_buf{seed} vref_cp{seed} vmid{seed} vlow{seed} vhigh{seed} vdd 0 bias_s{seed}
-nreg{seed} ibias_reg{seed} ibias_reg{seed} 0 0 nmos_lvt l=20n nfin=4
-nbuf{seed} ibias_buf{seed} ibias_buf{seed} 0 0 nmos_lvt l=20n nfin=4
-xup{seed} on off off on hold enable vref_cp{seed} vmid{seed} cup{seed} vdd 0 charge_pump_s{seed}
-xdn{seed} off on on off hold enable vref_cp{seed} vmid{seed} cdn{seed} vdd 0 charge_pump_s{seed}
-vmup{seed} cup{seed} vc 0
-vmdn{seed} cdn{seed} vc 0""")
-        lets.append(f"let up{seed} = i(vmup{seed})\nlet down{seed} = -i(vmdn{seed})")
-        columns += [f"up{seed}", f"down{seed}"]
-    (space.folder / "seeds.spice").write_text("\n".join(copies))
-    deck = f"""* riolock pump currents of every seed over the span
-.include header.spice
-.include cells.spice
-.include seeds.spice
-vdd vdd 0 {{vdd}}
-ven enable 0 {{vdd}}
-vlo lo 0 0
-vhi hi 0 {{vdd}}
-xhold 0 vdd hi hold INVx2_ASAP7_75t_L
-xon 0 vdd lo on INVx2_ASAP7_75t_L
-xoff 0 vdd hi off INVx2_ASAP7_75t_L
-{chr(10).join(lines)}
-vctrl vc 0 0.4
-.option method=trap
-.control
-set wr_singlescale
-set wr_vecnames
-dc vctrl {span[0]:.4f} {span[1] + PUMP_STEP / 2:.4f} {PUMP_STEP:g}
-{chr(10).join(lets)}
-wrdata pump.txt {' '.join(columns)}
-.endc
-.end
-"""
-    space.run("pump_seeds", deck)
-    data = space.table("pump.txt", columns, axis="v-sweep")
-    return {seed: {"vctrl": data["v(vc)"], "up": data[f"up{seed}"], "down": data[f"down{seed}"]} for seed in seeds}
-
 
 def pump_mismatch(sweep):
     """Largest up and down difference over the sweep, as a share of their mean, with its sign."""
@@ -206,9 +250,10 @@ def pump_mismatch(sweep):
 
 # Phase detector and pump at lock
 
-def pfd_case(folder, header, netlist, vctrl, lag, vdd):
+def pfd_case(folder, header, netlist, vctrl, lag, vdd, nodeset=None):
     """One PFD and pump case at one lag, the pump attached; the bench's only call of pfd_pump."""
-    cases = blocks.pfd_pump(folder, header, netlist, vctrl, lags=(lag,), flags=(), vdd=vdd)
+    cases = blocks.pfd_pump(folder, header, netlist, vctrl, lags=(lag,), flags=(), vdd=vdd, step=PFD_STEP,
+                            stop_after=PFD_STOP, lead=PFD_LEAD, nodeset=nodeset)
     return checked_case(cases, lag)
 
 
@@ -243,20 +288,20 @@ def flag_lag(error, side):
     return error + (FLAG_MARGIN if side == "up" else -FLAG_MARGIN)
 
 
-def pfd_die(run, moving_current):
+def pfd_die(run, predicted_gain):
     """Static phase error, moving side, its gain and the wide flag of one die.
 
-    run(lag) gives one checked PFD case. The zero-lag case sets the moving side, the die's DC
-    current of that side places the first flag case, and the flag case's charge then gives the
-    gain and the static error. A flag case more than FLAG_TOLERANCE from the error plus
+    run(lag) gives one checked PFD case. The zero-lag case sets the moving side,
+    predicted_gain(side) places the first flag case, and the flag case's charge then gives the
+    die's own gain and static error. A flag case more than FLAG_TOLERANCE from the error plus
     FLAG_MARGIN runs again at the corrected lag.
     """
     zero = run(0.0)
     side = model.moving_side(zero["charge"])
-    current = moving_current(side)
-    if not current > 0:
-        raise MismatchError(f"the pump's {side} current is {current} A at lock")
-    lag = flag_lag(-zero["charge"] / current, side)
+    predicted = predicted_gain(side)
+    if not predicted > 0:
+        raise MismatchError(f"the pump's {side} gain is predicted at {predicted} A at lock")
+    lag = flag_lag(-zero["charge"] / predicted, side)
     cases = [zero]
     for _ in range(FLAG_RUNS):
         case = run(lag)
@@ -264,7 +309,7 @@ def pfd_die(run, moving_current):
         error, gain = static_error(zero["charge"], lag, case["charge"])
         target = flag_lag(error, side)
         if abs(target - lag) <= FLAG_TOLERANCE:
-            return {"side": side, "error": error, "gain": gain, "flag_lag": lag,
+            return {"side": side, "error": error, "gain": gain, "predicted": predicted, "flag_lag": lag,
                     "wide": case["wide"] > 0.5, "cases": cases}
         lag = target
     raise MismatchError(f"the flag case is still {abs(target - lag) * 1e12:.2f} ps from the static error "
@@ -281,7 +326,7 @@ def die_params(nominal, corner, vdd, sweep, offsets, side, scale, hreg):
         return vctrl + float(np.interp(vctrl, points, offsets))
 
     volts = [point + offset for point in points for offset in (-blocks.PAIR, blocks.PAIR)]
-    pump_volts = list(np.linspace(*nominal.span, 9))
+    pump_volts = list(sweep["vctrl"])
     zeros, poles = hreg
     return Params(
         corner=corner, fref=blocks.FREF, vdd=vdd,
@@ -303,7 +348,8 @@ def measure_die(work, header, netlist, nominal, corner, vdd, seed):
     """Every figure of one seed, from its pump, PFD and regulator runs and the model."""
     text = die_netlist(netlist, seed)
     folder = work / f"seed{seed}"
-    sweep = pump_sweeps(folder / "pump", header, netlist, [seed], nominal.span, vdd)[seed]
+    before = sim.cpu_seconds()
+    sweep = pump_points(folder / "pump", header, text, nominal.points, vdd, nominal.nodesets["pump"])
     lock = nominal.vmid
     figures = {"pump_mismatch_pct": pump_mismatch(sweep) * 100}
     currents = [blocks.pump_at(sweep, point) for point in nominal.points]
@@ -313,9 +359,12 @@ def measure_die(work, header, netlist, nominal, corner, vdd, seed):
 
     def run(lag):
         runs.append(lag)
-        return pfd_case(folder / f"pfd{len(runs) - 1}", header, text, lock, lag, vdd)
+        return pfd_case(folder / f"pfd{len(runs) - 1}", header, text, lock, lag, vdd, nominal.nodesets["pfd"])
 
-    pfd = pfd_die(run, lambda side: currents[1][0 if side == "up" else 1])
+    def predicted_gain(side):
+        return nominal.gain_ratio[side] * currents[1][0 if side == "up" else 1]
+
+    pfd = pfd_die(run, predicted_gain)
     figures["static_phase_ps"] = pfd["error"] * 1e12
     figures["wide_at_lock"] = int(pfd["wide"])
     scale = pfd["gain"] / currents[1][0 if pfd["side"] == "up" else 1]
@@ -323,7 +372,7 @@ def measure_die(work, header, netlist, nominal, corner, vdd, seed):
     # Regulator on the nominal ring's stand-ins at the span's ends and the lock point
     cases = [blocks.RegulatorCase(f"reg{index}", point, *fit, ac=True)
              for index, (point, fit) in enumerate(zip(nominal.points, nominal.standins))]
-    blocks.regulator(folder / "regulator", header, text, cases, vdd=vdd)
+    blocks.regulator(folder / "regulator", header, text, cases, vdd=vdd, nodeset=nominal.nodesets["regulator"])
     margins, widths = [], []
     for case in cases:
         margins.append(measure.loop_margin(*case.loop)[1])
@@ -349,13 +398,14 @@ def measure_die(work, header, netlist, nominal, corner, vdd, seed):
         + f" uA, worst {figures['pump_mismatch_pct']:+.1f} % over the span")
     say(f"seed {seed}: pfd at zero lag up {pfd['cases'][0]['up'] * 1e12:.1f} ps, dn {pfd['cases'][0]['dn'] * 1e12:.1f} ps, "
         f"{pfd['cases'][0]['charge'] * 1e15:+.3f} fC; {pfd['side']} side moves, gain {pfd['gain'] * 1e6:.1f} uA "
-        f"({scale:.3f} of DC); static error {pfd['error'] * 1e12:+.2f} ps; wide {'set' if pfd['wide'] else 'clear'} "
+        f"({scale:.3f} of DC, predicted {pfd['predicted'] * 1e6:.1f} uA from the nominal die); static error {pfd['error'] * 1e12:+.2f} ps; wide {'set' if pfd['wide'] else 'clear'} "
         f"at {pfd['flag_lag'] * 1e12:+.2f} ps ({len(pfd['cases'])} PFD runs)")
     say(f"seed {seed}: regulator " + ", ".join(
         f"{name} margin {pm:.1f} deg, bandwidth {width / 1e6:.0f} MHz, vreg - vctrl {offset * 1e3:+.1f} mV"
         for name, pm, width, offset in zip(POINT_NAMES, margins, widths, offsets)))
     say(f"seed {seed}: model " + ", ".join(
         f"{name} {fc:.2f} MHz, {pm:.1f} deg at {gain * 1e6:.1f} uA" for name, (fc, pm, gain) in zip(POINT_NAMES, loops)))
+    say(f"seed {seed}: cpu {sim.cpu_seconds() - before:.1f} s")
     return figures
 
 
@@ -410,9 +460,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="corner when run outside signoff (default tt)")
     parser.add_argument("--seeds", type=int, nargs="+", default=list(SEEDS), help="seeds to run")
+    parser.add_argument("--folder", help="work folder (default build/mismatch/CORNER)")
     args = parser.parse_args(argv)
 
     corner, work, header, netlist, vdd = setup(args.corner)
+    work = Path(args.folder) if args.folder else work
     say(f"corner {corner}, vdd {vdd} V, seeds {' '.join(map(str, args.seeds))} at {SIGMA * 1e3:.0f} mV sigma "
         f"on {', '.join(CELLS)}, folder {work}")
     status = 0

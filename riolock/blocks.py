@@ -151,6 +151,15 @@ set wr_vecnames
 """
 
 
+def _nodeset(values):
+    """A .nodeset line, or nothing."""
+    if not values:
+        return ""
+    # A die started from the nominal die's nodes needs more than the default 100 iterations.
+    return (".nodeset " + " ".join(f"v({node})={value:.6f}" for node, value in sorted(values.items()))
+            + "\n.option itl1=500")
+
+
 # Charge pump
 
 def pump_sweep(folder, header, netlist, vdd=None):
@@ -486,8 +495,11 @@ class RegulatorCase:
     tracking: tuple = None
 
 
-def regulator(folder, header, netlist, cases, vdd=None):
-    """Operating point, loop gain, closed loop and supply rejection on a stand-in load."""
+def regulator(folder, header, netlist, cases, vdd=None, nodeset=None):
+    """Operating point, loop gain, closed loop and supply rejection on a stand-in load.
+
+    nodeset maps node names to starting guesses of every case's operating point.
+    """
     space = Workspace(folder, header, netlist, vdd)
     inner = subckt_nodes(netlist, "regulator")
     probes = ["v(vreg)"] + [f"v(xreg.{node})" for node in inner]
@@ -539,6 +551,7 @@ vsload sload 0 {{vload}}
 rbreak vreg xreg.vsense 1e8
 cinject inject xreg.vsense 1e-18
 vinject inject 0 dc 0 ac 0
+{_nodeset(nodeset)}
 .option method=trap rshunt=1e12
 """ + _control("\n".join(body))
     log = space.run("regulator", deck)
@@ -627,11 +640,13 @@ PFD_FLAGS = (30e-12, 40e-12, 50e-12, 60e-12, 70e-12)
 
 
 def pfd_pump(folder, header, netlist, vctrl, lags=(0.0, 10e-12, -10e-12), flags=(40e-12, 70e-12), vdd=None,
-             stop_after=0.4):
+             stop_after=0.4, step=2e-12, lead=0.1e-9, nodeset=None, print_op=False):
     """PFD and pump into vctrl held by a source, one case a lag, the flag lags after the gain lags.
 
     Every case carries the pump, as in the IP. stop_after is the time read after the first
-    reference edge, as a share of its period.
+    reference edge, as a share of its period, step the largest time step, lead the idle time
+    before that edge, and nodeset maps node names to starting guesses of the operating point.
+    print_op puts every node's operating point, without the detector's initial state, in pfd.log.
     """
     space = Workspace(folder, header, netlist, vdd)
     tref = 1 / FREF
@@ -645,7 +660,7 @@ def pfd_pump(folder, header, netlist, vctrl, lags=(0.0, 10e-12, -10e-12), flags=
 
     # Sources start high, so ref and div start low with the detector precharged, and the first
     # rising edges reach it right after the start.
-    lead = max([0.1e-9] + [0.05e-9 - lag for lag in cases])
+    lead = max([lead] + [lead / 2 - lag for lag in cases])
     drive = f"""vref ref_src 0 pulse({{vdd}} 0 {lead:.4e} 20p 20p {tref / 2 - 20e-12:.4e} {tref:.4e})
 vdiv div_src 0 pulse({{vdd}} 0 {{{lead:.4e} + lag}} 20p 20p {tref / 2 - 20e-12:.4e} {tref:.4e})
 xref 0 vdd ref_src ref INVx2_ASAP7_75t_L
@@ -672,9 +687,10 @@ vctrl vctrl 0 {vctrl:.5f}
 {chr(10).join(instances)}
 * The detector's dynamic nodes have no DC value, so both flip-flops start reset.
 .ic {' '.join(ics)}
+{_nodeset(nodeset)}
 .option method=trap rshunt=1e9
-""" + _control(f"""save {' '.join(probes)}
-tran 2p {stop:.4e} 0 2p
+""" + _control(f"""{'op' + chr(10) + 'print all' + chr(10) if print_op else ''}save {' '.join(probes)}
+tran {step:.4e} {stop:.4e} 0 {step:.4e}
 wrdata pfd.txt {' '.join(probes)}""")
     space.run("pfd", deck)
     wave = space.table("pfd.txt", probes)

@@ -1,7 +1,5 @@
 """Mismatch bench tests."""
 
-import re
-
 import numpy as np
 import pytest
 
@@ -10,9 +8,9 @@ from riolock.bench_mismatch import (
     MismatchError,
     checked_case,
     flag_lag,
+    node_values,
     pfd_die,
     pump_mismatch,
-    renamed,
     static_error,
     summary,
     worst,
@@ -121,9 +119,9 @@ def test_pfd_die_fails_when_the_flag_case_never_settles():
 
 def test_pfd_die_refuses_a_dead_side():
     run, _ = linear_die(-0.5e-15, 50e-6, 60e-6)
-    with pytest.raises(MismatchError, match="current is 0.0"):
+    with pytest.raises(MismatchError, match="predicted at 0.0"):
         pfd_die(run, lambda moving: 0.0)
-    print("no DC current on the moving side: refused")
+    print("no gain on the moving side: refused")
 
 
 # Garbled or missing PFD results
@@ -212,23 +210,45 @@ def test_pump_mismatch_keeps_its_sign():
     print(f"pump mismatch: {pump_mismatch(sweep) * 100:+.1f} %")
 
 
-def test_renamed_copies_keep_the_draws_and_rename_the_calls():
-    text = bench_mismatch.mismatch.with_mismatch(CELLS, 5, 0.015, cells=["bias", "charge_pump"], by_name=True)
-    copy = renamed(text, ("bias", "charge_pump"), "s5")
-    assert re.search(r"^\.subckt bias_s5 enable", copy, re.M)
-    assert re.search(r"^\.subckt charge_pump_s5 up", copy, re.M)
-    assert re.search(r"^xinner up out vdd vss bias_s5$", copy, re.M)
-    assert "INVx2_ASAP7_75t_L" in copy and "INVx2_ASAP7_75t_L_s5" not in copy
-    assert "ring" not in copy
-    draws = re.findall(r"delvtrand=(\S+)", text)[:2]
-    assert re.findall(r"delvtrand=(\S+)", copy) == draws
-    print(f"renamed copy: {copy.count('.subckt')} cells, draws {draws}")
+LOG = """Doing analysis at TEMP = 25.000000
+cup = 4.000000e-01
+vmid = 3.998752e-01
+xbias.ltop = 5.103270e-01
+xup.vtrk = 2.351960e-01
+n.xup.nus_1#di = 4.100000e-01
+xhold.n_a_1 = 7.000000e-01
+vdd#branch = -2.673870e-04
+"""
 
 
-def test_renamed_fails_on_a_missing_cell():
-    with pytest.raises(MismatchError, match="no subcircuit regulator"):
-        renamed(CELLS, ("bias", "regulator"), "s1")
-    print("missing cell: refused")
+def test_node_values_keep_the_cells_nodes_only():
+    values = node_values(LOG, ("xbias.", "xup."), ("vmid",))
+    assert values == {"vmid": pytest.approx(0.3998752), "xbias.ltop": pytest.approx(0.510327),
+                      "xup.vtrk": pytest.approx(0.235196)}
+    print(f"operating point: {sorted(values)}")
+
+
+def test_node_values_fail_on_an_empty_log():
+    with pytest.raises(MismatchError, match="printed no node"):
+        node_values("Doing analysis\n", ("xreg.",))
+    print("empty operating point: refused")
+
+
+def test_pump_deck_starts_from_the_nodeset():
+    deck = bench_mismatch.pump_deck({"xup.vtrk": 0.2352, "vmid": 0.4}, "op")
+    assert ".nodeset v(vmid)=0.400000 v(xup.vtrk)=0.235200\n.option itl1=500" in deck
+    assert "nodeset" not in bench_mismatch.pump_deck(None, "op")
+    print("pump deck: nodeset in place")
+
+
+def test_failed_pump_point_names_the_point(tmp_path, monkeypatch):
+    def stopped(self, name, text):
+        raise RuntimeError("ngspice failed on pump_point0.sp: gmin stepping failed")
+
+    monkeypatch.setattr(bench_mismatch.blocks.Workspace, "run", stopped)
+    with pytest.raises(MismatchError, match="no operating point at 0.3000 V from the nominal"):
+        bench_mismatch.pump_points(tmp_path, "* tt\n.param vdd=0.7\n", CELLS, [0.3], 0.7, [{"vmid": 0.4}])
+    print("pump point without an operating point: refused")
 
 
 def test_setup_reads_signoff_variables(tmp_path, monkeypatch):
