@@ -225,3 +225,13 @@ Each figure here comes from the regulator's .ac in `blocks.regulator` on stand-i
 **Synthetic lock test lost its last reference edge.** The first test of the two-deck flow built each clock from pairs of edges, so the last planned edge had no partner and `match_edges` found 72 reference edges for 73 planned. The test's clock now runs one period past the last edge.
 
 **Monitor input current read on the shunt.** The loop bench's monitor operating point runs with `rshunt=1e9`, which puts 0.395 nA on vctrl_monitor at 0.395 V, and that is the whole of the 0.394 nA it reports at tt. The same deck without rshunt gives 1.47 pA into the monitor and 4.93 uW from its supply, where the drawn netlist with rshunt read 5.13 uW and the merged one 4.95 uW, which points to the shunts on the inner nodes of the 384 units. The power row moves by 0.2 uW of 1.42 mW. The deck has not been changed yet.
+
+## Mismatch bench on unit instances
+
+**Die pump sweeps found no operating point.** On the unmerged pump, the bench's 2 mV sweep from 0.1 V stopped at tt near 0.104 V after gmin stepping, source stepping and the transient operating point had failed. A sweep from the span's top down, started from the merged nominal die's nodes there, ran but needed gmin stepping at every point below 0.471 V and took 245 CPU-s for seed 1 at tt. Each die's pump is now read at three operating points, each in its own deck from the nominal die's nodes at the same vctrl with itl1 raised to 500, where one point of seed 1 converges in 8.3 CPU-s (doc/mismatch_bench.md).
+
+**Several operating points in one deck needed gmin stepping.** Three `op` commands at 0.40, 0.529 and 0.297 V in one deck of seed 1 at tt, with the nodeset of 0.40 V, took 156 CPU-s and needed gmin stepping at two of them. The bench runs one deck a point.
+
+**PFD deck at 12 ps stopped.** The PFD and pump deck of seed 1 at tt with a 12 ps largest step stopped with "timestep too small" at 112 ps, on a node of the reference inverter. The bench runs the deck at 3 ps.
+
+**Three bench processes shared one nominal folder.** Three runs of the bench at one corner, each over some of the seeds, wrote the nominal die into the same folder at once. The bench now takes `--folder`, and each process gets its own.
