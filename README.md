@@ -130,14 +130,14 @@ The duty figures come from `signoff sim signoff/riolock.toml blocks buffer --at 
 
 ### Matching under mismatch
 
-The mismatch bench (`make mismatch CORNER=C`, the `mismatch` bench) reads how the loop holds on ten dies. Each seed (1 to 10) shifts the threshold of every transistor of the bias, PFD, pump, filter, regulator, ring and level shifter, drawn normal with 15 mV sigma from the seed and the device's name, so a seed is one die in every deck. The bench first measures the nominal die: its pump sweep gives the control span, and three ring runs in band 0 at 10 % of the span, vmid and 90 % give Sv and the running ring's current and conductance for the regulator's stand-ins. Band 0 is where the blocks bench finds the regulator's least margin, and the loop's bandwidth follows Sv rather than the band. The lock point is vmid, where the band search puts the 3.2 GHz lock. Each die then runs:
+The mismatch bench (`make mismatch CORNER=C`, the `mismatch` bench) reads how the loop holds on ten dies. Each seed (1 to 10) shifts the threshold of every transistor of the bias, PFD, pump, filter, regulator, ring and level shifter, drawn normal with 15 mV sigma from the seed and the device's name, so a seed is one die in every deck. Every unit instance keeps its own shift, so the dies' decks are never merged. The nominal die carries no shift and runs on the merged netlist. Its pump sweep gives the control span, and three ring runs in band 0 at 10 % of the span, vmid and 90 % give Sv and the running ring's current and conductance for the regulator's stand-ins. Band 0 is where the blocks bench finds the regulator's least margin, and the loop's bandwidth follows Sv rather than the band. The lock point is vmid, where the band search puts the 3.2 GHz lock. Each die then runs:
 
-- its pump sweep over the span
+- its pump at 10 % of the span, vmid and 90 %, one operating point a deck
 - the PFD and pump at lock, first at zero lag and then at the die's static phase error plus 10 ps on the same side, the pump attached in both
 - the regulator's .ac at 10 %, vmid and 90 % on the nominal ring's stand-ins
 - the model's linear loop at those points with the die's pump gain, its regulator response fitted at each point and its regulator offsets in the tuning
 
-The static error is the lag of zero net charge, from the charge per lag between the two PFD cases. The side whose pulse moves there sets the pump gain, and the die's DC currents over the span are scaled by that gain over the DC current at lock. The first flag case is placed from the die's DC current at lock, and a flag case more than 1 ps from its target lag runs again at the corrected lag. The regulator rows are read at 10 and 90 % of the span. The ring keeps its nominal Sv and stand-in, because ring runs on every die would add about 300 s of CPU. A seed whose run fails fails the bench, and no figure is printed.
+The unmerged pump rarely finds its operating point from scratch, so each die's decks start from the nominal die's node voltages as `.nodeset`, with up to 500 iterations before gmin stepping. Unit nodes carry the same names in both netlists. The static error is the lag of zero net charge, from the charge per lag between the two PFD cases. The side whose pulse moves there sets the pump gain, and the die's DC currents are scaled by that gain over the DC current at lock. The first flag case is placed with the nominal die's PFD gain over DC current on the moving side, times the die's own DC current, and a flag case more than 1 ps from its target lag runs again at the corrected lag. The PFD deck runs at 3 ps and stops 0.2 of a reference period after the edge (doc/mismatch_bench.md). The regulator rows are read at 10 and 90 % of the span. The ring keeps its nominal Sv and stand-in, because ring runs on every die would add about 300 s of CPU. A seed whose run fails fails the bench, and no figure is printed. You can split the seeds over several processes with `--seeds` and give each its own `--folder`.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|

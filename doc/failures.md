@@ -235,3 +235,5 @@ Each figure here comes from the regulator's .ac in `blocks.regulator` on stand-i
 **PFD deck at 12 ps stopped.** The PFD and pump deck of seed 1 at tt with a 12 ps largest step stopped with "timestep too small" at 112 ps, on a node of the reference inverter. The bench runs the deck at 3 ps.
 
 **Three bench processes shared one nominal folder.** Three runs of the bench at one corner, each over some of the seeds, wrote the nominal die into the same folder at once. The bench now takes `--folder`, and each process gets its own.
+
+**Nominal gain ratio read every die's gain high.** With the nominal die's PFD gain over DC current (1.217 for up at tt) times each die's DC current, the predicted gain of the ten dies at tt was 3 to 8 % above the die's own slope (doc/mismatch_bench.md). That is too far to replace the die's second PFD case, so the ratio only places the flag case and two dies needed a third run.
