@@ -141,18 +141,19 @@ The unmerged pump rarely finds its operating point from scratch, so each die's d
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| Static phase error, worst of ten seeds (ps) | 80.63 (seed 4) | no figure | 86.82 (seed 3) | at most 25 | schematic with mismatch |
-| Dies with the wide flag set at their static error plus 10 ps | 3 | no figure | 5 | 0 | schematic with mismatch |
-| Regulator phase margin at the span's ends, worst (deg) | 60.7 | no figure | 43.7 | at least 50 | schematic with mismatch, .ac |
-| Regulator closed-loop bandwidth at the span's ends, worst (MHz) | 132.5 | no figure | 192.7 | at least 100 | schematic with mismatch, .ac |
-| Least PLL bandwidth (MHz) | 11.69 | no figure | 12.51 | at least 12 | model with each die's pump and regulator |
-| Greatest PLL bandwidth (MHz) | 33.51 | no figure | 42.81 | at most 35 | model with each die's pump and regulator |
-| Least PLL phase margin (deg) | 51.9 | no figure | 49.4 | at least 50 | model with each die's pump and regulator |
-| Pump up and down mismatch over the span, worst (%) | 99.67 | no figure | 117.76 | | schematic with mismatch |
-| vreg - vctrl at the span's ends, worst (mV) | 25.21 | no figure | 32.03 | | schematic with mismatch |
-| CPU time of the bench (s) | 284 to 381 | 216 to 257 before it stopped | 349 | 480 planned | |
+| Static phase error, worst of ten seeds (ps) | 18.28 (seed 4) | 18.49 (seed 4) | 16.98 (seed 4) | at most 25 | schematic with mismatch |
+| Dies with the wide flag set at their static error plus 10 ps | 0 | 0 | 0 | 0 | schematic with mismatch |
+| Regulator phase margin at the span's ends, worst (deg) | 65.2 (seed 3) | 73.2 (seed 3) | 54.7 (seed 3) | at least 50 | schematic with mismatch, .ac |
+| Regulator closed-loop bandwidth at the span's ends, worst (MHz) | 154.2 (seed 8) | 104.8 (seed 8) | 245.7 (seed 8) | at least 100 | schematic with mismatch, .ac |
+| Least PLL bandwidth (MHz) | 19.48 (seed 1) | 18.92 (seed 1) | 18.71 (seed 1) | at least 12 | model with each die's pump and regulator |
+| Greatest PLL bandwidth (MHz) | 29.33 (seed 7) | 24.62 (seed 8) | 35.67 (seed 7) | at most 35 | model with each die's pump and regulator |
+| Least PLL phase margin (deg) | 56.2 (seed 8) | 54.8 (seed 8) | 53.4 (seed 1) | at least 50 | model with each die's pump and regulator |
+| Pump up and down mismatch at 10 %, vmid and 90 % of the span, worst (%) | -12.86 (seed 1) | -11.54 (seed 9) | -22.49 (seed 1) | | schematic with mismatch |
+| vreg - vctrl at the span's ends, worst (mV) | 12.40 (seed 6) | 12.31 (seed 6) | 12.31 (seed 6) | | schematic with mismatch |
+| CPU of the three processes, summed (s) | 1757 | 1995 | 1781 | 480 planned | |
+| CPU of the ten dies alone (s) | 1614 | 1804 | 1587 | | |
 
-These figures come from `python3 -m riolock.bench_mismatch --corner C` at commit 58a5e6b, and tt and ss gave the same figures again at 911717a. `signoff sim signoff/riolock.toml mismatch --corner tt` at 58a5e6b read the same seven figures. Every run shared the machine with other simulations, which about doubles the CPU time. At ss the PFD runs of six seeds stopped at their first cycle, because the deck of `blocks.pfd_pump` lets the detector start in the set state there (doc/failures.md). The pump's single-instance sources part up and down by up to 118 %, which sets the static error, the wide flags and both bandwidth rows.
+Each corner ran as three processes of `python3 -m riolock.bench_mismatch --corner C --seeds S --folder build/mismatch/C_S` at commit b179d33 (seeds 1 to 4, 5 to 7 and 8 to 10), three at a time, on a loaded machine (load average 4 to 7 on 8 cores, other helpers' simulations beside them). Every seed ran through, and the worst of each row is taken over the three processes. Each process measures the nominal die again (about 40 CPU-s), so the summed CPU counts it three times. A die takes 88 to 219 CPU-s, from the pump's three operating points (about 50 s), two or three PFD runs at about 30 s each and the regulator (about 9 s). The bench is about twice over its budget even allowing for the load, and `signoff sim` has not been run on it (see `signoff/pending`). At ff the greatest PLL bandwidth, 35.67 MHz at seed 7, fails the 35 MHz limit, and every other row is met at every corner. On every die the down pulse carries more charge at zero lag, so the up side moves and the static error is positive.
 
 ### Logic
 
