@@ -237,3 +237,15 @@ Each figure here comes from the regulator's .ac in `blocks.regulator` on stand-i
 ## Repeated times in a ring run
 
 **A tuning run at tt printed one time twenty times.** The loop bench's band-6 run at 90 % of the span (vreg 0.526 to 0.532 V) stopped with "time does not increase at line 3000" after the regulator and pump were rebuilt. ngspice reached the supply step's breakpoint at 2.9839 ns in steps of about 1e-22 s, and wrdata's default 8 digits printed them as one time. Every deck that writes a table now sets numdgt to 15, and the same run then gives strictly rising times.
+
+## Mismatch bench on unit instances
+
+**Die pump sweeps found no operating point.** On the unmerged pump, the bench's 2 mV sweep from 0.1 V stopped at tt near 0.104 V after gmin stepping, source stepping and the transient operating point had failed. A sweep from the span's top down, started from the merged nominal die's nodes there, ran but needed gmin stepping at every point below 0.471 V and took 245 CPU-s for seed 1 at tt. Each die's pump is now read at three operating points, each in its own deck from the nominal die's nodes at the same vctrl with itl1 raised to 500, where one point of seed 1 converges in 8.3 CPU-s (doc/mismatch_bench.md).
+
+**Several operating points in one deck needed gmin stepping.** Three `op` commands at 0.40, 0.529 and 0.297 V in one deck of seed 1 at tt, with the nodeset of 0.40 V, took 156 CPU-s and needed gmin stepping at two of them. The bench runs one deck a point.
+
+**PFD deck at 12 ps stopped.** The PFD and pump deck of seed 1 at tt with a 12 ps largest step stopped with "timestep too small" at 112 ps, on a node of the reference inverter. The bench runs the deck at 3 ps.
+
+**Three bench processes shared one nominal folder.** Three runs of the bench at one corner, each over some of the seeds, wrote the nominal die into the same folder at once. The bench now takes `--folder`, and each process gets its own.
+
+**Nominal gain ratio read every die's gain high.** With the nominal die's PFD gain over DC current (1.217 for up at tt) times each die's DC current, the predicted gain of the ten dies at tt was 3 to 8 % above the die's own slope (doc/mismatch_bench.md). That is too far to replace the die's second PFD case, so the ratio only places the flag case and two dies needed a third run.
