@@ -40,7 +40,7 @@ phase-noise:
 wire-loads: netlist
 	$(PYTHON) -m riolock.wire_loads --run $(WIRE_LOAD_OPTIONS)
 
-test:
+test: netlist
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist
