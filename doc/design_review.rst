@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, again after the first closed loop and again before the model and logic were built. Each finding below is a failing case worked through the plan or a run, with the fix taken and the test or run that covers it. The last column says plainly whether that test or run exists and what it gave. A second reading of the plan added the cases S1 to S5. Figures name the bench that made them in the signoff run of the commit that carries this table.
+The plan was reviewed before design work by reviewers who had no part in it, again after the first closed loop and again before the model and logic were built. Each finding below is a failing case worked through the plan or a run, with the fix taken and the test or run that covers it. The last column says plainly whether that test or run exists and what it gave. A second reading of the plan added the cases S1 to S5. Runs of the blocks with the specification's mismatch added R27 to R31, and a review of their repair plan R32 to R36. Figures name the bench that made them in the signoff run of the commit that carries this table.
 
 .. list-table::
    :header-rows: 1
@@ -142,6 +142,56 @@ The plan was reviewed before design work by reviewers who had no part in it, aga
      - Serious
      - The pump current that tracks Sv (R2).
      - Built. See R2.
+   * - R27
+     - Up against down at 0.400 V spans -72 to +65 % of their mean over 16 seeds at tt, because the pump's sources and replica are single instances at low overdrive. Seed 4 locks near +46 ps, past the wide flag and lock_phase.
+     - Serious
+     - Every device in the up and down current paths, a full-scale replica and the replica amplifier's pair built from repeated unit instances: sources, replica and sink in 3-stacks of 64 one-fin units, switches of 24 and 8 units, the amplifier pair of 16 (xschem/charge_pump.sch).
+     - lock_phase_mismatch in the mismatch bench: {LP}. The pump alone over seeds 1 to 10 at vmid (blocks.pump_sweep with mismatch on the pump, design at b6245b9): worst up-down mismatch 8.7, 7.4 and 10.1 % at tt, ss and ff, against 71.7, 60.2 and 82.0 % before. Met.
+   * - R28
+     - The regulator's .ac with mismatch gives 46.9 deg (ff, 10 % of the span, seed 5) and 86 to 96 MHz at ss, and vreg - vctrl spans -33 to +23 mV, because its pair and every mirror of its loop gain are single instances.
+     - Serious
+     - The input pair, load, n1 diode and stage 2, pass device and its diode, tail, bleed and their reference built from unit instances, Ndiode and Nref grown with them, and the bias mirrors that feed ibias_reg in 2-stacks of 8 units (xschem/regulator.sch, xschem/bias.sch). The bleed was not cut, because 0.75 mA left ff's worst seed at 49.6 deg.
+     - reg_phase_margin_mismatch and reg_bandwidth_mismatch in the mismatch bench: {RPM}; {RBW}. Worst vreg - vctrl at the span's ends {TRK}. Met.
+   * - R29
+     - The wide flag's window is a 20-inverter delay less the reset delay, so at ss with the wire load doubled a 70 ps lag is not flagged and the blocks and loop benches stop.
+     - Serious
+     - Each side samples whether its pulse still runs alone (up and not dn, dn and not up) after a delay of its own, two inverters into 13-fin gate loads, so the reset delay drops out. The two delay lines are gone (PFD from 162 to 112 transistors), and the reset path is shorter.
+     - Blocks bench: window 41.3, 53.2 and 33.8 ps on the up side at tt, ss and ff (python3 -m riolock.pfd_window at 6e7eaf2), 57.0 ps at ss with the load doubled, so it spreads 1.7 times. The blocks bench at ss with c_wire = 3e-16 runs through with every row (signoff sim at 4f6a867): reset delay 59.3 ps, window 54.4 ps, 70 ps case flagged. {WL}
+   * - R30
+     - The model's pump gain is the smaller DC current, while the PFD run's charge per lag at tt is 53.2 uA for the moving side against 48.5 uA DC, so the model reads the bandwidth about 9 % low.
+     - Minor
+     - model.pump_gain takes the moving side's DC current scaled by the PFD run's gain over that current (Params pump_gain_side and pump_gain_scale). With the moving side's gain the bandwidth sat above its 20 MHz target, so the filter moved to R = 850 ohm, C1 = 44 pF and C2 = 440 fF, which keeps the zero and pole ratios.
+     - pll_bw_low and pll_bw_high in the blocks bench: {BW}. The mismatch bench takes each die's own gain from its PFD run.
+   * - R31
+     - The PFD's flag cases carry 1 fF on up and dn and nothing on up_b and dn_b, so the threshold is set on an unloaded detector.
+     - Minor
+     - Every case of blocks.pfd_pump carries the pump, as in the IP.
+     - Blocks bench and mismatch bench PFD decks. Built.
+   * - R32
+     - Unit instances on the sources alone cannot bring up and down within 15 %: the quarter-scale replica holds at most 8 units, and the replica amplifier's 21 mV of sigma alone gives about 15 %.
+     - Serious
+     - A full-scale replica in 64 units a device, the amplifier pair in 16 units, and 64 units in the current path, since 32 units left seed 3 at 18.6 % at tt.
+     - As R27: worst 10.1 % at vmid at ff (pump alone). Met.
+   * - R33
+     - The tracking chain (follower, NTD and NTM mirror, NTK stack) spreads the current of both sides together by about 13 % sigma, so pll_bw_low_mismatch fails near 11.2 MHz even with the pump matched.
+     - Serious
+     - The follower in 64 units of 2 fins, the mirror and the stack in 64 units, every mirror 1:1 at the pump current. The budget for the common spread is 25 % at ff, and the worst common fall at vmid is 8.6, 7.1 and 11.7 % at tt, ss and ff (pump alone, b6245b9).
+     - pll_bw_low_mismatch and pll_bw_high_mismatch in the mismatch bench: {BWM}.
+   * - R34
+     - A mismatch bench without the ring cannot build the running-ring stand-in or Sv over the span, and ten seeds of a 1570-transistor PFD deck exceed its budget.
+     - Serious
+     - The mismatch bench measures the nominal die itself (pump sweep, three band-0 ring runs, stand-ins, filter), starts each die's decks from the merged nominal die's operating points, reads each pump at three points and runs two PFD cases a die at a 3 ps step (doc/mismatch_bench.md).
+     - The bench's printed CPU: {MCPU}. Over the 8 CPU-minutes planned, listed in signoff/pending.
+   * - R35
+     - The CPU of the whole run with the faults is over the plan, and a two-core machine would not fit.
+     - Serious
+     - Nominal benches merge identical parallel units (doc/merged_units.md), the PFD lost its delay lines, and the loop bench runs its two steps as two decks at once.
+     - CI prints the whole signoff run's CPU and wall time: {CI}.
+   * - R36
+     - A die 1 ps inside the window passes a noiseless flag check, yet with about 3 ps of rms jitter it would flag in a third of cycles and never see 128 clean ones.
+     - Serious
+     - lock_flag_mismatch counts dies flagged at their static error plus 10 ps.
+     - lock_flag_mismatch in the mismatch bench: {LF}. Met.
    * - S1
      - With wide sampled only at the delayed reference edge, a divider edge 200 ps ahead of the reference is never flagged, so lock can be declared on a large error.
      - Serious

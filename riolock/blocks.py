@@ -1023,13 +1023,17 @@ def finish_blocks(result, folder, header, netlist, say=print, model_only=False):
         # Regulator step on the running ring, and the tuning cross-check
         before = result["before_step"]
         period = 1 / settled_frequency(0, points[0])
-        start = 3e-9
+        # Step after two whole cycles, since the ring's first cycle from its start runs long
+        start = max(3e-9, 3 * period)
         watch = max(REG_WATCH, 5 * slowest + 2e-9)
         wave = regulated_ring(*args, "reg_step", 0, before.vctrl, before.nodes, start + watch, period,
                               vctrl_step=(start, REG_STEP), vdd=vdd)
         rising = measure.edges(wave["time"], wave["v(ring_out)"], points[0] / 2)
         middles, vreg = cycle_average(wave["time"], wave["v(vreg)"], rising)
-        level_before = vreg[(middles > start - 1.5e-9) & (middles < start)].mean()
+        whole = vreg[rising[1:middles.size + 1] <= start][-2:]
+        if whole.size == 0:
+            raise BlockError(f"regulator step: no whole ring cycle before the step at {start * 1e9:.2f} ns")
+        level_before = whole.mean()
         final = vreg[middles > middles[-1] - 2e-9].mean()
         late = float(np.interp(start + 10e-9, middles, vreg))
         figures["reg_step_unsettled_pct"] = abs(late - final) / abs(final - level_before) * 100

@@ -249,3 +249,5 @@ Each figure here comes from the regulator's .ac in `blocks.regulator` on stand-i
 **Three bench processes shared one nominal folder.** Three runs of the bench at one corner, each over some of the seeds, wrote the nominal die into the same folder at once. The bench now takes `--folder`, and each process gets its own.
 
 **Nominal gain ratio read every die's gain high.** With the nominal die's PFD gain over DC current (1.217 for up at tt) times each die's DC current, the predicted gain of the ten dies at tt was 3 to 8 % above the die's own slope (doc/mismatch_bench.md). That is too far to replace the die's second PFD case, so the ratio only places the flag case and two dies needed a third run.
+
+**The regulator step read no level before the step at tt.** In the clean-clone CI run of 80f8446 the blocks bench printed reg_step_unsettled_pct = nan at tt. The ring's first cycle in band 0 at 10 % of the span ran 1.57 ns against 1.34 ns, so no cycle middle fell in the 1.5 ns before the step at 3 ns, and the mean of none was taken. The step now comes after three periods, the level before it is the mean of the last two whole cycles that end before it, and a run with no such cycle stops the bench.
