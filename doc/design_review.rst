@@ -161,7 +161,7 @@ The plan was reviewed before design work by reviewers who had no part in it, aga
      - The model's pump gain is the smaller DC current, while the PFD run's charge per lag at tt is 53.2 uA for the moving side against 48.5 uA DC, so the model reads the bandwidth about 9 % low.
      - Minor
      - model.pump_gain takes the moving side's DC current scaled by the PFD run's gain over that current (Params pump_gain_side and pump_gain_scale). With the moving side's gain the bandwidth sat above its 20 MHz target, so the filter moved to R = 850 ohm, C1 = 44 pF and C2 = 440 fF, which keeps the zero and pole ratios.
-     - pll_bw_low and pll_bw_high in the blocks bench: {BW}. The mismatch bench takes each die's own gain from its PFD run.
+     - pll_bw_low and pll_bw_high in the blocks bench: 16.60 to 23.74, 16.23 to 20.52 and 15.92 to 28.53 MHz at tt, ss and ff, phase margin 62.4, 63.6 and 57.4 deg (CI run at 80f8446). Met. The mismatch bench takes each die's own gain from its PFD run.
    * - R31
      - The PFD's flag cases carry 1 fF on up and dn and nothing on up_b and dn_b, so the threshold is set on an unloaded detector.
      - Minor

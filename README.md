@@ -31,50 +31,50 @@ Each table below names the run that made its figures. The source column says whe
 
 ### Blocks bench
 
-`python3 -m riolock.bench_blocks` (the `blocks` bench) measures every block at its corner and fits the model from those figures alone. The figures below come from `signoff sim signoff/riolock.toml blocks` at commit abfa985, three corners at once, apart from the jitter, spur and area rows, which come from `signoff sim signoff/riolock.toml blocks buffer --at c_wire=1.5e-16` at commit 236c180 (the stated wire load), where every earlier row gave the same figure. The control span is the range of vctrl over which each pump current stays within 10 % of its own law and vreg within 20 mV of vctrl. Every deck of the bench runs on a netlist whose unit transistors in parallel are merged into one device each, while the area is counted on the netlist as drawn (doc/merged_units.md).
+`python3 -m riolock.bench_blocks` (the `blocks` bench) measures every block at its corner and fits the model from those figures alone. The figures below come from the `signoff run` of the clean-clone CI run at commit 80f8446, apart from the regulator step at tt, which that run printed as nan and which comes from `python3 -m riolock.bench_blocks --corner tt` at 0a16321, where the step was moved (doc/failures.md). The control span is the range of vctrl over which each pump current stays within 10 % of its own law and vreg within 20 mV of vctrl. Every deck of the bench runs on a netlist whose unit transistors in parallel are merged into one device each, while the area is counted on the netlist as drawn (doc/merged_units.md).
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| Control span (V) | 0.266 to 0.550 | 0.236 to 0.500 | 0.284 to 0.596 | | schematic |
-| Lowest band at 10 % of the span (GHz) | 0.712 | 0.503 | 0.974 | at most 2.4 | schematic |
-| Highest band at 90 % of the span (GHz) | 6.358 | 4.208 | 9.261 | at least 3.2 | schematic |
-| Least overlap of adjacent bands (% of the wider band's range) | 90.8 | 88.6 | 93.1 | at least 20 | schematic |
-| Regulator phase margin, worst of 9 points (deg) | 70.1 | 76.4 | 60.9 | at least 50 | schematic, .ac |
-| Regulator closed-loop bandwidth, worst of 9 points (MHz) | 306 | 182 | 557 | at least 100 | schematic, .ac |
+| Control span (V) | 0.268 to 0.558 | 0.244 to 0.508 | 0.284 to 0.604 | | schematic |
+| Lowest band at 10 % of the span (GHz) | 0.745 | 0.563 | 0.991 | at most 2.4 | schematic |
+| Highest band at 90 % of the span (GHz) | 6.548 | 4.357 | 9.484 | at least 3.2 | schematic |
+| Least overlap of adjacent bands (% of the wider band's range) | 90.9 | 88.5 | 93.2 | at least 20 | schematic |
+| Regulator phase margin, worst of 9 points (deg) | 68.5 | 75.0 | 59.8 | at least 50 | schematic, .ac |
+| Regulator closed-loop bandwidth, worst of 9 points (MHz) | 226 | 145 | 382 | at least 100 | schematic, .ac |
 | Regulator step unsettled 10 ns after it (%) | 0.00 | 0.00 | 0.00 | | schematic |
-| Period shift per 1 % supply ripple, DC to 100 MHz (%/%) | 0.171 | 0.192 | 0.209 | at most 0.25 | schematic |
-| Period shift after a 1 % supply step (%/%) | 0.060 | 0.129 | 0.190 | | schematic |
-| Pump up current at 10, 50, 90 % of the span (uA) | 23.4, 50.6, 76.4 | 18.6, 38.2, 56.5 | 29.3, 68.6, 106.2 | | schematic |
-| Pump up and down mismatch over the span, worst (%) | 4.86 | 5.62 | 4.41 | | schematic |
-| PFD reset delay (ps) | 38.5 | 48.8 | 30.7 | | schematic |
-| PFD and pump gain around zero, up and down (uA) | 60.6, 56.8 | 45.7, 43.9 | 81.5, 74.7 | | schematic |
-| PFD wide window, up and dn (ps of pulse difference) | 41.3, 40.3 | 53.2, 54.1 | 33.8, 34.7 | | schematic |
-| Fastest fall of vreg on the running ring, band 3 (mV/ns) | 11.2 | 8.2 | 17.2 | | schematic |
-| Divider wrong counts, S = 0, 1, 2, up to the fastest ring (GHz) | 0, 7.02 | 0, 4.67 | 0, 10.12 | | schematic |
-| Cold start from enable to vctrl and vreg settled (ns) | 47.3 | 86.8 | 25.4 | | schematic |
-| PLL bandwidth over bands and the span (MHz) | 16.56 to 23.08 | 16.10 to 19.92 | 16.03 to 27.81 | 12 to 35 | model |
-| PLL phase margin, regulator and sampling delay included (deg) | 61.1 | 62.7 | 54.2 | at least 50 | model |
-| Lock time, reset release to lock, worst of N = 6, 7, 8 (us) | 1.579 | 1.589 | 1.579 | at most 3 | logic against the model |
-| Random jitter, 100 kHz to 200 MHz, worst band and N (ps rms) | 3.06 | 2.91 | 3.23 | at most 5 (stretch 4) | estimate: .noise and ISF of the schematic, model loop |
-| Reference spur at 3.2 GHz (dBc) | -75.7 | -66.6 | -77.5 | at most -35 (stretch) | schematic deck, model Kvreg |
-| Area of devices and passives (um2) | 12706 | 12706 | 12706 | reported | count of the netlist |
-| CPU time of the bench (s) | 537 | 582 | 661 | 480 planned | |
+| Period shift per 1 % supply ripple, DC to 100 MHz (%/%) | 0.188 | 0.239 | 0.204 | at most 0.25 | schematic |
+| Period shift after a 1 % supply step (%/%) | 0.135 | 0.167 | 0.186 | | schematic |
+| Pump up current at 10, 50, 90 % of the span (uA) | 24.1, 52.0, 77.9 | 20.1, 40.0, 57.7 | 29.8, 70.3, 108.7 | | schematic |
+| Pump up and down mismatch over the span, worst (%) | 9.42 | 11.03 | 8.35 | | schematic |
+| PFD reset delay (ps) | 38.5 | 48.9 | 31.0 | 30 to 50 target | schematic |
+| PFD and pump gain around zero, up and down (uA) | 63.0, 60.6 | 48.5, 47.6 | 85.2, 79.9 | | schematic |
+| PFD wide window, read in 10 ps steps (ps of lag) | 43.9 | 53.7 | 33.9 | | schematic |
+| Fastest fall of vreg on the running ring, band 3 (mV/ns) | 11.7 | 8.7 | 17.7 | | schematic |
+| Divider wrong counts, S = 0, 1, 2, up to the fastest ring (GHz) | 0, 7.21 | 0, 4.81 | 0, 10.35 | | schematic |
+| Cold start from enable to vctrl and vreg settled (ns) | 65.7 | 108.8 | 38.6 | | schematic |
+| PLL bandwidth over bands and the span (MHz) | 16.60 to 23.74 | 16.23 to 20.52 | 15.92 to 28.53 | 12 to 35 | model |
+| PLL phase margin, regulator and sampling delay included (deg) | 62.4 | 63.6 | 57.4 | at least 50 | model |
+| Lock time, reset release to lock, worst of N = 6, 7, 8 (us) | 1.579 | 1.579 | 1.579 | at most 3 | logic against the model |
+| Random jitter, 100 kHz to 200 MHz, worst band and N (ps rms) | 2.86 | 2.72 | 3.41 | at most 5 (stretch 4) | estimate: .noise and ISF of the schematic, model loop |
+| Reference spur at 3.2 GHz (dBc) | -75.4 | -70.6 | -73.1 | at most -35 (stretch) | schematic deck, model Kvreg |
+| Area of devices and passives (um2) | 13898 | 13898 | 13898 | reported | count of the netlist |
+| CPU time of the bench (s) | 362 | 383 | 468 | 480 planned | |
 
-The supply row is taken as (Sv·|vreg/vdd| + |Svdd|)·vdd at 10, 50 and 90 % of the span in bands 0, 3 and 7, with the regulator's .ac rejection on stand-ins fitted to the running ring, so it bounds the step from above. The mismatch of the pump is largest at the ends of the span. The three PFD rows come from `python3 -m riolock.pfd_window` at commit 6e7eaf2, which runs the blocks bench's own PFD and pump deck at the same vctrl with flag lags 2 to 3 ps apart. Each window is the middle of the nearest clear and flagged cases, so it is known within 1.5 ps. The fall of vreg is read between 20 and 80 % of a 40 mV fall of vctrl, because the pass device only sources current and vreg then falls as the ring and the bleed discharge the decap. The model holds vreg to that rate. The CPU times come from `signoff sim` with the jitter estimate in place (tt and ss at 089a7c5, three corners at once, ff at 7ad2ac7 alone), and they exceed the 480 s planned for the bench at every corner (see `signoff/pending`). The jitter estimate adds 40 to 100 s, most of it the two ring ISF runs, and at ff the 100 ns regulator step, which ngspice stops at 3 ps and which then runs at 1.5 ps, costs about 125 s.
+The supply row is taken as (Sv·|vreg/vdd| + |Svdd|)·vdd at 10, 50 and 90 % of the span in bands 0, 3 and 7, with the regulator's .ac rejection on stand-ins fitted to the running ring, so it bounds the step from above. The pump's own up and down mismatch is largest at the top of the span, where the up source's 3-stack leaves its law first. At vmid, where the loop locks, the two sides agree within 1 %. The fall of vreg is read between 20 and 80 % of a 40 mV fall of vctrl, because the pass device only sources current and vreg then falls as the ring and the bleed discharge the decap. The model holds vreg to that rate. The bench's CPU time fell from 537 to 661 s to 362 to 468 s with the merged units and the PFD without its delay lines, in a CI run that shared the machine with the other benches.
 
-The PFD's wide flag compares its two pulses, not their length. Each side sets a latch with its own edge, and two inverters into 13-fin gate loads delay that edge to a flip-flop that samples whether its pulse still runs alone (up and not dn, dn and not up). wide is the OR of the two flip-flops, so it holds each reference cycle's verdict until the next, and the reset delay is not part of the window. The window spreads 1.7 times from ff to ss with the wire load doubled, where it reads 57.0 ps on the up side, so the blocks bench's 70 ps flag case is flagged at every corner but its 40 ps case at ff only. The window must stay above the worst static error under mismatch plus 10 ps, which sets its lower end at ff. With the doubled load at ss the reset delay is 59.3 ps. Both outputs reach the rail before reset at every corner. Over seeds 1 to 10 with 15 mV on every PFD transistor (`python3 -m riolock.pfd_window --seed S` at 6e7eaf2), the window spans 35.7 to 48.7 ps at tt and 28.9 to 39.7 ps at ff over both sides, and the reset delay 36.0 to 40.9 and 29.1 to 32.7 ps. Each die's static error plus 10 ps stays at least 11.1 ps inside its window at ff and 16.9 ps at tt, with today's pump.
+The PFD's wide flag compares its two pulses, not their length. Each side sets a latch with its own edge, and two inverters into 13-fin gate loads delay that edge to a flip-flop that samples whether its pulse still runs alone (up and not dn, dn and not up). wide is the OR of the two flip-flops, so it holds each reference cycle's verdict until the next, and the reset delay is not part of the window. The bench reads the window in 10 ps steps of lag from 30 to 70 ps and stops if the 70 ps case is not flagged. A finer sweep (`python3 -m riolock.pfd_window` at 6e7eaf2) puts the window at 41.3, 53.2 and 33.8 ps on the up side at tt, ss and ff and 57.0 ps at ss with the wire load doubled, a spread of 1.7 times. Over seeds 1 to 10 with 15 mV on every PFD transistor the window spans 35.7 to 48.7 ps at tt and 28.9 to 39.7 ps at ff over both sides. The window must stay above the worst static error under mismatch plus 10 ps, which sets its lower end at ff, and below the 70 ps lag of a slipping loop, which sets its upper end at ss. Both outputs reach the rail before reset at every corner.
 
-The model's pump gain is the DC current of the side whose pulse moves at lock, scaled by the PFD run's gain over that current at the middle of the span. The table's PLL rows took the smaller DC current, which reads the bandwidth about 9 % low. With the moving side, `python3 -m riolock.bench_blocks --corner tt` at commit 1a5873e gives 18.01 to 25.19 MHz, 60.6 deg and 2.95 ps rms of jitter at tt (the up side at 1.094 of its DC current). Every other tt figure of that run equals the table, apart from its CPU time of 650 s on a loaded machine. ss and ff have not been run again.
+The model's pump gain is the DC current of the side whose pulse moves at lock, scaled by the PFD run's gain over that current at the middle of the span, because the smaller DC current read the bandwidth about 9 % low. With that gain the loop sat above its 20 MHz design point, so the filter now holds R = 850 ohm, C1 = 44 pF and C2 = 440 fF, which keeps the zero and the pole at the same ratio to the crossover.
 
-The jitter is an estimate, since ngspice has no periodic noise analysis and its devices are silent in transient. The ring's phase noise comes from 20 charge kicks in one transient at a lock point, which give its impulse sensitivity function, and from `.noise` of each ring device at 40 bias points along the cycle (riolock/isf.py). Those runs are made at the 3.2 and 2.4 GHz lock points in the band nearest vmid, and other lock points scale them by frequency. The regulator's output noise, the pump's noise with both switches on (times the share of the period that the pump conducts), the filter resistor's noise and the edge jitter of the reference buffer, divider and PFD each come from `.noise` on their own transistors (riolock/noise.py). The model's loop at the corner shapes each source, and the total is integrated from 100 kHz to 200 MHz at every band that locks N = 6, 7 and 8 inside the control window (riolock/jitter.py). The worst point is N = 6 in band 7 at every corner. There the regulator (1.95 to 2.31 ps) and the filter resistor (1.74 to 2.01 ps) are the largest sources, ahead of the ring (0.74 to 1.03 ps) and the pump (0.70 to 0.74 ps), and the reference path, divider and PFD add under 0.2 ps each. The ring's thermal noise sets its part, so its flicker adds at most 0.04 ps.
+The jitter is an estimate, since ngspice has no periodic noise analysis and its devices are silent in transient. The ring's phase noise comes from 20 charge kicks in one transient at a lock point, which give its impulse sensitivity function, and from `.noise` of each ring device at 40 bias points along the cycle (riolock/isf.py). Those runs are made at the 3.2 and 2.4 GHz lock points in the band nearest vmid, and other lock points scale them by frequency. The regulator's output noise, the pump's noise with both switches on (times the share of the period that the pump conducts), the filter resistor's noise and the edge jitter of the reference buffer, divider and PFD each come from `.noise` on their own transistors (riolock/noise.py). The model's loop at the corner shapes each source, and the total is integrated from 100 kHz to 200 MHz at every band that locks N = 6, 7 and 8 inside the control window (riolock/jitter.py). The worst point is N = 6 in band 7 at every corner. There the regulator (1.87 to 2.23 ps) and the filter resistor (1.58 to 1.82 ps) are the largest sources, ahead of the ring (0.73 to 1.00 ps) and the pump (0.56 to 0.62 ps). The reference path and divider add under 0.15 ps each, and the PFD 0.14 and 0.20 ps at tt and ss but 1.60 ps at ff, where it added under 0.2 ps before its wide flag was rebuilt; the stage behind that figure at ff has not been traced. The ring's thermal noise sets its part, so its flicker adds at most 0.04 ps.
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
-The plot shows the phase noise of each source at the worst point at tt, drawn by `make phase-noise` from the table that the blocks bench writes (blocks bench at commit 089a7c5, whose tt figures equal those above). The spur is read from a deck of the bias, PFD, pump, filter and regulator on the ring's stand-in at the 3.2 GHz lock point and its static phase offset (riolock/spur.py). The area counts every transistor by its fins on the kit's grid, the kit cells by their footprint, capacitors of 1 pF or more to vss as MOS capacitors at 15 fF/um2 and the rest as metal-finger capacitors at 2 fF/um2, and resistors at 500 ohm/sq (riolock/area.py). The regulator's 130 pF decap takes 8677 um2 of it.
+The plot shows the phase noise of each source at the worst point at tt, drawn by `make phase-noise` from the table that the blocks bench writes (the CI run's blocks bench at 80f8446). The spur is read from a deck of the bias, PFD, pump, filter and regulator on the ring's stand-in at the 3.2 GHz lock point and its static phase offset (riolock/spur.py). The area counts every transistor by its fins on the kit's grid, the kit cells by their footprint, capacitors of 1 pF or more to vss as MOS capacitors at 15 fF/um2 and the rest as metal-finger capacitors at 2 fF/um2, and resistors at 500 ohm/sq (riolock/area.py). The regulator's 130 pF decap takes 8677 um2 of it.
 
 ![Tuning curves](doc/plots/tuning.png)
 
-The tuning curves are drawn by `python3 -m riolock.plots` from the parameters that the blocks bench fitted at each corner. Dots are the measured points, lines the model's interpolation, and the dashed lines the ends of the middle 80 % of the span.
+The tuning curves are drawn by `python3 -m riolock.plots` from the parameters that the blocks bench fitted at each corner in the CI run at 80f8446. Dots are the measured points, lines the model's interpolation, and the dashed lines the ends of the middle 80 % of the span.
 
 ### Closed loop on transistors
 
@@ -85,38 +85,26 @@ The loop deck holds the loop's own blocks: the reference buffer, bias, PFD, pump
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
 | Band chosen | 6 | 7 | 0 | | transistor loop |
-| Slowest closed-loop pole (ns) | 20.9 | 35.0 | 12.3 | | model |
-| Phase step: agreement with the model (%) | 13.11 | 12.96 | 9.33 | at most 20 | transistor loop and model |
-| Frequency step: agreement with the model (%) | 6.41 | 4.33 | 10.57 | at most 20 | transistor loop and model |
-| Phase step settled within 2 ps (ns) | 100.2 | 127.7 | 72.7 | | transistor loop |
-| Residual phase error after both steps (ps) | 10.40 | 8.56 | 9.08 | at most 25 | transistor loop |
-| Output frequency error after both steps (ppm) | 13.5 | 12.6 | 16.2 | at most 500 | transistor loop |
-| Supply power locked at 3.2 GHz (mW) | 1.419 | 1.363 | 1.741 | 12 at tt | transistor loop |
-| of which output buffer and monitor (mW) | 0.060 | 0.054 | 0.070 | | open loop, operating point |
-| Monitor input current on vctrl (nA) | 0.394 | 0.410 | 0.417 | | operating point |
-| CPU of the transistor loop deck (s) | 1111 | 1391 | 926 | | |
-| CPU of the whole bench (s) | 1386 | 1672 | 1378 | 1500 planned | |
+| Slowest closed-loop pole (ns) | 27.7 | 43.9 | 11.5 | | model |
+| Phase step: agreement with the model (%) | 10.20 | 9.43 | 8.18 | at most 20 | transistor loop and model |
+| Frequency step: agreement with the model (%) | 7.56 | 6.85 | 8.84 | at most 20 | transistor loop and model |
+| Phase step settled within 2 ps (ns) | 115.2 | 147.7 | 82.7 | | transistor loop |
+| Residual phase error after the frequency step (ps) | 13.71 | 12.12 | 12.11 | at most 25 | transistor loop |
+| Output frequency error after the frequency step (ppm) | 27.3 | 7.4 | 12.6 | at most 500 | transistor loop |
+| Supply power locked at 3.2 GHz (mW) | 1.556 | 1.512 | 1.914 | 12 at tt | transistor loop |
+| of which output buffer and monitor (mW) | 0.062 | 0.055 | 0.071 | | open loop, operating point |
+| Monitor input current on vctrl (nA) | 0.001 | 0.000 | 0.001 | | operating point |
+| CPU of the two loop decks (s) | 814 | 1036 | 748 | | |
+| Wall time of the two loop decks, run at once (s) | 477 | 581 | 437 | | |
+| CPU of the whole bench (s) | 983 | 1214 | 1012 | 1500 planned | |
 
-These figures come from `signoff sim signoff/riolock.toml loop` at commit abfa985, three corners at once, when both steps still ran in one deck. The residual phase error is the static offset of the PFD and pump, which put about 0.55 fC of net down charge in a cycle at zero lag (tt); the PFD run alone predicts 9.8, 8.7 and 8.6 ps. The regulator's pass device only sources current, so after the 200 ps step, which pulls vctrl down by about 28 mV for a few hundred ps, vreg falls at the rate that the ring and the bleed discharge the decap. The model holds vreg to the fall rate read in the block runs, and without it the phase step agreed only within 17.7 % at tt and 25.7 % at ff (loop bench at efaa198, doc/failures.md). At ss the bench takes 1672 s against the 1500 s planned, because its slowest pole of 35 ns makes each step segment 177.5 ns long (see `signoff/pending`).
+These figures come from the `signoff run` of the clean-clone CI run at commit 80f8446. The residual phase error is the static offset of the PFD and pump, which put about 0.78 fC of net down charge in a cycle at zero lag (tt); the PFD run alone predicts 12.95, 11.54 and 11.74 ps. The regulator's pass device only sources current, so after the 200 ps step, which pulls vctrl down by about 28 mV for a few hundred ps, vreg falls at the rate that the ring and the bleed discharge the decap. The model holds vreg to the fall rate read in the block runs, and without it the phase step agreed only within 17.7 % at tt and 25.7 % at ff (loop bench at efaa198, doc/failures.md). The monitor's input current is read from an operating point without rshunt, whose 1 Gohm from vctrl was the whole 0.39 nA read before. The power rose by about 0.14 mW at tt, most of it the regulator's bleed (1.15 mA against 1.06 mA) and the pump's tracking chain, which now carries the full pump current.
 
-The table below compares the bench at tt with both steps in one deck and with the two step decks at once, each run by `python3 -m riolock.bench_loop --corner tt` on a loaded machine (load average 6 to 10 on 8 cores, other benches beside it). The one-deck run reads the frequency step after the phase step, so its agreement was set by the overshoot of the phase step's tail (the difference term was 6.13 %). From a settled start neither run overshoots, and the difference term gives the figure. The two decks repeat the 40 ns start, so the CPU rises a little while the wall time falls by the frequency segment.
-
-| Figure at tt | One deck, 646aa3f | Two decks, 699b19b |
-|---|---|---|
-| Phase step: agreement with the model (%) | 13.20 | 12.99 |
-| Frequency step: agreement with the model (%) | 8.63 | 5.16 |
-| Residual phase error after the frequency step (ps) | 10.39 | 10.36 |
-| Output frequency error after the frequency step (ppm) | 19.9 | 11.0 |
-| Supply power locked at 3.2 GHz (mW) | 1.421 | 1.421 |
-| CPU of the transistor loop decks (s) | 1540 | 1702 |
-| CPU of the whole bench (s) | 1971 | 2010 |
-| Wall time of the whole bench (s) | 2099 | 1288 |
-
-At ss the two-deck bench (`python3 -m riolock.bench_loop --corner ss` at 8e62546, the same loaded machine) agreed with the model within 12.97 % on the phase step and 3.47 % on the frequency step, and read 8.55 ps, 12.7 ppm and 1.365 mW, against 12.96 %, 4.33 %, 8.56 ps, 12.6 ppm and 1.363 mW in the table above. Both decks ran 217 ns, and the bench took 2418 CPU-s and 1372 s of wall time. No one-deck run at ss was made beside it, so its CPU is not compared.
+The bench's CPU fell from 1386 to 1672 s (abfa985, one deck) to 983 to 1214 s, because the merged pump, regulator and bias add no devices to the deck and the PFD lost its two 20-inverter delay lines. The frequency step no longer follows the phase step's tail, so its agreement is now read from a settled start. At tt on one loaded machine, the one-deck bench at 646aa3f and the two-deck bench at 699b19b agreed within 0.2 % on the phase step, while the frequency step read 8.63 % from the phase step's tail and 5.16 % from a settled start (doc/failures.md).
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
-The plot at tt comes from the two-deck run above, with the phase step on the left and the frequency step on the right. The plots of ss and ff, doc/plots/lock_ss.png and doc/plots/lock_ff.png, still show both steps in one deck.
+The plots come from the CI run above, with the phase step on the left and the frequency step on the right. The plots of ss and ff are doc/plots/lock_ss.png and doc/plots/lock_ff.png.
 
 ### Output duty cycle
 
@@ -124,11 +112,12 @@ The buffer bench (`make buffer CORNER=C`, the `buffer` bench) runs the bias cell
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| Duty cycle, worst of ten seeds and two points (%) | 49.244 | 50.746 | 49.055 | 48 to 52 | schematic with mismatch |
-| Slowest pole of the correction loop (ns) | 11.9 | 14.4 | 9.0 | | schematic |
-| CPU time of the bench (s) | 301 | 314 | 381 | 300 planned | |
+| Duty cycle, worst of ten seeds and two points (%) | 49.234 | 50.744 | 49.110 | 48 to 52 | schematic with mismatch |
+| Slowest pole of the correction loop (ns) | 11.9 | 14.4 | 9.6 | | schematic |
+| Duty still owed to the slow and fast poles when read, worst (%) | 0.050 | 0.040 | 0.103 | | schematic |
+| CPU time of the bench (s) | 216 | 235 | 245 | 300 planned | |
 
-The duty figures come from `signoff sim signoff/riolock.toml blocks buffer --at c_wire=1.5e-16` at commit 236c180. The poles and CPU times come from `python3 -m riolock.bench_buffer` at the same design, one corner at a time. Under that signoff sim, beside five other benches on a loaded machine, the bench took 360, 369 and 447 s. Each detector device of the output buffer is 32 unit instances, because with 16 one die in ten kept a 31 mV offset and 52.0 % duty at tt (doc/failures.md).
+The figures come from the `signoff run` of the clean-clone CI run at commit 80f8446, on the bias cell of unit instances. Each detector device of the output buffer is 32 unit instances, because with 16 one die in ten kept a 31 mV offset and 52.0 % duty at tt (doc/failures.md).
 
 ### Matching under mismatch
 
@@ -165,9 +154,9 @@ The control logic is described in `tb/README.md`. The logic bench (`make logic`,
 
 `make monitor-offset CORNER=C` runs the control monitor's trip points at twenty fixed seeds with 15 mV sigma of threshold shift on every device (doc/monitor.md). With the monitor of commit 28eed5c every comparator trips at every seed at tt, ss and ff, with an offset sigma of 2.7 to 3.1 mV and a worst offset of 7.8 mV (ss), from the schematic. The monitor's transient deck still stops with "timestep too small" at the first flag edge, which is open in `signoff/pending`.
 
-`make ripple CORNER=C` puts a 1 % sine on vdd under the regulator, ring and level shifter at the nine points of the blocks bench and reads the period modulation at 1, 10, 30 and 100 MHz (doc/ripple.md). At tt the largest figure is 0.1629 %/% at band 0, 10 % of the span, 100 MHz, against the 0.25 %/% limit and 3.4 % under the blocks bench's prediction for that point, from transistor runs. The 1 MHz tone ran at the band-0 points only, and ss and ff have not been run. The same runs show that the blocks bench's 1 % supply step is read inside the regulated deck's start tail, so its supply_step_pct reads low (see `signoff/pending`).
+`make ripple CORNER=C` puts a 1 % sine on vdd under the regulator, ring and level shifter at the nine points of the blocks bench and reads the period modulation at 1, 10, 30 and 100 MHz (doc/ripple.md). On the regulator before it was rebuilt from unit instances, at tt the largest figure is 0.1629 %/% at band 0, 10 % of the span, 100 MHz, against the 0.25 %/% limit and 3.4 % under the blocks bench's prediction for that point, from transistor runs. The 1 MHz tone ran at the band-0 points only, and ss and ff have not been run. The same runs show that the blocks bench's 1 % supply step is read inside the regulated deck's start tail, so its supply_step_pct reads low (see `signoff/pending`).
 
-The blocks bench ran once at the crossings that the specification's ranges allow (ss at -40 °C, ff at 105 °C and 0.665 V, and each process corner with the opposite passive spread). Every row with a figure is met there (doc/crossings.md). `make wire-loads` runs every bench at every corner with the stated wire load and with it doubled, and doc/wire_loads.md gives each row's margin at both.
+The blocks bench ran once at the crossings that the specification's ranges allow (ss at -40 °C, ff at 105 °C and 0.665 V, and each process corner with the opposite passive spread), on the circuits before the pump, regulator, PFD and filter were rebuilt. Every row with a figure was met there (doc/crossings.md). The crossings have not been run again on the rebuilt circuits. `make wire-loads` runs every bench at every corner with the stated wire load and with it doubled, and doc/wire_loads.md gives each row's margin at both.
 
 ### What is not built yet
 
