@@ -146,12 +146,12 @@ The plan was reviewed before design work by reviewers who had no part in it, aga
      - Up against down at 0.400 V spans -72 to +65 % of their mean over 16 seeds at tt, because the pump's sources and replica are single instances at low overdrive. Seed 4 locks near +46 ps, past the wide flag and lock_phase.
      - Serious
      - Every device in the up and down current paths, a full-scale replica and the replica amplifier's pair built from repeated unit instances: sources, replica and sink in 3-stacks of 64 one-fin units, switches of 24 and 8 units, the amplifier pair of 16 (xschem/charge_pump.sch).
-     - lock_phase_mismatch in the mismatch bench: {LP}. The pump alone over seeds 1 to 10 at vmid (blocks.pump_sweep with mismatch on the pump, design at b6245b9): worst up-down mismatch 8.7, 7.4 and 10.1 % at tt, ss and ff, against 71.7, 60.2 and 82.0 % before. Met.
+     - lock_phase_mismatch in the mismatch bench: 18.28, 18.49 and 16.98 ps at tt, ss and ff, seed 4 at each (CI run at 80f8446). The pump alone over seeds 1 to 10 at vmid (blocks.pump_sweep with mismatch on the pump, design at b6245b9): worst up-down mismatch 8.7, 7.4 and 10.1 % at tt, ss and ff, against 71.7, 60.2 and 82.0 % before. Met.
    * - R28
      - The regulator's .ac with mismatch gives 46.9 deg (ff, 10 % of the span, seed 5) and 86 to 96 MHz at ss, and vreg - vctrl spans -33 to +23 mV, because its pair and every mirror of its loop gain are single instances.
      - Serious
      - The input pair, load, n1 diode and stage 2, pass device and its diode, tail, bleed and their reference built from unit instances, Ndiode and Nref grown with them, and the bias mirrors that feed ibias_reg in 2-stacks of 8 units (xschem/regulator.sch, xschem/bias.sch). The bleed was not cut, because 0.75 mA left ff's worst seed at 49.6 deg.
-     - reg_phase_margin_mismatch and reg_bandwidth_mismatch in the mismatch bench: {RPM}; {RBW}. Worst vreg - vctrl at the span's ends {TRK}. Met.
+     - reg_phase_margin_mismatch and reg_bandwidth_mismatch in the mismatch bench: worst phase margin 65.2, 73.2 and 54.7 deg at tt, ss and ff (seed 3); worst bandwidth 154.2, 104.8 and 245.7 MHz (seed 8), CI run at 80f8446. Worst vreg - vctrl at the span's ends is 12.4, 12.3 and 12.3 mV (seed 6). Met.
    * - R29
      - The wide flag's window is a 20-inverter delay less the reset delay, so at ss with the wire load doubled a 70 ps lag is not flagged and the blocks and loop benches stop.
      - Serious
@@ -176,22 +176,22 @@ The plan was reviewed before design work by reviewers who had no part in it, aga
      - The tracking chain (follower, NTD and NTM mirror, NTK stack) spreads the current of both sides together by about 13 % sigma, so pll_bw_low_mismatch fails near 11.2 MHz even with the pump matched.
      - Serious
      - The follower in 64 units of 2 fins, the mirror and the stack in 64 units, every mirror 1:1 at the pump current. The budget for the common spread is 25 % at ff, and the worst common fall at vmid is 8.6, 7.1 and 11.7 % at tt, ss and ff (pump alone, b6245b9).
-     - pll_bw_low_mismatch and pll_bw_high_mismatch in the mismatch bench: {BWM}.
+     - pll_bw_low_mismatch and pll_bw_high_mismatch in the mismatch bench: least 16.63, 16.15 and 15.93 MHz, greatest 24.83, 20.97 and 30.33 MHz at tt, ss and ff, least phase margin 58.9, 58.0 and 55.2 deg (CI run at 80f8446). Met.
    * - R34
      - A mismatch bench without the ring cannot build the running-ring stand-in or Sv over the span, and ten seeds of a 1570-transistor PFD deck exceed its budget.
      - Serious
      - The mismatch bench measures the nominal die itself (pump sweep, three band-0 ring runs, stand-ins, filter), starts each die's decks from the merged nominal die's operating points, reads each pump at three points and runs two PFD cases a die at a 3 ps step (doc/mismatch_bench.md).
-     - The bench's printed CPU: {MCPU}. Over the 8 CPU-minutes planned, listed in signoff/pending.
+     - The bench's printed CPU: 1192, 1309 and 1196 CPU-s at tt, ss and ff in the CI run at 80f8446. Over the 8 CPU-minutes planned, listed in signoff/pending.
    * - R35
      - The CPU of the whole run with the faults is over the plan, and a two-core machine would not fit.
      - Serious
      - Nominal benches merge identical parallel units (doc/merged_units.md), the PFD lost its delay lines, and the loop bench runs its two steps as two decks at once.
-     - CI prints the whole signoff run's CPU and wall time: {CI}.
+     - CI prints the whole signoff run's CPU and wall time: 147 CPU-minutes and 24.5 minutes of wall time for the whole signoff run at 80f8446, against 245 and 62 at 3c76f4e. The faults are not built yet, so the run with them is not measured.
    * - R36
      - A die 1 ps inside the window passes a noiseless flag check, yet with about 3 ps of rms jitter it would flag in a third of cycles and never see 128 clean ones.
      - Serious
      - lock_flag_mismatch counts dies flagged at their static error plus 10 ps.
-     - lock_flag_mismatch in the mismatch bench: {LF}. Met.
+     - lock_flag_mismatch in the mismatch bench: 0 dies flagged at tt, ss and ff (CI run at 80f8446). Met.
    * - S1
      - With wide sampled only at the delayed reference edge, a divider edge 200 ps ahead of the reference is never flagged, so lock can be declared on a large error.
      - Serious

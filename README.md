@@ -136,15 +136,16 @@ The unmerged pump rarely finds its operating point from scratch, so each die's d
 | Dies with the wide flag set at their static error plus 10 ps | 0 | 0 | 0 | 0 | schematic with mismatch |
 | Regulator phase margin at the span's ends, worst (deg) | 65.2 (seed 3) | 73.2 (seed 3) | 54.7 (seed 3) | at least 50 | schematic with mismatch, .ac |
 | Regulator closed-loop bandwidth at the span's ends, worst (MHz) | 154.2 (seed 8) | 104.8 (seed 8) | 245.7 (seed 8) | at least 100 | schematic with mismatch, .ac |
-| Least PLL bandwidth (MHz) | 19.48 (seed 1) | 18.92 (seed 1) | 18.71 (seed 1) | at least 12 | model with each die's pump and regulator |
-| Greatest PLL bandwidth (MHz) | 29.33 (seed 7) | 24.62 (seed 8) | 35.67 (seed 7) | at most 35 | model with each die's pump and regulator |
-| Least PLL phase margin (deg) | 56.2 (seed 8) | 54.8 (seed 8) | 53.4 (seed 1) | at least 50 | model with each die's pump and regulator |
+| Least PLL bandwidth (MHz) | 16.63 (seed 1) | 16.15 (seed 1) | 15.93 (seed 1) | at least 12 | model with each die's pump and regulator |
+| Greatest PLL bandwidth (MHz) | 24.83 (seed 7) | 20.97 (seed 8) | 30.33 (seed 7) | at most 35 | model with each die's pump and regulator |
+| Least PLL phase margin (deg) | 58.9 (seed 8) | 58.0 (seed 8) | 55.2 (seed 1) | at least 50 | model with each die's pump and regulator |
 | Pump up and down mismatch at 10 %, vmid and 90 % of the span, worst (%) | -12.86 (seed 1) | -11.54 (seed 9) | -22.49 (seed 1) | | schematic with mismatch |
 | vreg - vctrl at the span's ends, worst (mV) | 12.40 (seed 6) | 12.31 (seed 6) | 12.31 (seed 6) | | schematic with mismatch |
-| CPU of the three processes, summed (s) | 1757 | 1995 | 1781 | 480 planned | |
-| CPU of the ten dies alone (s) | 1614 | 1804 | 1587 | | |
+| CPU time of the bench (s) | 1192 | 1309 | 1196 | 480 planned | |
 
-Each corner ran as three processes of `python3 -m riolock.bench_mismatch --corner C --seeds S --folder build/mismatch/C_S` at commit b179d33 (seeds 1 to 4, 5 to 7 and 8 to 10), three at a time, on a loaded machine (load average 4 to 7 on 8 cores, other helpers' simulations beside them). Every seed ran through, and the worst of each row is taken over the three processes. Each process measures the nominal die again (about 40 CPU-s), so the summed CPU counts it three times. A die takes 88 to 219 CPU-s, from the pump's three operating points (about 50 s), two or three PFD runs at about 30 s each and the regulator (about 9 s). The bench is about twice over its budget even allowing for the load, and `signoff sim` has not been run on it (see `signoff/pending`). At ff the greatest PLL bandwidth, 35.67 MHz at seed 7, fails the 35 MHz limit, and every other row is met at every corner. On every die the down pulse carries more charge at zero lag, so the up side moves and the static error is positive.
+These figures come from the `signoff run` of the clean-clone CI run at commit 80f8446, where every seed ran through at every corner. Split runs of the same design at 4051489 (seeds 1 to 5 and 6 to 10 as two processes) gave the same figures. A die takes about 110 to 150 CPU-s, from the pump's three operating points (about 50 s, many of them with gmin stepping from the nominal nodes), two or three PFD runs at about 30 s each and the regulator (about 9 s). The bench is about 2.5 times over its 8 CPU-minutes (see `signoff/pending`). Every row is met at every corner. The pump parts up and down by up to 22.5 % at 10 % of the span at ff (seed 1), but at vmid, where the loop locks, the worst die is within 10.1 %. On every die the down pulse carries more charge at zero lag, so the up side moves and the static error is positive.
+
+The repair that these rows measure builds every device whose matching sets them from repeated unit instances. The pump's up and down sources, its full-scale replica and the replica's sink are 3-stacks of 64 one-fin units, and the tracking chain (follower, mirror and stack) is 64 units with every mirror 1:1 at the pump current. The replica amplifier's pair is 16 units. In the regulator the input pair is 24 units a side, the pass device 48 units of 30 fins and its diode 24 units, the tail, bleed and their reference 32 units each, and the n1 diode and stage 2 are 2-stacks of 6 and 18 units. The bias cell's mirrors are 2-stacks of 8 units. The cells grew from 142, 24 and 28 to 1538, 374 and 128 transistors. The nominal benches merge each group into one device, so only the buffer and mismatch benches pay for them.
 
 ### Logic
 
@@ -157,6 +158,20 @@ The control logic is described in `tb/README.md`. The logic bench (`make logic`,
 `make ripple CORNER=C` puts a 1 % sine on vdd under the regulator, ring and level shifter at the nine points of the blocks bench and reads the period modulation at 1, 10, 30 and 100 MHz (doc/ripple.md). On the regulator before it was rebuilt from unit instances, at tt the largest figure is 0.1629 %/% at band 0, 10 % of the span, 100 MHz, against the 0.25 %/% limit and 3.4 % under the blocks bench's prediction for that point, from transistor runs. The 1 MHz tone ran at the band-0 points only, and ss and ff have not been run. The same runs show that the blocks bench's 1 % supply step is read inside the regulated deck's start tail, so its supply_step_pct reads low (see `signoff/pending`).
 
 The blocks bench ran once at the crossings that the specification's ranges allow (ss at -40 °C, ff at 105 °C and 0.665 V, and each process corner with the opposite passive spread), on the circuits before the pump, regulator, PFD and filter were rebuilt. Every row with a figure was met there (doc/crossings.md). The crossings have not been run again on the rebuilt circuits. `make wire-loads` runs every bench at every corner with the stated wire load and with it doubled, and doc/wire_loads.md gives each row's margin at both.
+
+### Whole sign-off run
+
+The clean-clone CI run of commit 80f8446 (`bash .ci/run` with an empty HOME on the 8-core machine) ended with `SIGNOFF OPEN`, every judged row met or listed in `signoff/pending`. Its `signoff run` took 8805 s of user CPU (147 CPU-minutes) and 39 s of system CPU in 1470 s of wall time, against 245 CPU-minutes and 62 minutes at 3c76f4e. The machine was otherwise idle, apart from one blocks bench run at tt (about 6 CPU-minutes) beside it. By bench, as CI measured it:
+
+| Bench | tt | ss | ff | Sum (CPU-minutes) |
+|---|---|---|---|---|
+| blocks | 362 | 383 | 468 | 20.2 |
+| loop | 983 | 1214 | 1012 | 53.5 |
+| buffer | 216 | 235 | 245 | 11.6 |
+| mismatch | 1192 | 1309 | 1196 | 61.6 |
+| logic | 18 | | | 0.3 |
+
+The four planted faults are not built yet, so the run with faults has not been measured.
 
 ### What is not built yet
 

@@ -251,3 +251,7 @@ Each figure here comes from the regulator's .ac in `blocks.regulator` on stand-i
 **Nominal gain ratio read every die's gain high.** With the nominal die's PFD gain over DC current (1.217 for up at tt) times each die's DC current, the predicted gain of the ten dies at tt was 3 to 8 % above the die's own slope (doc/mismatch_bench.md). That is too far to replace the die's second PFD case, so the ratio only places the flag case and two dies needed a third run.
 
 **The regulator step read no level before the step at tt.** In the clean-clone CI run of 80f8446 the blocks bench printed reg_step_unsettled_pct = nan at tt. The ring's first cycle in band 0 at 10 % of the span ran 1.57 ns against 1.34 ns, so no cycle middle fell in the 1.5 ns before the step at 3 ns, and the mean of none was taken. The step now comes after three periods, the level before it is the mean of the last two whole cycles that end before it, and a run with no such cycle stops the bench.
+
+## Loop filter after the pump gain moved
+
+**The fastest die at ff passed 35 MHz.** With the model's pump gain taken from the moving side (1.22 of its DC current at ff with the rebuilt PFD), the nominal blocks bench at ff read 18.71 to 33.55 MHz, and the mismatch bench's seed 7 read 35.67 MHz against the 35 MHz limit (python3 -m riolock.bench_mismatch at b179d33). The filter now holds R = 850 ohm, C1 = 44 pF and C2 = 440 fF, which lowers the crossover by 15 % and keeps the zero and the pole at the same ratio to it. The same die then reads 30.33 MHz, and the nominal range at ff is 15.92 to 28.53 MHz (CI run at 80f8446). The slowest closed-loop pole grew with it, so the loop bench's step segments at ss are 220 ns against 177.5 ns before.
