@@ -1,14 +1,11 @@
 """Block bench at one corner"""
 
 import argparse
-import os
 import sys
-from pathlib import Path
 
 from riolock import blocks, measure, merge, sim
 from riolock.params import ParameterError
 
-ROOT = Path(__file__).resolve().parent.parent
 
 FORMATS = {
     "span_low_v": ".4f", "span_high_v": ".4f", "pump_mismatch_pct": ".2f",
@@ -32,16 +29,7 @@ def say(text):
 
 def setup(corner=None):
     """Work folder, corner, supply, header and leaf-cell netlist, from signoff or built here."""
-    corner = corner or os.environ.get("SIGNOFF_CORNER", "tt")
-    if os.environ.get("SIGNOFF_DIR"):
-        work = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    else:
-        work = ROOT / "build" / "blocks" / corner
-        header = sim.header(corner)
-        netlist = "\n".join(p.read_text() for p in sorted((ROOT / "build" / "spice").glob("*.spice")))
-    vdd = float(os.environ.get("SIGNOFF_VDD", sim.corners()[corner]["vdd"]))
+    corner, work, header, netlist, vdd = sim.bench_inputs("blocks", corner)
 
     # Every deck here is nominal, so unit transistors in parallel run as one device. The area
     # counts every drawn instance, so it keeps the netlist as drawn.

@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass, field
@@ -76,17 +75,7 @@ def say(text):
 
 def setup(corner=None):
     """Work folder, corner, supply, header and leaf-cell netlist, from signoff or built here."""
-    corner = corner or os.environ.get("SIGNOFF_CORNER", "tt")
-    if os.environ.get("SIGNOFF_DIR"):
-        work = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    else:
-        work = ROOT / "build" / "mismatch" / corner
-        header = sim.header(corner)
-        netlist = "\n".join(path.read_text() for path in sorted((ROOT / "build" / "spice").glob("*.spice")))
-    vdd = float(os.environ.get("SIGNOFF_VDD", sim.corners()[corner]["vdd"]))
-    return corner, work, header, netlist, vdd
+    return sim.bench_inputs("mismatch", corner)
 
 
 def die_netlist(netlist, seed):
@@ -117,25 +106,7 @@ BIAS_NODES = ("vref_cp", "vmid", "vlow", "vhigh", "ibias_reg", "ibias_buf")
 
 def pump_deck(nodeset, analysis):
     """Both pump sides on one bias copy, up held on in one and down in the other."""
-    return f"""* riolock pump currents over vctrl
-.include header.spice
-.include cells.spice
-vdd vdd 0 {{vdd}}
-ven enable 0 {{vdd}}
-xbias enable ibias_reg ibias_buf vref_cp vmid vlow vhigh vdd 0 bias
-nreg ibias_reg ibias_reg 0 0 nmos_lvt l=20n nfin=4
-nbuf ibias_buf ibias_buf 0 0 nmos_lvt l=20n nfin=4
-vlo lo 0 0
-vhi hi 0 {{vdd}}
-xhold 0 vdd hi hold INVx2_ASAP7_75t_L
-xon 0 vdd lo on INVx2_ASAP7_75t_L
-xoff 0 vdd hi off INVx2_ASAP7_75t_L
-xup on off off on hold enable vref_cp vmid cup vdd 0 charge_pump
-xdn off on on off hold enable vref_cp vmid cdn vdd 0 charge_pump
-vctrl vc 0 0.4
-vmup cup vc 0
-vmdn cdn vc 0
-{blocks._nodeset(nodeset)}
+    return blocks.PUMP_DECK + f"""{blocks._nodeset(nodeset)}
 .option method=trap
 .control
 set wr_singlescale

@@ -165,20 +165,17 @@ def _nodeset(values):
 
 # Charge pump
 
-def pump_sweep(folder, header, netlist, vdd=None):
-    """Up and down currents over vctrl, each with its own side held on, and the bias outputs."""
-    space = Workspace(folder, header, netlist, vdd)
-    top = space.vdd - 0.05
-    deck = f"""* riolock pump currents over vctrl
+# Both pump sides on one bias, up held on in one and down in the other, into a vctrl source
+PUMP_DECK = """* riolock pump currents over vctrl
 .include header.spice
 .include cells.spice
-vdd vdd 0 {{vdd}}
-ven enable 0 {{vdd}}
+vdd vdd 0 {vdd}
+ven enable 0 {vdd}
 xbias enable ibias_reg ibias_buf vref_cp vmid vlow vhigh vdd 0 bias
 nreg ibias_reg ibias_reg 0 0 nmos_lvt l=20n nfin=4
 nbuf ibias_buf ibias_buf 0 0 nmos_lvt l=20n nfin=4
 vlo lo 0 0
-vhi hi 0 {{vdd}}
+vhi hi 0 {vdd}
 xhold 0 vdd hi hold INVx2_ASAP7_75t_L
 xon 0 vdd lo on INVx2_ASAP7_75t_L
 xoff 0 vdd hi off INVx2_ASAP7_75t_L
@@ -187,8 +184,14 @@ xdn off on on off hold enable vref_cp vmid cdn vdd 0 charge_pump
 vctrl vc 0 0.4
 vmup cup vc 0
 vmdn cdn vc 0
-.option method=trap
-""" + _control(f"""dc vctrl {PUMP_SWEEP_LOW} {top:.3f} 2m
+"""
+
+
+def pump_sweep(folder, header, netlist, vdd=None):
+    """Up and down currents over vctrl, each with its own side held on, and the bias outputs."""
+    space = Workspace(folder, header, netlist, vdd)
+    top = space.vdd - 0.05
+    deck = PUMP_DECK + ".option method=trap\n" + _control(f"""dc vctrl {PUMP_SWEEP_LOW} {top:.3f} 2m
 let up = i(vmup)
 let down = -i(vmdn)
 let mid = v(vmid)

@@ -84,6 +84,21 @@ def cell_library(merged=False):
     return "\n".join(parts)
 
 
+def bench_inputs(bench, corner=None):
+    """Work folder, corner, supply, header and leaf-cell netlist, from signoff or built here."""
+    corner = corner or os.environ.get("SIGNOFF_CORNER", "tt")
+    if os.environ.get("SIGNOFF_DIR"):
+        work = Path(os.environ["SIGNOFF_DIR"])
+        header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    else:
+        work = ROOT / "build" / bench / corner
+        header_text = header(corner)
+        netlist = "\n".join(path.read_text() for path in sorted((ROOT / "build" / "spice").glob("*.spice")))
+    vdd = float(os.environ.get("SIGNOFF_VDD", corners()[corner]["vdd"]))
+    return corner, work, header_text, netlist, vdd
+
+
 def child_cpu():
     """CPU seconds of every finished child process, ngspice runs among them."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
