@@ -21,7 +21,7 @@ make setup loop     # install, netlist, run the closed transistor loop at tt and
 make setup test     # install and run the tests
 ```
 
-`make loop` writes `build/loop/lock_tt.png` and prints the loop figures below. It takes about 25 minutes of CPU. `make sim DECK=benches/ring_tune.sp CORNER=ss` runs one block design deck at one corner, `python3 -m riolock.bench_blocks --corner ss` the blocks bench, `make buffer CORNER=ss` the buffer bench, `make mismatch CORNER=ss` the mismatch bench, and `make logic` the logic bench.
+`make loop` writes `build/loop/lock_tt.png` and prints the loop figures below. It takes about 17 minutes of CPU and 12 of wall time, since its two step decks run at once. `make sim DECK=benches/ring_tune.sp CORNER=ss` runs one block design deck at one corner, `python3 -m riolock.bench_blocks --corner ss` the blocks bench, `make buffer CORNER=ss` the buffer bench, `make mismatch CORNER=ss` the mismatch bench, and `make logic` the logic bench.
 
 The project needs these tools on the machine: xschem, ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT/asap7`, Icarus Verilog, Python 3.11 with the packages of requirements.txt (cocotb among them), and `signoff`, the project's sign-off command. `signoff run signoff/riolock.toml` judges every row of the specification. Only its last line `SIGNOFF PASS` means signed off. While rows stand in `signoff/pending` it ends with `SIGNOFF OPEN`.
 
