@@ -196,11 +196,23 @@ def measure_nominal(work, header, netlist, vdd):
 
     # PFD and pump at lock, for each side's gain over its DC current and the die's start
     folder = work / "nominal" / "pfd"
-    cases = blocks.pfd_pump(folder, header, merged.text, sweep["vmid"], lags=(0.0, NOMINAL_LAG, -NOMINAL_LAG),
-                            flags=(), vdd=vdd, step=PFD_STEP, stop_after=PFD_STOP, lead=PFD_LEAD, print_op=True)
-    log = (folder / "pfd.log").read_text(errors="replace")
-    values = node_values(log, ("xbias.", "xcase0.xpump."), BIAS_NODES)
-    nodesets["pfd"] = values
+    lags = (0.0, NOMINAL_LAG, -NOMINAL_LAG)
+    try:
+        cases = blocks.pfd_pump(folder, header, merged.text, sweep["vmid"], lags=lags, flags=(), vdd=vdd,
+                                step=PFD_STEP, stop_after=PFD_STOP, lead=PFD_LEAD, print_op=True)
+        log = (folder / "pfd.log").read_text(errors="replace")
+        nodesets["pfd"] = node_values(log, ("xbias.", "xcase0.xpump."), BIAS_NODES)
+    except RuntimeError as error:
+        # The plain operating point leaves the detector's dynamic nodes floating, and at ss with the
+        # wire load doubled it finds no solution. The transient starts from the detector's initial
+        # state, so the dies then start from the bias alone.
+        if "operating point" not in str(error).lower():
+            raise
+        say("nominal: the PFD deck's plain operating point failed, so the dies' PFD decks start from the bias nodes")
+        cases = blocks.pfd_pump(folder, header, merged.text, sweep["vmid"], lags=lags, flags=(), vdd=vdd,
+                                step=PFD_STEP, stop_after=PFD_STOP, lead=PFD_LEAD)
+        nodesets["pfd"] = {name: value for name, value in nodesets["pump"][1].items()
+                           if name.startswith("xbias.") or name in BIAS_NODES}
     up, down = blocks.pump_at(sweep, sweep["vmid"])
     gains = {"up": (cases[1]["charge"] - cases[0]["charge"]) / NOMINAL_LAG,
              "dn": (cases[0]["charge"] - cases[2]["charge"]) / NOMINAL_LAG}

@@ -255,3 +255,5 @@ Each figure here comes from the regulator's .ac in `blocks.regulator` on stand-i
 ## Loop filter after the pump gain moved
 
 **The fastest die at ff passed 35 MHz.** With the model's pump gain taken from the moving side (1.22 of its DC current at ff with the rebuilt PFD), the nominal blocks bench at ff read 18.71 to 33.55 MHz, and the mismatch bench's seed 7 read 35.67 MHz against the 35 MHz limit (python3 -m riolock.bench_mismatch at b179d33). The filter now holds R = 850 ohm, C1 = 44 pF and C2 = 440 fF, which lowers the crossover by 15 % and keeps the zero and the pole at the same ratio to it. The same die then reads 30.33 MHz, and the nominal range at ff is 15.92 to 28.53 MHz (CI run at 80f8446). The slowest closed-loop pole grew with it, so the loop bench's step segments at ss are 220 ns against 177.5 ns before.
+
+**The mismatch bench's nominal PFD deck found no operating point at ss with the wire load doubled.** The bench reads the nominal die's pump and bias nodes from a plain operating point of its PFD deck, which leaves the detector's dynamic nodes floating, and at ss with c_wire = 3e-16 gmin and source stepping failed on them (signoff sim of the mismatch bench at 6b699e0). The transient itself starts from the detector's initial state, so the bench now runs that deck without the plain operating point when it fails, and the dies' PFD decks then start from the bias nodes of the pump deck.
