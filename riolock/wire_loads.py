@@ -149,7 +149,10 @@ def main(argv=None):
     try:
         if args.run:
             run(args.benches.split(","), out, args.j)
-        rows = limits(ROOT / LIMITS)
+        # Keep the rows of the chosen benches, since a stated run may come from a whole signoff run
+        benches = args.benches.split(",")
+        rows = {name: row for name, row in limits(ROOT / LIMITS).items()
+                if row["figure"].split(".", 1)[0] in benches}
         stated = merged(args.stated or [out / "stated"], rows)
         doubled = merged(args.doubled or [out / "doubled"], rows)
         text = table(rows, stated, doubled,

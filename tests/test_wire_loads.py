@@ -69,3 +69,17 @@ def test_runs_at_one_load_merge(tmp_path):
     with pytest.raises(wire_loads.ReportError, match="reads"):
         wire_loads.merged([tmp_path / "a"], rows())
     print("wire loads: bench logs of two runs merge, the last line of a figure counts, garbled ones fail")
+
+
+def test_rows_of_other_benches_left_out(tmp_path):
+    for load, text in (("stated", "failures = 0\nunknown_outputs = 0\n"), ("doubled", "")):
+        (tmp_path / load / "spec/logic/tt").mkdir(parents=True)
+        (tmp_path / load / "spec/logic/tt/command.log").write_text(text)
+        (tmp_path / load / "spec/loop/tt").mkdir(parents=True)
+        (tmp_path / load / "spec/loop/tt/command.log").write_text("phase_error_ps = 10.4\n")
+    common = ["--stated", str(tmp_path / "stated"), "--doubled", str(tmp_path / "doubled"), "--out", str(tmp_path)]
+    assert wire_loads.main(common + ["--benches", "logic,loop"]) == 1
+    assert wire_loads.main(common + ["--benches", "loop"]) == 0
+    text = (tmp_path / "table.md").read_text()
+    assert "| lock_phase | tt" in text and "logic_bench" not in text
+    print("wire loads: a logic row measured at one load fails the table unless the logic bench is left out")
