@@ -31,7 +31,7 @@ Each table below names the run that made its figures. The source column says whe
 
 ### Blocks bench
 
-`python3 -m riolock.bench_blocks` (the `blocks` bench) measures every block at its corner and fits the model from those figures alone. The figures below come from the `signoff run` of the clean-clone CI run at commit 80f8446, apart from the regulator step at tt, which that run printed as nan and which comes from `python3 -m riolock.bench_blocks --corner tt` at 0a16321, where the step was moved (doc/failures.md). The control span is the range of vctrl over which each pump current stays within 10 % of its own law and vreg within 20 mV of vctrl. Every deck of the bench runs on a netlist whose unit transistors in parallel are merged into one device each, while the area is counted on the netlist as drawn (doc/merged_units.md).
+`python3 -m riolock.bench_blocks` (the `blocks` bench) measures every block at its corner and fits the model from those figures alone. The figures below come from the `signoff run` of the clean-clone CI run at commit 80f8446, apart from the regulator step at tt, which that run printed as nan. The step now starts after three ring periods (doc/failures.md), and a second clean-clone CI run at 9a1fa69 read 0.00 % there and every other figure of every bench exactly as below. The control span is the range of vctrl over which each pump current stays within 10 % of its own law and vreg within 20 mV of vctrl. Every deck of the bench runs on a netlist whose unit transistors in parallel are merged into one device each, while the area is counted on the netlist as drawn (doc/merged_units.md).
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -171,7 +171,7 @@ The clean-clone CI run of commit 80f8446 (`bash .ci/run` with an empty HOME on t
 | mismatch | 1192 | 1309 | 1196 | 61.6 |
 | logic | 18 | | | 0.3 |
 
-The four planted faults are not built yet, so the run with faults has not been measured.
+The second clean-clone CI run, at 9a1fa69, shared the machine with the wire-load runs (load average up to 17) and took 8929 s of user CPU in 2275 s of wall time, with the same figures. The four planted faults are not built yet, so the run with faults has not been measured.
 
 ### What is not built yet
 
