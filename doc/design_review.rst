@@ -156,7 +156,7 @@ The plan was reviewed before design work by reviewers who had no part in it, aga
      - The wide flag's window is a 20-inverter delay less the reset delay, so at ss with the wire load doubled a 70 ps lag is not flagged and the blocks and loop benches stop.
      - Serious
      - Each side samples whether its pulse still runs alone (up and not dn, dn and not up) after a delay of its own, two inverters into 13-fin gate loads, so the reset delay drops out. The two delay lines are gone (PFD from 162 to 112 transistors), and the reset path is shorter.
-     - Blocks bench: window 41.3, 53.2 and 33.8 ps on the up side at tt, ss and ff (python3 -m riolock.pfd_window at 6e7eaf2), 57.0 ps at ss with the load doubled, so it spreads 1.7 times. The blocks bench at ss with c_wire = 3e-16 runs through with every row (signoff sim at 4f6a867): reset delay 59.3 ps, window 54.4 ps, 70 ps case flagged. {WL}
+     - Blocks bench: window 41.3, 53.2 and 33.8 ps on the up side at tt, ss and ff (python3 -m riolock.pfd_window at 6e7eaf2), 57.0 ps at ss with the load doubled, so it spreads 1.7 times. The blocks bench at ss with c_wire = 3e-16 runs through with every row (signoff sim at 4f6a867): reset delay 59.3 ps, window 54.4 ps, 70 ps case flagged. The wire-load study on these circuits (doc/wire_loads.md) gives every blocks and loop row at ss with the load doubled, and the loop there reads 13.39 ps of residual phase error and agrees with the model within 8.86 and 7.62 %. Met.
    * - R30
      - The model's pump gain is the smaller DC current, while the PFD run's charge per lag at tt is 53.2 uA for the moving side against 48.5 uA DC, so the model reads the bandwidth about 9 % low.
      - Minor

@@ -157,7 +157,7 @@ The control logic is described in `tb/README.md`. The logic bench (`make logic`,
 
 `make ripple CORNER=C` puts a 1 % sine on vdd under the regulator, ring and level shifter at the nine points of the blocks bench and reads the period modulation at 1, 10, 30 and 100 MHz (doc/ripple.md). On the regulator before it was rebuilt from unit instances, at tt the largest figure is 0.1629 %/% at band 0, 10 % of the span, 100 MHz, against the 0.25 %/% limit and 3.4 % under the blocks bench's prediction for that point, from transistor runs. The 1 MHz tone ran at the band-0 points only, and ss and ff have not been run. The same runs show that the blocks bench's 1 % supply step is read inside the regulated deck's start tail, so its supply_step_pct reads low (see `signoff/pending`).
 
-The blocks bench ran once at the crossings that the specification's ranges allow (ss at -40 °C, ff at 105 °C and 0.665 V, and each process corner with the opposite passive spread), on the circuits before the pump, regulator, PFD and filter were rebuilt. Every row with a figure was met there (doc/crossings.md). The crossings have not been run again on the rebuilt circuits. `make wire-loads` runs every bench at every corner with the stated wire load and with it doubled, and doc/wire_loads.md gives each row's margin at both.
+The blocks bench ran once at the crossings that the specification's ranges allow (ss at -40 °C, ff at 105 °C and 0.665 V, and each process corner with the opposite passive spread), on the circuits before the pump, regulator, PFD and filter were rebuilt. Every row with a figure was met there (doc/crossings.md). The crossings have not been run again on the rebuilt circuits. `make wire-loads` runs every bench at every corner with the stated wire load and with it doubled, and doc/wire_loads.md gives each row's margin at both. On the rebuilt circuits no row fails at twice the load, every blocks and loop row has a figure at ss there, and the least margin is 3.4 ps on the static phase error under mismatch at ss.
 
 ### Whole sign-off run
 
