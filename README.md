@@ -171,7 +171,7 @@ The clean-clone CI run of commit 80f8446 (`bash .ci/run` with an empty HOME on t
 | mismatch | 1192 | 1309 | 1196 | 61.6 |
 | logic | 18 | | | 0.3 |
 
-The second clean-clone CI run, at 9a1fa69, shared the machine with the wire-load runs (load average up to 17) and took 8929 s of user CPU in 2275 s of wall time, with the same figures. The four planted faults are not built yet, so the run with faults has not been measured.
+The second clean-clone CI run, at 9a1fa69, shared the machine with the wire-load runs (load average up to 17) and took 8929 s of user CPU in 2275 s of wall time, with the same figures. A third clean-clone CI run, at 16560ed on an idle machine, took 8484 s of user CPU (141 CPU-minutes) in 1394 s of wall time, with the same figures. The four planted faults are not built yet, so the run with faults has not been measured.
 
 ### What is not built yet
 
