@@ -226,7 +226,7 @@ Each figure here comes from the regulator's .ac in `blocks.regulator` on stand-i
 
 **Synthetic lock test lost its last reference edge.** The first test of the two-deck flow built each clock from pairs of edges, so the last planned edge had no partner and `match_edges` found 72 reference edges for 73 planned. The test's clock now runs one period past the last edge.
 
-**Monitor input current read on the shunt.** The loop bench's monitor operating point runs with `rshunt=1e9`, which puts 0.395 nA on vctrl_monitor at 0.395 V, and that is the whole of the 0.394 nA it reports at tt. The same deck without rshunt gives 1.47 pA into the monitor and 4.93 uW from its supply, where the drawn netlist with rshunt read 5.13 uW and the merged one 4.95 uW, which points to the shunts on the inner nodes of the 384 units. The power row moves by 0.2 uW of 1.42 mW. The deck has not been changed yet.
+**Monitor input current read on the shunt.** The loop bench's monitor operating point runs with `rshunt=1e9`, which puts 0.395 nA on vctrl_monitor at 0.395 V, and that is the whole of the 0.394 nA it reports at tt. The same deck without rshunt gives 1.47 pA into the monitor and 4.93 uW from its supply, where the drawn netlist with rshunt read 5.13 uW and the merged one 4.95 uW, which points to the shunts on the inner nodes of the 384 units. The power row moves by 0.2 uW of 1.42 mW. The monitor's operating point now runs without rshunt, and the CI run at 80f8446 reads 0.001, 0.000 and 0.001 nA at tt, ss and ff.
 
 **Up and down part at the top of the span on the nominal die.** With the 3-stack up source the up current falls below the down current above about 0.5 V at tt, so the blocks bench reads the nominal mismatch over the span as 9.42 % where the single devices gave 4.86 % (bench_blocks at tt on merged units, b6245b9). At 90 % of the span the currents are 77.9 and 80.9 uA. At vmid they agree within 0.7 %. This is open.
 
@@ -257,3 +257,5 @@ Each figure here comes from the regulator's .ac in `blocks.regulator` on stand-i
 **The fastest die at ff passed 35 MHz.** With the model's pump gain taken from the moving side (1.22 of its DC current at ff with the rebuilt PFD), the nominal blocks bench at ff read 18.71 to 33.55 MHz, and the mismatch bench's seed 7 read 35.67 MHz against the 35 MHz limit (python3 -m riolock.bench_mismatch at b179d33). The filter now holds R = 850 ohm, C1 = 44 pF and C2 = 440 fF, which lowers the crossover by 15 % and keeps the zero and the pole at the same ratio to it. The same die then reads 30.33 MHz, and the nominal range at ff is 15.92 to 28.53 MHz (CI run at 80f8446). The slowest closed-loop pole grew with it, so the loop bench's step segments at ss are 220 ns against 177.5 ns before.
 
 **The mismatch bench's nominal PFD deck found no operating point at ss with the wire load doubled.** The bench reads the nominal die's pump and bias nodes from a plain operating point of its PFD deck, which leaves the detector's dynamic nodes floating, and at ss with c_wire = 3e-16 gmin and source stepping failed on them (signoff sim of the mismatch bench at 6b699e0). The transient itself starts from the detector's initial state, so the bench now runs that deck without the plain operating point when it fails, and the dies' PFD decks then start from the bias nodes of the pump deck.
+
+**The jitter edge run found no divider edge at ss with the wire load doubled.** The blocks bench at ss with c_wire = 3e-16 stopped with "no rising edge of clk_div in the edge run" (signoff sim at 41612d8). The divider's first edge came at 0.351 ns, inside the 0.4 ns that the edge run skips at its start, and the run of 0.75 reference periods ended before the next one. Where a path shows no edge after the skipped start, the run now goes on for 1.75 reference periods, and the same bench then runs through with every row (signoff sim at 4f6a867).
