@@ -2,8 +2,9 @@
 
 PYTHON ?= python3
 CORNER ?= tt
+PYTHON_EXE ?= python3
 
-.PHONY: all setup netlist sim loop buffer mismatch logic monitor-offset ripple phase-noise wire-loads test signoff clean
+.PHONY: all setup netlist sim loop buffer mismatch logic flow layout-plot monitor-offset ripple phase-noise wire-loads test signoff clean
 
 all: netlist
 
@@ -27,6 +28,12 @@ mismatch: netlist
 
 logic:
 	$(PYTHON) -m riolock.bench_logic
+
+flow:
+	$(PYTHON) -m riolock.bench_flow
+
+layout-plot:
+	$(PYTHON_EXE) flow/plot_layout.py
 
 monitor-offset: netlist
 	$(PYTHON) -m riolock.monitor_offset --corner $(CORNER)

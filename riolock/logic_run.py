@@ -10,8 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 TB = ROOT / "tb"
 TOP = "riolock_logic"
-SOURCES = ["reset_sync.sv", "frequency_counter.sv", "wide_monitor.sv", "sequencer.sv",
-           "registers.sv", "riolock_logic.sv"]
+SOURCES = ["clock_buffer.sv", "reset_sync.sv", "frequency_counter.sv", "wide_monitor.sv",
+           "sequencer.sv", "registers.sv", "riolock_logic.sv"]
 
 
 def say(text):

@@ -57,9 +57,8 @@ module riolock_logic (
         else
             ref_count <= ref_count + 2'd1;
 
-    // clk_ctl comes straight from the divider flop, so timing must declare it as a clock
-    // generated on that flop's output.
-    assign clk_ctl = ref_count[1];
+    // drive clk_ctl through a kept buffer, on whose output timing creates the divided clock
+    clock_buffer ctl_buffer (.in(ref_count[1]), .out(clk_ctl));
 
     // synchronise the monitor flags
     always_ff @(posedge clk_ctl or negedge ctl_reset_n)

@@ -41,7 +41,7 @@ def test_reset_test_finds_unreset_divider(tmp_path):
 
 
 def test_reset_test_stops_on_compile_error(tmp_path):
-    copy = rtl_copy(tmp_path, "assign clk_ctl = ref_count[1];", "assign clk_ctl = ref_count[1]")
+    copy = rtl_copy(tmp_path, ".out(clk_ctl));", ".out(clk_ctl))")
     with pytest.raises(RuntimeError, match="does not compile"):
         bench_logic.reset_test(tmp_path, rtl=copy)
 
