@@ -1,13 +1,10 @@
 """Routed logic layout plot
 
-Generates doc/plots/logic_layout.png from the flow's final GDS. Run it with the Python that
-has the klayout module, after the flow:
-
-    $PYTHON_EXE flow/plot_layout.py
+Generates doc/plots/logic_layout.png from the flow's final GDS (run with $PYTHON_EXE after
+the flow, or `make layout-plot`).
 """
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -15,27 +12,43 @@ import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "flow" / "results" / "asap7" / "riolock_logic" / "base" / "6_final.gds"
-LAYERS = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "asap7" / "KLayout" / "asap7.lyp"
+
+# routing layers of the kit's GDS, drawn from the bottom up
+METALS = [("M1", 19, "#4f83cc"), ("M2", 20, "#d1495b"), ("M3", 30, "#66a61e"),
+          ("M4", 40, "#e6ab02"), ("M5", 50, "#a05195"), ("M6", 60, "#1b9e77")]
+BOUNDARY = 235
+
+
+def layer(view, name, number, colour, dither):
+    node = lay.LayerPropertiesNode()
+    node.source = f"{number}/0@1"
+    node.name = name
+    node.fill_color = int(colour[1:], 16)
+    node.frame_color = int(colour[1:], 16)
+    node.dither_pattern = dither
+    view.insert_layer(view.end_layers(), node)
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="Routed logic layout plot")
     parser.add_argument("--gds", type=Path, default=GDS)
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "plots" / "logic_layout.png")
-    parser.add_argument("--size", type=int, default=700, help="width and height in pixels")
+    parser.add_argument("--size", type=int, default=600, help="width and height in pixels")
     options = parser.parse_args()
-    for path in (options.gds, LAYERS):
-        if not path.is_file():
-            print(f"plot_layout: {path} is missing", file=sys.stderr)
-            return 1
+    if not options.gds.is_file():
+        print(f"plot_layout: {options.gds} is missing", file=sys.stderr)
+        return 1
 
-    # load the layout with the kit's colours, every level of the hierarchy shown
+    # load the layout and draw the boundary and the metals only
     print(f"plot_layout: reading {options.gds}", flush=True)
     view = lay.LayoutView()
-    view.load_layout(str(options.gds), True)
-    view.load_layer_props(str(LAYERS))
+    view.load_layout(str(options.gds), False)
+    view.clear_layers()
+    layer(view, "boundary", BOUNDARY, "#ffffff", 1)
+    for name, number, colour in METALS:
+        layer(view, name, number, colour, 0)
     view.max_hier()
-    view.set_config("background-color", "#ffffff")
+    view.set_config("background-color", "#000000")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.zoom_fit()

@@ -23,9 +23,6 @@ set_clock_uncertainty -hold 20 [all_clocks]
 # two-flop synchronisers, and its result is read only after done has crossed.
 set_clock_groups -asynchronous -group {clk_ref clk_ctl} -group {clk_div}
 
-if {[info exists ::clock_tree_built] && $::clock_tree_built} {
-    set_propagated_clock [all_clocks]
-}
 
 # drivers and loads
 set inputs [all_inputs -no_clocks]
@@ -55,6 +52,11 @@ set async_inputs [get_ports {reset_n below above}]
 set_input_delay -clock async_inputs 0 $async_inputs
 set_max_delay -ignore_clock_latency -from $async_inputs 2500
 set_false_path -hold -from $async_inputs
+
+# propagated clocks once the tree is built
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+    set_propagated_clock [get_clocks {clk_ref clk_ctl clk_div}]
+}
 
 # 5 % derate, early and late
 set_timing_derate -early 0.95

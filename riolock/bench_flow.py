@@ -23,7 +23,6 @@ set sta_recovery_removal_checks_enabled 1
 set ::clock_tree_built 1
 read_sdc {sdc}
 read_spef {spef}
-set_propagated_clock [all_clocks]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 report_checks -path_delay max -group_path_count 5 > {reports}/setup_{corner}.rpt
@@ -38,8 +37,8 @@ POWER = """\
 set ::clock_tree_built 1
 read_sdc {sdc}
 create_clock -name clk_div -period 2500 [get_ports clk_div]
+set_propagated_clock [get_clocks clk_div]
 read_spef {spef}
-set_propagated_clock [all_clocks]
 report_power > {reports}/power_typical.rpt
 set area 0
 set cells [get_cells *]
@@ -163,7 +162,7 @@ def run_flow(log):
                                 text=True, cwd=ROOT)
         for line in flow.stdout:
             out.write(line)
-            if line.startswith("Running ") or line.startswith("Log "):
+            if line.startswith("Running "):
                 say(line.rstrip())
         flow.wait()
     if flow.returncode != 0:

@@ -259,3 +259,7 @@ Each figure here comes from the regulator's .ac in `blocks.regulator` on stand-i
 **The mismatch bench's nominal PFD deck found no operating point at ss with the wire load doubled.** The bench reads the nominal die's pump and bias nodes from a plain operating point of its PFD deck, which leaves the detector's dynamic nodes floating, and at ss with c_wire = 3e-16 gmin and source stepping failed on them (signoff sim of the mismatch bench at 6b699e0). The transient itself starts from the detector's initial state, so the bench now runs that deck without the plain operating point when it fails, and the dies' PFD decks then start from the bias nodes of the pump deck.
 
 **The jitter edge run found no divider edge at ss with the wire load doubled.** The blocks bench at ss with c_wire = 3e-16 stopped with "no rising edge of clk_div in the edge run" (signoff sim at 41612d8). The divider's first edge came at 0.351 ns, inside the 0.4 ns that the edge run skips at its start, and the run of 0.75 reference periods ended before the next one. Where a path shows no edge after the skipped start, the run now goes on for 1.75 reference periods, and the same bench then runs through with every row (signoff sim at 4f6a867).
+
+## Logic flow
+
+**Hold repair after the clock tree ran out of buffers.** The first flow run stopped in its post-CTS repair with RSZ-0060 (max buffer count reached) after 190 hold buffers, with the worst hold slack still at -43 ps. Two causes added up. The register bus inputs were timed from the ideal clk_ctl edge, so every one of them missed hold by about the whole clk_ctl insertion delay. With both corners in one session, clk_ctl also carried the slow corner's latency up to its divider at the fast corner (276 against 112 ps of source latency), which made the clk_ref to clk_ctl paths miss hold by 247 ps where a single-corner session finds about 75 ps. The bus and control ports now count their delays from the clk_ctl port (-reference_pin), which leaves them the tree after that port to repair (59 ps at the fast corner), and the post-CTS repair may add buffers up to 60 % of the instances. The flow then closes with 262 hold buffers, part of them an overfix that the bench's single-corner timing shows as spare hold slack.
