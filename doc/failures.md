@@ -262,4 +262,4 @@ Each figure here comes from the regulator's .ac in `blocks.regulator` on stand-i
 
 ## Logic flow
 
-**Hold repair after the clock tree ran out of buffers.** The first flow run stopped in its post-CTS repair with RSZ-0060 (max buffer count reached) after 190 hold buffers, with the worst hold slack still at -43 ps. Two causes added up. The register bus inputs were timed from the ideal clk_ctl edge, so every one of them missed hold by about the whole clk_ctl insertion delay. With both corners in one session, clk_ctl also carried the slow corner's latency up to its divider at the fast corner (276 against 112 ps of source latency), which made the clk_ref to clk_ctl paths miss hold by 247 ps where a single-corner session finds about 75 ps. The bus and control ports now count their delays from the clk_ctl port (-reference_pin), which leaves them the tree after that port to repair (59 ps at the fast corner), and the post-CTS repair may add buffers up to 60 % of the instances. The flow then closes with 262 hold buffers, part of them an overfix that the bench's single-corner timing shows as spare hold slack.
+**Hold repair after the clock tree ran out of buffers.** The first flow run stopped in its post-CTS repair with RSZ-0060 (max buffer count reached) after 190 hold buffers, with the worst hold slack still at -43 ps. Two causes added up. The register bus inputs were timed from the ideal clk_ctl edge, so every one of them missed hold by about the whole clk_ctl insertion delay. With both corners in one session, clk_ctl also carried the slow corner's latency up to its divider at the fast corner (276 against 112 ps of source latency), which made the clk_ref to clk_ctl paths miss hold by 247 ps where a single-corner session finds about 75 ps. The bus and control ports now count their delays from the clk_ctl port (-reference_pin), which leaves them the tree after that port to repair (59 ps at the fast corner), and the post-CTS repair may add buffers up to 60 % of the instances. The flow then closes with 262 hold buffers. Timed one corner at a time, the routed design keeps 85 ps of hold slack at the slow corner and 30 ps at the fast one, and without hold repair it misses by 182 and 96 ps (doc/flow.md).

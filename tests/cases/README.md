@@ -25,4 +25,19 @@ The model's tests read `model_typical.toml`, a stated typical loop written for t
 
 The logic bench reads `logic_*.toml`, stated loop parameter sets written by `tb/logic_cases.py` (run `python3 tb/logic_cases.py` to regenerate them). Each file's first line says what it represents: typical, slow and fast loops, a target reachable only in band 0 or band 7, a target 0.9 of a band step above a band, a target outside every band, and a loop held 0.25 % off its target. They are stated sets, not fits of the circuit.
 
+The flow bench's tests (`tests/test_bench_flow.py`) read hand-written excerpts in the formats of OpenROAD's detailed router, its log and OpenSTA. Every file but the first four of the table must make the bench stop.
+
+| File | Content | Expected result |
+| --- | --- | --- |
+| `flow_drc_clean.rpt`, `flow_route_clean.log` | Empty DRC report, router log ending with 0 violations | 0 violations |
+| `flow_drc_two.rpt`, `flow_route_two.log` | Two violations in the report and in the log | 2 violations |
+| `flow_sta.txt` | Slack lines of a timing session | 19.24 and 84.57 ps |
+| `flow_power.rpt` | report_power table | 0.0263 mW |
+| `flow_drc_two.rpt` with `flow_route_clean.log` | Report and log disagree | Stop |
+| `flow_drc_garbled.rpt` | A line that no DRC report holds | Unreadable line |
+| `flow_route_nocount.log` | Router log cut off before its count | No violation count |
+| `flow_sta_unclocked.txt` | Slack of 1e30, as OpenSTA gives with nothing timed | No finite value |
+| `flow_sta_missing.txt` | Hold slack line missing after an error | Figure missing |
+| `flow_power_nan.rpt` | Total row of nan | No finite value |
+
 A missing file is tested with `absent.txt`, which must never be added here.
