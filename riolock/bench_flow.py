@@ -1,7 +1,6 @@
 """Flow command bench"""
 
 import math
-import os
 import re
 import resource
 import shutil
@@ -15,6 +14,7 @@ FLOW = ROOT / "flow"
 WORK = ROOT / "build" / "flow"
 DESIGN = "riolock_logic"
 STAGE = Path("asap7") / DESIGN / "base"
+
 # Liberty lists of the flow's own configuration, one corner a timing session
 LIBERTY = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES", "typical": "TC_NLDM_LIB_FILES"}
 

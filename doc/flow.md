@@ -73,4 +73,4 @@ The plot shows metals M1 to M6 of the final GDS, drawn by `flow/plot_layout.py` 
 
 ## Planted fault
 
-tests/faults/no_hold_repair.patch sets the hold margin of every repair to -100 ns, which leaves every hold miss unrepaired. On a patched copy of commit 5b0f4b2 (`signoff sim signoff/riolock.toml flow --corner tt`), the bench read a hold slack of -0.1819 ns at the slow corner and -0.0955 ns at the fast one, with 813 cells, so hold_slack fails as it must.
+tests/faults/no_hold_repair.patch sets the hold margin of every repair to -100 ns, which leaves every hold miss unrepaired. On a patched copy of commit cebb589 (`signoff sim signoff/riolock.toml flow --corner tt`), the bench read a hold slack of -0.1819 ns at the slow corner and -0.0955 ns at the fast one, with 813 cells, so hold_slack fails as it must.
