@@ -10,6 +10,7 @@ import numpy as np
 from riolock import jitter
 from riolock.model import Tuning
 from riolock.params import ParameterError, Params
+from riolock.regulator_sheet import SheetError as RegulatorSheetError
 
 
 def tuning_plot(paths, out):
@@ -70,22 +71,79 @@ def phase_noise_plot(table, out):
     plt.close(figure)
 
 
+def regulator_loop_plot(table, out):
+    """Loop gain and phase of the regulator, nominal at each span point and the mismatch seeds."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    from riolock import measure
+    from riolock.regulator_sheet import read_loop_table
+
+    title, columns = read_loop_table(table)
+    freqs = columns.pop("frequency")
+    names = [name[:-3] for name in columns if name.endswith("_db")]
+    nominal = [name for name in names if name.startswith("span")]
+    seeds = [name for name in names if not name.startswith("span")]
+    figure, (gain_axis, phase_axis) = plt.subplots(2, 1, figsize=(5.4, 4.6), sharex=True)
+
+    # Seeds first, thin and grey, under the nominal curves
+    for name in seeds:
+        gain_axis.semilogx(freqs, columns[f"{name}_db"], color="0.75", linewidth=0.6)
+        phase_axis.semilogx(freqs, columns[f"{name}_deg"], color="0.75", linewidth=0.6)
+    for name in nominal:
+        gain = columns[f"{name}_db"]
+        phase = columns[f"{name}_deg"]
+        loop = 10 ** (gain / 20) * np.exp(1j * np.radians(phase))
+        crossover, margin = measure.loop_margin(freqs, loop)
+        label = f"{name[4:]} % of span, {margin:.1f} deg at {crossover / 1e6:.0f} MHz"
+        line, = gain_axis.semilogx(freqs, gain, linewidth=1.2, label=label)
+        phase_axis.semilogx(freqs, phase, linewidth=1.2, color=line.get_color())
+
+        # Mark the margin at the unity-gain frequency
+        at = float(np.interp(np.log(crossover), np.log(freqs), phase))
+        phase_axis.plot([crossover, crossover], [-180, at], color=line.get_color(), linewidth=2)
+        gain_axis.plot(crossover, 0, "o", color=line.get_color(), markersize=3)
+    if seeds:
+        gain_axis.plot([], [], color="0.75", linewidth=0.6, label=f"{len(seeds)} mismatch seeds at 10 %")
+
+    gain_axis.axhline(0, color="gray", linewidth=0.5)
+    phase_axis.axhline(-180, color="gray", linewidth=0.5, linestyle="--")
+    gain_axis.set_ylabel("loop gain (dB)")
+    phase_axis.set_ylabel("phase (deg)")
+    phase_axis.set_xlabel("frequency (Hz)")
+    gain_axis.set_xlim(freqs[0], freqs[-1])
+    gain_axis.set_ylim(-40, 45)
+    phase_axis.set_ylim(-270, 10)
+    gain_axis.set_title(textwrap.fill(title, 70), fontsize=8)
+    gain_axis.legend(fontsize=6, loc="lower left")
+    for axis in (gain_axis, phase_axis):
+        axis.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("params", nargs="*", help="params.toml of a blocks run, one a corner")
     parser.add_argument("--phase-noise", help="phase_noise.txt of a blocks run, in place of params")
+    parser.add_argument("--regulator-loop", help="loop_gain.txt of a regulator_sheet run, in place of params")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
-    if bool(args.params) == bool(args.phase_noise):
-        parser.error("give either params files or --phase-noise")
+    if sum(bool(item) for item in (args.params, args.phase_noise, args.regulator_loop)) != 1:
+        parser.error("give either params files, --phase-noise or --regulator-loop")
     try:
-        if args.phase_noise:
+        if args.regulator_loop:
+            regulator_loop_plot(args.regulator_loop, args.out)
+            print(f"plots: regulator loop gain written to {args.out}")
+        elif args.phase_noise:
             phase_noise_plot(args.phase_noise, args.out)
             print(f"plots: phase noise by source written to {args.out}")
         else:
             tuning_plot([Path(path) for path in args.params], args.out)
             print(f"plots: tuning curves written to {args.out}")
-    except (ParameterError, jitter.JitterError, OSError) as error:
+    except (ParameterError, jitter.JitterError, RegulatorSheetError, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
     return 0
