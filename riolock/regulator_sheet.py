@@ -17,6 +17,7 @@ SPAN_NAMES = ("10 %", "50 %", "90 %")
 # Band of the output noise, the jitter's integration band
 NOISE_BAND = (1e5, 2e8)
 NOISE_POINTS = 400
+REJECTION_TONES = (1e6, 10e6, 30e6, 100e6)
 
 
 class SheetError(RuntimeError):
@@ -169,6 +170,14 @@ def main(argv=None):
                       f"{margin:.1f} {width / 1e6:.1f} {gain:.1f} {peak:.2f}")
         print(f"reg_pm_deg_worst = {min(margins):.1f}")
         print(f"reg_bw_mhz_worst = {min(widths) / 1e6:.1f}")
+
+        # Supply rejection of the plot band, vreg over vdd
+        for index, name in enumerate(SPAN_NAMES):
+            freqs, response = result["regulator"][(PLOT_BAND, index)].supply
+            gains = 20 * np.log10(np.abs(np.interp(np.log(REJECTION_TONES), np.log(freqs), np.abs(response))))
+            say(f"band {PLOT_BAND} at {name}: vreg/vdd " + ", ".join(
+                f"{gain:.1f} dB at {tone / 1e6:g} MHz" for gain, tone in zip(gains, REJECTION_TONES)))
+            print(f"rejection_db_{name.split()[0]} = {max(gains):.1f}")
 
         # Loop gain of the plot band, nominal and under mismatch
         plotted = [result["regulator"][(PLOT_BAND, index)] for index in range(3)]
