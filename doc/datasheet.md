@@ -1,0 +1,258 @@
+# riolock datasheet
+
+riolock is the clock source of a DRAM PHY. It is an integer-N charge-pump PLL on the ASAP7 low-threshold FinFETs that multiplies a 400 MHz reference by 6, 7 or 8 and delivers 2.4, 2.8 or 3.2 GHz at clk_out with a corrected 50 % duty cycle. The oscillator is a five-stage inverter ring with eight switched-load bands. It runs from its own rail, vreg, which an on-chip regulator drives to follow the loop-filter voltage vctrl, so supply noise reaches the ring only through the regulator's rejection. The pump current follows vctrl through a replica of the ring's devices, which holds the loop bandwidth near 20 MHz over the tuning span and the corners. A small block of SystemVerilog logic, clocked at a quarter of the reference, starts the IP, picks the band and reports lock.
+
+This is a pre-layout design on predictive models. Nothing analog is drawn, so every analog figure in this datasheet comes from schematic netlists with a stated wire load on every net, or from the loop model fitted to them. Each figure names the run that made it and whether it comes from the schematic, the transistor loop, the model, the logic bench against the model or the logic's flow.
+
+## Block diagram
+
+```
+ref_in -> ref buffer -> PFD -> charge pump -> loop filter -> vctrl -> regulator -> vreg
+                         ^                                                          |
+                         |                                            ring (band[2:0], on vreg)
+                         |                                                          |
+                      clk_div <- divider (3/4 prescaler, P = 2, S = 0..2) <- level shifter -> output buffer (DCC) -> clk_out
+
+control logic on clk_ref / 4: sequencer, band search (counter on clk_div), band check, lock detector, registers
+        -> enable, hold, band[2:0], swallow[1:0]        <- wide, below, above, clk_div
+```
+
+The analog top level (the `riolock` subcircuit in spice/riolock.sp) holds the reference buffer (two kit inverters), the bias cell, the PFD, the charge pump, the loop filter, the regulator, the ring, the level shifter, the divider, the output buffer and the control monitor. The control logic (`riolock_logic` in rtl/) sits beside it and is connected as the ports below show.
+
+## Ports
+
+### Analog top level
+
+| Port | Direction | Function |
+|---|---|---|
+| ref_in | in | 400 MHz reference, buffered by two kit inverters (INVx2_ASAP7_75t_L) |
+| enable | in | starts the bias cell, regulator, pump, output buffer and monitor, from the logic |
+| hold | in | turns the pump off and ties vctrl to vmid, from the logic |
+| band0, band1, band2 | in | ring band, 0 is the slowest, from the logic |
+| swallow0, swallow1 | in | divider swallow count S, N = 6 + S, from the logic |
+| clk_out | out | output clock, 2.4, 2.8 or 3.2 GHz, sized for the 20 fF root of the PHY clock tree |
+| clk_div | out | divider output, to the logic's clk_div |
+| wide | out | PFD flag, set while one PFD pulse runs alone longer than the flag's window, to the logic |
+| below, above | out | control monitor flags, vctrl under 20 % or over 80 % of the control span, to the logic |
+| vdd, vss | supply | one rail, 0.7 V ± 5 % |
+
+### Control logic
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk_ref | in | 1 | 400 MHz reference |
+| clk_div | in | 1 | divider output, clocks the band search's frequency counter |
+| reset_n | in | 1 | asynchronous reset, active low |
+| wide | in | 1 | PFD flag, sampled on clk_ref |
+| below, above | in | 1 each | monitor flags, synchronised into clk_ctl |
+| clk_ctl | out | 1 | register bus clock, clk_ref / 4 (100 MHz) |
+| address | in | 2 | register address |
+| write_data | in | 8 | write data |
+| write_enable | in | 1 | write strobe, sampled on clk_ctl |
+| read_data | out | 8 | registered read data, valid one clk_ctl cycle after the address |
+| enable | out | 1 | to the analog enable |
+| hold | out | 1 | to the analog hold |
+| band | out | 3 | to band2 to band0 |
+| swallow | out | 2 | to swallow1 and swallow0 |
+| lock | out | 1 | lock flag |
+
+Reset is asserted asynchronously and released through a two-stage synchroniser in each of the three clock domains (clk_ref, clk_ctl and clk_div). Every logic output is 0 or 1 within four reference cycles of reset.
+
+## Registers
+
+The register bus is 8 bits wide on clk_ctl. A write takes effect on the clk_ctl edge that samples write_enable, and a read returns the addressed register one clk_ctl cycle later.
+
+| Address | Name | Bits | Reset | Function |
+|---|---|---|---|---|
+| 0 | control | 0 run, 1 restart, 2 manual | 0x01 | Run low stops the IP (enable low, hold high, lock low). Writing restart as 1 starts a new band search. With manual set, a restart skips the search and uses the manual band. |
+| 1 | divide | 1:0 S | 0x02 | Divide select, N = 6 + S. A write of S = 3 is refused and sets the refused flag. Any other write is kept in a shadow register and starts a new search. |
+| 2 | band | 2:0 band in use (read), 6:4 manual band (read) | 0x00 | A write sets the manual band from bits 2:0. |
+| 3 | status | 0 lock, 1 lost, 2 failed, 3 refused, 7:4 state | 0x00 | Lost and refused are sticky. Write 1 to bit 1 or bit 3 to clear them. |
+
+The state field reads the sequencer's state.
+
+| State | Code | Meaning |
+|---|---|---|
+| IDLE | 0 | run low, or the cycle after reset |
+| START | 1 | bias and regulator starting, loop held |
+| SEARCH_WAIT, SEARCH_COUNT, SEARCH_READ | 2, 3, 4 | band search: settle, count window, result |
+| STEP | 5 | band check: band stepped, loop held |
+| SETTLE | 6 | loop closed, settling |
+| CHECK | 7 | vctrl compared with the monitor window |
+| DETECT | 8 | lock detector counting |
+| LOCKED | 9 | lock asserted |
+| FAILED | 10 | band search failed, loop held until a restart |
+
+## Start-up and calibration
+
+After reset is released the sequencer raises enable and holds the loop (hold high, vctrl at vmid) for 200 ns while the bias cell and the regulator start. The blocks bench reads vreg settled 65.7 ns after enable at tt and 108.8 ns at ss (schematic, cold start in the `signoff run` at 9f4a388), well inside that time.
+
+The band search then runs a binary search over the eight bands with the loop held, starting at band 4. For each trial it waits 50 ns, then counts rising edges of clk_div over a window of 32 reference cycles, and keeps the trial bit when the count is 32 or less (the ring is not too fast). The window is opened and closed by a gate that is synchronised into clk_div, and the count is read on clk_ctl only after a done flag has come back through its own synchroniser. A count that never arrives is read as too slow. Three trials pick the band.
+
+The band check then releases hold and lets the loop settle for 500 ns. While vctrl is below vlow (20 % of the span) the band is stepped down by one, and while it is above vhigh (80 %) the band is stepped up by one, each step holding the loop for 50 ns and settling again for 500 ns. The search fails at band 0 with vctrl below vlow, at band 7 with vctrl above vhigh, or when the step direction reverses twice. A failed search sets the failed bit, keeps lock low and holds the loop until you restart it.
+
+With vctrl inside the window the lock detector takes over. Lock is asserted after 128 consecutive reference cycles with no wide pulse, vctrl inside the window and a running count difference within one. The running difference is the sum of (count - 32) over back-to-back windows of 32 reference cycles, and it restarts at lock. Lock is lost on a run of four wide pulses, on vctrl leaving the window or on a running difference of two, and the sequencer then returns to the band check. The lost bit of the status register holds the event until you clear it.
+
+The wide flag compares the PFD's two pulses, not their length, so the PFD's reset delay drops out of its window. The window must lie above the worst static phase error under mismatch plus 10 ps and below the 70 ps lag of a slipping loop. A sweep in 1 ps steps (`python3 -m riolock.pfd_window` at 6e7eaf2, schematic) puts it at 41.3, 53.2 and 33.8 ps on the up side at tt, ss and ff, and at 57.0 ps at ss with the wire load doubled.
+
+The lock time from reset release to the lock flag, band search included, is the `lock_time` row below (logic bench against the model fitted at each corner). When the band check has to take one step, the stated typical parameter set of the logic bench locks in 2.15 µs.
+
+## Output frequency
+
+The divider is a TSPC 3/4 prescaler with a program count of 2 and a swallow count S of 0 to 2, so N = 6 + S.
+
+| N | S | divide register | clk_out | Select |
+|---|---|---|---|---|
+| 6 | 0 | 0x00 | 2.4 GHz | write 0x00 to address 1 |
+| 7 | 1 | 0x01 | 2.8 GHz | write 0x01 to address 1 |
+| 8 | 2 | 0x02 | 3.2 GHz | the reset value, or write 0x02 to address 1 |
+
+A write to the divide register starts a new band search. The new S reaches swallow only while hold is high, so the divide ratio never changes under a running loop, and lock is asserted again after the search, the band check and the lock detector have run. To change the output frequency you therefore only write the divide register and wait for lock. A write of 0x03 is refused, leaves the ratio as it was and sets the refused bit.
+
+## Operating conditions
+
+The specification's rows hold at three corners. Resistors and capacitors are ideal and scaled by the corner's passive spread (r_scale and c_scale), and every net of a leaf schematic carries a wire load of 0.15 fF to ground.
+
+| Corner | Process | vdd (V) | Temperature (°C) | Passives |
+|---|---|---|---|---|
+| tt | typical | 0.700 | 25 | × 1.0 |
+| ss | slow | 0.665 | 105 | × 1.2 |
+| ff | fast | 0.735 | -40 | × 0.8 |
+
+Mismatch is a threshold shift of 15 mV sigma on every transistor, drawn from a fixed seed and the device's name (seeds 1 to 10). Every device whose matching sets a row is built from repeated unit instances, so its shift averages over the units.
+
+| Quantity | Value |
+|---|---|
+| Reference | 400 MHz, from a kit inverter with 20 ps edges |
+| Output load | 20 fF, the root of the PHY clock tree |
+| Supply | one rail, 0.7 V ± 5 % |
+| Temperature | -40 to 105 °C |
+
+The crossings of these ranges (ss at -40 °C, ff at 105 °C and 0.665 V, and each process corner with the opposite passive spread) were run once on the circuits before the pump, regulator, PFD and filter were rebuilt. They are recorded in doc/crossings.md and have not been run again on the present circuits.
+
+## Specification
+
+Every row of the specification is listed below at each corner with its limit. The figure of a mismatch row is the worst of the ten seeds. The stretch rows and the reported area gate nothing, and `ip_power_mw` is the goal that adds the transistor circuit's power and the logic's. The margin of every row with the wire loads doubled is given in doc/wire_loads.md, and what is not yet met or measured stands in signoff/pending.
+
+<!-- specification table: begin (generated by python3 -m riolock.datasheet, do not edit) -->
+<!-- specification table: end -->
+
+You can regenerate the table from any whole sign-off run with `python3 -m riolock.datasheet build/signoff/riolock/report.json`, which rewrites only the region between its two markers and names the run from the report's commit (or from `--run`).
+
+## Regulator
+
+The regulator drives vreg, the ring's rail, to follow vctrl at unity gain. It is a two-stage error amplifier with a PMOS pass device. The first stage is an NMOS pair, each side a 3-stack of 24 unit instances, with a PMOS mirror load. The second stage drives the gate of the pass device (48 units of 30 fins) through a diode-connected mirror, so the pass gate follows vdd at high frequency. vreg carries a 130 pF decap (scaled by c_scale) and a constant bleed current, which hold the pass current within a 3:1 range over the bands and the span. The amplifier senses vreg through a 10 ohm resistor (Rsense), where the benches break the loop for its .ac. The tail, the bleed and their reference are mirrors of 32 units each from the bias cell's ibias_reg. With enable low the pass gate is pulled to vdd and the bias current is cut, so the pass device is off.
+
+| Port | Direction | Function |
+|---|---|---|
+| vctrl | in | loop-filter voltage, the set point |
+| vreg | out | ring supply |
+| enable | in | starts the regulator |
+| ibias_reg | in | bias current from the bias cell |
+| vdd, vss | supply | |
+
+Note that the pass device only sources current. After a fall of vctrl, vreg falls only as fast as the ring and the bleed discharge the decap, at 11.7, 8.7 and 17.7 mV/ns at tt, ss and ff (band 3, middle of the span, 40 mV fall of vctrl; blocks bench in the `signoff run` at 9f4a388). The loop model holds vreg to that rate.
+
+### Loop gain and phase margin
+
+The blocks bench runs the regulator's .ac at nine points: bands 0, 3 and 7 at 10, 50 and 90 % of the control span. Its load is a kit device fitted to the running ring's average current and incremental conductance at that point, read from two ring transients a few millivolts apart, because the DC solution of a ring sits at its inverters' thresholds and would give the wrong load. The loop is broken at the sense input. The table gives each band's figures at the three span points, from the blocks bench of the `signoff run` at 9f4a388 (schematic, .ac). The limit of the specification is at least 50 deg of phase margin at every band and span point.
+
+| Corner | vctrl at 10, 50, 90 % (V) | Unity gain (MHz) | Phase margin (deg) | DC loop gain (dB) |
+|---|---|---|---|---|
+| tt | 0.297, 0.413, 0.529 | 313, 340, 184 to 185 | 68.5, 72.5, 87.6 to 87.7 | 36.6 to 36.8, 31.6 to 31.8, 22.2 to 22.3 |
+| ss | 0.270, 0.376, 0.482 | 189, 217 to 218, 122 | 75.0 to 75.1, 76.3, 88.0 to 88.1 | 36.3 to 36.5, 32.7 to 32.8, 23.2 to 23.4 |
+| ff | 0.316, 0.444, 0.572 | 524, 554 to 555, 298 to 302 | 59.8 to 59.9, 67.7 to 67.8, 86.5 to 86.7 | 36.5 to 36.7, 30.3 to 30.5, 21.2 to 21.4 |
+
+Where a cell gives a range, it spans the three bands, since the running ring's current and conductance barely move with the band at a given vreg. The DC loop gain comes from `python3 -m riolock.regulator_sheet --corner C --seeds 1-10` at bd96e93 (schematic, .ac), which repeats the bench's nine points on the same circuits and reproduces its margins and bandwidths to 0.1 deg and 0.1 MHz. The least margin sits at the bottom of the span at ff (59.8 deg in band 0), where the loop gain and the unity-gain frequency are highest. At the top of the span the larger ring current lowers the load's resistance, which lowers the gain and raises the margin.
+
+Under mismatch, the mismatch bench runs the same .ac on every one of ten dies (seeds 1 to 10, 15 mV sigma on every transistor of the bias, regulator and the loop's other cells) at 10 and 90 % of the span in band 0, on the nominal ring's stand-ins. Its worst figures are the rows `reg_phase_margin_mismatch` and `reg_bandwidth_mismatch` in the table above. The regulator figures run above add the ten dies at 10 % of the span in band 3: the least margin is 65.3, 73.2 and 54.8 deg at tt, ss and ff (seed 3 at every corner), and the least bandwidth 406, 228 and 712 MHz (seed 8). vreg differs from vctrl by -1.5 to +12.4 mV over those dies at tt.
+
+### Closed-loop bandwidth
+
+The closed-loop bandwidth is the frequency where vreg/vctrl first falls 3 dB below its low-frequency value. The specification asks for at least 100 MHz at every band and span point. It is least at the top of the span, where the loop gain is lowest.
+
+| Corner | Bandwidth at 10, 50, 90 % of the span (MHz) | Slowest closed-loop time constant (ns) |
+|---|---|---|
+| tt | 513, 525 to 526, 226 to 227 | 0.31 |
+| ss | 270, 307 to 308, 145 to 146 | 0.43 |
+| ff | 941, 932 to 933, 382 to 388 | 0.19 |
+
+The figures come from the blocks bench of the `signoff run` at 9f4a388 (schematic, .ac). The time constant is that of the fit that the loop model uses, from band 3 at the middle of the span. The closed loop peaks by 0.3 dB at 10 % of the span at ff and by less than 0.01 dB elsewhere.
+
+### Step on the running ring
+
+The blocks bench steps vctrl up by 10 mV in band 0 at 10 % of the span, where the margin is least, with the regulator driving the running ring and level shifter on transistors. vreg moves from 291.0 to 301.2 mV at tt, and 10 ns after the step the part still unsettled reads 0.00 % of the step at every corner (blocks bench, `signoff run` at 9f4a388, schematic). The ring then runs at 0.7457 GHz against 0.7453 GHz from the tuning runs at tt. No slow pole-zero doublet is seen, so the regulator adds no slow tail to the lock.
+
+### Supply rejection
+
+vdd reaches the ring through the regulator's rejection (vreg/vdd) and through the ring's own sensitivity to vdd, since the band switches and the level shifter's output stage sit on vdd. The regulator's .ac rejection on the running ring's stand-in is flat to 100 MHz.
+
+| Corner | vreg/vdd at 10, 50, 90 % of the span, worst of 1 to 100 MHz (dB) |
+|---|---|
+| tt | -36.4, -34.2, -23.9 |
+| ss | -36.3, -33.4, -22.3 |
+| ff | -36.6, -34.1, -24.8 |
+
+These come from the regulator figures at bd96e93 in band 3 (schematic, .ac). The `supply_sensitivity` row in the table above combines that rejection with the ring's sensitivities as (Sv·|vreg/vdd| + |Svdd|)·vdd at the nine points, which bounds the period shift from above. The ripple sweep (`make ripple`) checks it on transistors with a 1 % sine on vdd at 1, 10, 30 and 100 MHz, and doc/ripple.md gives its results and the runs that made them. Its recorded tt run was made on the regulator before it was rebuilt from unit instances, and it is being run again.
+
+### Output noise
+
+The blocks bench reads the regulator's output noise at every lock point for the jitter estimate, with `.noise` on the regulator and the bias cell at the running ring's stand-in, and prints its density at 1 MHz (4.39 to 4.50 nV/√Hz at tt, 5.43 to 5.69 at ss and 3.57 to 3.66 at ff, `signoff run` at 9f4a388). At the jitter's worst point (N = 6, band 7) the regulator's noise gives 2.07, 1.87 and 2.23 ps rms of the estimated jitter at tt, ss and ff, the largest of the sources.
+
+The integrated figure below comes from the regulator figures at bd96e93 in band 3, over 100 kHz to 200 MHz, with the regulator and the bias cell as sources and the stand-in's own noise left out, since it belongs to the ring (schematic, `.noise`).
+
+| Corner | Output noise at 10, 50, 90 % of the span (µV rms) | Density at 1 MHz (nV/√Hz) |
+|---|---|---|
+| tt | 67.0, 59.4, 59.7 | 4.9, 4.4, 4.9 |
+| ss | 84.1, 70.4, 70.1 | 6.5, 5.4, 6.3 |
+| ff | 52.9, 49.0, 50.0 | 3.8, 3.6, 3.8 |
+
+You can repeat the tt figure at the middle of the span with the plain deck benches/regulator_noise.sp (`python3 -m riolock.sim benches/regulator_noise.sp --corner tt --merged`), whose stand-in is the fit of that run. It reads 59.3 µV rms, the stand-in's noise included.
+
+### Power
+
+The regulator draws from vdd the ring's current through the pass device, the bleed and the amplifier's currents. The table gives its supply current at tt in band 3 with the regulator on a supply of its own, and the part that does not reach the ring (regulator figures at bd96e93, schematic, operating point).
+
+| Corner | vctrl (V) | Supply current (mA) | Into the ring's stand-in (mA) | Bleed and amplifier (mA) |
+|---|---|---|---|---|
+| tt | 0.297 | 1.344 | 0.130 | 1.214 |
+| tt | 0.413 | 1.947 | 0.603 | 1.344 |
+| tt | 0.529 | 2.867 | 1.410 | 1.457 |
+
+At 0.7 V the bleed and amplifier cost 0.85 to 1.02 mW, which is most of the IP's power at tt (the `power_analog` row). Over the corners the same part is 1.23 to 1.45 mA at ss and 1.26 to 1.59 mA at ff.
+
+### Regulator figures
+
+| Figure | tt | ss | ff | Limit | Source |
+|---|---|---|---|---|---|
+| Phase margin, worst of nine points (deg) | 68.5 | 75.0 | 59.8 | at least 50 | schematic, .ac |
+| Closed-loop bandwidth, worst of nine points (MHz) | 226 | 145 | 382 | at least 100 | schematic, .ac |
+| Phase margin over ten dies, band 3 at 10 % (deg) | 65.3 | 73.2 | 54.8 | | schematic with mismatch, .ac |
+| Step unsettled 10 ns after it (% of the step) | 0.00 | 0.00 | 0.00 | | schematic |
+| vreg/vdd, worst of four tones at three points in band 3 (dB) | -23.9 | -22.3 | -24.8 | | schematic, .ac |
+| Output noise, 100 kHz to 200 MHz, band 3, worst point (µV rms) | 67.0 | 84.1 | 52.9 | | schematic, .noise |
+| Supply current at the middle of the span, band 3 (mA) | 1.947 | 1.740 | 2.397 | | schematic, operating point |
+
+The first two rows are the specification's `reg_phase_margin` and `reg_bandwidth` (blocks bench, `signoff run` at 9f4a388), the step row the same run's blocks bench, and the others the regulator figures at bd96e93. The regulator figures are made by `make regulator-sheet CORNER=C`, which runs `python3 -m riolock.regulator_sheet --corner C --seeds 1-10` and draws the loop-gain plot below. It took 141, 145 and 147 CPU-s at tt, ss and ff on a loaded machine (load average about 17).
+
+## Plots
+
+![Regulator loop gain at tt](plots/regulator_loop_gain.png)
+
+The regulator's loop gain and phase at tt in band 3, at 10, 50 and 90 % of the control span, with the phase margin marked as a bar from -180 deg at each unity-gain frequency. The grey curves are the ten mismatch dies at 10 % of the span. The table comes from `python3 -m riolock.regulator_sheet --corner tt --seeds 1-10` at bd96e93 (schematic, .ac), and the plot from `python3 -m riolock.plots --regulator-loop build/regulator_sheet/tt/loop_gain.txt --out doc/plots/regulator_loop_gain.png`.
+
+![Tuning curves](plots/tuning.png)
+
+The ring's frequency in every band over vctrl at tt, ss and ff, through the regulator's static tracking. Dots are the measured points, lines the model's interpolation, and the dashed lines the ends of the middle 80 % of the span, inside which the bands must cover 2.4 to 3.2 GHz. It is drawn by `python3 -m riolock.plots` from the parameters that the blocks bench fitted in the clean-clone CI run at 80f8446 (schematic).
+
+![Lock transient at tt](plots/lock_tt.png)
+
+The transistor loop at tt locked at 3.2 GHz, with the model beside it: a 200 ps phase step on the left and a 0.5 % frequency step on the right. The plots of ss and ff are plots/lock_ss.png and plots/lock_ff.png. They come from the loop bench of the clean-clone CI run at 80f8446 (transistor loop and model).
+
+![Phase noise by source at tt](plots/phase_noise_tt.png)
+
+The estimated phase noise of each source at the jitter's worst point at tt (N = 6, band 7), drawn by `make phase-noise` from the table of the blocks bench in the clean-clone CI run at 80f8446. It is an estimate from `.noise` of each block and the ring's impulse sensitivity function, shaped by the model's loop, because ngspice has no periodic noise analysis.
+
+![Routed control logic](plots/logic_layout.png)
+
+The control logic after the kit's stock OpenROAD flow. doc/flow.md describes the flow, its constraints and the run that made the plot, and the rows `setup_slack`, `hold_slack`, `route_violations` and `power_logic` in the table above come from it.
