@@ -141,7 +141,7 @@ You can regenerate the table from any whole sign-off run with `python3 -m rioloc
 
 ## Regulator
 
-The regulator drives vreg, the ring's rail, to follow vctrl at unity gain. It is a two-stage error amplifier with a PMOS pass device. The first stage is an NMOS pair, each side a 3-stack of 24 unit instances, with a PMOS mirror load. The second stage drives the gate of the pass device (48 units of 30 fins) through a diode-connected mirror, so the pass gate follows vdd at high frequency. vreg carries a 130 pF decap (scaled by c_scale) and a constant bleed current, which hold the pass current within a 3:1 range over the bands and the span. The amplifier senses vreg through a 10 ohm resistor (Rsense), where the benches break the loop for its .ac. The tail, the bleed and their reference are mirrors of 32 units each from the bias cell's ibias_reg. With enable low the pass gate is pulled to vdd and the bias current is cut, so the pass device is off.
+The regulator drives vreg, the ring's rail, to follow vctrl at unity gain. It is a two-stage error amplifier with a PMOS pass device. The first stage is an NMOS pair, each side a 3-stack of 24 unit instances, with a PMOS mirror load. The second stage drives the gate of the pass device (48 units of 30 fins) through a diode-connected mirror, so the pass gate follows vdd at high frequency. vreg carries a 130 pF decap (scaled by c_scale) and a constant bleed current, so the pass device carries the bleed current as well as the ring's, even at the bottom of the span, where the ring draws least. The amplifier senses vreg through a 10 ohm resistor (Rsense), where the benches break the loop for its .ac. The tail, the bleed and their reference are mirrors of 32 units each from the bias cell's ibias_reg. With enable low the pass gate is pulled to vdd and the bias current is cut, so the pass device is off.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -163,7 +163,7 @@ The blocks bench runs the regulator's .ac at nine points: bands 0, 3 and 7 at 10
 | ss | 0.270, 0.376, 0.482 | 189, 217 to 218, 122 | 75.0 to 75.1, 76.3, 88.0 to 88.1 | 36.3 to 36.5, 32.7 to 32.8, 23.2 to 23.4 |
 | ff | 0.316, 0.444, 0.572 | 524, 554 to 555, 298 to 302 | 59.8 to 59.9, 67.7 to 67.8, 86.5 to 86.7 | 36.5 to 36.7, 30.3 to 30.5, 21.2 to 21.4 |
 
-Where a cell gives a range, it spans the three bands, since the running ring's current and conductance barely move with the band at a given vreg. The DC loop gain comes from `python3 -m riolock.regulator_sheet --corner C --seeds 1-10` at bd96e93 (schematic, .ac), which repeats the bench's nine points on the same circuits and reproduces its margins and bandwidths to 0.1 deg and 0.1 MHz. The least margin sits at the bottom of the span at ff (59.8 deg in band 0), where the loop gain and the unity-gain frequency are highest. At the top of the span the larger ring current lowers the load's resistance, which lowers the gain and raises the margin.
+Where a cell gives a range, it spans the three bands, whose fitted loads at a given vreg are nearly the same. The DC loop gain comes from `python3 -m riolock.regulator_sheet --corner C --seeds 1-10` at bd96e93 (schematic, .ac), which repeats the bench's nine points on the same circuits and reproduces its margins and bandwidths to 0.1 deg and 0.1 MHz. The least margin sits at the bottom of the span at ff (59.8 deg in band 0), where the DC loop gain is highest. At the top of the span the larger ring current lowers the load's resistance, which lowers the gain and raises the margin.
 
 Under mismatch, the mismatch bench runs the same .ac on every one of ten dies (seeds 1 to 10, 15 mV sigma on every transistor of the bias, regulator and the loop's other cells) at 10 and 90 % of the span in band 0, on the nominal ring's stand-ins. Its worst figures are the rows `reg_phase_margin_mismatch` and `reg_bandwidth_mismatch` in the table above. The regulator figures run above add the ten dies at 10 % of the span in band 3: the least margin is 65.3, 73.2 and 54.8 deg at tt, ss and ff (seed 3 at every corner), and the least bandwidth 406, 228 and 712 MHz (seed 8). vreg differs from vctrl by -1.5 to +12.4 mV over those dies at tt.
 
