@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all setup netlist sim loop buffer mismatch logic monitor-offset ripple phase-noise regulator-sheet wire-loads test signoff clean
+.PHONY: all setup netlist sim loop buffer mismatch logic monitor-offset ripple phase-noise regulator-sheet datasheet wire-loads test signoff clean
 
 all: netlist
 
@@ -40,6 +40,9 @@ phase-noise:
 regulator-sheet: netlist
 	$(PYTHON) -m riolock.regulator_sheet --corner $(CORNER) --seeds 1-10
 	$(PYTHON) -m riolock.plots --regulator-loop build/regulator_sheet/$(CORNER)/loop_gain.txt --out build/regulator_sheet/$(CORNER)/regulator_loop_gain.png
+
+datasheet:
+	$(PYTHON) -m riolock.datasheet build/signoff/riolock/report.json $(DATASHEET_OPTIONS)
 
 wire-loads: netlist
 	$(PYTHON) -m riolock.wire_loads --run $(WIRE_LOAD_OPTIONS)

@@ -26,3 +26,5 @@ The model's tests read `model_typical.toml`, a stated typical loop written for t
 The logic bench reads `logic_*.toml`, stated loop parameter sets written by `tb/logic_cases.py` (run `python3 tb/logic_cases.py` to regenerate them). Each file's first line says what it represents: typical, slow and fast loops, a target reachable only in band 0 or band 7, a target 0.9 of a band step above a band, a target outside every band, and a loop held 0.25 % off its target. They are stated sets, not fits of the circuit.
 
 A missing file is tested with `absent.txt`, which must never be added here.
+
+The datasheet's tests read excerpts of a sign-off run written for them. `datasheet_limits.toml` holds the three corners and six rows of the limits, among them a row judged at tt only, a reported row and the power goal. `datasheet_run/` holds a report.json in signoff's layout with the figures of three rows, a mismatch row that gave no value, a flow row and a goal that were not measured, and the spec/values.csv of each corner beside it. `datasheet_stale/` pairs the same report with a values file whose worst phase margin differs from the report's, which must fail. `datasheet_garbled/report.json` is a report cut off in the middle, which must fail.
