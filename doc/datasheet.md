@@ -32,7 +32,7 @@ The analog top level (the `riolock` subcircuit in spice/riolock.sp) holds the re
 | swallow0, swallow1 | in | divider swallow count S, N = 6 + S, from the logic |
 | clk_out | out | output clock, 2.4, 2.8 or 3.2 GHz, sized for the 20 fF root of the PHY clock tree |
 | clk_div | out | divider output, to the logic's clk_div |
-| wide | out | PFD flag, set while one PFD pulse runs alone longer than the flag's window, to the logic |
+| wide | out | PFD flag, set for a reference cycle in which one PFD pulse ran alone for longer than the flag's window, to the logic |
 | below, above | out | control monitor flags, vctrl under 20 % or over 80 % of the control span, to the logic |
 | vdd, vss | supply | one rail, 0.7 V ± 5 % |
 
@@ -93,7 +93,7 @@ The band check then releases hold and lets the loop settle for 500 ns. While vct
 
 With vctrl inside the window the lock detector takes over. Lock is asserted after 128 consecutive reference cycles with no wide pulse, vctrl inside the window and a running count difference within one. The running difference is the sum of (count - 32) over back-to-back windows of 32 reference cycles, and it restarts at lock. Lock is lost on a run of four wide pulses, on vctrl leaving the window or on a running difference of two, and the sequencer then returns to the band check. The lost bit of the status register holds the event until you clear it.
 
-The wide flag compares the PFD's two pulses, not their length, so the PFD's reset delay drops out of its window. The window must lie above the worst static phase error under mismatch plus 10 ps and below the 70 ps lag of a slipping loop. A sweep in 1 ps steps (`python3 -m riolock.pfd_window` at 6e7eaf2, schematic) puts it at 41.3, 53.2 and 33.8 ps on the up side at tt, ss and ff, and at 57.0 ps at ss with the wire load doubled.
+The wide flag compares the PFD's two pulses, not their length, so the PFD's reset delay drops out of its window. The window must lie above the worst static phase error under mismatch plus 10 ps and below the 70 ps lag of a slipping loop. A fine sweep of the lag (`python3 -m riolock.pfd_window` at 6e7eaf2, schematic) puts it at 41.3, 53.2 and 33.8 ps on the up side at tt, ss and ff, and at 57.0 ps at ss with the wire load doubled.
 
 The lock time from reset release to the lock flag, band search included, is the `lock_time` row below (logic bench against the model fitted at each corner). When the band check has to take one step, the stated typical parameter set of the logic bench locks in 2.15 µs.
 
