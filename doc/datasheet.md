@@ -222,7 +222,7 @@ The blocks bench runs the regulator's .ac at nine points: bands 0, 3 and 7 at 10
 
 Where a cell gives a range, it spans the three bands, whose fitted loads at a given vreg are nearly the same. The DC loop gain comes from `python3 -m riolock.regulator_sheet --corner C --seeds 1-10` at bd96e93 (schematic, .ac), which repeats the bench's nine points on the same circuits and reproduces its margins and bandwidths to 0.1 deg and 0.1 MHz. The least margin sits at the bottom of the span at ff (59.8 deg in band 0), where the DC loop gain is highest. At the top of the span the larger ring current lowers the load's resistance, which lowers the gain and raises the margin.
 
-Under mismatch, the mismatch bench runs the same .ac on every one of ten dies (seeds 1 to 10, 15 mV sigma on every transistor of the bias, regulator and the loop's other cells) at 10 and 90 % of the span in band 0, on the nominal ring's stand-ins. Its worst figures are the rows `reg_phase_margin_mismatch` and `reg_bandwidth_mismatch` of the specification. In the clean-clone CI run at 80f8446 they were 65.2, 73.2 and 54.7 deg (seed 3) and 154.2, 104.8 and 245.7 MHz (seed 8) at tt, ss and ff, and the CI run at 16560ed gave the same figures. No circuit has changed between 80f8446 and 9f4a388. In the sign-off run at 9f4a388 the mismatch bench did not finish within its 45 minutes on a loaded machine, so that run has no figure for them. The least bandwidth under mismatch at ss, 104.8 MHz at 90 % of the span, is the regulator's smallest margin to a limit. The regulator figures run above add the ten dies at 10 % of the span in band 3: the least margin is 65.3, 73.2 and 54.8 deg at tt, ss and ff (seed 3 at every corner), and the least bandwidth 406, 228 and 712 MHz (seed 8). vreg differs from vctrl by -1.5 to +12.4 mV over those dies at tt.
+Under mismatch, the mismatch bench runs the same .ac on every one of ten dies (seeds 1 to 10, 15 mV sigma on every transistor of the bias, regulator and the loop's other cells) at 10 and 90 % of the span in band 0, on the nominal ring's stand-ins. Its worst figures are the rows `reg_phase_margin_mismatch` and `reg_bandwidth_mismatch` of the specification. In the clean-clone CI run at 80f8446 they were 65.2, 73.2 and 54.7 deg (seed 3) and 154.2, 104.8 and 245.7 MHz (seed 8) at tt, ss and ff, and the CI run at 16560ed gave the same figures. No circuit has changed between 80f8446 and 9f4a388. In the sign-off run at 9f4a388 the mismatch bench did not finish within its 45 minutes on a loaded machine, so that run has no figure for them. The least bandwidth under mismatch at ss, 104.8 MHz, is the regulator's smallest margin to a limit. The regulator figures run above add the ten dies at 10 % of the span in band 3: the least margin is 65.3, 73.2 and 54.8 deg at tt, ss and ff (seed 3 at every corner), and the least bandwidth 406, 228 and 712 MHz (seed 8). vreg differs from vctrl by -1.5 to +12.4 mV over those dies at tt.
 
 ### Closed-loop bandwidth
 
