@@ -72,8 +72,9 @@ def say(text):
 
 class Row:
     def __init__(self, name, figure, low=None, high=None, unit="", stretch=False, corners=CORNERS,
-                 about="", bench=None):
+                 about="", bench=None, goal=False):
         self.name = name
+        self.goal = goal
         self.figure = figure
         self.low = low
         self.high = high
@@ -124,7 +125,7 @@ def read_rows(path=LIMITS):
     for goal in data.get("goal", []):
         name = goal["figure"]
         rows.append(Row(name, name, goal.get("min"), goal.get("max"), "mW" if name.endswith("_mw") else "",
-                        corners=("tt",), about=f"Goal: {goal.get('value', name)}", bench="loop and flow"))
+                        corners=("tt",), about=f"Goal: {goal.get('value', name)}", bench="loop and flow", goal=True))
     if not rows:
         raise DatasheetError(f"limits {path}: no [[spec]] row")
     return rows
@@ -203,8 +204,8 @@ def report_figures(report, values, rows, path):
     figures = {}
     for row in rows:
         found = {corner: values[(row.name, corner)] for corner in CORNERS if (row.name, corner) in values}
-        key = f"spec.{row.name}" if row.bench != "loop and flow" else row.name
-        if row.bench == "loop and flow":
+        key = f"spec.{row.name}"
+        if row.goal:
             value = worst.get(row.name, worst.get(f"goals.{row.name}"))
             if value is not None:
                 found = {"tt": float(value)}
