@@ -162,3 +162,15 @@ def test_garbled_values_fail(tmp_path, text, words):
     path.write_text(text)
     with pytest.raises(DatasheetError, match=words):
         datasheet.read_values(path)
+
+
+def test_measured_goal_is_read():
+    print("datasheet: a goal the report measures prints at tt")
+    rows = datasheet.read_rows(CASES / "datasheet_limits.toml")
+    report = json.loads((CASES / "datasheet_run" / "report.json").read_text())
+    report["figures"]["ip_power_mw"] = 1.81
+    values = datasheet.read_values(CASES / "datasheet_run" / "spec" / "values.csv")
+    figures = datasheet.report_figures(report, values, rows, "report.json")
+    assert figures[("ip_power_mw", "tt")] == pytest.approx(1.81)
+    assert ("ip_power_mw", "ss") not in figures
+    assert "ip_power_mw" not in datasheet.missing_reasons(report, rows, figures, "report.json")
