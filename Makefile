@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 PYTHON_EXE ?= python3
 
-.PHONY: all setup netlist sim loop buffer mismatch logic flow layout-plot monitor-offset ripple phase-noise wire-loads test signoff clean
+.PHONY: all setup netlist sim loop buffer mismatch logic flow layout-plot monitor-offset ripple phase-noise regulator-sheet datasheet wire-loads test signoff clean
 
 all: netlist
 
@@ -43,6 +43,13 @@ ripple: netlist
 
 phase-noise:
 	$(PYTHON) -m riolock.plots --phase-noise build/blocks/$(CORNER)/phase_noise.txt --out doc/plots/phase_noise_$(CORNER).png
+
+regulator-sheet: netlist
+	$(PYTHON) -m riolock.regulator_sheet --corner $(CORNER) --seeds 1-10
+	$(PYTHON) -m riolock.plots --regulator-loop build/regulator_sheet/$(CORNER)/loop_gain.txt --out build/regulator_sheet/$(CORNER)/regulator_loop_gain.png
+
+datasheet:
+	$(PYTHON) -m riolock.datasheet build/signoff/riolock/report.json $(DATASHEET_OPTIONS)
 
 wire-loads: netlist
 	$(PYTHON) -m riolock.wire_loads --run $(WIRE_LOAD_OPTIONS)
