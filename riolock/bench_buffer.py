@@ -73,6 +73,16 @@ FAST_LIMIT_PCT = 0.08
 SHIFTER_LIMIT = 1e-3
 FREQUENCY_LIMIT = 0.01
 
+# Runaway. A detector input beyond half of vdd (a duty beyond 25 or 75 %) means that the
+# correction loop has lost its negative feedback, and no balance is left to settle to. The die
+# then runs on in segments of RUNAWAY_NS until vctl moves by less than RAIL_MOVE over a
+# segment's second half or comes within RAIL_MARGIN of vdd of a rail, and the duty is read there.
+RUNAWAY_SHARE = 0.5
+RUNAWAY_NS = 10.0
+RUNAWAY_RUNS = 6
+RAIL_MOVE = 2e-3
+RAIL_MARGIN = 0.05
+
 # Loads outside the cells: the prescaler's clock gates on clk_vco, and the root of the PHY clock
 # tree on clk_out, 15 fF of trunk wire into an inverter with the fins of the kit's INVx8 that
 # drives the next level (about 20 fF on clk_out in all). The ring-only decks put the output
@@ -110,14 +120,14 @@ def say(text):
 class Bench:
     """Corner, work folder and the runs of one bench, from signoff or built here."""
 
-    def __init__(self, corner=None, fixed_step=None):
+    def __init__(self, corner=None, fixed_step=None, folder=None):
         self.corner = corner or os.environ.get("SIGNOFF_CORNER", "tt")
         if os.environ.get("SIGNOFF_DIR"):
             self.work = Path(os.environ["SIGNOFF_DIR"])
             self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
             self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         else:
-            self.work = ROOT / "build" / "buffer" / self.corner
+            self.work = Path(folder) if folder else ROOT / "build" / "buffer" / self.corner
             self.header = sim.header(self.corner)
             self.netlist = "\n".join(path.read_text() for path in sorted((ROOT / "build" / "spice").glob("*.spice")))
         self.vdd = float(os.environ.get("SIGNOFF_VDD", sim.corners()[self.corner]["vdd"]))
@@ -671,6 +681,56 @@ def fast_part(series, loop):
     return series["detector"] - loop["zero_gain"] * series["zero"]
 
 
+def rises_between(wave, name, vdd, start, end):
+    rising = measure.edges(wave["time"], wave[name], vdd / 2)
+    return int(np.count_nonzero((rising >= start) & (rising <= end)))
+
+
+def read_duty(wave, tag, vdd, start, end):
+    """Duty of out{tag} in % over a window, 0 or 100 where out holds one level throughout.
+
+    An output that toggles at another rate than clk{tag} has no duty to give, so it stops the
+    bench.
+    """
+    inside = (wave["time"] >= start) & (wave["time"] <= end)
+    high = wave[f"out{tag}"][inside] > vdd / 2
+    if high.size and (high.all() or not high.any()):
+        return 100.0 if high[0] else 0.0
+    outs, clocks = (rises_between(wave, name, vdd, start, end) for name in (f"out{tag}", f"clk{tag}"))
+    if abs(outs - clocks) > 1:
+        raise BufferError(f"point {tag}: out gives {outs} rising edges for {clocks} of clk_vco between "
+                          f"{start * 1e9:.3f} and {end * 1e9:.3f} ns, so the buffer drops or adds pulses")
+    return measure.duty_cycle(wave["time"], wave[f"out{tag}"], vdd / 2, start, end) * 100
+
+
+def ran_away(series, vdd, last=FIX_CYCLES):
+    return abs(levels(series, last)["detector"]) > RUNAWAY_SHARE * vdd
+
+
+def follow_runaway(bench, name, entries, state, cells, frequency=max(TARGETS)):
+    """Duty and vctl of each point where a runaway correction loop comes to rest."""
+    vdd = bench.vdd
+    for run in range(RUNAWAY_RUNS):
+        wave = run_chain(bench, f"{name}_{run}", entries, state, RUNAWAY_NS, cells, frequency)
+        readings = {}
+        for tag, _, _ in entries:
+            series = loop_series(wave, tag, vdd)
+            late = series["vctl"][series["time"] >= RUNAWAY_NS * 1e-9 / 2]
+            moved = float(late[-READ_CYCLES:].mean() - late[:READ_CYCLES].mean())
+            start = float(cycles(wave, tag, vdd, READ_CYCLES)[0])
+            readings[tag] = {"duty": read_duty(wave, tag, vdd, start, float(wave["time"][-1])),
+                             "vctl": levels(series, READ_CYCLES)["vctl"], "moved": moved,
+                             "detector": levels(series, READ_CYCLES)["detector"]}
+            say(f"{name}, run {run} at point {tag}: duty {readings[tag]['duty']:.3f} %, vctl "
+                f"{readings[tag]['vctl']:.4f} V and moving {moved * 1e3:+.2f} mV over the last "
+                f"{RUNAWAY_NS / 2:g} ns, detector input {readings[tag]['detector'] * 1e3:+.1f} mV")
+        if all(abs(reading["moved"]) <= RAIL_MOVE or not RAIL_MARGIN < reading["vctl"] / vdd < 1 - RAIL_MARGIN
+               for reading in readings.values()):
+            return readings
+        state = snapshot(wave)
+    raise BufferError(f"{name}: vctl still moves after {RUNAWAY_RUNS} runs of {RUNAWAY_NS:g} ns")
+
+
 def window_check(wave, tag, vdd, start, loop):
     """Duty and settling figures of one point over the read window, from start to the run's end."""
     series = loop_series(wave, tag, vdd)
@@ -678,7 +738,7 @@ def window_check(wave, tag, vdd, start, loop):
     if inside.sum() < 4:
         raise BufferError(f"point {tag}: {inside.sum()} cycles in the read window, need 4")
     end = float(wave["time"][-1])
-    duty = measure.duty_cycle(wave["time"], wave[f"out{tag}"], vdd / 2, start, end) * 100
+    duty = read_duty(wave, tag, vdd, start, end)
     frequency = measure.frequency(cycles(wave, tag, vdd), start, end)
     moving = fast_part(series, loop)[inside]
     half = moving.size // 2
@@ -711,6 +771,12 @@ def nominal(bench, points):
         nodeset.update(point_nodes(cold, "0", tag))
     wave = run_chain(bench, "pole", entries, state, POLE_NS)
 
+    # Follow a loop that runs away from its balance to where it stops
+    if any(ran_away(loop_series(wave, tag, vdd), vdd) for tag in tags):
+        say("pole run: the detector's input passes half of vdd, so the correction loop runs away "
+            "from its balance; following it to rest (nominal)")
+        return None, {"runaway": follow_runaway(bench, "runaway", entries, snapshot(wave), "cells.spice")}
+
     # Read the slow pole from the Miller zero's drive over the second half of the run. The drive
     # is the current in the zero's resistor, which is nil at rest.
     loop = {}
@@ -742,7 +808,7 @@ def nominal(bench, points):
     for tag, point in zip(tags, points):
         series = loop_series(wave, tag, vdd)
         try:
-            tau_fast, _ = measure.decay(series["time"], fast_part(series, loop[tag]))
+            tau_fast, _ = measure.decay(series["time"], fast_part(series, loop[tag]), alternating=True)
         except measure.WaveformError as error:
             raise BufferError(f"point {tag}: no fast pole after the nominal move: {error}") from None
         left = levels(series)["zero"]
@@ -837,6 +903,12 @@ def settle_point(bench, seed, tag, point, state, loop, cells):
         else:
             check = window_check(wave, tag, vdd, length - cycles_read * period, loop)
         series = check["series"]
+        if ran_away(series, vdd, cycles_read):
+            say(f"seed {seed} at {point['target'] / 1e9:.1f} GHz, run {attempt}: the detector's input "
+                f"passes half of vdd, so this die's correction loop runs away; following it to rest")
+            rest = follow_runaway(bench, f"seed{seed}_{tag}_runaway", entries, snapshot(wave), cells,
+                                  point["target"])[tag]
+            return {"duty": rest["duty"], "runaway": rest}, name
         left = levels(series, cycles_read)["zero"]
 
         # Read this die's fast pole where the rest of the detector's input moved well above its
@@ -844,7 +916,7 @@ def settle_point(bench, seed, tag, point, state, loop, cells):
         fast = fast_part(series, loop)
         if np.ptp(fast) > TAU_SWING:
             try:
-                tau = max(tau, measure.decay(series["time"], fast)[0])
+                tau = max(tau, measure.decay(series["time"], fast, alternating=True)[0])
             except measure.WaveformError:
                 pass
 
@@ -871,20 +943,43 @@ def settle_point(bench, seed, tag, point, state, loop, cells):
             break
         drive, move = left, -left / answer
         state, _ = fix(snapshot(wave), tag, series, move, loop["shifter_slope"], cycles_read)
+    check["vreg"] = point["vreg"]
     return check, name
 
 
 # Whole bench
 
+def print_duties(duties):
+    print(f"duty_pct = {measure.farthest_from_half(duties):.3f}")
+    print(f"duty_low_pct = {min(duties):.3f}")
+    print(f"duty_high_pct = {max(duties):.3f}")
+
+
 def measure_duty(bench, seeds):
     points = search(bench)
     state, loop = nominal(bench, points)
+
+    # A loop that runs away on the nominal die does so on every die, so the seeds are not run
+    if "runaway" in loop:
+        for tag, point in zip(sorted(loop["runaway"]), points):
+            rest = loop["runaway"][tag]
+            say(f"nominal point {point['target'] / 1e9:.1f} GHz: the correction loop ran away and rests at "
+                f"duty {rest['duty']:.3f} % with vctl {rest['vctl']:.4f} V (transistors, no mismatch)")
+        say("seeds not run, since the nominal die has no stable balance for mismatch to move")
+        print_duties([rest["duty"] for rest in loop["runaway"].values()])
+        return 0
+
     duties, owed, failed = [], [], []
     for seed in seeds:
         checks, runs, balanced = seed_run(bench, seed, points, state, loop)
         for tag, point in zip(sorted(checks), points):
             check = checks[tag]
             where = f"seed {seed} point {point['target'] / 1e9:.1f} GHz"
+            if "runaway" in check:
+                say(f"{where}: the correction loop ran away and rests at duty {check['duty']:.3f} % with vctl "
+                    f"{check['runaway']['vctl']:.4f} V ({runs[tag]}, transistors)")
+                duties.append(check["duty"])
+                continue
             if "duty" not in check:
                 say(f"{where}: no settled reading ({runs[tag]}, transistors)")
                 failed.append(where)
@@ -902,10 +997,9 @@ def measure_duty(bench, seeds):
     if failed:
         print(f"buffer: error: not settled or off frequency: {'; '.join(failed)}", file=sys.stderr)
         return 1
-    print(f"duty_pct = {measure.farthest_from_half(duties):.3f}")
-    print(f"duty_low_pct = {min(duties):.3f}")
-    print(f"duty_high_pct = {max(duties):.3f}")
-    print(f"duty_owed_pct = {max(owed):.3f}")
+    print_duties(duties)
+    if owed:
+        print(f"duty_owed_pct = {max(owed):.3f}")
     print(f"slow_pole_ns = {max(loop[tag]['tau_slow'] for tag in ('0', '1')) * 1e9:.2f}")
     print(f"fast_pole_ns = {max(loop[tag]['tau_fast'] for tag in ('0', '1')) * 1e9:.3f}")
     return 0

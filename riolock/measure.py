@@ -297,20 +297,25 @@ def duty_from_edges(rises, falls, start, stop):
 
 
 def farthest_from_half(duties_pct):
-    """The duty (in %) farthest from 50 %, returned as the duty itself."""
+    """The duty (in %) farthest from 50 %, returned as the duty itself. 0 and 100 % stand for an
+    output held low or high."""
     values = _series("duties", duties_pct)
-    if ((values <= 0) | (values >= 100)).any():
-        raise WaveformError("duties must lie between 0 and 100 %")
+    if ((values < 0) | (values > 100)).any():
+        raise WaveformError("duties must lie from 0 to 100 %")
     return float(values[int(np.argmax(np.abs(values - 50.0)))])
 
 
-def decay(times, values, final=None):
+def decay(times, values, final=None, alternating=False):
     """Time constant and final value of a first-order decay sampled at even steps.
 
     With the final value unknown, the fit is v[n + 1] = a v[n] + b by least squares, so that
     tau = -step / ln(a) and the final value is b / (1 - a). That needs the window to hold most
     of the decay. With the final value given, ln|v - final| is fitted against time, which also
     serves a window short against tau, but the values must stay on one side of the final value.
+
+    With alternating, a remainder that changes sign from one sample to the next while it shrinks
+    (a < 0) also counts, and tau = -step / ln|a| is the time constant of its envelope. That is
+    what a pole shorter than the sample step, or one that rings, leaves in the samples.
     """
     times = _series("times", times, least=4)
     values = _series("values", values, least=4)
@@ -336,9 +341,10 @@ def decay(times, values, final=None):
     # Unknown final value
     matrix = np.column_stack((values[:-1], np.ones(values.size - 1)))
     (ratio, offset), *_ = np.linalg.lstsq(matrix, values[1:], rcond=None)
-    if not 0 < ratio < 1:
+    shrinks = 0 < abs(ratio) < 1 if alternating else 0 < ratio < 1
+    if not shrinks:
         raise WaveformError(f"the values do not decay (ratio {ratio:.4g} a step)")
-    return float(-step / math.log(ratio)), float(offset / (1 - ratio))
+    return float(-step / math.log(abs(ratio))), float(offset / (1 - ratio))
 
 
 def average(time, signal, start, stop):

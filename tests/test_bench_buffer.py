@@ -18,6 +18,8 @@ from riolock.bench_buffer import (
     place_detector,
     point_nodes,
     printed,
+    ran_away,
+    read_duty,
     rescale,
     ring_frequency,
     slope,
@@ -327,3 +329,33 @@ def test_window_check_refuses_a_short_window():
     with pytest.raises(BufferError, match="need 4"):
         window_check(settled_wave(), "0", VDD, 2.5e-9, LOOP)
     print("check: a window of two cycles refused")
+
+
+# Runaway
+
+def test_read_duty_of_an_output_held_at_one_level():
+    wave = settled_wave()
+    assert read_duty(wave, "0", VDD, 1.4e-9, 3e-9) == pytest.approx(51.2, abs=0.05)
+    for level, duty in ((0.0, 0.0), (VDD, 100.0)):
+        held = dict(wave, out0=np.full_like(wave["time"], level))
+        assert read_duty(held, "0", VDD, 1.4e-9, 3e-9) == duty
+    print("duty: 51.2 % on a running output, 0 and 100 % on a held one")
+
+
+def test_ran_away_past_half_of_vdd():
+    calm = bench_buffer.loop_series(settled_wave(), "0", VDD)
+    assert not ran_away(calm, VDD)
+    wave = settled_wave()
+    wave["xbuf0.avg_out"] = np.full_like(wave["time"], 0.02)
+    wave["xbuf0.avg_outb"] = np.full_like(wave["time"], 0.68)
+    assert ran_away(bench_buffer.loop_series(wave, "0", VDD), VDD)
+    print("runaway: 8 mV on the detector is a loop at work, -660 mV one that ran away")
+
+
+def test_read_duty_refuses_an_output_at_a_third_of_the_clock():
+    wave = settled_wave()
+    out_time, out = square(3.2e9 / 3, 0.5, 3e-9, delay=60e-12)
+    wave["out0"] = np.interp(wave["time"], out_time, out)
+    with pytest.raises(BufferError, match="drops or adds pulses"):
+        read_duty(wave, "0", VDD, 0.2e-9, 3e-9)
+    print("duty: an output at a third of the clock refused")

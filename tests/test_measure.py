@@ -1,5 +1,6 @@
 """Measurement tests."""
 
+import math
 from pathlib import Path
 
 import numpy as np
@@ -231,13 +232,14 @@ def test_duty_needs_a_falling_edge_in_each_cycle():
     ([51.3, 48.6], 48.6), ([48.6, 51.3], 48.6),
     ([48.9, 51.3], 51.3), ([51.3, 48.9], 51.3),
     ([50.2, 49.9, 52.4, 47.5], 47.5), ([47.5, 52.4, 49.9, 50.2], 47.5),
+    ([0.0, 50.0], 0.0), ([50.0, 100.0], 100.0),
 ])
 def test_worst_duty_in_both_orders(duties, worst):
     assert farthest_from_half(duties) == worst
     print(f"duty: worst of {duties} is {worst}")
 
 
-@pytest.mark.parametrize("duties", [[], [50.0, np.nan], [0.0, 50.0], [50.0, 100.0]])
+@pytest.mark.parametrize("duties", [[], [50.0, np.nan], [-0.1, 50.0], [50.0, 100.1]])
 def test_worst_duty_refuses_garbled_input(duties):
     with pytest.raises(WaveformError):
         farthest_from_half(duties)
@@ -262,6 +264,19 @@ def test_decay_with_an_unknown_final_value():
     tau, _ = decay(times, 12e-3 - 30e-3 * np.exp(-times / 1.2e-9))
     assert tau == pytest.approx(1.2e-9, rel=1e-6)
     print("decay: 0.5 ns to 12 mV and 1.2 ns from below recovered")
+
+
+def test_decay_of_an_alternating_remainder():
+    times = 0.4e-9 * np.arange(8)
+    values = -1.7e-3 + 2e-3 * (-0.04) ** np.arange(8)
+    with pytest.raises(WaveformError, match="do not decay"):
+        decay(times, values)
+    tau, final = decay(times, values, alternating=True)
+    assert tau == pytest.approx(-0.4e-9 / math.log(0.04), rel=1e-6)
+    assert final == pytest.approx(-1.7e-3, rel=1e-6)
+    with pytest.raises(WaveformError, match="do not decay"):
+        decay(times, 2e-3 * (-1.2) ** np.arange(8), alternating=True)
+    print("decay: a remainder that falls 25 times a step and changes sign, read by its envelope")
 
 
 def test_decay_over_a_short_window_with_its_final_value():
