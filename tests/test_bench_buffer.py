@@ -359,3 +359,43 @@ def test_read_duty_refuses_an_output_at_a_third_of_the_clock():
     with pytest.raises(BufferError, match="drops or adds pulses"):
         read_duty(wave, "0", VDD, 0.2e-9, 3e-9)
     print("duty: an output at a third of the clock refused")
+
+
+class FakeBench:
+    vdd = VDD
+
+
+def runaway_wave(vctl_start, vctl_end, stop=10e-9):
+    time, clk = square(3.2e9, 0.5, stop, delay=20e-12)
+    ramp = vctl_start + (vctl_end - vctl_start) * time / stop
+    wave = {"time": time, "clk0": clk, "out0": np.zeros_like(time), "xbuf0.vctl": ramp,
+            "xbuf0.zero": ramp, "xbuf0.avg_out": np.full_like(time, 0.001),
+            "xbuf0.avg_outb": np.full_like(time, 0.699), "xshift0.x": np.full_like(time, 0.35),
+            "xshift0.y": np.full_like(time, 0.35)}
+    wave.update({f"xbuf0.{node}": np.full_like(time, 0.4) for node in ("amp", "mirror", "tail")})
+    return wave
+
+
+def test_follow_runaway_runs_until_vctl_rests(monkeypatch):
+    ramps = iter([(0.50, 0.60), (0.60, 0.62), (0.62, 0.6205)])
+    names = []
+
+    def fake_chain(bench, name, entries, state, stop_ns, cells, frequency):
+        names.append(name)
+        return runaway_wave(*next(ramps))
+
+    monkeypatch.setattr(bench_buffer, "run_chain", fake_chain)
+    rest = bench_buffer.follow_runaway(FakeBench(), "runaway", [("0", 3, 0.4)], {"xbuf0.vctl": 0.5}, "cells.spice")
+    assert names == ["runaway_0", "runaway_1", "runaway_2"]
+    assert rest["0"]["duty"] == 0.0 and rest["0"]["vctl"] == pytest.approx(0.6205, abs=1e-3)
+    print(f"runaway: vctl rests after {len(names)} runs, out held low, duty 0 %")
+
+
+def test_follow_runaway_stops_at_a_rail_and_gives_up_on_a_drift(monkeypatch):
+    monkeypatch.setattr(bench_buffer, "run_chain", lambda *args: runaway_wave(0.60, 0.68))
+    rest = bench_buffer.follow_runaway(FakeBench(), "runaway", [("0", 3, 0.4)], {"xbuf0.vctl": 0.5}, "cells.spice")
+    assert rest["0"]["vctl"] > 0.95 * VDD
+    monkeypatch.setattr(bench_buffer, "run_chain", lambda *args: runaway_wave(0.40, 0.45))
+    with pytest.raises(BufferError, match="still moves"):
+        bench_buffer.follow_runaway(FakeBench(), "runaway", [("0", 3, 0.4)], {"xbuf0.vctl": 0.5}, "cells.spice")
+    print("runaway: a rail ends the runs, a steady drift fails the bench")
