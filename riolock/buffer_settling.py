@@ -44,6 +44,10 @@ def follow_seed(bench, seed, taus):
     state, loop = nominal(bench, points)
     if "runaway" in loop:
         raise BufferError("the nominal correction loop runs away; nothing settles")
+
+    # Run the seeds before this one too, since each seed's first move takes their median answer
+    for earlier in range(1, seed):
+        seed_run(bench, earlier, points, state, loop)
     checks, names, _ = seed_run(bench, seed, points, state, loop)
     cells = f"cells_seed{seed}.spice"
     results = []
