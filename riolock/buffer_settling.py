@@ -29,7 +29,7 @@ def duty_trend(wave, tag, vdd, every):
     rising = cycles(wave, tag, vdd)
     end = float(wave["time"][-1])
     trend = []
-    for stop in list(np.arange(every, end, every)) + [end]:
+    for stop in list(np.arange(every, end - every / 2, every)) + [end]:
         before = rising[rising <= stop]
         if before.size < READ_CYCLES + 1:
             continue
