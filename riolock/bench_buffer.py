@@ -894,8 +894,10 @@ def settle_point(bench, seed, tag, point, state, loop, cells):
     answer = float(np.median(loop["answers"])) if loop["answers"] else loop["answer"]
     drive = move = None
     for attempt in range(RUNS):
+        # Wait twice as long from the fourth run on, because a die that needs it has shown a mode
+        # slower than its fast pole, which still moves the Miller zero's drive when the run ends
         cycles_read = FIX_CYCLES if attempt == 0 else READ_CYCLES
-        length = FAST_TAUS * tau + cycles_read * period
+        length = FAST_TAUS * tau * 2 ** max(0, attempt - 2) + cycles_read * period
         name = f"seed{seed}_{tag}_{attempt}"
         wave = run_chain(bench, name, entries, state, length * 1e9, cells, point["target"])
         if attempt == 0:

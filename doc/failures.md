@@ -266,4 +266,4 @@ Each figure here comes from the regulator's .ac in `blocks.regulator` on stand-i
 
 **The output buffer dropped pulses at 3.2 GHz at ss and -40 °C.** With the poles read, seed 2 at 3.2 GHz fell into a mode where out rises on every third edge of clk_vco and vctl swings from 0.25 to 0.39 V within each cycle. The bench stopped there, because its read window held one whole cycle of out. The bench at 5857ba2 on seed 2 alone (`python3 -m riolock.bench_buffer --seeds 2`, given the crossing's header and netlist through the SIGNOFF_ variables) gives the same mode and now stops with "out gives 2 rising edges for 5 of clk_vco". The vctl-gated devices N1 and N4 of 2 fins starve the duty adjust stage there, so x reached only 0.59 V of 0.665 V even on seed 1, which settled. With 4 fins each the same run of seed 2 settles at 49.151 and 49.033 % with x at full swing, but at tt the stage's gain halves, so the fast pole at 2.4 GHz grows from 0.358 to 0.745 ns and the bench takes 347 CPU-s against 203 s (`signoff sim signoff/riolock.toml buffer --corner tt` at b3e35d2, machine loaded). Neither C3 halved (0.742 ns) nor, in addition, R3 doubled (0.612 ns at tt, and seed 2 at 3.2 GHz then rang at the cold crossing without settling) brought it back. N1 and N4 now have 3 fins each. Seed 2 then settles at 49.146 and 49.026 % at the cold crossing, and at tt the fast pole is 0.558 ns and the bench takes 252 CPU-s.
 
-**A die at ff did not pass the settling criterion in four runs.** With the 3-fin vctl devices, seed 4 at 3.2 GHz at ff moved the Miller zero's node three times and still owed 0.117 % of duty by the slow pole after the fourth run (duty 49.285 %), so the bench stopped (`signoff sim signoff/riolock.toml buffer --corner ff` at 801137a). The die's answer to a move read -0.741, then -1.654, against -0.743 on the nominal die, so each move overshot. Seven of the twenty points at ff needed four runs. A point may now take five runs.
+**A die at ff did not pass the settling criterion in four runs.** With the 3-fin vctl devices, seed 4 at 3.2 GHz at ff moved the Miller zero's node three times and still owed 0.117 % of duty by the slow pole after the fourth run (duty 49.285 %), so the bench stopped (`signoff sim signoff/riolock.toml buffer --corner ff` at 801137a). The die's answer to a move read -0.741, then -1.654, against -0.743 on the nominal die, so each move overshot. Seven of the twenty points at ff needed four runs. With a fifth run allowed, the same die went on to owe 0.167 % (`signoff sim` at 493e755), because each move excites a mode of about 2 ns in the drive on R3, slower than the die's 0.30 ns fast pole, so each run ended before the drive had settled. A point may now take five runs, and the fourth and fifth wait two and four times five fast time constants.
