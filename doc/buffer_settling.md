@@ -8,11 +8,13 @@ The output buffer's correction loop has two time scales. Its fast pole (0.05 to 
 
 ## Results
 
-The check ran at tt on seed 2, the worst die at tt, at commit 801137a (transistor decks of the schematic with mismatch, on a loaded machine). It took 269 CPU-s.
+The check ran with the command above on the worst die of two corners: seed 2 at tt at commit 801137a (269 CPU-s) and seed 3 at ss at commit 0e913d4 (315 CPU-s). Both used transistor decks of the schematic with mismatch on a loaded machine. The bench's readings in these runs equal those of the whole bench at 801137a, since none of these points needed a fourth run, the only step in which the two commits differ.
 
-| Point | Bench reading (%) | Slow pole (ns) | Run on for (ns) | Duty at the end (%) | Owed at the reading (%) | Bench's estimate (%) |
-|---|---|---|---|---|---|---|
-| 2.4 GHz | 49.308 | 19.30 | 96.5 | 49.303 | -0.004 | 0.035 |
-| 3.2 GHz | 49.244 | 10.31 | 51.6 | 49.241 | -0.002 | 0.011 |
+| Corner, seed | Point | Bench reading (%) | Slow pole (ns) | Run on for (ns) | Duty at the end (%) | Owed at the reading (%) | Bench's estimate (%) |
+|---|---|---|---|---|---|---|---|
+| tt, 2 | 2.4 GHz | 49.308 | 19.30 | 96.5 | 49.303 | -0.004 | 0.035 |
+| tt, 2 | 3.2 GHz | 49.244 | 10.31 | 51.6 | 49.241 | -0.002 | 0.011 |
+| ss, 3 | 2.4 GHz | 50.565 | 22.99 | 115.0 | 50.543 | -0.023 | 0.031 |
+| ss, 3 | 3.2 GHz | 50.717 | 11.95 | 59.8 | 50.742 | +0.025 | 0.005 |
 
-What the slow pole still owed at the bench's reading is below 0.01 % of duty at both points, within the bench's own estimate and well below its 0.1 % limit. The duty read over five cycles wanders by up to 0.02 % from one slow time constant to the next (49.289 to 49.317 % at 2.4 GHz), which bounds how finely the check can resolve what is owed. The Miller zero's drive at the end of the runs is under 0.03 mV.
+What the slow pole still owed at the bench's reading is at most 0.025 % of duty, a quarter of the bench's 0.1 % limit. The duty read over five cycles wanders by up to 0.036 % from one slow time constant to the next (50.714 to 50.750 % at 3.2 GHz at ss), and that wander, not the slow pole, sets the size of the owed figures at ss. The Miller zero's drive at the end of the runs is at most 0.27 mV.
