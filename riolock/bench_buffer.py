@@ -813,7 +813,7 @@ def nominal(bench, points):
             raise BufferError(f"point {tag}: no fast pole after the nominal move: {error}") from None
         left = levels(series)["zero"]
         answer = slope(drives[tag], left, drives[tag], read_time(series), loop[tag]["tau_slow"])
-        loop[tag].update({"tau_fast": tau_fast, "answer": answer, "answers": [], "phase": phase(wave, tag, vdd)})
+        loop[tag].update({"tau_fast": tau_fast, "answer": answer, "answers": [], "taus": [], "phase": phase(wave, tag, vdd)})
         state, loop[tag]["levels"] = fix(state, tag, series, -left / answer, loop[tag]["shifter_slope"])
         say(f"nominal at {point['target'] / 1e9:.1f} GHz: fast pole {tau_fast * 1e9:.3f} ns, the Miller zero's "
             f"drive answers a move of {drives[tag] * 1e3:+.1f} mV by {answer:.3f} mV/mV (nominal)")
@@ -885,13 +885,16 @@ def settle_point(bench, seed, tag, point, state, loop, cells):
 
     After each run the Miller zero's node moves to cancel the drive left on it. The first move
     uses the median answer of the seeds before (the nominal answer for the first seed), since
-    mismatch moves the integrator's bias on average, and later moves this die's own answer.
+    mismatch moves the integrator's bias on average, and later moves this die's own answer. The
+    runs last five fast time constants, of the nominal die or, where longer, the median that the
+    seeds before read on their own dies.
     """
     vdd = bench.vdd
     period = 1 / point["target"]
     entries = [(tag, point["band"], point["vreg"])]
-    tau = loop["tau_fast"]
+    tau = max(loop["tau_fast"], float(np.median(loop["taus"]))) if loop["taus"] else loop["tau_fast"]
     answer = float(np.median(loop["answers"])) if loop["answers"] else loop["answer"]
+    own = None
     drive = move = None
     for attempt in range(RUNS):
         # Wait twice as long from the fourth run on, because a die that needs it has shown a mode
@@ -918,7 +921,9 @@ def settle_point(bench, seed, tag, point, state, loop, cells):
         fast = fast_part(series, loop)
         if np.ptp(fast) > TAU_SWING:
             try:
-                tau = max(tau, measure.decay(series["time"], fast, alternating=True)[0])
+                found = measure.decay(series["time"], fast, alternating=True)[0]
+                own = max(own or 0.0, found)
+                tau = max(tau, found)
             except measure.WaveformError:
                 pass
 
@@ -945,6 +950,8 @@ def settle_point(bench, seed, tag, point, state, loop, cells):
             break
         drive, move = left, -left / answer
         state, _ = fix(snapshot(wave), tag, series, move, loop["shifter_slope"], cycles_read)
+    if own is not None:
+        loop["taus"].append(own)
     check["vreg"] = point["vreg"]
     return check, name
 
