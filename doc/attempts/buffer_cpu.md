@@ -1,6 +1,6 @@
 # Buffer bench CPU at ff
 
-With the 3-fin vctl devices of the output buffer (N1 and N4), the buffer bench at ff takes 325 CPU-s against its budget of 300 s a corner. With 2-fin devices it took 245 s in the clean-clone CI run of 80f8446. The extra time goes to dies that need more than two runs to settle at 2.4 GHz. After the Miller zero's node is moved, the drive on R3 settles through a mode of about 1 ns (on the nominal die at 2.4 GHz it falls from -11.3 to -6.9 mV over 2 ns while the slow pole is 15.7 ns), slower than the fast pole of 0.163 ns that sets the run length, so the drive read at the end of a run is not yet the settled one and the next move overshoots.
+With the 3-fin vctl devices of the output buffer (N1 and N4), the buffer bench at ff takes 312 CPU-s at 47c90fa against its budget of 300 s a corner. With 2-fin devices it took 245 s in the clean-clone CI run of 80f8446. The extra time goes to dies that need more than two runs to settle at 2.4 GHz. After the Miller zero's node is moved, the drive on R3 settles through a mode of about 1 ns (on the nominal die at 2.4 GHz it falls from -11.3 to -6.9 mV over 2 ns while the slow pole is 15.7 ns), slower than the fast pole of 0.163 ns that sets the run length, so the drive read at the end of a run is not yet the settled one and the next move overshoots.
 
 Every run below is `signoff sim signoff/riolock.toml buffer --corner ff` on the transistor decks of the schematic with mismatch, seeds 1 to 10, on a loaded machine.
 
