@@ -80,15 +80,15 @@ These figures come from `signoff sim signoff/riolock.toml blocks` at commit abfa
 
 ## Output buffer
 
-The buffer bench gives the duty_cycle row, over ten mismatch seeds at 2.4 and 3.2 GHz. It ran at each crossing with `signoff sim signoff/riolock.toml buffer -j 1 --corner C --at ...`. The slow and cold crossing ran at commit f3f60b9, whose output buffer has 3-fin vctl devices (N1 and N4). The other crossings ran at commit ab79cca, on the buffer with 2-fin vctl devices, and have not been run again.
+The buffer bench gives the duty_cycle row, over ten mismatch seeds at 2.4 and 3.2 GHz. It ran at each crossing with `signoff sim signoff/riolock.toml buffer -j 1 --corner C --at ...`. The slow and cold crossing ran at commit 47c90fa, whose output buffer has 3-fin vctl devices (N1 and N4). The other crossings ran at commit ab79cca, on the buffer with 2-fin vctl devices, and have not been run again.
 
 | Row | Limit | ss, -40 °C | ff, 105 °C, 0.665 V | ss, 0.8 | ff, 1.2 | Source |
 |---|---|---|---|---|---|---|
 | duty_cycle (%) | 48 to 52 | 49.023 met | 49.199 met | 49.233 met | 49.158 met | schematic with mismatch |
 | Highest duty over the seeds (%) | | 50.517 | | | | schematic with mismatch |
-| CPU of the bench (s) | 300 planned | 181 | 406 | 308 | 551 | |
+| CPU of the bench (s) | 300 planned | 227 | 406 | 308 | 551 | |
 
-At ab79cca the bench stopped at ss and -40 °C before its first seed, because the fast pole after the nominal move did not read. The fast part of the detector's input settled within one cycle, so its remainder changed sign and fell thirty times in one sample step. The bench now reads such a remainder by its envelope, which gave 0.126 and 0.228 ns at 2.4 and 3.2 GHz on the 2-fin buffer at 5857ba2. On that buffer seed 2 at 3.2 GHz then fell into a mode where out rose on every third edge of clk_vco, which the 3-fin devices removed (doc/failures.md). At f3f60b9 every seed gives a duty, and the worst is seed 2 at 3.2 GHz. The run shared the machine with other simulations.
+At ab79cca the bench stopped at ss and -40 °C before its first seed, because the fast pole after the nominal move did not read. The fast part of the detector's input settled within one cycle, so its remainder changed sign and fell thirty times in one sample step. The bench now reads such a remainder by its envelope, which gave 0.126 and 0.228 ns at 2.4 and 3.2 GHz on the 2-fin buffer at 5857ba2. On that buffer seed 2 at 3.2 GHz then fell into a mode where out rose on every third edge of clk_vco, which the 3-fin devices removed (doc/failures.md). At 47c90fa every seed gives a duty, and the worst is seed 2 at 3.2 GHz. The run shared the machine with other simulations, and the same decks took 181 CPU-s in an earlier run at f3f60b9.
 
 ## What was not run
 
