@@ -18,6 +18,8 @@ from riolock.bench_buffer import (
     place_detector,
     point_nodes,
     printed,
+    ran_away,
+    read_duty,
     rescale,
     ring_frequency,
     slope,
@@ -327,3 +329,73 @@ def test_window_check_refuses_a_short_window():
     with pytest.raises(BufferError, match="need 4"):
         window_check(settled_wave(), "0", VDD, 2.5e-9, LOOP)
     print("check: a window of two cycles refused")
+
+
+# Runaway
+
+def test_read_duty_of_an_output_held_at_one_level():
+    wave = settled_wave()
+    assert read_duty(wave, "0", VDD, 1.4e-9, 3e-9) == pytest.approx(51.2, abs=0.05)
+    for level, duty in ((0.0, 0.0), (VDD, 100.0)):
+        held = dict(wave, out0=np.full_like(wave["time"], level))
+        assert read_duty(held, "0", VDD, 1.4e-9, 3e-9) == duty
+    print("duty: 51.2 % on a running output, 0 and 100 % on a held one")
+
+
+def test_ran_away_past_half_of_vdd():
+    calm = bench_buffer.loop_series(settled_wave(), "0", VDD)
+    assert not ran_away(calm, VDD)
+    wave = settled_wave()
+    wave["xbuf0.avg_out"] = np.full_like(wave["time"], 0.02)
+    wave["xbuf0.avg_outb"] = np.full_like(wave["time"], 0.68)
+    assert ran_away(bench_buffer.loop_series(wave, "0", VDD), VDD)
+    print("runaway: 8 mV on the detector is a loop at work, -660 mV one that ran away")
+
+
+def test_read_duty_refuses_an_output_at_a_third_of_the_clock():
+    wave = settled_wave()
+    out_time, out = square(3.2e9 / 3, 0.5, 3e-9, delay=60e-12)
+    wave["out0"] = np.interp(wave["time"], out_time, out)
+    with pytest.raises(BufferError, match="drops or adds pulses"):
+        read_duty(wave, "0", VDD, 0.2e-9, 3e-9)
+    print("duty: an output at a third of the clock refused")
+
+
+class FakeBench:
+    vdd = VDD
+
+
+def runaway_wave(vctl_start, vctl_end, stop=10e-9):
+    time, clk = square(3.2e9, 0.5, stop, delay=20e-12)
+    ramp = vctl_start + (vctl_end - vctl_start) * time / stop
+    wave = {"time": time, "clk0": clk, "out0": np.zeros_like(time), "xbuf0.vctl": ramp,
+            "xbuf0.zero": ramp, "xbuf0.avg_out": np.full_like(time, 0.001),
+            "xbuf0.avg_outb": np.full_like(time, 0.699), "xshift0.x": np.full_like(time, 0.35),
+            "xshift0.y": np.full_like(time, 0.35)}
+    wave.update({f"xbuf0.{node}": np.full_like(time, 0.4) for node in ("amp", "mirror", "tail")})
+    return wave
+
+
+def test_follow_runaway_runs_until_vctl_rests(monkeypatch):
+    ramps = iter([(0.50, 0.60), (0.60, 0.62), (0.62, 0.6205)])
+    names = []
+
+    def fake_chain(bench, name, entries, state, stop_ns, cells, frequency):
+        names.append(name)
+        return runaway_wave(*next(ramps))
+
+    monkeypatch.setattr(bench_buffer, "run_chain", fake_chain)
+    rest = bench_buffer.follow_runaway(FakeBench(), "runaway", [("0", 3, 0.4)], {"xbuf0.vctl": 0.5}, "cells.spice")
+    assert names == ["runaway_0", "runaway_1", "runaway_2"]
+    assert rest["0"]["duty"] == 0.0 and rest["0"]["vctl"] == pytest.approx(0.6205, abs=1e-3)
+    print(f"runaway: vctl rests after {len(names)} runs, out held low, duty 0 %")
+
+
+def test_follow_runaway_stops_at_a_rail_and_gives_up_on_a_drift(monkeypatch):
+    monkeypatch.setattr(bench_buffer, "run_chain", lambda *args: runaway_wave(0.60, 0.68))
+    rest = bench_buffer.follow_runaway(FakeBench(), "runaway", [("0", 3, 0.4)], {"xbuf0.vctl": 0.5}, "cells.spice")
+    assert rest["0"]["vctl"] > 0.95 * VDD
+    monkeypatch.setattr(bench_buffer, "run_chain", lambda *args: runaway_wave(0.40, 0.45))
+    with pytest.raises(BufferError, match="still moves"):
+        bench_buffer.follow_runaway(FakeBench(), "runaway", [("0", 3, 0.4)], {"xbuf0.vctl": 0.5}, "cells.spice")
+    print("runaway: a rail ends the runs, a steady drift fails the bench")
