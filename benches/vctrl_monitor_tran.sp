@@ -24,19 +24,22 @@ Vctrl vctrl_src 0 pwl(0 {bottom} 0.2u {bottom} 3u {top} 3.1u {top} 3.3u {bottom}
 + 11.605u {mid} 12u {mid})
 Rctrl vctrl_src vctrl 2k
 
-* enable rises at 3.5 us, driven by a kit inverter
-Venable enable_src 0 pwl(0 {vdd} 3.5u {vdd} 3.501u 0)
-Xenable_drive 0 vdd_aux enable_src enable INVx2_ASAP7_75t_L
+* enable rises at 3.5 us in 20 ps, as from the sequencer's flop
+Venable enable 0 pwl(0 0 3.5u 0 3.50002u {vdd})
 
 Xmonitor vctrl vlow vhigh enable below above vdd 0 vctrl_monitor
-Xbelow_load 0 vdd_aux below below_b INVx2_ASAP7_75t_L
-Xabove_load 0 vdd_aux above above_b INVx2_ASAP7_75t_L
+
+* Each flag drives the D pin of its first synchronizer flop, 0.59 fF in the kit's LVT
+* liberty at TT. A kit inverter here left its output unloaded, and its edge then broke
+* the transient (doc/failures.md).
+Cbelow_load below 0 0.59f
+Cabove_load above 0 0.59f
 
 .control
 
-* Cap the step at 0.5 ns, so the ramps move vctrl at most 0.05 mV a step.
-echo "monitor: 12 us transient, trap, maximum step 0.5 ns"
-tran 1n 12u 0 0.5n
+* Cap the step at 0.2 ns. Longer steps across a flag edge failed (doc/monitor.md).
+echo "monitor: 12 us transient, trap, maximum step 0.2 ns"
+tran 1n 12u 0 0.2n
 let full = v(vdd)[0]
 let half = full / 2
 meas tran vlow_level find v(vlow) at=5u
