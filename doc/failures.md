@@ -259,3 +259,7 @@ Each figure here comes from the regulator's .ac in `blocks.regulator` on stand-i
 **The mismatch bench's nominal PFD deck found no operating point at ss with the wire load doubled.** The bench reads the nominal die's pump and bias nodes from a plain operating point of its PFD deck, which leaves the detector's dynamic nodes floating, and at ss with c_wire = 3e-16 gmin and source stepping failed on them (signoff sim of the mismatch bench at 6b699e0). The transient itself starts from the detector's initial state, so the bench now runs that deck without the plain operating point when it fails, and the dies' PFD decks then start from the bias nodes of the pump deck.
 
 **The jitter edge run found no divider edge at ss with the wire load doubled.** The blocks bench at ss with c_wire = 3e-16 stopped with "no rising edge of clk_div in the edge run" (signoff sim at 41612d8). The divider's first edge came at 0.351 ns, inside the 0.4 ns that the edge run skips at its start, and the run of 0.75 reference periods ended before the next one. Where a path shows no edge after the skipped start, the run now goes on for 1.75 reference periods, and the same bench then runs through with every row (signoff sim at 4f6a867).
+
+## Block decks
+
+**Monitor transient stopped at the enable edge.** benches/vctrl_monitor_tran.sp stopped with "timestep too small" at 3.5003 us at tt, 0.35 ns into the enable edge and before any flag moved, at every maximum step from 1 ns to 20 ps. The node voltages had turned to NaN. The kit's OSDI transistor model has no voltage limiting, so when the kit inverter driving enable switched its 1 fF net within one step, Newton's iterates on that net ran to 2, 6, 40 and 1e5 V and the model returned NaN, and ngspice starts every shorter retry from that NaN. The kit inverters on the flags, whose outputs drove nothing, failed the same way once enable came from an ideal source. The deck now raises enable from an ideal source in 20 ps and loads each flag with a synchronizer flop's D pin (0.59 fF), and it runs through at tt, ss and ff at a 0.2 ns step (doc/monitor.md).

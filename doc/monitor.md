@@ -58,8 +58,37 @@ The earlier figures come from the earlier version of the same deck, whose sweep 
 
 ## Transient
 
-benches/vctrl_monitor_tran.sp drives vctrl through 2 kohm and enable through a kit inverter. It holds the monitor disabled while vctrl ramps from 0.26 to 0.54 V and back at 0.1 V/us, raises enable at 3.5 us with vctrl below vlow, ramps vctrl up and down through both thresholds, and ends with 20 mV steps past each threshold. It runs under trap with a 0.5 ns maximum step.
+benches/vctrl_monitor_tran.sp drives vctrl through 2 kohm and raises enable in 20 ps from an ideal source, as the sequencer's flop would. Each flag is loaded with 0.59 fF, the D pin of a synchronizer flop (DFFHQNx1 in the kit's LVT liberty at TT). The deck holds the monitor disabled while vctrl ramps from 0.26 to 0.54 V and back at 0.1 V/us, raises enable at 3.5 us with vctrl below vlow, ramps vctrl up and down through both thresholds, and ends with 20 mV steps past each threshold, each step 5 ns long and held for 395 ns. It runs under trap with a 0.2 ns maximum step. Run it with `python3 -m riolock.sim benches/vctrl_monitor_tran.sp --corner C --merged`.
 
-At tt the disabled phase runs through. Both flags stay below 2.1 mV and the monitor draws 7.6 nA. The run then stops with "timestep too small" at 3.5003 us, as the below flag starts to rise, so the deck gives no trip points or settling times yet. The trip points and the absence of hysteresis are known only from the DC sweeps above.
+The table gives the figures of that command at commit abde1b2 (schematic, merged units, no mismatch). A delay runs from vctrl crossing the threshold, or from enable crossing half of vdd, to the flag crossing half of vdd.
 
-The stop is not understood. At tt it comes at the first edge of a flag in each of these runs: the deck at 2 ns and at 0.5 ns maximum steps, the deck with the seed 1 mismatch at both steps, and a run enabled from the start (stopping at the below trip, 0.805 us), also with `rshunt` set, with 1 kohm between each flag and its kit inverter, or with 1 fF on each kit inverter's output. The enabled run goes through the first edge when each kit inverter is replaced by a two-transistor inverter or by a capacitor, when the kit inverters' inputs are tied low, or with the seed 1 mismatch. Until this is solved, the transient deck is a known failure.
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Flags while disabled, highest (mV) | 2.04, 2.04 | 43.1, 43.1 | 0.04, 0.04 |
+| Supply current while disabled (nA) | 7.8 | 113.6 | 1.8 |
+| Enable to below asserted (ns) | 0.34 | 0.38 | 0.31 |
+| Offset on the ramps (above, below, mV) | -0.09, 0.08 | -0.40, 0.28 | -0.05, 0.06 |
+| Trip lag on the ramps, up less down (above, below, mV) | 0.65, 0.65 | 0.49, 0.53 | 0.51, 0.50 |
+| Step delay, above rise and fall (ns) | 0.80, 1.24 | 0.84, 1.51 | 0.69, 1.01 |
+| Step delay, below rise and fall (ns) | 0.81, 1.23 | 0.87, 1.54 | 0.71, 0.98 |
+| Flag settled high, lowest (V) | 0.699 | 0.664 | 0.734 |
+| Flag settled low, highest (mV) | 2.04 | 43.2 | 0.04 |
+| CPU time (s, loaded machine) | 12.5 | 12.6 | 12.7 |
+
+The offsets agree with the DC sweeps above. The DC sweeps show no hysteresis, so the difference between the up and down trips on the ramps is the flag's lag, about 3 ns at 0.1 mV/ns. At ss the flag rests at 43 mV while low, set by the leakage of the 16-fin flag device into the 700 kohm pull-down at 105 C, far below a flop's threshold.
+
+### Against the logic
+
+The flags pass through a two-flop synchronizer on clk_ctl (100 MHz), and the sequencer reads them in its CHECK state, which follows the hold's release by SETTLE_CYCLES (500 ns), and in DETECT and LOCKED once a cycle. Enable rises at least START_CYCLES (200 ns) before the first read. The slowest flag, 1.54 ns at ss, settles well inside one 10 ns cycle, and the monitor is valid 0.4 ns after enable, so neither the settle time nor the start time has to cover the monitor.
+
+### Maximum step
+
+The step was chosen from runs of the same deck at tt. At 0.1 and 0.05 ns the offsets and ramp lags agree with the 0.2 ns run within 0.1 uV, and the delays within 0.035 ns, at 29 and 53 CPU-s. At 0.5 ns the run stops with "timestep too small" at 3.5004 us, just after the below flag rises.
+
+### Mismatch
+
+With 15 mV sigma on every transistor instance of the monitor (`riolock.mismatch.with_mismatch(..., by_name=True)`, netlist as drawn), seeds 1 and 2 run through at tt. Their ramp offsets are -1.35 and -0.62 mV (seed 1, above and below) and 2.64 and 3.88 mV (seed 2), and the longest step delay is 1.40 ns. Each seed took 540 to 610 CPU-s on the loaded machine. Other seeds and corners were not run.
+
+### Why the earlier deck stopped
+
+The earlier deck drove enable through a kit inverter and loaded each flag with a kit inverter whose output drove nothing. At tt it stopped with "timestep too small" at 3.5003 us, 0.35 ns into the 1 ns input ramp of the enable inverter, before any flag moved, at every maximum step from 1 ns down to 20 ps. With `set ngdebug` the node voltages turned to NaN. The kit's BSIM-CMG model, compiled for OSDI, has no voltage limiting, so Newton is not held back when a kit inverter switches a net of about 1 fF within one step. A build of the same model that prints its terminal voltages showed the enable driver's drain at 0.05, 2.25, 6.4, 40 and 1e5 V in successive iterations, and the model then returned NaN. ngspice starts each shorter retry from the last iterate, so once that is NaN every step fails down to 6e-22 s. With enable from an ideal source the deck passed the enable edge and stopped in the same way 0.4 ns later, as the below flag rose into its kit inverter. The same deck with the kit inverters kept ran through the enable edge at a 5 ps maximum step, at about 70 CPU-s per microsecond.
