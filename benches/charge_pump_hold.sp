@@ -49,7 +49,7 @@ xrelease pulse_n pulse_p hold enable vref_r vmid_r vr vdd vddp pump_case
 
 .control
 
-* Cap the step at 10 ps. At 20 ps the run stopped at the first pulse edge (doc/pump_transient.md).
+* Cap the step at 10 ps. At 20 ps the run stopped at a pulse edge (doc/pump_transient.md).
 echo "hold: 150 ns, 10 ps step"
 tran 10p 150n 0 10p
 
