@@ -265,3 +265,5 @@ Each figure here comes from the regulator's .ac in `blocks.regulator` on stand-i
 **Monitor transient stopped at the enable edge.** benches/vctrl_monitor_tran.sp stopped with "timestep too small" at 3.5003 us at tt, 0.35 ns into the enable edge and before any flag moved, at every maximum step from 1 ns to 20 ps. The node voltages had turned to NaN. The kit's OSDI transistor model has no voltage limiting, so when the kit inverter driving enable switched its 1 fF net within one step, Newton's iterates on that net ran to 2, 6, 40 and 1e5 V and the model returned NaN, and ngspice starts every shorter retry from that NaN. The kit inverters on the flags, whose outputs drove nothing, failed the same way once enable came from an ideal source. The deck now raises enable from an ideal source in 20 ps and loads each flag with a synchronizer flop's D pin (0.59 fF), and it runs through at tt, ss and ff at a 0.2 ns step (doc/monitor.md).
 
 **Pump transient deck slow and its release step misread.** benches/charge_pump_tran.sp held the hold case and the drift case in one netlist, so each of its two transients carried both, and it had been seen to stop at 14 ns of its 300 ns hold run after 5.5 CPU-minutes at tt. At b518880 it ran through at tt in 188 CPU-s. The cases are now two decks on the loop filter cell, 63 CPU-s together at tt. A first cut of the hold case to 180 ns, with the hold released at 150 ns, read a release step of -12.5 mV, because the filter's C1 was still 12 mV short of vctrl when the hold buffer let go. The release is now read on its own copy of the pump with the filter preset to vmid, and gives 1.12 mV (doc/pump_transient.md).
+
+**Pump matching over the span not reached.** The mismatch at the span's top stays near the 10 % that ends the span, because the up source leaves its law first and the down source keeps its own. A mirror-loaded replica amplifier let the up source hold its law 10 mV higher, which moved the span with it and raised supply_sensitivity to 0.224 %/% at tt. Slaving the down side to the up side met 2.2 % at every corner on the DC sweep, but its replica loop ran in a limit cycle with the pulses (-18 ps of static offset), and with a 1 pF dominant pole it drifted from one reference period to the next, so the blocks bench stopped in its spur read. The pump is unchanged (doc/attempts/pump_span_matching.md).
