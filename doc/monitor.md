@@ -87,7 +87,16 @@ The step was chosen from runs of the same deck at tt. At 0.1 and 0.05 ns the off
 
 ### Mismatch
 
-With 15 mV sigma on every transistor instance of the monitor (`riolock.mismatch.with_mismatch(..., by_name=True)`, netlist as drawn), seeds 1 and 2 run through at tt. Their ramp offsets are -1.35 and -0.62 mV (seed 1, above and below) and 2.64 and 3.88 mV (seed 2), and the longest step delay is 1.40 ns. Each seed took 540 to 610 CPU-s on the loaded machine. Other seeds and corners were not run.
+With 15 mV sigma on every transistor instance of the monitor (`riolock.mismatch.with_mismatch(..., by_name=True)`, netlist as drawn, deck of abde1b2), seeds 1 and 2 run through at tt and seed 1 at ss and ff.
+
+| Seed, corner | Ramp offset, above and below (mV) | Longest step delay (ns) | Flags while disabled, highest (mV) | CPU (s) |
+|---|---|---|---|---|
+| 1, tt | -1.35, -0.62 | 1.27 | 2.2, 3.2 | 539 |
+| 2, tt | 2.64, 3.88 | 1.40 | 0.6, 1.1 | 606 |
+| 1, ss | -1.51, 0.29 | 1.60 | 45.8, 60.7 | 667 |
+| 1, ff | -1.43, -1.16 | 1.03 | 0.04, 0.07 | 784 |
+
+The CPU times come from a loaded machine. Other seeds were not run.
 
 ### Why the earlier deck stopped
 
