@@ -271,3 +271,11 @@ Each figure here comes from the regulator's .ac in `blocks.regulator` on stand-i
 **The output buffer dropped pulses at 3.2 GHz at ss and -40 °C.** With the poles read, seed 2 at 3.2 GHz fell into a mode where out rises on every third edge of clk_vco and vctl swings from 0.25 to 0.39 V within each cycle. The bench stopped there, because its read window held one whole cycle of out. The bench at 5857ba2 on seed 2 alone (`python3 -m riolock.bench_buffer --seeds 2`, given the crossing's header and netlist through the SIGNOFF_ variables) gives the same mode and now stops with "out gives 2 rising edges for 5 of clk_vco". The vctl-gated devices N1 and N4 of 2 fins starve the duty adjust stage there, so x reached only 0.59 V of 0.665 V even on seed 1, which settled. With 4 fins each the same run of seed 2 settles at 49.151 and 49.033 % with x at full swing, but at tt the stage's gain halves, so the fast pole at 2.4 GHz grows from 0.358 to 0.745 ns and the bench takes 347 CPU-s against 203 s (`signoff sim signoff/riolock.toml buffer --corner tt` at b3e35d2, machine loaded). Neither C3 halved (0.742 ns) nor, in addition, R3 doubled (0.612 ns at tt, and seed 2 at 3.2 GHz then rang at the cold crossing without settling) brought it back. N1 and N4 now have 3 fins each. Seed 2 then settles at 49.146 and 49.026 % at the cold crossing, and at tt the fast pole is 0.558 ns and the bench takes 252 CPU-s.
 
 **A die at ff did not pass the settling criterion in four runs.** With the 3-fin vctl devices, seed 4 at 3.2 GHz at ff moved the Miller zero's node three times and still owed 0.117 % of duty by the slow pole after the fourth run (duty 49.285 %), so the bench stopped (`signoff sim signoff/riolock.toml buffer --corner ff` at 801137a). The die's answer to a move read -0.741, then -1.654, against -0.743 on the nominal die, so each move overshot. Seven of the twenty points at ff needed four runs. With a fifth run allowed, the same die went on to owe 0.167 % (`signoff sim` at 493e755), because each move excites a mode of about 2 ns in the drive on R3, slower than the die's 0.30 ns fast pole, so each run ended before the drive had settled. A point may now take five runs, and the fourth and fifth wait two and four times five fast time constants.
+
+## Block decks
+
+**Monitor transient stopped at the enable edge.** benches/vctrl_monitor_tran.sp stopped with "timestep too small" at 3.5003 us at tt, 0.35 ns into the enable edge and before any flag moved, at every maximum step from 1 ns to 20 ps. The node voltages had turned to NaN. The kit's OSDI transistor model has no voltage limiting, so when the kit inverter driving enable switched its 1 fF net within one step, Newton's iterates on that net ran to 2, 6, 40 and 1e5 V and the model returned NaN, and ngspice starts every shorter retry from that NaN. The kit inverters on the flags, whose outputs drove nothing, failed the same way once enable came from an ideal source. The deck now raises enable from an ideal source in 20 ps and loads each flag with a synchronizer flop's D pin (0.59 fF), and it runs through at tt, ss and ff at a 0.2 ns step (doc/monitor.md).
+
+**Pump transient deck slow and its release step misread.** benches/charge_pump_tran.sp held the hold case and the drift case in one netlist, so each of its two transients carried both, and it had been seen to stop at 14 ns of its 300 ns hold run after 5.5 CPU-minutes at tt. At b518880 it ran through at tt in 188 CPU-s. The cases are now two decks on the loop filter cell, 63 CPU-s together at tt. A first cut of the hold case to 180 ns, with the hold released at 150 ns, read a release step of -12.5 mV, because the filter's C1 was still 12 mV short of vctrl when the hold buffer let go. The release is now read on its own copy of the pump with the filter preset to vmid, and gives 1.12 mV (doc/pump_transient.md).
+
+**Pump matching over the span not reached.** The mismatch at the span's top stays near the 10 % that ends the span, because the up source leaves its law first and the down source keeps its own. A mirror-loaded replica amplifier let the up source hold its law 10 mV higher, which moved the span with it and raised supply_sensitivity to 0.224 %/% at tt. Slaving the down side to the up side met 2.2 % at every corner on the DC sweep, but its replica loop ran in a limit cycle with the pulses (-18 ps of static offset), and with a 1 pF dominant pole it drifted from one reference period to the next, so the blocks bench stopped in its spur read. The pump is unchanged (doc/attempts/pump_span_matching.md).
