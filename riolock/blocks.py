@@ -21,6 +21,14 @@ BANDS = 8
 # Ring runs read the frequency at vreg +- PAIR, so that one pair gives Sv and the conductance.
 PAIR = 3e-3
 SUPPLY_STEP = 0.01
+
+# The regulated deck starts with a tail on the ring period, about 0.14 % that falls with 10 to
+# 13 ns at tt, while the bottom plates of switched-off band capacitors settle. The supply step
+# comes after 10 ns where the line fitted to the periods of the last window before it moves the
+# period by at most SUPPLY_DRIFT of the shift, and otherwise after five time constants.
+SUPPLY_LEADS = (10e-9, 65e-9)
+SUPPLY_WINDOW = 10e-9
+SUPPLY_DRIFT = 0.03
 REG_STEP = 10e-3
 REG_WATCH = 100e-9
 # bottom of the pump sweep; from 0.05 V the ss corner at -40 C finds no operating point
@@ -37,7 +45,7 @@ FALL_WATCH = 5e-9
 # small" at 4 ps and above, so no step exceeds 3 ps, and a run that stops all the same runs
 # again at half the step. The node that ngspice names in the message is only the first node of
 # the matrix (xring.sw0 or xbias.enable_b), not the cause.
-STEP_FRACTION = {"ring": 1 / 200, "regulated": 1 / 200, "divider": 1 / 200}
+STEP_FRACTION = {"ring": 1 / 200, "regulated": 1 / 200, "divider": 1 / 200, "supply": 1 / 80}
 STEP_FLOOR = 1e-12
 STEP_LIMIT = 3e-12
 # last try for a deck that the kit stops at 1 ps (a ring deck at ff with doubled wire loads)
@@ -583,7 +591,7 @@ vinject inject 0 dc 0 ac 0
 # Regulator and ring together
 
 def regulated_ring(folder, header, netlist, name, band, vctrl, nodes, stop, period,
-                   vctrl_step=None, supply_step=None, vdd=None, supply_sine=None):
+                   vctrl_step=None, supply_step=None, vdd=None, supply_sine=None, kind="regulated"):
     """Regulator, ring and level shifter from a settled operating point, with one step.
 
     supply_sine is (frequency, amplitude as a fraction of vdd, start time) and takes the place
@@ -626,7 +634,7 @@ xreg vctrl vreg enable ibias_reg vdd 0 regulator
 tran {step:.4e} {stop:.4e} 0 {step:.4e}
 wrdata {name}.txt v(ring_out) v(vreg) v(vdd)""")
 
-    space.run_stepped(name, deck, ring_step("regulated", period))
+    space.run_stepped(name, deck, ring_step(kind, period))
     return space.table(f"{name}.txt", ["v(ring_out)", "v(vreg)", "v(vdd)"])
 
 
@@ -1051,22 +1059,34 @@ def finish_blocks(result, folder, header, netlist, say=print, model_only=False):
             f"{late * 1e3:.2f} mV 10 ns after the step; band 0 at 10 % runs at {measured / 1e9:.4f} GHz "
             f"after {watch * 1e9:.0f} ns against {settled_frequency(0, points[0]) / 1e9:.4f} GHz from tuning")
 
-        # Supply step at the worst point
+        # Supply step at the worst point, once the deck's start tail has settled
         band, index = worst[1], worst[2]
         case = regulators[(band, index)]
         row = tuning.row(band, points[index])
         settle = max(5 * slowest, 10e-9)
         period = 1 / settled_frequency(band, points[index])
-        ahead = 1e-9 + 6 * period
-        wave = regulated_ring(*args, "supply_step", band, case.vctrl, case.nodes, ahead + settle + 6 * period,
-                              period, supply_step=(ahead, SUPPLY_STEP), vdd=vdd)
-        rising = measure.edges(wave["time"], wave["v(ring_out)"], points[index] / 2)
-        rising = rising[rising > 1e-9]
-        shift = measure.period_shift(rising, [ahead], settle)
+        for lead in SUPPLY_LEADS:
+            # The ring's first cycles from its start run long, so the window begins after them
+            ahead = max(1e-9, 3 * period) + lead
+            wave = regulated_ring(*args, "supply_step", band, case.vctrl, case.nodes,
+                                  ahead + settle + 6 * period, period, supply_step=(ahead, SUPPLY_STEP),
+                                  vdd=vdd, kind="supply")
+            rising = measure.edges(wave["time"], wave["v(ring_out)"], points[index] / 2)
+            shift, drift = measure.step_shift(rising, ahead, SUPPLY_WINDOW, settle)
+            say(f"supply step: period shift {shift * 100:.4f} % for a 1 % step at {ahead * 1e9:.0f} ns, read "
+                f"{settle * 1e9:.0f} ns after it; the start tail drifts {drift * 100:+.5f} % over that time")
+            if abs(drift) <= SUPPLY_DRIFT * abs(shift):
+                break
+        else:
+            raise BlockError(f"supply step: the start tail still drifts {drift * 100:+.5f} % at "
+                             f"{ahead * 1e9:.0f} ns, more than {SUPPLY_DRIFT * 100:.0f} % of the "
+                             f"{shift * 100:.4f} % shift")
         figures["supply_step_pct"] = abs(shift) * 100 / (SUPPLY_STEP * 100)
         freqs, rejection = case.supply
         figures["supply_step_model_pct"] = abs(row["sv"] * rejection[0].real + row["svdd"]) * vdd
-        say(f"supply step: period shift {shift * 100:.4f} % for a 1 % step, read {settle * 1e9:.0f} ns after it")
+        say(f"supply step: {figures['supply_step_pct']:.4f} %/% against "
+            f"{figures['supply_step_model_pct']:.4f} %/% from the .ac rejection at DC "
+            f"({(figures['supply_step_pct'] / figures['supply_step_model_pct'] - 1) * 100:+.1f} %)")
 
     # The loop bench fits the model alone and leaves these runs to the blocks bench
     if not model_only:

@@ -411,6 +411,30 @@ def period_shift(edge_times, toggles, settle):
     return float(high / low - 1)
 
 
+def step_shift(edge_times, at, before, settle):
+    """Relative period change across one supply step, and the drift left before it.
+
+    The periods of the window before the step (before long) and of every edge from settle after
+    it are compared. A line fitted to the periods before the step gives the drift, the change
+    that the line alone would make from that window to the periods after the step, as a
+    fraction of the period. Returns (shift, drift).
+    """
+    times = _edge_times("edges", edge_times)
+    if not all(math.isfinite(value) and value > 0 for value in (before, settle)):
+        raise WaveformError(f"windows of {before} s and {settle} s must be positive")
+    early = times[(times >= at - before) & (times <= at)]
+    late = times[times >= at + settle]
+    for label, inside in (("before", early), ("after", late)):
+        if inside.size < 4:
+            raise WaveformError(f"{inside.size} edges {label} the step at {at:.6g} s, need at least 4")
+
+    low, high = np.diff(early), np.diff(late)
+    middles = (early[1:] + early[:-1]) / 2
+    slope, _ = np.polyfit(middles - middles.mean(), low / low.mean(), 1)
+    drift = slope * ((late[0] + late[-1]) / 2 - middles.mean())
+    return float(high.mean() / low.mean() - 1), float(drift)
+
+
 def span_around(values, good, centre):
     """Ends of the unbroken run of good points that holds the centre value."""
     values = _series("values", values, least=2)

@@ -568,3 +568,35 @@ def test_fall_rate_refuses_a_rise():
     with pytest.raises(measure.WaveformError, match="does not fall"):
         measure.fall_rate(time, rise, 1e-9)
     print("fall rate: a rising step refused")
+
+
+def tailed_edges(shift, at=40e-9, tail=1e-3, tau=8e-9, period=400e-12, stop=60e-9):
+    """Ring edges with a start tail of tail * exp(-t / tau) on the period and one step at at."""
+    grid = np.arange(0.0, stop, 1e-12)
+    relative = 1 + tail * np.exp(-grid / tau) + shift * (grid >= at)
+    phase = np.concatenate(([0.0], np.cumsum(np.diff(grid) / (period * relative[:-1]))))
+    return np.interp(np.arange(1, int(phase[-1])), phase, grid)
+
+
+def test_step_shift_after_a_settled_tail():
+    rising = tailed_edges(-1.5e-3)
+    shift, drift = measure.step_shift(rising, 40e-9, 8e-9, 4e-9)
+    assert shift == pytest.approx(-1.5e-3, rel=1e-2)
+    assert abs(drift) < 0.02 * abs(shift)
+    print(f"supply step: {shift * 100:+.4f} % read after the tail, drift {drift * 100:+.5f} %")
+
+
+def test_step_shift_inside_the_tail_shows_its_drift():
+    rising = tailed_edges(-1.5e-3, at=6e-9, stop=20e-9)
+    shift, drift = measure.step_shift(rising, 6e-9, 5e-9, 4e-9)
+    assert abs(drift) > 0.2 * abs(shift)
+    print(f"supply step: inside the tail the drift is {drift / shift * 100:.0f} % of the shift")
+
+
+def test_step_shift_needs_edges_on_both_sides():
+    rising = tailed_edges(-1.5e-3)
+    with pytest.raises(WaveformError):
+        measure.step_shift(rising, 40e-9, 8e-9, 30e-9)
+    with pytest.raises(WaveformError):
+        measure.step_shift(rising, 40e-9, -1e-9, 4e-9)
+    print("supply step: windows without edges refused")
