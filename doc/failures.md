@@ -94,7 +94,7 @@ Each entry says what failed, why, and how it was fixed. Figures name the bench a
 
 **Blocks bench over its CPU budget at ss and ff.** The PFD run now starts its edges 0.1 ns in instead of 1 ns, since the deck starts from its operating point, and the cold start runs through at ff (below). That took ff from 645 to 598 s in runs beside other work. A 4 ps PFD step moved the reset delay by 1.5 ps and was dropped. Retrying at two thirds of the step instead of half cost more at ff, because more decks stopped again. KLU was slower (7.5 s against 5.6 s on a short deck). Under signoff sim at abfa985 the bench takes 419, 484 and 591 s at tt, ss and ff against 480 s. At ff the 100 ns regulator step alone takes 144 s, since ngspice stops it at 3 ps and it runs again at 1.5 ps.
 
-**Supply step read in the deck's start tail.** The sine sweep (doc/ripple.md) found the regulated deck's period creeping by about 0.1 % with a 13 ns time constant after it starts, largest in band 7. The level shifter's AC-coupled input biases itself through 2 Mohm, and the switched-off band capacitors' bottom plates float. The blocks bench's 1 % supply step compares periods 1 ns and 10 ns into that tail, so supply_step_pct reads 0.060 %/% at tt where the sine measures 0.149 %/%. supply_sensitivity comes from the .ac rejection and is not affected. The step has not been moved yet (pending supply_step_window).
+**Supply step read in the deck's start tail.** The sine sweep (doc/ripple.md) found the regulated deck's period creeping by about 0.1 % with a 13 ns time constant after it starts, largest in band 7. The level shifter's AC-coupled input biases itself through 2 Mohm, and the switched-off band capacitors' bottom plates float. The blocks bench's 1 % supply step compares periods 1 ns and 10 ns into that tail, so supply_step_pct reads 0.060 %/% at tt where the sine measures 0.149 %/%. supply_sensitivity comes from the .ac rejection and is not affected. The step now waits for the tail (below).
 
 **Cold start stopped at ff.** At the default chgtol, the cold-start deck stopped at the enable edge at 20 ps and at 10 ps and finished only at 5 ps. With chgtol at a tenth of its default it finishes at 20 ps at every corner. The ring and regulated decks that stop at 3 ps at ff still run again at half the step, and the cause of those stops is not found: none of reltol, abstol, chgtol, vntol, trtol, gmin, rshunt, itl4, pivtol or pivrel removed them, and the node named in the message is only the first node of the matrix.
 
@@ -259,3 +259,5 @@ Each figure here comes from the regulator's .ac in `blocks.regulator` on stand-i
 **The mismatch bench's nominal PFD deck found no operating point at ss with the wire load doubled.** The bench reads the nominal die's pump and bias nodes from a plain operating point of its PFD deck, which leaves the detector's dynamic nodes floating, and at ss with c_wire = 3e-16 gmin and source stepping failed on them (signoff sim of the mismatch bench at 6b699e0). The transient itself starts from the detector's initial state, so the bench now runs that deck without the plain operating point when it fails, and the dies' PFD decks then start from the bias nodes of the pump deck.
 
 **The jitter edge run found no divider edge at ss with the wire load doubled.** The blocks bench at ss with c_wire = 3e-16 stopped with "no rising edge of clk_div in the edge run" (signoff sim at 41612d8). The divider's first edge came at 0.351 ns, inside the 0.4 ns that the edge run skips at its start, and the run of 0.75 reference periods ended before the next one. Where a path shows no edge after the skipped start, the run now goes on for 1.75 reference periods, and the same bench then runs through with every row (signoff sim at 4f6a867).
+
+**Supply step still read in the start tail on the rebuilt circuits.** On the rebuilt regulator the worst supply point at tt moved to band 0 at 90 % of the span, where every band capacitor is switched in and no plate floats. There the period stays within 0.0015 % from 1 to 70 ns while the level shifter's input moves by 160 mV, so that input does not reach the period and the tail comes from the floating plates alone. In band 7 at 10 % the tail is 0.14 % at 2 ns and 0.0005 % at 55 ns, and a step at 11 ns reads 0.0937 %/% against 0.1426 %/% at 70 ns (decks written from the operating points of a tt blocks run at 9f4a388, doc/step_size.md). The bench now fits a line to the periods of the 10 ns before the step and moves the step from 10 ns to 65 ns when that line would shift the period by more than 3 % of the step's own shift.

@@ -65,7 +65,7 @@ The vreg/vdd gain read in each run matches the .ac rejection within 0.1 dB. The 
 
 The run took 9156 s of CPU (8919 s in the sine runs and the rest in the blocks runs) and 4725 s of wall time on two jobs, on a machine shared with other work.
 
-Note that the blocks bench's supply step falls inside the regulated deck's start tail, because it compares the periods before a step placed 1 ns and six ring periods into the run with those 10 ns after it. At band 7, 10 % the README gives 0.060 %/% for that step, where the sine measures 0.149 %/% at 10 MHz.
+Up to commit 9f4a388 the blocks bench's supply step fell inside the regulated deck's start tail, because it compared the periods before a step placed 1 ns and six ring periods into the run with those 10 ns after it. At band 7, 10 % the bench gave 0.060 %/% for that step at abfa985, where the sine measures 0.149 %/% at 10 MHz. The bench now moves the step past the tail wherever the tail reaches the period (doc/failures.md).
 
 ## Not run
 

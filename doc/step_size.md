@@ -60,3 +60,19 @@ The 3 ps limit is set by the kit, not by accuracy. At 4 ps and above a slow ring
 The node that the message names (`xring.sw0` in the ring deck, `xbias.enable_b` in the regulated deck) is only the first node of the matrix, so it does not locate the fault. The stop moves to `xshift.a` when the level shifter is placed ahead of the ring in the deck. A run that does not stop rejects no time point at all, and once a point is rejected the step falls to its floor however many iterations `itl4` allows. In the ff runs no single change of `reltol`, `abstol`, `chgtol`, `vntol`, `trtol`, `gmin`, `rshunt`, `itl4`, `pivtol` or `pivrel` removed the stops, although some of them moved the stop to another time.
 
 Tightening the tolerances (`reltol=1e-4`, `abstol=1e-13`, `chgtol=1e-16`) also removes the stops, at 15 ps, but costs about 1.5 times as much at every band, so the bench keeps the default tolerances and the 3 ps limit.
+
+## Supply step deck
+
+The supply step runs the regulated deck at its worst supply point and reads one figure, the mean period after a 1 % step on vdd over the mean period before it. Errors that the step size puts on every period cancel in that ratio, so the edge rule does not apply, and a step is accepted when supply_step_pct lies within 1 % of the 1 ps run. The runs below hold the step at 70 ns in a 90 ns deck and read it as the bench does (10 ns windows, 10 ns after the step). Their decks were written from the operating points of a tt blocks run at 9f4a388 with the filter resistor patch of tests/faults applied, which no regulated deck instances, and ran on a shared machine.
+
+| Band, span point | Period | Step | supply_step_pct | Against 1 ps | CPU |
+|---|---|---|---|---|---|
+| 0, 90 % | 243.1 ps | 1 ps (reference) | 0.1350 | | 132.0 s |
+| 0, 90 % | 243.1 ps | 1.22 ps (T/200) | 0.1354 | +0.3 % | 106.4 s |
+| 0, 90 % | 243.1 ps | 1.62 ps (T/150) | 0.1354 | +0.3 % | 85.0 s |
+| 0, 90 % | 243.1 ps | 2.43 ps (T/100) | 0.1338 | -0.9 % | 62.5 s |
+| 0, 90 % | 243.1 ps | 3.00 ps (T/81) | 0.1349 | -0.1 % | 53.1 s |
+| 7, 10 % | 757.0 ps | 1 ps (reference) | 0.1426 | | 126.7 s |
+| 7, 10 % | 757.0 ps | 3.00 ps (limit) | 0.1426 | 0.0 % | 44.4 s |
+
+The supply step deck runs at T/80, clamped to 1 to 3 ps, which costs about 0.6 CPU-s a simulated nanosecond at band 0 and 90 % against 1.2 at T/200. Every step in the table meets the 1 % rule, and the scatter of a few tenths of a percent between them does not follow the step size.
