@@ -638,6 +638,29 @@ wrdata {name}.txt v(ring_out) v(vreg) v(vdd)""")
     return space.table(f"{name}.txt", ["v(ring_out)", "v(vreg)", "v(vdd)"])
 
 
+def supply_step(folder, header, netlist, band, case, period, threshold, settle, vdd=None, say=print):
+    """Period shift after a supply step on the regulated deck, read once its start tail has settled.
+
+    Each lead of SUPPLY_LEADS is tried in turn until the line fitted to the periods before the
+    step drifts by at most SUPPLY_DRIFT of the shift over the reading.
+    """
+    for lead in SUPPLY_LEADS:
+        # The ring's first cycles from its start run long, so the window begins after them
+        ahead = max(1e-9, 3 * period) + lead
+        wave = regulated_ring(folder, header, netlist, "supply_step", band, case.vctrl, case.nodes,
+                              ahead + settle + 6 * period, period, supply_step=(ahead, SUPPLY_STEP),
+                              vdd=vdd, kind="supply")
+        rising = measure.edges(wave["time"], wave["v(ring_out)"], threshold)
+        shift, drift = measure.step_shift(rising, ahead, SUPPLY_WINDOW, settle)
+        say(f"supply step: period shift {shift * 100:.4f} % for a 1 % step at {ahead * 1e9:.0f} ns, read "
+            f"{settle * 1e9:.0f} ns after it; the start tail drifts {drift * 100:+.5f} % over that time")
+        if abs(drift) <= SUPPLY_DRIFT * abs(shift):
+            return shift
+    raise BlockError(f"supply step: the start tail still drifts {drift * 100:+.5f} % at "
+                     f"{ahead * 1e9:.0f} ns, more than {SUPPLY_DRIFT * 100:.0f} % of the "
+                     f"{shift * 100:.4f} % shift")
+
+
 def cycle_average(time, signal, edges_at):
     """Signal averaged over each ring period, at the period's midpoint."""
     middles, values = [], []
@@ -1065,22 +1088,7 @@ def finish_blocks(result, folder, header, netlist, say=print, model_only=False):
         row = tuning.row(band, points[index])
         settle = max(5 * slowest, 10e-9)
         period = 1 / settled_frequency(band, points[index])
-        for lead in SUPPLY_LEADS:
-            # The ring's first cycles from its start run long, so the window begins after them
-            ahead = max(1e-9, 3 * period) + lead
-            wave = regulated_ring(*args, "supply_step", band, case.vctrl, case.nodes,
-                                  ahead + settle + 6 * period, period, supply_step=(ahead, SUPPLY_STEP),
-                                  vdd=vdd, kind="supply")
-            rising = measure.edges(wave["time"], wave["v(ring_out)"], points[index] / 2)
-            shift, drift = measure.step_shift(rising, ahead, SUPPLY_WINDOW, settle)
-            say(f"supply step: period shift {shift * 100:.4f} % for a 1 % step at {ahead * 1e9:.0f} ns, read "
-                f"{settle * 1e9:.0f} ns after it; the start tail drifts {drift * 100:+.5f} % over that time")
-            if abs(drift) <= SUPPLY_DRIFT * abs(shift):
-                break
-        else:
-            raise BlockError(f"supply step: the start tail still drifts {drift * 100:+.5f} % at "
-                             f"{ahead * 1e9:.0f} ns, more than {SUPPLY_DRIFT * 100:.0f} % of the "
-                             f"{shift * 100:.4f} % shift")
+        shift = supply_step(*args, band, case, period, points[index] / 2, settle, vdd=vdd, say=say)
         figures["supply_step_pct"] = abs(shift) * 100 / (SUPPLY_STEP * 100)
         freqs, rejection = case.supply
         figures["supply_step_model_pct"] = abs(row["sv"] * rejection[0].real + row["svdd"]) * vdd

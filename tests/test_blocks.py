@@ -71,3 +71,42 @@ def test_fit_params_takes_the_moving_side_at_the_pfd_point(charge_fc, side, scal
     assert params.pump_gain_side == side
     assert params.pump_gain_scale == pytest.approx(scale, rel=1e-6)
     print(f"zero-lag charge {charge_fc:+.2f} fC: {side} side, scale {params.pump_gain_scale:.4f}")
+
+
+def tailed_ring(tail, shift=-1.5e-3, tau=8e-9, period=400e-12):
+    """Stand-in for regulated_ring: a ring_out whose period carries a start tail and a step."""
+    calls = []
+
+    def run(*args, stop, supply_step, **options):
+        at = supply_step[0]
+        calls.append(at)
+        grid = np.arange(0.0, stop, 2e-12)
+        relative = 1 + tail * np.exp(-grid / tau) + shift * (grid >= at)
+        phase = np.concatenate(([0.0], np.cumsum(np.diff(grid) / (period * relative[:-1]))))
+        return {"time": grid, "v(ring_out)": 0.25 + 0.25 * np.sin(2 * np.pi * phase)}
+
+    return run, calls
+
+
+@pytest.mark.parametrize("tail, leads", [(0.0, 1), (1.4e-3, 2)])
+def test_supply_step_waits_for_the_start_tail(monkeypatch, tail, leads):
+    run, calls = tailed_ring(tail)
+    monkeypatch.setattr(blocks, "regulated_ring",
+                        lambda *args, **options: run(stop=args[7], **options))
+    case = blocks.RegulatorCase("point", 0.4, 0.0, 1.0)
+    shift = blocks.supply_step("folder", "header", "netlist", 7, case, 400e-12, 0.25, 10e-9,
+                               vdd=0.7, say=lambda text: None)
+    assert len(calls) == leads
+    assert shift == pytest.approx(-1.5e-3, rel=0.03)
+    print(f"blocks: tail {tail * 100:.2f} % read with {leads} run(s), shift {shift * 100:+.4f} %")
+
+
+def test_supply_step_fails_when_the_tail_never_settles(monkeypatch):
+    run, calls = tailed_ring(1.4e-3, tau=200e-9)
+    monkeypatch.setattr(blocks, "regulated_ring",
+                        lambda *args, **options: run(stop=args[7], **options))
+    case = blocks.RegulatorCase("point", 0.4, 0.0, 1.0)
+    with pytest.raises(blocks.BlockError, match="start tail"):
+        blocks.supply_step("folder", "header", "netlist", 7, case, 400e-12, 0.25, 10e-9,
+                           vdd=0.7, say=lambda text: None)
+    print("blocks: a tail that does not settle stops the bench")
