@@ -60,6 +60,10 @@ class BlockError(RuntimeError):
     """A block run that failed or could not be measured."""
 
 
+class RingDrift(BlockError):
+    """A ring window whose period still moves."""
+
+
 # Work folder and runs
 
 class Workspace:
@@ -282,6 +286,8 @@ class RingRun:
     period: float = None
     frequency: list = field(default_factory=list)
     current: list = field(default_factory=list)
+    # extra time on the first level, for a run whose start tail outlasts it
+    lead: float = 0.0
 
     @property
     def levels(self):
@@ -298,7 +304,7 @@ def _ring_window(time, signal, threshold, start, stop, skip):
     half = periods.size // 2
     drift = periods[half:].mean() / periods[:half].mean() - 1
     if abs(drift) > 2e-4:
-        raise BlockError(f"ring period still moving by {drift * 100:.3f} % across the window")
+        raise RingDrift(f"ring period still moving by {drift * 100:.3f} % across the window")
     return rising
 
 
@@ -329,9 +335,15 @@ wrdata {name}.txt v(ring_out)""")
                      f"{stop * 1e9:.0f} ns, too slow to measure")
 
 
+# The ring deck's own start tail can outlast its first level on a fast ring (band 7 at the top
+# of the span, ff with the passives at 1.2 and -40 C). Such a run goes again with its first level
+# this many periods longer, and its first window begins after them.
+RING_LEAD_PERIODS = 20
+
+
 def ring_times(run):
     """Level changes and stop time of a ring run."""
-    first = 0.3e-9 + 10 * run.period
+    first = 0.3e-9 + 10 * run.period + run.lead
     later = 6 * run.period
     changes = [first + index * later for index in range(len(run.levels) - 1)]
     return changes, first + later * (len(run.levels) - 1)
@@ -342,7 +354,8 @@ def ring_runs(folder, header, netlist, runs, name="ring", vdd=None, retry_short=
 
     Each run starts at vreg - PAIR, steps to vreg + PAIR, and may then raise vdd by SUPPLY_STEP.
     A run whose period estimate was too long or too short for its windows and step runs once more
-    with the period it measured.
+    with the period it measured, and a run whose period still moves in a window runs once more
+    with its first level RING_LEAD_PERIODS longer.
     """
     space = Workspace(folder, header, netlist, vdd)
     for index, run in enumerate(runs):
@@ -370,12 +383,18 @@ wrdata {name}_{index}.txt v(ring_out) i(vvreg)""")
 
         space.run_stepped(f"{name}_{index}", deck, ring_step("ring", run.period))
 
-    retry = []
+    retry, longer = [], []
     for index, run in enumerate(runs):
         wave = space.table(f"{name}_{index}.txt", ["v(ring_out)", "i(vvreg)"])
         estimate = run.period
         try:
             _ring_levels(run, wave)
+        except RingDrift:
+            if run.lead:
+                raise
+            run.lead = RING_LEAD_PERIODS * run.period
+            longer.append(run)
+            continue
         except BlockError:
             if not retry_short:
                 raise
@@ -391,19 +410,22 @@ wrdata {name}_{index}.txt v(ring_out) i(vvreg)""")
             retry.append(run)
     if retry:
         ring_runs(folder, header, netlist, retry, name + "_again", vdd, retry_short=False)
+    if longer:
+        ring_runs(folder, header, netlist, longer, name + "_longer", vdd, retry_short=False)
     return runs
 
 
 def _ring_levels(run, wave):
     changes, stop = ring_times(run)
-    bounds = [0.0] + changes + [stop]
+    bounds = [run.lead] + changes + [stop]
     run.frequency, run.current = [], []
     for level, vreg in enumerate(run.levels):
         try:
             rising = _ring_window(wave["time"], wave["v(ring_out)"], vreg / 2,
                                   bounds[level], bounds[level + 1], 5 if level == 0 else 1)
         except (BlockError, measure.WaveformError) as error:
-            raise BlockError(f"band {run.band} at vreg {vreg:.4f} V, level {level}: {error}") from None
+            kind = RingDrift if isinstance(error, RingDrift) else BlockError
+            raise kind(f"band {run.band} at vreg {vreg:.4f} V, level {level}: {error}") from None
         run.frequency.append((rising.size - 1) / (rising[-1] - rising[0]))
         run.current.append(-measure.average(wave["time"], wave["i(vvreg)"], rising[0], rising[-1]))
     run.period = 1 / run.frequency[0]

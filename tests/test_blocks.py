@@ -110,3 +110,47 @@ def test_supply_step_fails_when_the_tail_never_settles(monkeypatch):
         blocks.supply_step("folder", "header", "netlist", 7, case, 400e-12, 0.25, 10e-9,
                            vdd=0.7, say=lambda text: None)
     print("blocks: a tail that does not settle stops the bench")
+
+
+class TailedRingSpace:
+    """Stand-in for Workspace: each ring deck gives a ring whose period carries a start tail."""
+
+    decks = {}
+
+    def __init__(self, *args, tail=2e-3, tau=1e-9, period=111e-12):
+        self.tail, self.tau, self.period = tail, tau, period
+
+    def run_stepped(self, name, deck, step):
+        self.decks[name] = deck(step)
+
+    def table(self, name, names=None):
+        import re
+        text = self.decks[name[:-len(".txt")]]
+        step, stop = (float(value) for value in re.search(r"^tran (\S+) (\S+)", text, re.M).groups())
+        change = float(re.search(r"^vvreg vreg 0 pwl\(0 \S+ (\S+)", text, re.M).group(1))
+        grid = np.arange(0.0, stop, step)
+        relative = 1 + self.tail * np.exp(-grid / self.tau) - 0.01 * (grid >= change)
+        phase = np.concatenate(([0.0], np.cumsum(np.diff(grid) / (self.period * relative[:-1]))))
+        return {"time": grid, "v(ring_out)": 0.3 + 0.3 * np.sin(2 * np.pi * phase),
+                "i(vvreg)": np.full(grid.size, -1e-4)}
+
+
+def test_ring_run_with_a_long_start_tail_runs_again_longer(monkeypatch):
+    TailedRingSpace.decks = {}
+    monkeypatch.setattr(blocks, "Workspace", TailedRingSpace)
+    run = blocks.RingRun(7, 0.585, period=111e-12)
+    blocks.ring_runs("folder", "header", "netlist", [run], "ring", vdd=0.7)
+    assert sorted(TailedRingSpace.decks) == ["ring_0", "ring_longer_0"]
+    assert run.lead == pytest.approx(blocks.RING_LEAD_PERIODS * 111e-12)
+    assert run.frequency[1] / run.frequency[0] == pytest.approx(1 / 0.99, rel=1e-3)
+    print(f"blocks: the tailed ring ran again with its first level {run.lead * 1e9:.2f} ns longer")
+
+
+def test_ring_run_without_a_tail_runs_once(monkeypatch):
+    TailedRingSpace.decks = {}
+    monkeypatch.setattr(blocks, "Workspace",
+                        lambda *args, **options: TailedRingSpace(tail=0.0))
+    run = blocks.RingRun(7, 0.585, period=111e-12)
+    blocks.ring_runs("folder", "header", "netlist", [run], "ring", vdd=0.7)
+    assert sorted(TailedRingSpace.decks) == ["ring_0"] and run.lead == 0.0
+    print("blocks: a settled ring runs once")
