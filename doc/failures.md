@@ -260,4 +260,12 @@ Each figure here comes from the regulator's .ac in `blocks.regulator` on stand-i
 
 **The jitter edge run found no divider edge at ss with the wire load doubled.** The blocks bench at ss with c_wire = 3e-16 stopped with "no rising edge of clk_div in the edge run" (signoff sim at 41612d8). The divider's first edge came at 0.351 ns, inside the 0.4 ns that the edge run skips at its start, and the run of 0.75 reference periods ended before the next one. Where a path shows no edge after the skipped start, the run now goes on for 1.75 reference periods, and the same bench then runs through with every row (signoff sim at 4f6a867).
 
-**Supply step still read in the start tail on the rebuilt circuits.** On the rebuilt regulator the worst supply point at tt moved to band 0 at 90 % of the span, where every band capacitor is switched in and no plate floats. There the period stays within 0.0015 % from 1 to 70 ns while the level shifter's input moves by 160 mV, so that input does not reach the period and the tail comes from the floating plates alone. In band 7 at 10 % the tail is 0.14 % at 2 ns and 0.0005 % at 55 ns, and a step at 11 ns reads 0.0937 %/% against 0.1426 %/% at 70 ns (decks written from the operating points of a tt blocks run at 9f4a388, doc/step_size.md). The bench now fits a line to the periods of the 10 ns before the step and moves the step from 10 ns to 65 ns when that line would shift the period by more than 3 % of the step's own shift.
+**Supply step still read in the start tail on the rebuilt circuits.** On the rebuilt regulator the worst supply point at tt moved to band 0 at 90 % of the span, where every band capacitor is switched in and no plate floats. There the period stays within 0.0015 % from 1 to 70 ns while the level shifter's input moves by 160 mV, so that input does not reach the period and the tail comes from the floating plates alone. In band 7 at 10 % the tail is 0.14 % at 2 ns and 0.0005 % at 55 ns, and a step at 11 ns reads 0.0937 %/% against 0.1426 %/% at 70 ns (decks written from the operating points of a tt blocks run at 9f4a388, doc/step_size.md). The bench now fits a line to the periods of the 10 ns before the step and moves the step from 10 ns to 65 ns when that line would shift the period by more than 3 % of the step's own shift. In band 0 at 90 % the step still reads 4 to 8 % under the .ac figure at DC (tt, ss and ff at fcfb6d8), because on the running ring the regulator passes 0.0605 of a vdd step to vreg where the .ac on its stand-in gives 0.0639 (1 ps run at tt). In band 7 at 10 %, where the two agree (0.0142), the step reads 1.1 % above the .ac figure at ss and -40 °C.
+
+## Crossings on the rebuilt circuits
+
+**Ring deck stopped on its start tail at ff with the passives at 1.2.** The blocks bench at ff, r_scale = c_scale = 1.2 (signoff sim at 619fa1f) stopped in its first tuning runs with "band 7 at vreg 0.5848 V, level 0: ring period still moving by 0.022 % across the window". That ring runs at 111 ps, so its first level lasts 1.41 ns, and its period still crept up by 0.05 % over the first 1.3 ns against the 0.02 % that the window allows. A ring run whose window still drifts now runs once more with its first level 20 periods longer, read from after those periods, and the same crossing then runs through (signoff sim at caf638e). No run at tt, ss or ff drifts, so their decks are unchanged.
+
+**supply_sensitivity missed at two crossings.** At ff, 105 °C, 0.665 V the row reads 0.2563 %/% and at ss with the passives at 0.8 it reads 0.2882 %/%, against 0.25 (signoff sim at 619fa1f). Both are worst at DC in band 0 at 90 % of the span, where the regulator's .ac passes 0.099 and 0.096 of a vdd change to vreg against 0.058 at ff and 0.077 at ss on the locked corners. The row adds the ring's direct path to vdd by magnitude, and with the signs kept the same .ac figures give 0.2288 and 0.2571 %/%. The supply step on transistors at the same points reads 0.2108 and 0.2392 %/%, under the limit. The regulator has not been changed for it.
+
+**Spur deck unsettled at ff with the passives at 1.2.** With the ring tail mended, the same crossing stopped in the spur deck with "the fundamental on vreg moves by 2.559 uV from period to period against 32.430 uV, not settled" (signoff sim at caf638e), after every block figure had printed. The read starts 3.75 ns after the first edge, the floor set from the slowest ripple at ss, and the -40 °C devices with 20 % larger capacitors settle more slowly. A spur deck whose periods disagree now runs once more with its read twice as late, and stops the bench only if they still disagree.
