@@ -22,55 +22,71 @@ signoff sim signoff/riolock.toml blocks -j 1 --corner ss --at temp=-40 --out bui
 signoff sim signoff/riolock.toml blocks -j 1 --corner ff --at temp=105 --at vdd=0.665 --out build/signoff/cross_ff_hot_low
 signoff sim signoff/riolock.toml blocks -j 1 --corner ss --at r_scale=0.8 --at c_scale=0.8 --out build/signoff/cross_ss_rc08
 signoff sim signoff/riolock.toml blocks -j 1 --corner ff --at r_scale=1.2 --at c_scale=1.2 --out build/signoff/cross_ff_rc12
+signoff sim signoff/riolock.toml blocks -j 1 --corner tt --at r_scale=0.8 --at c_scale=0.8 --out build/signoff/cross_tt_rc08
+signoff sim signoff/riolock.toml blocks -j 1 --corner tt --at r_scale=1.2 --at c_scale=1.2 --out build/signoff/cross_tt_rc12
 ```
 
-Each `--at` sets one name. Repeat it for several names, because commas inside one `--at` make a sweep of that name. The corner's other settings stay as they are, which you can check in the `header.spice` of the run folder. A run takes 7 to 11 minutes of CPU on one thread.
+Each `--at` sets one name. Repeat it for several names, because commas inside one `--at` make a sweep of that name. The corner's other settings stay as they are, which you can check in the `header.spice` of the run folder. A run takes 5 to 12 minutes of CPU on one thread.
 
-The printed table and `spec/table.md` and `spec/values.csv` in the output folder hold the figures. The bench's own log is `spec/blocks/POINT/command.log`, next to every deck and ngspice log it ran. Note that at the commits of these runs the command exited with 1 even when every measured row was met, because jitter, ref_spur and active_area had no figure yet.
+The printed table and `spec/table.md` and `spec/values.csv` in the output folder hold the figures. The bench's own log is `spec/blocks/POINT/command.log`, next to every deck and ngspice log it ran. The command exits with 1 when the bench stops, and signoff then counts every row of that crossing as not measured, although the bench's log may hold the figures it printed before it stopped.
 
 ## Results
 
-Every figure below comes from the command above, one crossing a run, two runs at a time on a shared machine. The slow and cold crossing and tt at 1.2 come from commit 8310012, after the bench faults described below were mended. The other crossings come from commit a54f7fe, and the mends change no deck or figure of those runs. Band, regulator and supply figures are from transistor decks of the schematics. The PLL bandwidth and phase margin are from the model fitted at the same point from the same run's block figures, and the lock time is from the logic in Icarus against that model. The limits are the specification's.
+Every figure below comes from the commands above, two runs at a time on a shared machine, on the circuits with the rebuilt pump, regulator, PFD and filter. Five crossings ran at commit 619fa1f. The ff crossing with the passives at 1.2 stopped there in the ring tuning, and at caf638e, with that fault mended, it stopped in the spur deck after every other figure had printed. Its column holds those figures from the bench's own log, but signoff counts every row of that run as not measured. The mend at caf638e changes no deck of the other crossings, since it only runs again a ring deck that would have stopped the bench. Band, regulator and supply figures are from transistor decks of the schematics. The supply step is the blocks bench's own 1 % step on vdd at the worst supply point, read after the regulated deck's start tail. The PLL bandwidth and phase margin are from the model fitted at the same point from the same run's block figures, the lock time from the logic in Icarus against that model, and the jitter is the bench's estimate from .noise and the ring's ISF. The limits are the specification's.
 
-| Row | Limit | ss, -40 °C | ff, 105 °C, 0.665 V | ss, 0.8 | ff, 1.2 | tt, 0.8 (extra) | tt, 1.2 (extra) | Source |
+| Row | Limit | ss, -40 °C | ff, 105 °C, 0.665 V | ss, 0.8 | ff, 1.2 (stopped) | tt, 0.8 (extra) | tt, 1.2 (extra) | Source |
 |---|---|---|---|---|---|---|---|---|
-| band_low (GHz) | at most 2.4 | 0.3922 met | 0.8946 met | 0.5266 met | 0.7224 met | 0.7874 met | 0.6308 met | schematic |
-| band_high (GHz) | at least 3.2 | 5.2930 met | 6.3652 met | 4.3130 met | 8.9072 met | 6.4417 met | 6.2441 met | schematic |
-| band_overlap (%) | at least 20 | 89.1 met | 92.5 met | 91.2 met | 91.6 met | 91.9 met | 90.0 met | schematic |
-| reg_phase_margin (deg) | at least 50 | 75.5 met | 67.1 met | 68.8 met | 69.1 met | 67.0 met | 72.8 met | schematic, .ac |
-| reg_bandwidth (MHz) | at least 100 | 265.5 met | 336.9 met | 338.1 met | 174.7 met | 572.5 met | 180.7 met | schematic, .ac |
-| supply_sensitivity (%/%) | at most 0.25 | 0.1952 met | 0.1989 met | 0.2027 met | 0.1977 met | 0.1714 met | 0.1718 met | schematic |
-| pll_bw_low (MHz) | at least 12 | 17.25 met | 16.36 met | 15.71 met | 15.61 met | 16.74 met | 16.71 met | model |
-| pll_bw_high (MHz) | at most 35 | 24.26 met | 20.63 met | 18.81 met | 30.44 met | 22.17 met | 24.13 met | model |
-| pll_phase_margin (deg) | at least 50 | 61.3 met | 54.0 met | 53.2 met | 59.0 met | 54.5 met | 61.7 met | model |
-| lock_time (us) | at most 3 | 1.589 met | 1.579 met | 1.579 met | 1.579 met | 1.579 met | 1.579 met | logic against the model |
-| jitter (ps) | at most 5 | no figure | no figure | no figure | no figure | no figure | no figure | not built |
-| ref_spur (dBc), stretch | at most -35 | no figure | no figure | no figure | no figure | no figure | no figure | not built |
-| active_area (um2), stretch | reported | no figure | no figure | no figure | no figure | no figure | no figure | not built |
-| CPU of the bench (s) | 480 planned | 523 | 546 | 601 | 626 | 438 | 449 | |
+| band_low (GHz) | at most 2.4 | 0.4017 met | 1.0210 met | 0.7152 met | 0.7173 | 0.8530 met | 0.6570 met | schematic |
+| band_high (GHz) | at least 3.2 | 5.4525 met | 6.5540 met | 4.5037 met | 8.5171 | 6.6673 met | 6.4115 met | schematic |
+| band_overlap (%) | at least 20 | 89.2 met | 92.4 met | 90.6 met | 91.3 | 91.9 met | 90.1 met | schematic |
+| reg_phase_margin (deg) | at least 50 | 74.0 met | 65.1 met | 67.9 met | 68.4 | 64.8 met | 71.5 met | schematic, .ac |
+| reg_bandwidth (MHz) | at least 100 | 275.3 met | 237.1 met | 470.9 met | 149.9 | 465.8 met | 121.9 met | schematic, .ac |
+| supply_sensitivity (%/%) | at most 0.25 | 0.1902 met | 0.2563 missed | 0.2882 missed | 0.2102 | 0.1807 met | 0.2129 met | schematic |
+| supply step (%/%) |  | 0.1616 | 0.2108 | 0.2392 | 0.1782 | 0.1386 | 0.1453 | schematic |
+| pll_bw_low (MHz) | at least 12 | 17.70 met | 15.93 met | 15.58 met | 17.09 | 16.55 met | 16.90 met | model |
+| pll_bw_high (MHz) | at most 35 | 25.39 met | 20.55 met | 18.75 met | 31.71 | 22.51 met | 25.00 met | model |
+| pll_phase_margin (deg) | at least 50 | 61.5 met | 57.0 met | 56.6 met | 58.6 | 57.6 met | 61.9 met | model |
+| lock_time (us) | at most 3 | 1.599 met | 1.579 met | 1.579 met | 1.579 | 1.579 met | 1.579 met | logic against the model |
+| jitter (ps) | at most 5 | 2.85 met | 2.77 met | 2.67 met | 3.65 | 2.78 met | 2.95 met | estimate |
+| ref_spur (dBc), stretch | at most -35 | -77.4 met | -62.2 met | -65.6 met | no figure | -74.5 met | -77.6 met | schematic deck, model Kvreg |
+| active_area (um2), stretch | reported | 13898 | 13898 | 13898 | no figure | 13898 | 13898 | count of the netlist |
+| CPU of the bench (s) | 480 planned | 425 | 325 | 358 | 692 | 328 | 330 |  |
 
-Every row that has a figure is met at every crossing. At a54f7fe two runs stopped with a bench error, and the faults behind them were mended before those crossings ran again (below).
+Every row is met at three crossings. The supply_sensitivity row is missed at two, and the ff crossing with the passives at 1.2 has no ref_spur figure and no verdict from signoff. At ff, 105 °C, 0.665 V it reads 0.2563 %/% and at ss with the passives at 0.8 it reads 0.2882 %/%. Both are worst at DC in band 0 at 90 % of the span, where the regulator's .ac passes 0.099 and 0.096 of a vdd change to vreg, against 0.058 and 0.077 at the locked ff and ss corners. With the two paths' signs kept, the same .ac figures give 0.2288 and 0.2571 %/%, and the supply step on transistors at those points reads 0.2108 and 0.2392 %/%. The row's figure is the bound that the specification judges, so both crossings fail it. On the circuits before the rebuild the same crossings read 0.1989 and 0.2027 %/%.
 
-The smallest margins are in the model's rows. The passives at 0.8 move the filter zero up by 1/0.64, and the PLL phase margin falls to 53.2 to 54.5 deg at every process (54.2 deg at the locked ff corner). The passives at 1.2 raise the greatest PLL bandwidth at ff to 30.44 MHz, against 27.81 MHz at the locked ff corner. The regulator's bandwidth at ff with the passives at 1.2 falls to 174.7 MHz, close to the 182.3 MHz of the locked ss corner, because the decap grows with c_scale. At four crossings the bench takes more than its planned 480 s of CPU, as it does at ss and ff (see `signoff/pending`).
+The other close margins are the regulator's bandwidth at tt with the passives at 1.2 (121.9 MHz against 100 MHz), because the decap grows with c_scale, and the greatest PLL bandwidth at ff with the passives at 1.2 (31.71 MHz against 35 MHz, from the stopped run's log). At the slow and cold crossing the worst supply point moved to band 7, where the supply step waited for the deck's start tail (0.1198 %/% read inside it, 0.1616 %/% after it).
+
+The bench took more than its planned 480 s of CPU only at ff with the passives at 1.2 (692 s up to its stop), where the kit stopped the regulator step and the late supply step at 3 ps and both ran again at 1.5 ps.
 
 ### Locked corners for comparison
 
-These figures come from `signoff sim signoff/riolock.toml blocks` at commit abfa985, three corners at once, and are the ones in the README. No circuit changed between abfa985 and a54f7fe, and the blocks bench's decks are the same.
+These figures come from `signoff sim signoff/riolock.toml blocks -j 1 --corner C` at commit fcfb6d8, one corner a run, at most two at a time on a shared machine.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| band_low (GHz) | at most 2.4 | 0.7121 | 0.5025 | 0.9735 | schematic |
-| band_high (GHz) | at least 3.2 | 6.3583 | 4.2081 | 9.2614 | schematic |
-| band_overlap (%) | at least 20 | 90.8 | 88.6 | 93.1 | schematic |
-| reg_phase_margin (deg) | at least 50 | 70.1 | 76.4 | 60.9 | schematic, .ac |
-| reg_bandwidth (MHz) | at least 100 | 305.8 | 182.3 | 557.2 | schematic, .ac |
-| supply_sensitivity (%/%) | at most 0.25 | 0.1709 | 0.1922 | 0.2087 | schematic |
-| pll_bw_low (MHz) | at least 12 | 16.56 | 16.10 | 16.03 | model |
-| pll_bw_high (MHz) | at most 35 | 23.08 | 19.92 | 27.81 | model |
-| pll_phase_margin (deg) | at least 50 | 61.1 | 62.7 | 54.2 | model |
-| lock_time (us) | at most 3 | 1.579 | 1.589 | 1.579 | logic against the model |
+| band_low (GHz) | at most 2.4 | 0.7453 met | 0.5629 met | 0.9907 met | schematic |
+| band_high (GHz) | at least 3.2 | 6.5476 met | 4.3570 met | 9.4835 met | schematic |
+| band_overlap (%) | at least 20 | 90.9 met | 88.5 met | 93.2 met | schematic |
+| reg_phase_margin (deg) | at least 50 | 68.5 met | 75.0 met | 59.8 met | schematic, .ac |
+| reg_bandwidth (MHz) | at least 100 | 226.3 met | 145.0 met | 382.1 met | schematic, .ac |
+| supply_sensitivity (%/%) | at most 0.25 | 0.1880 met | 0.2390 met | 0.2036 met | schematic |
+| supply step (%/%) |  | 0.1339 | 0.1671 | 0.1858 | schematic |
+| pll_bw_low (MHz) | at least 12 | 16.60 met | 16.23 met | 15.92 met | model |
+| pll_bw_high (MHz) | at most 35 | 23.74 met | 20.52 met | 28.53 met | model |
+| pll_phase_margin (deg) | at least 50 | 62.4 met | 63.6 met | 57.4 met | model |
+| lock_time (us) | at most 3 | 1.579 met | 1.579 met | 1.579 met | logic against the model |
+| jitter (ps) | at most 5 | 2.86 met | 2.72 met | 3.41 met | estimate |
+| ref_spur (dBc), stretch | at most -35 | -75.4 met | -70.6 met | -73.1 met | schematic deck, model Kvreg |
+| active_area (um2), stretch | reported | 13898 | 13898 | 13898 | count of the netlist |
+| CPU of the bench (s) | 480 planned | 347 | 374 | 453 |  |
 
 ## Faults found at the crossings
+
+**Ring deck stopped on its start tail at ff with the passives at 1.2.** At 619fa1f the bench stopped in its first tuning runs with `band 7 at vreg 0.5848 V, level 0: ring period still moving by 0.022 % across the window`. That ring runs at 111 ps, so the first level of its deck lasts 1.41 ns, while its period crept up by 0.05 % over the first 1.3 ns. A ring run whose window still drifts now runs once more with its first level 20 periods longer, read from after those periods.
+
+**Spur deck unsettled at the same crossing.** At caf638e the bench printed every block figure and then stopped in the spur deck with `the fundamental on vreg moves by 2.559 uV from period to period against 32.430 uV, not settled`. Its read began 3.75 ns after the first edge, a floor set from the ripple's settling at ss. Read twice as late (c2cd3cd), the fundamental fell to 19.161 uV and still moved by 1.266 uV, so the ripple settles far more slowly there and this is not mended (doc/attempts/crossings_rebuilt.md).
+
+The faults below were found at a54f7fe, on the circuits before the rebuild.
 
 **Pump sweep without an operating point at ss and -40 °C.** At a54f7fe the bench stopped at its first deck, the pump sweep, with `doAnalyses: DC:  Timestep too small;  vctrl = 0.05: trouble with node "xbias.enable_b"`. The sweep started at vctrl = 0.05 V, far below the control span (0.284 to 0.542 V here), where both pump copies carry only a few nA, and gmin stepping, source stepping and the transient operating point all failed. A sweep from 0.1 V runs through, and the sweep now starts there. The pump itself works over its span at this crossing.
 
@@ -91,4 +107,4 @@ At ss and -40 °C the bench stops before its first seed, while it reads the corr
 
 ## What was not run
 
-The loop bench was not run at the crossings. The jitter, ref_spur and active_area rows had no figure in the blocks bench when these runs were made. The buffer bench has no figure at ss and -40 °C.
+The loop bench was not run at the crossings. The buffer bench was not run again on the rebuilt circuits, and it has no figure at ss and -40 °C.
