@@ -260,7 +260,7 @@ Each figure here comes from the regulator's .ac in `blocks.regulator` on stand-i
 
 **The jitter edge run found no divider edge at ss with the wire load doubled.** The blocks bench at ss with c_wire = 3e-16 stopped with "no rising edge of clk_div in the edge run" (signoff sim at 41612d8). The divider's first edge came at 0.351 ns, inside the 0.4 ns that the edge run skips at its start, and the run of 0.75 reference periods ended before the next one. Where a path shows no edge after the skipped start, the run now goes on for 1.75 reference periods, and the same bench then runs through with every row (signoff sim at 4f6a867).
 
-**Supply step still read in the start tail on the rebuilt circuits.** On the rebuilt regulator the worst supply point at tt moved to band 0 at 90 % of the span, where every band capacitor is switched in and no plate floats. There the period stays within 0.0015 % from 1 to 70 ns while the level shifter's input moves by 160 mV, so that input does not reach the period and the tail comes from the floating plates alone. In band 7 at 10 % the tail is 0.14 % at 2 ns and 0.0005 % at 55 ns, and a step at 11 ns reads 0.0937 %/% against 0.1426 %/% at 70 ns (decks written from the operating points of a tt blocks run at 9f4a388, doc/step_size.md). The bench now fits a line to the periods of the 10 ns before the step and moves the step from 10 ns to 65 ns when that line would shift the period by more than 3 % of the step's own shift. In band 0 at 90 % the step still reads 4 to 8 % under the .ac figure at DC (tt, ss and ff at fcfb6d8), because on the running ring the regulator passes 0.0605 of a vdd step to vreg where the .ac on its stand-in gives 0.0639 (1 ps run at tt). In band 7 at 10 %, where the two agree (0.0142), the step reads 1.1 % above the .ac figure at ss and -40 °C.
+**Supply step still read in the start tail on the rebuilt circuits.** On the rebuilt regulator the worst supply point at tt moved to band 0 at 90 % of the span, where every band capacitor is switched in and no plate floats. There the period stays within 0.0015 % from 1 to 70 ns while the level shifter's input moves by 160 mV, so that input does not reach the period and the tail comes from the floating plates alone. In band 7 at 10 % the tail is 0.14 % at 2 ns and 0.0005 % at 55 ns, and a step at 11 ns reads 0.0937 %/% against 0.1426 %/% at 70 ns (decks written from the operating points of a tt blocks run at 9f4a388, doc/step_size.md). The bench now fits a line to the periods of the 10 ns before the step and moves the step from 10 ns to 65 ns when that line would shift the period by more than 3 % of the step's own shift. In band 0 the step still reads 4.5 to 8.1 % under the .ac figure at DC (at 90 % of the span at tt and ss and at 10 % at ff, fcfb6d8). At tt and 90 % the regulator passes 0.0605 of a vdd step to vreg on the running ring (1 ps run above) where the .ac on its stand-in gives 0.0639, which accounts for most of that gap. In band 7 at 10 %, where the two agree (0.0142), the step reads 1.1 % above the .ac figure at ss and -40 °C.
 
 ## Crossings on the rebuilt circuits
 
