@@ -260,26 +260,6 @@ def _read_case(wave, index, lag, start, say):
     return vctrl["slope"], vreg
 
 
-def _lock_cases(space, vctrl, offset, source, fins, start, serial, say):
-    """Two lags around the offset, and again around the lag found if it lies too far out."""
-    stop = start + WINDOW_PERIODS * TREF + 0.05e-9
-    centre = offset
-    for attempt in range(2):
-        lags = (centre - LAG_STEP / 2, centre + LAG_STEP / 2)
-        space.run(f"spur{serial + attempt}", spur_deck(vctrl, lags, source, fins, stop, STEP))
-        wave = space.table("spur.txt", [f"v({name}{index})" for index in range(2)
-                                        for name in ("vctrl", "vreg")])
-        slopes, readings = zip(*[_read_case(wave, index, lag, start, say) for index, lag in enumerate(lags)])
-        lag, share, tones = zero_drift(lags, slopes, [reading["tones"] for reading in readings])
-        if -REACH <= share <= 1 + REACH:
-            return lag, share, tones, readings
-        say(f"spur: vctrl holds still with the divider {lag * 1e12:.2f} ps late, too far from the "
-            "lags run, so the cases run again around it")
-        centre = lag
-    raise SpurError(f"vctrl holds still with the divider {lag * 1e12:.2f} ps late, still too far "
-                    f"from {lags[0] * 1e12:.2f} and {lags[1] * 1e12:.2f} ps")
-
-
 def reference_spur(folder, header, netlist, vctrl, offset, kvco_hz_per_v, load, taus, band=None,
                    vdd=None, say=print):
     """Ripple at the reference harmonics on vreg at the lock point, and the spurs it puts on the ring.
@@ -299,23 +279,30 @@ def reference_spur(folder, header, netlist, vctrl, offset, kvco_hz_per_v, load, 
         + ", ".join(f"{name} {tau * 1e9:.3f} ns" for name, tau in taus.items())
         + f"; read {settle * 1e9:.2f} ns after the first edge")
 
-    # A deck whose ripple has not settled runs again with a read four times as late
-    for late_read in (False, True):
-        start = LEAD + settle
-        lag, share, tones, readings = _lock_cases(space, vctrl, offset, source, fins, start,
-                                                  2 if late_read else 0, say)
-
-        # Check that every period gives the same fundamental where vctrl holds still
-        early, late = (reading["period_tones"] for reading in readings)
-        each = early + share * (late - early)
-        try:
-            spread = settled(each, abs(tones[0]))
+    # Run two lags around the offset, and again around the lag found if it lies too far out
+    start = LEAD + settle
+    stop = start + WINDOW_PERIODS * TREF + 0.05e-9
+    centre = offset
+    for attempt in range(2):
+        lags = (centre - LAG_STEP / 2, centre + LAG_STEP / 2)
+        space.run(f"spur{attempt}", spur_deck(vctrl, lags, source, fins, stop, STEP))
+        wave = space.table("spur.txt", [f"v({name}{index})" for index in range(2)
+                                        for name in ("vctrl", "vreg")])
+        slopes, readings = zip(*[_read_case(wave, index, lag, start, say) for index, lag in enumerate(lags)])
+        lag, share, tones = zero_drift(lags, slopes, [reading["tones"] for reading in readings])
+        if -REACH <= share <= 1 + REACH:
             break
-        except SpurError as error:
-            if late_read:
-                raise
-            settle *= 4
-            say(f"spur: {error}, so the cases run again read {settle * 1e9:.2f} ns after the first edge")
+        say(f"spur: vctrl holds still with the divider {lag * 1e12:.2f} ps late, too far from the "
+            "lags run, so the cases run again around it")
+        centre = lag
+    else:
+        raise SpurError(f"vctrl holds still with the divider {lag * 1e12:.2f} ps late, still too far "
+                        f"from {lags[0] * 1e12:.2f} and {lags[1] * 1e12:.2f} ps")
+
+    # Check that every period gives the same fundamental where vctrl holds still
+    early, late = (reading["period_tones"] for reading in readings)
+    each = early + share * (late - early)
+    spread = settled(each, abs(tones[0]))
     say("spur: fundamental of each period " + ", ".join(f"{abs(value) * 1e6:.3f}" for value in each)
         + f" uV, within {spread * 1e6:.3f} uV")
 

@@ -224,38 +224,3 @@ def test_lock_inputs_from_a_blocks_result():
     assert vreg == pytest.approx(vctrl + 3e-3)
     assert current == pytest.approx(2e-3 * (vreg - 0.2) ** 2, rel=1e-9)
     assert set(inputs["taus"]) == {"filter R C2", "regulator pole 1"}
-
-
-def fake_cases(starts, settled_from):
-    """Stand-in for spur._lock_cases whose ripple settles once the read starts late enough."""
-
-    def lock_cases(space, vctrl, offset, source, fins, start, serial, say):
-        starts.append(start)
-        spread = 0.1e-6 if start >= settled_from else 2.5e-6
-        each = 32e-6 + np.array([0.0, spread])
-        reading = {"period_tones": each}
-        return offset, 0.5, np.array([32e-6, 4e-6, 1e-6, 0.5e-6]), (reading, reading)
-
-    return lock_cases
-
-
-@pytest.mark.parametrize("settled_from, runs", [(3e-9, 1), (12e-9, 2)])
-def test_spur_reads_again_later_when_unsettled(monkeypatch, settled_from, runs):
-    starts = []
-    monkeypatch.setattr(blocks, "Workspace", lambda *args, **options: type("Space", (), {"vdd": 0.735})())
-    monkeypatch.setattr(blocks, "standins", lambda *args, **options: [(0.03, 60.0)])
-    monkeypatch.setattr(spur, "_lock_cases", fake_cases(starts, settled_from))
-    found = spur.reference_spur("folder", "header", "netlist", 0.42, 10e-12, 20e9, (0.42, 1e-3, 5e-3),
-                                {"filter": 0.5e-9}, vdd=0.735, say=lambda text: None)
-    assert len(starts) == runs and found["spur_dbc"] < -35
-    print(f"spur: read at {', '.join(f'{start * 1e9:.2f}' for start in starts)} ns")
-
-
-def test_spur_still_unsettled_stops(monkeypatch):
-    monkeypatch.setattr(blocks, "Workspace", lambda *args, **options: type("Space", (), {"vdd": 0.735})())
-    monkeypatch.setattr(blocks, "standins", lambda *args, **options: [(0.03, 60.0)])
-    monkeypatch.setattr(spur, "_lock_cases", fake_cases([], 1.0))
-    with pytest.raises(SpurError, match="not settled"):
-        spur.reference_spur("folder", "header", "netlist", 0.42, 10e-12, 20e9, (0.42, 1e-3, 5e-3),
-                            {"filter": 0.5e-9}, vdd=0.735, say=lambda text: None)
-    print("spur: a ripple unsettled at the later read stops the bench")

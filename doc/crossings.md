@@ -84,7 +84,7 @@ These figures come from `signoff sim signoff/riolock.toml blocks -j 1 --corner C
 
 **Ring deck stopped on its start tail at ff with the passives at 1.2.** At 619fa1f the bench stopped in its first tuning runs with `band 7 at vreg 0.5848 V, level 0: ring period still moving by 0.022 % across the window`. That ring runs at 111 ps, so the first level of its deck lasts 1.41 ns, while its period crept up by 0.05 % over the first 1.3 ns. A ring run whose window still drifts now runs once more with its first level 20 periods longer, read from after those periods.
 
-**Spur deck unsettled at the same crossing.** At caf638e the bench printed every block figure and then stopped in the spur deck with `the fundamental on vreg moves by 2.559 uV from period to period against 32.430 uV, not settled`. Its read began 3.75 ns after the first edge, a floor set from the ripple's settling at ss. Read twice as late (c2cd3cd), the fundamental fell to 19.161 uV and still moved by 1.266 uV, so the ripple settles far more slowly there and this is not mended (doc/attempts/crossings_rebuilt.md).
+**Spur deck unsettled at the same crossing.** At caf638e the bench printed every block figure and then stopped in the spur deck with `the fundamental on vreg moves by 2.559 uV from period to period against 32.430 uV, not settled`. Its read began 3.75 ns after the first edge, a floor set from the ripple's settling at ss. Read two and four times as late (c2cd3cd and d42f431), the periods still differed by 1.266 uV, although each lag case's own ripple had settled, so the spread is steady and this is not mended (doc/attempts/crossings_rebuilt.md).
 
 The faults below were found at a54f7fe, on the circuits before the rebuild.
 
