@@ -21,6 +21,14 @@ BANDS = 8
 # Ring runs read the frequency at vreg +- PAIR, so that one pair gives Sv and the conductance.
 PAIR = 3e-3
 SUPPLY_STEP = 0.01
+
+# The regulated deck starts with a tail on the ring period, about 0.14 % that falls with 10 to
+# 13 ns at tt, while the bottom plates of switched-off band capacitors settle. The supply step
+# comes after 10 ns where the line fitted to the periods of the last window before it moves the
+# period by at most SUPPLY_DRIFT of the shift, and otherwise after five time constants.
+SUPPLY_LEADS = (10e-9, 65e-9)
+SUPPLY_WINDOW = 10e-9
+SUPPLY_DRIFT = 0.03
 REG_STEP = 10e-3
 REG_WATCH = 100e-9
 # bottom of the pump sweep; from 0.05 V the ss corner at -40 C finds no operating point
@@ -37,7 +45,7 @@ FALL_WATCH = 5e-9
 # small" at 4 ps and above, so no step exceeds 3 ps, and a run that stops all the same runs
 # again at half the step. The node that ngspice names in the message is only the first node of
 # the matrix (xring.sw0 or xbias.enable_b), not the cause.
-STEP_FRACTION = {"ring": 1 / 200, "regulated": 1 / 200, "divider": 1 / 200}
+STEP_FRACTION = {"ring": 1 / 200, "regulated": 1 / 200, "divider": 1 / 200, "supply": 1 / 80}
 STEP_FLOOR = 1e-12
 STEP_LIMIT = 3e-12
 # last try for a deck that the kit stops at 1 ps (a ring deck at ff with doubled wire loads)
@@ -50,6 +58,10 @@ LEDGER = []
 
 class BlockError(RuntimeError):
     """A block run that failed or could not be measured."""
+
+
+class RingDrift(BlockError):
+    """A ring window whose period still moves."""
 
 
 # Work folder and runs
@@ -274,6 +286,8 @@ class RingRun:
     period: float = None
     frequency: list = field(default_factory=list)
     current: list = field(default_factory=list)
+    # extra time on the first level, for a run whose start tail outlasts it
+    lead: float = 0.0
 
     @property
     def levels(self):
@@ -290,7 +304,7 @@ def _ring_window(time, signal, threshold, start, stop, skip):
     half = periods.size // 2
     drift = periods[half:].mean() / periods[:half].mean() - 1
     if abs(drift) > 2e-4:
-        raise BlockError(f"ring period still moving by {drift * 100:.3f} % across the window")
+        raise RingDrift(f"ring period still moving by {drift * 100:.3f} % across the window")
     return rising
 
 
@@ -321,9 +335,15 @@ wrdata {name}.txt v(ring_out)""")
                      f"{stop * 1e9:.0f} ns, too slow to measure")
 
 
+# The ring deck's own start tail can outlast its first level on a fast ring (band 7 at the top
+# of the span, ff with the passives at 1.2 and -40 C). Such a run goes again with its first level
+# this many periods longer, and its first window begins after them.
+RING_LEAD_PERIODS = 20
+
+
 def ring_times(run):
     """Level changes and stop time of a ring run."""
-    first = 0.3e-9 + 10 * run.period
+    first = 0.3e-9 + 10 * run.period + run.lead
     later = 6 * run.period
     changes = [first + index * later for index in range(len(run.levels) - 1)]
     return changes, first + later * (len(run.levels) - 1)
@@ -334,7 +354,8 @@ def ring_runs(folder, header, netlist, runs, name="ring", vdd=None, retry_short=
 
     Each run starts at vreg - PAIR, steps to vreg + PAIR, and may then raise vdd by SUPPLY_STEP.
     A run whose period estimate was too long or too short for its windows and step runs once more
-    with the period it measured.
+    with the period it measured, and a run whose period still moves in a window runs once more
+    with its first level RING_LEAD_PERIODS longer.
     """
     space = Workspace(folder, header, netlist, vdd)
     for index, run in enumerate(runs):
@@ -362,12 +383,18 @@ wrdata {name}_{index}.txt v(ring_out) i(vvreg)""")
 
         space.run_stepped(f"{name}_{index}", deck, ring_step("ring", run.period))
 
-    retry = []
+    retry, longer = [], []
     for index, run in enumerate(runs):
         wave = space.table(f"{name}_{index}.txt", ["v(ring_out)", "i(vvreg)"])
         estimate = run.period
         try:
             _ring_levels(run, wave)
+        except RingDrift:
+            if run.lead:
+                raise
+            run.lead = RING_LEAD_PERIODS * run.period
+            longer.append(run)
+            continue
         except BlockError:
             if not retry_short:
                 raise
@@ -383,19 +410,22 @@ wrdata {name}_{index}.txt v(ring_out) i(vvreg)""")
             retry.append(run)
     if retry:
         ring_runs(folder, header, netlist, retry, name + "_again", vdd, retry_short=False)
+    if longer:
+        ring_runs(folder, header, netlist, longer, name + "_longer", vdd, retry_short=False)
     return runs
 
 
 def _ring_levels(run, wave):
     changes, stop = ring_times(run)
-    bounds = [0.0] + changes + [stop]
+    bounds = [run.lead] + changes + [stop]
     run.frequency, run.current = [], []
     for level, vreg in enumerate(run.levels):
         try:
             rising = _ring_window(wave["time"], wave["v(ring_out)"], vreg / 2,
                                   bounds[level], bounds[level + 1], 5 if level == 0 else 1)
         except (BlockError, measure.WaveformError) as error:
-            raise BlockError(f"band {run.band} at vreg {vreg:.4f} V, level {level}: {error}") from None
+            kind = RingDrift if isinstance(error, RingDrift) else BlockError
+            raise kind(f"band {run.band} at vreg {vreg:.4f} V, level {level}: {error}") from None
         run.frequency.append((rising.size - 1) / (rising[-1] - rising[0]))
         run.current.append(-measure.average(wave["time"], wave["i(vvreg)"], rising[0], rising[-1]))
     run.period = 1 / run.frequency[0]
@@ -583,7 +613,7 @@ vinject inject 0 dc 0 ac 0
 # Regulator and ring together
 
 def regulated_ring(folder, header, netlist, name, band, vctrl, nodes, stop, period,
-                   vctrl_step=None, supply_step=None, vdd=None, supply_sine=None):
+                   vctrl_step=None, supply_step=None, vdd=None, supply_sine=None, kind="regulated"):
     """Regulator, ring and level shifter from a settled operating point, with one step.
 
     supply_sine is (frequency, amplitude as a fraction of vdd, start time) and takes the place
@@ -626,8 +656,31 @@ xreg vctrl vreg enable ibias_reg vdd 0 regulator
 tran {step:.4e} {stop:.4e} 0 {step:.4e}
 wrdata {name}.txt v(ring_out) v(vreg) v(vdd)""")
 
-    space.run_stepped(name, deck, ring_step("regulated", period))
+    space.run_stepped(name, deck, ring_step(kind, period))
     return space.table(f"{name}.txt", ["v(ring_out)", "v(vreg)", "v(vdd)"])
+
+
+def supply_step(folder, header, netlist, band, case, period, threshold, settle, vdd=None, say=print):
+    """Period shift after a supply step on the regulated deck, read once its start tail has settled.
+
+    Each lead of SUPPLY_LEADS is tried in turn until the line fitted to the periods before the
+    step drifts by at most SUPPLY_DRIFT of the shift over the reading.
+    """
+    for lead in SUPPLY_LEADS:
+        # The ring's first cycles from its start run long, so the window begins after them
+        ahead = max(1e-9, 3 * period) + lead
+        wave = regulated_ring(folder, header, netlist, "supply_step", band, case.vctrl, case.nodes,
+                              ahead + settle + 6 * period, period, supply_step=(ahead, SUPPLY_STEP),
+                              vdd=vdd, kind="supply")
+        rising = measure.edges(wave["time"], wave["v(ring_out)"], threshold)
+        shift, drift = measure.step_shift(rising, ahead, SUPPLY_WINDOW, settle)
+        say(f"supply step: period shift {shift * 100:.4f} % for a 1 % step at {ahead * 1e9:.0f} ns, read "
+            f"{settle * 1e9:.0f} ns after it; the start tail drifts {drift * 100:+.5f} % over that time")
+        if abs(drift) <= SUPPLY_DRIFT * abs(shift):
+            return shift
+    raise BlockError(f"supply step: the start tail still drifts {drift * 100:+.5f} % at "
+                     f"{ahead * 1e9:.0f} ns, more than {SUPPLY_DRIFT * 100:.0f} % of the "
+                     f"{shift * 100:.4f} % shift")
 
 
 def cycle_average(time, signal, edges_at):
@@ -1051,22 +1104,19 @@ def finish_blocks(result, folder, header, netlist, say=print, model_only=False):
             f"{late * 1e3:.2f} mV 10 ns after the step; band 0 at 10 % runs at {measured / 1e9:.4f} GHz "
             f"after {watch * 1e9:.0f} ns against {settled_frequency(0, points[0]) / 1e9:.4f} GHz from tuning")
 
-        # Supply step at the worst point
+        # Supply step at the worst point, once the deck's start tail has settled
         band, index = worst[1], worst[2]
         case = regulators[(band, index)]
         row = tuning.row(band, points[index])
         settle = max(5 * slowest, 10e-9)
         period = 1 / settled_frequency(band, points[index])
-        ahead = 1e-9 + 6 * period
-        wave = regulated_ring(*args, "supply_step", band, case.vctrl, case.nodes, ahead + settle + 6 * period,
-                              period, supply_step=(ahead, SUPPLY_STEP), vdd=vdd)
-        rising = measure.edges(wave["time"], wave["v(ring_out)"], points[index] / 2)
-        rising = rising[rising > 1e-9]
-        shift = measure.period_shift(rising, [ahead], settle)
+        shift = supply_step(*args, band, case, period, points[index] / 2, settle, vdd=vdd, say=say)
         figures["supply_step_pct"] = abs(shift) * 100 / (SUPPLY_STEP * 100)
         freqs, rejection = case.supply
         figures["supply_step_model_pct"] = abs(row["sv"] * rejection[0].real + row["svdd"]) * vdd
-        say(f"supply step: period shift {shift * 100:.4f} % for a 1 % step, read {settle * 1e9:.0f} ns after it")
+        say(f"supply step: {figures['supply_step_pct']:.4f} %/% against "
+            f"{figures['supply_step_model_pct']:.4f} %/% from the .ac rejection at DC "
+            f"({(figures['supply_step_pct'] / figures['supply_step_model_pct'] - 1) * 100:+.1f} %)")
 
     # The loop bench fits the model alone and leaves these runs to the blocks bench
     if not model_only:

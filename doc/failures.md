@@ -94,7 +94,7 @@ Each entry says what failed, why, and how it was fixed. Figures name the bench a
 
 **Blocks bench over its CPU budget at ss and ff.** The PFD run now starts its edges 0.1 ns in instead of 1 ns, since the deck starts from its operating point, and the cold start runs through at ff (below). That took ff from 645 to 598 s in runs beside other work. A 4 ps PFD step moved the reset delay by 1.5 ps and was dropped. Retrying at two thirds of the step instead of half cost more at ff, because more decks stopped again. KLU was slower (7.5 s against 5.6 s on a short deck). Under signoff sim at abfa985 the bench takes 419, 484 and 591 s at tt, ss and ff against 480 s. At ff the 100 ns regulator step alone takes 144 s, since ngspice stops it at 3 ps and it runs again at 1.5 ps.
 
-**Supply step read in the deck's start tail.** The sine sweep (doc/ripple.md) found the regulated deck's period creeping by about 0.1 % with a 13 ns time constant after it starts, largest in band 7. The level shifter's AC-coupled input biases itself through 2 Mohm, and the switched-off band capacitors' bottom plates float. The blocks bench's 1 % supply step compares periods 1 ns and 10 ns into that tail, so supply_step_pct reads 0.060 %/% at tt where the sine measures 0.149 %/%. supply_sensitivity comes from the .ac rejection and is not affected. The step has not been moved yet (pending supply_step_window).
+**Supply step read in the deck's start tail.** The sine sweep (doc/ripple.md) found the regulated deck's period creeping by about 0.1 % with a 13 ns time constant after it starts, largest in band 7. The level shifter's AC-coupled input biases itself through 2 Mohm, and the switched-off band capacitors' bottom plates float. The blocks bench's 1 % supply step compares periods 1 ns and 10 ns into that tail, so supply_step_pct reads 0.060 %/% at tt where the sine measures 0.149 %/%. supply_sensitivity comes from the .ac rejection and is not affected. The step now waits for the tail (below).
 
 **Cold start stopped at ff.** At the default chgtol, the cold-start deck stopped at the enable edge at 20 ps and at 10 ps and finished only at 5 ps. With chgtol at a tenth of its default it finishes at 20 ps at every corner. The ring and regulated decks that stop at 3 ps at ff still run again at half the step, and the cause of those stops is not found: none of reltol, abstol, chgtol, vntol, trtol, gmin, rshunt, itl4, pivtol or pivrel removed them, and the node named in the message is only the first node of the matrix.
 
@@ -279,3 +279,13 @@ Each figure here comes from the regulator's .ac in `blocks.regulator` on stand-i
 **Pump transient deck slow and its release step misread.** benches/charge_pump_tran.sp held the hold case and the drift case in one netlist, so each of its two transients carried both, and it had been seen to stop at 14 ns of its 300 ns hold run after 5.5 CPU-minutes at tt. At b518880 it ran through at tt in 188 CPU-s. The cases are now two decks on the loop filter cell, 63 CPU-s together at tt. A first cut of the hold case to 180 ns, with the hold released at 150 ns, read a release step of -12.5 mV, because the filter's C1 was still 12 mV short of vctrl when the hold buffer let go. The release is now read on its own copy of the pump with the filter preset to vmid, and gives 1.12 mV (doc/pump_transient.md).
 
 **Pump matching over the span not reached.** The mismatch at the span's top stays near the 10 % that ends the span, because the up source leaves its law first and the down source keeps its own. A mirror-loaded replica amplifier let the up source hold its law 10 mV higher, which moved the span with it and raised supply_sensitivity to 0.224 %/% at tt. Slaving the down side to the up side met 2.2 % at every corner on the DC sweep, but its replica loop ran in a limit cycle with the pulses (-18 ps of static offset), and with a 1 pF dominant pole it drifted from one reference period to the next, so the blocks bench stopped in its spur read. The pump is unchanged (doc/attempts/pump_span_matching.md).
+
+**Supply step still read in the start tail on the rebuilt circuits.** On the rebuilt regulator the worst supply point at tt moved to band 0 at 90 % of the span, where every band capacitor is switched in and no plate floats. There the period stays within 0.0015 % from 1 to 70 ns while the level shifter's input moves by 160 mV, so that input does not reach the period and the tail comes from the floating plates alone. In band 7 at 10 % the tail is 0.14 % at 2 ns and 0.0005 % at 55 ns, and a step at 11 ns reads 0.0937 %/% against 0.1426 %/% at 70 ns (decks written from the operating points of a tt blocks run at 9f4a388, doc/step_size.md). The bench now fits a line to the periods of the 10 ns before the step and moves the step from 10 ns to 65 ns when that line would shift the period by more than 3 % of the step's own shift. In band 0 the step still reads 4.5 to 8.1 % under the .ac figure at DC (at 90 % of the span at tt and ss and at 10 % at ff, fcfb6d8). At tt and 90 % the regulator passes 0.0605 of a vdd step to vreg on the running ring (1 ps run above) where the .ac on its stand-in gives 0.0639, which accounts for most of that gap. In band 7 at 10 %, where the two agree (0.0142), the step reads 1.1 % above the .ac figure at ss and -40 °C.
+
+## Crossings on the rebuilt circuits
+
+**Ring deck stopped on its start tail at ff with the passives at 1.2.** The blocks bench at ff, r_scale = c_scale = 1.2 (signoff sim at 619fa1f) stopped in its first tuning runs with "band 7 at vreg 0.5848 V, level 0: ring period still moving by 0.022 % across the window". That ring runs at 111 ps, so its first level lasts 1.41 ns, and its period still crept up by 0.05 % over the first 1.3 ns against the 0.02 % that the window allows. A ring run whose window still drifts now runs once more with its first level 20 periods longer, read from after those periods, and the same crossing then runs through (signoff sim at caf638e). No run at tt, ss or ff drifts, so their decks are unchanged.
+
+**supply_sensitivity missed at two crossings.** At ff, 105 °C, 0.665 V the row reads 0.2563 %/% and at ss with the passives at 0.8 it reads 0.2882 %/%, against 0.25 (signoff sim at 619fa1f). Both are worst at DC in band 0 at 90 % of the span, where the regulator's .ac passes 0.099 and 0.096 of a vdd change to vreg against 0.058 at ff and 0.077 at ss on the locked corners. The row adds the ring's direct path to vdd by magnitude, and with the signs kept the same .ac figures give 0.2288 and 0.2571 %/%. The supply step on transistors at the same points reads 0.2108 and 0.2392 %/%, under the limit. The regulator has not been changed for it.
+
+**Spur deck unsettled at ff with the passives at 1.2.** With the ring tail mended, the same crossing stopped in the spur deck with "the fundamental on vreg moves by 2.559 uV from period to period against 32.430 uV, not settled" (signoff sim at caf638e), after every block figure had printed. The read starts 3.75 ns after the first edge, the floor set from the slowest ripple at ss, and the -40 °C devices with 20 % larger capacitors settle more slowly. A spur deck whose periods disagreed was made to run once more with its read two and then four times as late (signoff sim at c2cd3cd and d42f431). At 7.5 and 15 ns the periods still differed by 1.266 uV, against 0.43 uV allowed, while each lag case's own fundamental stayed within 0.3 uV of its value at 3.75 ns. The spread is steady rather than unsettled, so the re-read was taken out again, and the crossing's spur has no figure (doc/attempts/crossings_rebuilt.md).
