@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from riolock import blocks, measure, mismatch, sim
+from riolock.merge import merge_units
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -25,6 +26,22 @@ def window(cases):
     return sides
 
 
+def detector_netlist(seed=None):
+    """Leaf cells with their units merged, the PFD's kept apart under the seed's shifts if one is given.
+
+    The pump's 1538 unit transistors made a deck of nine cases stop at ff with a too small time
+    step after four CPU-minutes, and no PFD row depends on them.
+    """
+    files = sorted((ROOT / "build" / "spice").glob("*.spice"))
+    others = merge_units("\n".join(p.read_text() for p in files if p.stem != "pfd")).text
+    detector = (ROOT / "build" / "spice" / "pfd.spice").read_text()
+    if seed is None:
+        detector = merge_units(detector).text
+    else:
+        detector = mismatch.with_mismatch(detector, seed, 0.015, cells=["pfd"], by_name=True)
+    return others + "\n" + detector
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
@@ -35,9 +52,7 @@ def main(argv=None):
     parser.add_argument("--flags-dn", default=None, help="lags of the flag cases with div leading, ps (default as --flags)")
     args = parser.parse_args(argv)
 
-    netlist = "\n".join(p.read_text() for p in sorted((ROOT / "build" / "spice").glob("*.spice")))
-    if args.seed is not None:
-        netlist = mismatch.with_mismatch(netlist, args.seed, 0.015, cells=["pfd"], by_name=True)
+    netlist = detector_netlist(args.seed)
     header = sim.header(args.corner, {"c_wire": args.c_wire} if args.c_wire else None)
     folder = ROOT / "build" / "pfd_window" / f"{args.corner}_{args.c_wire or 'stated'}_{args.seed or 'nominal'}"
     flags = [float(lag) * 1e-12 for lag in args.flags.split(",")]
