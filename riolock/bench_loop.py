@@ -657,19 +657,6 @@ def model_params(setup, band):
     return params, result["figures"]
 
 
-def pfd_offset(figures):
-    """Static phase error at which the PFD run's pump puts no net charge in a cycle.
-
-    The charge at zero lag comes from the pulse widths and the switches as well as from the
-    currents, so the model's own static offset leaves part of it out.
-    """
-    charge = figures["pfd_charge_fc"] * 1e-15
-    gain = figures["pfd_gain_up_ua"] if charge < 0 else figures["pfd_gain_dn_ua"]
-    if not gain > 0:
-        raise BenchError(f"the PFD run gives a gain of {gain} uA")
-    return -charge / (gain * 1e-6)
-
-
 def model_step(params, band, kind, size, cycles, tran_times=None, tran_errors=None, tail=None):
     """Model step response from lock, less its static offset, and its agreement in % with the
     transistor one where that is given. tail is added to the model's response first."""
@@ -757,7 +744,7 @@ def lock(setup, plot_paths):
     monitor_power, monitor_current = monitor_point(setup, vctrl)
 
     # Reference edges of each deck: settled lock, then its own step
-    offset = pfd_offset(block_figures)
+    offset = blocks.pfd_offset(block_figures)
     say(f"static phase error {offset * 1e12:.2f} ps from the PFD run, "
         f"{float(model.static_offset(params, vctrl)) * 1e12:.2f} ps in the model")
     first = align(setup, band, state, next_edge - offset - REF_DELAY, offset)

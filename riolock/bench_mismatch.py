@@ -265,7 +265,7 @@ def static_error(zero_charge, lag, charge):
     if not gain > 0:
         raise MismatchError(f"charge {zero_charge * 1e15:+.3f} fC at zero lag and {charge * 1e15:+.3f} fC at "
                             f"{lag * 1e12:+.2f} ps give a pump gain of {gain * 1e6:.2f} uA")
-    return -zero_charge / gain, gain
+    return blocks.static_error(zero_charge, gain), gain
 
 
 def flag_lag(error, side):

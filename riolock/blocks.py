@@ -723,6 +723,25 @@ wrdata pfd.txt {' '.join(probes)}""")
     return results
 
 
+def static_error(zero_charge, gain):
+    """Lag at which the PFD and pump put no net charge in a cycle, from the charge of a cycle at
+    zero lag and the gain of the side whose pulse moves there."""
+    if not gain > 0:
+        raise BlockError(f"the PFD run gives a gain of {gain * 1e6:.2f} uA")
+    return -zero_charge / gain
+
+
+def pfd_offset(figures):
+    """Static phase error of the bench's PFD run, from its zero-lag charge and its gains.
+
+    The charge at zero lag comes from the pulse widths and the switches as well as from the
+    currents, so the model's own static offset leaves part of it out.
+    """
+    charge = figures["pfd_charge_fc"] * 1e-15
+    side = moving_side(charge)
+    return static_error(charge, figures[f"pfd_gain_{side}_ua"] * 1e-6)
+
+
 # Divider
 
 def divider(folder, header, netlist, runs, vdd=None):

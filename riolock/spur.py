@@ -6,7 +6,6 @@ import numpy as np
 from scipy.interpolate import CubicHermiteSpline
 
 from riolock import blocks, model
-from riolock.bench_loop import pfd_offset
 
 FREF = blocks.FREF
 TREF = 1 / FREF
@@ -38,6 +37,8 @@ PERIOD_FLOOR = 0.05e-6
 # Maximum step of the deck. At tt the fundamental on vreg at 10 ps lies within 0.5 % of a
 # 1 ps run for a quarter of its CPU, and 25 ps saves little more. At the default abstol and
 # chgtol ngspice stops the deck with "timestep too small" near the first edges from 10 ps up.
+# With the PFD's 8-fin output pull-downs it can still stop at 10 ps, so the deck then runs again
+# at half the step.
 STEP = 10e-12
 OPTIONS = ".option method=trap rshunt=1e9 abstol=1e-13 chgtol=1e-16"
 EDGE = 20e-12
@@ -198,7 +199,7 @@ def lock_inputs(result, params, n=8):
     vctrl = model.lock_vctrl(params, band, n)
     vreg = result["vreg_at"](band, vctrl)
     tuning = result["tuning"]
-    return {"band": band, "vctrl": vctrl, "offset": pfd_offset(result["figures"]),
+    return {"band": band, "vctrl": vctrl, "offset": blocks.pfd_offset(result["figures"]),
             "kvco_hz_per_v": n * params.fref * tuning.sv(band, vreg),
             "load": ring_load(tuning, band, vreg), "taus": deck_taus(params)}
 
@@ -285,7 +286,7 @@ def reference_spur(folder, header, netlist, vctrl, offset, kvco_hz_per_v, load, 
     centre = offset
     for attempt in range(2):
         lags = (centre - LAG_STEP / 2, centre + LAG_STEP / 2)
-        space.run(f"spur{attempt}", spur_deck(vctrl, lags, source, fins, stop, STEP))
+        space.run_stepped(f"spur{attempt}", lambda step: spur_deck(vctrl, lags, source, fins, stop, step), STEP)
         wave = space.table("spur.txt", [f"v({name}{index})" for index in range(2)
                                         for name in ("vctrl", "vreg")])
         slopes, readings = zip(*[_read_case(wave, index, lag, start, say) for index, lag in enumerate(lags)])

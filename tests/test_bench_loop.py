@@ -17,7 +17,6 @@ from riolock.bench_loop import (
     monitor_top,
     closed_loop_top,
     open_loop_top,
-    pfd_offset,
     read_raw,
     reference_edges,
     reference_source,
@@ -301,19 +300,6 @@ def test_planned_cycles_refuse_a_model_that_never_settles(monkeypatch):
     with pytest.raises(BenchError, match="does not settle"):
         bench_loop.planned_cycles(None, 6, "freq", 0.005, 18e-9)
     print("planning: a model that never settles stops the bench")
-
-
-
-def test_pfd_offset_balances_the_charge_at_zero_lag():
-    figures = {"pfd_charge_fc": -0.526, "pfd_gain_up_ua": 52.6, "pfd_gain_dn_ua": 40.0}
-    assert pfd_offset(figures) == pytest.approx(10e-12, rel=1e-9)
-    figures["pfd_charge_fc"] = 0.4
-    assert pfd_offset(figures) == pytest.approx(-10e-12, rel=1e-9)
-    figures["pfd_gain_dn_ua"] = 0.0
-    with pytest.raises(BenchError, match="gain"):
-        pfd_offset(figures)
-    print("static offset: net dn charge needs a lagging divider, net up charge a leading one")
-
 
 # Whole bench on synthetic decks
 

@@ -71,3 +71,23 @@ def test_fit_params_takes_the_moving_side_at_the_pfd_point(charge_fc, side, scal
     assert params.pump_gain_side == side
     assert params.pump_gain_scale == pytest.approx(scale, rel=1e-6)
     print(f"zero-lag charge {charge_fc:+.2f} fC: {side} side, scale {params.pump_gain_scale:.4f}")
+
+
+# Static phase error
+
+def test_pfd_offset_balances_the_charge_at_zero_lag():
+    figures = {"pfd_charge_fc": -0.526, "pfd_gain_up_ua": 52.6, "pfd_gain_dn_ua": 40.0}
+    assert blocks.pfd_offset(figures) == pytest.approx(10e-12, rel=1e-9)
+    figures["pfd_charge_fc"] = 0.4
+    assert blocks.pfd_offset(figures) == pytest.approx(-10e-12, rel=1e-9)
+    figures["pfd_gain_dn_ua"] = 0.0
+    with pytest.raises(blocks.BlockError, match="gain"):
+        blocks.pfd_offset(figures)
+    print("static offset: net dn charge needs a lagging divider, net up charge a leading one")
+
+
+def test_static_error_refuses_a_gain_of_zero():
+    assert blocks.static_error(-0.5e-15, 50e-6) == pytest.approx(10e-12)
+    with pytest.raises(blocks.BlockError, match="gain"):
+        blocks.static_error(-0.5e-15, 0.0)
+    print("static error: 10 ps at 50 uA, refused at no gain")
