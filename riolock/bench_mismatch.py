@@ -40,7 +40,9 @@ FLAG_RUNS = 3
 # started from the nominal die's nodes there. DC sweeps of the unmerged pump need gmin stepping
 # at nearly every point, from 0.1 V upwards or from the span's top down.
 
-# PFD and pump runs of the dies (doc/mismatch_bench.md)
+# PFD and pump runs of the dies (doc/mismatch_bench.md). A die's deck stops at PFD_STOP of the
+# reference period, and the rest of its cycle is its own idle current over the remaining time
+# plus the nominal die's remainder beyond that, read from a deck that runs the whole period.
 PFD_STEP = 3e-12
 PFD_LEAD = 0.05e-9
 PFD_STOP = 0.2
@@ -159,6 +161,7 @@ class Nominal:
     standins: list = field(default_factory=list)
     nodesets: dict = field(default_factory=dict)
     gain_ratio: dict = field(default_factory=dict)
+    tail: float = 0.0
 
 
 def measure_nominal(work, header, netlist, vdd):
@@ -213,6 +216,7 @@ def measure_nominal(work, header, netlist, vdd):
                                 step=PFD_STEP, stop_after=PFD_STOP, lead=PFD_LEAD)
         nodesets["pfd"] = {name: value for name, value in nodesets["pump"][1].items()
                            if name.startswith("xbias.") or name in BIAS_NODES}
+    tail = nominal_tail(work / "nominal", header, merged.text, sweep["vmid"], vdd, nodesets["pfd"])
     up, down = blocks.pump_at(sweep, sweep["vmid"])
     gains = {"up": (cases[1]["charge"] - cases[0]["charge"]) / NOMINAL_LAG,
              "dn": (cases[0]["charge"] - cases[2]["charge"]) / NOMINAL_LAG}
@@ -220,7 +224,21 @@ def measure_nominal(work, header, netlist, vdd):
     say(f"nominal: pfd gain at lock up {gains['up'] * 1e6:.1f} uA ({ratio['up']:.3f} of DC), "
         f"dn {gains['dn'] * 1e6:.1f} uA ({ratio['dn']:.3f} of DC), zero-lag charge {cases[0]['charge'] * 1e15:+.3f} fC")
     return Nominal((low, high), sweep["vmid"], sweep["vlow"], sweep["vhigh"], points, filter_values, tuning, fits,
-                   nodesets, ratio)
+                   nodesets, ratio, tail)
+
+
+def nominal_tail(folder, header, netlist, vctrl, vdd, nodeset):
+    """Charge of the nominal die's cycle at zero lag after the stop, beyond its idle current.
+
+    The same case runs once to the dies' stop and once to the next reference edge.
+    """
+    short, whole = (pfd_case(folder / name, header, netlist, vctrl, 0.0, vdd, nodeset, stop_after=stop)
+                    for name, stop in (("pfd_stop", PFD_STOP), ("pfd_cycle", 1.0)))
+    tail = whole["stop_charge"] - cycle_charge(short["stop_charge"], short["idle"], 0.0)
+    say(f"nominal: zero-lag charge {short['stop_charge'] * 1e15:+.4f} fC to the stop and "
+        f"{whole['stop_charge'] * 1e15:+.4f} fC over the whole cycle; idle current {short['idle'] * 1e9:+.2f} nA, "
+        f"so the rest of the cycle beyond it holds {tail * 1e15:+.4f} fC")
+    return tail
 
 
 # Pump sweeps
@@ -234,11 +252,24 @@ def pump_mismatch(sweep):
 
 # Phase detector and pump at lock
 
-def pfd_case(folder, header, netlist, vctrl, lag, vdd, nodeset=None):
-    """One PFD and pump case at one lag, the pump attached; the bench's only call of pfd_pump."""
+def pfd_case(folder, header, netlist, vctrl, lag, vdd, nodeset=None, tail=0.0, stop_after=PFD_STOP):
+    """One PFD and pump case at one lag, the pump attached, with the charge of its whole cycle.
+
+    charge is the charge read to the stop, plus the idle current over the rest of the period and
+    the nominal die's tail beyond it; stop_charge is the charge read to the stop alone.
+    """
     cases = blocks.pfd_pump(folder, header, netlist, vctrl, lags=(lag,), flags=(), vdd=vdd, step=PFD_STEP,
-                            stop_after=PFD_STOP, lead=PFD_LEAD, nodeset=nodeset)
-    return checked_case(cases, lag)
+                            stop_after=stop_after, lead=PFD_LEAD, nodeset=nodeset)
+    case = checked_case(cases, lag)
+    case["stop_charge"] = case["charge"]
+    case["charge"] = cycle_charge(case["stop_charge"], case["idle"], tail, stop_after)
+    return case
+
+
+def cycle_charge(stop_charge, idle, tail, stop_after=PFD_STOP):
+    """Charge of a whole reference cycle from the charge read to the stop, the idle current over
+    the rest of the period and the tail beyond it."""
+    return stop_charge + idle * (1 - stop_after) / blocks.FREF + tail
 
 
 def checked_case(cases, lag):
@@ -246,13 +277,13 @@ def checked_case(cases, lag):
     if not isinstance(cases, list) or len(cases) != 1:
         raise MismatchError(f"pfd lag {lag * 1e12:+.1f} ps: expected one case, got {cases!r}")
     case = cases[0]
-    for key in ("lag", "up", "dn", "charge", "wide"):
+    for key in ("lag", "up", "dn", "charge", "wide", "idle"):
         value = case.get(key) if isinstance(case, dict) else None
         if not isinstance(value, (int, float, np.floating)) or not math.isfinite(value):
             raise MismatchError(f"pfd lag {lag * 1e12:+.1f} ps: {key} is {value!r}")
     if abs(case["lag"] - lag) > 1e-15:
         raise MismatchError(f"pfd run returned lag {case['lag'] * 1e12:+.2f} ps for {lag * 1e12:+.2f} ps")
-    return {key: float(case[key]) for key in ("lag", "up", "dn", "charge", "wide")}
+    return {key: float(case[key]) for key in ("lag", "up", "dn", "charge", "wide", "idle")}
 
 
 def static_error(zero_charge, lag, charge):
@@ -343,13 +374,16 @@ def measure_die(work, header, netlist, nominal, corner, vdd, seed):
 
     def run(lag):
         runs.append(lag)
-        return pfd_case(folder / f"pfd{len(runs) - 1}", header, text, lock, lag, vdd, nominal.nodesets["pfd"])
+        return pfd_case(folder / f"pfd{len(runs) - 1}", header, text, lock, lag, vdd, nominal.nodesets["pfd"],
+                        nominal.tail)
 
     def predicted_gain(side):
         return nominal.gain_ratio[side] * currents[1][0 if side == "up" else 1]
 
     pfd = pfd_die(run, predicted_gain)
     figures["static_phase_ps"] = pfd["error"] * 1e12
+    zero = pfd["cases"][0]
+    stop_error = blocks.static_error(zero["stop_charge"], pfd["gain"])
     figures["wide_at_lock"] = int(pfd["wide"])
     scale = pfd["gain"] / currents[1][0 if pfd["side"] == "up" else 1]
 
@@ -384,6 +418,9 @@ def measure_die(work, header, netlist, nominal, corner, vdd, seed):
         f"{pfd['cases'][0]['charge'] * 1e15:+.3f} fC; {pfd['side']} side moves, gain {pfd['gain'] * 1e6:.1f} uA "
         f"({scale:.3f} of DC, predicted {pfd['predicted'] * 1e6:.1f} uA from the nominal die); static error {pfd['error'] * 1e12:+.2f} ps; wide {'set' if pfd['wide'] else 'clear'} "
         f"at {pfd['flag_lag'] * 1e12:+.2f} ps ({len(pfd['cases'])} PFD runs)")
+    say(f"seed {seed}: cycle at zero lag {zero['charge'] * 1e15:+.4f} fC, of which {(zero['charge'] - zero['stop_charge']) * 1e15:+.4f} fC "
+        f"after the stop (idle {zero['idle'] * 1e9:+.2f} nA); read at the stop the static error would be "
+        f"{stop_error * 1e12:+.2f} ps")
     say(f"seed {seed}: regulator " + ", ".join(
         f"{name} margin {pm:.1f} deg, bandwidth {width / 1e6:.0f} MHz, vreg - vctrl {offset * 1e3:+.1f} mV"
         for name, pm, width, offset in zip(POINT_NAMES, margins, widths, offsets)))

@@ -653,10 +653,12 @@ def pfd_pump(folder, header, netlist, vctrl, lags=(0.0, 10e-12, -10e-12), flags=
     reference edge, as a share of its period, step the largest time step, lead the idle time
     before that edge, and nodeset maps node names to starting guesses of the operating point.
     print_op puts every node's operating point, without the detector's initial state, in pfd.log.
+    Each case also gives the pump's idle output current, read before any source edge starts.
     """
     space = Workspace(folder, header, netlist, vdd)
     tref = 1 / FREF
     cases = list(lags) + list(flags)
+    idle = (lead / 4, lead / 2)
     instances, ics, probes = [], [], []
     for index, lag in enumerate(cases):
         instances.append(f"xcase{index} vdd enable vref_cp vmid vctrl up{index} dn{index} wide{index} "
@@ -719,7 +721,8 @@ wrdata pfd.txt {' '.join(probes)}""")
             widths[side] = later[0] - rises[0]
         charge = measure.average(time, current, 0, time[-1]) * time[-1]
         wide = measure.average(time, wave[f"v(wide{index})"], time[-1] - 0.1 * tref, time[-1]) / space.vdd
-        results.append({"lag": lag, "up": widths["up"], "dn": widths["dn"], "charge": charge, "wide": wide})
+        results.append({"lag": lag, "up": widths["up"], "dn": widths["dn"], "charge": charge, "wide": wide,
+                        "idle": measure.average(time, current, *idle)})
     return results
 
 

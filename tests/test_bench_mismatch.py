@@ -34,8 +34,8 @@ FIGURES = ("static_phase_ps", "wide_at_lock", "reg_pm_deg", "reg_bw_mhz", "pll_b
            "pll_bw_max_mhz", "pll_pm_deg", "pump_mismatch_pct", "tracking_mv")
 
 
-def case(lag, charge, wide=0.0, up=45e-12, dn=45e-12):
-    return [{"lag": lag, "up": up, "dn": dn, "charge": charge, "wide": wide}]
+def case(lag, charge, wide=0.0, up=45e-12, dn=45e-12, idle=-3e-9):
+    return [{"lag": lag, "up": up, "dn": dn, "charge": charge, "wide": wide, "idle": idle}]
 
 
 # Static phase error from charges
@@ -133,6 +133,7 @@ def test_pfd_die_refuses_a_dead_side():
     (case(10e-12, float("nan")), "charge is nan"),
     ([{"lag": 10e-12, "up": 4e-11, "dn": 4e-11, "charge": 1e-16}], "wide is None"),
     (case(12e-12, 0.1e-15), "returned lag"),
+    (case(10e-12, 0.1e-15, idle=None), "idle is None"),
     (None, "expected one case"),
     (["garbled"], "lag is None"),
 ])
@@ -140,6 +141,30 @@ def test_garbled_pfd_result_fails(cases, words):
     with pytest.raises(MismatchError, match=words):
         checked_case(cases, 10e-12)
     print(f"pfd result {str(cases)[:40]}: refused")
+
+
+# Whole cycle from a stopped deck
+
+def test_cycle_charge_adds_the_idle_current_and_the_tail():
+    charge = bench_mismatch.cycle_charge(-0.70e-15, -15e-9, 0.004e-15)
+    assert charge == pytest.approx(-0.70e-15 - 15e-9 * 0.8 * 2.5e-9 + 0.004e-15)
+    assert bench_mismatch.cycle_charge(-0.70e-15, -15e-9, 0.0, stop_after=1.0) == pytest.approx(-0.70e-15)
+    print(f"cycle charge: {charge * 1e15:+.4f} fC from -0.7 fC to the stop and 15 nA idle")
+
+
+def test_pfd_case_and_nominal_tail_read_the_whole_cycle(tmp_path, monkeypatch):
+    def pfd_pump(folder, header, netlist, vctrl, lags, flags, vdd, step, stop_after, lead, nodeset):
+        # Pulses of -0.7 fC, 10 nA idle and a further 0.002 fC from the half period on
+        charge = -0.7e-15 - 10e-9 * stop_after * 2.5e-9 + (0.002e-15 if stop_after > 0.5 else 0.0)
+        return case(lags[0], charge, idle=-10e-9)
+
+    monkeypatch.setattr(bench_mismatch.blocks, "pfd_pump", pfd_pump)
+    tail = bench_mismatch.nominal_tail(tmp_path, "", "", 0.4, 0.7, {})
+    assert tail == pytest.approx(0.002e-15, abs=1e-22)
+    result = bench_mismatch.pfd_case(tmp_path, "", "", 0.4, 0.0, 0.7, tail=tail)
+    assert result["stop_charge"] == pytest.approx(-0.7e-15 - 10e-9 * 0.5e-9)
+    assert result["charge"] == pytest.approx(-0.7e-15 - 10e-9 * 2.5e-9 + 0.002e-15)
+    print(f"pfd case: tail {tail * 1e15:+.4f} fC, cycle {result['charge'] * 1e15:+.4f} fC")
 
 
 # Worst of the seeds
