@@ -23,3 +23,14 @@ def test_window_not_bracketed_fails():
     cases = [case(0, 38, 43, 0), case(40, 76, 37, 1), case(-40, 35, 82, 1)]
     sides = window(cases)
     assert sides["up"] is None and sides["dn"] is None
+
+
+def test_seed_sweep_names_the_extremes(monkeypatch, capsys):
+    print("window: two seeds, the summary names the shortest and longest reset delay")
+    from riolock import pfd_window
+    readings = {1: (33e-12, 1.02, True), 2: (31e-12, 1.01, True)}
+    monkeypatch.setattr(pfd_window, "measure", lambda args, seed: readings[seed])
+    assert pfd_window.main(["--vctrl", "0.4", "--seed", "1", "2"]) == 0
+    assert "31.0 ps (seed 2) to 33.0 ps (seed 1), lowest peak 1.010" in capsys.readouterr().out
+    readings[2] = (31e-12, 1.01, False)
+    assert pfd_window.main(["--vctrl", "0.4", "--seed", "1", "2"]) == 1
