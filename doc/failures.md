@@ -259,3 +259,15 @@ Each figure here comes from the regulator's .ac in `blocks.regulator` on stand-i
 **The mismatch bench's nominal PFD deck found no operating point at ss with the wire load doubled.** The bench reads the nominal die's pump and bias nodes from a plain operating point of its PFD deck, which leaves the detector's dynamic nodes floating, and at ss with c_wire = 3e-16 gmin and source stepping failed on them (signoff sim of the mismatch bench at 6b699e0). The transient itself starts from the detector's initial state, so the bench now runs that deck without the plain operating point when it fails, and the dies' PFD decks then start from the bias nodes of the pump deck.
 
 **The jitter edge run found no divider edge at ss with the wire load doubled.** The blocks bench at ss with c_wire = 3e-16 stopped with "no rising edge of clk_div in the edge run" (signoff sim at 41612d8). The divider's first edge came at 0.351 ns, inside the 0.4 ns that the edge run skips at its start, and the run of 0.75 reference periods ended before the next one. Where a path shows no edge after the skipped start, the run now goes on for 1.75 reference periods, and the same bench then runs through with every row (signoff sim at 4f6a867).
+
+## PFD reset delay over corners and seeds
+
+**Reset delay under 30 ps on half the dies at ff.** The reset path had a 19-fin nmos gate load with its channel at vss and a 19-fin pmos load with its channel at vdd on rst_1, and every device of the reset loop was one instance. That gave 38.5, 48.9 and 31.0 ps at tt, ss and ff (CI run at 80f8446), 1.58 times from ff to ss, and 29.1 to 32.7 ps over seeds 1 to 10 at ff (python3 -m riolock.pfd_window at 6e7eaf2), since each single device carried its whole 15 mV. A falling node loaded by nmos gates with their channel at vss slows less at ss than one loaded by pmos gates with their channel at vdd: a 2-fin inverter into 19 fins of either load fell 1.31 and 1.71 times slower at ss than at ff (a one-stage deck on the kit's models, not kept). rst_1 now carries nmos loads alone, 16 units of 11 fins. The stages of the loop whose delay spreads most over the corners were made faster (x reset 4 units, q_b pull-up 8 units, up and dn pull-downs 8 units, rst driver 8 units), so the loaded stage sets more of the delay, and the devices that set the pulse width are now unit instances. The ratio fell to 1.24 and every seed at every corner lies within 30 to 50 ps (doc/pfd_reset.md).
+
+**pfd_window stopped at ff.** On the unmerged netlist the deck of nine cases, each with its own 1538-transistor pump, stopped with "timestep too small" on the pump's output after four CPU-minutes at ff. pfd_window now merges the units of every cell but the PFD, whose units keep their own shifts under a seed.
+
+**Spur deck stopped at 10 ps after the PFD change.** With the 8-unit up and dn pull-downs the blocks bench at tt stopped in the spur deck with "timestep too small" at 187 ps, on a node of the bias cell (signoff sim at 88a5010). The same deck ran at 5 ps. The spur deck now halves its step when ngspice stops it, as the ring decks do, and at tt it then reads -80.7 dBc in 17.6 CPU-s.
+
+## Mismatch bench, whole cycle
+
+**The stopped PFD deck left out the idle current.** Each die's PFD and pump deck stops 0.2 of a reference period after the edge, and the bench read each die's static error from the charge up to that stop. After the pulses the pump's output keeps its idle current, the difference of the off switches' leakage, for the rest of the period. It is small at tt (-3.3 nA on the nominal die) but reaches +25 nA on the nominal die and +50 nA on seed 10 at ss, where the stop left out up to a quarter of a die's zero-lag charge. Each case now adds its die's idle current over the rest of the period and the nominal die's remainder beyond it, read from a deck over the whole period, and the worst static error at ss reads 18.67 ps where the stop gave 20.47 ps (doc/mismatch_bench.md).
