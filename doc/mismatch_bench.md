@@ -33,7 +33,39 @@ The deck stops 0.2 of a reference period after the edge (0.4 before), starts the
 | 6 ps, 0.4, 100 ps | 37.097 | 44.143 | -0.7940 | 19.0 |
 | 12 ps, 0.2, 50 ps | timestep too small at 112 ps | | | |
 
-At 3 ps both pulses read 0.25 ps long and the charge is within 0.7 % of the reference. The shorter stop leaves out about 1 % of the charge, the pump's tail after 0.2 of the period, which moves a static error by the same 1 %. At 4 ps the up pulse reads 0.46 ps long, and at 6 ps 0.76 ps.
+At 3 ps both pulses read 0.25 ps long and the charge is within 0.7 % of the reference. At 4 ps the up pulse reads 0.46 ps long, and at 6 ps 0.76 ps. The charge that the stop leaves out is added as the next section describes.
+
+## Charge of the whole cycle
+
+At lock the loop balances the charge of a whole reference period, not that of the pulses alone. After the pulses the pump's output settles to its idle current, the difference of the off switches' leakage, which then flows for the rest of the period. When ref and div fall, halfway through the period, a little more charge couples into vctrl. Each die's deck still stops 0.2 of a period after the edge, and the bench adds two terms to the charge of each case:
+
+- the die's idle current, read in the same deck before the first source edge, times the remaining 0.8 of the period
+- the nominal die's remainder beyond its own idle current, from a zero-lag deck run to the next reference edge less the same deck stopped where the dies stop (+0.0019 fC at ss, +0.0029 fC at tt and +0.0042 fC at ff)
+
+The idle current sets most of the difference. At tt it is -3.3 nA on the nominal die and -15.5 nA on seed 1. At ss it is +24.9 nA on the nominal die and +3.1 to +50.5 nA over the ten dies, so the stop left out up to 0.10 fC (seed 10 at ss), about a quarter of that die's zero-lag charge. Both cases of a die get the same idle current, so its gain stays as it was and its static error moves by the added charge over the gain. Read at the stop, the worst static error at ss would be 20.47 ps (seed 4), and over the whole cycle it is 18.67 ps (`signoff sim signoff/riolock.toml mismatch --corner ss` at 216088f).
+
+The current beyond the idle one decays with a fast pole of about 26 ps and a slow one of 150 to 210 ps (fitted to the nominal die at tt). By the stop, about 400 ps after the pulses end, the slow pole has run about two time constants and owes 0.0001 fC, so most of the nominal remainder is the coupling at the falling edges. Its bound comes from decks that run the whole period on the dies themselves, compared with the stopped deck plus the two terms. Each row is a one-case deck of `blocks.pfd_pump` at 3 ps with a 50 ps lead, on the die's netlist and from the nominal die's nodes (schematic of 88a5010).
+
+| Die and lag | Whole period (fC) | Stopped at 0.2 (fC) | Idle current (nA) | Stopped plus remainder (fC) | Difference (fC) |
+|---|---|---|---|---|---|
+| seed 1 at tt, zero lag | -0.6984 | -0.6716 | -15.50 | -0.6997 | 0.0014 |
+| seed 1 at tt, +24 ps | +0.4193 | +0.4453 | -15.50 | +0.4172 | 0.0021 |
+| seed 4 at ss, zero lag | -0.7830 | -0.8593 | +36.91 | -0.7836 | 0.0006 |
+
+The remainder is therefore within 0.0021 fC of the whole period, about 0.05 ps of static error at the dies' gains of 40 to 61 uA. The two extra nominal decks cost 3.3 CPU-s at ss, and the dies' decks are as before. The bench at ss took 1280 CPU-s with dies of 111 to 144 s, on a machine shared with other simulations (load average 7 to 18 on 8 cores), against 1309 s in the CI run of 80f8446.
+
+### Step and lead with the whole cycle
+
+The step and lead were chosen on the stopped deck. On seed 1 at tt, with the PFD of 88a5010 and the charge of the whole cycle, the 3 ps step reads the zero-lag charge 3 % smaller than the 2 ps step does, and the gain by about the same share, so the static error agrees within 0.5 %. The 50 ps lead against 100 ps moves the charge by 0.2 %. Each static error comes from the zero-lag case and one at +24 ps, as the bench's do.
+
+| Step, lead, read | Zero lag (fC) | +24 ps (fC) | Gain (uA) | Static error (ps) | CPU at zero lag (s) |
+|---|---|---|---|---|---|
+| 2 ps, 100 ps, whole period (reference) | -0.7210 | +0.4364 | 48.22 | 14.95 | 63.0 |
+| 3 ps, 100 ps, whole period | -0.6996 | | | | 56.5 |
+| 3 ps, 50 ps, whole period | -0.6984 | +0.4193 | 46.57 | 15.00 | 54.0 |
+| 3 ps, 50 ps, stopped plus remainder (the bench) | -0.6997 | +0.4172 | 46.54 | 15.03 | 25.4 |
+| 3 ps, 50 ps, stopped (before) | -0.6716 | +0.4453 | 46.54 | 14.43 | 25.4 |
+| 2 ps, 100 ps, stopped | -0.6938 | +0.4631 | 48.20 | 14.39 | 30.1 |
 
 ## Predicted and measured PFD gain
 
