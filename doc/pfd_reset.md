@@ -15,11 +15,11 @@ Most of the delay is set by NR2 (4 units of one fin) discharging rst_1 into 16 n
 | NR1a, NR1b, NR1pa, NR1pb | 2, 2, 4, 4 | NOR of q_b_up and q_b_dn |
 | NU5, NU6, NU7p and their dn copies | 2 each | set path and driver rise |
 
-Every device that sets the pulse width is built from one-fin unit instances, so that a die's threshold shifts average out. The up driver's pull-up (NU7p) stays at 2 units: its slow rise into the pump is subtracted from the pulse and spreads more over the corners than the pulse itself, so making it faster raised the ss to ff ratio (table below). It is the largest single source of the spread between seeds.
+Every transistor of the reset loop and of the up and dn drivers is built from unit instances, so that a die's threshold shifts average out. The up driver's pull-up (NU7p) stays at 2 units: its slow rise into the pump is subtracted from the pulse and spreads more over the corners than the pulse itself, so making it faster raised the ss to ff ratio (table below). It is the largest single source of the spread between seeds.
 
 ## Figures
 
-The nominal figures come from `signoff sim signoff/riolock.toml blocks --corner C` on the schematic of 88a5010, run at commits b98b9b5 (tt), 216088f (ss) and b7712ac (ff), which differ only in code that no blocks figure reads. The seeds come from `python3 -m riolock.pfd_window --corner C --vctrl VMID --flags 25,70 --seed 1 2 3 4 5 6 7 8 9 10` at commit b7712ac, with 15 mV on every PFD transistor and the other cells merged and nominal.
+The nominal figures come from `signoff sim signoff/riolock.toml blocks --corner C` on the schematic of 88a5010, run at commits b98b9b5 (tt), 216088f (ss) and b7712ac (ff), which differ only in code that no blocks figure reads. The seeds come from `python3 -m riolock.pfd_window --corner C --vctrl VMID --flags 25,70 --seed 1 2 3 4 5 6 7 8 9 10` at commit b7712ac, with VMID at 0.3999, 0.3796 and 0.4200 V at tt, ss and ff, 15 mV on every PFD transistor and the other cells merged and nominal.
 
 | Corner | Reset delay, nominal (ps) | Over seeds 1 to 10 (ps) | Lowest peak of up or dn (of vdd) |
 |---|---|---|---|
