@@ -53,3 +53,5 @@ Each row below is one zero-lag PFD and pump case (blocks.pfd_pump, the other cel
 The faster up and dn falls lower the PFD and pump gain around zero lag, which the model takes as the pump gain: 57.9, 44.5 and 76.8 uA on the up side at tt, ss and ff against 63.0, 48.5 and 85.2 uA in the CI run at 80f8446. The least PLL bandwidth falls with it to 15.34, 14.95 and 14.56 MHz, against 12 MHz. The PFD's share of the random jitter at ff fell from 1.60 to 0.10 ps, and the worst jitter there from 3.41 to 3.14 ps. Every blocks row is met at every corner.
 
 Under mismatch the lower gain raises the static phase error. `signoff sim signoff/riolock.toml mismatch` reads 21.15, 18.67 and 19.49 ps at tt, ss and ff (at b7712ac, 216088f and b7712ac), against 18.28, 18.49 and 16.98 ps in the CI run of 80f8446, with the limit at 25 ps. These are read over the whole cycle now (doc/mismatch_bench.md). Read at the stop as before, the same dies give 20.63 ps at tt and 20.47 ps at ss. No die's wide flag is set at its static error plus 10 ps at any corner, and every mismatch row is met. At ff the nominal die's gain ratio places five first flag cases more than 1 ps off, so those dies need a third PFD run, and the bench took 1413 CPU-s there against 1196 s in the CI run. At tt and ss it took 1180 and 1280 CPU-s.
+
+The loop bench at tt (`signoff sim signoff/riolock.toml loop --corner tt` at b535e8b) meets every row: 13.89 ps of residual phase error, 21.6 ppm, the phase and frequency steps within 12.44 and 2.77 % of the model and 1.558 mW, against 13.71 ps, 27.3 ppm, 10.20 and 7.56 % and 1.556 mW in the CI run of 80f8446, in 945 CPU-s.
