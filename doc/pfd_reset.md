@@ -54,4 +54,4 @@ The faster up and dn falls lower the PFD and pump gain around zero lag, which th
 
 Under mismatch the lower gain raises the static phase error. `signoff sim signoff/riolock.toml mismatch` reads 21.15, 18.67 and 19.49 ps at tt, ss and ff (at b7712ac, 216088f and b7712ac), against 18.28, 18.49 and 16.98 ps in the CI run of 80f8446, with the limit at 25 ps. These are read over the whole cycle now (doc/mismatch_bench.md). Read at the stop as before, the same dies give 20.63 ps at tt and 20.47 ps at ss. No die's wide flag is set at its static error plus 10 ps at any corner, and every mismatch row is met. At ff the nominal die's gain ratio places five first flag cases more than 1 ps off, so those dies need a third PFD run, and the bench took 1413 CPU-s there against 1196 s in the CI run. At tt and ss it took 1180 and 1280 CPU-s.
 
-The loop bench at tt (`signoff sim signoff/riolock.toml loop --corner tt` at b535e8b) meets every row: 13.89 ps of residual phase error, 21.6 ppm, the phase and frequency steps within 12.44 and 2.77 % of the model and 1.558 mW, against 13.71 ps, 27.3 ppm, 10.20 and 7.56 % and 1.556 mW in the CI run of 80f8446, in 945 CPU-s.
+The loop bench at tt (`signoff sim signoff/riolock.toml loop --corner tt` at b535e8b) meets every row: 13.89 ps of residual phase error, 21.6 ppm, the phase and frequency steps within 12.44 and 2.77 % of the model and 1.558 mW, against 13.71 ps, 27.3 ppm, 10.20 and 7.56 % and 1.556 mW in the CI run of 80f8446, in 945 CPU-s. At ff (the same command at e4816f2) it reads 11.58 ps, 20.2 ppm, 10.04 and 4.07 % and 1.916 mW, against 12.11 ps, 12.6 ppm, 8.18 and 8.84 % and 1.914 mW, in 990 CPU-s. The loop bench has not been run at ss.
