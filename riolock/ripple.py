@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from riolock import blocks, measure, sim
+from riolock import blocks, measure, merge, sim
 
 ROOT = Path(__file__).resolve().parent.parent
 TONES = (1e6, 10e6, 30e6, 100e6)
@@ -279,28 +279,32 @@ def setup(corner):
     netlist = "\n".join(p.read_text() for p in sorted((ROOT / "build" / "spice").glob("*.spice")))
     if not netlist.strip():
         raise RippleError("no netlist in build/spice (run make netlist)")
-    return work, header, netlist, float(sim.corners()[corner]["vdd"])
+
+    # Every deck is nominal, so unit transistors in parallel run as one device
+    merged = merge.merge_units(netlist)
+    say(f"netlist: {merged.summary()}")
+    return work, header, merged.text, float(sim.corners()[corner]["vdd"])
 
 
-def plan_jobs(result, work, header, netlist, bands, spans, tones, long_bands):
-    """One job per band, span point and tone, with its timing and prediction."""
+def plan_jobs(result, work, header, netlist, cells):
+    """One job per chosen (band, span, tone) cell with its timing and prediction, worst
+    prediction first, and every other cell of the sweep as not run with its prediction."""
     vdd = result["vdd"]
     points = result["points"]
     tuning = result["tuning"]
     settle = max(5 * result["reg_tau"], LEAST_SETTLE)
+    chosen = set(cells)
     jobs, skipped = [], []
-    for band in bands:
+    for band in blocks.REGULATOR_BANDS:
         for index, fraction in enumerate(blocks.SPAN_POINTS):
             span = int(round(fraction * 100))
-            if span not in spans:
-                continue
             case = result["regulator"][(band, index)]
             if case.supply is None:
                 raise RippleError(f"band {band} at {span} %: the blocks run holds no supply rejection")
             row = tuning.row(band, points[index])
             period = 1 / tuning.frequency(band, case.vreg)
-            for tone in tones:
-                if tone == min(TONES) and band not in long_bands:
+            for tone in TONES:
+                if (band, span, tone) not in chosen:
                     skipped.append({"band": band, "span": span, "tone": tone,
                                     "predicted": predicted(row, case.supply, vdd, tone)})
                     continue
@@ -319,6 +323,7 @@ def plan_jobs(result, work, header, netlist, bands, spans, tones, long_bands):
                     "phased": phased(row, case.supply, vdd, tone),
                     "ac_rejection_db": 20 * math.log10(abs(rejection_at(case.supply, tone))),
                 })
+    jobs.sort(key=lambda job: -job["predicted"])
     return jobs, skipped
 
 
@@ -353,27 +358,88 @@ def write_csv(path, corner, outcomes, skipped):
         writer.writerows(rows)
 
 
-def main(argv=None):
+SPANS = tuple(int(round(fraction * 100)) for fraction in blocks.SPAN_POINTS)
+
+
+def tone_hz(megahertz):
+    """A tone of the sweep in Hz from its value in MHz, or None when it is not one."""
+    found = [tone for tone in TONES if abs(megahertz * 1e6 / tone - 1) < 1e-9]
+    return found[0] if found else None
+
+
+def parse_point(text):
+    """(band, span, tone in Hz) from BAND:SPAN:TONE, the tone in MHz."""
+    fields = text.split(":")
+    try:
+        band, span, megahertz = int(fields[0]), int(fields[1]), float(fields[2])
+    except (ValueError, IndexError):
+        raise argparse.ArgumentTypeError(f"'{text}' is not BAND:SPAN:TONE (for example 3:10:1)") from None
+    if len(fields) != 3:
+        raise argparse.ArgumentTypeError(f"'{text}' is not BAND:SPAN:TONE (for example 3:10:1)")
+    return band, span, megahertz
+
+
+def parse_options(argv=None):
+    """Options with the chosen cells as (band, span, tone in Hz), checked against the sweep."""
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corner", default="tt", help="corner of signoff/riolock.limits.toml (default tt)")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once (default 2)")
-    parser.add_argument("--bands", type=int, nargs="+", default=list(blocks.REGULATOR_BANDS))
-    parser.add_argument("--spans", type=int, nargs="+", default=[int(f * 100) for f in blocks.SPAN_POINTS],
-                        help="span points in %% (default 10 50 90)")
-    parser.add_argument("--tones", type=float, nargs="+", default=[t / 1e6 for t in TONES],
-                        help="tones in MHz (default 1 10 30 100)")
+    parser.add_argument("--bands", type=int, nargs="+", help="bands to run (default 0 3 7)")
+    parser.add_argument("--spans", type=int, nargs="+", help="span points in %% (default 10 50 90)")
+    parser.add_argument("--tones", type=float, nargs="+", help="tones in MHz (default 1 10 30 100)")
     parser.add_argument("--long-bands", type=int, nargs="+",
                         help="bands that take the 1 MHz tone (default every band run)")
+    parser.add_argument("--points", type=parse_point, nargs="+", metavar="BAND:SPAN:TONE",
+                        help="run these cells alone, the tone in MHz (for example 3:10:1 7:10:1)")
     args = parser.parse_args(argv)
+
+    # Check the corner and the jobs
+    known = sim.corners()
+    if args.corner not in known:
+        parser.error(f"unknown corner '{args.corner}' (have {', '.join(known)})")
+    if args.jobs < 1:
+        parser.error("--jobs must be 1 or more")
+
+    # Explicit cells
+    if args.points is not None:
+        crossed = [name for name in ("bands", "spans", "tones", "long_bands") if getattr(args, name) is not None]
+        if crossed:
+            parser.error("--points cannot be combined with "
+                         + ", ".join("--" + name.replace("_", "-") for name in crossed))
+        cells, wrong = [], []
+        for band, span, megahertz in args.points:
+            tone = tone_hz(megahertz)
+            if band not in blocks.REGULATOR_BANDS or span not in SPANS or tone is None:
+                wrong.append(f"{band}:{span}:{megahertz:g}")
+            else:
+                cells.append((band, span, tone))
+        if wrong:
+            parser.error("not a point of the sweep: " + ", ".join(wrong) + " (bands "
+                         + " ".join(map(str, blocks.REGULATOR_BANDS)) + ", spans "
+                         + " ".join(map(str, SPANS)) + ", tones " + " ".join(f"{t / 1e6:g}" for t in TONES) + ")")
+        args.cells = sorted(set(cells))
+        return args
+
+    # Cross product of bands, spans and tones
+    bands = args.bands if args.bands is not None else list(blocks.REGULATOR_BANDS)
+    spans = args.spans if args.spans is not None else list(SPANS)
+    megahertz = args.tones if args.tones is not None else [t / 1e6 for t in TONES]
+    long_bands = args.long_bands if args.long_bands is not None else bands
+    wrong = ([f"band {b}" for b in bands + long_bands if b not in blocks.REGULATOR_BANDS]
+             + [f"span {s} %" for s in spans if s not in SPANS]
+             + [f"tone {t:g} MHz" for t in megahertz if tone_hz(t) is None])
+    if wrong:
+        parser.error("not a point of the sweep: " + ", ".join(dict.fromkeys(wrong)))
+    args.cells = sorted({(band, span, tone_hz(t)) for band in bands for span in spans for t in megahertz
+                         if tone_hz(t) != min(TONES) or band in long_bands})
+    if not args.cells:
+        parser.error("no cell chosen")
+    return args
+
+
+def main(argv=None):
+    args = parse_options(argv)
     began = time.monotonic()
-    tones = sorted(tone * 1e6 for tone in args.tones)
-    unknown = [tone for tone in tones if not any(abs(tone / known - 1) < 1e-9 for known in TONES)]
-    wrong = ([f"band {b}" for b in args.bands if b not in blocks.REGULATOR_BANDS]
-             + [f"span {s} %" for s in args.spans if s not in [int(f * 100) for f in blocks.SPAN_POINTS]]
-             + [f"tone {t / 1e6:g} MHz" for t in unknown])
-    if wrong or args.jobs < 1:
-        parser.error("not a point of the sweep: " + ", ".join(wrong) if wrong else "--jobs must be 1 or more")
-    long_bands = args.bands if args.long_bands is None else args.long_bands
 
     # Find the nine points, predictions and stand-in states
     try:
@@ -382,7 +448,7 @@ def main(argv=None):
         say(f"corner {args.corner}, vdd {vdd} V, folder {work}, ripple {RIPPLE * 100:g} % of vdd")
         result = blocks.measure_blocks(work, header, netlist, vdd, say)
         blocks.finish_blocks(result, work, header, netlist, say, model_only=True)
-        jobs, skipped = plan_jobs(result, work, header, netlist, args.bands, args.spans, tones, long_bands)
+        jobs, skipped = plan_jobs(result, work, header, netlist, args.cells)
     except (RippleError, blocks.BlockError, measure.WaveformError, RuntimeError) as error:
         print(f"ripple: error: {error}", file=sys.stderr)
         print(f"cpu_s = {cpu_seconds() + cpu_seconds(resource.RUSAGE_SELF):.0f}")
@@ -393,18 +459,20 @@ def main(argv=None):
         say(f"band {item['band']} at {item['span']} %, {item['tone'] / 1e6:g} MHz: not run, "
             f"{item['predicted']:.4f} %/% predicted")
 
-    # Run the sines, longest first
-    outcomes = []
-    jobs.sort(key=lambda job: -job["stop"] / blocks.ring_step("regulated", job["period"]))
+    # Run the sines, worst prediction first, and keep the table current so that a stopped sweep
+    # leaves the runs done
+    path = work / f"ripple_{args.corner}.csv"
+    outcomes, waiting = [], list(jobs)
     with ProcessPoolExecutor(max_workers=args.jobs) as pool:
-        futures = [pool.submit(sine_run, job) for job in jobs]
+        futures = {pool.submit(sine_run, job): job for job in jobs}
         for future in as_completed(futures):
             outcome = future.result()
             outcomes.append(outcome)
+            waiting.remove(futures[future])
             say(describe(outcome) + f" ({len(outcomes)} of {len(jobs)})")
+            write_csv(path, args.corner, outcomes, skipped + waiting)
 
     # Write the table and the summary
-    path = work / f"ripple_{args.corner}.csv"
     write_csv(path, args.corner, outcomes, skipped)
     say(f"table written to {path}")
     failed = [outcome for outcome in outcomes if "error" in outcome]
