@@ -2,6 +2,7 @@
 
 import csv
 import math
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -9,7 +10,9 @@ import pytest
 from riolock.ripple import (
     RippleError,
     largest,
+    parse_options,
     period_tone,
+    plan_jobs,
     phased,
     predicted,
     settled,
@@ -188,3 +191,82 @@ def test_csv_marks_failures(tmp_path):
     assert rows[1]["second_harmonic_pct"] == "1.50"
     assert rows[0]["measured_pct_per_pct"] == "" and rows[2]["measured_pct_per_pct"] == ""
     assert float(rows[1]["measured_pct_per_pct"]) == pytest.approx(0.08)
+
+
+# Options
+
+def test_default_is_whole_sweep():
+    print("choosing the default cells, then the 1 MHz tone in band 0 alone")
+    cells = parse_options([]).cells
+    assert len(cells) == 36
+    assert (7, 90, 1e6) in cells and (0, 10, 100e6) in cells
+    short = parse_options(["--long-bands", "0"]).cells
+    assert len(short) == 30
+    assert (0, 50, 1e6) in short and (3, 50, 1e6) not in short
+
+
+def test_cross_product_options():
+    print("choosing bands, spans and tones")
+    args = parse_options(["--corner", "ss", "--jobs", "1", "--bands", "3", "7", "--spans", "10",
+                          "--tones", "1", "100"])
+    assert args.corner == "ss" and args.jobs == 1
+    assert args.cells == [(3, 10, 1e6), (3, 10, 100e6), (7, 10, 1e6), (7, 10, 100e6)]
+
+
+def test_points_option():
+    print("choosing cells one by one")
+    args = parse_options(["--corner", "ff", "--points", "7:10:1", "0:90:100", "7:10:1.0"])
+    assert args.cells == [(0, 90, 100e6), (7, 10, 1e6)]
+
+
+@pytest.mark.parametrize("argv, message", [
+    (["--tones", "5"], "tone 5 MHz"),
+    (["--bands", "2"], "band 2"),
+    (["--spans", "20"], "span 20 %"),
+    (["--long-bands", "4"], "band 4"),
+    (["--points", "3:10:5"], "not a point of the sweep: 3:10:5"),
+    (["--points", "1:10:10"], "not a point of the sweep: 1:10:10"),
+    (["--points", "3:40:10"], "not a point of the sweep: 3:40:10"),
+    (["--points", "3-10-1"], "is not BAND:SPAN:TONE"),
+    (["--points", "3:10"], "is not BAND:SPAN:TONE"),
+    (["--points", "3:10:1:2"], "is not BAND:SPAN:TONE"),
+    (["--points", "3:10:1", "--bands", "3"], "cannot be combined with --bands"),
+    (["--corner", "sf"], "unknown corner 'sf'"),
+    (["--jobs", "0"], "--jobs must be 1 or more"),
+])
+def test_bad_options_fail(argv, message, capsys):
+    print(f"rejecting {' '.join(argv)}")
+    with pytest.raises(SystemExit) as stop:
+        parse_options(argv)
+    assert stop.value.code == 2
+    assert message in capsys.readouterr().err
+
+
+class FakeTuning:
+    """Ring rows that grow with the band, so that band 7 has the worst prediction."""
+
+    def row(self, band, point):
+        return {"sv": 8.0 + band, "svdd": -0.05}
+
+    def frequency(self, band, vreg):
+        return 1e9 * (1 + band)
+
+
+def fake_result():
+    freqs = 1e3 * 10 ** (np.arange(0, 121) / 20)
+    supply = (freqs, 0.03 * (1 + 1j * freqs / 1e8))
+    regulator = {(band, index): SimpleNamespace(supply=supply, vctrl=0.4, nodes={"xreg.n1": 0.3}, vreg=0.4)
+                 for band in (0, 3, 7) for index in range(3)}
+    return {"vdd": 0.7, "points": (0.3, 0.4, 0.5), "tuning": FakeTuning(), "reg_tau": 0.25e-9,
+            "regulator": regulator}
+
+
+def test_plan_worst_first(tmp_path):
+    print("planning three cells, worst prediction first, the rest not run")
+    cells = [(0, 10, 1e6), (7, 90, 100e6), (3, 50, 10e6)]
+    jobs, skipped = plan_jobs(fake_result(), tmp_path, "", "", cells)
+    assert [(job["band"], job["span"], job["tone"]) for job in jobs] == [(7, 90, 100e6), (3, 50, 10e6),
+                                                                           (0, 10, 1e6)]
+    assert len(skipped) == 33
+    assert jobs[0]["folder"].name == "sine_b7_90_100mhz"
+    assert jobs[2]["window"] == pytest.approx(1e-6)

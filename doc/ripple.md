@@ -4,7 +4,7 @@ The ring runs from vreg, so a sine on vdd reaches its period through the regulat
 
 ## Running the sweep
 
-Run `make ripple CORNER=tt`. The target first runs the tuning and regulator part of the blocks bench in `build/ripple/CORNER` (about 4 minutes) to find the span points, the regulator's states on the stand-ins and the .ac predictions. It then runs one deck for every point and tone, two at a time, each in its own folder (`sine_b3_50_100mhz` and so on), and prints every run's figures as it finishes. You can pass options through `RIPPLE_OPTIONS`, for example `make ripple CORNER=tt RIPPLE_OPTIONS="--long-bands 0"`.
+Run `make ripple CORNER=tt`. The target first runs the tuning and regulator part of the blocks bench in `build/ripple/CORNER` (about 4 minutes) to find the span points, the regulator's states on the stand-ins and the .ac predictions. It then runs one deck for every chosen cell (band, span point and tone), two at a time and worst prediction first, each in its own folder (`sine_b3_50_100mhz` and so on), and prints every run's figures as it finishes. Every deck is nominal, so the unit transistors in parallel are merged into one device each before any deck is written, as in the blocks bench (doc/merged_units.md). You can pass options through `RIPPLE_OPTIONS`, for example `make ripple CORNER=ss RIPPLE_OPTIONS="--points 3:10:1 7:10:1"`.
 
 | Option | Default | Meaning |
 |---|---|---|
@@ -14,6 +14,9 @@ Run `make ripple CORNER=tt`. The target first runs the tuning and regulator part
 | `--spans` | 10 50 90 | span points to run, in % |
 | `--tones` | 1 10 30 100 | tones to run, in MHz |
 | `--long-bands` | every band run | bands that take the 1 MHz tone |
+| `--points` | | cells to run alone, each as BAND:SPAN:TONE with the tone in MHz, in place of the four options above |
+
+Without options the whole sweep of 36 cells runs. A band, span point, tone or corner outside the sweep stops the target before any run, with the list of valid values.
 
 The results go to `build/ripple/CORNER/ripple_CORNER.csv`, one row per band, span point and tone.
 
@@ -26,6 +29,8 @@ The results go to `build/ripple/CORNER/ripple_CORNER.csv`, one row per band, spa
 | predicted_pct_per_pct | (Sv·\|vreg/vdd\| + \|Svdd\|)·vdd at the tone, from the blocks runs |
 | second_harmonic_pct | period modulation at twice the tone, in % of the tone |
 | status | ok, failed with the reason, or not run |
+
+The table is written again after every run, so a sweep that is stopped keeps the runs it finished. Every cell that was not chosen or not reached is listed as not run, with its prediction.
 
 At the end the target prints `ripple_max_pct`, `failed_runs` and `cpu_s`. It exits non-zero when any run fails, and a failed run has no measured figure in the table.
 
