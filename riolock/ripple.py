@@ -273,8 +273,8 @@ def read_run(wave, job):
 
 # Sweep
 
-def setup(corner):
-    work = ROOT / "build" / "ripple" / corner
+def setup(corner, folder=None):
+    work = Path(folder) if folder else ROOT / "build" / "ripple" / corner
     header = sim.header(corner)
     netlist = "\n".join(p.read_text() for p in sorted((ROOT / "build" / "spice").glob("*.spice")))
     if not netlist.strip():
@@ -384,6 +384,7 @@ def parse_options(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", help="corner of signoff/riolock.limits.toml (default tt)")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once (default 2)")
+    parser.add_argument("--folder", help="run folder (default build/ripple/CORNER)")
     parser.add_argument("--bands", type=int, nargs="+", help="bands to run (default 0 3 7)")
     parser.add_argument("--spans", type=int, nargs="+", help="span points in %% (default 10 50 90)")
     parser.add_argument("--tones", type=float, nargs="+", help="tones in MHz (default 1 10 30 100)")
@@ -444,7 +445,7 @@ def main(argv=None):
     # Find the nine points, predictions and stand-in states
     try:
         limit = supply_limit()
-        work, header, netlist, vdd = setup(args.corner)
+        work, header, netlist, vdd = setup(args.corner, args.folder)
         say(f"corner {args.corner}, vdd {vdd} V, folder {work}, ripple {RIPPLE * 100:g} % of vdd")
         result = blocks.measure_blocks(work, header, netlist, vdd, say)
         blocks.finish_blocks(result, work, header, netlist, say, model_only=True)

@@ -209,7 +209,7 @@ def test_cross_product_options():
     print("choosing bands, spans and tones")
     args = parse_options(["--corner", "ss", "--jobs", "1", "--bands", "3", "7", "--spans", "10",
                           "--tones", "1", "100"])
-    assert args.corner == "ss" and args.jobs == 1
+    assert args.corner == "ss" and args.jobs == 1 and args.folder is None
     assert args.cells == [(3, 10, 1e6), (3, 10, 100e6), (7, 10, 1e6), (7, 10, 100e6)]
 
 

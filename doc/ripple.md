@@ -10,6 +10,7 @@ Run `make ripple CORNER=tt`. The target first runs the tuning and regulator part
 |---|---|---|
 | `--corner` | tt | corner of signoff/riolock.limits.toml |
 | `--jobs` | 2 | ngspice runs at once, each on one thread |
+| `--folder` | build/ripple/CORNER | run folder, so that two sweeps of one corner can run at once |
 | `--bands` | 0 3 7 | bands to run |
 | `--spans` | 10 50 90 | span points to run, in % |
 | `--tones` | 1 10 30 100 | tones to run, in MHz |
