@@ -37,7 +37,7 @@ At the end the target prints `ripple_max_pct`, `failed_runs` and `cpu_s`. It exi
 
 ## Method
 
-Each run is the regulated deck of the blocks bench (bias, regulator, ring, level shifter and its load on transistors), started from the regulator's operating point on the ring's stand-in. vdd carries a sine of 1 % of vdd that starts at vdd, rising, once the ring has run six cycles. The step is the blocks bench's own, T/200 clamped to 1 to 3 ps (doc/step_size.md).
+Each run is the regulated deck of the blocks bench (bias, regulator, ring, level shifter and its load on transistors), started from the regulator's operating point on the ring's stand-in. vdd carries a sine of 1 % of vdd that starts at vdd, rising, once the ring has run six cycles. The step is the blocks bench's own, T/200 clamped to 1 to 3 ps (doc/step_size.md). A deck that the kit stops with "timestep too small" runs again at half the step, which at ff happened to every deck that started at 3 ps, so those ran at 1.5 ps.
 
 The ripple is 1 % of vdd, the size of the blocks bench's supply step, so the sine and the step cross-check at the same drive. At that size the second harmonic of the period stays under 3.1 % of the tone at every point, so the response is linear to about that fraction.
 
