@@ -1,0 +1,54 @@
+# Regulator supply rejection at the crossings
+
+At ff, 105 °C, 0.665 V and at ss with the passives at 0.8, supply_sensitivity is worst at DC in band 0 at 90 % of the span, and there the regulator passes 0.0994 and 0.0963 of a vdd change to vreg. The ring's own figures barely differ from the locked corners (sv 3.67 and 4.26 /V against 4.13 /V at ss), so the excess comes from the regulator alone.
+
+## Cause
+
+The DC rejection is the open-loop path from vdd to vreg divided by one plus the DC loop gain. Both parts worsen at the top of the span, because there the error amplifier's input stacks run out of drain room. The tail follows vctrl up to 0.17 to 0.22 V, while the stacks' drains stay where the loads hold them: n1 at the NMOS diode's 0.32 to 0.36 V, and d1 at vdd less the PMOS diode's drop, which leaves 0.31 to 0.36 V on a 0.665 V supply. The stack on the d1 side then has 0.13 V across it. The pass device also runs with only 0.18 V from source to drain, and its gm/gds falls from 23 to 11.
+
+| Point (band 0) | DC loop gain, 10 / 50 / 90 % | Open-loop vdd to vreg at 90 % | d1, n1, tail at 90 % (V) | DC vreg/vdd at 90 % |
+|---|---|---|---|---|
+| ff, 105 °C, 0.665 V | 61.0 / 37.1 / 9.7 | 1.06 | 0.355, 0.323, 0.225 | 0.0994 |
+| ss, passives at 0.8 | 63.1 / 52.2 / 25.4 | 2.54 | 0.308, 0.355, 0.174 | 0.0963 |
+| ss (locked) | 66.5 / 43.4 / 14.4 | 1.18 | 0.353, 0.332, 0.216 | 0.0765 |
+| ff (locked) | 68.5 / 33.5 / 11.4 | 0.72 | 0.395, 0.358, 0.289 | 0.0576 |
+
+At ff, 105 °C, 0.665 V the loop gain at the top is the lowest of all points. At ss with the passives at 0.8 the loop gain holds, but the open-loop supply gain doubles. The bias cell's current is set by RCORE, which scales with r_scale, so there the tail and the d1 diode carry 25 % more current, d1 falls to 0.31 V, and the d1-side stack's output conductance turns the vdd-following d1 into current that the 1.19 mirror hands on to n1. Widening the bottom device of the PMOS load, the last trial below, halves that supply gain without changing the loop gain, which confirms the path.
+
+## How the trials were run
+
+Each trial is a copy of xschem/regulator.sch, netlisted with riolock.netlist and merged as the blocks bench merges it. It runs in blocks.regulator at the three span points of the worst band, with the bench's own stand-ins and vctrl taken from the regulator decks of the blocks runs behind doc/crossings.md (the crossings at 619fa1f, the locked corners with the figures of fcfb6d8). The same run with xschem/regulator.sch as it is at 94e18a3 gives back every printed regulator figure of those runs. The supply figure is the row's own formula, (sv |vreg/vdd| + |svdd|) vdd up to 100 MHz, taken only at the point that was worst in the bench run. sv and svdd there were solved from that run's supply_sens_pct and supply_step_model_pct. The phase margin and bandwidth are the least over the three span points. Nothing else of the blocks bench was run on a trial, and no schematic was changed.
+
+## Trials
+
+| Trial | Change | ff, 105 °C, 0.665 V | ss, passives at 0.8 | ss | ff | ff phase margin (deg) | ss bandwidth (MHz) |
+|---|---|---|---|---|---|---|---|
+| 0 | none | 0.0994, 0.2563 | 0.0963, 0.2882 | 0.0765, 0.2390 | 0.0142, 0.2036 | 59.8 | 145 |
+| 1 | pass device 64 units instead of 48 (80x the diode), for drain room | 0.1136, 0.2908 | 0.0914, 0.2744 | 0.0798, 0.2480 | 0.0136, 0.1997 | 43.7 | 119 |
+| 2 | input pair as 2-stacks (middle position removed) | 0.1273, 0.3243 | 0.1190, 0.3526 | 0.0966, 0.2941 | 0.0158, 0.2243 | 58.7 | 126 |
+| 3 | n1 diode and stage 2 as 3-stacks (6 and 18 one-fin units added in the middle), which lifts n1 | 0.0873, 0.2266 | 0.1015, 0.3030 | 0.0716, 0.2253 | 0.0140, 0.2020 | 58.5 | 204 |
+| 4 | bottom devices of the PMOS load (Nlda3, Nldb3) 12 fins instead of 3, which lifts d1 | 0.0681, 0.1798 | 0.0498, 0.1564 | 0.0514, 0.1701 | 0.0193, 0.2718 | 61.5 | 142 |
+| 5 | the same with 6 fins | 0.0729, 0.1915 | 0.0572, 0.1775 | 0.0553, 0.1806 | 0.0166, 0.2363 | 60.7 | 144 |
+| 6 | trials 3 and 5 together | 0.0615, 0.1637 | 0.0600, 0.1854 | 0.0505, 0.1674 | 0.0165, 0.2351 | 59.6 | 203 |
+
+Each point gives DC vreg/vdd at band 0 and 90 % of the span, then supply_sensitivity in %/%. At ff the worst point is band 0 at 10 % of the span and 100 MHz, so its first figure is the DC rejection there. The limits are 0.25 %/%, 50 deg and 100 MHz.
+
+A larger pass device (trial 1) lowers its overdrive, but it also lowers the diode's current and with it n1, so the loop gain at the top falls further (9.7 to 6.6 at ff, 105 °C, 0.665 V) and the phase margin at ff drops to 43.7 deg. The 2-stack input pair (trial 2) loses more output resistance than it gains in drain room. Lifting n1 (trial 3) raises the loop gain at the top to 15.4 and 19.3 at ff, 105 °C, 0.665 V and at ss, but it leaves the d1 path open, so ss with the passives at 0.8 gets worse.
+
+Lifting d1 (trials 4 and 5) closes the supply path at the top, but it costs rejection at the bottom of the span, where the 3-fin devices' degeneration was chosen for it. With 12 fins the locked ff corner fails at 0.2718 %/%. Trials 5 and 6 were also run at the other crossings and at tt.
+
+| Point | Worst point in the bench run | Trial 0 | Trial 5 | Trial 6 |
+|---|---|---|---|---|
+| tt | band 0, 90 %, DC | 0.1880 | 0.1536 | 0.1378 |
+| ss, -40 °C | band 7, 10 %, 100 MHz | 0.1902 | 0.2133 | 0.2115 |
+| ff, passives at 1.2 | band 7, 10 %, 100 MHz | 0.2102 | 0.2396 | 0.2388 |
+| tt, passives at 0.8 | band 0, 90 %, DC | 0.1807 | 0.1373 | 0.1304 |
+| tt, passives at 1.2 | band 0, 90 %, DC | 0.2129 | 0.1822 | 0.1518 |
+
+The least regulator bandwidth at tt with the passives at 1.2 rises from 122 to 205 MHz with trial 6 and stays at 121 MHz with trial 5. The least phase margin over these points is 64.4 deg (trial 6, tt with the passives at 0.8).
+
+## Proposal
+
+Trial 6 meets the row at every point above, with the largest figure now at the bottom of the span (0.2388 %/% at ff with the passives at 1.2, 0.2351 %/% at ff). Trial 5 is the smaller change, 35 units of the PMOS load going from 3 to 6 fins, and meets the row at the same points with slightly less margin. Either moves the margin from the top of the span to the bottom, and the bottom keeps only about 0.011 %/%.
+
+Before either is taken, note what these runs do not cover. The sensitivity was computed only at each run's former worst point, and the wider load devices raise the DC rejection at 10 % of the span by 13 to 17 % with 6 fins and by about a third with 12, so a point at 10 % of the span, whose sv was not known here, may now be the worst. The wider bottom devices also weaken the degeneration that keeps the PMOS load's offset down, so the regulator offset must be read again on the mismatch bench. The change needs the blocks bench at the three corners and six crossings, the mismatch bench and the loop bench.
