@@ -52,7 +52,7 @@ Every figure below comes from the commands above, two runs at a time on a shared
 | active_area (um2), stretch | reported | 13898 | 13898 | 13898 | no figure | 13898 | 13898 | count of the netlist |
 | CPU of the bench (s) | 480 planned | 425 | 325 | 358 | 692 | 328 | 330 |  |
 
-Every row is met at three crossings. The supply_sensitivity row is missed at two, and the ff crossing with the passives at 1.2 has no ref_spur figure and no verdict from signoff. At ff, 105 °C, 0.665 V it reads 0.2563 %/% and at ss with the passives at 0.8 it reads 0.2882 %/%. Both are worst at DC in band 0 at 90 % of the span, where the regulator's .ac passes 0.099 and 0.096 of a vdd change to vreg, against 0.058 and 0.077 at the locked ff and ss corners. With the two paths' signs kept, the same .ac figures give 0.2288 and 0.2571 %/%, and the supply step on transistors at those points reads 0.2108 and 0.2392 %/%. The row's figure is the bound that the specification judges, so both crossings fail it. On the circuits before the rebuild the same crossings read 0.1989 and 0.2027 %/%. The cause is the error amplifier's input stacks, which run out of drain room at the top of the span, where the tail follows vctrl up and d1 and n1 stay near 0.31 to 0.36 V on the 0.665 V supply. At ff, 105 °C, 0.665 V the DC loop gain there falls to 9.7, and at ss with the passives at 0.8 the 25 % larger bias current lowers d1 to 0.31 V, so the d1-side stack carries vdd into the mirror and the open-loop supply gain doubles. Wider bottom devices in the PMOS load meet the row at both crossings on the regulator's .ac but take margin from the bottom of the span, and they are a proposal only (doc/attempts/crossing_supply.md).
+Every row is met at three crossings. The supply_sensitivity row is missed at two, and the ff crossing with the passives at 1.2 has no ref_spur figure and no verdict from signoff. At ff, 105 °C, 0.665 V it reads 0.2563 %/% and at ss with the passives at 0.8 it reads 0.2882 %/%. Both are worst at DC in band 0 at 90 % of the span, where the regulator's .ac passes 0.099 and 0.096 of a vdd change to vreg, against 0.058 and 0.077 at the locked ff and ss corners. With the two paths' signs kept, the same .ac figures give 0.2288 and 0.2571 %/%, and the supply step on transistors at those points reads 0.2108 and 0.2392 %/%. The row's figure is the bound that the specification judges, so both crossings fail it. On the circuits before the rebuild the same crossings read 0.1989 and 0.2027 %/%. The cause is the error amplifier's input stacks, which run out of drain room at the top of the span, where the tail follows vctrl up and d1 and n1 stay near 0.31 to 0.36 V on the 0.665 V supply. At ff, 105 °C, 0.665 V the DC loop gain there falls to 9.7, and at ss with the passives at 0.8 the 25 % larger bias current lowers d1 to 0.31 V, so the d1-side stack carries vdd into the mirror and the open-loop supply gain doubles. Wider bottom devices in the PMOS load with 3-stacks for the n1 diode and stage 2 give 0.1737 and 0.1854 %/% on the blocks bench at these crossings, and at most 0.2352 %/% at the locked corners, with the worst point moving to the bottom of the span. That change is a proposal and is not in the schematic (doc/attempts/crossing_supply.md).
 
 The other close margins are the regulator's bandwidth at tt with the passives at 1.2 (121.9 MHz against 100 MHz), because the decap grows with c_scale, and the greatest PLL bandwidth at ff with the passives at 1.2 (31.71 MHz against 35 MHz, from the stopped run's log). At the slow and cold crossing the worst supply point moved to band 7, where the supply step waited for the deck's start tail (0.1198 %/% read inside it, 0.1616 %/% after it).
 

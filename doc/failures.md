@@ -290,4 +290,4 @@ Each figure here comes from the regulator's .ac in `blocks.regulator` on stand-i
 
 **Spur deck unsettled at ff with the passives at 1.2.** With the ring tail mended, the same crossing stopped in the spur deck with "the fundamental on vreg moves by 2.559 uV from period to period against 32.430 uV, not settled" (signoff sim at caf638e), after every block figure had printed. The read starts 3.75 ns after the first edge, the floor set from the slowest ripple at ss, and the -40 °C devices with 20 % larger capacitors settle more slowly. A spur deck whose periods disagreed was made to run once more with its read two and then four times as late (signoff sim at c2cd3cd and d42f431). At 7.5 and 15 ns the periods still differed by 1.266 uV, against 0.43 uV allowed, while each lag case's own fundamental stayed within 0.3 uV of its value at 3.75 ns. The spread is steady rather than unsettled, so the re-read was taken out again, and the crossing's spur has no figure (doc/attempts/crossings_rebuilt.md).
 
-**Regulator supply rejection at the span's top.** At the two crossings that miss supply_sensitivity the regulator's DC loop gain at 90 % of the span is 9.7 and 25.4 against about 60 at 10 %, and the open-loop path from vdd to vreg is 1.06 and 2.54. The d1-side input stack of the error amplifier has 0.13 V across it there at both crossings, and the n1-side stack 0.10 V at ff, 105 °C, 0.665 V, because the tail follows vctrl up while d1 and n1 stay put, and at r_scale = 0.8 the larger bias current pulls d1 down to 0.31 V. A pass device of 64 units lowered the loop gain at the top and the margin at ff to 43.7 deg, a 2-stack input pair raised the rejection at every point, and 3-stack n1 and stage-2 devices lifted the loop gain but left ss with the passives at 0.8 at 0.3030 %/%. Bottom PMOS load devices of 6 fins, with or without the 3-stacks, meet the row on the regulator's .ac at every corner and crossing, read at each run's former worst point, with the largest figure moving to the bottom of the span (up to 0.2396 %/%). The schematic is unchanged until the full benches run on it (doc/attempts/crossing_supply.md).
+**Regulator supply rejection at the span's top.** At the two crossings that miss supply_sensitivity the regulator's DC loop gain at 90 % of the span is 9.7 and 25.4 against about 60 at 10 %, and the open-loop path from vdd to vreg is 1.06 and 2.54. The d1-side input stack of the error amplifier has 0.13 V across it there at both crossings, and the n1-side stack 0.10 V at ff, 105 °C, 0.665 V, because the tail follows vctrl up while d1 and n1 stay put, and at r_scale = 0.8 the larger bias current pulls d1 down to 0.31 V. A pass device of 64 units lowered the loop gain at the top and the margin at ff to 43.7 deg, a 2-stack input pair raised the rejection at every point, and 3-stack n1 and stage-2 devices lifted the loop gain but left ss with the passives at 0.8 at 0.3030 %/%. Bottom PMOS load devices of 6 fins, with or without the 3-stacks, meet the row on the regulator's .ac at every corner and crossing, read at each run's former worst point, with the largest figure moving to the bottom of the span (up to 0.2396 %/%). With the 3-stacks, the blocks bench gives 0.1737 and 0.1854 %/% at the two crossings and at most 0.2352 %/% at tt, ss, ff and ff with the passives at 1.2. The schematic is unchanged until the mismatch, loop and buffer benches have run on it (doc/attempts/crossing_supply.md).

@@ -22,7 +22,7 @@ Each trial is a copy of xschem/regulator.sch, netlisted with riolock.netlist and
 ## Trials
 
 | Trial | Change | ff, 105 °C, 0.665 V | ss, passives at 0.8 | ss | ff | ff phase margin (deg) | ss bandwidth (MHz) |
-|---|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|---|---|
 | 0 | none | 0.0994, 0.2563 | 0.0963, 0.2882 | 0.0765, 0.2390 | 0.0142, 0.2036 | 59.8 | 145 |
 | 1 | pass device 64 units instead of 48 (80x the diode), for drain room | 0.1136, 0.2908 | 0.0914, 0.2744 | 0.0798, 0.2480 | 0.0136, 0.1997 | 43.7 | 119 |
 | 2 | input pair as 2-stacks (middle position removed) | 0.1273, 0.3243 | 0.1190, 0.3526 | 0.0966, 0.2941 | 0.0158, 0.2243 | 58.7 | 126 |
@@ -47,8 +47,32 @@ Lifting d1 (trials 4 and 5) closes the supply path at the top, but it costs reje
 
 The least regulator bandwidth at tt with the passives at 1.2 rises from 122 to 205 MHz with trial 6 and stays at 121 MHz with trial 5. The least phase margin over these points is 64.4 deg (trial 6, tt with the passives at 0.8).
 
+## Trial 6 on the blocks bench
+
+Trial 6 was then run through the whole blocks bench, outside signoff, with the leaf netlists of build/spice at 9a18d7f and the trial's regulator in place of their own. Each run used the header of the signoff run folder of its crossing and was started as follows, with NAME, CORNER and VDD set for the point. The locked corners used the header of riolock.sim.header.
+
+```
+SIGNOFF_DIR=build/xsupply/bench/run_NAME SIGNOFF_HEADER=build/xsupply/bench/header_NAME.spice \
+SIGNOFF_NETLIST=build/xsupply/bench/netlist_v6.spice SIGNOFF_VDD=VDD SIGNOFF_CORNER=CORNER \
+python3 -m riolock.bench_blocks
+```
+
+| Row | Limit | ff, 105 °C, 0.665 V | ss, passives at 0.8 | ff, passives at 1.2 | ff | tt | ss |
+|---|---|---|---|---|---|---|---|
+| supply_sensitivity (%/%) | at most 0.25 | 0.1737 | 0.1854 | 0.2335 | 0.2352 | 0.1858 | 0.1674 |
+| worst supply point | | band 0, 10 %, 100 MHz | band 0, 90 %, DC | band 0, 10 %, 100 MHz | band 0, 10 %, 100 MHz | band 7, 10 %, 100 MHz | band 0, 90 %, DC |
+| supply step (%/%) | | 0.1595 | 0.1454 | 0.2099 | 0.2162 | 0.1637 | 0.1030 |
+| reg_phase_margin (deg) | at least 50 | 64.7 | 67.7 | 68.4 | 59.6 | 68.2 | 74.7 |
+| reg_bandwidth (MHz) | at least 100 | 403.2 | 494.9 | 208.3 | 622.7 | 337.3 | 202.4 |
+| pll_bw_high (MHz) | at most 35 | 20.47 | 18.82 | 31.58 | 28.44 | 23.68 | 20.42 |
+| jitter (ps) | at most 5 | 2.79 | 2.70 | 3.69 | 3.44 | 2.89 | 2.74 |
+| ref_spur (dBc) | at most -35 | -61.9 | -65.6 | -75.1 | -73.1 | -75.4 | -70.2 |
+| CPU of the bench (s) | | 368 | 397 | 439 | 541 | 405 | 410 |
+
+At ff, 105 °C, 0.665 V and at tt the worst point moved to the bottom of the span, as the regulator runs above suggested. The ff crossing with the passives at 1.2 ran through its spur deck this time, where the bench on the present regulator stopped. Every row of the specification's table in these runs is within its limit. The regulator's bandwidth rises with the 3-stacks (403 against 237 MHz at ff, 105 °C, 0.665 V, and 623 against 382 MHz at ff), and the band, PLL, jitter and spur rows stay within 6 % of the figures in doc/crossings.md.
+
 ## Proposal
 
-Trial 6 meets the row at every point above, with the largest figure now at the bottom of the span (0.2388 %/% at ff with the passives at 1.2, 0.2351 %/% at ff). Trial 5 is the smaller change, 35 units of the PMOS load going from 3 to 6 fins, and meets the row at the same points with slightly less margin. Either moves the margin from the top of the span to the bottom, and the bottom keeps only about 0.011 %/%.
+Trial 6 is worth taking. On the blocks bench it meets every row at tt, ss and ff and at the two failing crossings, with supply_sensitivity at most 0.2352 %/%, and the ff crossing with the passives at 1.2 now runs through. It adds 24 one-fin NMOS units (6 in the n1 diode, 18 in stage 2) and 105 PMOS fins in the load's bottom devices (35 units from 3 to 6 fins), 13899 against 13898 um2 of active area in the bench's count. Trial 5 alone is the smaller change, but the regulator runs above give it less margin at every point and no gain in bandwidth.
 
-Before either is taken, note what these runs do not cover. The sensitivity was computed only at each run's former worst point, and the wider load devices raise the DC rejection at 10 % of the span by 13 to 17 % with 6 fins and by about a third with 12, so a point at 10 % of the span, whose sv was not known here, may now be the worst. The wider bottom devices also weaken the degeneration that keeps the PMOS load's offset down, so the regulator offset must be read again on the mismatch bench. The change needs the blocks bench at the three corners and six crossings, the mismatch bench and the loop bench.
+Either trial moves the margin from the top of the span to the bottom, where about 0.015 %/% is left at ff and at ff with the passives at 1.2. Before the change is taken, note what has not been run. The slow and cold crossing and tt with the passives at 0.8 and 1.2 were not run through the blocks bench on the trial, only through the regulator runs above (0.2115, 0.1304 and 0.1518 %/%). The wider bottom devices weaken the degeneration that keeps the PMOS load's offset down, so the regulator offset must be read again on the mismatch bench, and the loop and buffer benches have not run on it.
