@@ -22,7 +22,7 @@ Each trial is a copy of xschem/regulator.sch, netlisted with riolock.netlist and
 ## Trials
 
 | Trial | Change | ff, 105 °C, 0.665 V | ss, passives at 0.8 | ss | ff | ff phase margin (deg) | ss bandwidth (MHz) |
-|---|---|---|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|---|---|---|---|
 | 0 | none | 0.0994, 0.2563 | 0.0963, 0.2882 | 0.0765, 0.2390 | 0.0142, 0.2036 | 59.8 | 145 |
 | 1 | pass device 64 units instead of 48 (80x the diode), for drain room | 0.1136, 0.2908 | 0.0914, 0.2744 | 0.0798, 0.2480 | 0.0136, 0.1997 | 43.7 | 119 |
 | 2 | input pair as 2-stacks (middle position removed) | 0.1273, 0.3243 | 0.1190, 0.3526 | 0.0966, 0.2941 | 0.0158, 0.2243 | 58.7 | 126 |
@@ -57,22 +57,22 @@ SIGNOFF_NETLIST=build/xsupply/bench/netlist_v6.spice SIGNOFF_VDD=VDD SIGNOFF_COR
 python3 -m riolock.bench_blocks
 ```
 
-| Row | Limit | ff, 105 °C, 0.665 V | ss, passives at 0.8 | ff, passives at 1.2 | ff | tt | ss |
-|---|---|---|---|---|---|---|---|
-| supply_sensitivity (%/%) | at most 0.25 | 0.1737 | 0.1854 | 0.2335 | 0.2352 | 0.1858 | 0.1674 |
-| worst supply point | | band 0, 10 %, 100 MHz | band 0, 90 %, DC | band 0, 10 %, 100 MHz | band 0, 10 %, 100 MHz | band 7, 10 %, 100 MHz | band 0, 90 %, DC |
-| supply step (%/%) | | 0.1595 | 0.1454 | 0.2099 | 0.2162 | 0.1637 | 0.1030 |
-| reg_phase_margin (deg) | at least 50 | 64.7 | 67.7 | 68.4 | 59.6 | 68.2 | 74.7 |
-| reg_bandwidth (MHz) | at least 100 | 403.2 | 494.9 | 208.3 | 622.7 | 337.3 | 202.4 |
-| pll_bw_high (MHz) | at most 35 | 20.47 | 18.82 | 31.58 | 28.44 | 23.68 | 20.42 |
-| jitter (ps) | at most 5 | 2.79 | 2.70 | 3.69 | 3.44 | 2.89 | 2.74 |
-| ref_spur (dBc) | at most -35 | -61.9 | -65.6 | -75.1 | -73.1 | -75.4 | -70.2 |
-| CPU of the bench (s) | | 368 | 397 | 439 | 541 | 405 | 410 |
+| Row | Limit | ff, 105 °C, 0.665 V | ss, passives at 0.8 | ff, passives at 1.2 | ff | tt | ss | ss, -40 °C | tt, passives at 1.2 |
+|---|---|---|---|---|---|---|---|---|---|
+| supply_sensitivity (%/%) | at most 0.25 | 0.1737 | 0.1854 | 0.2335 | 0.2352 | 0.1858 | 0.1674 | 0.2115 | 0.1847 |
+| worst supply point | | band 0, 10 %, 100 MHz | band 0, 90 %, DC | band 0, 10 %, 100 MHz | band 0, 10 %, 100 MHz | band 7, 10 %, 100 MHz | band 0, 90 %, DC | band 7, 10 %, 100 MHz | band 7, 10 %, 100 MHz |
+| supply step (%/%) | | 0.1595 | 0.1454 | 0.2099 | 0.2162 | 0.1637 | 0.1030 | 0.1856 | 0.1619 |
+| reg_phase_margin (deg) | at least 50 | 64.7 | 67.7 | 68.4 | 59.6 | 68.2 | 74.7 | 73.6 | 71.3 |
+| reg_bandwidth (MHz) | at least 100 | 403.2 | 494.9 | 208.3 | 622.7 | 337.3 | 202.4 | 286.7 | 204.2 |
+| pll_bw_high (MHz) | at most 35 | 20.47 | 18.82 | 31.58 | 28.44 | 23.68 | 20.42 | 25.36 | 24.93 |
+| jitter (ps) | at most 5 | 2.79 | 2.70 | 3.69 | 3.44 | 2.89 | 2.74 | 2.88 | 2.97 |
+| ref_spur (dBc) | at most -35 | -61.9 | -65.6 | -75.1 | -73.1 | -75.4 | -70.2 | -77.6 | -77.5 |
+| CPU of the bench (s) | | 368 | 397 | 439 | 541 | 405 | 410 | 473 | 421 |
 
-At ff, 105 °C, 0.665 V and at tt the worst point moved to the bottom of the span, as the regulator runs above suggested. The ff crossing with the passives at 1.2 ran through its spur deck this time, where the bench on the present regulator stopped. Every row of the specification's table in these runs is within its limit. The regulator's bandwidth rises with the 3-stacks (403 against 237 MHz at ff, 105 °C, 0.665 V, and 623 against 382 MHz at ff), and the band, PLL, jitter and spur rows stay within 6 % of the figures in doc/crossings.md.
+At ff, 105 °C, 0.665 V, at tt and at tt with the passives at 1.2 the worst point moved to the bottom of the span, as the regulator runs above suggested. The ff crossing with the passives at 1.2 ran through its spur deck this time, where the bench on the present regulator stopped. Every row of the specification's table in these runs is within its limit. The regulator's bandwidth rises with the 3-stacks (403 against 237 MHz at ff, 105 °C, 0.665 V, and 623 against 382 MHz at ff), and the band, PLL, jitter and spur rows stay within 6 % of the figures in doc/crossings.md.
 
 ## Proposal
 
-Trial 6 is worth taking. On the blocks bench it meets every row at tt, ss and ff and at the two failing crossings, with supply_sensitivity at most 0.2352 %/%, and the ff crossing with the passives at 1.2 now runs through. It adds 24 one-fin NMOS units (6 in the n1 diode, 18 in stage 2) and 105 PMOS fins in the load's bottom devices (35 units from 3 to 6 fins), 13899 against 13898 um2 of active area in the bench's count. Trial 5 alone is the smaller change, but the regulator runs above give it less margin at every point and no gain in bandwidth.
+Trial 6 is worth taking. On the blocks bench it meets every row at tt, ss and ff and at five of the six crossings, with supply_sensitivity at most 0.2352 %/%, and the ff crossing with the passives at 1.2 now runs through. It adds 24 one-fin NMOS units (6 in the n1 diode, 18 in stage 2) and 105 PMOS fins in the load's bottom devices (35 units from 3 to 6 fins), 13899 against 13898 um2 of active area in the bench's count. Trial 5 alone is the smaller change, but the regulator runs above give it less margin at every point and no gain in bandwidth.
 
-Either trial moves the margin from the top of the span to the bottom, where about 0.015 %/% is left at ff and at ff with the passives at 1.2. Before the change is taken, note what has not been run. The slow and cold crossing and tt with the passives at 0.8 and 1.2 were not run through the blocks bench on the trial, only through the regulator runs above (0.2115, 0.1304 and 0.1518 %/%). The wider bottom devices weaken the degeneration that keeps the PMOS load's offset down, so the regulator offset must be read again on the mismatch bench, and the loop and buffer benches have not run on it.
+Either trial moves the margin from the top of the span to the bottom, where about 0.015 %/% is left at ff and at ff with the passives at 1.2. Before the change is taken, note what has not been run. tt with the passives at 0.8 was not run through the blocks bench on the trial, only through the regulator runs above (0.1304 %/%). The wider bottom devices weaken the degeneration that keeps the PMOS load's offset down, so the regulator offset must be read again on the mismatch bench, and the loop and buffer benches have not run on it.
