@@ -73,6 +73,6 @@ At ff, 105 °C, 0.665 V, at tt and at tt with the passives at 1.2 the worst poin
 
 ## Proposal
 
-Trial 6 is worth taking. On the blocks bench it meets every row at tt, ss and ff and at five of the six crossings, with supply_sensitivity at most 0.2352 %/%, and the ff crossing with the passives at 1.2 now runs through. It adds 24 one-fin NMOS units (6 in the n1 diode, 18 in stage 2) and 105 PMOS fins in the load's bottom devices (35 units from 3 to 6 fins), 13899 against 13898 um2 of active area in the bench's count. Trial 5 alone is the smaller change, but the regulator runs above give it less margin at every point and no gain in bandwidth.
+Trial 6 is worth taking. On the blocks bench it meets every row at tt, ss and ff and at five of the six crossings, with supply_sensitivity at most 0.2352 %/%, and the ff crossing with the passives at 1.2 now runs through. It adds 24 one-fin NMOS units (6 in the n1 diode, 18 in stage 2) and 105 PMOS fins in the load's bottom devices (35 units from 3 to 6 fins), 13899 against 13898 um2 of active area in the bench's count. Trial 5 alone is the smaller change, but the regulator runs above give it less margin at most points (not at ss with the passives at 0.8, 0.1775 against 0.1854 %/%) and no gain in bandwidth.
 
-Either trial moves the margin from the top of the span to the bottom, where about 0.015 %/% is left at ff and at ff with the passives at 1.2. Before the change is taken, note what has not been run. tt with the passives at 0.8 was not run through the blocks bench on the trial, only through the regulator runs above (0.1304 %/%). The wider bottom devices weaken the degeneration that keeps the PMOS load's offset down, so the regulator offset must be read again on the mismatch bench, and the loop and buffer benches have not run on it.
+Either trial moves the margin from the top of the span to the bottom, where about 0.015 %/% is left at ff and at ff with the passives at 1.2. Before the change is taken, note what has not been run. The crossing at tt with the passives at 0.8 was not run through the blocks bench on the trial, only through the regulator runs above (0.1304 %/%). The wider bottom devices weaken the degeneration that keeps the PMOS load's offset down, so the regulator offset must be read again on the mismatch bench, and the loop and buffer benches have not run on it.
