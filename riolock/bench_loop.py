@@ -44,6 +44,8 @@ WINDOW_CYCLES = 8
 START_CYCLES = 2 * WINDOW_CYCLES
 SEGMENT_TAUS = 5.0
 LEAD_NS = 1.0
+OPEN_LOOP_RUNS = 3
+OPEN_LOOP_TOLERANCE_V = 1e-4
 
 # source edge to the PFD's reference input, through the kit inverter and the buffer
 REF_DELAY = 15e-12
@@ -406,6 +408,23 @@ def settle_open_loop(setup, band, vctrl, sv):
                                          "buffer_power": aux_power}
 
 
+def lock_open_loop(setup, band, vctrl, sv):
+    """Run the open loop again at its corrected vctrl until the correction is small."""
+    for run in range(1, OPEN_LOOP_RUNS + 1):
+        corrected, state, next_edge, figures = settle_open_loop(setup, band, vctrl, sv)
+
+        # Shifting vctrl and vreg leaves the regulator's inner nodes behind, and the tuning's
+        # log-linear step is a few % off over a millivolt, so a large shift starts the loop away
+        # from lock by enough to drift through its start segment.
+        if abs(corrected - vctrl) < OPEN_LOOP_TOLERANCE_V:
+            return corrected, state, next_edge, figures
+        if run < OPEN_LOOP_RUNS:
+            say(f"open loop: vctrl moved by {(corrected - vctrl) * 1e3:.3f} mV, run again there")
+        vctrl = corrected
+    raise BenchError(f"open loop: vctrl still moved by more than {OPEN_LOOP_TOLERANCE_V * 1e3:.1f} mV "
+                     f"after {OPEN_LOOP_RUNS} runs")
+
+
 def monitor_deck(setup, vctrl):
     return f"""* riolock monitor at the lock point
 .include header.spice
@@ -740,7 +759,7 @@ def lock(setup, plot_paths):
               "freq": planned_cycles(params, MODEL_BAND, "freq", FREQ_STEP, tau)}
     say(f"slowest closed-loop pole {tau * 1e9:.1f} ns (model); segments of "
         + ", ".join(f"{count} cycles" for count in counts.values()))
-    vctrl, state, next_edge, open_figures = settle_open_loop(setup, band, start_vctrl, sv)
+    vctrl, state, next_edge, open_figures = lock_open_loop(setup, band, start_vctrl, sv)
     monitor_power, monitor_current = monitor_point(setup, vctrl)
 
     # Reference edges of each deck: settled lock, then its own step

@@ -398,3 +398,30 @@ def test_each_deck_halves_its_own_step(tmp_path, monkeypatch):
     assert bench_loop.run_stepped(setup, tmp_path / "fast.sp", repr) == 3e-12
     assert setup.step == 3e-12
     assert [text for deck, text in calls] == ["3e-12", "1.5e-12", "3e-12"]
+
+
+# Open loop at lock
+
+def test_open_loop_runs_again_until_vctrl_stays(monkeypatch):
+    lock = 0.41838
+    runs = []
+
+    def open_loop(setup, band, vctrl, sv):
+        runs.append(vctrl)
+        corrected = vctrl + 0.95 * (lock - vctrl)
+        return corrected, {"xtop.vctrl": corrected}, 1e-9, {}
+
+    monkeypatch.setattr(bench_loop, "settle_open_loop", open_loop)
+    vctrl, state, _, _ = bench_loop.lock_open_loop(None, 0, 0.41752, 6.9)
+    assert len(runs) == 2 and abs(vctrl - lock) < 5e-6 and state["xtop.vctrl"] == vctrl
+    print(f"open loop: {len(runs)} runs, vctrl {vctrl:.6f} V")
+
+
+def test_open_loop_that_keeps_moving_fails(monkeypatch):
+    def open_loop(setup, band, vctrl, sv):
+        return vctrl + 1e-3, {}, 1e-9, {}
+
+    monkeypatch.setattr(bench_loop, "settle_open_loop", open_loop)
+    with pytest.raises(bench_loop.BenchError, match="after 3 runs"):
+        bench_loop.lock_open_loop(None, 0, 0.4, 6.9)
+    print("open loop: a vctrl that keeps moving stops the bench")
