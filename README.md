@@ -12,6 +12,8 @@ logic on clk_ref/4: sequencer, band search (counter on clk_div), band check, loc
         -> enable, hold, band[2:0], swallow[1:0]
 ```
 
+The IP's datasheet is doc/datasheet.md. It gives the ports, the registers, start-up and calibration, how to select N = 6, 7 or 8, the operating corners, every row of the specification at tt, ss and ff with its margin and source, and the regulator's own section with its loop-gain plot. Its specification table is generated from a whole sign-off run by `make datasheet` (python3 -m riolock.datasheet build/signoff/riolock/report.json), which rewrites only the marked region and names the run. The regulator figures that the benches do not print (loop gain over ten dies, supply rejection, output noise, supply current) come from `make regulator-sheet CORNER=C`. The logic's place-and-route flow is described in doc/flow.md.
+
 ## Quick start
 
 On a fresh machine, from the repository root:
@@ -31,7 +33,7 @@ Each table below names the run that made its figures. The source column says whe
 
 ### Blocks bench
 
-`python3 -m riolock.bench_blocks` (the `blocks` bench) measures every block at its corner and fits the model from those figures alone. The figures below come from the `signoff run` of the clean-clone CI run at commit 80f8446, apart from the regulator step at tt, which that run printed as nan. The step now starts after three ring periods (doc/failures.md), and a second clean-clone CI run at 9a1fa69 read 0.00 % there and every other figure of every bench exactly as below. The control span is the range of vctrl over which each pump current stays within 10 % of its own law and vreg within 20 mV of vctrl. Every deck of the bench runs on a netlist whose unit transistors in parallel are merged into one device each, while the area is counted on the netlist as drawn (doc/merged_units.md).
+`python3 -m riolock.bench_blocks` (the `blocks` bench) measures every block at its corner and fits the model from those figures alone. The figures below come from the `signoff run` of the clean-clone CI run at commit CIRUN. The control span is the range of vctrl over which each pump current stays within 10 % of its own law and vreg within 20 mV of vctrl. Every deck of the bench runs on a netlist whose unit transistors in parallel are merged into one device each, while the area is counted on the netlist as drawn (doc/merged_units.md).
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -43,34 +45,34 @@ Each table below names the run that made its figures. The source column says whe
 | Regulator closed-loop bandwidth, worst of 9 points (MHz) | 226 | 145 | 382 | at least 100 | schematic, .ac |
 | Regulator step unsettled 10 ns after it (%) | 0.00 | 0.00 | 0.00 | | schematic |
 | Period shift per 1 % supply ripple, DC to 100 MHz (%/%) | 0.188 | 0.239 | 0.204 | at most 0.25 | schematic |
-| Period shift after a 1 % supply step (%/%) | 0.135 | 0.167 | 0.186 | | schematic |
+| Period shift after a 1 % supply step, read after the deck's start tail (%/%) | 0.134 | 0.167 | 0.186 | | schematic |
 | Pump up current at 10, 50, 90 % of the span (uA) | 24.1, 52.0, 77.9 | 20.1, 40.0, 57.7 | 29.8, 70.3, 108.7 | | schematic |
 | Pump up and down mismatch over the span, worst (%) | 9.42 | 11.03 | 8.35 | | schematic |
-| PFD reset delay (ps) | 38.5 | 48.9 | 31.0 | 30 to 50 target | schematic |
-| PFD and pump gain around zero, up and down (uA) | 63.0, 60.6 | 48.5, 47.6 | 85.2, 79.9 | | schematic |
-| PFD wide window, read in 10 ps steps (ps of lag) | 43.9 | 53.7 | 33.9 | | schematic |
+| PFD reset delay (ps) | 37.4 | 42.4 | 33.5 | 30 to 50 target | schematic |
+| PFD and pump gain around zero, up and down (uA) | 57.9, 58.1 | 44.5, 46.0 | 76.8, 77.3 | | schematic |
+| PFD wide window, read in 10 ps steps (ps of pulse difference) | 37.5 | 45.2 | 29.2 | | schematic |
 | Fastest fall of vreg on the running ring, band 3 (mV/ns) | 11.7 | 8.7 | 17.7 | | schematic |
 | Divider wrong counts, S = 0, 1, 2, up to the fastest ring (GHz) | 0, 7.21 | 0, 4.81 | 0, 10.35 | | schematic |
 | Cold start from enable to vctrl and vreg settled (ns) | 65.7 | 108.8 | 38.6 | | schematic |
-| PLL bandwidth over bands and the span (MHz) | 16.60 to 23.74 | 16.23 to 20.52 | 15.92 to 28.53 | 12 to 35 | model |
-| PLL phase margin, regulator and sampling delay included (deg) | 62.4 | 63.6 | 57.4 | at least 50 | model |
+| PLL bandwidth over bands and the span (MHz) | 15.34 to 21.89 | 14.95 to 18.89 | 14.56 to 25.87 | 12 to 35 | model |
+| PLL phase margin, regulator and sampling delay included (deg) | 62.9 | 64.3 | 56.4 | at least 50 | model |
 | Lock time, reset release to lock, worst of N = 6, 7, 8 (us) | 1.579 | 1.579 | 1.579 | at most 3 | logic against the model |
-| Random jitter, 100 kHz to 200 MHz, worst band and N (ps rms) | 2.86 | 2.72 | 3.41 | at most 5 (stretch 4) | estimate: .noise and ISF of the schematic, model loop |
-| Reference spur at 3.2 GHz (dBc) | -75.4 | -70.6 | -73.1 | at most -35 (stretch) | schematic deck, model Kvreg |
-| Area of devices and passives (um2) | 13898 | 13898 | 13898 | reported | count of the netlist |
-| CPU time of the bench (s) | 362 | 383 | 468 | 480 planned | |
+| Random jitter, 100 kHz to 200 MHz, worst band and N (ps rms) | 2.95 | 2.80 | 3.14 | at most 5 (stretch 4) | estimate: .noise and ISF of the schematic, model loop |
+| Reference spur at 3.2 GHz (dBc) | -80.7 | -68.5 | -85.6 | at most -35 (stretch) | schematic deck, model Kvreg |
+| Area of devices and passives (um2) | 13899 | 13899 | 13899 | reported | count of the netlist |
+| CPU time of the bench (s) | BLK_TT | BLK_SS | BLK_FF | 480 planned | |
 
-The supply row is taken as (Sv·|vreg/vdd| + |Svdd|)·vdd at 10, 50 and 90 % of the span in bands 0, 3 and 7, with the regulator's .ac rejection on stand-ins fitted to the running ring, so it bounds the step from above. The pump's own up and down mismatch is largest at the top of the span, where the up source's 3-stack leaves its law first. At vmid, where the loop locks, the two sides agree within 1 %. The fall of vreg is read between 20 and 80 % of a 40 mV fall of vctrl, because the pass device only sources current and vreg then falls as the ring and the bleed discharge the decap. The model holds vreg to that rate. The bench's CPU time fell from 537 to 661 s to 362 to 468 s with the merged units and the PFD without its delay lines, in a CI run that shared the machine with the other benches.
+The supply row is taken as (Sv·|vreg/vdd| + |Svdd|)·vdd at 10, 50 and 90 % of the span in bands 0, 3 and 7, with the regulator's .ac rejection on stand-ins fitted to the running ring, so it bounds the step from above. The pump's own up and down mismatch is largest at the top of the span, where the up source's 3-stack leaves its law first. At vmid, where the loop locks, the two sides agree within 1 %. The fall of vreg is read between 20 and 80 % of a 40 mV fall of vctrl, because the pass device only sources current and vreg then falls as the ring and the bleed discharge the decap. The model holds vreg to that rate. The supply step is read only once the regulated deck's start tail has settled. A line fitted to the 10 ns of periods before the step must move the period by less than 3 % of the step's shift, or the step moves from 10 to 65 ns (doc/failures.md). Its figure stays under the .ac bound (0.146, 0.181 and 0.195 %/% at DC) at every corner.
 
-The PFD's wide flag compares its two pulses, not their length. Each side sets a latch with its own edge, and two inverters into 13-fin gate loads delay that edge to a flip-flop that samples whether its pulse still runs alone (up and not dn, dn and not up). wide is the OR of the two flip-flops, so it holds each reference cycle's verdict until the next, and the reset delay is not part of the window. The bench reads the window in 10 ps steps of lag from 30 to 70 ps and stops if the 70 ps case is not flagged. A finer sweep (`python3 -m riolock.pfd_window` at 6e7eaf2) puts the window at 41.3, 53.2 and 33.8 ps on the up side at tt, ss and ff and 57.0 ps at ss with the wire load doubled, a spread of 1.7 times. Over seeds 1 to 10 with 15 mV on every PFD transistor the window spans 35.7 to 48.7 ps at tt and 28.9 to 39.7 ps at ff over both sides. The window must stay above the worst static error under mismatch plus 10 ps, which sets its lower end at ff, and below the 70 ps lag of a slipping loop, which sets its upper end at ss. Both outputs reach the rail before reset at every corner.
+The PFD's wide flag compares its two pulses, not their length. Each side sets a latch with its own edge, and two inverters into gate loads delay that edge to a flip-flop that samples whether its pulse still runs alone (up and not dn, dn and not up). wide is the OR of the two flip-flops, so it holds each reference cycle's verdict until the next, and the reset delay is not part of the window. The window must stay above the worst static error under mismatch plus 10 ps, which sets its lower end at ff, and below the 70 ps lag of a slipping loop, which sets its upper end at ss. The reset path is built from unit instances and its delay is set by nmos-only gate loads, whose delay moves less over the corners than a pmos load, so the reset delay holds 32.4 to 47.4 ps over seeds 1 to 10 at every corner and 45.2 ps at ss with the wire load doubled (doc/pfd_reset.md). Both outputs reach the rail before reset at every corner.
 
 The model's pump gain is the DC current of the side whose pulse moves at lock, scaled by the PFD run's gain over that current at the middle of the span, because the smaller DC current read the bandwidth about 9 % low. With that gain the loop sat above its 20 MHz design point, so the filter now holds R = 850 ohm, C1 = 44 pF and C2 = 440 fF, which keeps the zero and the pole at the same ratio to the crossover.
 
-The jitter is an estimate, since ngspice has no periodic noise analysis and its devices are silent in transient. The ring's phase noise comes from 20 charge kicks in one transient at a lock point, which give its impulse sensitivity function, and from `.noise` of each ring device at 40 bias points along the cycle (riolock/isf.py). Those runs are made at the 3.2 and 2.4 GHz lock points in the band nearest vmid, and other lock points scale them by frequency. The regulator's output noise, the pump's noise with both switches on (times the share of the period that the pump conducts), the filter resistor's noise and the edge jitter of the reference buffer, divider and PFD each come from `.noise` on their own transistors (riolock/noise.py). The model's loop at the corner shapes each source, and the total is integrated from 100 kHz to 200 MHz at every band that locks N = 6, 7 and 8 inside the control window (riolock/jitter.py). The worst point is N = 6 in band 7 at every corner. There the regulator (1.87 to 2.23 ps) and the filter resistor (1.58 to 1.82 ps) are the largest sources, ahead of the ring (0.73 to 1.00 ps) and the pump (0.56 to 0.62 ps). The reference path and divider add under 0.15 ps each, and the PFD 0.14 and 0.20 ps at tt and ss but 1.60 ps at ff, where it added under 0.2 ps before its wide flag was rebuilt; the stage behind that figure at ff has not been traced. The ring's thermal noise sets its part, so its flicker adds at most 0.04 ps.
+The jitter is an estimate, since ngspice has no periodic noise analysis and its devices are silent in transient. The ring's phase noise comes from 20 charge kicks in one transient at a lock point, which give its impulse sensitivity function, and from `.noise` of each ring device at 40 bias points along the cycle (riolock/isf.py). Those runs are made at the 3.2 and 2.4 GHz lock points in the band nearest vmid, and other lock points scale them by frequency. The regulator's output noise, the pump's noise with both switches on (times the share of the period that the pump conducts), the filter resistor's noise and the edge jitter of the reference buffer, divider and PFD each come from `.noise` on their own transistors (riolock/noise.py). The model's loop at the corner shapes each source, and the total is integrated from 100 kHz to 200 MHz at every band that locks N = 6, 7 and 8 inside the control window (riolock/jitter.py). The worst point is N = 6 in band 7 at every corner. There the regulator (1.93 to 2.31 ps) and the filter resistor (1.63 to 1.89 ps) are the largest sources, ahead of the ring (0.75 to 1.04 ps) and the pump (0.59 to 0.61 ps). The reference path, divider and PFD add under 0.22 ps each. The PFD's term at ff, 1.60 ps on the PFD before its reset path was rebuilt, is now 0.10 ps. The ring's thermal noise sets its part, so its flicker adds at most 0.04 ps.
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
-The plot shows the phase noise of each source at the worst point at tt, drawn by `make phase-noise` from the table that the blocks bench writes (the CI run's blocks bench at 80f8446). The spur is read from a deck of the bias, PFD, pump, filter and regulator on the ring's stand-in at the 3.2 GHz lock point and its static phase offset (riolock/spur.py). The area counts every transistor by its fins on the kit's grid, the kit cells by their footprint, capacitors of 1 pF or more to vss as MOS capacitors at 15 fF/um2 and the rest as metal-finger capacitors at 2 fF/um2, and resistors at 500 ohm/sq (riolock/area.py). The regulator's 130 pF decap takes 8677 um2 of it.
+The plot shows the phase noise of each source at the worst point at tt, drawn by `make phase-noise` from the table that the blocks bench writes (the blocks bench of the CI run at 80f8446, before the PFD's reset path was rebuilt). The spur is read from a deck of the bias, PFD, pump, filter and regulator on the ring's stand-in at the 3.2 GHz lock point and its static phase offset (riolock/spur.py). The area counts every transistor by its fins on the kit's grid, the kit cells by their footprint, capacitors of 1 pF or more to vss as MOS capacitors at 15 fF/um2 and the rest as metal-finger capacitors at 2 fF/um2, and resistors at 500 ohm/sq (riolock/area.py). The regulator's 130 pF decap takes 8677 um2 of it.
 
 ![Tuning curves](doc/plots/tuning.png)
 
@@ -108,16 +110,16 @@ The plots come from the CI run above, with the phase step on the left and the fr
 
 ### Output duty cycle
 
-The buffer bench (`make buffer CORNER=C`, the `buffer` bench) runs the bias cell, ring, level shifter and output buffer at 2.4 and 3.2 GHz with the duty-cycle correction loop closed and no trim. Each of ten seeds (1 to 10) sets a threshold shift on every transistor of those cells, drawn normal with 15 mV sigma from the seed and the device's name. The ring sits on an ideal vreg set for the target frequency, as the locked loop holds it, and each seed gets its own vreg. clk_out drives a clock-tree root (15 fF of wire into an inverter that drives 20 fF). Each point starts at its die's own balance of the correction loop and is read over five cycles after five time constants of the loop's fast pole, once the slow pole owes less than 0.1 % of duty (see `signoff/pending`). The deck runs at 4.5 ps, within 0.01 % of a 1 ps run.
+The buffer bench (`make buffer CORNER=C`, the `buffer` bench) runs the bias cell, ring, level shifter and output buffer at 2.4 and 3.2 GHz with the duty-cycle correction loop closed and no trim. Each of ten seeds (1 to 10) sets a threshold shift on every transistor of those cells, drawn normal with 15 mV sigma from the seed and the device's name. The ring sits on an ideal vreg set for the target frequency, as the locked loop holds it, and each seed gets its own vreg. clk_out drives a clock-tree root (15 fF of wire into an inverter that drives 20 fF). Each point starts at its die's own balance of the correction loop and is read over five cycles after five time constants of the loop's fast pole, once the slow pole owes less than 0.1 % of duty. Runs that go on for five slow time constants (`python3 -m riolock.buffer_settling`, doc/buffer_settling.md) show that the slow pole still owes at most 0.025 % at the bench's reading. A detector whose input passes vdd/2 marks a runaway loop, which the bench follows until vctl stops or reaches a rail and then prints the duty that the die gives. The deck runs at 4.5 ps, within 0.01 % of a 1 ps run.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| Duty cycle, worst of ten seeds and two points (%) | 49.234 | 50.744 | 49.110 | 48 to 52 | schematic with mismatch |
-| Slowest pole of the correction loop (ns) | 11.9 | 14.4 | 9.6 | | schematic |
-| Duty still owed to the slow and fast poles when read, worst (%) | 0.050 | 0.040 | 0.103 | | schematic |
-| CPU time of the bench (s) | 216 | 235 | 245 | 300 planned | |
+| Duty cycle, worst of ten seeds and two points (%) | 49.244 | 50.717 | 49.068 | 48 to 52 | schematic with mismatch |
+| Slowest pole of the correction loop (ns) | 19.3 | 23.0 | 15.7 | | schematic |
+| Duty still owed to the slow and fast poles when read, worst (%) | 0.098 | 0.079 | 0.091 | | schematic |
+| CPU time of the bench (s) | BUF_TT | BUF_SS | BUF_FF | 300 planned | |
 
-The figures come from the `signoff run` of the clean-clone CI run at commit 80f8446, on the bias cell of unit instances. Each detector device of the output buffer is 32 unit instances, because with 16 one die in ten kept a 31 mV offset and 52.0 % duty at tt (doc/failures.md).
+The figures come from the `signoff run` of the clean-clone CI run at commit CIRUN. Each detector device of the output buffer is 32 unit instances, because with 16 one die in ten kept a 31 mV offset and 52.0 % duty at tt. The duty-adjust stage's vctl devices are 3 fins, because with 2 fins seed 2 at 3.2 GHz at ss and -40 °C settled into an output at a third of the clock (doc/failures.md). At that crossing the worst duty is 49.023 % (doc/crossings.md).
 
 ### Matching under mismatch
 
@@ -128,36 +130,51 @@ The mismatch bench (`make mismatch CORNER=C`, the `mismatch` bench) reads how th
 - the regulator's .ac at 10 %, vmid and 90 % on the nominal ring's stand-ins
 - the model's linear loop at those points with the die's pump gain, its regulator response fitted at each point and its regulator offsets in the tuning
 
-The unmerged pump rarely finds its operating point from scratch, so each die's decks start from the nominal die's node voltages as `.nodeset`, with up to 500 iterations before gmin stepping. Unit nodes carry the same names in both netlists. The static error is the lag of zero net charge, from the charge per lag between the two PFD cases. The side whose pulse moves there sets the pump gain, and the die's DC currents are scaled by that gain over the DC current at lock. The first flag case is placed with the nominal die's PFD gain over DC current on the moving side, times the die's own DC current, and a flag case more than 1 ps from its target lag runs again at the corrected lag. The PFD deck runs at 3 ps and stops 0.2 of a reference period after the edge (doc/mismatch_bench.md). The regulator rows are read at 10 and 90 % of the span. The ring keeps its nominal Sv and stand-in, because ring runs on every die would add about 300 s of CPU. A seed whose run fails fails the bench, and no figure is printed. You can split the seeds over several processes with `--seeds` and give each its own `--folder`.
+The unmerged pump rarely finds its operating point from scratch, so each die's decks start from the nominal die's node voltages as `.nodeset`, with up to 500 iterations before gmin stepping. Unit nodes carry the same names in both netlists. The static error is the lag of zero net charge over a whole reference cycle, from the charge per lag between the two PFD cases. The deck stops 0.2 of a period after the edge, and the rest of the cycle's charge is added from the die's own idle current, read before the edges, and the nominal die's remainder, read on a deck of the whole period (doc/mismatch_bench.md). The side whose pulse moves there sets the pump gain, and the die's DC currents are scaled by that gain over the DC current at lock. The first flag case is placed with the nominal die's PFD gain over DC current on the moving side, times the die's own DC current, and a flag case more than 1 ps from its target lag runs again at the corrected lag. The PFD deck runs at 3 ps and stops 0.2 of a reference period after the edge (doc/mismatch_bench.md). The regulator rows are read at 10 and 90 % of the span. The ring keeps its nominal Sv and stand-in, because ring runs on every die would add about 300 s of CPU. A seed whose run fails fails the bench, and no figure is printed. You can split the seeds over several processes with `--seeds` and give each its own `--folder`.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| Static phase error, worst of ten seeds (ps) | 18.28 (seed 4) | 18.49 (seed 4) | 16.98 (seed 4) | at most 25 | schematic with mismatch |
+| Static phase error, worst of ten seeds (ps) | 21.15 (seed 4) | 18.67 (seed 4) | 19.49 (seed 4) | at most 25 | schematic with mismatch |
 | Dies with the wide flag set at their static error plus 10 ps | 0 | 0 | 0 | 0 | schematic with mismatch |
 | Regulator phase margin at the span's ends, worst (deg) | 65.2 (seed 3) | 73.2 (seed 3) | 54.7 (seed 3) | at least 50 | schematic with mismatch, .ac |
 | Regulator closed-loop bandwidth at the span's ends, worst (MHz) | 154.2 (seed 8) | 104.8 (seed 8) | 245.7 (seed 8) | at least 100 | schematic with mismatch, .ac |
-| Least PLL bandwidth (MHz) | 16.63 (seed 1) | 16.15 (seed 1) | 15.93 (seed 1) | at least 12 | model with each die's pump and regulator |
-| Greatest PLL bandwidth (MHz) | 24.83 (seed 7) | 20.97 (seed 8) | 30.33 (seed 7) | at most 35 | model with each die's pump and regulator |
-| Least PLL phase margin (deg) | 58.9 (seed 8) | 58.0 (seed 8) | 55.2 (seed 1) | at least 50 | model with each die's pump and regulator |
+| Least PLL bandwidth (MHz) | 15.35 (seed 1) | 15.25 (seed 1) | 14.66 (seed 1) | at least 12 | model with each die's pump and regulator |
+| Greatest PLL bandwidth (MHz) | 23.39 (seed 7) | 19.52 (seed 7) | 29.17 (seed 7) | at most 35 | model with each die's pump and regulator |
+| Least PLL phase margin (deg) | 59.3 (seed 8) | 59.3 (seed 8) | 54.4 (seed 1) | at least 50 | model with each die's pump and regulator |
 | Pump up and down mismatch at 10 %, vmid and 90 % of the span, worst (%) | -12.86 (seed 1) | -11.54 (seed 9) | -22.49 (seed 1) | | schematic with mismatch |
 | vreg - vctrl at the span's ends, worst (mV) | 12.40 (seed 6) | 12.31 (seed 6) | 12.31 (seed 6) | | schematic with mismatch |
-| CPU time of the bench (s) | 1192 | 1309 | 1196 | 480 planned | |
+| CPU time of the bench (s) | MM_TT | MM_SS | MM_FF | 480 planned | |
 
-These figures come from the `signoff run` of the clean-clone CI run at commit 80f8446, where every seed ran through at every corner. Split runs of the same design at 4051489 (seeds 1 to 5 and 6 to 10 as two processes) gave the same figures. A die takes about 110 to 150 CPU-s, from the pump's three operating points (about 50 s, many of them with gmin stepping from the nominal nodes), two or three PFD runs at about 30 s each and the regulator (about 9 s). The bench is about 2.5 times over its 8 CPU-minutes (see `signoff/pending`). Every row is met at every corner. The pump parts up and down by up to 22.5 % at 10 % of the span at ff (seed 1), but at vmid, where the loop locks, the worst die is within 10.1 %. On every die the down pulse carries more charge at zero lag, so the up side moves and the static error is positive.
+These figures come from the `signoff run` of the clean-clone CI run at commit CIRUN, where every seed ran through at every corner. The static error rose from 18.28, 18.49 and 16.98 ps, because the rebuilt reset path lowered the PFD's gain by about 8 % and the whole cycle's charge now counts the pump's idle leakage. With the wire load doubled it reads 22.09 ps at tt and 19.17 ps at ss (`signoff sim signoff/riolock.toml mismatch --corner C --at c_wire=3e-16` at ebb44f1), every other mismatch row met there. A die takes about 110 to 150 CPU-s, from the pump's three operating points (about 50 s, many of them with gmin stepping from the nominal nodes), two or three PFD runs at about 30 s each and the regulator (about 9 s). The bench is about 2.5 times over its 8 CPU-minutes (doc/attempts/mismatch_cpu.md). Every row is met at every corner. The pump parts up and down by up to 22.5 % at 10 % of the span at ff (seed 1), but at vmid, where the loop locks, the worst die is within 10.1 %. On every die the down pulse carries more charge at zero lag, so the up side moves and the static error is positive.
 
 The repair that these rows measure builds every device whose matching sets them from repeated unit instances. The pump's up and down sources, its full-scale replica and the replica's sink are 3-stacks of 64 one-fin units, and the tracking chain (follower, mirror and stack) is 64 units with every mirror 1:1 at the pump current. The replica amplifier's pair is 16 units. In the regulator the input pair is 24 units a side, the pass device 48 units of 30 fins and its diode 24 units, the tail, bleed and their reference 32 units each, and the n1 diode and stage 2 are 2-stacks of 6 and 18 units. The bias cell's mirrors are 2-stacks of 8 units. The cells grew from 142, 24 and 28 to 1538, 374 and 128 transistors. The nominal benches merge each group into one device, so only the buffer and mismatch benches pay for them.
 
 ### Logic
 
-The control logic is described in `tb/README.md`. The logic bench (`make logic`, the `logic` bench) runs 19 self-checking cases in cocotb on Icarus around the model with stated parameter sets, and the Icarus reset test. It reports 0 failures and 0 unknown outputs, in about 30 s of CPU. Yosys reads the RTL and maps it to 678 generic cells, 103 of them flip-flops. The logic has not been through the OpenROAD flow yet.
+The control logic is described in `tb/README.md`. The logic bench (`make logic`, the `logic` bench) runs 19 self-checking cases in cocotb on Icarus around the model with stated parameter sets, and the Icarus reset test. It reports 0 failures and 0 unknown outputs, in about 19 s of CPU.
+
+The flow bench (`make flow`, the `flow` bench) places and routes the logic with the stock OpenROAD flow scripts on the ASAP7 cells and times the routed netlist in OpenSTA at the slow and the fast library, one at a time, each with a 5 % derate (doc/flow.md). clk_ref runs at 400 MHz, clk_ctl at a quarter of it from a kit buffer after the divider flop, and clk_div at 2 GHz, above the 1.725 GHz that the divider reaches at ff over N = 6. The figures come from the CI run at CIRUN.
+
+| Figure | Slow | Fast | Limit | Source |
+|---|---|---|---|---|
+| Worst setup slack (ns) | 0.0192 | 0.2489 | at least 0 | flow, routed |
+| Worst hold slack (ns) | 0.0846 | 0.0296 | at least 0 | flow, routed |
+| Routing violations | 0 | | 0 | flow, routed |
+| Power at the typical library (mW) | 0.0263 | | reported | flow, routed |
+| Standard cells, of which flip-flops and hold buffers | 1075, 103, 262 | | | flow, routed |
+| CPU of the bench, children included (s) | FLOW_CPU | | 600 planned | |
+
+![Routed logic](doc/plots/logic_layout.png)
+
+With the logic's 0.026 mW, the IP draws 1.58 mW at tt locked at 3.2 GHz, against the 12 mW of the goal ip_power_mw.
 
 ### Other runs
 
-`make monitor-offset CORNER=C` runs the control monitor's trip points at twenty fixed seeds with 15 mV sigma of threshold shift on every device (doc/monitor.md). With the monitor of commit 28eed5c every comparator trips at every seed at tt, ss and ff, with an offset sigma of 2.7 to 3.1 mV and a worst offset of 7.8 mV (ss), from the schematic. The monitor's transient deck still stops with "timestep too small" at the first flag edge, which is open in `signoff/pending`.
+`make monitor-offset CORNER=C` runs the control monitor's trip points at twenty fixed seeds with 15 mV sigma of threshold shift on every device (doc/monitor.md). With the monitor of commit 28eed5c every comparator trips at every seed at tt, ss and ff, with an offset sigma of 2.7 to 3.1 mV and a worst offset of 7.8 mV (ss), from the schematic. The monitor's transient deck (benches/vctrl_monitor_tran.sp) runs through its flag edges at every corner. It stopped before because the kit's transistor model has no voltage limiting and a 1 fF flag net driven by a kit inverter sent Newton's iterates to NaN. Enable now has a 20 ps edge and each flag carries the 0.59 fF of a flip-flop's D pin, and the monitor settles within 1.6 ns of a step (doc/monitor.md). The pump's transient decks (benches/charge_pump_tran.sp and benches/charge_pump_hold.sp) also run at every corner (doc/pump_transient.md).
 
-`make ripple CORNER=C` puts a 1 % sine on vdd under the regulator, ring and level shifter at the nine points of the blocks bench and reads the period modulation at 1, 10, 30 and 100 MHz (doc/ripple.md). On the regulator before it was rebuilt from unit instances, at tt the largest figure is 0.1629 %/% at band 0, 10 % of the span, 100 MHz, against the 0.25 %/% limit and 3.4 % under the blocks bench's prediction for that point, from transistor runs. The 1 MHz tone ran at the band-0 points only, and ss and ff have not been run. The same runs show that the blocks bench's 1 % supply step is read inside the regulated deck's start tail, so its supply_step_pct reads low (see `signoff/pending`).
+`make ripple CORNER=C` puts a 1 % sine on vdd under the regulator, ring and level shifter at the nine points of the blocks bench and reads the period modulation at 1, 10, 30 and 100 MHz (doc/ripple.md). On the rebuilt regulator the largest figures are 0.1568, 0.1862 and 0.1955 %/% at tt, ss and ff, from transistor runs at each corner's worst predicted points and at 1 MHz in bands 3 and 7, all under their predictions and the 0.25 %/% limit.
 
-The blocks bench ran once at the crossings that the specification's ranges allow (ss at -40 °C, ff at 105 °C and 0.665 V, and each process corner with the opposite passive spread), on the circuits before the pump, regulator, PFD and filter were rebuilt. Every row with a figure was met there (doc/crossings.md). The crossings have not been run again on the rebuilt circuits. `make wire-loads` runs every bench at every corner with the stated wire load and with it doubled, and doc/wire_loads.md gives each row's margin at both. On the rebuilt circuits no row fails at twice the load, every blocks and loop row has a figure at ss there, and the least margin is 3.4 ps on the static phase error under mismatch at ss.
+The blocks bench ran at the crossings that the specification's ranges allow (ss at -40 °C, ff at 105 °C and 0.665 V, and each process corner with the opposite passive spread) on the rebuilt circuits at 619fa1f, before the PFD's reset path was rebuilt (doc/crossings.md). Every row is met at three crossings. supply_sensitivity reads 0.2563 %/% at ff, 105 °C, 0.665 V and 0.2882 %/% at ss with the passives at 0.8, where the error amplifier's input stacks run out of drain room at the top of the span. Six regulator trials on copies of the schematic are recorded in doc/attempts/crossing_supply.md, and one of them meets the row at the eight points run, but it has not been run on the mismatch, loop and buffer benches, so the schematic is unchanged. The ff crossing with the passives at 1.2 stops in the spur deck. Both stay open in `signoff/pending`. `make wire-loads` runs every bench at every corner with the stated wire load and with it doubled, and doc/wire_loads.md gives each row's margin at both. On the circuits before the PFD's reset path was rebuilt no row failed at twice the load, and the least margin was 3.4 ps on the static phase error under mismatch at ss. The study has not been run again on the rebuilt PFD, apart from the mismatch bench at tt and ss, where the static error reads 22.09 and 19.17 ps with the doubled load.
 
 ### Whole sign-off run
 
@@ -185,10 +202,11 @@ The OpenROAD flow of the logic, the four planted faults and the datasheets are n
 | spice/ | hand-written SPICE above the leaves: the divider and the top level |
 | benches/ | plain ngspice block design decks, run with `make sim DECK=... CORNER=...` |
 | rtl/ | SystemVerilog control logic |
+| flow/ | OpenROAD flow configuration, constraints and run script for the logic, and the layout plot's script |
 | tb/ | cocotb testbench around the model, Icarus reset test, parameter-set generator |
-| riolock/ | Python: netlist flow, deck runner, measurements, the loop model, the noise estimate, the blocks, loop, buffer and logic benches |
+| riolock/ | Python: netlist flow, deck runner, measurements, the loop model, the noise estimate, the blocks, loop, buffer, mismatch, logic and flow benches, the datasheet's table |
 | signoff/ | riolock.toml, the locked limits, pending |
-| tests/ | tests of the measurements, the model and the logic runner (cases/ written here) |
-| doc/ | design_review.rst, failures.md, crossings.md, wire_loads.md, step-size records, plots/ |
+| tests/ | tests of the measurements, the model, the benches' parsing and the logic runner (cases/ written here), and the planted faults (faults/) |
+| doc/ | datasheet.md, flow.md, design_review.rst, failures.md, crossings.md, wire_loads.md, ripple.md, step-size records, attempts/ at open items, plots/ |
 
 The build netlists each schematic with xschem and adds the wire load `{c_wire}` from every net of the leaf cell to vss. Ideal resistors and capacitors carry `r_scale` and `c_scale`, so the corners move them by 20 %.

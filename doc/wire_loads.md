@@ -125,3 +125,17 @@ No row with a figure fails at twice the load, and every blocks, loop, buffer and
 Every other row moves by well under its margin: the band edges by under 1.5 %, the regulator's margin and bandwidth by a fraction of a degree and about 1 MHz, the supply sensitivity by 0.001 %/%, the PLL bandwidth by up to 0.25 MHz, the spur by about 1 dB, the model agreement by up to 1.5 % and the power by 0.011 mW.
 
 The study of commit 3c76f4e, on the circuits before the unit instances, found that the old wide flag stayed clear at a 70 ps lag at ss with the doubled load, so the blocks and loop benches stopped there. The flag now compares the two pulses against a delay of its own, and both benches run through at ss with the doubled load.
+
+## After the PFD's reset path was rebuilt
+
+The tables above come from the circuits before the PFD's reset path was rebuilt from unit instances with nmos-only gate loads, which lowered the PFD's gain by about 8 %, and before the mismatch bench counted the whole reference cycle's charge. The study has not been run again in full. The mismatch bench alone ran with the doubled load at tt and ss (`signoff sim signoff/riolock.toml mismatch --corner C --at c_wire=3e-16` at ebb44f1, on a machine shared with a CI run). Every mismatch row is met there.
+
+| Row | Corner | Limit | Stated load (CI run) | Doubled load | Margin at the doubled load |
+|---|---|---|---|---|---|
+| lock_phase_mismatch | tt | at most 25 ps | 21.15 | 22.09 | 2.91 |
+| lock_phase_mismatch | ss | at most 25 ps | 18.67 | 19.17 | 5.83 |
+| lock_flag_mismatch | tt, ss | 0 dies | 0 | 0 | 0 |
+| reg_bandwidth_mismatch | ss | at least 100 MHz | 104.8 | 104.9 | 4.9 |
+| pll_bw_high_mismatch | tt | at most 35 MHz | 23.39 | 24.07 | 10.93 |
+
+The PFD's reset delay at ss with the doubled load is 45.2 ps on the rebuilt reset path, against 59.3 ps before (doc/pfd_reset.md).
