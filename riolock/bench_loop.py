@@ -792,17 +792,22 @@ def lock(setup, plot_paths):
                 f"of {check['mean'] * 1e12:.2f} ps, drift {check['drift'] * 1e12:.2f} ps: "
                 + ("settled" if check["ok"] else "NOT settled"))
 
-    # Step responses against the model, each from the settled error of the window before it
+    # Step responses against the model, each less the static error that its own segment settles
+    # to, with the model's own remainder over the same last cycles. The start window is 16
+    # cycles, under five time constants at every corner, and at ff it still carried 1 ps of the
+    # start's tail, which the frequency step's tail then crossed. A step of phase or of 0.5 % in
+    # frequency returns the loop to the same static error.
     figures = {}
     model_runs = {}
     for name in STEPS:
         ref, _, errors, _, _ = tracks[name]
         part = slice(counts["start"], counts["start"] + counts[name])
         last = ref[part.start - 1]
-        settled_before = checks[f"{name}_start"]["mean"]
+        _, model_alone, _ = model_step(params, MODEL_BAND, name, SIZES[name], counts[name])
+        static = checks[name]["mean"] - float(np.mean(model_alone[-WINDOW_CYCLES:]))
         model_times, model_errors, error = model_step(params, MODEL_BAND, name, SIZES[name],
-                                                      counts[name], ref[part] - last, errors[part] - settled_before)
-        model_runs[name] = (last, settled_before, model_times, model_errors)
+                                                      counts[name], ref[part] - last, errors[part] - static)
+        model_runs[name] = (last, static, model_times, model_errors)
         figures[f"{name}_step_err_pct"] = error
         settle = settling_time(ref[part], errors[part], checks[name]["mean"])
         figures[f"{name}_settle_ns"] = None if settle is None else (settle - last) * 1e9

@@ -33,7 +33,7 @@ Each table below names the run that made its figures. The source column says whe
 
 ### Blocks bench
 
-`python3 -m riolock.bench_blocks` (the `blocks` bench) measures every block at its corner and fits the model from those figures alone. The figures below come from the `signoff run` of the clean-clone CI run at commit CIRUN. The control span is the range of vctrl over which each pump current stays within 10 % of its own law and vreg within 20 mV of vctrl. Every deck of the bench runs on a netlist whose unit transistors in parallel are merged into one device each, while the area is counted on the netlist as drawn (doc/merged_units.md).
+`python3 -m riolock.bench_blocks` (the `blocks` bench) measures every block at its corner and fits the model from those figures alone. The figures below come from the `signoff run` of the clean-clone CI run at commit 37c2ee2. The control span is the range of vctrl over which each pump current stays within 10 % of its own law and vreg within 20 mV of vctrl. Every deck of the bench runs on a netlist whose unit transistors in parallel are merged into one device each, while the area is counted on the netlist as drawn (doc/merged_units.md).
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -60,7 +60,7 @@ Each table below names the run that made its figures. The source column says whe
 | Random jitter, 100 kHz to 200 MHz, worst band and N (ps rms) | 2.95 | 2.80 | 3.14 | at most 5 (stretch 4) | estimate: .noise and ISF of the schematic, model loop |
 | Reference spur at 3.2 GHz (dBc) | -80.7 | -68.5 | -85.6 | at most -35 (stretch) | schematic deck, model Kvreg |
 | Area of devices and passives (um2) | 13899 | 13899 | 13899 | reported | count of the netlist |
-| CPU time of the bench (s) | BLK_TT | BLK_SS | BLK_FF | 480 planned | |
+| CPU time of the bench (s) | 402 | 427 | 580 | 480 planned | |
 
 The supply row is taken as (Sv·|vreg/vdd| + |Svdd|)·vdd at 10, 50 and 90 % of the span in bands 0, 3 and 7, with the regulator's .ac rejection on stand-ins fitted to the running ring, so it bounds the step from above. The pump's own up and down mismatch is largest at the top of the span, where the up source's 3-stack leaves its law first. At vmid, where the loop locks, the two sides agree within 1 %. The fall of vreg is read between 20 and 80 % of a 40 mV fall of vctrl, because the pass device only sources current and vreg then falls as the ring and the bleed discharge the decap. The model holds vreg to that rate. The supply step is read only once the regulated deck's start tail has settled. A line fitted to the 10 ns of periods before the step must move the period by less than 3 % of the step's shift, or the step moves from 10 to 65 ns (doc/failures.md). Its figure stays under the .ac bound (0.146, 0.181 and 0.195 %/% at DC) at every corner.
 
@@ -80,9 +80,9 @@ The tuning curves are drawn by `python3 -m riolock.plots` from the parameters th
 
 ### Closed loop on transistors
 
-The loop bench (`python3 -m riolock.bench_loop`, the `loop` bench) runs the loop on transistors in ngspice with the model beside it. It finds the band as the sequencer does, by a binary search of frequency at vmid, and fits the model to its own block runs of that band at the corner (pump, filter, tuning through the regulator, regulator .ac and fall rate, PFD). The model then presets vctrl for 3.2 GHz (N = 8). An open-loop run of the ring's side of the IP (bias, regulator, ring, level shifter, divider and output buffer) runs 60 ns at the preset, and its settled frequency corrects vctrl. Every node voltage of that run, taken 1 ns before a divider edge, starts the closed loop, so the loop begins settled in lock. A probe run of two reference cycles reads the first phase error, and the reference moves so that the loop starts at the static error that the PFD run gives.
+The loop bench (`python3 -m riolock.bench_loop`, the `loop` bench) runs the loop on transistors in ngspice with the model beside it. It finds the band as the sequencer does, by a binary search of frequency at vmid, and fits the model to its own block runs of that band at the corner (pump, filter, tuning through the regulator, regulator .ac and fall rate, PFD). The model then presets vctrl for 3.2 GHz (N = 8). An open-loop run of the ring's side of the IP (bias, regulator, ring, level shifter, divider and output buffer) runs 60 ns at the preset, and its settled frequency corrects vctrl. Every node voltage of that run, taken 1 ns before a divider edge, starts the closed loop, so the loop begins settled in lock. The open loop runs again at the corrected vctrl while the correction exceeds 0.1 mV, because shifting vctrl and vreg alone leaves the regulator's inner nodes behind. A probe run of two reference cycles reads the first phase error, and the reference moves so that the loop starts at the static error that the PFD run gives.
 
-The loop deck holds the loop's own blocks: the reference buffer, bias, PFD, pump, filter, regulator, ring, level shifter and divider, with the output buffer's input gates and bias diode as loads. The output buffer and the monitor sit outside the loop and cost a third of the deck's CPU, so the buffer's power is read in the open-loop run on a supply of its own and the monitor's from an operating point at the lock vctrl. The reference is a PWL source with 20 ps edges through a kit inverter. The two steps run as two loop decks at once, two ngspice processes started together from the same settled state, so the bench's wall time no longer carries the frequency step after the phase step. In both decks the reference holds the lock point for 16 cycles. From the next edge on it arrives 200 ps late in the phase deck and runs 0.5 % fast (402 MHz) in the frequency deck. Each step segment lasts at least five time constants of the slowest closed-loop pole that the model gives, and a segment has settled when its last 8 phase errors lie within 2 ps of their mean and the mean of the last 4 moves by less than 0.5 ps. A segment that has not settled makes the bench exit non-zero. Each step is compared from the settled window before it, as the largest of the greatest difference as a share of the step, the overshoot error and the first zero-crossing error, edge by edge. The lock rows are read over the last 8 reference cycles of the frequency deck, once it has settled at 402 MHz, and the power over the 8 cycles before the step in the phase deck. The loop decks run at 3 ps (doc/step_size_loop.md), and a deck that ngspice stops with "timestep too small" runs again at half the step, each deck on its own. The bench's CPU counts both decks. Like the blocks bench, the loop bench merges unit transistors in parallel into one device before it writes any deck (doc/merged_units.md).
+The loop deck holds the loop's own blocks: the reference buffer, bias, PFD, pump, filter, regulator, ring, level shifter and divider, with the output buffer's input gates and bias diode as loads. The output buffer and the monitor sit outside the loop and cost a third of the deck's CPU, so the buffer's power is read in the open-loop run on a supply of its own and the monitor's from an operating point at the lock vctrl. The reference is a PWL source with 20 ps edges through a kit inverter. The two steps run as two loop decks at once, two ngspice processes started together from the same settled state, so the bench's wall time no longer carries the frequency step after the phase step. In both decks the reference holds the lock point for 16 cycles. From the next edge on it arrives 200 ps late in the phase deck and runs 0.5 % fast (402 MHz) in the frequency deck. Each step segment lasts at least five time constants of the slowest closed-loop pole that the model gives, and a segment has settled when its last 8 phase errors lie within 2 ps of their mean and the mean of the last 4 moves by less than 0.5 ps. A segment that has not settled makes the bench exit non-zero. Each step is compared less the static error that its own segment settles to, net of the model's own remainder over the same last cycles, as the largest of the greatest difference as a share of the step, the overshoot error and the first zero-crossing error, edge by edge. The lock rows are read over the last 8 reference cycles of the frequency deck, once it has settled at 402 MHz, and the power over the 8 cycles before the step in the phase deck. The loop decks run at 3 ps (doc/step_size_loop.md), and a deck that ngspice stops with "timestep too small" runs again at half the step, each deck on its own. The bench's CPU counts both decks. Like the blocks bench, the loop bench merges unit transistors in parallel into one device before it writes any deck (doc/merged_units.md).
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -117,9 +117,9 @@ The buffer bench (`make buffer CORNER=C`, the `buffer` bench) runs the bias cell
 | Duty cycle, worst of ten seeds and two points (%) | 49.244 | 50.717 | 49.068 | 48 to 52 | schematic with mismatch |
 | Slowest pole of the correction loop (ns) | 19.3 | 23.0 | 15.7 | | schematic |
 | Duty still owed to the slow and fast poles when read, worst (%) | 0.098 | 0.079 | 0.091 | | schematic |
-| CPU time of the bench (s) | BUF_TT | BUF_SS | BUF_FF | 300 planned | |
+| CPU time of the bench (s) | 299 | 310 | 369 | 300 planned | |
 
-The figures come from the `signoff run` of the clean-clone CI run at commit CIRUN. Each detector device of the output buffer is 32 unit instances, because with 16 one die in ten kept a 31 mV offset and 52.0 % duty at tt. The duty-adjust stage's vctl devices are 3 fins, because with 2 fins seed 2 at 3.2 GHz at ss and -40 °C settled into an output at a third of the clock (doc/failures.md). At that crossing the worst duty is 49.023 % (doc/crossings.md).
+The figures come from the `signoff run` of the clean-clone CI run at commit 37c2ee2. Each detector device of the output buffer is 32 unit instances, because with 16 one die in ten kept a 31 mV offset and 52.0 % duty at tt. The duty-adjust stage's vctl devices are 3 fins, because with 2 fins seed 2 at 3.2 GHz at ss and -40 °C settled into an output at a third of the clock (doc/failures.md). At that crossing the worst duty is 49.023 % (doc/crossings.md).
 
 ### Matching under mismatch
 
@@ -145,7 +145,7 @@ The unmerged pump rarely finds its operating point from scratch, so each die's d
 | vreg - vctrl at the span's ends, worst (mV) | 12.40 (seed 6) | 12.31 (seed 6) | 12.31 (seed 6) | | schematic with mismatch |
 | CPU time of the bench (s) | MM_TT | MM_SS | MM_FF | 480 planned | |
 
-These figures come from the `signoff run` of the clean-clone CI run at commit CIRUN, where every seed ran through at every corner. The static error rose from 18.28, 18.49 and 16.98 ps, because the rebuilt reset path lowered the PFD's gain by about 8 % and the whole cycle's charge now counts the pump's idle leakage. With the wire load doubled it reads 22.09 ps at tt and 19.17 ps at ss (`signoff sim signoff/riolock.toml mismatch --corner C --at c_wire=3e-16` at ebb44f1), every other mismatch row met there. A die takes about 110 to 150 CPU-s, from the pump's three operating points (about 50 s, many of them with gmin stepping from the nominal nodes), two or three PFD runs at about 30 s each and the regulator (about 9 s). The bench is about 2.5 times over its 8 CPU-minutes (doc/attempts/mismatch_cpu.md). Every row is met at every corner. The pump parts up and down by up to 22.5 % at 10 % of the span at ff (seed 1), but at vmid, where the loop locks, the worst die is within 10.1 %. On every die the down pulse carries more charge at zero lag, so the up side moves and the static error is positive.
+These figures come from the `signoff run` of the clean-clone CI run at commit 37c2ee2, where every seed ran through at every corner. The static error rose from 18.28, 18.49 and 16.98 ps, because the rebuilt reset path lowered the PFD's gain by about 8 % and the whole cycle's charge now counts the pump's idle leakage. With the wire load doubled it reads 22.09 ps at tt and 19.17 ps at ss (`signoff sim signoff/riolock.toml mismatch --corner C --at c_wire=3e-16` at ebb44f1), every other mismatch row met there. A die takes about 110 to 150 CPU-s, from the pump's three operating points (about 50 s, many of them with gmin stepping from the nominal nodes), two or three PFD runs at about 30 s each and the regulator (about 9 s). The bench is about 2.5 times over its 8 CPU-minutes (doc/attempts/mismatch_cpu.md). Every row is met at every corner. The pump parts up and down by up to 22.5 % at 10 % of the span at ff (seed 1), but at vmid, where the loop locks, the worst die is within 10.1 %. On every die the down pulse carries more charge at zero lag, so the up side moves and the static error is positive.
 
 The repair that these rows measure builds every device whose matching sets them from repeated unit instances. The pump's up and down sources, its full-scale replica and the replica's sink are 3-stacks of 64 one-fin units, and the tracking chain (follower, mirror and stack) is 64 units with every mirror 1:1 at the pump current. The replica amplifier's pair is 16 units. In the regulator the input pair is 24 units a side, the pass device 48 units of 30 fins and its diode 24 units, the tail, bleed and their reference 32 units each, and the n1 diode and stage 2 are 2-stacks of 6 and 18 units. The bias cell's mirrors are 2-stacks of 8 units. The cells grew from 142, 24 and 28 to 1538, 374 and 128 transistors. The nominal benches merge each group into one device, so only the buffer and mismatch benches pay for them.
 
@@ -153,7 +153,7 @@ The repair that these rows measure builds every device whose matching sets them 
 
 The control logic is described in `tb/README.md`. The logic bench (`make logic`, the `logic` bench) runs 19 self-checking cases in cocotb on Icarus around the model with stated parameter sets, and the Icarus reset test. It reports 0 failures and 0 unknown outputs, in about 19 s of CPU.
 
-The flow bench (`make flow`, the `flow` bench) places and routes the logic with the stock OpenROAD flow scripts on the ASAP7 cells and times the routed netlist in OpenSTA at the slow and the fast library, one at a time, each with a 5 % derate (doc/flow.md). clk_ref runs at 400 MHz, clk_ctl at a quarter of it from a kit buffer after the divider flop, and clk_div at 2 GHz, above the 1.725 GHz that the divider reaches at ff over N = 6. The figures come from the CI run at CIRUN.
+The flow bench (`make flow`, the `flow` bench) places and routes the logic with the stock OpenROAD flow scripts on the ASAP7 cells and times the routed netlist in OpenSTA at the slow and the fast library, one at a time, each with a 5 % derate (doc/flow.md). clk_ref runs at 400 MHz, clk_ctl at a quarter of it from a kit buffer after the divider flop, and clk_div at 2 GHz, above the 1.725 GHz that the divider reaches at ff over N = 6. The figures come from the CI run at 37c2ee2.
 
 | Figure | Slow | Fast | Limit | Source |
 |---|---|---|---|---|
@@ -162,7 +162,7 @@ The flow bench (`make flow`, the `flow` bench) places and routes the logic with 
 | Routing violations | 0 | | 0 | flow, routed |
 | Power at the typical library (mW) | 0.0263 | | reported | flow, routed |
 | Standard cells, of which flip-flops and hold buffers | 1075, 103, 262 | | | flow, routed |
-| CPU of the bench, children included (s) | FLOW_CPU | | 600 planned | |
+| CPU of the bench, children included (s) | 324 | | 600 planned | |
 
 ![Routed logic](doc/plots/logic_layout.png)
 
