@@ -143,7 +143,7 @@ The unmerged pump rarely finds its operating point from scratch, so each die's d
 | Least PLL phase margin (deg) | 59.3 (seed 8) | 59.3 (seed 8) | 54.4 (seed 1) | at least 50 | model with each die's pump and regulator |
 | Pump up and down mismatch at 10 %, vmid and 90 % of the span, worst (%) | -12.86 (seed 1) | -11.54 (seed 9) | -22.49 (seed 1) | | schematic with mismatch |
 | vreg - vctrl at the span's ends, worst (mV) | 12.40 (seed 6) | 12.31 (seed 6) | 12.31 (seed 6) | | schematic with mismatch |
-| CPU time of the bench (s) | MM_TT | MM_SS | MM_FF | 480 planned | |
+| CPU time of the bench (s) | 1189 | 1492 | 1346 | 480 planned | |
 
 These figures come from the `signoff run` of the clean-clone CI run at commit 37c2ee2, where every seed ran through at every corner. The static error rose from 18.28, 18.49 and 16.98 ps, because the rebuilt reset path lowered the PFD's gain by about 8 % and the whole cycle's charge now counts the pump's idle leakage. With the wire load doubled it reads 22.09 ps at tt and 19.17 ps at ss (`signoff sim signoff/riolock.toml mismatch --corner C --at c_wire=3e-16` at ebb44f1), every other mismatch row met there. A die takes about 110 to 150 CPU-s, from the pump's three operating points (about 50 s, many of them with gmin stepping from the nominal nodes), two or three PFD runs at about 30 s each and the regulator (about 9 s). The bench is about 2.5 times over its 8 CPU-minutes (doc/attempts/mismatch_cpu.md). Every row is met at every corner. The pump parts up and down by up to 22.5 % at 10 % of the span at ff (seed 1), but at vmid, where the loop locks, the worst die is within 10.1 %. On every die the down pulse carries more charge at zero lag, so the up side moves and the static error is positive.
 
