@@ -143,7 +143,7 @@ The unmerged pump rarely finds its operating point from scratch, so each die's d
 | Least PLL phase margin (deg) | 59.3 (seed 8) | 59.3 (seed 8) | 54.4 (seed 1) | at least 50 | model with each die's pump and regulator |
 | Pump up and down mismatch at 10 %, vmid and 90 % of the span, worst (%) | -12.86 (seed 1) | -11.54 (seed 9) | -22.49 (seed 1) | | schematic with mismatch |
 | vreg - vctrl at the span's ends, worst (mV) | 12.40 (seed 6) | 12.31 (seed 6) | 12.31 (seed 6) | | schematic with mismatch |
-| CPU time of the bench (s) | 1189 | 1492 | 1346 | 480 planned | |
+| CPU time of the bench (s) | 1158 | 1431 | 1297 | 480 planned | |
 
 These figures come from the `signoff run` of the clean-clone CI run at commit 82ba5c6, where every seed ran through at every corner. The static error rose from 18.28, 18.49 and 16.98 ps, because the rebuilt reset path lowered the PFD's gain by about 8 % and the whole cycle's charge now counts the pump's idle leakage. With the wire load doubled it reads 22.09 ps at tt and 19.17 ps at ss (`signoff sim signoff/riolock.toml mismatch --corner C --at c_wire=3e-16` at ebb44f1), every other mismatch row met there. A die takes about 110 to 150 CPU-s, from the pump's three operating points (about 50 s, many of them with gmin stepping from the nominal nodes), two or three PFD runs at about 30 s each and the regulator (about 9 s). The bench is about 2.5 times over its 8 CPU-minutes (doc/attempts/mismatch_cpu.md). Every row is met at every corner. The pump parts up and down by up to 22.5 % at 10 % of the span at ff (seed 1), but at vmid, where the loop locks, the worst die is within 10.1 %. On every die the down pulse carries more charge at zero lag, so the up side moves and the static error is positive.
 
@@ -178,9 +178,18 @@ The blocks bench ran at the crossings that the specification's ranges allow (ss 
 
 ### Whole sign-off run
 
-The clean-clone CI run of commit CI3RUN (`bash .ci/run` with an empty HOME on the 8-core machine) ended with `CI3VERDICT`. Its `signoff run` took CI3CPU in CI3WALL of wall time, the four planted faults included, against 245 CPU-minutes and 62 minutes without faults at 3c76f4e. CI3LOAD By bench, as CI measured it:
+The clean-clone CI run of commit 82ba5c6 (`bash .ci/run` with an empty HOME on the 8-core machine) ended with `SIGNOFF PASS`, with the open items of `signoff/pending` printed after it. Its `signoff run` took 11897 s of user CPU (198 CPU-minutes) and 91 s of system CPU in 2508 s (42 minutes) of wall time, the four planted faults included, against 245 CPU-minutes and 62 minutes without faults at 3c76f4e. The machine ran nothing else, apart from edits to documents. The four faults took 876 s of that wall time. By bench, as CI measured it:
 
-CI3TABLE
+| Bench | tt | ss | ff | Sum (CPU-minutes) |
+|---|---|---|---|---|
+| blocks | 415 | 426 | 559 | 23.3 |
+| loop | 1140 | 1277 | 1133 | 59.2 |
+| buffer | 288 | 318 | 376 | 16.4 |
+| mismatch | 1158 | 1431 | 1297 | 64.8 |
+| logic | 17 | | | 0.3 |
+| flow | 287 | | | 4.8 |
+
+The benches' own CPU adds to 169 minutes, and the faults' reruns of the blocks, buffer, logic and flow benches make up most of the rest.
 
 Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project, and each turns a passing row into a failing one:
 
@@ -195,7 +204,7 @@ The resistor slip is aimed at the blocks bench because it is the shortest bench 
 
 ### Open items
 
-`signoff/pending` lists what is still open, and CI prints it. No row of the specification is missed at the locked corners. The open items are the mismatch and buffer benches' CPU against their plan, the pump's own up and down matching over the span against the plan's 5 %, and two findings at corner crossings outside the locked corners: supply_sensitivity at ff, 105 °C, 0.665 V and at ss with the passives at 0.8, and the spur deck's stop at ff with the passives at 1.2. Each has its figure, its cause and its attempts in doc/attempts/.
+`signoff/pending` lists what is still open, and CI prints it. No row of the specification is missed at the locked corners. The open items are the blocks, mismatch and buffer benches' CPU against their plan, the pump's own up and down matching over the span against the plan's 5 %, and two findings at corner crossings outside the locked corners: supply_sensitivity at ff, 105 °C, 0.665 V and at ss with the passives at 0.8, and the spur deck's stop at ff with the passives at 1.2. Each has its figure and its cause, and each but the blocks bench's CPU has its attempts in doc/attempts/.
 
 ## Layout of the repository
 
