@@ -54,6 +54,10 @@ REF_DELAY = 15e-12
 SETTLE_BAND = 2e-12
 SETTLE_DRIFT = 0.5e-12
 
+# one longer run of a step deck that has not settled, its step segment this much longer
+STEP_RETRIES = 1
+STEP_STRETCH = 1.5
+
 SIGNALS = ["v(xtop.ref)", "v(clk_div)", "v(xtop.vctrl)", "v(xtop.vreg)", "v(xtop.clk_vco)", "i(vdd)", "v(vdd)"]
 
 # instances of spice/riolock.sp in each deck's top level
@@ -777,20 +781,40 @@ def lock(setup, plot_paths):
     waves, deck_steps, loop_cpu = run_loops(
         setup, band, state, [(plans[name], plans[name][-1] + TREF / 2, f"loop_{name}") for name in STEPS])
     waves = dict(zip(STEPS, waves))
+    deck_steps = dict(zip(STEPS, deck_steps))
 
     # Phase error at each reference edge, and the settling of each segment
-    tracks = {name: phase_track(setup, waves[name], plans[name]) for name in STEPS}
+    tracks, checks = {}, {}
     before = slice(0, counts["start"])
+    for attempt in range(1 + STEP_RETRIES):
+        for name in STEPS:
+            if name in tracks and checks[name]["ok"]:
+                continue
+            tracks[name] = phase_track(setup, waves[name], plans[name])
+            errors = tracks[name][2]
+            part = slice(counts["start"], counts["start"] + counts[name])
+            for segment, cut in ((f"{name}_start", before), (name, part)):
+                check = checks[segment] = settled(errors[cut])
+                say(f"{segment} segment: last {WINDOW_CYCLES} errors within {check['spread'] * 1e12:.2f} ps "
+                    f"of {check['mean'] * 1e12:.2f} ps, drift {check['drift'] * 1e12:.2f} ps: "
+                    + ("settled" if check["ok"] else "NOT settled"))
+
+        # Run a step deck again, longer, where the transistor loop's tail outlasts the model's
+        # slowest pole. The start window is not lengthened, since it begins settled in lock.
+        again = [name for name in STEPS if not checks[name]["ok"] and checks[f"{name}_start"]["ok"]]
+        if not again or attempt == STEP_RETRIES:
+            break
+        for name in again:
+            counts[name] = math.ceil(counts[name] * STEP_STRETCH)
+            plans[name] = reference_edges(first, [(counts["start"], 0.0, TREF), (counts[name], *steps[name])])
+        say(f"transistor loop: {', '.join(again)} step not settled, run again with "
+            + ", ".join(f"{counts[name]} cycles" for name in again))
+        rerun, rerun_steps, rerun_cpu = run_loops(
+            setup, band, state, [(plans[name], plans[name][-1] + TREF / 2, f"loop_{name}") for name in again])
+        waves.update(zip(again, rerun))
+        deck_steps.update(zip(again, rerun_steps))
+        loop_cpu += rerun_cpu
     after = slice(counts["start"], counts["start"] + counts["phase"])
-    checks = {}
-    for name in STEPS:
-        errors = tracks[name][2]
-        part = slice(counts["start"], counts["start"] + counts[name])
-        for segment, cut in ((f"{name}_start", before), (name, part)):
-            check = checks[segment] = settled(errors[cut])
-            say(f"{segment} segment: last {WINDOW_CYCLES} errors within {check['spread'] * 1e12:.2f} ps "
-                f"of {check['mean'] * 1e12:.2f} ps, drift {check['drift'] * 1e12:.2f} ps: "
-                + ("settled" if check["ok"] else "NOT settled"))
 
     # Step responses against the model, each less the static error that its own segment settles
     # to, with the model's own remainder over the same last cycles. The start window is 16
@@ -839,7 +863,7 @@ def lock(setup, plot_paths):
         plot(path, setup.corner, decks)
 
     say(f"run: transistor loop decks at {setup.corner}, "
-        + ", ".join(f"{name} at {step * 1e12:g} ps" for name, step in zip(STEPS, deck_steps))
+        + ", ".join(f"{name} at {deck_steps[name] * 1e12:g} ps" for name in STEPS)
         + f", band {band}, N = {LOCK_N}; model step responses beside them")
     print(f"lock_band = {band}")
     print(f"preset_vctrl_v = {start_vctrl:.4f}")

@@ -305,3 +305,7 @@ Each figure here comes from the regulator's .ac in `blocks.regulator` on stand-i
 **Regulator supply rejection at the span's top.** At the two crossings that miss supply_sensitivity the regulator's DC loop gain at 90 % of the span is 9.7 and 25.4 against about 60 at 10 %, and the open-loop path from vdd to vreg is 1.06 and 2.54. The d1-side input stack of the error amplifier has 0.13 V across it there at both crossings, and the n1-side stack 0.10 V at ff, 105 °C, 0.665 V, because the tail follows vctrl up while d1 and n1 stay put, and at r_scale = 0.8 the larger bias current pulls d1 down to 0.31 V. A pass device of 64 units lowered the loop gain at the top and the margin at ff to 43.7 deg, a 2-stack input pair raised the rejection at every point, and 3-stack n1 and stage-2 devices lifted the loop gain but left ss with the passives at 0.8 at 0.3030 %/%. Bottom PMOS load devices of 6 fins, with or without the 3-stacks, meet the row on the regulator's .ac at every corner and crossing, read at each run's former worst point, with the largest figure moving to the bottom of the span (up to 0.2396 %/%). With the 3-stacks, the blocks bench gives 0.1737 and 0.1854 %/% at the two crossings and at most 0.2352 %/% at tt, ss, ff and ff with the passives at 1.2. The schematic is unchanged until the mismatch, loop and buffer benches have run on it (doc/attempts/crossing_supply.md).
 
 **Loop bench at ff: start not settled, then the frequency step read from the start's tail.** In the clean-clone CI run at ebb44f1 the loop bench stopped at ff because the 16 cycles before the steps drifted by 0.66 ps against the 0.5 ps allowed. The open loop had corrected vctrl by 0.91 mV for 3.2 GHz and shifted vctrl and vreg by that much, but not the regulator's inner nodes, and the log-linear correction was about 50 uV off, so the closed loop pulled vctrl down by 40 uV through the start window. The open loop now runs again at the corrected vctrl while the correction exceeds 0.1 mV (0.09 mV left at ff). In the next CI run (37c2ee2) the start settled at every corner, but at ff it still sat 1 ps above the loop's final static error, because 16 cycles are three time constants there. The frequency step's tail then crossed the start's mean and the agreement read 38.5 %. Each step is now compared less the static error that its own segment settles to after five time constants, net of the model's remainder over the same cycles. The clean-clone CI run at 82ba5c6 reads 10.80, 13.03 and 9.27 % for the phase step and 3.53, 1.90 and 5.09 % for the frequency step at tt, ss and ff, where the start's mean had given 10.77, 13.50, 7.33 and 3.81, 2.09, 38.47 % at 37c2ee2. The ff start window still drifts by 0.49 ps against the 0.5 ps that its check allows.
+
+## Loop bench at the crossing corners
+
+**Phase step not settled at ff_hot_low.** On the circuits of dbedc2c the loop bench at ff_hot_low stopped because the last 8 phase errors of the 200 ps step drifted by 0.56 ps against the 0.5 ps allowed (`python3 -m riolock.bench_loop --corner ff_hot_low`, run at dbedc2c). The model's slowest closed-loop pole is 15.2 ns there, and the segment ran 45 cycles, but the transistor loop's tail decayed with about 26 ns, read from its phase errors after the overshoot. A step deck whose step segment has not settled now runs once more with that segment 1.5 times as long, from the same settled start. At ff_hot_low the phase deck then ran 68 cycles and settled within 0.13 ps, drift 0.11 ps, and the phase step agreed with the model within 14.50 % (the same run). The rerun adds one deck's CPU, 461 s there on a loaded machine.
