@@ -1,9 +1,14 @@
 """Matching bench over mismatch seeds"""
 
 import argparse
+import json
 import math
+import multiprocessing
+import os
 import re
 import sys
+import time
+import traceback
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -65,6 +70,21 @@ WORST = (
     ("pump_mismatch_pct", "abs", "pump up and down mismatch over the span"),
     ("tracking_mv", "abs", "vreg - vctrl at the span's ends"),
 )
+
+# Figures also judged at the mean and three sample deviations over the seeds, on the side that
+# faces the limit: (figure of each die, side, name of the three-sigma figure, format)
+SPREAD = (
+    ("static_phase_ps", "far", "static_phase_3sigma_ps", ".2f"),
+    ("reg_pm_deg", "low", "reg_pm_3sigma_deg", ".1f"),
+    ("reg_bw_mhz", "low", "reg_bw_3sigma_mhz", ".1f"),
+    ("pll_bw_min_mhz", "low", "pll_bw_min_3sigma_mhz", ".2f"),
+    ("pll_bw_max_mhz", "high", "pll_bw_max_3sigma_mhz", ".2f"),
+    ("pll_pm_deg", "low", "pll_pm_3sigma_deg", ".1f"),
+)
+SIDE_WORDS = {"far": "mean and 3 sigma, larger magnitude", "low": "mean - 3 sigma", "high": "mean + 3 sigma"}
+
+# Seeds run in worker processes, each in its own folder with one ngspice run at a time
+WORKERS = 3
 
 
 class MismatchError(RuntimeError):
@@ -459,11 +479,30 @@ def summary(results, seeds):
         raise MismatchError(f"seed {', '.join(map(str, garbled))} has no wide flag")
     flagged = [seed for seed in seeds if flags[seed]]
     figures["wide_at_lock"] = len(flagged)
-    return figures, behind, flagged
+    spread = seed_spread(results, seeds)
+    return figures, behind, flagged, spread
 
 
-def run_bench(work, header, netlist, corner, vdd, seeds):
-    nominal = measure_nominal(work, header, netlist, vdd)
+def seed_spread(results, seeds):
+    """Mean, sample deviation and three-sigma figure of each SPREAD figure over every seed."""
+    missing = [seed for seed in seeds if seed not in results]
+    if missing:
+        raise MismatchError(f"no figures for seed {', '.join(map(str, missing))}")
+    spread = {}
+    for name, side, figure, _ in SPREAD:
+        values = [results[seed].get(name) for seed in seeds]
+        try:
+            found = measure.three_sigma(values, side)
+        except (measure.WaveformError, TypeError) as error:
+            raise MismatchError(f"{name} over seeds {', '.join(map(str, seeds))}: {error}") from None
+        if name == "static_phase_ps":
+            found["figure"] = abs(found["figure"])
+        spread[figure] = found
+    return spread
+
+
+def run_seeds(work, header, netlist, nominal, corner, vdd, seeds):
+    """Figures of each seed run here, and the failures."""
     results, failed = {}, []
     for seed in seeds:
         try:
@@ -472,8 +511,90 @@ def run_bench(work, header, netlist, corner, vdd, seeds):
                 ValueError) as error:
             say(f"seed {seed}: failed: {error}")
             failed.append(f"seed {seed}: {error}")
+    return results, failed
+
+
+def worker(folder, header, netlist, nominal, corner, vdd, seeds):
+    """Run some seeds in a forked process that writes its log and figures to its own folder."""
+    folder.mkdir(parents=True, exist_ok=True)
+    log = open(folder / "worker.log", "w", buffering=1)
+    os.dup2(log.fileno(), 1)
+    os.dup2(log.fileno(), 2)
+    sys.stdout = sys.stderr = log
+    del blocks.LEDGER[:]
+    status = 1
+    try:
+        results, failed = run_seeds(folder, header, netlist, nominal, corner, vdd, seeds)
+        for name, seconds in blocks.LEDGER:
+            say(f"cpu: {name} {seconds:.1f} s")
+        say(f"worker cpu {sim.cpu_seconds():.1f} s")
+        text = json.dumps({"results": {str(seed): value for seed, value in results.items()}, "failed": failed})
+        (folder / "figures.json").write_text(text)
+        status = 1 if failed else 0
+    except BaseException:
+        traceback.print_exc()
+    finally:
+        log.flush()
+        os._exit(status)
+
+
+def split_seeds(seeds, workers):
+    """Seeds of each worker, dealt in turn so that each takes early and late seeds."""
+    if workers < 1:
+        raise MismatchError(f"{workers} workers")
+    return [list(seeds[index::workers]) for index in range(min(workers, len(seeds)))]
+
+
+def run_workers(work, header, netlist, nominal, corner, vdd, seeds, workers):
+    """Figures of every seed from forked workers, combined in seed order.
+
+    A worker that exits non-zero, or leaves no readable figures, fails the bench with its log named.
+    """
+    context = multiprocessing.get_context("fork")
+    shares = split_seeds(seeds, workers)
+    running = []
+    sys.stdout.flush()
+    sys.stderr.flush()
+    for index, share in enumerate(shares, start=1):
+        folder = work / f"worker{index}"
+        (folder / "figures.json").unlink(missing_ok=True)
+        process = context.Process(target=worker, args=(folder, header, netlist, nominal, corner, vdd, share))
+        process.start()
+        say(f"worker {index}: seeds {' '.join(map(str, share))}, folder {folder}")
+        running.append((index, share, folder, process))
+
+    results, failed = {}, []
+    for index, share, folder, process in running:
+        process.join()
+        log = folder / "worker.log"
+        text = log.read_text(errors="replace") if log.exists() else ""
+        for line in text.splitlines():
+            print(line, flush=True)
+        try:
+            found = json.loads((folder / "figures.json").read_text())
+            figures = {int(seed): value for seed, value in found["results"].items()}
+            failures = list(found["failed"])
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            failed.append(f"worker {index} (seeds {' '.join(map(str, share))}) left no figures "
+                          f"({error}); see {log}")
+            continue
+        if process.exitcode != 0 or failures:
+            failed.append(f"worker {index} exited with {process.exitcode}: {'; '.join(failures) or 'no reason given'}; "
+                          f"see {log}")
+        results.update({seed: value for seed, value in figures.items() if seed in share})
     if failed:
         raise MismatchError("; ".join(failed))
+    return {seed: results[seed] for seed in sorted(results)}
+
+
+def run_bench(work, header, netlist, corner, vdd, seeds, workers=1):
+    nominal = measure_nominal(work, header, netlist, vdd)
+    if workers > 1:
+        results = run_workers(work, header, netlist, nominal, corner, vdd, seeds, workers)
+    else:
+        results, failed = run_seeds(work, header, netlist, nominal, corner, vdd, seeds)
+        if failed:
+            raise MismatchError("; ".join(failed))
     return summary(results, seeds)
 
 
@@ -482,15 +603,23 @@ def main(argv=None):
     parser.add_argument("--corner", help="corner when run outside signoff (default tt)")
     parser.add_argument("--seeds", type=int, nargs="+", default=list(SEEDS), help="seeds to run")
     parser.add_argument("--folder", help="work folder (default build/mismatch/CORNER)")
+    parser.add_argument("--workers", type=int, default=WORKERS,
+                        help=f"worker processes that share the seeds (default {WORKERS})")
     args = parser.parse_args(argv)
+    if args.workers < 1:
+        parser.error("--workers must be 1 or more")
+    if len(set(args.seeds)) != len(args.seeds):
+        parser.error("each seed may be given once")
 
+    started = time.monotonic()
     corner, work, header, netlist, vdd = setup(args.corner)
     work = Path(args.folder) if args.folder else work
+    workers = min(args.workers, len(args.seeds))
     say(f"corner {corner}, vdd {vdd} V, seeds {' '.join(map(str, args.seeds))} at {SIGMA * 1e3:.0f} mV sigma "
-        f"on {', '.join(CELLS)}, folder {work}")
+        f"on {', '.join(CELLS)}, {workers} worker{'s' if workers > 1 else ''}, folder {work}")
     status = 0
     try:
-        figures, behind, flagged = run_bench(work, header, netlist, corner, vdd, args.seeds)
+        figures, behind, flagged, spread = run_bench(work, header, netlist, corner, vdd, args.seeds, workers)
     except (MismatchError, blocks.BlockError, measure.WaveformError, ParameterError, RuntimeError,
             ValueError) as error:
         print(f"mismatch: error: {error}", file=sys.stderr)
@@ -499,13 +628,24 @@ def main(argv=None):
         for name, _, words in WORST:
             seed, value = behind[name]
             say(f"worst {words}: {value:+.2f} at seed {seed}")
+        for name, side, figure, form in SPREAD:
+            found = spread[figure]
+            say(f"{name} over {found['count']} seeds: worst {behind[name][1]:+{form}} (seed {behind[name][0]}), "
+                f"mean {found['mean']:+{form}}, sigma {found['sigma']:{form}}, {SIDE_WORDS[side]} "
+                f"{found['figure']:{form}}")
         say("wide flag at the static error plus 10 ps: "
             + (f"seed {', '.join(map(str, flagged))}" if flagged else "no seed"))
         for name, form in FORMATS.items():
             print(f"{name} = {figures[name]:{form}}")
+        for name, _, figure, form in SPREAD:
+            stem, unit = figure.rsplit("_3sigma_", 1)
+            print(f"{stem}_mean_{unit} = {spread[figure]['mean']:{form}}")
+            print(f"{stem}_sigma_{unit} = {spread[figure]['sigma']:{form}}")
+            print(f"{figure} = {spread[figure]['figure']:{form}}")
     for name, seconds in blocks.LEDGER:
         say(f"cpu: {name} {seconds:.1f} s")
     print(f"cpu_s = {sim.cpu_seconds():.0f}")
+    print(f"wall_s = {time.monotonic() - started:.0f}")
     return status
 
 

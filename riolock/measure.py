@@ -305,6 +305,33 @@ def farthest_from_half(duties_pct):
     return float(values[int(np.argmax(np.abs(values - 50.0)))])
 
 
+# Population bound over the seeds
+SIGMAS = 3.0
+LEAST_SAMPLES = 3
+SIDES = ("low", "high", "far")
+
+
+def three_sigma(values, side, centre=0.0):
+    """Mean, sample standard deviation and the figure three of them from the mean.
+
+    side "low" gives the mean less three deviations, "high" the mean plus three, and "far" the
+    one of the two that lies farther from centre.
+    """
+    if side not in SIDES:
+        raise WaveformError(f"side '{side}' is none of {', '.join(SIDES)}")
+    array = _series("values", values, least=LEAST_SAMPLES)
+    mean = float(array.mean())
+    sigma = float(array.std(ddof=1))
+    low, high = mean - SIGMAS * sigma, mean + SIGMAS * sigma
+    if side == "low":
+        figure = low
+    elif side == "high":
+        figure = high
+    else:
+        figure = low if abs(low - centre) > abs(high - centre) else high
+    return {"mean": mean, "sigma": sigma, "figure": figure, "count": int(array.size)}
+
+
 def decay(times, values, final=None, alternating=False):
     """Time constant and final value of a first-order decay sampled at even steps.
 

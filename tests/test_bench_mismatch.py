@@ -1,5 +1,8 @@
 """Mismatch bench tests."""
 
+import os
+import statistics
+
 import numpy as np
 import pytest
 
@@ -200,13 +203,55 @@ def seed_figures(static, wide, bandwidth):
 
 def test_summary_takes_every_seed():
     results = {1: seed_figures(8.0, 0, 16.0), 2: seed_figures(-27.0, 1, 12.5), 3: seed_figures(11.0, 1, 14.0)}
-    figures, behind, flagged = summary(results, [1, 2, 3])
+    figures, behind, flagged, spread = summary(results, [1, 2, 3])
     assert set(figures) == set(FIGURES)
     assert figures["static_phase_ps"] == 27.0 and behind["static_phase_ps"] == (2, -27.0)
     assert figures["wide_at_lock"] == 2 and flagged == [2, 3]
     assert figures["pll_bw_min_mhz"] == 12.5 and behind["pll_bw_min_mhz"][0] == 2
     assert figures["pll_bw_max_mhz"] == 26.0 and behind["pll_bw_max_mhz"][0] == 1
+    assert set(spread) == {figure for _, _, figure, _ in bench_mismatch.SPREAD}
     print(f"summary: {figures}")
+
+
+def test_spread_faces_each_limit():
+    results = {1: seed_figures(8.0, 0, 16.0), 2: seed_figures(-27.0, 1, 12.5), 3: seed_figures(11.0, 1, 14.0)}
+    results[2]["reg_bw_mhz"] = 120.0
+    spread = bench_mismatch.seed_spread(results, [1, 2, 3])
+    static = statistics.stdev([8.0, -27.0, 11.0])
+    bandwidth = statistics.stdev([16.0, 12.5, 14.0])
+    assert spread["static_phase_3sigma_ps"]["mean"] == pytest.approx(-8 / 3)
+    assert spread["static_phase_3sigma_ps"]["figure"] == pytest.approx(8 / 3 + 3 * static)
+    assert spread["pll_bw_min_3sigma_mhz"]["figure"] == pytest.approx(42.5 / 3 - 3 * bandwidth)
+    assert spread["pll_bw_max_3sigma_mhz"]["figure"] == pytest.approx(72.5 / 3 + 3 * bandwidth)
+    assert spread["reg_bw_3sigma_mhz"]["figure"] == pytest.approx(140.0 - 3 * statistics.stdev([150.0, 120.0, 150.0]))
+    assert spread["reg_pm_3sigma_deg"]["figure"] == pytest.approx(70.0)
+    print(f"spread: static {spread['static_phase_3sigma_ps']['figure']:.2f} ps, "
+          f"bandwidth {spread['pll_bw_min_3sigma_mhz']['figure']:.2f} to {spread['pll_bw_max_3sigma_mhz']['figure']:.2f} MHz")
+
+
+def test_spread_keeps_the_magnitude_on_either_side():
+    positive = {seed: seed_figures(value, 0, 15.0) for seed, value in zip((1, 2, 3), (18.0, 20.0, 25.0))}
+    negative = {seed: seed_figures(-value, 0, 15.0) for seed, value in zip((1, 2, 3), (25.0, 20.0, 18.0))}
+    up = bench_mismatch.seed_spread(positive, [1, 2, 3])["static_phase_3sigma_ps"]
+    down = bench_mismatch.seed_spread(negative, [1, 2, 3])["static_phase_3sigma_ps"]
+    assert up["figure"] == pytest.approx(21.0 + 3 * statistics.stdev([18.0, 20.0, 25.0]))
+    assert down["figure"] == pytest.approx(up["figure"]) and down["mean"] == pytest.approx(-21.0)
+    print(f"static error: {up['figure']:.2f} ps on either side")
+
+
+def test_spread_needs_every_seed_and_enough_of_them():
+    results = {1: seed_figures(8.0, 0, 16.0), 2: seed_figures(9.0, 0, 15.0)}
+    with pytest.raises(MismatchError, match="no figures for seed 3"):
+        bench_mismatch.seed_spread(results, [1, 2, 3])
+    with pytest.raises(MismatchError, match="2 values, need at least 3"):
+        bench_mismatch.seed_spread(results, [1, 2])
+    results[3] = seed_figures(float("nan"), 0, 15.0)
+    with pytest.raises(MismatchError, match="NaN"):
+        bench_mismatch.seed_spread(results, [1, 2, 3])
+    results[3] = seed_figures(None, 0, 15.0)
+    with pytest.raises(MismatchError, match="static_phase_ps"):
+        bench_mismatch.seed_spread(results, [1, 2, 3])
+    print("spread over too few or garbled seeds: refused")
 
 
 def test_summary_fails_on_a_missing_seed():
@@ -309,3 +354,110 @@ def test_failed_seed_fails_the_bench(tmp_path, monkeypatch, capsys):
     assert "static_phase_ps" not in out.out and "cpu_s = " in out.out
     with capsys.disabled():
         print("failed seed: bench exits 1 without figures")
+
+
+def fake_bench(tmp_path, monkeypatch, die):
+    nominal = bench_mismatch.Nominal((0.27, 0.55), 0.40, 0.32, 0.48, [0.3, 0.4, 0.52], {}, None)
+    monkeypatch.setattr(bench_mismatch, "setup", lambda corner=None: ("tt", tmp_path, "", "", 0.7))
+    monkeypatch.setattr(bench_mismatch, "measure_nominal", lambda *args: nominal)
+    monkeypatch.setattr(bench_mismatch, "measure_die", die)
+    monkeypatch.setattr(bench_mismatch, "say", lambda text: print(f"mismatch: {text}", flush=True))
+
+
+def printed(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+def test_split_deals_seeds_in_turn():
+    assert bench_mismatch.split_seeds(list(range(1, 11)), 3) == [[1, 4, 7, 10], [2, 5, 8], [3, 6, 9]]
+    assert bench_mismatch.split_seeds([4, 2], 3) == [[4], [2]]
+    with pytest.raises(MismatchError):
+        bench_mismatch.split_seeds([1, 2], 0)
+    print("seeds dealt to workers in turn")
+
+
+def test_workers_combine_seeds_in_order(tmp_path, monkeypatch, capsys):
+    statics = {1: 10.0, 2: 14.0, 3: 12.0, 4: 20.0, 5: 9.0}
+
+    def die(work, header, netlist, nominal, corner, vdd, seed):
+        assert work == tmp_path / f"worker{(seed - 1) % 2 + 1}"
+        print(f"mismatch: seed {seed}: pid {os.getpid()}")
+        return seed_figures(statics[seed], 0, 15.0 + seed)
+
+    fake_bench(tmp_path, monkeypatch, die)
+    status = bench_mismatch.main(["--seeds", "1", "2", "3", "4", "5", "--workers", "2"])
+    out = capsys.readouterr()
+    figures = printed(out.out)
+    values = list(statics.values())
+    assert status == 0, out.err
+    assert figures["static_phase_ps"] == 20.0
+    assert figures["static_phase_3sigma_ps"] == pytest.approx(statistics.mean(values) + 3 * statistics.stdev(values),
+                                                                abs=0.005)
+    assert figures["static_phase_mean_ps"] == pytest.approx(13.0)
+    assert figures["pll_bw_min_3sigma_mhz"] == pytest.approx(18.0 - 3 * statistics.stdev([16, 17, 18, 19, 20]),
+                                                               abs=0.005)
+    assert "cpu_s" in figures and "wall_s" in figures
+    pids = {line.split("pid ")[1] for line in out.out.splitlines() if " pid " in line}
+    assert len(pids) == 2 and str(os.getpid()) not in pids
+    with capsys.disabled():
+        print(f"two workers: five seeds combined, 3 sigma {figures['static_phase_3sigma_ps']:.2f} ps")
+
+
+def test_a_dead_worker_fails_the_bench_with_its_log(tmp_path, monkeypatch, capsys):
+    def die(work, header, netlist, nominal, corner, vdd, seed):
+        if seed == 4:
+            os._exit(3)
+        return seed_figures(5.0, 0, 15.0)
+
+    fake_bench(tmp_path, monkeypatch, die)
+    status = bench_mismatch.main(["--seeds", "1", "2", "3", "4", "--workers", "3"])
+    out = capsys.readouterr()
+    assert status == 1
+    assert "worker 1 (seeds 1 4) left no figures" in out.err
+    assert str(tmp_path / "worker1" / "worker.log") in out.err
+    assert "static_phase_ps" not in out.out and "3sigma" not in out.out and "cpu_s = " in out.out
+    with capsys.disabled():
+        print("dead worker: bench exits 1 and names its log")
+
+
+def test_a_failed_seed_in_a_worker_names_the_log(tmp_path, monkeypatch, capsys):
+    def die(work, header, netlist, nominal, corner, vdd, seed):
+        if seed == 3:
+            raise RuntimeError("ngspice failed on pfd0.sp")
+        return seed_figures(5.0, 0, 15.0)
+
+    fake_bench(tmp_path, monkeypatch, die)
+    status = bench_mismatch.main(["--seeds", "1", "2", "3", "4", "--workers", "2"])
+    out = capsys.readouterr()
+    assert status == 1
+    assert "worker 1 exited with 1: seed 3: ngspice failed" in out.err
+    assert str(tmp_path / "worker1" / "worker.log") in out.err
+    assert "seed 3: failed: ngspice failed" in out.out
+    assert "3sigma" not in out.out
+    with capsys.disabled():
+        print("failed seed in a worker: bench exits 1 and names its log")
+
+
+def test_one_worker_runs_in_the_bench_itself(tmp_path, monkeypatch, capsys):
+    def die(work, header, netlist, nominal, corner, vdd, seed):
+        assert work == tmp_path
+        print(f"mismatch: seed {seed}: pid {os.getpid()}")
+        return seed_figures(float(seed), 0, 15.0)
+
+    fake_bench(tmp_path, monkeypatch, die)
+    status = bench_mismatch.main(["--seeds", "1", "2", "3", "--workers", "1"])
+    out = capsys.readouterr()
+    assert status == 0
+    assert printed(out.out)["static_phase_3sigma_ps"] == pytest.approx(2.0 + 3.0)
+    assert {line.split("pid ")[1] for line in out.out.splitlines() if " pid " in line} == {str(os.getpid())}
+    with capsys.disabled():
+        print("one worker: seeds run in the bench")
+
+
+def test_too_few_seeds_print_no_spread(tmp_path, monkeypatch, capsys):
+    fake_bench(tmp_path, monkeypatch, lambda *args: seed_figures(5.0, 0, 15.0))
+    status = bench_mismatch.main(["--seeds", "1", "2", "--workers", "1"])
+    out = capsys.readouterr()
+    assert status == 1 and "3sigma" not in out.out and "need at least 3" in out.err
+    with capsys.disabled():
+        print("two seeds: no three-sigma figure")

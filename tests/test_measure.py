@@ -28,6 +28,7 @@ from riolock.measure import (
     settling_time,
     span_around,
     supply_power,
+    three_sigma,
 )
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -244,6 +245,51 @@ def test_worst_duty_refuses_garbled_input(duties):
     with pytest.raises(WaveformError):
         farthest_from_half(duties)
     print(f"duty: {duties} refused")
+
+
+# Mean and three standard deviations
+
+def test_three_sigma_uses_the_sample_deviation():
+    low = three_sigma([10.0, 12.0, 14.0], "low")
+    high = three_sigma([14.0, 10.0, 12.0], "high")
+    assert low["mean"] == pytest.approx(12.0) and low["sigma"] == pytest.approx(2.0)
+    assert low["figure"] == pytest.approx(6.0) and high["figure"] == pytest.approx(18.0)
+    assert low["count"] == 3
+    print(f"three sigma: {low['figure']:.2f} low, {high['figure']:.2f} high from 12 +- 2")
+
+
+@pytest.mark.parametrize("values, centre, figure", [
+    ([48.8, 49.4, 49.7], 50.0, 49.3 - 3 * 0.21 ** 0.5),
+    ([49.7, 49.4, 48.8], 50.0, 49.3 - 3 * 0.21 ** 0.5),
+    ([51.2, 50.6, 50.3], 50.0, 50.7 + 3 * 0.21 ** 0.5),
+    ([-5.0, 10.0, 16.0], 0.0, 7.0 + 3 * 117 ** 0.5),
+    ([16.0, 10.0, -5.0], 0.0, 7.0 + 3 * 117 ** 0.5),
+    ([5.0, -10.0, -16.0], 0.0, -7.0 - 3 * 117 ** 0.5),
+])
+def test_three_sigma_far_side_in_both_orders(values, centre, figure):
+    found = three_sigma(values, "far", centre)
+    assert found["figure"] == pytest.approx(figure)
+    print(f"three sigma of {values} about {centre}: {found['figure']:.3f}")
+
+
+def test_three_sigma_sides_differ():
+    values = [20.0, 30.0, 40.0, 22.0]
+    low, high = three_sigma(values, "low")["figure"], three_sigma(values, "high")["figure"]
+    mean = sum(values) / 4
+    assert low < mean < high
+    assert high - mean == pytest.approx(mean - low)
+    print(f"three sigma: low {low:.2f} and high {high:.2f} about {mean:.2f}")
+
+
+@pytest.mark.parametrize("values, side", [
+    ([], "low"), ([12.0], "low"), ([12.0, 13.0], "high"), ([12.0, np.nan, 13.0], "low"),
+    ([12.0, np.inf, 13.0], "far"), ([[1.0, 2.0, 3.0]], "low"), ([1.0, 2.0, 3.0], "min"),
+    ([1.0, 2.0, 3.0], None),
+])
+def test_three_sigma_refuses_too_few_or_garbled_values(values, side):
+    with pytest.raises(WaveformError):
+        three_sigma(values, side)
+    print(f"three sigma of {values} ({side}): refused")
 
 
 def test_duty_cycle_needs_two_cycles():
