@@ -5,6 +5,7 @@ import math
 import os
 import re
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -964,6 +965,26 @@ def print_duties(duties):
     print(f"duty_high_pct = {max(duties):.3f}")
 
 
+def duty_spread(by_point, seeds):
+    """Mean, sample deviation and three-sigma duty of each point over every seed, and the
+    three-sigma duty farther from 50 % of the points.
+
+    by_point maps each target frequency to its duties in seed order.
+    """
+    if not by_point:
+        raise BufferError("no point to take the spread of")
+    spread = {}
+    for target, duties in by_point.items():
+        if len(duties) != len(seeds):
+            raise BufferError(f"{target / 1e9:.1f} GHz has duties of {len(duties)} seeds of {len(seeds)}")
+        try:
+            spread[target] = measure.three_sigma(duties, "far", 50.0)
+        except measure.WaveformError as error:
+            raise BufferError(f"duty at {target / 1e9:.1f} GHz: {error}") from None
+    worst = max(sorted(spread), key=lambda target: abs(spread[target]["figure"] - 50.0))
+    return spread, spread[worst]["figure"]
+
+
 def measure_duty(bench, seeds):
     points = search(bench)
     state, loop = nominal(bench, points)
@@ -979,6 +1000,7 @@ def measure_duty(bench, seeds):
         return 0
 
     duties, owed, failed = [], [], []
+    by_point = {point["target"]: [] for point in points}
     for seed in seeds:
         checks, runs, balanced = seed_run(bench, seed, points, state, loop)
         for tag, point in zip(sorted(checks), points):
@@ -988,6 +1010,7 @@ def measure_duty(bench, seeds):
                 say(f"{where}: the correction loop ran away and rests at duty {check['duty']:.3f} % with vctl "
                     f"{check['runaway']['vctl']:.4f} V ({runs[tag]}, transistors)")
                 duties.append(check["duty"])
+                by_point[point["target"]].append(check["duty"])
                 continue
             if "duty" not in check:
                 say(f"{where}: no settled reading ({runs[tag]}, transistors)")
@@ -1002,11 +1025,24 @@ def measure_duty(bench, seeds):
             if abs(check["frequency"] / point["target"] - 1) > FREQUENCY_LIMIT:
                 failed.append(f"{where} runs at {check['frequency'] / 1e9:.4f} GHz")
             duties.append(check["duty"])
+            by_point[point["target"]].append(check["duty"])
             owed.append(check["slow"] + check["fast"])
     if failed:
         print(f"buffer: error: not settled or off frequency: {'; '.join(failed)}", file=sys.stderr)
         return 1
+    spread, figure = duty_spread(by_point, seeds)
+    for target, found in spread.items():
+        duties_here = by_point[target]
+        say(f"duty at {target / 1e9:.1f} GHz over {found['count']} seeds: worst "
+            f"{measure.farthest_from_half(duties_here):.3f} %, mean {found['mean']:.3f} %, sigma "
+            f"{found['sigma']:.3f} %, mean and 3 sigma farther from 50 % {found['figure']:.3f} %")
     print_duties(duties)
+    for target, found in spread.items():
+        tag = f"{target / 1e9:.1f}".replace(".", "g")
+        print(f"duty_mean_{tag}_pct = {found['mean']:.3f}")
+        print(f"duty_sigma_{tag}_pct = {found['sigma']:.3f}")
+        print(f"duty_3sigma_{tag}_pct = {found['figure']:.3f}")
+    print(f"duty_3sigma_pct = {figure:.3f}")
     if owed:
         print(f"duty_owed_pct = {max(owed):.3f}")
     print(f"slow_pole_ns = {max(loop[tag]['tau_slow'] for tag in ('0', '1')) * 1e9:.2f}")
@@ -1021,6 +1057,7 @@ def main(argv=None):
     parser.add_argument("--step", type=float, help="one maximum step for every deck, in ps")
     args = parser.parse_args(argv)
 
+    started = time.monotonic()
     bench = Bench(args.corner, args.step * 1e-12 if args.step else None)
     steps = f"{args.step:g} ps" if args.step else ", ".join(
         f"{bench.step_for(target) * 1e12:.2f} ps at {target / 1e9:.1f} GHz" for target in TARGETS)
@@ -1034,6 +1071,7 @@ def main(argv=None):
     for name, seconds in bench.ledger:
         say(f"cpu: {name} {seconds:.1f} s")
     print(f"cpu_s = {sim.cpu_seconds():.0f}")
+    print(f"wall_s = {time.monotonic() - started:.0f}")
     return status
 
 

@@ -2,6 +2,7 @@
 
 import math
 import re
+import statistics
 
 import numpy as np
 import pytest
@@ -399,3 +400,81 @@ def test_follow_runaway_stops_at_a_rail_and_gives_up_on_a_drift(monkeypatch):
     with pytest.raises(BufferError, match="still moves"):
         bench_buffer.follow_runaway(FakeBench(), "runaway", [("0", 3, 0.4)], {"xbuf0.vctl": 0.5}, "cells.spice")
     print("runaway: a rail ends the runs, a steady drift fails the bench")
+
+
+# Spread of the duty over the seeds
+
+def test_duty_spread_takes_each_point_on_its_own():
+    low = [49.0, 49.6, 49.9, 49.5]
+    high = [50.2, 50.9, 50.4, 50.5]
+    for by_point in ({2.4e9: low, 3.2e9: high}, {3.2e9: high, 2.4e9: low}):
+        spread, figure = bench_buffer.duty_spread(by_point, [1, 2, 3, 4])
+        assert spread[2.4e9]["figure"] == pytest.approx(statistics.mean(low) - 3 * statistics.stdev(low))
+        assert spread[3.2e9]["figure"] == pytest.approx(statistics.mean(high) + 3 * statistics.stdev(high))
+        assert figure == pytest.approx(spread[2.4e9]["figure"])
+    print(f"duty spread: {figure:.3f} % at 2.4 GHz, {spread[3.2e9]['figure']:.3f} % at 3.2 GHz")
+
+
+def test_duty_spread_is_not_pooled_over_the_points():
+    # Pooled, the two points would give a wide spread about 50 %; each on its own is narrow
+    spread, figure = bench_buffer.duty_spread({2.4e9: [49.0, 49.1, 49.2], 3.2e9: [51.0, 51.1, 51.2]}, [1, 2, 3])
+    assert figure == pytest.approx(51.1 + 0.3)
+    assert spread[2.4e9]["figure"] == pytest.approx(49.1 - 0.3)
+    print(f"duty spread of two tight points: {figure:.3f} %")
+
+
+@pytest.mark.parametrize("by_point, words", [
+    ({}, "no point"),
+    ({2.4e9: [49.0, 49.5], 3.2e9: [50.0, 50.5, 50.1]}, "2 seeds of 3"),
+    ({2.4e9: [49.0, float("nan"), 49.2], 3.2e9: [50.0, 50.5, 50.1]}, "NaN"),
+])
+def test_duty_spread_refuses_missing_or_garbled_duties(by_point, words):
+    with pytest.raises(bench_buffer.BufferError, match=words):
+        bench_buffer.duty_spread(by_point, [1, 2, 3])
+    print(f"duty spread of {by_point}: refused")
+
+
+def test_duty_spread_needs_three_seeds():
+    with pytest.raises(bench_buffer.BufferError, match="need at least 3"):
+        bench_buffer.duty_spread({2.4e9: [49.0, 49.5], 3.2e9: [50.0, 50.5]}, [1, 2])
+    print("duty spread of two seeds: refused")
+
+
+def fake_duty_bench(monkeypatch, duties):
+    points = [{"target": 2.4e9}, {"target": 3.2e9}]
+    loop = {tag: {"tau_slow": 10e-9, "tau_fast": 0.4e-9} for tag in ("0", "1")}
+    monkeypatch.setattr(bench_buffer, "search", lambda bench: points)
+    monkeypatch.setattr(bench_buffer, "nominal", lambda bench, found: ({}, loop))
+
+    def seed_run(bench, seed, found, state, loop_state):
+        checks, names, balanced = {}, {}, {}
+        for tag, point in zip(("0", "1"), found):
+            checks[tag] = {"duty": duties[seed][int(tag)], "frequency": point["target"], "slow": 0.01,
+                           "fast": 0.01, "shifter": 1e-4, "settled": True}
+            names[tag], balanced[tag] = f"seed{seed}_{tag}_1", {"offset": 1e-3}
+        return checks, names, balanced
+
+    monkeypatch.setattr(bench_buffer, "seed_run", seed_run)
+
+
+def test_measure_duty_prints_each_point_spread(monkeypatch, capsys):
+    duties = {1: (49.0, 50.2), 2: (49.6, 50.9), 3: (49.9, 50.4), 4: (49.5, 50.5)}
+    fake_duty_bench(monkeypatch, duties)
+    assert bench_buffer.measure_duty(None, [1, 2, 3, 4]) == 0
+    out = capsys.readouterr().out
+    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines() if " = " in line}
+    low = [value[0] for value in duties.values()]
+    assert figures["duty_pct"] == 49.0
+    assert figures["duty_3sigma_2g4_pct"] == pytest.approx(statistics.mean(low) - 3 * statistics.stdev(low), abs=5e-4)
+    assert figures["duty_3sigma_pct"] == figures["duty_3sigma_2g4_pct"]
+    assert figures["duty_sigma_3g2_pct"] == pytest.approx(statistics.stdev([50.2, 50.9, 50.4, 50.5]), abs=5e-4)
+    with capsys.disabled():
+        print(f"buffer bench: duty {figures['duty_pct']} %, three sigma {figures['duty_3sigma_pct']} %")
+
+
+def test_measure_duty_with_one_seed_prints_no_spread(monkeypatch, capsys):
+    fake_duty_bench(monkeypatch, {1: (49.0, 50.2)})
+    with pytest.raises(bench_buffer.BufferError, match="need at least 3"):
+        bench_buffer.measure_duty(None, [1])
+    assert "3sigma" not in capsys.readouterr().out
+    print("one seed: no three-sigma duty")
