@@ -10,6 +10,8 @@ from riolock import datasheet
 from riolock.datasheet import BEGIN, END, MISSING, DatasheetError, Row
 
 CASES = Path(__file__).resolve().parent / "cases"
+THREE = ("tt", "ss", "ff")
+FIVE = ("tt", "ss", "ff", "ff_hot_low", "ss_rc_low")
 
 
 def test_every_limit_row_has_a_source():
@@ -48,9 +50,9 @@ def test_least_margin_picks_the_worst_corner_in_either_order():
     print("datasheet: the least margin is the worst corner, whatever the order")
     row = Row("reg_phase_margin", "blocks.reg_pm_deg", low=50, unit="deg")
     for values in ((68.5, 75.0, 59.8), (59.8, 75.0, 68.5)):
-        figures = {("reg_phase_margin", corner): value for corner, value in zip(datasheet.CORNERS, values)}
-        line = datasheet.table([row], figures).splitlines()[-1]
-        worst = datasheet.CORNERS[values.index(59.8)]
+        figures = {("reg_phase_margin", corner): value for corner, value in zip(THREE, values)}
+        line = datasheet.table([row], figures, THREE).splitlines()[-1]
+        worst = THREE[values.index(59.8)]
         assert f"+9.8 deg ({worst})" in line
 
 
@@ -58,7 +60,7 @@ def test_missing_and_failing_rows_are_written_out():
     print("datasheet: a missing row prints as not measured, a missed one as failing")
     rows = [Row("band_low", "blocks.band_low_ghz", high=2.4, unit="GHz"),
             Row("setup_slack", "flow.setup_slack_ns", low=0, unit="ns", corners=("tt",))]
-    text = datasheet.table(rows, {("band_low", "tt"): 2.5, ("band_low", "ss"): 0.56})
+    text = datasheet.table(rows, {("band_low", "tt"): 2.5, ("band_low", "ss"): 0.56}, THREE)
     band, slack = text.splitlines()[2:]
     assert "-0.1 GHz (tt), fails" in band
     assert MISSING in band
@@ -161,16 +163,79 @@ def test_garbled_values_fail(tmp_path, text, words):
     path = tmp_path / "values.csv"
     path.write_text(text)
     with pytest.raises(DatasheetError, match=words):
-        datasheet.read_values(path)
+        datasheet.read_values(path, THREE)
 
 
 def test_measured_goal_is_read():
     print("datasheet: a goal the report measures prints at tt")
-    rows = datasheet.read_rows(CASES / "datasheet_limits.toml")
+    corners, rows = datasheet.read_limits(CASES / "datasheet_limits.toml")
     report = json.loads((CASES / "datasheet_run" / "report.json").read_text())
     report["figures"]["ip_power_mw"] = 1.81
-    values = datasheet.read_values(CASES / "datasheet_run" / "spec" / "values.csv")
+    values = datasheet.read_values(CASES / "datasheet_run" / "spec" / "values.csv", corners)
     figures = datasheet.report_figures(report, values, rows, "report.json")
     assert figures[("ip_power_mw", "tt")] == pytest.approx(1.81)
     assert ("ip_power_mw", "ss") not in figures
     assert "ip_power_mw" not in datasheet.missing_reasons(report, rows, figures, "report.json")
+
+
+# Corners from the limits
+
+def test_locked_limits_give_every_corner_a_column():
+    corners, rows = datasheet.read_limits()
+    assert corners == FIVE
+    header = datasheet.table(rows, {}, corners).splitlines()[0]
+    assert header == "| Row | Limit | " + " | ".join(FIVE) + " | Least margin | Source | Bench |"
+    assert all(row.corners == FIVE for row in rows if row.name == "reg_bandwidth_3sigma")
+    print(f"datasheet: the locked limits give {len(corners)} corner columns")
+
+
+def test_five_corner_report(tmp_path):
+    print("datasheet: a five-corner report gives a column for each corner")
+    sheet = tmp_path / "sheet.md"
+    sheet.write_text(f"# Sheet\n\n{BEGIN}\n{END}\n")
+    code = datasheet.main([str(CASES / "datasheet_five" / "report.json"), "--limits",
+                           str(CASES / "datasheet_limits_five.toml"), "--datasheet", str(sheet), "--run", "a test run"])
+    assert code == 0
+    text = sheet.read_text()
+    assert "| Row | Limit | tt | ss | ff | ff_hot_low | ss_rc_low | Least margin |" in text
+    lines = {line.split("(`")[1].split("`)")[0]: line for line in text.splitlines() if "(`" in line}
+    assert "| 226 | 145 | 382 | 171 | 98.4 | -1.6 MHz (ss_rc_low), fails |" in lines["reg_bandwidth"]
+    assert ("| 14.1 | 15.5 | 13.9 | not measured in this run | 16.2 | +8.8 ps (ss_rc_low), "
+            "of the corners measured |") in lines["lock_phase_3sigma"]
+    assert "| 1.556 | not judged | not judged | not judged | not judged | +10.44 mW (tt) |" in lines["power_analog"]
+    assert lines["duty_cycle_3sigma"].count("|") == 11
+
+
+def test_five_corners_in_either_order():
+    print("datasheet: the least margin over five corners, whatever the order")
+    row = Row("reg_bandwidth_3sigma", "mismatch.reg_bw_3sigma_mhz", low=100, unit="MHz")
+    for corners in (FIVE, tuple(reversed(FIVE))):
+        values = {"tt": 140.0, "ss": 101.5, "ff": 230.0, "ff_hot_low": 101.0, "ss_rc_low": 180.0}
+        figures = {("reg_bandwidth_3sigma", corner): value for corner, value in values.items()}
+        line = datasheet.table([row], figures, corners).splitlines()[-1]
+        assert "+1 MHz (ff_hot_low)" in line
+        cells = [cell.strip() for cell in line.split("|")[3:3 + len(corners)]]
+        assert cells == [datasheet.number(values[corner]) for corner in corners]
+
+
+@pytest.mark.parametrize("text, words", [
+    ('[[spec]]\nname = "band_low"\nfigure = "blocks.band_low_ghz"\nmax = 2.4\n', "one at least"),
+    ('[[corner]]\nname = "tt"\n[[corner]]\nname = "tt"\n[[spec]]\nname = "band_low"\nfigure = "b.x"\n', "twice"),
+    ('[[corner]]\nname = "tt"\n[[spec]]\nname = "band_low"\nfigure = "b.x"\ncorners = ["ss"]\n', "names corner ss"),
+    ('[[corner]]\nprocess = "tt"\n[[spec]]\nname = "band_low"\nfigure = "b.x"\n', "needs a name"),
+])
+def test_limits_with_garbled_corners_fail(tmp_path, text, words):
+    print("datasheet: limits without usable corners must fail")
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(DatasheetError, match=words):
+        datasheet.read_limits(path)
+
+
+def test_values_at_a_corner_the_limits_lack_fail(tmp_path):
+    print("datasheet: a figure at a corner outside the limits must fail")
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value\nreg_bandwidth,ff_hot_low,171\n")
+    assert datasheet.read_values(path, FIVE)[("reg_bandwidth", "ff_hot_low")] == 171
+    with pytest.raises(DatasheetError, match="ff_hot_low"):
+        datasheet.read_values(path, THREE)

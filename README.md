@@ -12,7 +12,7 @@ logic on clk_ref/4: sequencer, band search (counter on clk_div), band check, loc
         -> enable, hold, band[2:0], swallow[1:0]
 ```
 
-The IP's datasheet is doc/datasheet.md. It gives the ports, the registers, start-up and calibration, how to select N = 6, 7 or 8, the operating corners, every row of the specification at tt, ss and ff with its margin and source, and the regulator's own section with its loop-gain plot. Its specification table is generated from a whole sign-off run by `make datasheet` (python3 -m riolock.datasheet build/signoff/riolock/report.json), which rewrites only the marked region and names the run. The regulator figures that the benches do not print (loop gain over ten dies, supply rejection, output noise, supply current) come from `make regulator-sheet CORNER=C`. The logic's place-and-route flow is described in doc/flow.md.
+The IP's datasheet is doc/datasheet.md. It gives the ports, the registers, start-up and calibration, how to select N = 6, 7 or 8, the operating corners, every row of the specification at each corner of the limits with its margin and source, and the regulator's own section with its loop-gain plot. Its specification table is generated from a whole sign-off run by `make datasheet` (python3 -m riolock.datasheet build/signoff/riolock/report.json), which rewrites only the marked region and names the run. The regulator figures that the benches do not print (loop gain over ten dies, supply rejection, output noise, supply current) come from `make regulator-sheet CORNER=C`. The logic's place-and-route flow is described in doc/flow.md.
 
 ## Quick start
 

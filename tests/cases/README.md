@@ -42,4 +42,4 @@ The flow bench's tests (`tests/test_bench_flow.py`) read hand-written excerpts i
 
 A missing file is tested with `absent.txt`, which must never be added here.
 
-The datasheet's tests read excerpts of a sign-off run written for them. `datasheet_limits.toml` holds the three corners and six rows of the limits, among them a row judged at tt only, a reported row and the power goal. `datasheet_run/` holds a report.json in signoff's layout with the figures of three rows, a mismatch row that gave no value, a flow row and a goal that were not measured, and the spec/values.csv of each corner beside it. `datasheet_stale/` pairs the same report with a values file whose worst phase margin differs from the report's, which must fail. `datasheet_garbled/report.json` is a report cut off in the middle, which must fail.
+The datasheet's tests read excerpts of a sign-off run written for them. `datasheet_limits.toml` holds the three corners and six rows of the limits, among them a row judged at tt only, a reported row and the power goal. `datasheet_run/` holds a report.json in signoff's layout with the figures of three rows, a mismatch row that gave no value, a flow row and a goal that were not measured, and the spec/values.csv of each corner beside it. `datasheet_stale/` pairs the same report with a values file whose worst phase margin differs from the report's, which must fail. `datasheet_garbled/report.json` is a report cut off in the middle, which must fail. `datasheet_limits_five.toml` holds the five corners of the locked limits and four rows, and `datasheet_five/` a report of them in which the regulator's bandwidth misses its limit at ss_rc_low and a three-sigma row has no value at ff_hot_low, so the table must show a column for each corner in the limits' order.
