@@ -110,7 +110,7 @@ The plots come from the CI run above, with the phase step on the left and the fr
 
 ### Output duty cycle
 
-The buffer bench (`make buffer CORNER=C`, the `buffer` bench) runs the bias cell, ring, level shifter and output buffer at 2.4 and 3.2 GHz with the duty-cycle correction loop closed and no trim. Each of ten seeds (1 to 10) sets a threshold shift on every transistor of those cells, drawn normal with 15 mV sigma from the seed and the device's name. The ring sits on an ideal vreg set for the target frequency, as the locked loop holds it, and each seed gets its own vreg. clk_out drives a clock-tree root (15 fF of wire into an inverter that drives 20 fF). Each point starts at its die's own balance of the correction loop and is read over five cycles after five time constants of the loop's fast pole, once the slow pole owes less than 0.1 % of duty. Runs that go on for five slow time constants (`python3 -m riolock.buffer_settling`, doc/buffer_settling.md) show that the slow pole still owes at most 0.025 % at the bench's reading. A detector whose input passes vdd/2 marks a runaway loop, which the bench follows until vctl stops or reaches a rail and then prints the duty that the die gives. The deck runs at 4.5 ps, within 0.01 % of a 1 ps run.
+The buffer bench (`make buffer CORNER=C`, the `buffer` bench) runs the bias cell, ring, level shifter and output buffer at 2.4 and 3.2 GHz with the duty-cycle correction loop closed and no trim. Each of ten seeds (1 to 10) sets a threshold shift on every transistor of those cells, drawn normal with 15 mV sigma from the seed and the device's name. The ring sits on an ideal vreg set for the target frequency, as the locked loop holds it, and each seed gets its own vreg. clk_out drives a clock-tree root (15 fF of wire into an inverter that drives 20 fF). Each point starts at its die's own balance of the correction loop and is read over five cycles after five time constants of the loop's fast pole, once the slow pole owes less than 0.1 % of duty. Runs that go on for five slow time constants (`python3 -m riolock.buffer_settling`, doc/buffer_settling.md) show that the slow pole still owes at most 0.025 % at the bench's reading. A detector whose input passes vdd/2 marks a runaway loop, which the bench follows until vctl stops or reaches a rail and then prints the duty that the die gives. The deck runs at 4.5 ps, within 0.01 % of a 1 ps run. The duty_cycle_3sigma row judges each point on its own at the mean and three sample standard deviations over the seeds, on the side farther from 50 %, and the bench prints the mean, the deviation and that figure of each point beside the worst die (`duty_3sigma_pct` is the point farther from 50 %). The seeds run one after the other in one process, because each seed's first move and run length come from the seeds before it. The bench prints its wall time as `wall_s`.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -130,7 +130,7 @@ The mismatch bench (`make mismatch CORNER=C`, the `mismatch` bench) reads how th
 - the regulator's .ac at 10 %, vmid and 90 % on the nominal ring's stand-ins
 - the model's linear loop at those points with the die's pump gain, its regulator response fitted at each point and its regulator offsets in the tuning
 
-The unmerged pump rarely finds its operating point from scratch, so each die's decks start from the nominal die's node voltages as `.nodeset`, with up to 500 iterations before gmin stepping. Unit nodes carry the same names in both netlists. The static error is the lag of zero net charge over a whole reference cycle, from the charge per lag between the two PFD cases. The deck stops 0.2 of a period after the edge, and the rest of the cycle's charge is added from the die's own idle current, read before the edges, and the nominal die's remainder, read on a deck of the whole period (doc/mismatch_bench.md). The side whose pulse moves there sets the pump gain, and the die's DC currents are scaled by that gain over the DC current at lock. The first flag case is placed with the nominal die's PFD gain over DC current on the moving side, times the die's own DC current, and a flag case more than 1 ps from its target lag runs again at the corrected lag. The PFD deck runs at 3 ps and stops 0.2 of a reference period after the edge (doc/mismatch_bench.md). The regulator rows are read at 10 and 90 % of the span. The ring keeps its nominal Sv and stand-in, because ring runs on every die would add about 300 s of CPU. A seed whose run fails fails the bench, and no figure is printed. You can split the seeds over several processes with `--seeds` and give each its own `--folder`.
+The unmerged pump rarely finds its operating point from scratch, so each die's decks start from the nominal die's node voltages as `.nodeset`, with up to 500 iterations before gmin stepping. Unit nodes carry the same names in both netlists. The static error is the lag of zero net charge over a whole reference cycle, from the charge per lag between the two PFD cases. The deck stops 0.2 of a period after the edge, and the rest of the cycle's charge is added from the die's own idle current, read before the edges, and the nominal die's remainder, read on a deck of the whole period (doc/mismatch_bench.md). The side whose pulse moves there sets the pump gain, and the die's DC currents are scaled by that gain over the DC current at lock. The first flag case is placed with the nominal die's PFD gain over DC current on the moving side, times the die's own DC current, and a flag case more than 1 ps from its target lag runs again at the corrected lag. The PFD deck runs at 3 ps and stops 0.2 of a reference period after the edge (doc/mismatch_bench.md). The regulator rows are read at 10 and 90 % of the span. The ring keeps its nominal Sv and stand-in, because ring runs on every die would add about 300 s of CPU. A seed whose run fails fails the bench, and no figure is printed. The seeds run in worker processes after the nominal die (`--workers N`, 3 by default), each in its own folder with one ngspice run at a time, and their figures are combined in seed order. A worker that fails fails the bench, and the error names its log. The bench prints its CPU (`cpu_s`, every worker's ngspice and Python summed) and its wall time (`wall_s`). Beside each worst-of-ten figure of a row, the bench prints the mean and the sample standard deviation over the seeds and the figure three deviations from the mean on the side that faces the limit, which the three-sigma rows judge (doc/mismatch_bench.md). These figures are printed only when every seed asked for has run, and at least three.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|

@@ -2,6 +2,25 @@
 
 The mismatch bench keeps every transistor instance of each die, because the shifts of the units are what it measures. The nominal die carries no shift, so it runs on the merged netlist, whose unit nodes carry the same names as in the drawn netlist. Its pump, regulator and PFD operating points then start every die's decks as `.nodeset` values, with `itl1=500`.
 
+## Three-sigma figures
+
+Ten dies bound the ten dies, not the population, because the worst of ten sits about 1.5 standard deviations from the mean. Each row of the table is therefore also judged at the mean and three sample standard deviations (n - 1) over the seeds, on the side that faces its limit. The statistic is `measure.three_sigma`, and the bench prints it only when every seed asked for has run, with at least three seeds.
+
+| Row | Figure | Each die's value | Side |
+|---|---|---|---|
+| lock_phase_3sigma | static_phase_3sigma_ps | static phase error | the larger magnitude of mean - 3 sigma and mean + 3 sigma |
+| reg_phase_margin_3sigma | reg_pm_3sigma_deg | regulator phase margin, worse end of the span | mean - 3 sigma |
+| reg_bandwidth_3sigma | reg_bw_3sigma_mhz | regulator bandwidth, worse end of the span | mean - 3 sigma |
+| pll_bw_low_3sigma | pll_bw_min_3sigma_mhz | least PLL bandwidth of the die | mean - 3 sigma |
+| pll_bw_high_3sigma | pll_bw_max_3sigma_mhz | greatest PLL bandwidth of the die | mean + 3 sigma |
+| pll_phase_margin_3sigma | pll_pm_3sigma_deg | least PLL phase margin of the die | mean - 3 sigma |
+
+Each figure comes with its mean and deviation (for example `static_phase_mean_ps` and `static_phase_sigma_ps`) and a log line beside the worst die.
+
+## Workers
+
+The nominal die runs first, in the bench's own process. The seeds are then dealt in turn to forked workers (`--workers N`, 3 by default, so seeds 1, 4, 7 and 10 go to the first), each with its own folder (`worker1/` and so on under the bench's folder) and one ngspice run at a time. A worker writes its log (`worker.log`) and its figures (`figures.json`) to its folder, and the bench copies each log into its own output and combines the figures in seed order. A die's decks depend on its seed and the nominal die alone, so the split does not move any figure. A seed that fails, or a worker that exits without its figures, fails the bench with the worker's log named. `cpu_s` counts the bench's own process and every worker with its ngspice runs, and `wall_s` is the bench's wall time. `--workers 1` runs the seeds in the bench's own process.
+
 ## Operating points
 
 Each die's pump is read at three operating points (10 % of the span, vmid and 90 %), each in its own deck and from the nominal die's nodes at the same vctrl. The regulator cases start from the nominal regulator at vmid, and the PFD deck from the nominal PFD deck's operating point. The table shows why the DC sweep was dropped. Every figure is the CPU of one ngspice run of seed 1 at tt, taken on a loaded machine (load average 4 to 5 on 8 cores).
