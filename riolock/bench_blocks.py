@@ -127,6 +127,9 @@ def main(argv=None):
         return failed(error)
     report_cpu(first)
     print(f"spur_dbc = {found['spur_dbc']:.1f}")
+    print(f"spur_read_ns = {found['spur_read_ns']:.2f}")
+    print(f"spur_spread_uv = {found['spur_spread_uv']:.3f}")
+    print(f"spur_bounded = {int(found['spur_bounded'])}")
     print(f"active_area_um2 = {counted['active_area_um2']:.0f}")
     print(f"cpu_s = {sim.cpu_seconds():.0f}")
     return 0

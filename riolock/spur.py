@@ -34,6 +34,13 @@ REACH = 1.0
 PERIOD_TOLERANCE = 0.02
 PERIOD_FLOOR = 0.05e-6
 
+# Where the fundamental still moves, the deck runs again with its read this many reference
+# periods later. At tt, 105 C, 0.665 V the drift of vctrl in each case still changes until about
+# 7.5 ns, so the read at 3.75 ns moves by 1.26 uV between periods and the read 4 periods later
+# within 0.001 uV. A read that still moves after the last delay gives the spur at its bound,
+# the window's fundamental plus the spread between its periods.
+LATER_PERIODS = (0, 4, 12)
+
 # Maximum step of the deck. At tt the fundamental on vreg at 10 ps lies within 0.5 % of a
 # 1 ps run for a quarter of its CPU, and 25 ps saves little more. At the default abstol and
 # chgtol ngspice stops the deck with "timestep too small" near the first edges from 10 ps up.
@@ -135,16 +142,39 @@ def zero_drift(lags, slopes, tones):
     return early + share * (late - early), share, tones
 
 
-def settled(each, fundamental):
-    """Largest difference between the periods' fundamentals, which must lie within the tolerance."""
+def period_spread(each):
+    """Largest difference between the periods' fundamentals."""
     each = np.asarray(each)
     if each.size < 2:
         raise SpurError(f"{each.size} periods cannot show that the ripple has settled")
-    spread = float(np.max(np.abs(each[:, None] - each[None, :])))
-    if not spread <= PERIOD_TOLERANCE * fundamental + PERIOD_FLOOR:
+    if not np.isfinite(each).all():
+        raise SpurError("a period's fundamental is not finite")
+    return float(np.max(np.abs(each[:, None] - each[None, :])))
+
+
+def allowed_spread(fundamental):
+    return PERIOD_TOLERANCE * fundamental + PERIOD_FLOOR
+
+
+def settled(each, fundamental):
+    """Largest difference between the periods' fundamentals, which must lie within the tolerance."""
+    spread = period_spread(each)
+    if not spread <= allowed_spread(fundamental):
         raise SpurError(f"the fundamental on vreg moves by {spread * 1e6:.3f} uV from period to period "
                         f"against {fundamental * 1e6:.3f} uV, not settled")
     return spread
+
+
+def bounded_tones(tones, spread):
+    """Tones at the bound of a read that still moves: each harmonic's magnitude raised by the
+    spread of the fundamental between periods, or by its own share of that spread where larger."""
+    tones = np.asarray(tones)
+    if not (math.isfinite(spread) and spread >= 0):
+        raise SpurError(f"spread {spread} V")
+    fundamental = abs(tones[0])
+    if not fundamental > 0:
+        raise SpurError("no fundamental to bound")
+    return np.abs(tones) + np.maximum(spread, np.abs(tones) * spread / fundamental)
 
 
 # Lock point
@@ -280,42 +310,63 @@ def reference_spur(folder, header, netlist, vctrl, offset, kvco_hz_per_v, load, 
         + ", ".join(f"{name} {tau * 1e9:.3f} ns" for name, tau in taus.items())
         + f"; read {settle * 1e9:.2f} ns after the first edge")
 
-    # Run two lags around the offset, and again around the lag found if it lies too far out
-    start = LEAD + settle
-    stop = start + WINDOW_PERIODS * TREF + 0.05e-9
-    centre = offset
-    for attempt in range(2):
+    # Run two lags around the offset, again around the lag found if it lies too far out, and
+    # again with the read later while the fundamental still moves between periods
+    centre, recentred, later, attempt = offset, False, 0, 0
+    while True:
         lags = (centre - LAG_STEP / 2, centre + LAG_STEP / 2)
+        start = LEAD + settle + LATER_PERIODS[later] * TREF
+        stop = start + WINDOW_PERIODS * TREF + 0.05e-9
         space.run_stepped(f"spur{attempt}", lambda step: spur_deck(vctrl, lags, source, fins, stop, step), STEP)
+        attempt += 1
         wave = space.table("spur.txt", [f"v({name}{index})" for index in range(2)
                                         for name in ("vctrl", "vreg")])
         slopes, readings = zip(*[_read_case(wave, index, lag, start, say) for index, lag in enumerate(lags)])
         lag, share, tones = zero_drift(lags, slopes, [reading["tones"] for reading in readings])
-        if -REACH <= share <= 1 + REACH:
-            break
-        say(f"spur: vctrl holds still with the divider {lag * 1e12:.2f} ps late, too far from the "
-            "lags run, so the cases run again around it")
-        centre = lag
-    else:
-        raise SpurError(f"vctrl holds still with the divider {lag * 1e12:.2f} ps late, still too far "
-                        f"from {lags[0] * 1e12:.2f} and {lags[1] * 1e12:.2f} ps")
+        if not -REACH <= share <= 1 + REACH:
+            if recentred:
+                raise SpurError(f"vctrl holds still with the divider {lag * 1e12:.2f} ps late, still too far "
+                                f"from {lags[0] * 1e12:.2f} and {lags[1] * 1e12:.2f} ps")
+            say(f"spur: vctrl holds still with the divider {lag * 1e12:.2f} ps late, too far from the "
+                "lags run, so the cases run again around it")
+            centre, recentred = lag, True
+            continue
 
-    # Check that every period gives the same fundamental where vctrl holds still
-    early, late = (reading["period_tones"] for reading in readings)
-    each = early + share * (late - early)
-    spread = settled(each, abs(tones[0]))
-    say("spur: fundamental of each period " + ", ".join(f"{abs(value) * 1e6:.3f}" for value in each)
-        + f" uV, within {spread * 1e6:.3f} uV")
+        # Check that every period gives the same fundamental where vctrl holds still
+        early, late = (reading["period_tones"] for reading in readings)
+        each = early + share * (late - early)
+        spread = period_spread(each)
+        allowed = allowed_spread(abs(tones[0]))
+        say("spur: fundamental of each period " + ", ".join(f"{abs(value) * 1e6:.3f}" for value in each)
+            + f" uV read {(start - LEAD) * 1e9:.2f} ns after the first edge, within {spread * 1e6:.3f} uV "
+            f"against {allowed * 1e6:.3f} uV allowed")
+        if spread <= allowed or later + 1 == len(LATER_PERIODS):
+            break
+        later += 1
+        say(f"spur: the fundamental still moves, so the deck runs again with its read "
+            f"{LATER_PERIODS[later]} periods later")
+
+    # Bound a read that still moves after the last delay
+    bounded = spread > allowed
+    magnitudes = np.abs(tones)
+    if bounded:
+        magnitudes = bounded_tones(tones, spread)
+        low = spur_dbc(max(abs(tones[0]) - spread, 0.0), kvco_hz_per_v)
+        high = spur_dbc(magnitudes[0], kvco_hz_per_v)
+        say(f"spur: the fundamental still moves by {spread * 1e6:.3f} uV between periods "
+            f"{(start - LEAD) * 1e9:.2f} ns after the first edge, so each harmonic is taken at its bound, "
+            f"the fundamental at {magnitudes[0] * 1e6:.3f} uV ({low:.1f} to {high:.1f} dBc at 1 x fref)")
 
     # Convert each harmonic to its sidebands
-    spurs = [spur_dbc(abs(tone), kvco_hz_per_v, k) for k, tone in enumerate(tones, start=1)]
-    for k, (tone, spur) in enumerate(zip(tones, spurs), start=1):
-        say(f"spur: {k * FREF / 1e6:.0f} MHz on vreg {abs(tone) * 1e6:.2f} uV peak, "
+    spurs = [spur_dbc(float(magnitude), kvco_hz_per_v, k) for k, magnitude in enumerate(magnitudes, start=1)]
+    for k, (magnitude, spur) in enumerate(zip(magnitudes, spurs), start=1):
+        say(f"spur: {k * FREF / 1e6:.0f} MHz on vreg {magnitude * 1e6:.2f} uV peak, "
             f"sidebands at {spur:.1f} dBc")
     worst = int(np.argmax(spurs))
     cpu = sum(seconds for _, seconds in blocks.LEDGER[first:])
     say(f"spur: vctrl holds still with the divider {lag * 1e12:.2f} ps late ({offset * 1e12:.2f} ps "
         f"given); worst sideband {spurs[worst]:.1f} dBc at {worst + 1} x fref; {cpu:.1f} s of CPU")
     return {"spur_dbc": float(spurs[worst]), "spur_harmonic": worst + 1,
-            "ripple_mv": float(abs(tones[0]) * 1e3), "spur_lag_ps": float(lag * 1e12),
-            "spurs_dbc": [float(value) for value in spurs], "cpu_s": cpu}
+            "ripple_mv": float(magnitudes[0] * 1e3), "spur_lag_ps": float(lag * 1e12),
+            "spurs_dbc": [float(value) for value in spurs], "cpu_s": cpu,
+            "spur_spread_uv": spread * 1e6, "spur_read_ns": (start - LEAD) * 1e9, "spur_bounded": bounded}

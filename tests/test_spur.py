@@ -1,6 +1,7 @@
 """Reference spur reading tests."""
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -224,3 +225,91 @@ def test_lock_inputs_from_a_blocks_result():
     assert vreg == pytest.approx(vctrl + 3e-3)
     assert current == pytest.approx(2e-3 * (vreg - 0.2) ** 2, rel=1e-9)
     assert set(inputs["taus"]) == {"filter R C2", "regulator pole 1"}
+
+
+# Whole spur read on stand-in decks
+
+def fake_spur_runs(monkeypatch, early=0.0, growth=0.0):
+    """Replace the spur deck by a written table: vctrl holds still with the divider 10 ps late,
+    30 and 20 uV of fundamental on vreg in the two cases, plus a part that decays with 1.5 ns
+    (early, peak V) or grows by growth volts a period."""
+    stops = []
+    monkeypatch.setattr(spur.blocks, "standins", lambda *args, **kwargs: [(0.01, 50.0)])
+
+    def run_stepped(self, name, deck, step):
+        text = deck(step)
+        stop = float(re.search(r"^tran \S+ (\S+)", text, re.M).group(1))
+        lags = [float(value) for value in re.findall(r"spur_case lag=(\S+)", text)]
+        stops.append(stop)
+        time = np.arange(0.0, stop + 1e-15, 5e-12)
+        since = time - spur.LEAD
+        angle = 2 * np.pi * FREF * since
+        columns = [time]
+        for lag, amplitude in zip(lags, (30e-6, 20e-6)):
+            vctrl = 0.4 + 5e11 * (lag - 10e-12) * time
+            tone = amplitude + early * np.exp(-np.clip(since, 0, None) / 1.5e-9) + growth * since / PERIOD
+            columns += [vctrl, vctrl + 5e-3 + tone * np.cos(angle)]
+        header = "time v(vctrl0) v(vreg0) v(vctrl1) v(vreg1)"
+        np.savetxt(self.folder / "spur.txt", np.column_stack(columns), header=header, comments="")
+        return ""
+
+    monkeypatch.setattr(spur.blocks.Workspace, "run_stepped", run_stepped)
+    return stops
+
+
+def read_spur(tmp_path, lines):
+    return spur.reference_spur(tmp_path, "* tt\n.param vdd=0.7\n", "", 0.4, 10e-12, 20e9,
+                               (0.42, 1e-3, 5e-3), {"filter R C2": 0.4e-9}, vdd=0.7, say=lines.append)
+
+
+def test_settled_spur_reads_once(tmp_path, monkeypatch):
+    stops = fake_spur_runs(monkeypatch)
+    lines = []
+    found = read_spur(tmp_path, lines)
+    assert len(stops) == 1 and not found["spur_bounded"]
+    assert found["ripple_mv"] * 1e3 == pytest.approx(25.0, rel=0.01)
+    assert found["spur_dbc"] == pytest.approx(spur_dbc(25e-6, 20e9), abs=0.1)
+    assert found["spur_lag_ps"] == pytest.approx(10.0, abs=0.01)
+    print(f"settled spur: {found['spur_dbc']:.1f} dBc from one deck")
+
+
+def test_spur_that_settles_late_runs_again_later(tmp_path, monkeypatch):
+    stops = fake_spur_runs(monkeypatch, early=40e-6)
+    lines = []
+    found = read_spur(tmp_path, lines)
+    assert len(stops) == 2
+    assert stops[1] - stops[0] == pytest.approx(spur.LATER_PERIODS[1] * PERIOD)
+    assert found["spur_read_ns"] == pytest.approx(3.75 + 10.0)
+    assert not found["spur_bounded"]
+    assert found["ripple_mv"] * 1e3 == pytest.approx(25.0, rel=0.01)
+    assert any("runs again with its read 4 periods later" in line for line in lines)
+    print(f"late spur: read at {found['spur_read_ns']:.2f} ns, {found['spur_dbc']:.1f} dBc")
+
+
+def test_spur_that_never_settles_gives_its_bound(tmp_path, monkeypatch):
+    stops = fake_spur_runs(monkeypatch, growth=1e-6)
+    lines = []
+    found = read_spur(tmp_path, lines)
+    assert len(stops) == len(spur.LATER_PERIODS)
+    assert found["spur_bounded"]
+    assert found["spur_spread_uv"] == pytest.approx(1.0, rel=0.05)
+
+    # The last window runs from 13.5 to 15.5 periods after the first edge, so the fundamental
+    # there is 25 uV plus 14.5 uV of growth on average, and the bound adds the 1 uV spread
+    measured = 25e-6 + 14.5e-6
+    assert found["ripple_mv"] * 1e3 == pytest.approx(measured * 1e6 + 1.0, rel=0.005)
+    assert found["spur_dbc"] == pytest.approx(spur_dbc(measured + 1e-6, 20e9), abs=0.05)
+    assert found["spur_dbc"] > spur_dbc(measured, 20e9)
+    assert any("taken at its bound" in line for line in lines)
+    print(f"unsettled spur: {found['spur_dbc']:.1f} dBc at its bound")
+
+
+def test_bounded_tones_raise_every_harmonic():
+    tones = np.array([20e-6 * np.exp(1j), 5e-6, 40e-6])
+    bounded = spur.bounded_tones(tones, 1e-6)
+    assert bounded == pytest.approx([21e-6, 6e-6, 42e-6])
+    with pytest.raises(SpurError):
+        spur.bounded_tones(tones, float("nan"))
+    with pytest.raises(SpurError):
+        spur.bounded_tones(np.array([0.0, 1e-6]), 1e-6)
+    print("bounded tones: each harmonic raised by the spread")
