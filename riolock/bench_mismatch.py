@@ -1,20 +1,16 @@
 """Matching bench over mismatch seeds"""
 
 import argparse
-import json
 import math
-import multiprocessing
-import os
 import re
 import sys
 import time
-import traceback
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from riolock import blocks, measure, mismatch, model, sim
+from riolock import blocks, measure, mismatch, model, sim, workers
 from riolock.merge import merge_units
 from riolock.params import ParameterError, Params
 
@@ -514,83 +510,27 @@ def run_seeds(work, header, netlist, nominal, corner, vdd, seeds):
     return results, failed
 
 
-def worker(folder, header, netlist, nominal, corner, vdd, seeds):
-    """Run some seeds in a forked process that writes its log and figures to its own folder."""
-    folder.mkdir(parents=True, exist_ok=True)
-    log = open(folder / "worker.log", "w", buffering=1)
-    os.dup2(log.fileno(), 1)
-    os.dup2(log.fileno(), 2)
-    sys.stdout = sys.stderr = log
-    del blocks.LEDGER[:]
-    status = 1
-    try:
-        results, failed = run_seeds(folder, header, netlist, nominal, corner, vdd, seeds)
+def run_workers(work, header, netlist, nominal, corner, vdd, seeds, count):
+    """Figures of every seed from forked workers, combined in seed order."""
+
+    def task(folder, share):
+        del blocks.LEDGER[:]
+        results, failed = run_seeds(folder, header, netlist, nominal, corner, vdd, share)
         for name, seconds in blocks.LEDGER:
             say(f"cpu: {name} {seconds:.1f} s")
         say(f"worker cpu {sim.cpu_seconds():.1f} s")
-        text = json.dumps({"results": {str(seed): value for seed, value in results.items()}, "failed": failed})
-        (folder / "figures.json").write_text(text)
-        status = 1 if failed else 0
-    except BaseException:
-        traceback.print_exc()
-    finally:
-        log.flush()
-        os._exit(status)
+        return results, failed
+
+    try:
+        return workers.run(work, seeds, count, task, say)
+    except workers.WorkerError as error:
+        raise MismatchError(str(error)) from None
 
 
-def split_seeds(seeds, workers):
-    """Seeds of each worker, dealt in turn so that each takes early and late seeds."""
-    if workers < 1:
-        raise MismatchError(f"{workers} workers")
-    return [list(seeds[index::workers]) for index in range(min(workers, len(seeds)))]
-
-
-def run_workers(work, header, netlist, nominal, corner, vdd, seeds, workers):
-    """Figures of every seed from forked workers, combined in seed order.
-
-    A worker that exits non-zero, or leaves no readable figures, fails the bench with its log named.
-    """
-    context = multiprocessing.get_context("fork")
-    shares = split_seeds(seeds, workers)
-    running = []
-    sys.stdout.flush()
-    sys.stderr.flush()
-    for index, share in enumerate(shares, start=1):
-        folder = work / f"worker{index}"
-        (folder / "figures.json").unlink(missing_ok=True)
-        process = context.Process(target=worker, args=(folder, header, netlist, nominal, corner, vdd, share))
-        process.start()
-        say(f"worker {index}: seeds {' '.join(map(str, share))}, folder {folder}")
-        running.append((index, share, folder, process))
-
-    results, failed = {}, []
-    for index, share, folder, process in running:
-        process.join()
-        log = folder / "worker.log"
-        text = log.read_text(errors="replace") if log.exists() else ""
-        for line in text.splitlines():
-            print(line, flush=True)
-        try:
-            found = json.loads((folder / "figures.json").read_text())
-            figures = {int(seed): value for seed, value in found["results"].items()}
-            failures = list(found["failed"])
-        except (OSError, ValueError, KeyError, TypeError) as error:
-            failed.append(f"worker {index} (seeds {' '.join(map(str, share))}) left no figures "
-                          f"({error}); see {log}")
-            continue
-        if process.exitcode != 0 or failures:
-            failed.append(f"worker {index} exited with {process.exitcode}: {'; '.join(failures) or 'no reason given'}; "
-                          f"see {log}")
-        results.update({seed: value for seed, value in figures.items() if seed in share})
-    if failed:
-        raise MismatchError("; ".join(failed))
-    return {seed: results[seed] for seed in sorted(results)}
-
-
-def run_bench(work, header, netlist, corner, vdd, seeds, workers=1):
+def run_bench(work, header, netlist, corner, vdd, seeds, count=1):
     nominal = measure_nominal(work, header, netlist, vdd)
-    if workers > 1:
-        results = run_workers(work, header, netlist, nominal, corner, vdd, seeds, workers)
+    if count > 1:
+        results = run_workers(work, header, netlist, nominal, corner, vdd, seeds, count)
     else:
         results, failed = run_seeds(work, header, netlist, nominal, corner, vdd, seeds)
         if failed:
@@ -614,12 +554,12 @@ def main(argv=None):
     started = time.monotonic()
     corner, work, header, netlist, vdd = setup(args.corner)
     work = Path(args.folder) if args.folder else work
-    workers = min(args.workers, len(args.seeds))
+    count = min(args.workers, len(args.seeds))
     say(f"corner {corner}, vdd {vdd} V, seeds {' '.join(map(str, args.seeds))} at {SIGMA * 1e3:.0f} mV sigma "
-        f"on {', '.join(CELLS)}, {workers} worker{'s' if workers > 1 else ''}, folder {work}")
+        f"on {', '.join(CELLS)}, {count} worker{'s' if count > 1 else ''}, folder {work}")
     status = 0
     try:
-        figures, behind, flagged, spread = run_bench(work, header, netlist, corner, vdd, args.seeds, workers)
+        figures, behind, flagged, spread = run_bench(work, header, netlist, corner, vdd, args.seeds, count)
     except (MismatchError, blocks.BlockError, measure.WaveformError, ParameterError, RuntimeError,
             ValueError) as error:
         print(f"mismatch: error: {error}", file=sys.stderr)

@@ -368,14 +368,6 @@ def printed(text):
     return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
 
 
-def test_split_deals_seeds_in_turn():
-    assert bench_mismatch.split_seeds(list(range(1, 11)), 3) == [[1, 4, 7, 10], [2, 5, 8], [3, 6, 9]]
-    assert bench_mismatch.split_seeds([4, 2], 3) == [[4], [2]]
-    with pytest.raises(MismatchError):
-        bench_mismatch.split_seeds([1, 2], 0)
-    print("seeds dealt to workers in turn")
-
-
 def test_workers_combine_seeds_in_order(tmp_path, monkeypatch, capsys):
     statics = {1: 10.0, 2: 14.0, 3: 12.0, 4: 20.0, 5: 9.0}
 
@@ -413,7 +405,7 @@ def test_a_dead_worker_fails_the_bench_with_its_log(tmp_path, monkeypatch, capsy
     status = bench_mismatch.main(["--seeds", "1", "2", "3", "4", "--workers", "3"])
     out = capsys.readouterr()
     assert status == 1
-    assert "worker 1 (seeds 1 4) left no figures" in out.err
+    assert "worker 1 (seeds 1 4) left no results" in out.err
     assert str(tmp_path / "worker1" / "worker.log") in out.err
     assert "static_phase_ps" not in out.out and "3sigma" not in out.out and "cpu_s = " in out.out
     with capsys.disabled():
