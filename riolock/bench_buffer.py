@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from riolock import measure, mismatch, sim
+from riolock import measure, mismatch, sim, workers
 from riolock.bench_loop import BenchError, read_raw
 from riolock.blocks import cycle_average
 
@@ -24,6 +24,9 @@ BANDS = 8
 SEEDS = tuple(range(1, 11))
 SIGMA = 0.015
 CELLS = ("bias", "ring", "level_shifter", "output_buffer")
+
+# Seeds run in worker processes after the nominal runs, each in its own folder
+WORKERS = 2
 
 # Maximum step, a 70th of the 3.2 GHz period, from the read run of seed 9 at tt against the same
 # run at 1 ps:
@@ -985,7 +988,58 @@ def duty_spread(by_point, seeds):
     return spread, spread[worst]["figure"]
 
 
-def measure_duty(bench, seeds):
+def seed_records(bench, seed, points, state, loop):
+    """Duty of one seed at each point as plain values, with a log line for each."""
+    checks, runs, balanced = seed_run(bench, seed, points, state, loop)
+    records = []
+    for tag, point in zip(sorted(checks), points):
+        check = checks[tag]
+        where = f"seed {seed} point {point['target'] / 1e9:.1f} GHz"
+        record = {"target": point["target"], "run": runs[tag]}
+        if "runaway" in check:
+            say(f"{where}: the correction loop ran away and rests at duty {check['duty']:.3f} % with vctl "
+                f"{check['runaway']['vctl']:.4f} V ({runs[tag]}, transistors)")
+            record.update(kind="runaway", duty=check["duty"])
+        elif "duty" not in check:
+            say(f"{where}: no settled reading ({runs[tag]}, transistors)")
+            record.update(kind="none")
+        else:
+            say(f"{where}: duty {check['duty']:.3f} % at {check['frequency'] / 1e9:.4f} GHz, detector offset "
+                f"{balanced[tag]['offset'] * 1e3:+.2f} mV; still owed {check['slow']:.3f} % by the slow pole, "
+                f"{check['fast']:.3f} % by the fast, shifter {check['shifter'] * 1e3:.2f} mV from rest "
+                f"({runs[tag]}, transistors)")
+            record.update(kind="settled" if check["settled"] else "unsettled",
+                          **{key: float(check[key]) for key in ("duty", "frequency", "slow", "fast")})
+        records.append(record)
+    return records
+
+
+def run_seeds(bench, seeds, points, state, loop, count=1):
+    """Records of every seed, run here or dealt to forked workers.
+
+    Each seed's first move and run length follow the seeds run before it in the same process, so
+    a split moves the figures within the settling criterion.
+    """
+    if count <= 1:
+        return {seed: seed_records(bench, seed, points, state, loop) for seed in seeds}
+
+    def task(folder, share):
+        bench.work = folder
+        bench.ledger = []
+        sim.prepare(folder, bench.header, bench.netlist)
+        found = {seed: seed_records(bench, seed, points, state, loop) for seed in share}
+        for name, seconds in bench.ledger:
+            say(f"cpu: {name} {seconds:.1f} s")
+        say(f"worker cpu {sim.cpu_seconds():.1f} s")
+        return found, []
+
+    try:
+        return workers.run(bench.work, seeds, count, task, say)
+    except workers.WorkerError as error:
+        raise BufferError(str(error)) from None
+
+
+def measure_duty(bench, seeds, count=1):
     points = search(bench)
     state, loop = nominal(bench, points)
 
@@ -999,34 +1053,23 @@ def measure_duty(bench, seeds):
         print_duties([rest["duty"] for rest in loop["runaway"].values()])
         return 0
 
+    records = run_seeds(bench, seeds, points, state, loop, count)
     duties, owed, failed = [], [], []
     by_point = {point["target"]: [] for point in points}
     for seed in seeds:
-        checks, runs, balanced = seed_run(bench, seed, points, state, loop)
-        for tag, point in zip(sorted(checks), points):
-            check = checks[tag]
-            where = f"seed {seed} point {point['target'] / 1e9:.1f} GHz"
-            if "runaway" in check:
-                say(f"{where}: the correction loop ran away and rests at duty {check['duty']:.3f} % with vctl "
-                    f"{check['runaway']['vctl']:.4f} V ({runs[tag]}, transistors)")
-                duties.append(check["duty"])
-                by_point[point["target"]].append(check["duty"])
-                continue
-            if "duty" not in check:
-                say(f"{where}: no settled reading ({runs[tag]}, transistors)")
+        for record in records[seed]:
+            where = f"seed {seed} point {record['target'] / 1e9:.1f} GHz"
+            if record["kind"] == "none":
                 failed.append(where)
                 continue
-            say(f"{where}: duty {check['duty']:.3f} % at {check['frequency'] / 1e9:.4f} GHz, detector offset "
-                f"{balanced[tag]['offset'] * 1e3:+.2f} mV; still owed {check['slow']:.3f} % by the slow pole, "
-                f"{check['fast']:.3f} % by the fast, shifter {check['shifter'] * 1e3:.2f} mV from rest "
-                f"({runs[tag]}, transistors)")
-            if not check["settled"]:
-                failed.append(where)
-            if abs(check["frequency"] / point["target"] - 1) > FREQUENCY_LIMIT:
-                failed.append(f"{where} runs at {check['frequency'] / 1e9:.4f} GHz")
-            duties.append(check["duty"])
-            by_point[point["target"]].append(check["duty"])
-            owed.append(check["slow"] + check["fast"])
+            if record["kind"] != "runaway":
+                if record["kind"] == "unsettled":
+                    failed.append(where)
+                if abs(record["frequency"] / record["target"] - 1) > FREQUENCY_LIMIT:
+                    failed.append(f"{where} runs at {record['frequency'] / 1e9:.4f} GHz")
+                owed.append(record["slow"] + record["fast"])
+            duties.append(record["duty"])
+            by_point[record["target"]].append(record["duty"])
     if failed:
         print(f"buffer: error: not settled or off frequency: {'; '.join(failed)}", file=sys.stderr)
         return 1
@@ -1055,7 +1098,13 @@ def main(argv=None):
     parser.add_argument("--corner", help="corner when run outside signoff (default tt)")
     parser.add_argument("--seeds", type=int, nargs="+", default=list(SEEDS), help="seeds to run")
     parser.add_argument("--step", type=float, help="one maximum step for every deck, in ps")
+    parser.add_argument("--workers", type=int, default=WORKERS,
+                        help=f"worker processes that share the seeds (default {WORKERS})")
     args = parser.parse_args(argv)
+    if args.workers < 1:
+        parser.error("--workers must be 1 or more")
+    if len(set(args.seeds)) != len(args.seeds):
+        parser.error("each seed may be given once")
 
     started = time.monotonic()
     bench = Bench(args.corner, args.step * 1e-12 if args.step else None)
@@ -1064,7 +1113,7 @@ def main(argv=None):
     say(f"corner {bench.corner}, vdd {bench.vdd} V, step {steps}, seeds "
         f"{' '.join(map(str, args.seeds))} at {SIGMA * 1e3:.0f} mV sigma, folder {bench.work}")
     try:
-        status = measure_duty(bench, args.seeds)
+        status = measure_duty(bench, args.seeds, min(args.workers, len(args.seeds)))
     except (BufferError, BenchError, RuntimeError, ValueError, measure.WaveformError) as error:
         print(f"buffer: error: {error}", file=sys.stderr)
         status = 1

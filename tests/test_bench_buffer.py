@@ -3,6 +3,7 @@
 import math
 import re
 import statistics
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -450,7 +451,9 @@ def fake_duty_bench(monkeypatch, duties):
         checks, names, balanced = {}, {}, {}
         for tag, point in zip(("0", "1"), found):
             checks[tag] = {"duty": duties[seed][int(tag)], "frequency": point["target"], "slow": 0.01,
-                           "fast": 0.01, "shifter": 1e-4, "settled": True}
+                           "fast": 0.01, "shifter": 1e-4, "settled": True, "series": np.zeros(3)}
+            if bench is not None:
+                (bench.work / f"seed{seed}_{tag}.txt").write_text("run")
             names[tag], balanced[tag] = f"seed{seed}_{tag}_1", {"offset": 1e-3}
         return checks, names, balanced
 
@@ -478,3 +481,36 @@ def test_measure_duty_with_one_seed_prints_no_spread(monkeypatch, capsys):
         bench_buffer.measure_duty(None, [1])
     assert "3sigma" not in capsys.readouterr().out
     print("one seed: no three-sigma duty")
+
+
+def test_measure_duty_with_two_workers(monkeypatch, capsys, tmp_path):
+    duties = {1: (49.0, 50.2), 2: (49.6, 50.9), 3: (49.9, 50.4), 4: (49.5, 50.5), 5: (49.2, 50.6)}
+    fake_duty_bench(monkeypatch, duties)
+    bench = SimpleNamespace(work=tmp_path, header="* tt\n", netlist="", ledger=[])
+    assert bench_buffer.measure_duty(bench, [1, 2, 3, 4, 5], 2) == 0
+    out = capsys.readouterr().out
+    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines() if " = " in line}
+    low = [value[0] for value in duties.values()]
+    assert figures["duty_pct"] == 49.0
+    assert figures["duty_3sigma_2g4_pct"] == pytest.approx(statistics.mean(low) - 3 * statistics.stdev(low), abs=5e-4)
+    assert (tmp_path / "worker1" / "seed3_1.txt").exists() and (tmp_path / "worker2" / "seed4_0.txt").exists()
+    assert "seed 5 point 3.2 GHz: duty 50.600 %" in out and "worker 2: seeds 2 4" in out
+    with capsys.disabled():
+        print(f"two workers: duty {figures['duty_pct']} %, three sigma {figures['duty_3sigma_pct']} %")
+
+
+def test_a_failed_buffer_worker_fails_the_bench(monkeypatch, tmp_path):
+    fake_duty_bench(monkeypatch, {1: (49.0, 50.2), 2: (49.6, 50.9), 3: (49.9, 50.4)})
+    broken = bench_buffer.seed_run
+
+    def seed_run(bench, seed, found, state, loop_state):
+        if seed == 2:
+            raise bench_buffer.BufferError("seed 2 lost its operating point")
+        return broken(bench, seed, found, state, loop_state)
+
+    monkeypatch.setattr(bench_buffer, "seed_run", seed_run)
+    bench = SimpleNamespace(work=tmp_path, header="* tt\n", netlist="", ledger=[])
+    with pytest.raises(bench_buffer.BufferError, match="worker 2 .*left no results.*worker2/worker.log"):
+        bench_buffer.measure_duty(bench, [1, 2, 3], 2)
+    assert "seed 2 lost its operating point" in (tmp_path / "worker2" / "worker.log").read_text()
+    print("failed buffer worker: the bench fails with its log named")

@@ -19,7 +19,7 @@ Each figure comes with its mean and deviation (for example `static_phase_mean_ps
 
 ## Workers
 
-The nominal die runs first, in the bench's own process. The seeds are then dealt in turn to forked workers (`--workers N`, 3 by default, so seeds 1, 4, 7 and 10 go to the first), each with its own folder (`worker1/` and so on under the bench's folder) and one ngspice run at a time. A worker writes its log (`worker.log`) and its figures (`figures.json`) to its folder, and the bench copies each log into its own output and combines the figures in seed order. A die's decks depend on its seed and the nominal die alone, so the split does not move any figure. A seed that fails, or a worker that exits without its figures, fails the bench with the worker's log named. `cpu_s` counts the bench's own process and every worker with its ngspice runs, and `wall_s` is the bench's wall time. `--workers 1` runs the seeds in the bench's own process.
+The nominal die runs first, in the bench's own process. The seeds are then dealt in turn to forked workers (`--workers N`, 3 by default, so seeds 1, 4, 7 and 10 go to the first), each with its own folder (`worker1/` and so on under the bench's folder) and one ngspice run at a time. A worker writes its log (`worker.log`) and its figures (`results.json`) to its folder, and the bench copies each log into its own output and combines the figures in seed order. A die's decks depend on its seed and the nominal die alone, so the split does not move any figure. A seed that fails, or a worker that exits without its figures, fails the bench with the worker's log named. `cpu_s` counts the bench's own process and every worker with its ngspice runs, and `wall_s` is the bench's wall time. `--workers 1` runs the seeds in the bench's own process.
 
 ## Operating points
 
