@@ -21,6 +21,32 @@ Each figure comes with its mean and deviation (for example `static_phase_mean_ps
 
 The nominal die runs first, in the bench's own process. The seeds are then dealt in turn to forked workers (`--workers N`, 3 by default, so seeds 1, 4, 7 and 10 go to the first), each with its own folder (`worker1/` and so on under the bench's folder) and one ngspice run at a time. A worker writes its log (`worker.log`) and its figures (`results.json`) to its folder, and the bench copies each log into its own output and combines the figures in seed order. A die's decks depend on its seed and the nominal die alone, so the split does not move any figure. A seed that fails, or a worker that exits without its figures, fails the bench with the worker's log named. `cpu_s` counts the bench's own process and every worker with its ngspice runs, and `wall_s` is the bench's wall time. `--workers 1` runs the seeds in the bench's own process.
 
+### Runs at the crossing corners
+
+The bench ran once at each of the two crossing corners of the limits, with two workers, on the circuits of the tree at the time (`python3 -m riolock.bench_mismatch --corner C --folder build/mm_C --workers 2`, ff_hot_low at 66dadad and ss_rc_low at 0a8c9f5, schematic with mismatch). Every seed ran through. The machine was shared with other simulations (load average about 7 on 8 cores), so the CPU is about twice that of an idle machine.
+
+| Figure | ff_hot_low | ss_rc_low | Limit |
+|---|---|---|---|
+| Static phase error, worst of ten (ps) | 13.88 (seed 4) | 16.45 (seed 4) | at most 25 |
+| Static phase error, mean, sigma and three-sigma (ps) | 8.61, 3.52, 19.18 | 10.72, 3.82, 22.17 | at most 25 |
+| Regulator phase margin, worst of ten (deg) | 62.4 (seed 3) | 69.3 (seed 3) | at least 50 |
+| Regulator phase margin, mean, sigma and mean - 3 sigma (deg) | 65.4, 1.9, 59.7 | 71.2, 1.3, 67.4 | at least 50 |
+| Regulator bandwidth, worst of ten (MHz) | 162.1 (seed 8) | 394.9 (seed 8) | at least 100 |
+| Regulator bandwidth, mean, sigma and mean - 3 sigma (MHz) | 255.8, 60.8, 73.4 | 463.0, 38.8, 346.6 | at least 100 |
+| Least PLL bandwidth, worst of ten (MHz) | 15.00 (seed 5) | 14.34 (seed 1) | at least 12 |
+| Least PLL bandwidth, mean, sigma and mean - 3 sigma (MHz) | 15.87, 0.55, 14.21 | 15.14, 0.49, 13.68 | at least 12 |
+| Greatest PLL bandwidth, worst of ten (MHz) | 20.63 (seed 7) | 17.92 (seed 7) | at most 35 |
+| Greatest PLL bandwidth, mean, sigma and mean + 3 sigma (MHz) | 18.57, 0.96, 21.44 | 16.69, 0.65, 18.64 | at most 35 |
+| Least PLL phase margin, worst of ten (deg) | 52.8 (seed 8) | 54.9 (seed 1) | at least 50 |
+| Least PLL phase margin, mean, sigma and mean - 3 sigma (deg) | 54.6, 1.1, 51.2 | 55.7, 0.4, 54.4 | at least 50 |
+| Dies with the wide flag set | 0 | 0 | 0 |
+| CPU of the bench (s) | 1184 | 1439 | |
+| Wall time of the bench (s) | 709 | 826 | |
+
+The regulator's bandwidth at ff_hot_low misses its three-sigma limit at 73.4 MHz. At the top of the span the dies read 162 to 328 MHz, so the worst of ten meets the limit with 62 MHz to spare, while the spread puts the population's tail below it. This is the top-of-span bandwidth that the regulator's repair is to restore. Every other row is met at both corners. A die took 73 to 201 CPU-s at ff_hot_low and 114 to 187 CPU-s at ss_rc_low.
+
+A short check of the split at tt (`--seeds 1 2 3 --workers 3` at 17fdbcc, three ngspice runs at once) took 418 CPU-s and 220 s of wall time: 39 s for the nominal die and 99, 148 and 132 s for the three dies, so the wall time is that of the nominal die and the slowest worker.
+
 ## Operating points
 
 Each die's pump is read at three operating points (10 % of the span, vmid and 90 %), each in its own deck and from the nominal die's nodes at the same vctrl. The regulator cases start from the nominal regulator at vmid, and the PFD deck from the nominal PFD deck's operating point. The table shows why the DC sweep was dropped. Every figure is the CPU of one ngspice run of seed 1 at tt, taken on a loaded machine (load average 4 to 5 on 8 cores).
