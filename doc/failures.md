@@ -305,3 +305,9 @@ Each figure here comes from the regulator's .ac in `blocks.regulator` on stand-i
 **Regulator supply rejection at the span's top.** At the two crossings that miss supply_sensitivity the regulator's DC loop gain at 90 % of the span is 9.7 and 25.4 against about 60 at 10 %, and the open-loop path from vdd to vreg is 1.06 and 2.54. The d1-side input stack of the error amplifier has 0.13 V across it there at both crossings, and the n1-side stack 0.10 V at ff, 105 °C, 0.665 V, because the tail follows vctrl up while d1 and n1 stay put, and at r_scale = 0.8 the larger bias current pulls d1 down to 0.31 V. A pass device of 64 units lowered the loop gain at the top and the margin at ff to 43.7 deg, a 2-stack input pair raised the rejection at every point, and 3-stack n1 and stage-2 devices lifted the loop gain but left ss with the passives at 0.8 at 0.3030 %/%. Bottom PMOS load devices of 6 fins, with or without the 3-stacks, meet the row on the regulator's .ac at every corner and crossing, read at each run's former worst point, with the largest figure moving to the bottom of the span (up to 0.2396 %/%). With the 3-stacks, the blocks bench gives 0.1737 and 0.1854 %/% at the two crossings and at most 0.2352 %/% at tt, ss, ff and ff with the passives at 1.2. The schematic is unchanged until the mismatch, loop and buffer benches have run on it (doc/attempts/crossing_supply.md).
 
 **Loop bench at ff: start not settled, then the frequency step read from the start's tail.** In the clean-clone CI run at ebb44f1 the loop bench stopped at ff because the 16 cycles before the steps drifted by 0.66 ps against the 0.5 ps allowed. The open loop had corrected vctrl by 0.91 mV for 3.2 GHz and shifted vctrl and vreg by that much, but not the regulator's inner nodes, and the log-linear correction was about 50 uV off, so the closed loop pulled vctrl down by 40 uV through the start window. The open loop now runs again at the corrected vctrl while the correction exceeds 0.1 mV (0.09 mV left at ff). In the next CI run (37c2ee2) the start settled at every corner, but at ff it still sat 1 ps above the loop's final static error, because 16 cycles are three time constants there. The frequency step's tail then crossed the start's mean and the agreement read 38.5 %. Each step is now compared less the static error that its own segment settles to after five time constants, net of the model's remainder over the same cycles. The clean-clone CI run at 82ba5c6 reads 10.80, 13.03 and 9.27 % for the phase step and 3.53, 1.90 and 5.09 % for the frequency step at tt, ss and ff, where the start's mean had given 10.77, 13.50, 7.33 and 3.81, 2.09, 38.47 % at 37c2ee2. The ff start window still drifts by 0.49 ps against the 0.5 ps that its check allows.
+
+## Three-sigma figures and the spur deck at the crossings
+
+**Regulator bandwidth's tail at ff_hot_low.** The mismatch bench at ff_hot_low (66dadad, two workers) gives a worst of ten of 162.1 MHz for the regulator's closed-loop bandwidth at the span's ends, but 255.8 MHz mean and 60.8 MHz sigma over the seeds, so the mean less three sigma is 73.4 MHz against the 100 MHz limit of reg_bandwidth_3sigma. The spread comes from 90 % of the span, where the dies read 162 to 328 MHz while 10 % of the span reads 600 to 832 MHz, because the error amplifier has least drain room at the top of the span on the low supply. It is not fixed yet. The regulator's repair at the top of the span is expected to fix it, and the bench must run again at every corner on the repaired regulator (doc/mismatch_bench.md).
+
+**Spur deck stopped at tt, 105 °C, 0.665 V.** The spur deck read its fundamental 3.75 ns after the first edge, while vctrl's drift in each lag case was still changing (-0.74, -2.30 and -0.79 mV/us over three periods in one case). The line fitted through the window's two period means left a different ramp in each period, so the fundamental moved by 1.26 uV between periods against 0.59 uV allowed, and the blocks bench stopped with every other figure printed. The deck now reads again 4 and then 12 periods later while the fundamental still moves, and past that gives the spur at its bound. At 66dadad the read 4 periods later settles within 0.001 uV and gives -63.4 dBc (doc/attempts/crossings_rebuilt.md).
