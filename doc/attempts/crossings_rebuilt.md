@@ -21,6 +21,7 @@ With the PFD's rebuilt reset path the ff crossing with the passives at 1.2 runs 
 | 6 | none, tt, 105 °C, 0.665 V | dbedc2c | stopped in the spur deck: fundamental 26.944 uV moving by 1.260 uV between periods (0.589 uV allowed), read 3.75 ns after the first edge, 369 CPU-s |
 | 7 | attempt 6's spur deck run by hand to 40 ns, each period read on its own | dbedc2c | each case's fundamental holds within 0.01 uV from 7.6 ns on (58.97 and 41.84 uV), and the combination reads 29.09 uV within 0.001 uV from 7.6 to 27.6 ns |
 | 8 | a read that still moves runs again 4 and then 12 periods later, and one that still moves after that gives the spur at its bound | 66dadad | tt, 105 °C, 0.665 V: the read 4 periods later (13.75 ns) gives 29.084 uV within 0.000 uV, -63.4 dBc, 419 CPU-s; ff_hot_low (`--corner ff_hot_low`) settles at the first read, -61.0 dBc, 392 CPU-s |
+| 9 | attempt 8, ff with the passives at 1.2 | cb4f8d3 | every row read and met, spur settled at the first read (0.022 uV apart), -82.5 dBc, 635 CPU-s |
 
 The cause is vctrl's drift in each case, which is still changing when the first read starts. In the case with the divider 9.62 ps late it runs -0.74, -2.30 and -0.79 mV/us over the periods from 2.6, 5.1 and 7.6 ns, and it holds from there on. The read removes one straight line through the two periods' means, so each period keeps a ramp of its own drift less the window's mean drift, and a ramp of slope s adds s·T/π to a period's fundamental. About 1.6 mV/us of change in the drift between the two periods gives the 1.26 uV. This does not explain the steady 1.266 uV of attempts 3 and 4, read 7.5 and 15 ns after the first edge, and the circuits of those commits were not run again here.
 
