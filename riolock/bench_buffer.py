@@ -5,11 +5,12 @@ import math
 import os
 import re
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
 
-from riolock import measure, mismatch, sim
+from riolock import measure, mismatch, sim, workers
 from riolock.bench_loop import BenchError, read_raw
 from riolock.blocks import cycle_average
 
@@ -23,6 +24,9 @@ BANDS = 8
 SEEDS = tuple(range(1, 11))
 SIGMA = 0.015
 CELLS = ("bias", "ring", "level_shifter", "output_buffer")
+
+# Seeds run in worker processes after the nominal runs, each in its own folder
+WORKERS = 2
 
 # Maximum step, a 70th of the 3.2 GHz period, from the read run of seed 9 at tt against the same
 # run at 1 ps:
@@ -964,7 +968,78 @@ def print_duties(duties):
     print(f"duty_high_pct = {max(duties):.3f}")
 
 
-def measure_duty(bench, seeds):
+def duty_spread(by_point, seeds):
+    """Mean, sample deviation and three-sigma duty of each point over every seed, and the
+    three-sigma duty farther from 50 % of the points.
+
+    by_point maps each target frequency to its duties in seed order.
+    """
+    if not by_point:
+        raise BufferError("no point to take the spread of")
+    spread = {}
+    for target, duties in by_point.items():
+        if len(duties) != len(seeds):
+            raise BufferError(f"{target / 1e9:.1f} GHz has duties of {len(duties)} seeds of {len(seeds)}")
+        try:
+            spread[target] = measure.three_sigma(duties, "far", 50.0)
+        except measure.WaveformError as error:
+            raise BufferError(f"duty at {target / 1e9:.1f} GHz: {error}") from None
+    worst = max(sorted(spread), key=lambda target: abs(spread[target]["figure"] - 50.0))
+    return spread, spread[worst]["figure"]
+
+
+def seed_records(bench, seed, points, state, loop):
+    """Duty of one seed at each point as plain values, with a log line for each."""
+    checks, runs, balanced = seed_run(bench, seed, points, state, loop)
+    records = []
+    for tag, point in zip(sorted(checks), points):
+        check = checks[tag]
+        where = f"seed {seed} point {point['target'] / 1e9:.1f} GHz"
+        record = {"target": point["target"], "run": runs[tag]}
+        if "runaway" in check:
+            say(f"{where}: the correction loop ran away and rests at duty {check['duty']:.3f} % with vctl "
+                f"{check['runaway']['vctl']:.4f} V ({runs[tag]}, transistors)")
+            record.update(kind="runaway", duty=check["duty"])
+        elif "duty" not in check:
+            say(f"{where}: no settled reading ({runs[tag]}, transistors)")
+            record.update(kind="none")
+        else:
+            say(f"{where}: duty {check['duty']:.3f} % at {check['frequency'] / 1e9:.4f} GHz, detector offset "
+                f"{balanced[tag]['offset'] * 1e3:+.2f} mV; still owed {check['slow']:.3f} % by the slow pole, "
+                f"{check['fast']:.3f} % by the fast, shifter {check['shifter'] * 1e3:.2f} mV from rest "
+                f"({runs[tag]}, transistors)")
+            record.update(kind="settled" if check["settled"] else "unsettled",
+                          **{key: float(check[key]) for key in ("duty", "frequency", "slow", "fast")})
+        records.append(record)
+    return records
+
+
+def run_seeds(bench, seeds, points, state, loop, count=1):
+    """Records of every seed, run here or dealt to forked workers.
+
+    Each seed's first move and run length follow the seeds run before it in the same process, so
+    a split moves the figures within the settling criterion.
+    """
+    if count <= 1:
+        return {seed: seed_records(bench, seed, points, state, loop) for seed in seeds}
+
+    def task(folder, share):
+        bench.work = folder
+        bench.ledger = []
+        sim.prepare(folder, bench.header, bench.netlist)
+        found = {seed: seed_records(bench, seed, points, state, loop) for seed in share}
+        for name, seconds in bench.ledger:
+            say(f"cpu: {name} {seconds:.1f} s")
+        say(f"worker cpu {sim.cpu_seconds():.1f} s")
+        return found, []
+
+    try:
+        return workers.run(bench.work, seeds, count, task, say)
+    except workers.WorkerError as error:
+        raise BufferError(str(error)) from None
+
+
+def measure_duty(bench, seeds, count=1):
     points = search(bench)
     state, loop = nominal(bench, points)
 
@@ -978,35 +1053,39 @@ def measure_duty(bench, seeds):
         print_duties([rest["duty"] for rest in loop["runaway"].values()])
         return 0
 
+    records = run_seeds(bench, seeds, points, state, loop, count)
     duties, owed, failed = [], [], []
+    by_point = {point["target"]: [] for point in points}
     for seed in seeds:
-        checks, runs, balanced = seed_run(bench, seed, points, state, loop)
-        for tag, point in zip(sorted(checks), points):
-            check = checks[tag]
-            where = f"seed {seed} point {point['target'] / 1e9:.1f} GHz"
-            if "runaway" in check:
-                say(f"{where}: the correction loop ran away and rests at duty {check['duty']:.3f} % with vctl "
-                    f"{check['runaway']['vctl']:.4f} V ({runs[tag]}, transistors)")
-                duties.append(check["duty"])
-                continue
-            if "duty" not in check:
-                say(f"{where}: no settled reading ({runs[tag]}, transistors)")
+        for record in records[seed]:
+            where = f"seed {seed} point {record['target'] / 1e9:.1f} GHz"
+            if record["kind"] == "none":
                 failed.append(where)
                 continue
-            say(f"{where}: duty {check['duty']:.3f} % at {check['frequency'] / 1e9:.4f} GHz, detector offset "
-                f"{balanced[tag]['offset'] * 1e3:+.2f} mV; still owed {check['slow']:.3f} % by the slow pole, "
-                f"{check['fast']:.3f} % by the fast, shifter {check['shifter'] * 1e3:.2f} mV from rest "
-                f"({runs[tag]}, transistors)")
-            if not check["settled"]:
-                failed.append(where)
-            if abs(check["frequency"] / point["target"] - 1) > FREQUENCY_LIMIT:
-                failed.append(f"{where} runs at {check['frequency'] / 1e9:.4f} GHz")
-            duties.append(check["duty"])
-            owed.append(check["slow"] + check["fast"])
+            if record["kind"] != "runaway":
+                if record["kind"] == "unsettled":
+                    failed.append(where)
+                if abs(record["frequency"] / record["target"] - 1) > FREQUENCY_LIMIT:
+                    failed.append(f"{where} runs at {record['frequency'] / 1e9:.4f} GHz")
+                owed.append(record["slow"] + record["fast"])
+            duties.append(record["duty"])
+            by_point[record["target"]].append(record["duty"])
     if failed:
         print(f"buffer: error: not settled or off frequency: {'; '.join(failed)}", file=sys.stderr)
         return 1
+    spread, figure = duty_spread(by_point, seeds)
+    for target, found in spread.items():
+        duties_here = by_point[target]
+        say(f"duty at {target / 1e9:.1f} GHz over {found['count']} seeds: worst "
+            f"{measure.farthest_from_half(duties_here):.3f} %, mean {found['mean']:.3f} %, sigma "
+            f"{found['sigma']:.3f} %, mean and 3 sigma farther from 50 % {found['figure']:.3f} %")
     print_duties(duties)
+    for target, found in spread.items():
+        tag = f"{target / 1e9:.1f}".replace(".", "g")
+        print(f"duty_mean_{tag}_pct = {found['mean']:.3f}")
+        print(f"duty_sigma_{tag}_pct = {found['sigma']:.3f}")
+        print(f"duty_3sigma_{tag}_pct = {found['figure']:.3f}")
+    print(f"duty_3sigma_pct = {figure:.3f}")
     if owed:
         print(f"duty_owed_pct = {max(owed):.3f}")
     print(f"slow_pole_ns = {max(loop[tag]['tau_slow'] for tag in ('0', '1')) * 1e9:.2f}")
@@ -1019,21 +1098,29 @@ def main(argv=None):
     parser.add_argument("--corner", help="corner when run outside signoff (default tt)")
     parser.add_argument("--seeds", type=int, nargs="+", default=list(SEEDS), help="seeds to run")
     parser.add_argument("--step", type=float, help="one maximum step for every deck, in ps")
+    parser.add_argument("--workers", type=int, default=WORKERS,
+                        help=f"worker processes that share the seeds (default {WORKERS})")
     args = parser.parse_args(argv)
+    if args.workers < 1:
+        parser.error("--workers must be 1 or more")
+    if len(set(args.seeds)) != len(args.seeds):
+        parser.error("each seed may be given once")
 
+    started = time.monotonic()
     bench = Bench(args.corner, args.step * 1e-12 if args.step else None)
     steps = f"{args.step:g} ps" if args.step else ", ".join(
         f"{bench.step_for(target) * 1e12:.2f} ps at {target / 1e9:.1f} GHz" for target in TARGETS)
     say(f"corner {bench.corner}, vdd {bench.vdd} V, step {steps}, seeds "
         f"{' '.join(map(str, args.seeds))} at {SIGMA * 1e3:.0f} mV sigma, folder {bench.work}")
     try:
-        status = measure_duty(bench, args.seeds)
+        status = measure_duty(bench, args.seeds, min(args.workers, len(args.seeds)))
     except (BufferError, BenchError, RuntimeError, ValueError, measure.WaveformError) as error:
         print(f"buffer: error: {error}", file=sys.stderr)
         status = 1
     for name, seconds in bench.ledger:
         say(f"cpu: {name} {seconds:.1f} s")
     print(f"cpu_s = {sim.cpu_seconds():.0f}")
+    print(f"wall_s = {time.monotonic() - started:.0f}")
     return status
 
 

@@ -4,12 +4,13 @@ import argparse
 import math
 import re
 import sys
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from riolock import blocks, measure, mismatch, model, sim
+from riolock import blocks, measure, mismatch, model, sim, workers
 from riolock.merge import merge_units
 from riolock.params import ParameterError, Params
 
@@ -65,6 +66,21 @@ WORST = (
     ("pump_mismatch_pct", "abs", "pump up and down mismatch over the span"),
     ("tracking_mv", "abs", "vreg - vctrl at the span's ends"),
 )
+
+# Figures also judged at the mean and three sample deviations over the seeds, on the side that
+# faces the limit: (figure of each die, side, name of the three-sigma figure, format)
+SPREAD = (
+    ("static_phase_ps", "far", "static_phase_3sigma_ps", ".2f"),
+    ("reg_pm_deg", "low", "reg_pm_3sigma_deg", ".1f"),
+    ("reg_bw_mhz", "low", "reg_bw_3sigma_mhz", ".1f"),
+    ("pll_bw_min_mhz", "low", "pll_bw_min_3sigma_mhz", ".2f"),
+    ("pll_bw_max_mhz", "high", "pll_bw_max_3sigma_mhz", ".2f"),
+    ("pll_pm_deg", "low", "pll_pm_3sigma_deg", ".1f"),
+)
+SIDE_WORDS = {"far": "mean and 3 sigma, larger magnitude", "low": "mean - 3 sigma", "high": "mean + 3 sigma"}
+
+# Seeds run in worker processes, each in its own folder with one ngspice run at a time
+WORKERS = 3
 
 
 class MismatchError(RuntimeError):
@@ -459,11 +475,30 @@ def summary(results, seeds):
         raise MismatchError(f"seed {', '.join(map(str, garbled))} has no wide flag")
     flagged = [seed for seed in seeds if flags[seed]]
     figures["wide_at_lock"] = len(flagged)
-    return figures, behind, flagged
+    spread = seed_spread(results, seeds)
+    return figures, behind, flagged, spread
 
 
-def run_bench(work, header, netlist, corner, vdd, seeds):
-    nominal = measure_nominal(work, header, netlist, vdd)
+def seed_spread(results, seeds):
+    """Mean, sample deviation and three-sigma figure of each SPREAD figure over every seed."""
+    missing = [seed for seed in seeds if seed not in results]
+    if missing:
+        raise MismatchError(f"no figures for seed {', '.join(map(str, missing))}")
+    spread = {}
+    for name, side, figure, _ in SPREAD:
+        values = [results[seed].get(name) for seed in seeds]
+        try:
+            found = measure.three_sigma(values, side)
+        except (measure.WaveformError, TypeError) as error:
+            raise MismatchError(f"{name} over seeds {', '.join(map(str, seeds))}: {error}") from None
+        if name == "static_phase_ps":
+            found["figure"] = abs(found["figure"])
+        spread[figure] = found
+    return spread
+
+
+def run_seeds(work, header, netlist, nominal, corner, vdd, seeds):
+    """Figures of each seed run here, and the failures."""
     results, failed = {}, []
     for seed in seeds:
         try:
@@ -472,8 +507,34 @@ def run_bench(work, header, netlist, corner, vdd, seeds):
                 ValueError) as error:
             say(f"seed {seed}: failed: {error}")
             failed.append(f"seed {seed}: {error}")
-    if failed:
-        raise MismatchError("; ".join(failed))
+    return results, failed
+
+
+def run_workers(work, header, netlist, nominal, corner, vdd, seeds, count):
+    """Figures of every seed from forked workers, combined in seed order."""
+
+    def task(folder, share):
+        del blocks.LEDGER[:]
+        results, failed = run_seeds(folder, header, netlist, nominal, corner, vdd, share)
+        for name, seconds in blocks.LEDGER:
+            say(f"cpu: {name} {seconds:.1f} s")
+        say(f"worker cpu {sim.cpu_seconds():.1f} s")
+        return results, failed
+
+    try:
+        return workers.run(work, seeds, count, task, say)
+    except workers.WorkerError as error:
+        raise MismatchError(str(error)) from None
+
+
+def run_bench(work, header, netlist, corner, vdd, seeds, count=1):
+    nominal = measure_nominal(work, header, netlist, vdd)
+    if count > 1:
+        results = run_workers(work, header, netlist, nominal, corner, vdd, seeds, count)
+    else:
+        results, failed = run_seeds(work, header, netlist, nominal, corner, vdd, seeds)
+        if failed:
+            raise MismatchError("; ".join(failed))
     return summary(results, seeds)
 
 
@@ -482,15 +543,23 @@ def main(argv=None):
     parser.add_argument("--corner", help="corner when run outside signoff (default tt)")
     parser.add_argument("--seeds", type=int, nargs="+", default=list(SEEDS), help="seeds to run")
     parser.add_argument("--folder", help="work folder (default build/mismatch/CORNER)")
+    parser.add_argument("--workers", type=int, default=WORKERS,
+                        help=f"worker processes that share the seeds (default {WORKERS})")
     args = parser.parse_args(argv)
+    if args.workers < 1:
+        parser.error("--workers must be 1 or more")
+    if len(set(args.seeds)) != len(args.seeds):
+        parser.error("each seed may be given once")
 
+    started = time.monotonic()
     corner, work, header, netlist, vdd = setup(args.corner)
     work = Path(args.folder) if args.folder else work
+    count = min(args.workers, len(args.seeds))
     say(f"corner {corner}, vdd {vdd} V, seeds {' '.join(map(str, args.seeds))} at {SIGMA * 1e3:.0f} mV sigma "
-        f"on {', '.join(CELLS)}, folder {work}")
+        f"on {', '.join(CELLS)}, {count} worker{'s' if count > 1 else ''}, folder {work}")
     status = 0
     try:
-        figures, behind, flagged = run_bench(work, header, netlist, corner, vdd, args.seeds)
+        figures, behind, flagged, spread = run_bench(work, header, netlist, corner, vdd, args.seeds, count)
     except (MismatchError, blocks.BlockError, measure.WaveformError, ParameterError, RuntimeError,
             ValueError) as error:
         print(f"mismatch: error: {error}", file=sys.stderr)
@@ -499,13 +568,24 @@ def main(argv=None):
         for name, _, words in WORST:
             seed, value = behind[name]
             say(f"worst {words}: {value:+.2f} at seed {seed}")
+        for name, side, figure, form in SPREAD:
+            found = spread[figure]
+            say(f"{name} over {found['count']} seeds: worst {behind[name][1]:+{form}} (seed {behind[name][0]}), "
+                f"mean {found['mean']:+{form}}, sigma {found['sigma']:{form}}, {SIDE_WORDS[side]} "
+                f"{found['figure']:{form}}")
         say("wide flag at the static error plus 10 ps: "
             + (f"seed {', '.join(map(str, flagged))}" if flagged else "no seed"))
         for name, form in FORMATS.items():
             print(f"{name} = {figures[name]:{form}}")
+        for name, _, figure, form in SPREAD:
+            stem, unit = figure.rsplit("_3sigma_", 1)
+            print(f"{stem}_mean_{unit} = {spread[figure]['mean']:{form}}")
+            print(f"{stem}_sigma_{unit} = {spread[figure]['sigma']:{form}}")
+            print(f"{figure} = {spread[figure]['figure']:{form}}")
     for name, seconds in blocks.LEDGER:
         say(f"cpu: {name} {seconds:.1f} s")
     print(f"cpu_s = {sim.cpu_seconds():.0f}")
+    print(f"wall_s = {time.monotonic() - started:.0f}")
     return status
 
 

@@ -12,7 +12,7 @@ logic on clk_ref/4: sequencer, band search (counter on clk_div), band check, loc
         -> enable, hold, band[2:0], swallow[1:0]
 ```
 
-The IP's datasheet is doc/datasheet.md. It gives the ports, the registers, start-up and calibration, how to select N = 6, 7 or 8, the operating corners, every row of the specification at tt, ss and ff with its margin and source, and the regulator's own section with its loop-gain plot. Its specification table is generated from a whole sign-off run by `make datasheet` (python3 -m riolock.datasheet build/signoff/riolock/report.json), which rewrites only the marked region and names the run. The regulator figures that the benches do not print (loop gain over ten dies, supply rejection, output noise, supply current) come from `make regulator-sheet CORNER=C`. The logic's place-and-route flow is described in doc/flow.md.
+The IP's datasheet is doc/datasheet.md. It gives the ports, the registers, start-up and calibration, how to select N = 6, 7 or 8, the operating corners, every row of the specification at each corner of the limits with its margin and source, and the regulator's own section with its loop-gain plot. Its specification table is generated from a whole sign-off run by `make datasheet` (python3 -m riolock.datasheet build/signoff/riolock/report.json), which rewrites only the marked region and names the run. The regulator figures that the benches do not print (loop gain over ten dies, supply rejection, output noise, supply current) come from `make regulator-sheet CORNER=C`. The logic's place-and-route flow is described in doc/flow.md.
 
 ## Quick start
 
@@ -110,7 +110,7 @@ The plots come from the CI run above, with the phase step on the left and the fr
 
 ### Output duty cycle
 
-The buffer bench (`make buffer CORNER=C`, the `buffer` bench) runs the bias cell, ring, level shifter and output buffer at 2.4 and 3.2 GHz with the duty-cycle correction loop closed and no trim. Each of ten seeds (1 to 10) sets a threshold shift on every transistor of those cells, drawn normal with 15 mV sigma from the seed and the device's name. The ring sits on an ideal vreg set for the target frequency, as the locked loop holds it, and each seed gets its own vreg. clk_out drives a clock-tree root (15 fF of wire into an inverter that drives 20 fF). Each point starts at its die's own balance of the correction loop and is read over five cycles after five time constants of the loop's fast pole, once the slow pole owes less than 0.1 % of duty. Runs that go on for five slow time constants (`python3 -m riolock.buffer_settling`, doc/buffer_settling.md) show that the slow pole still owes at most 0.025 % at the bench's reading. A detector whose input passes vdd/2 marks a runaway loop, which the bench follows until vctl stops or reaches a rail and then prints the duty that the die gives. The deck runs at 4.5 ps, within 0.01 % of a 1 ps run.
+The buffer bench (`make buffer CORNER=C`, the `buffer` bench) runs the bias cell, ring, level shifter and output buffer at 2.4 and 3.2 GHz with the duty-cycle correction loop closed and no trim. Each of ten seeds (1 to 10) sets a threshold shift on every transistor of those cells, drawn normal with 15 mV sigma from the seed and the device's name. The ring sits on an ideal vreg set for the target frequency, as the locked loop holds it, and each seed gets its own vreg. clk_out drives a clock-tree root (15 fF of wire into an inverter that drives 20 fF). Each point starts at its die's own balance of the correction loop and is read over five cycles after five time constants of the loop's fast pole, once the slow pole owes less than 0.1 % of duty. Runs that go on for five slow time constants (`python3 -m riolock.buffer_settling`, doc/buffer_settling.md) show that the slow pole still owes at most 0.025 % at the bench's reading. A detector whose input passes vdd/2 marks a runaway loop, which the bench follows until vctl stops or reaches a rail and then prints the duty that the die gives. The deck runs at 4.5 ps, within 0.01 % of a 1 ps run. The duty_cycle_3sigma row judges each point on its own at the mean and three sample standard deviations over the seeds, on the side farther from 50 %, and the bench prints the mean, the deviation and that figure of each point beside the worst die (`duty_3sigma_pct` is the point farther from 50 %). The seeds run in worker processes after the nominal runs (`--workers N`, 2 by default), each in its own folder with one ngspice run at a time, and the duties are combined in seed order. Each seed's first move and run length follow the seeds before it in the same worker, so a different split can move a duty within the settling criterion. `cpu_s` sums the bench and every worker with its ngspice runs, and `wall_s` is the bench's wall time. At tt on the tree of cb4f8d3 (`python3 -m riolock.bench_buffer --corner tt`, schematic with mismatch, on a machine shared with other simulations), one process gave a worst duty of 49.244 % and a three-sigma duty of 48.668 % in 251 CPU-s and 250 s of wall time, and two workers gave 49.221 % and 48.682 % in 270 CPU-s and 161 s.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -130,7 +130,7 @@ The mismatch bench (`make mismatch CORNER=C`, the `mismatch` bench) reads how th
 - the regulator's .ac at 10 %, vmid and 90 % on the nominal ring's stand-ins
 - the model's linear loop at those points with the die's pump gain, its regulator response fitted at each point and its regulator offsets in the tuning
 
-The unmerged pump rarely finds its operating point from scratch, so each die's decks start from the nominal die's node voltages as `.nodeset`, with up to 500 iterations before gmin stepping. Unit nodes carry the same names in both netlists. The static error is the lag of zero net charge over a whole reference cycle, from the charge per lag between the two PFD cases. The deck stops 0.2 of a period after the edge, and the rest of the cycle's charge is added from the die's own idle current, read before the edges, and the nominal die's remainder, read on a deck of the whole period (doc/mismatch_bench.md). The side whose pulse moves there sets the pump gain, and the die's DC currents are scaled by that gain over the DC current at lock. The first flag case is placed with the nominal die's PFD gain over DC current on the moving side, times the die's own DC current, and a flag case more than 1 ps from its target lag runs again at the corrected lag. The PFD deck runs at 3 ps and stops 0.2 of a reference period after the edge (doc/mismatch_bench.md). The regulator rows are read at 10 and 90 % of the span. The ring keeps its nominal Sv and stand-in, because ring runs on every die would add about 300 s of CPU. A seed whose run fails fails the bench, and no figure is printed. You can split the seeds over several processes with `--seeds` and give each its own `--folder`.
+The unmerged pump rarely finds its operating point from scratch, so each die's decks start from the nominal die's node voltages as `.nodeset`, with up to 500 iterations before gmin stepping. Unit nodes carry the same names in both netlists. The static error is the lag of zero net charge over a whole reference cycle, from the charge per lag between the two PFD cases. The deck stops 0.2 of a period after the edge, and the rest of the cycle's charge is added from the die's own idle current, read before the edges, and the nominal die's remainder, read on a deck of the whole period (doc/mismatch_bench.md). The side whose pulse moves there sets the pump gain, and the die's DC currents are scaled by that gain over the DC current at lock. The first flag case is placed with the nominal die's PFD gain over DC current on the moving side, times the die's own DC current, and a flag case more than 1 ps from its target lag runs again at the corrected lag. The PFD deck runs at 3 ps and stops 0.2 of a reference period after the edge (doc/mismatch_bench.md). The regulator rows are read at 10 and 90 % of the span. The ring keeps its nominal Sv and stand-in, because ring runs on every die would add about 300 s of CPU. A seed whose run fails fails the bench, and no figure is printed. The seeds run in worker processes after the nominal die (`--workers N`, 3 by default), each in its own folder with one ngspice run at a time, and their figures are combined in seed order. A worker that fails fails the bench, and the error names its log. The bench prints its CPU (`cpu_s`, every worker's ngspice and Python summed) and its wall time (`wall_s`). Beside each worst-of-ten figure of a row, the bench prints the mean and the sample standard deviation over the seeds and the figure three deviations from the mean on the side that faces the limit, which the three-sigma rows judge (doc/mismatch_bench.md). These figures are printed only when every seed asked for has run, and at least three.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -174,7 +174,7 @@ With the logic's 0.026 mW, the IP draws 1.58 mW at tt locked at 3.2 GHz, against
 
 `make ripple CORNER=C` puts a 1 % sine on vdd under the regulator, ring and level shifter at the nine points of the blocks bench and reads the period modulation at 1, 10, 30 and 100 MHz (doc/ripple.md). On the rebuilt regulator the largest figures are 0.1568, 0.1862 and 0.1955 %/% at tt, ss and ff, from transistor runs at each corner's worst predicted points and at 1 MHz in bands 3 and 7, all under their predictions and the 0.25 %/% limit.
 
-The blocks bench ran at the crossings that the specification's ranges allow (ss at -40 °C, ff at 105 °C and 0.665 V, and each process corner with the opposite passive spread) on the rebuilt circuits at 619fa1f, before the PFD's reset path was rebuilt (doc/crossings.md). Every row is met at three crossings. supply_sensitivity reads 0.2563 %/% at ff, 105 °C, 0.665 V and 0.2882 %/% at ss with the passives at 0.8, where the error amplifier's input stacks run out of drain room at the top of the span. Six regulator trials on copies of the schematic are recorded in doc/attempts/crossing_supply.md, and one of them meets the row at the eight points run, but it has not been run on the mismatch, loop and buffer benches, so the schematic is unchanged. The ff crossing with the passives at 1.2 stops in the spur deck. Both stay open in `signoff/pending`. `make wire-loads` runs every bench at every corner with the stated wire load and with it doubled, and doc/wire_loads.md gives each row's margin at both. On the circuits before the PFD's reset path was rebuilt no row failed at twice the load, and the least margin was 3.4 ps on the static phase error under mismatch at ss. The study has not been run again on the rebuilt PFD, apart from the mismatch bench at tt and ss, where the static error reads 22.09 and 19.17 ps with the doubled load.
+The blocks bench ran at the crossings that the specification's ranges allow (ss at -40 °C, ff at 105 °C and 0.665 V, and each process corner with the opposite passive spread) on the rebuilt circuits at 619fa1f, before the PFD's reset path was rebuilt (doc/crossings.md). Every row is met at three crossings. supply_sensitivity reads 0.2563 %/% at ff, 105 °C, 0.665 V and 0.2882 %/% at ss with the passives at 0.8, where the error amplifier's input stacks run out of drain room at the top of the span. Six regulator trials on copies of the schematic are recorded in doc/attempts/crossing_supply.md, and one of them meets the row at the eight points run, but it has not been run on the mismatch, loop and buffer benches, so the schematic is unchanged. The spur deck now finishes at the crossings run on the rebuilt PFD (ff with the passives at 1.2, tt at 105 °C and 0.665 V, and ff_hot_low), because a read whose fundamental still moves between periods runs again later by a count of reference periods and, past the last, gives the spur at its bound (doc/attempts/crossings_rebuilt.md). supply_sensitivity also reads 0.2541 %/% at tt, 105 °C, 0.665 V there. The supply finding stays open in `signoff/pending`. `make wire-loads` runs every bench at every corner with the stated wire load and with it doubled, and doc/wire_loads.md gives each row's margin at both. On the circuits before the PFD's reset path was rebuilt no row failed at twice the load, and the least margin was 3.4 ps on the static phase error under mismatch at ss. The study has not been run again on the rebuilt PFD, apart from the mismatch bench at tt and ss, where the static error reads 22.09 and 19.17 ps with the doubled load.
 
 ### Whole sign-off run
 
@@ -204,7 +204,7 @@ The resistor slip is aimed at the blocks bench because it is the shortest bench 
 
 ### Open items
 
-`signoff/pending` lists what is still open, and CI prints it. No row of the specification is missed at the locked corners. The open items are the blocks, mismatch and buffer benches' CPU against their plan, the pump's own up and down matching over the span against the plan's 5 %, and two findings at corner crossings outside the locked corners: supply_sensitivity at ff, 105 °C, 0.665 V and at ss with the passives at 0.8, and the spur deck's stop at ff with the passives at 1.2. Each has its figure and its cause, and each but the blocks bench's CPU has its attempts in doc/attempts/.
+`signoff/pending` lists what is still open, and CI prints it. No row of the specification is missed at the locked corners. The open items are the blocks, mismatch and buffer benches' CPU against their plan, the pump's own up and down matching over the span against the plan's 5 %, and two findings at corner crossings outside the locked corners: supply_sensitivity at ff, 105 °C, 0.665 V and at ss with the passives at 0.8. Each has its figure and its cause, and each but the blocks bench's CPU has its attempts in doc/attempts/.
 
 ## Layout of the repository
 

@@ -309,3 +309,9 @@ Each figure here comes from the regulator's .ac in `blocks.regulator` on stand-i
 ## Loop bench at the crossing corners
 
 **Phase step not settled at ff_hot_low.** On the circuits of dbedc2c the loop bench at ff_hot_low stopped because the last 8 phase errors of the 200 ps step drifted by 0.56 ps against the 0.5 ps allowed (`python3 -m riolock.bench_loop --corner ff_hot_low`, run at dbedc2c). The model's slowest closed-loop pole is 15.2 ns there, and the segment ran 45 cycles, but the transistor loop's tail decayed with about 26 ns, read from its phase errors after the overshoot. A step deck whose step segment has not settled now runs once more with that segment 1.5 times as long, from the same settled start. At ff_hot_low the phase deck then ran 68 cycles and settled within 0.13 ps, drift 0.11 ps, and the phase step agreed with the model within 14.50 % (the same run). The rerun adds one deck's CPU, 461 s there on a loaded machine.
+
+## Three-sigma figures and the spur deck at the crossings
+
+**Regulator bandwidth's tail at ff_hot_low.** The mismatch bench at ff_hot_low (66dadad, two workers) gives a worst of ten of 162.1 MHz for the regulator's closed-loop bandwidth at the span's ends, but 255.8 MHz mean and 60.8 MHz sigma over the seeds, so the mean less three sigma is 73.4 MHz against the 100 MHz limit of reg_bandwidth_3sigma. The spread comes from 90 % of the span, where the dies read 162 to 328 MHz while 10 % of the span reads 600 to 832 MHz, because the error amplifier has least drain room at the top of the span on the low supply. It is not fixed yet. The regulator's repair at the top of the span is expected to fix it, and the bench must run again at every corner on the repaired regulator (doc/mismatch_bench.md).
+
+**Spur deck stopped at tt, 105 °C, 0.665 V.** The spur deck read its fundamental 3.75 ns after the first edge, while vctrl's drift in each lag case was still changing (-0.74, -2.30 and -0.79 mV/us over three periods in one case). The line fitted through the window's two period means left a different ramp in each period, so the fundamental moved by 1.26 uV between periods against 0.59 uV allowed, and the blocks bench stopped with every other figure printed. The deck now reads again 4 and then 12 periods later while the fundamental still moves, and past that gives the spur at its bound. At 66dadad the read 4 periods later settles within 0.001 uV and gives -63.4 dBc (doc/attempts/crossings_rebuilt.md).
