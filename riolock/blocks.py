@@ -914,6 +914,26 @@ def _tracking_span(cases, centre, tolerance=0.02):
     return low, high
 
 
+def worst_supply(points, vdd, top=100e6):
+    """Largest supply_sensitivity row figure, in %/%, over (label, sv, svdd, freqs, rejection)
+    points, with its label and frequency."""
+    worst = None
+    for label, sv, svdd, freqs, rejection in points:
+        freqs, rejection = np.asarray(freqs), np.asarray(rejection)
+        keep = freqs <= top
+        if not keep.any() or freqs.shape != rejection.shape:
+            raise BlockError(f"supply point {label}: no rejection figure up to {top / 1e6:.0f} MHz")
+        sensitivity = (sv * np.abs(rejection[keep]) + abs(svdd)) * vdd
+        if not np.isfinite(sensitivity).all():
+            raise BlockError(f"supply point {label}: the rejection or the ring's sensitivity is not finite")
+        at = int(np.argmax(sensitivity))
+        if worst is None or sensitivity[at] > worst[0]:
+            worst = (float(sensitivity[at]), label, float(freqs[keep][at]))
+    if worst is None:
+        raise BlockError("no supply point to read")
+    return worst
+
+
 def measure_blocks(folder, header, netlist, vdd=None, say=print, bands=None):
     """Control span, tuning and regulator runs of one corner; finish_blocks takes the result on.
 
@@ -973,14 +993,34 @@ def measure_blocks(folder, header, netlist, vdd=None, say=print, bands=None):
     say("tuning: " + ", ".join(f"band {band} {tuning.frequency(band, points[1]) / 1e9:.3f}"
                                for band in chosen) + " GHz at the middle of the span (ideal vreg)")
 
+    # Top of the lock window
+    # The band check steps the band while vctrl sits above the monitor's vhigh, so every lock of
+    # N = 6, 7 and 8 holds vctrl at or below vhigh, and the supply row is read there too. Its ring
+    # runs stay out of the tuning curve, whose knots remain the span points.
+    window = []
+    if bands is None:
+        top = min(sweep["vhigh"], high)
+        window = [RingRun(band, top, supply=True, period=1 / tuning.frequency(band, top))
+                  for band in REGULATOR_BANDS]
+        ring_runs(*args, window, "ring_window", vdd=vdd)
+        result["window"] = {"vctrl": top, "tuning": Tuning(vdd)}
+        for run in window:
+            result["window"]["tuning"].add(run)
+        say(f"window: supply read at vctrl {top:.4f} V as well (vhigh {sweep['vhigh']:.4f} V)")
+
     # Regulator at every band and point
     rows = [(band, point, tuning.row(band, point)) for band in chosen for point in points]
-    fits = standins(*args, [(row["vreg"], row["current"], row["conductance"]) for _, _, row in rows],
-                    vdd=vdd)
+    tops = [result["window"]["tuning"].row(run.band, run.vreg) for run in window]
+    fits = standins(*args, [(row["vreg"], row["current"], row["conductance"])
+                            for row in [row for _, _, row in rows] + tops], vdd=vdd)
+    fits, top_fits = fits[:len(rows)], fits[len(rows):]
     cases = []
     for (band, point, _), fit in zip(rows, fits):
         cases.append(RegulatorCase(f"reg_b{band}_{int(round((point - low) / (high - low) * 100))}",
                                    point, *fit, ac=band in _regulator_bands(chosen)))
+    top_cases = [RegulatorCase(f"reg_b{run.band}_window", run.vreg, *fit, ac=True)
+                 for run, fit in zip(window, top_fits)]
+    cases[len(rows):len(rows)] = top_cases
     # Step where the regulator's margin is least (band 0 at 10 % of the span)
     if bands is None:
         cases.append(RegulatorCase("reg_before_step", points[0] - REG_STEP, *fits[0]))
@@ -988,6 +1028,8 @@ def measure_blocks(folder, header, netlist, vdd=None, say=print, bands=None):
     result["regulator"] = {(band, index): case for (band, _, _), case, index
                            in zip(rows, cases, [0, 1, 2] * BANDS)}
     result["before_step"] = cases[-1] if bands is None else None
+    if window:
+        result["window"]["cases"] = {case.name: case for case in top_cases}
     result["standins"] = {(band, index): fit for (band, _, _), fit, index
                           in zip(rows, fits, [0, 1, 2] * BANDS)}
     return result
@@ -1082,20 +1124,26 @@ def finish_blocks(result, folder, header, netlist, say=print, model_only=False):
         f"fall of vctrl (band {fit_band}, middle of the span)")
 
     # Supply sensitivity from the .ac rejection and the ring's own sensitivities
-    worst = None
+    supply_points = {}
     for band in _regulator_bands(chosen):
         for index in range(3):
-            case = regulators[(band, index)]
-            row = tuning.row(band, points[index])
-            freqs, rejection = case.supply
-            keep = freqs <= 100e6
-            sensitivity = (row["sv"] * np.abs(rejection[keep]) + abs(row["svdd"])) * vdd
-            at = int(np.argmax(sensitivity))
-            if worst is None or sensitivity[at] > worst[0]:
-                worst = (float(sensitivity[at]), band, index, float(freqs[keep][at]))
-    figures["supply_sens_pct"] = worst[0]
-    say(f"supply: worst {worst[0]:.3f} %/% at band {worst[1]}, {SPAN_POINTS[worst[2]] * 100:.0f} % "
-        f"of the span, {worst[3] / 1e6:.2f} MHz")
+            supply_points[(band, index)] = (regulators[(band, index)], tuning.row(band, points[index]),
+                                            points[index], f"{SPAN_POINTS[index] * 100:.0f} % of the span")
+    if "window" in result:
+        window = result["window"]
+        for case in window["cases"].values():
+            band = int(case.name.split("_")[1][1:])
+            supply_points[(band, "window")] = (case, window["tuning"].row(band, case.vctrl), case.vctrl,
+                                               f"the top of the lock window ({case.vctrl:.3f} V)")
+    found = {key: worst_supply([(key, row["sv"], row["svdd"], *case.supply)], vdd)
+             for key, (case, row, _, _) in supply_points.items()}
+    if "window" in result:
+        top = max((value for (_, where), value in found.items() if where == "window"), key=lambda item: item[0])
+        say(f"supply: {top[0]:.3f} %/% at the top of the lock window, worst of bands {REGULATOR_BANDS}")
+    value, key, at = max(found.values(), key=lambda item: item[0])
+    worst = (value, key[0], key[1], at)
+    figures["supply_sens_pct"] = value
+    say(f"supply: worst {value:.3f} %/% at band {key[0]}, {supply_points[key][3]}, {at / 1e6:.2f} MHz")
 
     def step_runs():
         # Regulator step on the running ring, and the tuning cross-check
@@ -1127,12 +1175,11 @@ def finish_blocks(result, folder, header, netlist, say=print, model_only=False):
             f"after {watch * 1e9:.0f} ns against {settled_frequency(0, points[0]) / 1e9:.4f} GHz from tuning")
 
         # Supply step at the worst point, once the deck's start tail has settled
-        band, index = worst[1], worst[2]
-        case = regulators[(band, index)]
-        row = tuning.row(band, points[index])
+        band = worst[1]
+        case, row, vctrl, _ = supply_points[(band, worst[2])]
         settle = max(5 * slowest, 10e-9)
-        period = 1 / settled_frequency(band, points[index])
-        shift = supply_step(*args, band, case, period, points[index] / 2, settle, vdd=vdd, say=say)
+        period = 1 / settled_frequency(band, vctrl)
+        shift = supply_step(*args, band, case, period, vctrl / 2, settle, vdd=vdd, say=say)
         figures["supply_step_pct"] = abs(shift) * 100 / (SUPPLY_STEP * 100)
         freqs, rejection = case.supply
         figures["supply_step_model_pct"] = abs(row["sv"] * rejection[0].real + row["svdd"]) * vdd
