@@ -174,3 +174,39 @@ def test_static_error_refuses_a_gain_of_zero():
     with pytest.raises(blocks.BlockError, match="gain"):
         blocks.static_error(-0.5e-15, 0.0)
     print("static error: 10 ps at 50 uA, refused at no gain")
+
+
+# Supply row over the span points and the top of the lock window
+
+FREQS = np.array([1e6, 1e7, 1e8, 3e8])
+
+
+def supply_point(label, sv, svdd, rejection):
+    return (label, sv, svdd, FREQS, np.array(rejection, dtype=complex))
+
+
+def test_worst_supply_gives_the_row_formula():
+    # (5 * 0.02 + 0.01) * 0.7 = 0.077; the 300 MHz point lies above the row's band
+    found = blocks.worst_supply([supply_point("top", 5.0, -0.01, [0.02, 0.01, 0.005, 0.9])], 0.7)
+    assert found[0] == pytest.approx(0.077)
+    assert found[1:] == ("top", 1e6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_supply_picks_the_larger_point_in_either_order(order):
+    points = [supply_point("span", 4.0, 0.0, [0.03, 0.03, 0.03, 0.03]),
+              supply_point("window", 4.0, 0.0, [0.01, 0.02, 0.05, 0.03])][::order]
+    value, label, at = blocks.worst_supply(points, 0.665)
+    assert label == "window" and at == 1e8
+    assert value == pytest.approx(4.0 * 0.05 * 0.665)
+
+
+def test_worst_supply_refuses_a_missing_or_garbled_point():
+    with pytest.raises(blocks.BlockError):
+        blocks.worst_supply([], 0.7)
+    with pytest.raises(blocks.BlockError):
+        blocks.worst_supply([supply_point("top", 5.0, 0.0, [np.nan, 0.01, 0.01, 0.01])], 0.7)
+    with pytest.raises(blocks.BlockError):
+        blocks.worst_supply([("top", 5.0, 0.0, np.array([2e8, 3e8]), np.array([0.1, 0.1]))], 0.7)
+    with pytest.raises(blocks.BlockError):
+        blocks.worst_supply([("top", 5.0, 0.0, FREQS, np.array([0.1, 0.1]))], 0.7)
