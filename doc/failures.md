@@ -286,7 +286,7 @@ Each figure here comes from the regulator's .ac in `blocks.regulator` on stand-i
 
 **Ring deck stopped on its start tail at ff with the passives at 1.2.** The blocks bench at ff, r_scale = c_scale = 1.2 (signoff sim at 619fa1f) stopped in its first tuning runs with "band 7 at vreg 0.5848 V, level 0: ring period still moving by 0.022 % across the window". That ring runs at 111 ps, so its first level lasts 1.41 ns, and its period still crept up by 0.05 % over the first 1.3 ns against the 0.02 % that the window allows. A ring run whose window still drifts now runs once more with its first level 20 periods longer, read from after those periods, and the same crossing then runs through (signoff sim at caf638e). No run at tt, ss or ff drifts, so their decks are unchanged.
 
-**supply_sensitivity missed at two crossings.** At ff, 105 °C, 0.665 V the row reads 0.2563 %/% and at ss with the passives at 0.8 it reads 0.2882 %/%, against 0.25 (signoff sim at 619fa1f). Both are worst at DC in band 0 at 90 % of the span, where the regulator's .ac passes 0.099 and 0.096 of a vdd change to vreg against 0.058 at ff and 0.077 at ss on the locked corners. The row adds the ring's direct path to vdd by magnitude, and with the signs kept the same .ac figures give 0.2288 and 0.2571 %/%. The supply step on transistors at the same points reads 0.2108 and 0.2392 %/%, under the limit. The regulator has not been changed for it.
+**supply_sensitivity missed at two crossings.** At ff, 105 °C, 0.665 V the row reads 0.2563 %/% and at ss with the passives at 0.8 it reads 0.2882 %/%, against 0.25 (signoff sim at 619fa1f). Both are worst at DC in band 0 at 90 % of the span, where the regulator's .ac passes 0.099 and 0.096 of a vdd change to vreg against 0.058 at ff and 0.077 at ss on the locked corners. The row adds the ring's direct path to vdd by magnitude, and with the signs kept the same .ac figures give 0.2288 and 0.2571 %/%. The supply step on transistors at the same points reads 0.2108 and 0.2392 %/%, under the limit. The regulator's first stage was rebuilt for it (next section).
 
 **Spur deck unsettled at ff with the passives at 1.2.** With the ring tail mended, the same crossing stopped in the spur deck with "the fundamental on vreg moves by 2.559 uV from period to period against 32.430 uV, not settled" (signoff sim at caf638e), after every block figure had printed. The read starts 3.75 ns after the first edge, the floor set from the slowest ripple at ss, and the -40 °C devices with 20 % larger capacitors settle more slowly. A spur deck whose periods disagreed was made to run once more with its read two and then four times as late (signoff sim at c2cd3cd and d42f431). At 7.5 and 15 ns the periods still differed by 1.266 uV, against 0.43 uV allowed, while each lag case's own fundamental stayed within 0.3 uV of its value at 3.75 ns. The spread is steady rather than unsettled, so the re-read was taken out again, and the crossing's spur has no figure (doc/attempts/crossings_rebuilt.md).
 
@@ -302,6 +302,6 @@ Each figure here comes from the regulator's .ac in `blocks.regulator` on stand-i
 
 **The stopped PFD deck left out the idle current.** Each die's PFD and pump deck stops 0.2 of a reference period after the edge, and the bench read each die's static error from the charge up to that stop. After the pulses the pump's output keeps its idle current, the difference of the off switches' leakage, for the rest of the period. It is small at tt (-3.3 nA on the nominal die) but reaches +25 nA on the nominal die and +50 nA on seed 10 at ss, where the stop left out up to a quarter of a die's zero-lag charge. Each case now adds its die's idle current over the rest of the period and the nominal die's remainder beyond it, read from a deck over the whole period, and the worst static error at ss reads 18.67 ps where the stop gave 20.47 ps (doc/mismatch_bench.md).
 
-**Regulator supply rejection at the span's top.** At the two crossings that miss supply_sensitivity the regulator's DC loop gain at 90 % of the span is 9.7 and 25.4 against about 60 at 10 %, and the open-loop path from vdd to vreg is 1.06 and 2.54. The d1-side input stack of the error amplifier has 0.13 V across it there at both crossings, and the n1-side stack 0.10 V at ff, 105 °C, 0.665 V, because the tail follows vctrl up while d1 and n1 stay put, and at r_scale = 0.8 the larger bias current pulls d1 down to 0.31 V. A pass device of 64 units lowered the loop gain at the top and the margin at ff to 43.7 deg, a 2-stack input pair raised the rejection at every point, and 3-stack n1 and stage-2 devices lifted the loop gain but left ss with the passives at 0.8 at 0.3030 %/%. Bottom PMOS load devices of 6 fins, with or without the 3-stacks, meet the row on the regulator's .ac at every corner and crossing, read at each run's former worst point, with the largest figure moving to the bottom of the span (up to 0.2396 %/%). With the 3-stacks, the blocks bench gives 0.1737 and 0.1854 %/% at the two crossings and at most 0.2352 %/% at tt, ss, ff and ff with the passives at 1.2. The schematic is unchanged until the mismatch, loop and buffer benches have run on it (doc/attempts/crossing_supply.md).
+**Regulator supply rejection at the span's top.** At the two crossings that miss supply_sensitivity the regulator's DC loop gain at 90 % of the span is 9.7 and 25.4 against about 60 at 10 %, and the open-loop path from vdd to vreg is 1.06 and 2.54. The d1-side input stack of the error amplifier has 0.13 V across it there at both crossings, and the n1-side stack 0.10 V at ff, 105 °C, 0.665 V, because the tail follows vctrl up while d1 and n1 stay put, and at r_scale = 0.8 the larger bias current pulls d1 down to 0.31 V. tt at 105 °C and 0.665 V reads 0.2541 %/% for the same reason. The n1 diode and stage 2 are now 3-stacks of 5 and 15 one-fin units a position, which lift n1, and the mirror load's units are 24, 24 and 6 fins, which lift d1. The upper device of every input stack then keeps at least 11 mV above its vdssat at the top of the span at every corner, and the load's n1 side at least 26 mV. The wider load puts a pole at d1 that cut the phase margin at the bottom of the span at ff to 52.8 deg on 130 pF, so the decap is now 180 pF (60.9 deg). The n1 diode cannot be lifted further, because n1 sits about 40 mV higher at ss_rc_low and the load's n1 side would leave saturation there. Thirty-eight trials on the regulator's .ac are recorded in doc/attempts/crossing_supply.md, with the blocks bench's figures of the chosen circuit.
 
 **Loop bench at ff: start not settled, then the frequency step read from the start's tail.** In the clean-clone CI run at ebb44f1 the loop bench stopped at ff because the 16 cycles before the steps drifted by 0.66 ps against the 0.5 ps allowed. The open loop had corrected vctrl by 0.91 mV for 3.2 GHz and shifted vctrl and vreg by that much, but not the regulator's inner nodes, and the log-linear correction was about 50 uV off, so the closed loop pulled vctrl down by 40 uV through the start window. The open loop now runs again at the corrected vctrl while the correction exceeds 0.1 mV (0.09 mV left at ff). In the next CI run (37c2ee2) the start settled at every corner, but at ff it still sat 1 ps above the loop's final static error, because 16 cycles are three time constants there. The frequency step's tail then crossed the start's mean and the agreement read 38.5 %. Each step is now compared less the static error that its own segment settles to after five time constants, net of the model's remainder over the same cycles. The clean-clone CI run at 82ba5c6 reads 10.80, 13.03 and 9.27 % for the phase step and 3.53, 1.90 and 5.09 % for the frequency step at tt, ss and ff, where the start's mean had given 10.77, 13.50, 7.33 and 3.81, 2.09, 38.47 % at 37c2ee2. The ff start window still drifts by 0.49 ps against the 0.5 ps that its check allows.
