@@ -62,7 +62,7 @@ Each table below names the run that made its figures. The source column says whe
 | Area of devices and passives (um2) | 13899 | 13899 | 13899 | reported | count of the netlist |
 | CPU time of the bench (s) | 415 | 426 | 559 | 480 planned | |
 
-The supply row is taken as (Sv·|vreg/vdd| + |Svdd|)·vdd at 10, 50 and 90 % of the span in bands 0, 3 and 7, with the regulator's .ac rejection on stand-ins fitted to the running ring, so it bounds the step from above. The pump's own up and down mismatch is largest at the top of the span, where the up source's 3-stack leaves its law first. At vmid, where the loop locks, the two sides agree within 1 %. The fall of vreg is read between 20 and 80 % of a 40 mV fall of vctrl, because the pass device only sources current and vreg then falls as the ring and the bleed discharge the decap. The model holds vreg to that rate. The supply step is read only once the regulated deck's start tail has settled. A line fitted to the 10 ns of periods before the step must move the period by less than 3 % of the step's shift, or the step moves from 10 to 65 ns (doc/failures.md). Its figure stays under the .ac bound (0.146, 0.181 and 0.195 %/% at DC) at every corner.
+The supply row is taken as (Sv·|vreg/vdd| + |Svdd|)·vdd at 10, 50 and 90 % of the span in bands 0, 3 and 7, and at the top of the lock window (the monitor's vhigh, above which the band check steps the band) in the same bands, with the regulator's .ac rejection on stand-ins fitted to the running ring, so it bounds the step from above. The pump's own up and down mismatch is largest at the top of the span, where the up source's 3-stack leaves its law first. At vmid, where the loop locks, the two sides agree within 1 %. The fall of vreg is read between 20 and 80 % of a 40 mV fall of vctrl, because the pass device only sources current and vreg then falls as the ring and the bleed discharge the decap. The model holds vreg to that rate. The supply step is read only once the regulated deck's start tail has settled. A line fitted to the 10 ns of periods before the step must move the period by less than 3 % of the step's shift, or the step moves from 10 to 65 ns (doc/failures.md). Its figure stays under the .ac bound (0.146, 0.181 and 0.195 %/% at DC) at every corner.
 
 The PFD's wide flag compares its two pulses, not their length. Each side sets a latch with its own edge, and two inverters into gate loads delay that edge to a flip-flop that samples whether its pulse still runs alone (up and not dn, dn and not up). wide is the OR of the two flip-flops, so it holds each reference cycle's verdict until the next, and the reset delay is not part of the window. The window must stay above the worst static error under mismatch plus 10 ps, which sets its lower end at ff, and below the 70 ps lag of a slipping loop, which sets its upper end at ss. The reset path is built from unit instances and its delay is set by nmos-only gate loads, whose delay moves less over the corners than a pmos load, so the reset delay holds 32.4 to 47.4 ps over seeds 1 to 10 at every corner and 45.2 ps at ss with the wire load doubled (doc/pfd_reset.md). Both outputs reach the rail before reset at every corner.
 
