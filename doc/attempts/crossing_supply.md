@@ -103,6 +103,19 @@ On the old regulator the same rows read 0.1880, 0.2390, 0.2036, 0.2563, 0.2882 a
 
 The three window runs cost 10 to 13 CPU-s a corner.
 
+### Other crossings
+
+The four other crossings of doc/crossings.md ran only on the regulator's .ac, in the way of the trials (stand-ins and ring figures from `blocks.measure_blocks` on the old regulator at that crossing), not through the blocks bench.
+
+| Crossing | Old regulator (%/%) | Chosen circuit (%/%) | Worst point, chosen | Phase margin (deg) | Bandwidth (MHz) | Least input-stack margin (mV) |
+|---|---|---|---|---|---|---|
+| ss, -40 °C | 0.1902 | 0.1998 | band 7, 10 %, 100 MHz | 74.5 | 208 | +36 |
+| ff, passives at 1.2 | 0.2102 | 0.2220 | band 7, 10 %, 100 MHz | 69.4 | 217 | +7 |
+| tt, passives at 0.8 | 0.1807 | 0.1725 | band 7, 10 %, 100 MHz | 65.7 | 468 | +47 |
+| tt, passives at 1.2 | 0.2129 | 0.1715 | band 7, 10 %, 100 MHz | 72.4 | 172 | +6 |
+
+The old regulator's figures agree with doc/crossings.md. At the bottom of the span in band 7 the chosen circuit reads 0.01 %/% higher at ss, -40 °C and at ff with the passives at 1.2, which misses the 0.20 %/% aim there and at ff (0.2133), while every point stays under the 0.25 %/% limit.
+
 ### Under mismatch
 
 The regulator rows of the mismatch bench ran over seeds 1 to 10 with a script outside the repository that repeats the bench's nominal die (pump sweep, band-0 ring at 10 %, vmid and 90 %, stand-ins, the regulator at vmid for the nodeset) and then calls `blocks.regulator` on each die's netlist from `bench_mismatch.die_netlist`, as `measure_die` does. reg_pm and reg_bw are each die's least figure at 10 and 90 % of the span. The old regulator, run the same way, gives back the bench's worst-of-ten figures at ss and ff (73.2 deg and 104.8 MHz at ss, 54.7 deg and 245.7 MHz at ff).
