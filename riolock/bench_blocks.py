@@ -15,7 +15,9 @@ FORMATS = {
     "reg_pm_deg": ".1f", "reg_bw_mhz": ".1f", "reg_step_unsettled_pct": ".2f",
     "supply_sens_pct": ".4f", "supply_step_pct": ".4f", "supply_step_model_pct": ".4f",
     "pfd_reset_ps": ".1f", "pfd_gain_up_ua": ".2f", "pfd_gain_dn_ua": ".2f", "pfd_window_ps": ".1f",
+    "pfd_window_lag_ps": ".1f", "pfd_zero_charge_fc": ".3f", "pfd_static_ps": ".2f",
     "divider_wrong_counts": "d", "divider_max_ghz": ".3f", "cold_start_ns": ".1f",
+    "cold_start_peak_ma": ".2f", "restart_peak_ma": ".2f",
 }
 
 

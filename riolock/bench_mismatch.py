@@ -228,13 +228,9 @@ def measure_nominal(work, header, netlist, vdd):
 
 
 def nominal_tail(folder, header, netlist, vctrl, vdd, nodeset):
-    """Charge of the nominal die's cycle at zero lag after the stop, beyond its idle current.
-
-    The same case runs once to the dies' stop and once to the next reference edge.
-    """
-    short, whole = (pfd_case(folder / name, header, netlist, vctrl, 0.0, vdd, nodeset, stop_after=stop)
-                    for name, stop in (("pfd_stop", PFD_STOP), ("pfd_cycle", 1.0)))
-    tail = whole["stop_charge"] - cycle_charge(short["stop_charge"], short["idle"], 0.0)
+    """Charge of the nominal die's cycle at zero lag after the stop, beyond its idle current."""
+    tail, short, whole = blocks.pfd_tail(folder, header, netlist, vctrl, vdd=vdd, nodeset=nodeset, step=PFD_STEP,
+                                         stop_after=PFD_STOP, lead=PFD_LEAD)
     say(f"nominal: zero-lag charge {short['stop_charge'] * 1e15:+.4f} fC to the stop and "
         f"{whole['stop_charge'] * 1e15:+.4f} fC over the whole cycle; idle current {short['idle'] * 1e9:+.2f} nA, "
         f"so the rest of the cycle beyond it holds {tail * 1e15:+.4f} fC")
@@ -259,17 +255,10 @@ def pfd_case(folder, header, netlist, vctrl, lag, vdd, nodeset=None, tail=0.0, s
     the nominal die's tail beyond it; stop_charge is the charge read to the stop alone.
     """
     cases = blocks.pfd_pump(folder, header, netlist, vctrl, lags=(lag,), flags=(), vdd=vdd, step=PFD_STEP,
-                            stop_after=stop_after, lead=PFD_LEAD, nodeset=nodeset)
+                            stop_after=stop_after, lead=PFD_LEAD, nodeset=nodeset, tail=tail)
     case = checked_case(cases, lag)
-    case["stop_charge"] = case["charge"]
-    case["charge"] = cycle_charge(case["stop_charge"], case["idle"], tail, stop_after)
+    case["stop_charge"] = float(cases[0]["stop_charge"])
     return case
-
-
-def cycle_charge(stop_charge, idle, tail, stop_after=PFD_STOP):
-    """Charge of a whole reference cycle from the charge read to the stop, the idle current over
-    the rest of the period and the tail beyond it."""
-    return stop_charge + idle * (1 - stop_after) / blocks.FREF + tail
 
 
 def checked_case(cases, lag):

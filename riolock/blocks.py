@@ -9,7 +9,7 @@ import numpy as np
 from scipy.interpolate import CubicHermiteSpline
 
 from riolock import measure, sim
-from riolock.model import moving_side
+from riolock.model import moving_side, pfd_skew
 from riolock.params import Params
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -694,12 +694,13 @@ def cycle_average(time, signal, edges_at):
 
 # Phase detector and pump
 
-# Flag lags of the blocks bench, 10 ps apart so that the window is read within 5 ps
-PFD_FLAGS = (30e-12, 40e-12, 50e-12, 60e-12, 70e-12)
+# Flag lags of the blocks bench, 5 ps apart where the flag sets, so that the window is read
+# within 2.5 ps of lag
+PFD_FLAGS = (20e-12, 25e-12, 30e-12, 35e-12, 40e-12, 45e-12, 50e-12, 60e-12, 70e-12)
 
 
 def pfd_pump(folder, header, netlist, vctrl, lags=(0.0, 10e-12, -10e-12), flags=(40e-12, 70e-12), vdd=None,
-             stop_after=0.4, step=2e-12, lead=0.1e-9, nodeset=None, print_op=False):
+             stop_after=0.4, step=2e-12, lead=0.1e-9, nodeset=None, print_op=False, tail=0.0):
     """PFD and pump into vctrl held by a source, one case a lag, the flag lags after the gain lags.
 
     Every case carries the pump, as in the IP. stop_after is the time read after the first
@@ -707,6 +708,8 @@ def pfd_pump(folder, header, netlist, vctrl, lags=(0.0, 10e-12, -10e-12), flags=
     before that edge, and nodeset maps node names to starting guesses of the operating point.
     print_op puts every node's operating point, without the detector's initial state, in pfd.log.
     Each case also gives the pump's idle output current, read before any source edge starts.
+    stop_charge is the charge read to the stop, and charge that of the whole reference cycle:
+    the idle current over the rest of the period and tail beyond it are added (cycle_charge).
     """
     space = Workspace(folder, header, netlist, vdd)
     tref = 1 / FREF
@@ -774,9 +777,63 @@ wrdata pfd.txt {' '.join(probes)}""")
             widths[side] = later[0] - rises[0]
         charge = measure.average(time, current, 0, time[-1]) * time[-1]
         wide = measure.average(time, wave[f"v(wide{index})"], time[-1] - 0.1 * tref, time[-1]) / space.vdd
-        results.append({"lag": lag, "up": widths["up"], "dn": widths["dn"], "charge": charge, "wide": wide,
-                        "idle": measure.average(time, current, *idle)})
+        rest = measure.average(time, current, *idle)
+        results.append({"lag": lag, "up": widths["up"], "dn": widths["dn"], "stop_charge": charge,
+                        "charge": cycle_charge(charge, rest, tail, stop_after), "wide": wide, "idle": rest})
     return results
+
+
+def cycle_charge(stop_charge, idle, tail, stop_after):
+    """Charge of a whole reference cycle from the charge read to the stop, the idle current over
+    the rest of the period and the tail beyond it."""
+    return stop_charge + idle * (1 - stop_after) / FREF + tail
+
+
+def pfd_tail(folder, header, netlist, vctrl, vdd=None, nodeset=None, **deck):
+    """Charge of a zero-lag cycle after the stop beyond the idle current.
+
+    After the pulses the pump settles to its idle current, the difference of its off switches'
+    leakage, and a little more charge couples in when ref and div fall. The same zero-lag case
+    runs once to the stop given in deck and once to the next reference edge. Returns the tail
+    and both cases.
+    """
+    folder = Path(folder)
+    stop_after = deck.pop("stop_after", 0.4)
+    short, whole = (pfd_pump(folder / name, header, netlist, vctrl, lags=(0.0,), flags=(), vdd=vdd,
+                             nodeset=nodeset, stop_after=stop, **deck)[0]
+                    for name, stop in (("pfd_stop", stop_after), ("pfd_cycle", 1.0)))
+    tail = whole["stop_charge"] - cycle_charge(short["stop_charge"], short["idle"], 0.0, stop_after)
+    return tail, short, whole
+
+
+def wide_window(cases):
+    """Lag and pulse difference at which the wide flag sets, from the flag cases with ref leading.
+
+    Each is the middle between the widest clear case and the narrowest flagged one, and the
+    flag must be clear at every lag below its first flagged case.
+    """
+    leading = sorted((case for case in cases if case["lag"] > 0), key=lambda case: case["lag"])
+    for case in leading:
+        for key in ("lag", "up", "dn", "wide"):
+            if not isinstance(case.get(key), (int, float, np.floating)) or not math.isfinite(case[key]):
+                raise BlockError(f"pfd flag case {case.get('lag')!r}: {key} is {case.get(key)!r}")
+    flagged = [case for case in leading if case["wide"] > 0.5]
+    clear = [case for case in leading if case["wide"] <= 0.5]
+    if not flagged:
+        widest = leading[-1]["lag"] * 1e12 if leading else 0.0
+        raise BlockError(f"the wide flag misses every lag up to {widest:.0f} ps")
+    if not clear or max(case["lag"] for case in clear) > flagged[0]["lag"]:
+        raise BlockError("the wide flag does not separate the narrow lags from the wide ones")
+    last_clear = max(clear, key=lambda case: case["lag"])
+
+    def difference(case):
+        return abs(case["up"] - case["dn"])
+
+    if difference(flagged[0]) <= max(difference(case) for case in clear):
+        raise BlockError("the wide flag does not separate the narrow pulses from the wide ones")
+    return {"lag": (last_clear["lag"] + flagged[0]["lag"]) / 2, "clear": last_clear["lag"],
+            "flagged": flagged[0]["lag"],
+            "difference": (difference(last_clear) + difference(flagged[0])) / 2}
 
 
 def static_error(zero_charge, gain):
@@ -855,16 +912,21 @@ wrdata divider_{index}.txt {probes}""")
 
 # Cold start
 
-def cold_start(folder, header, netlist, source, fins, stop=300e-9, vdd=None):
-    """Bias, pump on hold, filter from 0 V and regulator on the ring stand-in, from enable."""
+def cold_start(folder, header, netlist, source, fins, stop=300e-9, vdd=None, vctrl=0.0, enable_at=1e-9,
+               name="cold"):
+    """Bias, pump on hold, filter and regulator on the ring stand-in, from enable.
+
+    The filter starts charged to vctrl with enable low, and enable rises at enable_at. A cold
+    start has vctrl at 0 V, and an enable after a stop starts with vctrl at its lock value.
+    """
     space = Workspace(folder, header, netlist, vdd)
 
     def deck(step):
-        return f"""* riolock cold start on hold
+        return f"""* riolock start on hold
 .include header.spice
 .include cells.spice
 vdd vdd 0 {{vdd}}
-ven enable 0 pwl(0 0 1n 0 1.02n {{vdd}})
+ven enable 0 pwl(0 0 {enable_at:.4e} 0 {enable_at + 20e-12:.4e} {{vdd}})
 xbias enable ibias_reg ibias_buf vref_cp vmid vlow vhigh vdd 0 bias
 nbuf ibias_buf ibias_buf 0 0 nmos_lvt l=20n nfin=4
 vhold hold 0 {{vdd}}
@@ -875,16 +937,30 @@ xfilter vctrl 0 loop_filter
 xreg vctrl vreg enable ibias_reg vdd 0 regulator
 nload vreg vreg sload 0 nmos_lvt l=20n nfin={fins:.4f}
 vsload sload 0 {source:.5f}
-.ic v(vctrl)=0 v(xfilter.vzero)=0
+.ic v(vctrl)={vctrl:.5f} v(xfilter.vzero)={vctrl:.5f}
 * chgtol at a tenth of its default, since at the default the enable edge stops the ff run at
 * 20 ps and 10 ps with "timestep too small"
 .option method=trap rshunt=1e9 chgtol=1e-15
-""" + _control(f"""save v(vctrl) v(vreg) v(vmid)
+""" + _control(f"""save v(vctrl) v(vreg) v(vmid) i(vdd)
 tran {step:.4e} {stop:.4e} 0 {step:.4e}
-wrdata cold.txt v(vctrl) v(vreg) v(vmid)""")
+let supply = -i(vdd)
+wrdata {name}.txt v(vctrl) v(vreg) v(vmid) supply""")
 
-    space.run_stepped("cold", deck, 20e-12)
-    return space.table("cold.txt", ["v(vctrl)", "v(vreg)", "v(vmid)"])
+    space.run_stepped(name, deck, 20e-12)
+    return space.table(f"{name}.txt", ["v(vctrl)", "v(vreg)", "v(vmid)", "supply"])
+
+
+def supply_peak(wave, enable_at):
+    """Largest supply current (A) from enable on, and its time after enable."""
+    time = wave["time"]
+    after = time >= enable_at
+    if after.sum() < 10:
+        raise BlockError(f"{after.sum()} points after enable at {enable_at * 1e9:.1f} ns, need 10")
+    current = wave["supply"][after]
+    if not np.isfinite(current).all():
+        raise BlockError("the supply current holds a value that is not finite")
+    index = int(np.argmax(current))
+    return float(current[index]), float(time[after][index] - enable_at)
 
 
 # Whole measurement
@@ -1144,30 +1220,34 @@ def finish_blocks(result, folder, header, netlist, say=print, model_only=False):
     if not model_only:
         step_runs()
 
-    # Phase detector and pump gain
-    cases = pfd_pump(*args, points[1], flags=PFD_FLAGS, vdd=vdd)
+    # Phase detector and pump gain over the whole reference cycle
+    tail, short, whole = pfd_tail(folder / "pfd_tail", header, netlist, points[1], vdd=vdd)
+    say(f"pfd: zero-lag charge {short['stop_charge'] * 1e15:+.4f} fC to the stop and "
+        f"{whole['stop_charge'] * 1e15:+.4f} fC over the whole cycle, idle current {short['idle'] * 1e9:+.2f} nA, "
+        f"so the rest of the cycle beyond it holds {tail * 1e15:+.4f} fC")
+    cases = pfd_pump(*args, points[1], flags=PFD_FLAGS, vdd=vdd, tail=tail)
     zero = next(case for case in cases if case["lag"] == 0)
     figures["pfd_reset_ps"] = min(zero["up"], zero["dn"]) * 1e12
     figures["pfd_charge_fc"] = zero["charge"] * 1e15
+    figures["pfd_zero_charge_fc"] = figures["pfd_charge_fc"]
     for case in cases:
         say(f"pfd: lag {case['lag'] * 1e12:+.0f} ps, up {case['up'] * 1e12:.1f} ps, "
-            f"dn {case['dn'] * 1e12:.1f} ps, charge {case['charge'] * 1e15:+.3f} fC, wide {case['wide']:.2f} of vdd")
+            f"dn {case['dn'] * 1e12:.1f} ps, charge {case['charge'] * 1e15:+.3f} fC "
+            f"({case['stop_charge'] * 1e15:+.3f} fC to the stop), wide {case['wide']:.2f} of vdd")
     for name, lag in (("up", 10e-12), ("dn", -10e-12)):
         case = next(item for item in cases if item["lag"] == lag)
         figures[f"pfd_gain_{name}_ua"] = (case["charge"] - zero["charge"]) / lag * 1e6
+    figures["pfd_static_ps"] = pfd_offset(figures) * 1e12
+    say(f"pfd: static phase error {figures['pfd_static_ps']:+.2f} ps from the zero-lag charge "
+        f"{figures['pfd_zero_charge_fc']:+.3f} fC")
 
-    # Wide window as a difference of the pulse widths
-    flagged = [abs(case["up"] - case["dn"]) for case in cases if case["wide"] > 0.5]
-    clear = [abs(case["up"] - case["dn"]) for case in cases if case["wide"] <= 0.5]
-    widest = next(case for case in cases if case["lag"] == max(PFD_FLAGS))
-    if widest["wide"] <= 0.5:
-        raise BlockError(f"the wide flag misses a {max(PFD_FLAGS) * 1e12:.0f} ps lag")
-    if not clear or min(flagged) < max(clear):
-        raise BlockError("the wide flag does not separate the narrow pulses from the wide ones")
-    result["wide_threshold"] = (min(flagged) + max(clear)) / 2
-    figures["pfd_window_ps"] = result["wide_threshold"] * 1e12
-    say(f"pfd: wide window {figures['pfd_window_ps']:.1f} ps of pulse difference, "
-        f"between {max(clear) * 1e12:.1f} and {min(flagged) * 1e12:.1f} ps")
+    # Wide window, as the lag at which the flag sets and as a difference of the pulse widths
+    window = wide_window(cases)
+    result["wide_threshold"] = window["lag"]
+    figures["pfd_window_lag_ps"] = window["lag"] * 1e12
+    figures["pfd_window_ps"] = window["difference"] * 1e12
+    say(f"pfd: wide window {figures['pfd_window_lag_ps']:.1f} ps of lag, between {window['clear'] * 1e12:.0f} "
+        f"and {window['flagged'] * 1e12:.0f} ps, and {figures['pfd_window_ps']:.1f} ps of pulse difference")
     result["pfd_reset"] = figures["pfd_reset_ps"] * 1e-12
 
     def divider_runs():
@@ -1222,7 +1302,25 @@ def finish_blocks(result, folder, header, netlist, say=print, model_only=False):
             if stop > 150e-9:
                 raise
             say(f"cold start: not settled in {stop * 1e9:.0f} ns, running longer")
+    peak, when = supply_peak(wave, COLD_ENABLE)
+    figures["cold_start_peak_ma"] = peak * 1e3
+
+    # Enable after a stop long enough for the ring to drain vreg, with vctrl still at its lock
+    # value, since nothing discharges the filter while enable is low
+    restart = cold_start(*args, source, fins, stop=RESTART_WATCH, vdd=vdd, vctrl=result["pump"]["vmid"],
+                         name="restart")
+    late, _ = supply_peak(restart, COLD_ENABLE)
+    settled = float(np.mean(restart["supply"][restart["time"] > RESTART_WATCH - 10e-9]))
+    figures["restart_peak_ma"] = late * 1e3
+    say(f"start: supply peak {peak * 1e3:.2f} mA {when * 1e9:.1f} ns after a cold enable, "
+        f"{late * 1e3:.2f} mA after an enable with vctrl at {result['pump']['vmid']:.4f} V, "
+        f"{settled * 1e3:.2f} mA settled")
     return result
+
+
+# Enable time of the start decks, and the length of the deck after a stop
+COLD_ENABLE = 1e-9
+RESTART_WATCH = 60e-9
 
 
 def regulator_fit(freqs, closed):
@@ -1319,6 +1417,7 @@ def fit_params(result, corner):
         icp_dn=[pump_at(sweep, v)[1] for v in pump_volts],
         pump_gain_side=side, pump_gain_scale=figures[f"pfd_gain_{side}_ua"] * 1e-6 / current,
         pfd_reset=result["pfd_reset"], wide_threshold=result["wide_threshold"],
+        pfd_skew=pfd_skew(result["pfd_reset"], *pump_at(sweep, result["points"][1]), pfd_offset(figures)),
         r_ohm=result["filter"]["r"], c1_f=result["filter"]["c1"], c2_f=result["filter"]["c2"],
         reg_fall_rate=result["reg_fall_rate"],
         **cold,

@@ -366,11 +366,33 @@ def search_band(at_vmid, target, bands):
 
 
 def static_offset(params, vctrl):
-    """Phase error (s) at which a mismatched pump puts no net charge in a cycle."""
+    """Phase error (s) at which the PFD and pump put no net charge in a cycle.
+
+    Each pulse lasts the reset delay beyond the lag, and the dn pulse pfd_skew longer than the up
+    pulse (the up pulse longer when it is negative).
+    """
     up, dn = PumpTable(params).currents(vctrl)
-    if up >= dn:
-        return -params.pfd_reset * (up / dn - 1)
-    return params.pfd_reset * (dn / up - 1)
+    return _balance(params.pfd_reset, params.pfd_skew, up, dn)
+
+
+def _balance(reset, skew, up, dn):
+    excess = dn * (reset + max(skew, 0.0)) - up * (reset + max(-skew, 0.0))
+    return excess / up if excess >= 0 else excess / dn
+
+
+def pfd_skew(reset, up, dn, offset):
+    """Skew of the pulses that puts the static offset where the PFD run measured it.
+
+    up and dn are the pump's DC currents where the PFD ran, and offset the lag of zero net charge
+    over the whole cycle there, so the skew carries what the DC currents leave out.
+    """
+    if not (up > 0 and dn > 0 and reset > 0):
+        raise ParameterError(f"no pulse skew from currents {up}, {dn} A and a reset delay of {reset} s")
+    excess = offset * (up if offset >= 0 else dn)
+    longer_dn = (excess + up * reset) / dn - reset
+    if longer_dn >= 0:
+        return longer_dn
+    return -((dn * reset - excess) / up - reset)
 
 
 # Edge-by-edge loop
@@ -523,6 +545,7 @@ class Loop:
         # PFD and monitor
         self._up = False
         self._dn = False
+        self._tail_at = None
         self._reset_at = None
         self._pulse = None
         self._samples = []
@@ -644,6 +667,8 @@ class Loop:
             times.append(self._run_at)
         if self._reset_at is not None:
             times.append(self._reset_at)
+        if self._tail_at is not None:
+            times.append(self._tail_at)
         if self._samples:
             times.append(self._samples[0][0])
         return min(times)
@@ -652,7 +677,11 @@ class Loop:
         return "hold" if self._running and self._hold else "run"
 
     def _current(self):
-        if not self._running or self._hold or not (self._up or self._dn):
+        # After a reset the skewed side stays on until its tail ends
+        tail = self._tail_at is not None
+        up_on = self._up or (tail and self.params.pfd_skew < 0)
+        dn_on = self._dn or (tail and self.params.pfd_skew > 0)
+        if not self._running or self._hold or not (up_on or dn_on):
             return 0.0
         vctrl = self._state[0]
         up, dn = self.pump.currents(vctrl)
@@ -662,7 +691,7 @@ class Loop:
             up = 0.0
         if vctrl <= 0.0:
             dn = 0.0
-        return (up if self._up else 0.0) - (dn if self._dn else 0.0)
+        return (up if up_on else 0.0) - (dn if dn_on else 0.0)
 
     def _integrate(self, target):
         """Advance the state to target. True when a divider edge stopped it early."""
@@ -753,6 +782,8 @@ class Loop:
             self._start(now)
         if self._reset_at is not None and self._reset_at <= now:
             self._reset(now)
+        if self._tail_at is not None and self._tail_at <= now:
+            self._tail_at = None
         while self._next_reference() <= now:
             self._reference_edge(now)
             self._ref_index += 1
@@ -782,6 +813,7 @@ class Loop:
         self._running = False
         self._up = self._dn = False
         self._reset_at = None
+        self._tail_at = None
         self._pulse = None
         self._samples = []
         self._phase = 0.0
@@ -794,6 +826,7 @@ class Loop:
         self.reference_edges.append(now)
         if not self._running:
             return
+        self._tail_at = None
         if self._reset_at is not None:
             pulse = _Pulse(now, lost=True)
         else:
@@ -816,6 +849,7 @@ class Loop:
         self._count = self.divide_ratio
         if self._reset_at is not None:
             return
+        self._tail_at = None
         if self._pulse is None:
             self._pulse = _Pulse(now)
         if not self._dn:
@@ -826,6 +860,8 @@ class Loop:
     def _reset(self, now):
         self._up = self._dn = False
         self._reset_at = None
+        if self.params.pfd_skew:
+            self._tail_at = now + abs(self.params.pfd_skew)
         if self._pulse is not None:
             self._pulse.end = now
             self._pulse = None

@@ -55,9 +55,11 @@ class Params:
     pump_gain_side: str = "least"
     pump_gain_scale: float = 1.0
 
-    # phase detector
+    # phase detector: reset delay, the lag at which wide sets, and how much longer the dn pulse
+    # drives the pump than the up pulse at zero lag (negative when the up pulse does)
     pfd_reset: float = 40e-12
     wide_threshold: float = 38e-12
+    pfd_skew: float = 0.0
 
     # loop filter
     r_ohm: float = 1e3
@@ -81,6 +83,10 @@ class Params:
             value = getattr(self, name)
             if not (math.isfinite(value) and value >= 0):
                 raise ParameterError(f"{self.corner}: {name} = {value} must not be negative")
+        if not (isinstance(self.pfd_skew, (int, float)) and math.isfinite(self.pfd_skew)
+                and abs(self.pfd_skew) < self.pfd_reset):
+            raise ParameterError(f"{self.corner}: pfd_skew = {self.pfd_skew} must be finite and shorter "
+                                 f"than the reset delay")
         if not self.span_low < self.vmid < self.span_high:
             raise ParameterError(f"{self.corner}: vmid {self.vmid} is outside the control span "
                                  f"[{self.span_low}, {self.span_high}]")

@@ -35,7 +35,7 @@ FIGURES = ("static_phase_ps", "wide_at_lock", "reg_pm_deg", "reg_bw_mhz", "pll_b
 
 
 def case(lag, charge, wide=0.0, up=45e-12, dn=45e-12, idle=-3e-9):
-    return [{"lag": lag, "up": up, "dn": dn, "charge": charge, "wide": wide, "idle": idle}]
+    return [{"lag": lag, "up": up, "dn": dn, "charge": charge, "stop_charge": charge, "wide": wide, "idle": idle}]
 
 
 # Static phase error from charges
@@ -145,20 +145,14 @@ def test_garbled_pfd_result_fails(cases, words):
 
 # Whole cycle from a stopped deck
 
-def test_cycle_charge_adds_the_idle_current_and_the_tail():
-    charge = bench_mismatch.cycle_charge(-0.70e-15, -15e-9, 0.004e-15)
-    assert charge == pytest.approx(-0.70e-15 - 15e-9 * 0.8 * 2.5e-9 + 0.004e-15)
-    assert bench_mismatch.cycle_charge(-0.70e-15, -15e-9, 0.0, stop_after=1.0) == pytest.approx(-0.70e-15)
-    print(f"cycle charge: {charge * 1e15:+.4f} fC from -0.7 fC to the stop and 15 nA idle")
-
-
 def test_pfd_case_and_nominal_tail_read_the_whole_cycle(tmp_path, monkeypatch):
-    def pfd_pump(folder, header, netlist, vctrl, lags, flags, vdd, step, stop_after, lead, nodeset):
+    def pfd_run(folder, header, netlist, vctrl, lags, flags, vdd, step, stop_after, lead, nodeset, tail=0.0):
         # Pulses of -0.7 fC, 10 nA idle and a further 0.002 fC from the half period on
         charge = -0.7e-15 - 10e-9 * stop_after * 2.5e-9 + (0.002e-15 if stop_after > 0.5 else 0.0)
-        return case(lags[0], charge, idle=-10e-9)
+        whole = bench_mismatch.blocks.cycle_charge(charge, -10e-9, tail, stop_after)
+        return [{**case(lags[0], whole, idle=-10e-9)[0], "stop_charge": charge}]
 
-    monkeypatch.setattr(bench_mismatch.blocks, "pfd_pump", pfd_pump)
+    monkeypatch.setattr(bench_mismatch.blocks, "pfd_pump", pfd_run)
     tail = bench_mismatch.nominal_tail(tmp_path, "", "", 0.4, 0.7, {})
     assert tail == pytest.approx(0.002e-15, abs=1e-22)
     result = bench_mismatch.pfd_case(tmp_path, "", "", 0.4, 0.0, 0.7, tail=tail)

@@ -363,6 +363,40 @@ def test_mismatched_pump_locks_at_its_static_offset():
     print(f"pump 10 % high: locks {errors[-1] * 1e12:.3f} ps early")
 
 
+@pytest.mark.parametrize("skew, up", [(8e-12, 40e-6), (-6e-12, 40e-6), (8e-12, 44e-6), (-6e-12, 36e-6)])
+def test_skewed_pulses_lock_at_their_static_offset(skew, up):
+    params = make_params(icp_up=[up, up], pfd_skew=skew)
+    times, errors = model.step_response(params, 3, 8, "phase", 5e-12, 200)
+
+    # Each pulse lasts the reset delay beyond the lag, the dn pulse skew longer
+    reset, dn = params.pfd_reset, 40e-6
+    excess = dn * (reset + max(skew, 0)) - up * (reset + max(-skew, 0))
+    offset = excess / up if excess >= 0 else excess / dn
+    assert errors[-1] == pytest.approx(offset, abs=0.05e-12)
+    assert model.static_offset(params, VMID) == pytest.approx(offset, rel=1e-12)
+    print(f"skew {skew * 1e12:+.0f} ps, up {up * 1e6:.0f} uA: locks at {errors[-1] * 1e12:+.3f} ps")
+
+
+@pytest.mark.parametrize("offset, up, dn", [(13e-12, 55e-6, 54e-6), (-4e-12, 55e-6, 54e-6),
+                                            (2e-12, 50e-6, 56e-6), (-2e-12, 56e-6, 50e-6)])
+def test_pfd_skew_reproduces_the_measured_offset(offset, up, dn):
+    skew = model.pfd_skew(40e-12, up, dn, offset)
+    params = make_params(icp_up=[up, up], icp_dn=[dn, dn], pfd_reset=40e-12, pfd_skew=skew)
+    assert model.static_offset(params, VMID) == pytest.approx(offset, abs=1e-18)
+    assert skew * offset > 0 or abs(offset) < 40e-12 * abs(dn / up - 1)
+    print(f"offset {offset * 1e12:+.1f} ps at {up * 1e6:.0f}/{dn * 1e6:.0f} uA: skew {skew * 1e12:+.3f} ps")
+
+
+def test_pfd_skew_refuses_missing_currents_and_long_skews():
+    with pytest.raises(ParameterError):
+        model.pfd_skew(40e-12, 0.0, 50e-6, 5e-12)
+    with pytest.raises(ParameterError):
+        make_params(pfd_reset=40e-12, pfd_skew=45e-12)
+    with pytest.raises(ParameterError):
+        make_params(pfd_skew=float("nan"))
+    print("pfd skew: zero current, a skew past the reset delay and nan refused")
+
+
 def test_unreachable_target_rails_and_flags():
     params = typical()
     loop = model.Loop(params, n=8, vctrl=VMID)
