@@ -174,3 +174,108 @@ def test_static_error_refuses_a_gain_of_zero():
     with pytest.raises(blocks.BlockError, match="gain"):
         blocks.static_error(-0.5e-15, 0.0)
     print("static error: 10 ps at 50 uA, refused at no gain")
+
+
+@pytest.mark.parametrize("charge_fc", [-0.55, 0.3])
+def test_fit_params_puts_the_model_offset_at_the_pfd_run(charge_fc):
+    from riolock import model
+
+    result = block_result(charge_fc)
+    params = blocks.fit_params(result, "tt")
+    measured = blocks.pfd_offset(result["figures"])
+    assert model.static_offset(params, result["points"][1]) == pytest.approx(measured, rel=1e-9)
+    assert params.wide_threshold == result["wide_threshold"]
+    print(f"zero-lag charge {charge_fc:+.2f} fC: model offset {measured * 1e12:+.2f} ps, "
+          f"skew {params.pfd_skew * 1e12:+.2f} ps")
+
+
+# Whole cycle of the PFD run
+
+def test_cycle_charge_adds_the_idle_current_and_the_tail():
+    charge = blocks.cycle_charge(-0.70e-15, -15e-9, 0.004e-15, 0.2)
+    assert charge == pytest.approx(-0.70e-15 - 15e-9 * 0.8 * 2.5e-9 + 0.004e-15)
+    assert blocks.cycle_charge(-0.70e-15, -15e-9, 0.0, 1.0) == pytest.approx(-0.70e-15)
+    print(f"cycle charge: {charge * 1e15:+.4f} fC from -0.7 fC to the stop and -15 nA idle")
+
+
+def test_pfd_tail_is_the_whole_cycle_beyond_the_idle_current(tmp_path, monkeypatch):
+    seen = []
+
+    def pfd_run(folder, header, netlist, vctrl, lags, flags, vdd, nodeset, stop_after, **deck):
+        # Pulses of -0.7 fC, 20 nA idle and a further 0.003 fC from the half period on
+        seen.append((stop_after, deck))
+        charge = -0.7e-15 + 20e-9 * stop_after * 2.5e-9 + (0.003e-15 if stop_after > 0.5 else 0.0)
+        return [{"lag": 0.0, "stop_charge": charge, "idle": 20e-9}]
+
+    monkeypatch.setattr(blocks, "pfd_pump", pfd_run)
+    tail, short, whole = blocks.pfd_tail(tmp_path, "", "", 0.4, stop_after=0.2, step=3e-12)
+    assert tail == pytest.approx(0.003e-15, abs=1e-22)
+    assert [stop for stop, _ in seen] == [0.2, 1.0]
+    assert all(deck == {"step": 3e-12} for _, deck in seen)
+    assert whole["stop_charge"] > short["stop_charge"]
+    print(f"pfd tail: {tail * 1e15:+.4f} fC beyond the idle current")
+
+
+def flag_cases(trip, offset=3e-12, lags=(0.0, 10e-12, -10e-12, 20e-12, 25e-12, 30e-12, 35e-12, 40e-12)):
+    """PFD cases whose pulse difference is the lag plus an offset, flagged beyond a trip lag."""
+    return [{"lag": lag, "up": 40e-12 + max(lag, 0) + offset, "dn": 40e-12 + max(-lag, 0),
+             "wide": 1.0 if lag > trip else 0.0} for lag in lags]
+
+
+@pytest.mark.parametrize("trip, lag", [(27e-12, 27.5e-12), (12e-12, 15e-12)])
+def test_wide_window_reads_the_lag_of_the_flag(trip, lag):
+    for cases in (flag_cases(trip), list(reversed(flag_cases(trip)))):
+        window = blocks.wide_window(cases)
+        assert window["lag"] == pytest.approx(lag)
+        assert window["difference"] == pytest.approx(lag + 3e-12)
+    print(f"flag trips past {trip * 1e12:.0f} ps: window {lag * 1e12:.1f} ps of lag")
+
+
+@pytest.mark.parametrize("cases, words", [
+    (flag_cases(50e-12), "misses every lag"),
+    (flag_cases(-1.0), "does not separate"),
+    ([{**case, "wide": 1.0 if case["lag"] == 25e-12 else 0.0} for case in flag_cases(50e-12)], "does not separate"),
+    ([{**case, "up": float("nan")} for case in flag_cases(27e-12)], "up is nan"),
+    ([{key: value for key, value in case.items() if key != "wide"} for case in flag_cases(27e-12)], "wide is None"),
+])
+def test_wide_window_refuses_a_flag_it_cannot_read(cases, words):
+    with pytest.raises(blocks.BlockError, match=words):
+        blocks.wide_window(cases)
+    print(f"wide window: refused ({words})")
+
+
+# Supply current at enable
+
+def start_wave(peak_at, peak=18e-3):
+    time = np.linspace(0, 60e-9, 3001)
+    supply = 2e-3 * (time > 1e-9) + peak * np.exp(-((time - peak_at) / 1e-9) ** 2)
+    return {"time": time, "supply": supply}
+
+
+@pytest.mark.parametrize("peak_at", [3e-9, 22e-9])
+def test_supply_peak_reads_the_largest_current_after_enable(peak_at):
+    peak, when = blocks.supply_peak(start_wave(peak_at), 1e-9)
+    assert peak == pytest.approx(20e-3, rel=1e-3)
+    assert when == pytest.approx(peak_at - 1e-9, abs=0.05e-9)
+    print(f"supply peak {peak * 1e3:.2f} mA {when * 1e9:.2f} ns after enable")
+
+
+def test_supply_peak_ignores_the_time_before_enable():
+    wave = start_wave(30e-9, peak=1e-3)
+    wave["supply"][wave["time"] < 1e-9] = 50e-3
+    peak, _ = blocks.supply_peak(wave, 1e-9)
+    assert peak == pytest.approx(3e-3, rel=1e-3)
+    print(f"supply peak after enable {peak * 1e3:.2f} mA, the 50 mA before it left out")
+
+
+@pytest.mark.parametrize("change", ["nan", "short"])
+def test_supply_peak_refuses_a_garbled_wave(change):
+    wave = start_wave(3e-9)
+    if change == "nan":
+        wave["supply"][500] = float("nan")
+        enable = 1e-9
+    else:
+        enable = 59.999e-9
+    with pytest.raises(blocks.BlockError):
+        blocks.supply_peak(wave, enable)
+    print(f"supply peak: {change} wave refused")
