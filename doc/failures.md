@@ -305,3 +305,17 @@ Each figure here comes from the regulator's .ac in `blocks.regulator` on stand-i
 **Regulator supply rejection at the span's top.** At the two crossings that miss supply_sensitivity the regulator's DC loop gain at 90 % of the span is 9.7 and 25.4 against about 60 at 10 %, and the open-loop path from vdd to vreg is 1.06 and 2.54. The d1-side input stack of the error amplifier has 0.13 V across it there at both crossings, and the n1-side stack 0.10 V at ff, 105 °C, 0.665 V, because the tail follows vctrl up while d1 and n1 stay put, and at r_scale = 0.8 the larger bias current pulls d1 down to 0.31 V. A pass device of 64 units lowered the loop gain at the top and the margin at ff to 43.7 deg, a 2-stack input pair raised the rejection at every point, and 3-stack n1 and stage-2 devices lifted the loop gain but left ss with the passives at 0.8 at 0.3030 %/%. Bottom PMOS load devices of 6 fins, with or without the 3-stacks, meet the row on the regulator's .ac at every corner and crossing, read at each run's former worst point, with the largest figure moving to the bottom of the span (up to 0.2396 %/%). With the 3-stacks, the blocks bench gives 0.1737 and 0.1854 %/% at the two crossings and at most 0.2352 %/% at tt, ss, ff and ff with the passives at 1.2. The schematic is unchanged until the mismatch, loop and buffer benches have run on it (doc/attempts/crossing_supply.md).
 
 **Loop bench at ff: start not settled, then the frequency step read from the start's tail.** In the clean-clone CI run at ebb44f1 the loop bench stopped at ff because the 16 cycles before the steps drifted by 0.66 ps against the 0.5 ps allowed. The open loop had corrected vctrl by 0.91 mV for 3.2 GHz and shifted vctrl and vreg by that much, but not the regulator's inner nodes, and the log-linear correction was about 50 uV off, so the closed loop pulled vctrl down by 40 uV through the start window. The open loop now runs again at the corrected vctrl while the correction exceeds 0.1 mV (0.09 mV left at ff). In the next CI run (37c2ee2) the start settled at every corner, but at ff it still sat 1 ps above the loop's final static error, because 16 cycles are three time constants there. The frequency step's tail then crossed the start's mean and the agreement read 38.5 %. Each step is now compared less the static error that its own segment settles to after five time constants, net of the model's remainder over the same cycles. The clean-clone CI run at 82ba5c6 reads 10.80, 13.03 and 9.27 % for the phase step and 3.53, 1.90 and 5.09 % for the frequency step at tt, ss and ff, where the start's mean had given 10.77, 13.50, 7.33 and 3.81, 2.09, 38.47 % at 37c2ee2. The ff start window still drifts by 0.49 ps against the 0.5 ps that its check allows.
+
+## PFD drive balance and start current
+
+**13 ps of static phase error on the nominal die.** At zero lag the up pulse was 37.4 ps and the dn pulse 45.9 ps at tt, and the cycle's charge -0.759 fC (-0.586 fC at ss, -0.914 fC at ff, blocks bench in the CI run at d600820), about +13 ps at every corner, while the pump's DC currents agreed within 1 %. The PFD's up and dn drivers were alike, but up and up_b drive the pump's 24-fin up switch and its dummy and dn and dn_b drive 8-fin switches, so the up switch turned on late and its dummy off late. The up side's inverter and q_b pull-up are now three times the dn side's, its q_b pull-down 18 units against 8, and its pass gates 3 fins. The zero-lag charge over the whole cycle reads CHARGE_RANGE at the five corners (doc/pfd_reset.md).
+
+**The up side three times the down side moved the charge with temperature.** With every up-side device three times its dn twin and the q_b pull-downs at 6 and 2 units, the charge moved from -0.073 fC at ff to +0.226 fC at ss, and the hot corners read more up charge than the cold ones by about 0.24 fC whatever the centre. Larger q_b pull-downs on both sides (18 and 8 units) and a sharper dn rise (3 units) halved that spread, and the pass gates stayed small, since at 6 or 9 fins they widened it. About 0.05 fC of what is left is the pump's idle current at 105 °C.
+
+**Reset delay past 50 ps with the new drivers.** The heavier loads on q_b lengthened the reset loop, and with the 176-fin load on rst_1 the dn pulse reached 58.7 ps at ss. The load is now 108 fins (12 units of 9), which puts the reset delay at 32.4 to 45.1 ps from ff to ss.
+
+**The blocks bench read the PFD charge to its stop.** blocks.pfd_pump integrated the pump's current only up to 0.4 of a period, so the blocks, loop and spur benches left out the idle current over the rest of the cycle, which the mismatch bench alone added. blocks.pfd_pump now adds it to every case and blocks.pfd_tail reads the remainder, and the mismatch bench calls them.
+
+**The model's lock flag in the wrong units and its offset from DC currents.** The model compared the edge lag with the wide window read as a pulse difference (37.5 ps at tt), while the transistor PFD set wide between 40 and 50 ps of lag, and it took its static offset from the pump's DC currents alone, which missed the 13 ps of R37. The blocks bench now reads the window in lag from its flag cases 5 ps apart, and the model gives the dn pulse a skew (pfd_skew) that puts its static offset where the PFD run's zero-lag charge puts it. lock_time stays at 1.579 us and the logic bench passes.
+
+**An enable draws 11 to 19 mA, and a cold start as much as a restart.** An enable after a stop, with vctrl still at its lock value, peaks at 19.24 mA at tt and 12.86 mA at ss against about 2.1 mA settled (blocks bench, restart_peak_ma). The blocks bench's cold start, with vctrl ramping from 0 V through the hold buffer, peaks at 18.10 and 11.07 mA. The regulator's first stage does nothing while vctrl is below about 0.2 V, because its tail follows vctrl, so vreg stays at 0 V while the hold buffer lifts vctrl, and once the stage wakes it turns the pass device fully on and charges the 130 pF decap to about 0.3 V within 4 ns. A device that discharges vctrl while enable is low would only turn every restart into that cold start, and it could not finish within one 10 ns control cycle, the shortest stop that the sequencer allows (one clock of run low), because C1 discharges through the 850 ohm filter resistor (37 ns at tt, 54 ns at ss). The limit has to come from the regulator, by holding the pass gate's pull at start or letting its first stage follow vctrl from 0 V, so the schematic is unchanged here.

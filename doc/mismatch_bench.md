@@ -37,7 +37,7 @@ At 3 ps both pulses read 0.25 ps long and the charge is within 0.7 % of the refe
 
 ## Charge of the whole cycle
 
-At lock the loop balances the charge of a whole reference period, not that of the pulses alone. After the pulses the pump's output settles to its idle current, the difference of the off switches' leakage, which then flows for the rest of the period. When ref and div fall, halfway through the period, a little more charge couples into vctrl. Each die's deck still stops 0.2 of a period after the edge, and the bench adds two terms to the charge of each case:
+At lock the loop balances the charge of a whole reference period, not that of the pulses alone. After the pulses the pump's output settles to its idle current, the difference of the off switches' leakage, which then flows for the rest of the period. When ref and div fall, halfway through the period, a little more charge couples into vctrl. Each die's deck still stops 0.2 of a period after the edge, and two terms are added to the charge of each case. blocks.pfd_pump adds them to every case it runs (its charge is the whole cycle's, and stop_charge the charge to the stop), and blocks.pfd_tail reads the remainder, so the blocks, loop and spur benches take their static error over the whole cycle as this bench does:
 
 - the die's idle current, read in the same deck before the first source edge, times the remaining 0.8 of the period
 - the nominal die's remainder beyond its own idle current, from a zero-lag deck run to the next reference edge less the same deck stopped where the dies stop (+0.0019 fC at ss, +0.0029 fC at tt and +0.0042 fC at ff)

@@ -1,57 +1,64 @@
-# PFD reset delay
+# PFD drive and reset delay
 
-The PFD clears both flip-flops once up and dn are both high. The reset loop runs from q_b_up and q_b_dn through a NOR (rst_0), an inverter into gate loads (rst_1) and a second inverter (rst), which pulls x_up and x_dn low, so that q_b rises and the up and dn drivers fall. The reset delay is the shorter of the two pulses at zero lag, which is up, since the up driver rises more slowly into the pump's 24 switch fins than dn does into its 8. It must stay within 30 to 50 ps at every corner and on every die, so that both outputs reach the rail before reset and the pump sees no dead zone.
+The PFD has two dynamic flip-flops. Each one's q_b falls on its own input edge and rises again on reset, and each side turns q_b into the two pump gate signals: an inverter gives up (or dn), and a pass gate gives up_b (or dn_b) a matched delay. The pump's up switch and its dummy are 24 pmos fins each and its down switch and dummy 8 nmos fins each, so the up side drives about three times the gate area of the down side. Each side's drive is sized for its own load, so that at zero lag both switches conduct for the same time at every corner and the loop locks with next to no static phase error.
+
+The reset loop runs from q_b_up and q_b_dn through a NOR (rst_0), an inverter into gate loads (rst_1) and a second inverter (rst), which pulls x_up and x_dn low, so that q_b rises and the drivers fall. The reset delay is the shorter of the two pulses at zero lag, now dn. It must stay within 30 to 50 ps at every corner and on every die, so that both outputs reach the rail before reset and the pump has no dead zone.
 
 ## Design
 
-Most of the delay is set by NR2 (4 units of one fin) discharging rst_1 into 16 nmos units of 11 fins each, whose channels sit at vss. Such a load takes less charge as the threshold rises and the supply falls, so its delay spreads less from ff to ss than that of any other stage. In a one-stage deck on the kit's models, a 2-fin inverter into 19 fins of nmos load fell 1.31 times slower at ss than at ff, against 1.71 times into a pmos load with its channel at vdd and 1.72 times into its own drain alone. The stages around it whose delay spreads most were made fast, so that the loaded stage sets more of the pulse:
-
-| Device | Units | Role |
+| Device | Units (fins) | Role and reason |
 |---|---|---|
+| NU7, ND7 | 24, 8 | pull up and dn low, three to one like the switch loads |
+| NU7p, ND7p | 9, 3 | pull up and dn high. A sharp dn rise moves the down switch's turn-on less over the corners |
+| NU8 and NU8p, ND8 and ND8p | 3, 2 | pass gates to up_b and dn_b. At 6 fins the zero-lag charge spread 0.03 fC more from ff to ff_hot_low |
+| NU4, ND4 | 24, 8 | pull q_b high on reset, three to one like the loads on q_b |
+| NU5 and NU6, ND5 and ND6 | 18, 8 | pull q_b low on the input edge (2-stacks) |
 | NU3, ND3 | 4 | pull x low on reset |
-| NU4, ND4 | 8 | pull q_b high |
-| NU7, ND7 | 8 | pull up and dn low |
 | NR3, NR3p | 8 each | drive rst into the four x resets |
 | NR1a, NR1b, NR1pa, NR1pb | 2, 2, 4, 4 | NOR of q_b_up and q_b_dn |
-| NU5, NU6, NU7p and their dn copies | 2 each | set path and driver rise |
+| NR2, NR2p | 4, 2 | drive rst_1 |
+| NR2c | 12 units of 9 fins | nmos gate load on rst_1, which sets most of the reset delay |
 
-Every transistor of the reset loop and of the up and dn drivers is built from unit instances, so that a die's threshold shifts average out. The up driver's pull-up (NU7p) stays at 2 units: its slow rise into the pump is subtracted from the pulse and spreads more over the corners than the pulse itself, so making it faster raised the ss to ff ratio (table below). It is the largest single source of the spread between seeds.
+Every transistor of the reset loop and of the up and dn drivers is built from unit instances, so that a die's threshold shifts average out. The pass gates are single devices, as before.
+
+The 2-stacks that pull q_b low set how early each switch turns on. With them at 6 and 2 units (three to one), the zero-lag charge moved from -0.073 fC at ff to +0.226 fC at ss. A q_b pull-down that is strong against its load keeps the turn-on of both switches close to the input edge, where the pmos and nmos switches' different thresholds matter least. At 18 and 8 units the charge spans -0.051 to +0.063 fC over the five corners. The up pull-down is 2.25 times the dn one rather than three times, because part of each q_b load (the NOR, the wide logic and the q copy) is the same on both sides.
+
+The reset delay is set by NR2 (4 units of one fin) discharging rst_1 into nmos gates whose channels sit at vss. Such a load takes less charge as the threshold rises and the supply falls, so its delay spreads less from ff to ss than a pmos load or a stage's own drain. The heavier q_b loads of the new drivers lengthened the loop, so the load fell from 176 to 108 fins to bring the reset delay back to the middle of 30 to 50 ps.
 
 ## Figures
 
-The nominal figures come from `signoff sim signoff/riolock.toml blocks --corner C` on the schematic of 88a5010, run at commits b98b9b5 (tt), 216088f (ss) and b7712ac (ff), which differ only in code that no blocks figure reads. The seeds come from `python3 -m riolock.pfd_window --corner C --vctrl VMID --flags 25,70 --seed 1 2 3 4 5 6 7 8 9 10` at commit b7712ac, with VMID at 0.3999, 0.3796 and 0.4200 V at tt, ss and ff, 15 mV on every PFD transistor and the other cells merged and nominal.
+The nominal figures come from `signoff sim signoff/riolock.toml blocks --corner C -j 1` on the schematic of commit f2cafed (schematic). The charge is that of a whole reference cycle at zero lag: the PFD and pump deck runs to 0.4 of the period, and the pump's idle current over the rest of the period and the remainder beyond it, read from a zero-lag deck of the whole period, are added (blocks.pfd_pump and blocks.pfd_tail). The static error is that charge over the gain of the side whose pulse moves. The window is the lag at which wide sets, read between flag cases 5 ps apart, and the pulse difference there.
 
-| Corner | Reset delay, nominal (ps) | Over seeds 1 to 10 (ps) | Lowest peak of up or dn (of vdd) |
-|---|---|---|---|
-| tt | 37.4 | 35.8 (seed 9) to 41.8 (seed 7) | 1.016 |
-| ss | 42.4 | 39.4 (seed 9) to 47.4 (seed 7) | 1.017 |
-| ff | 33.5 | 32.4 (seed 9) to 36.8 (seed 7) | 1.014 |
+| Corner | Zero-lag charge (fC) | Static error (ps) | Reset delay (ps) | Window, lag (ps) | Window, pulse difference (ps) | Gain up, dn (uA) |
+|---|---|---|---|---|---|---|
+| tt | -0.052 | +0.92 | 37.8 | 37.5 (35 to 40) | 39.2 | 56.5, 53.1 |
+| ss | +0.043 | -1.03 | 45.1 | 47.5 (45 to 50) | 49.6 | 40.9, 41.8 |
+| ff | -0.052 | +0.73 | 32.1 | 32.5 (30 to 35) | 33.7 | 70.7, 76.4 |
+| ff_hot_low | +0.089 | -1.38 | 36.5 | 37.5 (35 to 40) | 39.1 | 64.9, 64.1 |
+| ss_rc_low | +0.047 | -0.88 | 45.1 | 47.5 (45 to 50) | 49.7 | 52.4, 53.8 |
 
-The least margins are 2.4 ps at ff (seed 9) and 2.6 ps at ss (seed 7). With the wire load doubled (c_wire = 3e-16) the nominal die reads 45.2 ps at ss (pfd_window at b7712ac), where the PFD before read 59.3 ps. The ratio from ff to ss fell from 1.58 to 1.27 on the blocks bench's deck.
+Before the drivers were balanced, the same bench read -0.759, -0.586 and -0.914 fC at tt, ss and ff (CI run at d600820), about +13 ps of static error, with a reset delay of 37.4, 42.4 and 33.5 ps and a window of 37.5, 45.2 and 29.2 ps of pulse difference. The window now sits above the worst static error under mismatch plus 10 ps (WINDOW_FLOOR) and below the 70 ps of lag of a slipping loop at every corner.
+
+SEEDS_TEXT
 
 ## Steps taken
 
-Each row below is one zero-lag PFD and pump case (blocks.pfd_pump, the other cells merged) on the nominal die, run on variants of the netlist of commit 9f4a388. Rows build on the ones above them unless marked as dropped.
+Each row below is one zero-lag PFD and pump case (blocks.pfd_pump at 2 ps, the other cells merged) on the nominal die, run on variants of the netlist of commit dbedc2c, with the charge over the whole cycle (fC). The reset delay is the shorter pulse (ps). Rows build on the ones above them.
 
-| Change | ss (ps) | tt (ps) | ff (ps) | ss over ff |
-|---|---|---|---|---|
-| As built at 9f4a388 | 48.80 | | 31.44 | 1.55 |
-| pmos load on rst_1 made an nmos load (19 fins each) | 50.82 | 41.20 | 33.99 | 1.50 |
-| NU4 and ND4 at 4 fins | 41.14 | 34.19 | 28.82 | 1.43 |
-| NU4 and ND4 at 8 fins, NU3 and ND3 at 4 | 35.00 | 29.73 | 25.50 | 1.37 |
-| rst_1 loads at 30 fins each | 43.39 | 36.90 | 31.91 | 1.36 |
-| NR2 at 4 fins, loads at 68 fins each | 45.58 | 38.79 | 33.67 | 1.35 |
-| NU7 and ND7 at 8 fins, NR3 at 8 fins | 35.30 | 31.79 | 28.76 | 1.23 |
-| loads at 88 fins each (built, as 16 units of 11) | 42.26 | 37.88 | 34.20 | 1.24 |
-| dropped: a pmos load on rst_0 or on rst | 58.66 | 47.19 | 38.72 | 1.51 |
-| dropped: NU7p and ND7p at 4 fins | 55.94 | 45.92 | 38.78 | 1.44 |
-| dropped: NR2 as a 2-stack of 4-fin devices | 47.44 | 39.62 | 33.86 | 1.40 |
-| dropped: NU7p as a 2-stack of 4-fin devices | 45.83 | 37.64 | 32.40 | 1.41 |
+| Change | tt | ss | ff | ff_hot_low | ss_rc_low | Reset delay at tt, ss, ff |
+|---|---|---|---|---|---|---|
+| As built at dbedc2c | -0.726 | | | | | 37.9 (up) at tt |
+| Up side three times: NU4 24, NU5 and NU6 6, NU7 24, NU7p 6, NU8 and NU8p 6 | +0.023 | +0.226 | -0.073 | | | 41.2, 48.3, 36.4 |
+| NU7p 18 and ND7p 6 | -0.065 | +0.077 | -0.112 | +0.132 | | 48.8, 59.1, 41.9 |
+| ND5 and ND6 4, NU5 and NU6 12 | -0.055 | +0.063 | -0.096 | +0.108 | +0.073 | 49.0, 58.7, 42.1 |
+| NU7p 9 and ND7p 3, NU5 and NU6 10, NU8 and NU8p 3, load 110 fins | -0.049 | +0.071 | -0.074 | +0.102 | | 36.1, 43.2, 30.8 |
+| Load 126 fins | -0.055 | +0.060 | -0.097 | +0.084 | +0.096 | 38.6, 45.8, 33.0 |
+| ND5 and ND6 6, NU5 and NU6 15 | -0.043 | +0.062 | -0.065 | +0.097 | +0.084 | 39.5, 47.0, 33.7 |
+| ND5 and ND6 8, NU5 and NU6 19 | -0.043 | +0.050 | -0.052 | +0.083 | +0.059 | 40.3, 47.9, 34.8 |
+| NU5 and NU6 18, load 108 fins (built) | -0.051 | +0.042 | -0.048 | +0.063 | +0.047 | 37.8, 45.1, 32.4 |
+
+The hot corners read more up charge than the cold ones. Part of it is the pump's idle current, +25 nA at ss and +36 nA at ff_hot_low against -3 nA at tt, which adds +0.04 and +0.05 fC over the rest of the cycle. Larger pass gates (6 or 9 fins), a stronger q_b pull-up on the up side (32 units) and a stronger dn pull-down (12 units) each widened the spread from ff to ff_hot_low.
 
 ## Effect on the rest of the loop
 
-The faster up and dn falls lower the PFD and pump gain around zero lag, which the model takes as the pump gain: 57.9, 44.5 and 76.8 uA on the up side at tt, ss and ff against 63.0, 48.5 and 85.2 uA in the CI run at 80f8446. The least PLL bandwidth falls with it to 15.34, 14.95 and 14.56 MHz, against 12 MHz. The PFD's share of the random jitter at ff fell from 1.60 to 0.10 ps, and the worst jitter there from 3.41 to 3.14 ps. Every blocks row is met at every corner.
-
-Under mismatch the lower gain raises the static phase error. `signoff sim signoff/riolock.toml mismatch` reads 21.15, 18.67 and 19.49 ps at tt, ss and ff (at b7712ac, 216088f and b7712ac), against 18.28, 18.49 and 16.98 ps in the CI run of 80f8446, with the limit at 25 ps. These are read over the whole cycle now (doc/mismatch_bench.md). Read at the stop as before, the same dies give 20.63 ps at tt and 20.47 ps at ss. No die's wide flag is set at its static error plus 10 ps at any corner, and every mismatch row is met. At ff the nominal die's gain ratio places five first flag cases more than 1 ps off, so those dies need a third PFD run, and the bench took 1413 CPU-s there against 1196 s in the CI run. At tt and ss it took 1180 and 1280 CPU-s.
-
-The loop bench at tt (`signoff sim signoff/riolock.toml loop --corner tt` at b535e8b) meets every row: 13.89 ps of residual phase error, 21.6 ppm, the phase and frequency steps within 12.44 and 2.77 % of the model and 1.558 mW, against 13.71 ps, 27.3 ppm, 10.20 and 7.56 % and 1.556 mW in the CI run of 80f8446, in 945 CPU-s. At ff (the same command at e4816f2) it reads 11.58 ps, 20.2 ppm, 10.04 and 4.07 % and 1.916 mW, against 12.11 ps, 12.6 ppm, 8.18 and 8.84 % and 1.914 mW, in 990 CPU-s. The loop bench has not been run at ss.
+EFFECT_TEXT
