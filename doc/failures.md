@@ -315,3 +315,17 @@ Each figure here comes from the regulator's .ac in `blocks.regulator` on stand-i
 **Regulator bandwidth's tail at ff_hot_low.** The mismatch bench at ff_hot_low (66dadad, two workers) gives a worst of ten of 162.1 MHz for the regulator's closed-loop bandwidth at the span's ends, but 255.8 MHz mean and 60.8 MHz sigma over the seeds, so the mean less three sigma is 73.4 MHz against the 100 MHz limit of reg_bandwidth_3sigma. The spread comes from 90 % of the span, where the dies read 162 to 328 MHz while 10 % of the span reads 600 to 832 MHz, because the error amplifier has least drain room at the top of the span on the low supply. It is not fixed yet. The regulator's repair at the top of the span is expected to fix it, and the bench must run again at every corner on the repaired regulator (doc/mismatch_bench.md).
 
 **Spur deck stopped at tt, 105 °C, 0.665 V.** The spur deck read its fundamental 3.75 ns after the first edge, while vctrl's drift in each lag case was still changing (-0.74, -2.30 and -0.79 mV/us over three periods in one case). The line fitted through the window's two period means left a different ramp in each period, so the fundamental moved by 1.26 uV between periods against 0.59 uV allowed, and the blocks bench stopped with every other figure printed. The deck now reads again 4 and then 12 periods later while the fundamental still moves, and past that gives the spur at its bound. At 66dadad the read 4 periods later settles within 0.001 uV and gives -63.4 dBc (doc/attempts/crossings_rebuilt.md).
+
+## PFD drive balance and start current
+
+**13 ps of static phase error on the nominal die.** At zero lag the up pulse was 37.4 ps and the dn pulse 45.9 ps at tt, and the cycle's charge -0.759 fC (-0.586 fC at ss, -0.914 fC at ff, blocks bench in the CI run at d600820), about +13 ps at every corner, while the pump's DC currents agreed within 1 %. The PFD's up and dn drivers were alike, but up and up_b drive the pump's 24-fin up switch and its dummy and dn and dn_b drive 8-fin switches, so the up switch turned on late and its dummy off late. The up side's inverter and q_b pull-up are now three times the dn side's, its q_b pull-down 18 units against 8, and its pass gates 3 fins. The zero-lag charge over the whole cycle reads CHARGE_RANGE at the five corners (doc/pfd_reset.md).
+
+**The up side three times the down side moved the charge with temperature.** With every up-side device three times its dn twin and the q_b pull-downs at 6 and 2 units, the charge moved from -0.073 fC at ff to +0.226 fC at ss, and the hot corners read more up charge than the cold ones by about 0.24 fC whatever the centre. Larger q_b pull-downs on both sides (18 and 8 units) and a sharper dn rise (3 units) halved that spread, and the pass gates stayed small, since at 6 or 9 fins they widened it. About 0.05 fC of what is left is the pump's idle current at 105 °C.
+
+**Reset delay past 50 ps with the new drivers.** The heavier loads on q_b lengthened the reset loop, and with the 176-fin load on rst_1 the dn pulse reached 58.7 ps at ss. The load is now 108 fins (12 units of 9), which puts the reset delay at 32.4 to 45.1 ps from ff to ss.
+
+**The blocks bench read the PFD charge to its stop.** blocks.pfd_pump integrated the pump's current only up to 0.4 of a period, so the blocks, loop and spur benches left out the idle current over the rest of the cycle, which the mismatch bench alone added. blocks.pfd_pump now adds it to every case and blocks.pfd_tail reads the remainder, and the mismatch bench calls them.
+
+**The model's lock flag in the wrong units and its offset from DC currents.** The model compared the edge lag with the wide window read as a pulse difference (37.5 ps at tt), while the transistor PFD set wide between 40 and 50 ps of lag, and it took its static offset from the pump's DC currents alone, which missed the 13 ps of R37. The blocks bench now reads the window in lag from its flag cases 5 ps apart, and the model gives the dn pulse a skew (pfd_skew) that puts its static offset where the PFD run's zero-lag charge puts it. lock_time stays at 1.579 us and the logic bench passes.
+
+**An enable draws 11 to 19 mA, and a cold start as much as a restart.** An enable after a stop, with vctrl still at its lock value, peaks at 19.24 mA at tt and 12.86 mA at ss against about 2.1 mA settled (blocks bench, restart_peak_ma). The blocks bench's cold start, with vctrl ramping from 0 V through the hold buffer, peaks at 18.10 and 11.07 mA. The regulator's first stage does nothing while vctrl is below about 0.2 V, because its tail follows vctrl, so vreg stays at 0 V while the hold buffer lifts vctrl, and once the stage wakes it turns the pass device fully on and charges the 130 pF decap to about 0.3 V within 4 ns. A device that discharges vctrl while enable is low would only turn every restart into that cold start, and it could not finish within one 10 ns control cycle, the shortest stop that the sequencer allows (one clock of run low), because C1 discharges through the 850 ohm filter resistor (37 ns at tt, 54 ns at ss). The limit has to come from the regulator, by holding the pass gate's pull at start or letting its first stage follow vctrl from 0 V, so the schematic is unchanged here.
