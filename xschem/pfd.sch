@@ -36,7 +36,7 @@ N 300 180 300 200 {lab=x_up}
 C {lab_pin.sym} 300 200 0 1 {name=l7 lab=x_up}
 N 300 150 360 150 {lab=vdd}
 C {lab_pin.sym} 360 150 0 1 {name=l8 lab=vdd}
-C {asap7/nmos_lvt.sym} 560 150 0 0 {name=NU3_1 nfin=1}
+C {asap7/nmos_lvt.sym} 560 150 0 0 {name=NU3[1:4] nfin=1}
 N 540 150 520 150 {lab=rst}
 C {lab_pin.sym} 520 150 0 0 {name=l9 lab=rst}
 N 580 120 580 100 {lab=x_up}
@@ -46,7 +46,7 @@ C {lab_pin.sym} 580 200 0 1 {name=l11 lab=vss}
 N 580 150 640 150 {lab=vss}
 C {lab_pin.sym} 640 150 0 1 {name=l12 lab=vss}
 T {4 units: quick x reset, a small share of the reset delay} 630 60 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 840 150 0 0 {name=NU4_1 nfin=1}
+C {asap7/pmos_lvt.sym} 840 150 0 0 {name=NU4[1:8] nfin=1}
 N 820 150 800 150 {lab=x_up}
 C {lab_pin.sym} 800 150 0 0 {name=l13 lab=x_up}
 N 860 120 860 100 {lab=vdd}
@@ -56,7 +56,7 @@ C {lab_pin.sym} 860 200 0 1 {name=l15 lab=q_b_up}
 N 860 150 920 150 {lab=vdd}
 C {lab_pin.sym} 920 150 0 1 {name=l16 lab=vdd}
 T {8 units: quick q_b rise, a small share of the reset delay} 910 60 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 1120 150 0 0 {name=NU5_1 nfin=1}
+C {asap7/nmos_lvt.sym} 1120 150 0 0 {name=NU5[1:2] nfin=1}
 N 1100 150 1080 150 {lab=ref}
 C {lab_pin.sym} 1080 150 0 0 {name=l17 lab=ref}
 N 1140 120 1140 100 {lab=q_b_up}
@@ -65,7 +65,7 @@ N 1140 180 1140 200 {lab=stack_up}
 C {lab_pin.sym} 1140 200 0 1 {name=l19 lab=stack_up}
 N 1140 150 1200 150 {lab=vss}
 C {lab_pin.sym} 1200 150 0 1 {name=l20 lab=vss}
-C {asap7/nmos_lvt.sym} 1400 150 0 0 {name=NU6_1 nfin=1}
+C {asap7/nmos_lvt.sym} 1400 150 0 0 {name=NU6[1:2] nfin=1}
 N 1380 150 1360 150 {lab=x_up}
 C {lab_pin.sym} 1360 150 0 0 {name=l21 lab=x_up}
 N 1420 120 1420 100 {lab=stack_up}
@@ -75,7 +75,7 @@ C {lab_pin.sym} 1420 200 0 1 {name=l23 lab=vss}
 N 1420 150 1480 150 {lab=vss}
 C {lab_pin.sym} 1480 150 0 1 {name=l24 lab=vss}
 T {up driver, up_b pass gate, q_up copy} -80 350 0 0 0.3 0.3 {}
-C {asap7/nmos_lvt.sym} 0 480 0 0 {name=NU7_1 nfin=1}
+C {asap7/nmos_lvt.sym} 0 480 0 0 {name=NU7[1:8] nfin=1}
 N -20 480 -40 480 {lab=q_b_up}
 C {lab_pin.sym} -40 480 0 0 {name=l25 lab=q_b_up}
 N 20 450 20 430 {lab=up}
@@ -85,7 +85,7 @@ C {lab_pin.sym} 20 530 0 1 {name=l27 lab=vss}
 N 20 480 80 480 {lab=vss}
 C {lab_pin.sym} 80 480 0 1 {name=l28 lab=vss}
 T {8 units: fast up fall, so the nmos loads on rst_1 set most of the reset delay} 70 390 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 280 480 0 0 {name=NU7p_1 nfin=1}
+C {asap7/pmos_lvt.sym} 280 480 0 0 {name=NU7p[1:2] nfin=1}
 N 260 480 240 480 {lab=q_b_up}
 C {lab_pin.sym} 240 480 0 0 {name=l29 lab=q_b_up}
 N 300 450 300 430 {lab=vdd}
@@ -151,7 +151,7 @@ N 300 840 300 860 {lab=x_dn}
 C {lab_pin.sym} 300 860 0 1 {name=l55 lab=x_dn}
 N 300 810 360 810 {lab=vdd}
 C {lab_pin.sym} 360 810 0 1 {name=l56 lab=vdd}
-C {asap7/nmos_lvt.sym} 560 810 0 0 {name=ND3_1 nfin=1}
+C {asap7/nmos_lvt.sym} 560 810 0 0 {name=ND3[1:4] nfin=1}
 N 540 810 520 810 {lab=rst}
 C {lab_pin.sym} 520 810 0 0 {name=l57 lab=rst}
 N 580 780 580 760 {lab=x_dn}
@@ -161,7 +161,7 @@ C {lab_pin.sym} 580 860 0 1 {name=l59 lab=vss}
 N 580 810 640 810 {lab=vss}
 C {lab_pin.sym} 640 810 0 1 {name=l60 lab=vss}
 T {as NU3} 630 720 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 840 810 0 0 {name=ND4_1 nfin=1}
+C {asap7/pmos_lvt.sym} 840 810 0 0 {name=ND4[1:8] nfin=1}
 N 820 810 800 810 {lab=x_dn}
 C {lab_pin.sym} 800 810 0 0 {name=l61 lab=x_dn}
 N 860 780 860 760 {lab=vdd}
@@ -171,7 +171,7 @@ C {lab_pin.sym} 860 860 0 1 {name=l63 lab=q_b_dn}
 N 860 810 920 810 {lab=vdd}
 C {lab_pin.sym} 920 810 0 1 {name=l64 lab=vdd}
 T {as NU4} 910 720 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 1120 810 0 0 {name=ND5_1 nfin=1}
+C {asap7/nmos_lvt.sym} 1120 810 0 0 {name=ND5[1:2] nfin=1}
 N 1100 810 1080 810 {lab=div}
 C {lab_pin.sym} 1080 810 0 0 {name=l65 lab=div}
 N 1140 780 1140 760 {lab=q_b_dn}
@@ -180,7 +180,7 @@ N 1140 840 1140 860 {lab=stack_dn}
 C {lab_pin.sym} 1140 860 0 1 {name=l67 lab=stack_dn}
 N 1140 810 1200 810 {lab=vss}
 C {lab_pin.sym} 1200 810 0 1 {name=l68 lab=vss}
-C {asap7/nmos_lvt.sym} 1400 810 0 0 {name=ND6_1 nfin=1}
+C {asap7/nmos_lvt.sym} 1400 810 0 0 {name=ND6[1:2] nfin=1}
 N 1380 810 1360 810 {lab=x_dn}
 C {lab_pin.sym} 1360 810 0 0 {name=l69 lab=x_dn}
 N 1420 780 1420 760 {lab=stack_dn}
@@ -190,7 +190,7 @@ C {lab_pin.sym} 1420 860 0 1 {name=l71 lab=vss}
 N 1420 810 1480 810 {lab=vss}
 C {lab_pin.sym} 1480 810 0 1 {name=l72 lab=vss}
 T {dn driver, dn_b pass gate, q_dn copy} -80 1010 0 0 0.3 0.3 {}
-C {asap7/nmos_lvt.sym} 0 1140 0 0 {name=ND7_1 nfin=1}
+C {asap7/nmos_lvt.sym} 0 1140 0 0 {name=ND7[1:8] nfin=1}
 N -20 1140 -40 1140 {lab=q_b_dn}
 C {lab_pin.sym} -40 1140 0 0 {name=l73 lab=q_b_dn}
 N 20 1110 20 1090 {lab=dn}
@@ -200,7 +200,7 @@ C {lab_pin.sym} 20 1190 0 1 {name=l75 lab=vss}
 N 20 1140 80 1140 {lab=vss}
 C {lab_pin.sym} 80 1140 0 1 {name=l76 lab=vss}
 T {as NU7} 70 1050 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 280 1140 0 0 {name=ND7p_1 nfin=1}
+C {asap7/pmos_lvt.sym} 280 1140 0 0 {name=ND7p[1:2] nfin=1}
 N 260 1140 240 1140 {lab=q_b_dn}
 C {lab_pin.sym} 240 1140 0 0 {name=l77 lab=q_b_dn}
 N 300 1110 300 1090 {lab=vdd}
@@ -247,7 +247,7 @@ C {lab_pin.sym} 1420 1190 0 1 {name=l95 lab=q_dn}
 N 1420 1140 1480 1140 {lab=vdd}
 C {lab_pin.sym} 1480 1140 0 1 {name=l96 lab=vdd}
 T {reset AND} -80 1340 0 0 0.3 0.3 {}
-C {asap7/nmos_lvt.sym} 0 1470 0 0 {name=NR1a_1 nfin=1}
+C {asap7/nmos_lvt.sym} 0 1470 0 0 {name=NR1a[1:2] nfin=1}
 N -20 1470 -40 1470 {lab=q_b_up}
 C {lab_pin.sym} -40 1470 0 0 {name=l97 lab=q_b_up}
 N 20 1440 20 1420 {lab=rst_0}
@@ -257,7 +257,7 @@ C {lab_pin.sym} 20 1520 0 1 {name=l99 lab=vss}
 N 20 1470 80 1470 {lab=vss}
 C {lab_pin.sym} 80 1470 0 1 {name=l100 lab=vss}
 T {2 and 4 units: wider than the wire load, so the reset spreads less over loads} 70 1380 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 280 1470 0 0 {name=NR1b_1 nfin=1}
+C {asap7/nmos_lvt.sym} 280 1470 0 0 {name=NR1b[1:2] nfin=1}
 N 260 1470 240 1470 {lab=q_b_dn}
 C {lab_pin.sym} 240 1470 0 0 {name=l101 lab=q_b_dn}
 N 300 1440 300 1420 {lab=rst_0}
@@ -266,7 +266,7 @@ N 300 1500 300 1520 {lab=vss}
 C {lab_pin.sym} 300 1520 0 1 {name=l103 lab=vss}
 N 300 1470 360 1470 {lab=vss}
 C {lab_pin.sym} 360 1470 0 1 {name=l104 lab=vss}
-C {asap7/pmos_lvt.sym} 560 1470 0 0 {name=NR1pa_1 nfin=1}
+C {asap7/pmos_lvt.sym} 560 1470 0 0 {name=NR1pa[1:4] nfin=1}
 N 540 1470 520 1470 {lab=q_b_up}
 C {lab_pin.sym} 520 1470 0 0 {name=l105 lab=q_b_up}
 N 580 1440 580 1420 {lab=vdd}
@@ -275,7 +275,7 @@ N 580 1500 580 1520 {lab=r1_stack}
 C {lab_pin.sym} 580 1520 0 1 {name=l107 lab=r1_stack}
 N 580 1470 640 1470 {lab=vdd}
 C {lab_pin.sym} 640 1470 0 1 {name=l108 lab=vdd}
-C {asap7/pmos_lvt.sym} 840 1470 0 0 {name=NR1pb_1 nfin=1}
+C {asap7/pmos_lvt.sym} 840 1470 0 0 {name=NR1pb[1:4] nfin=1}
 N 820 1470 800 1470 {lab=q_b_dn}
 C {lab_pin.sym} 800 1470 0 0 {name=l109 lab=q_b_dn}
 N 860 1440 860 1420 {lab=r1_stack}
@@ -285,7 +285,7 @@ C {lab_pin.sym} 860 1520 0 1 {name=l111 lab=rst_0}
 N 860 1470 920 1470 {lab=vdd}
 C {lab_pin.sym} 920 1470 0 1 {name=l112 lab=vdd}
 T {reset delay} -80 1670 0 0 0.3 0.3 {}
-C {asap7/nmos_lvt.sym} 0 1800 0 0 {name=NR2_1 nfin=1}
+C {asap7/nmos_lvt.sym} 0 1800 0 0 {name=NR2[1:4] nfin=1}
 N -20 1800 -40 1800 {lab=rst_0}
 C {lab_pin.sym} -40 1800 0 0 {name=l113 lab=rst_0}
 N 20 1770 20 1750 {lab=rst_1}
@@ -295,7 +295,7 @@ C {lab_pin.sym} 20 1850 0 1 {name=l115 lab=vss}
 N 20 1800 80 1800 {lab=vss}
 C {lab_pin.sym} 80 1800 0 1 {name=l116 lab=vss}
 T {4 units into 176 fins, 2 units up} 70 1710 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 280 1800 0 0 {name=NR2p_1 nfin=1}
+C {asap7/pmos_lvt.sym} 280 1800 0 0 {name=NR2p[1:2] nfin=1}
 N 260 1800 240 1800 {lab=rst_0}
 C {lab_pin.sym} 240 1800 0 0 {name=l117 lab=rst_0}
 N 300 1770 300 1750 {lab=vdd}
@@ -304,7 +304,7 @@ N 300 1830 300 1850 {lab=rst_1}
 C {lab_pin.sym} 300 1850 0 1 {name=l119 lab=rst_1}
 N 300 1800 360 1800 {lab=vdd}
 C {lab_pin.sym} 360 1800 0 1 {name=l120 lab=vdd}
-C {asap7/nmos_lvt.sym} 560 1800 0 0 {name=NR2c_1 nfin=11}
+C {asap7/nmos_lvt.sym} 560 1800 0 0 {name=NR2c[1:16] nfin=11}
 N 540 1800 520 1800 {lab=rst_1}
 C {lab_pin.sym} 520 1800 0 0 {name=l121 lab=rst_1}
 N 580 1770 580 1750 {lab=vss}
@@ -314,7 +314,7 @@ C {lab_pin.sym} 580 1850 0 1 {name=l123 lab=vss}
 N 580 1800 640 1800 {lab=vss}
 C {lab_pin.sym} 640 1800 0 1 {name=l124 lab=vss}
 T {16 units of 11 fins, nmos only: the charge they take falls with the threshold, so the reset delay spreads less from ff to ss} 630 1710 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 1120 1800 0 0 {name=NR3_1 nfin=1}
+C {asap7/nmos_lvt.sym} 1120 1800 0 0 {name=NR3[1:8] nfin=1}
 N 1100 1800 1080 1800 {lab=rst_1}
 C {lab_pin.sym} 1080 1800 0 0 {name=l129 lab=rst_1}
 N 1140 1770 1140 1750 {lab=rst}
@@ -324,7 +324,7 @@ C {lab_pin.sym} 1140 1850 0 1 {name=l131 lab=vss}
 N 1140 1800 1200 1800 {lab=vss}
 C {lab_pin.sym} 1200 1800 0 1 {name=l132 lab=vss}
 T {8 units: drives four x resets} 1190 1710 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 1400 1800 0 0 {name=NR3p_1 nfin=1}
+C {asap7/pmos_lvt.sym} 1400 1800 0 0 {name=NR3p[1:8] nfin=1}
 N 1380 1800 1360 1800 {lab=rst_1}
 C {lab_pin.sym} 1360 1800 0 0 {name=l133 lab=rst_1}
 N 1420 1770 1420 1750 {lab=vdd}
@@ -1059,816 +1059,6 @@ N 1420 4800 1420 4820 {lab=wide}
 C {lab_pin.sym} 1420 4820 0 1 {name=l447 lab=wide}
 N 1420 4770 1480 4770 {lab=vdd}
 C {lab_pin.sym} 1480 4770 0 1 {name=l448 lab=vdd}
-C {asap7/nmos_lvt.sym} 4600 150 0 0 {name=NU3_2 nfin=1}
-N 4580 150 4560 150 {lab=rst}
-C {lab_pin.sym} 4560 150 0 0 {name=l449 lab=rst}
-N 4620 120 4620 100 {lab=x_up}
-C {lab_pin.sym} 4620 100 0 1 {name=l450 lab=x_up}
-N 4620 180 4620 200 {lab=vss}
-C {lab_pin.sym} 4620 200 0 1 {name=l451 lab=vss}
-N 4620 150 4680 150 {lab=vss}
-C {lab_pin.sym} 4680 150 0 1 {name=l452 lab=vss}
-T {unit 2 of 4} 4670 60 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 4880 150 0 0 {name=NU3_3 nfin=1}
-N 4860 150 4840 150 {lab=rst}
-C {lab_pin.sym} 4840 150 0 0 {name=l453 lab=rst}
-N 4900 120 4900 100 {lab=x_up}
-C {lab_pin.sym} 4900 100 0 1 {name=l454 lab=x_up}
-N 4900 180 4900 200 {lab=vss}
-C {lab_pin.sym} 4900 200 0 1 {name=l455 lab=vss}
-N 4900 150 4960 150 {lab=vss}
-C {lab_pin.sym} 4960 150 0 1 {name=l456 lab=vss}
-T {unit 3 of 4} 4950 60 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 5160 150 0 0 {name=NU3_4 nfin=1}
-N 5140 150 5120 150 {lab=rst}
-C {lab_pin.sym} 5120 150 0 0 {name=l457 lab=rst}
-N 5180 120 5180 100 {lab=x_up}
-C {lab_pin.sym} 5180 100 0 1 {name=l458 lab=x_up}
-N 5180 180 5180 200 {lab=vss}
-C {lab_pin.sym} 5180 200 0 1 {name=l459 lab=vss}
-N 5180 150 5240 150 {lab=vss}
-C {lab_pin.sym} 5240 150 0 1 {name=l460 lab=vss}
-T {unit 4 of 4} 5230 60 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 5440 150 0 0 {name=NU4_2 nfin=1}
-N 5420 150 5400 150 {lab=x_up}
-C {lab_pin.sym} 5400 150 0 0 {name=l461 lab=x_up}
-N 5460 120 5460 100 {lab=vdd}
-C {lab_pin.sym} 5460 100 0 1 {name=l462 lab=vdd}
-N 5460 180 5460 200 {lab=q_b_up}
-C {lab_pin.sym} 5460 200 0 1 {name=l463 lab=q_b_up}
-N 5460 150 5520 150 {lab=vdd}
-C {lab_pin.sym} 5520 150 0 1 {name=l464 lab=vdd}
-T {unit 2 of 8} 5510 60 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 5720 150 0 0 {name=NU4_3 nfin=1}
-N 5700 150 5680 150 {lab=x_up}
-C {lab_pin.sym} 5680 150 0 0 {name=l465 lab=x_up}
-N 5740 120 5740 100 {lab=vdd}
-C {lab_pin.sym} 5740 100 0 1 {name=l466 lab=vdd}
-N 5740 180 5740 200 {lab=q_b_up}
-C {lab_pin.sym} 5740 200 0 1 {name=l467 lab=q_b_up}
-N 5740 150 5800 150 {lab=vdd}
-C {lab_pin.sym} 5800 150 0 1 {name=l468 lab=vdd}
-T {unit 3 of 8} 5790 60 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 6000 150 0 0 {name=NU4_4 nfin=1}
-N 5980 150 5960 150 {lab=x_up}
-C {lab_pin.sym} 5960 150 0 0 {name=l469 lab=x_up}
-N 6020 120 6020 100 {lab=vdd}
-C {lab_pin.sym} 6020 100 0 1 {name=l470 lab=vdd}
-N 6020 180 6020 200 {lab=q_b_up}
-C {lab_pin.sym} 6020 200 0 1 {name=l471 lab=q_b_up}
-N 6020 150 6080 150 {lab=vdd}
-C {lab_pin.sym} 6080 150 0 1 {name=l472 lab=vdd}
-T {unit 4 of 8} 6070 60 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 6280 150 0 0 {name=NU4_5 nfin=1}
-N 6260 150 6240 150 {lab=x_up}
-C {lab_pin.sym} 6240 150 0 0 {name=l473 lab=x_up}
-N 6300 120 6300 100 {lab=vdd}
-C {lab_pin.sym} 6300 100 0 1 {name=l474 lab=vdd}
-N 6300 180 6300 200 {lab=q_b_up}
-C {lab_pin.sym} 6300 200 0 1 {name=l475 lab=q_b_up}
-N 6300 150 6360 150 {lab=vdd}
-C {lab_pin.sym} 6360 150 0 1 {name=l476 lab=vdd}
-T {unit 5 of 8} 6350 60 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 6560 150 0 0 {name=NU4_6 nfin=1}
-N 6540 150 6520 150 {lab=x_up}
-C {lab_pin.sym} 6520 150 0 0 {name=l477 lab=x_up}
-N 6580 120 6580 100 {lab=vdd}
-C {lab_pin.sym} 6580 100 0 1 {name=l478 lab=vdd}
-N 6580 180 6580 200 {lab=q_b_up}
-C {lab_pin.sym} 6580 200 0 1 {name=l479 lab=q_b_up}
-N 6580 150 6640 150 {lab=vdd}
-C {lab_pin.sym} 6640 150 0 1 {name=l480 lab=vdd}
-T {unit 6 of 8} 6630 60 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 6840 150 0 0 {name=NU4_7 nfin=1}
-N 6820 150 6800 150 {lab=x_up}
-C {lab_pin.sym} 6800 150 0 0 {name=l481 lab=x_up}
-N 6860 120 6860 100 {lab=vdd}
-C {lab_pin.sym} 6860 100 0 1 {name=l482 lab=vdd}
-N 6860 180 6860 200 {lab=q_b_up}
-C {lab_pin.sym} 6860 200 0 1 {name=l483 lab=q_b_up}
-N 6860 150 6920 150 {lab=vdd}
-C {lab_pin.sym} 6920 150 0 1 {name=l484 lab=vdd}
-T {unit 7 of 8} 6910 60 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 7120 150 0 0 {name=NU4_8 nfin=1}
-N 7100 150 7080 150 {lab=x_up}
-C {lab_pin.sym} 7080 150 0 0 {name=l485 lab=x_up}
-N 7140 120 7140 100 {lab=vdd}
-C {lab_pin.sym} 7140 100 0 1 {name=l486 lab=vdd}
-N 7140 180 7140 200 {lab=q_b_up}
-C {lab_pin.sym} 7140 200 0 1 {name=l487 lab=q_b_up}
-N 7140 150 7200 150 {lab=vdd}
-C {lab_pin.sym} 7200 150 0 1 {name=l488 lab=vdd}
-T {unit 8 of 8} 7190 60 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 7400 150 0 0 {name=NU5_2 nfin=1}
-N 7380 150 7360 150 {lab=ref}
-C {lab_pin.sym} 7360 150 0 0 {name=l489 lab=ref}
-N 7420 120 7420 100 {lab=q_b_up}
-C {lab_pin.sym} 7420 100 0 1 {name=l490 lab=q_b_up}
-N 7420 180 7420 200 {lab=stack_up}
-C {lab_pin.sym} 7420 200 0 1 {name=l491 lab=stack_up}
-N 7420 150 7480 150 {lab=vss}
-C {lab_pin.sym} 7480 150 0 1 {name=l492 lab=vss}
-T {unit 2 of 2} 7470 60 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 7680 150 0 0 {name=NU6_2 nfin=1}
-N 7660 150 7640 150 {lab=x_up}
-C {lab_pin.sym} 7640 150 0 0 {name=l493 lab=x_up}
-N 7700 120 7700 100 {lab=stack_up}
-C {lab_pin.sym} 7700 100 0 1 {name=l494 lab=stack_up}
-N 7700 180 7700 200 {lab=vss}
-C {lab_pin.sym} 7700 200 0 1 {name=l495 lab=vss}
-N 7700 150 7760 150 {lab=vss}
-C {lab_pin.sym} 7760 150 0 1 {name=l496 lab=vss}
-T {unit 2 of 2} 7750 60 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 4600 480 0 0 {name=NU7_2 nfin=1}
-N 4580 480 4560 480 {lab=q_b_up}
-C {lab_pin.sym} 4560 480 0 0 {name=l497 lab=q_b_up}
-N 4620 450 4620 430 {lab=up}
-C {lab_pin.sym} 4620 430 0 1 {name=l498 lab=up}
-N 4620 510 4620 530 {lab=vss}
-C {lab_pin.sym} 4620 530 0 1 {name=l499 lab=vss}
-N 4620 480 4680 480 {lab=vss}
-C {lab_pin.sym} 4680 480 0 1 {name=l500 lab=vss}
-T {unit 2 of 8} 4670 390 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 4880 480 0 0 {name=NU7_3 nfin=1}
-N 4860 480 4840 480 {lab=q_b_up}
-C {lab_pin.sym} 4840 480 0 0 {name=l501 lab=q_b_up}
-N 4900 450 4900 430 {lab=up}
-C {lab_pin.sym} 4900 430 0 1 {name=l502 lab=up}
-N 4900 510 4900 530 {lab=vss}
-C {lab_pin.sym} 4900 530 0 1 {name=l503 lab=vss}
-N 4900 480 4960 480 {lab=vss}
-C {lab_pin.sym} 4960 480 0 1 {name=l504 lab=vss}
-T {unit 3 of 8} 4950 390 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 5160 480 0 0 {name=NU7_4 nfin=1}
-N 5140 480 5120 480 {lab=q_b_up}
-C {lab_pin.sym} 5120 480 0 0 {name=l505 lab=q_b_up}
-N 5180 450 5180 430 {lab=up}
-C {lab_pin.sym} 5180 430 0 1 {name=l506 lab=up}
-N 5180 510 5180 530 {lab=vss}
-C {lab_pin.sym} 5180 530 0 1 {name=l507 lab=vss}
-N 5180 480 5240 480 {lab=vss}
-C {lab_pin.sym} 5240 480 0 1 {name=l508 lab=vss}
-T {unit 4 of 8} 5230 390 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 5440 480 0 0 {name=NU7_5 nfin=1}
-N 5420 480 5400 480 {lab=q_b_up}
-C {lab_pin.sym} 5400 480 0 0 {name=l509 lab=q_b_up}
-N 5460 450 5460 430 {lab=up}
-C {lab_pin.sym} 5460 430 0 1 {name=l510 lab=up}
-N 5460 510 5460 530 {lab=vss}
-C {lab_pin.sym} 5460 530 0 1 {name=l511 lab=vss}
-N 5460 480 5520 480 {lab=vss}
-C {lab_pin.sym} 5520 480 0 1 {name=l512 lab=vss}
-T {unit 5 of 8} 5510 390 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 5720 480 0 0 {name=NU7_6 nfin=1}
-N 5700 480 5680 480 {lab=q_b_up}
-C {lab_pin.sym} 5680 480 0 0 {name=l513 lab=q_b_up}
-N 5740 450 5740 430 {lab=up}
-C {lab_pin.sym} 5740 430 0 1 {name=l514 lab=up}
-N 5740 510 5740 530 {lab=vss}
-C {lab_pin.sym} 5740 530 0 1 {name=l515 lab=vss}
-N 5740 480 5800 480 {lab=vss}
-C {lab_pin.sym} 5800 480 0 1 {name=l516 lab=vss}
-T {unit 6 of 8} 5790 390 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 6000 480 0 0 {name=NU7_7 nfin=1}
-N 5980 480 5960 480 {lab=q_b_up}
-C {lab_pin.sym} 5960 480 0 0 {name=l517 lab=q_b_up}
-N 6020 450 6020 430 {lab=up}
-C {lab_pin.sym} 6020 430 0 1 {name=l518 lab=up}
-N 6020 510 6020 530 {lab=vss}
-C {lab_pin.sym} 6020 530 0 1 {name=l519 lab=vss}
-N 6020 480 6080 480 {lab=vss}
-C {lab_pin.sym} 6080 480 0 1 {name=l520 lab=vss}
-T {unit 7 of 8} 6070 390 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 6280 480 0 0 {name=NU7_8 nfin=1}
-N 6260 480 6240 480 {lab=q_b_up}
-C {lab_pin.sym} 6240 480 0 0 {name=l521 lab=q_b_up}
-N 6300 450 6300 430 {lab=up}
-C {lab_pin.sym} 6300 430 0 1 {name=l522 lab=up}
-N 6300 510 6300 530 {lab=vss}
-C {lab_pin.sym} 6300 530 0 1 {name=l523 lab=vss}
-N 6300 480 6360 480 {lab=vss}
-C {lab_pin.sym} 6360 480 0 1 {name=l524 lab=vss}
-T {unit 8 of 8} 6350 390 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 6560 480 0 0 {name=NU7p_2 nfin=1}
-N 6540 480 6520 480 {lab=q_b_up}
-C {lab_pin.sym} 6520 480 0 0 {name=l525 lab=q_b_up}
-N 6580 450 6580 430 {lab=vdd}
-C {lab_pin.sym} 6580 430 0 1 {name=l526 lab=vdd}
-N 6580 510 6580 530 {lab=up}
-C {lab_pin.sym} 6580 530 0 1 {name=l527 lab=up}
-N 6580 480 6640 480 {lab=vdd}
-C {lab_pin.sym} 6640 480 0 1 {name=l528 lab=vdd}
-T {unit 2 of 2} 6630 390 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 4600 810 0 0 {name=ND3_2 nfin=1}
-N 4580 810 4560 810 {lab=rst}
-C {lab_pin.sym} 4560 810 0 0 {name=l529 lab=rst}
-N 4620 780 4620 760 {lab=x_dn}
-C {lab_pin.sym} 4620 760 0 1 {name=l530 lab=x_dn}
-N 4620 840 4620 860 {lab=vss}
-C {lab_pin.sym} 4620 860 0 1 {name=l531 lab=vss}
-N 4620 810 4680 810 {lab=vss}
-C {lab_pin.sym} 4680 810 0 1 {name=l532 lab=vss}
-T {unit 2 of 4} 4670 720 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 4880 810 0 0 {name=ND3_3 nfin=1}
-N 4860 810 4840 810 {lab=rst}
-C {lab_pin.sym} 4840 810 0 0 {name=l533 lab=rst}
-N 4900 780 4900 760 {lab=x_dn}
-C {lab_pin.sym} 4900 760 0 1 {name=l534 lab=x_dn}
-N 4900 840 4900 860 {lab=vss}
-C {lab_pin.sym} 4900 860 0 1 {name=l535 lab=vss}
-N 4900 810 4960 810 {lab=vss}
-C {lab_pin.sym} 4960 810 0 1 {name=l536 lab=vss}
-T {unit 3 of 4} 4950 720 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 5160 810 0 0 {name=ND3_4 nfin=1}
-N 5140 810 5120 810 {lab=rst}
-C {lab_pin.sym} 5120 810 0 0 {name=l537 lab=rst}
-N 5180 780 5180 760 {lab=x_dn}
-C {lab_pin.sym} 5180 760 0 1 {name=l538 lab=x_dn}
-N 5180 840 5180 860 {lab=vss}
-C {lab_pin.sym} 5180 860 0 1 {name=l539 lab=vss}
-N 5180 810 5240 810 {lab=vss}
-C {lab_pin.sym} 5240 810 0 1 {name=l540 lab=vss}
-T {unit 4 of 4} 5230 720 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 5440 810 0 0 {name=ND4_2 nfin=1}
-N 5420 810 5400 810 {lab=x_dn}
-C {lab_pin.sym} 5400 810 0 0 {name=l541 lab=x_dn}
-N 5460 780 5460 760 {lab=vdd}
-C {lab_pin.sym} 5460 760 0 1 {name=l542 lab=vdd}
-N 5460 840 5460 860 {lab=q_b_dn}
-C {lab_pin.sym} 5460 860 0 1 {name=l543 lab=q_b_dn}
-N 5460 810 5520 810 {lab=vdd}
-C {lab_pin.sym} 5520 810 0 1 {name=l544 lab=vdd}
-T {unit 2 of 8} 5510 720 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 5720 810 0 0 {name=ND4_3 nfin=1}
-N 5700 810 5680 810 {lab=x_dn}
-C {lab_pin.sym} 5680 810 0 0 {name=l545 lab=x_dn}
-N 5740 780 5740 760 {lab=vdd}
-C {lab_pin.sym} 5740 760 0 1 {name=l546 lab=vdd}
-N 5740 840 5740 860 {lab=q_b_dn}
-C {lab_pin.sym} 5740 860 0 1 {name=l547 lab=q_b_dn}
-N 5740 810 5800 810 {lab=vdd}
-C {lab_pin.sym} 5800 810 0 1 {name=l548 lab=vdd}
-T {unit 3 of 8} 5790 720 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 6000 810 0 0 {name=ND4_4 nfin=1}
-N 5980 810 5960 810 {lab=x_dn}
-C {lab_pin.sym} 5960 810 0 0 {name=l549 lab=x_dn}
-N 6020 780 6020 760 {lab=vdd}
-C {lab_pin.sym} 6020 760 0 1 {name=l550 lab=vdd}
-N 6020 840 6020 860 {lab=q_b_dn}
-C {lab_pin.sym} 6020 860 0 1 {name=l551 lab=q_b_dn}
-N 6020 810 6080 810 {lab=vdd}
-C {lab_pin.sym} 6080 810 0 1 {name=l552 lab=vdd}
-T {unit 4 of 8} 6070 720 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 6280 810 0 0 {name=ND4_5 nfin=1}
-N 6260 810 6240 810 {lab=x_dn}
-C {lab_pin.sym} 6240 810 0 0 {name=l553 lab=x_dn}
-N 6300 780 6300 760 {lab=vdd}
-C {lab_pin.sym} 6300 760 0 1 {name=l554 lab=vdd}
-N 6300 840 6300 860 {lab=q_b_dn}
-C {lab_pin.sym} 6300 860 0 1 {name=l555 lab=q_b_dn}
-N 6300 810 6360 810 {lab=vdd}
-C {lab_pin.sym} 6360 810 0 1 {name=l556 lab=vdd}
-T {unit 5 of 8} 6350 720 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 6560 810 0 0 {name=ND4_6 nfin=1}
-N 6540 810 6520 810 {lab=x_dn}
-C {lab_pin.sym} 6520 810 0 0 {name=l557 lab=x_dn}
-N 6580 780 6580 760 {lab=vdd}
-C {lab_pin.sym} 6580 760 0 1 {name=l558 lab=vdd}
-N 6580 840 6580 860 {lab=q_b_dn}
-C {lab_pin.sym} 6580 860 0 1 {name=l559 lab=q_b_dn}
-N 6580 810 6640 810 {lab=vdd}
-C {lab_pin.sym} 6640 810 0 1 {name=l560 lab=vdd}
-T {unit 6 of 8} 6630 720 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 6840 810 0 0 {name=ND4_7 nfin=1}
-N 6820 810 6800 810 {lab=x_dn}
-C {lab_pin.sym} 6800 810 0 0 {name=l561 lab=x_dn}
-N 6860 780 6860 760 {lab=vdd}
-C {lab_pin.sym} 6860 760 0 1 {name=l562 lab=vdd}
-N 6860 840 6860 860 {lab=q_b_dn}
-C {lab_pin.sym} 6860 860 0 1 {name=l563 lab=q_b_dn}
-N 6860 810 6920 810 {lab=vdd}
-C {lab_pin.sym} 6920 810 0 1 {name=l564 lab=vdd}
-T {unit 7 of 8} 6910 720 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 7120 810 0 0 {name=ND4_8 nfin=1}
-N 7100 810 7080 810 {lab=x_dn}
-C {lab_pin.sym} 7080 810 0 0 {name=l565 lab=x_dn}
-N 7140 780 7140 760 {lab=vdd}
-C {lab_pin.sym} 7140 760 0 1 {name=l566 lab=vdd}
-N 7140 840 7140 860 {lab=q_b_dn}
-C {lab_pin.sym} 7140 860 0 1 {name=l567 lab=q_b_dn}
-N 7140 810 7200 810 {lab=vdd}
-C {lab_pin.sym} 7200 810 0 1 {name=l568 lab=vdd}
-T {unit 8 of 8} 7190 720 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 7400 810 0 0 {name=ND5_2 nfin=1}
-N 7380 810 7360 810 {lab=div}
-C {lab_pin.sym} 7360 810 0 0 {name=l569 lab=div}
-N 7420 780 7420 760 {lab=q_b_dn}
-C {lab_pin.sym} 7420 760 0 1 {name=l570 lab=q_b_dn}
-N 7420 840 7420 860 {lab=stack_dn}
-C {lab_pin.sym} 7420 860 0 1 {name=l571 lab=stack_dn}
-N 7420 810 7480 810 {lab=vss}
-C {lab_pin.sym} 7480 810 0 1 {name=l572 lab=vss}
-T {unit 2 of 2} 7470 720 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 7680 810 0 0 {name=ND6_2 nfin=1}
-N 7660 810 7640 810 {lab=x_dn}
-C {lab_pin.sym} 7640 810 0 0 {name=l573 lab=x_dn}
-N 7700 780 7700 760 {lab=stack_dn}
-C {lab_pin.sym} 7700 760 0 1 {name=l574 lab=stack_dn}
-N 7700 840 7700 860 {lab=vss}
-C {lab_pin.sym} 7700 860 0 1 {name=l575 lab=vss}
-N 7700 810 7760 810 {lab=vss}
-C {lab_pin.sym} 7760 810 0 1 {name=l576 lab=vss}
-T {unit 2 of 2} 7750 720 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 4600 1140 0 0 {name=ND7_2 nfin=1}
-N 4580 1140 4560 1140 {lab=q_b_dn}
-C {lab_pin.sym} 4560 1140 0 0 {name=l577 lab=q_b_dn}
-N 4620 1110 4620 1090 {lab=dn}
-C {lab_pin.sym} 4620 1090 0 1 {name=l578 lab=dn}
-N 4620 1170 4620 1190 {lab=vss}
-C {lab_pin.sym} 4620 1190 0 1 {name=l579 lab=vss}
-N 4620 1140 4680 1140 {lab=vss}
-C {lab_pin.sym} 4680 1140 0 1 {name=l580 lab=vss}
-T {unit 2 of 8} 4670 1050 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 4880 1140 0 0 {name=ND7_3 nfin=1}
-N 4860 1140 4840 1140 {lab=q_b_dn}
-C {lab_pin.sym} 4840 1140 0 0 {name=l581 lab=q_b_dn}
-N 4900 1110 4900 1090 {lab=dn}
-C {lab_pin.sym} 4900 1090 0 1 {name=l582 lab=dn}
-N 4900 1170 4900 1190 {lab=vss}
-C {lab_pin.sym} 4900 1190 0 1 {name=l583 lab=vss}
-N 4900 1140 4960 1140 {lab=vss}
-C {lab_pin.sym} 4960 1140 0 1 {name=l584 lab=vss}
-T {unit 3 of 8} 4950 1050 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 5160 1140 0 0 {name=ND7_4 nfin=1}
-N 5140 1140 5120 1140 {lab=q_b_dn}
-C {lab_pin.sym} 5120 1140 0 0 {name=l585 lab=q_b_dn}
-N 5180 1110 5180 1090 {lab=dn}
-C {lab_pin.sym} 5180 1090 0 1 {name=l586 lab=dn}
-N 5180 1170 5180 1190 {lab=vss}
-C {lab_pin.sym} 5180 1190 0 1 {name=l587 lab=vss}
-N 5180 1140 5240 1140 {lab=vss}
-C {lab_pin.sym} 5240 1140 0 1 {name=l588 lab=vss}
-T {unit 4 of 8} 5230 1050 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 5440 1140 0 0 {name=ND7_5 nfin=1}
-N 5420 1140 5400 1140 {lab=q_b_dn}
-C {lab_pin.sym} 5400 1140 0 0 {name=l589 lab=q_b_dn}
-N 5460 1110 5460 1090 {lab=dn}
-C {lab_pin.sym} 5460 1090 0 1 {name=l590 lab=dn}
-N 5460 1170 5460 1190 {lab=vss}
-C {lab_pin.sym} 5460 1190 0 1 {name=l591 lab=vss}
-N 5460 1140 5520 1140 {lab=vss}
-C {lab_pin.sym} 5520 1140 0 1 {name=l592 lab=vss}
-T {unit 5 of 8} 5510 1050 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 5720 1140 0 0 {name=ND7_6 nfin=1}
-N 5700 1140 5680 1140 {lab=q_b_dn}
-C {lab_pin.sym} 5680 1140 0 0 {name=l593 lab=q_b_dn}
-N 5740 1110 5740 1090 {lab=dn}
-C {lab_pin.sym} 5740 1090 0 1 {name=l594 lab=dn}
-N 5740 1170 5740 1190 {lab=vss}
-C {lab_pin.sym} 5740 1190 0 1 {name=l595 lab=vss}
-N 5740 1140 5800 1140 {lab=vss}
-C {lab_pin.sym} 5800 1140 0 1 {name=l596 lab=vss}
-T {unit 6 of 8} 5790 1050 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 6000 1140 0 0 {name=ND7_7 nfin=1}
-N 5980 1140 5960 1140 {lab=q_b_dn}
-C {lab_pin.sym} 5960 1140 0 0 {name=l597 lab=q_b_dn}
-N 6020 1110 6020 1090 {lab=dn}
-C {lab_pin.sym} 6020 1090 0 1 {name=l598 lab=dn}
-N 6020 1170 6020 1190 {lab=vss}
-C {lab_pin.sym} 6020 1190 0 1 {name=l599 lab=vss}
-N 6020 1140 6080 1140 {lab=vss}
-C {lab_pin.sym} 6080 1140 0 1 {name=l600 lab=vss}
-T {unit 7 of 8} 6070 1050 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 6280 1140 0 0 {name=ND7_8 nfin=1}
-N 6260 1140 6240 1140 {lab=q_b_dn}
-C {lab_pin.sym} 6240 1140 0 0 {name=l601 lab=q_b_dn}
-N 6300 1110 6300 1090 {lab=dn}
-C {lab_pin.sym} 6300 1090 0 1 {name=l602 lab=dn}
-N 6300 1170 6300 1190 {lab=vss}
-C {lab_pin.sym} 6300 1190 0 1 {name=l603 lab=vss}
-N 6300 1140 6360 1140 {lab=vss}
-C {lab_pin.sym} 6360 1140 0 1 {name=l604 lab=vss}
-T {unit 8 of 8} 6350 1050 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 6560 1140 0 0 {name=ND7p_2 nfin=1}
-N 6540 1140 6520 1140 {lab=q_b_dn}
-C {lab_pin.sym} 6520 1140 0 0 {name=l605 lab=q_b_dn}
-N 6580 1110 6580 1090 {lab=vdd}
-C {lab_pin.sym} 6580 1090 0 1 {name=l606 lab=vdd}
-N 6580 1170 6580 1190 {lab=dn}
-C {lab_pin.sym} 6580 1190 0 1 {name=l607 lab=dn}
-N 6580 1140 6640 1140 {lab=vdd}
-C {lab_pin.sym} 6640 1140 0 1 {name=l608 lab=vdd}
-T {unit 2 of 2} 6630 1050 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 4600 1470 0 0 {name=NR1a_2 nfin=1}
-N 4580 1470 4560 1470 {lab=q_b_up}
-C {lab_pin.sym} 4560 1470 0 0 {name=l609 lab=q_b_up}
-N 4620 1440 4620 1420 {lab=rst_0}
-C {lab_pin.sym} 4620 1420 0 1 {name=l610 lab=rst_0}
-N 4620 1500 4620 1520 {lab=vss}
-C {lab_pin.sym} 4620 1520 0 1 {name=l611 lab=vss}
-N 4620 1470 4680 1470 {lab=vss}
-C {lab_pin.sym} 4680 1470 0 1 {name=l612 lab=vss}
-T {unit 2 of 2} 4670 1380 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 4880 1470 0 0 {name=NR1b_2 nfin=1}
-N 4860 1470 4840 1470 {lab=q_b_dn}
-C {lab_pin.sym} 4840 1470 0 0 {name=l613 lab=q_b_dn}
-N 4900 1440 4900 1420 {lab=rst_0}
-C {lab_pin.sym} 4900 1420 0 1 {name=l614 lab=rst_0}
-N 4900 1500 4900 1520 {lab=vss}
-C {lab_pin.sym} 4900 1520 0 1 {name=l615 lab=vss}
-N 4900 1470 4960 1470 {lab=vss}
-C {lab_pin.sym} 4960 1470 0 1 {name=l616 lab=vss}
-T {unit 2 of 2} 4950 1380 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 5160 1470 0 0 {name=NR1pa_2 nfin=1}
-N 5140 1470 5120 1470 {lab=q_b_up}
-C {lab_pin.sym} 5120 1470 0 0 {name=l617 lab=q_b_up}
-N 5180 1440 5180 1420 {lab=vdd}
-C {lab_pin.sym} 5180 1420 0 1 {name=l618 lab=vdd}
-N 5180 1500 5180 1520 {lab=r1_stack}
-C {lab_pin.sym} 5180 1520 0 1 {name=l619 lab=r1_stack}
-N 5180 1470 5240 1470 {lab=vdd}
-C {lab_pin.sym} 5240 1470 0 1 {name=l620 lab=vdd}
-T {unit 2 of 4} 5230 1380 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 5440 1470 0 0 {name=NR1pa_3 nfin=1}
-N 5420 1470 5400 1470 {lab=q_b_up}
-C {lab_pin.sym} 5400 1470 0 0 {name=l621 lab=q_b_up}
-N 5460 1440 5460 1420 {lab=vdd}
-C {lab_pin.sym} 5460 1420 0 1 {name=l622 lab=vdd}
-N 5460 1500 5460 1520 {lab=r1_stack}
-C {lab_pin.sym} 5460 1520 0 1 {name=l623 lab=r1_stack}
-N 5460 1470 5520 1470 {lab=vdd}
-C {lab_pin.sym} 5520 1470 0 1 {name=l624 lab=vdd}
-T {unit 3 of 4} 5510 1380 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 5720 1470 0 0 {name=NR1pa_4 nfin=1}
-N 5700 1470 5680 1470 {lab=q_b_up}
-C {lab_pin.sym} 5680 1470 0 0 {name=l625 lab=q_b_up}
-N 5740 1440 5740 1420 {lab=vdd}
-C {lab_pin.sym} 5740 1420 0 1 {name=l626 lab=vdd}
-N 5740 1500 5740 1520 {lab=r1_stack}
-C {lab_pin.sym} 5740 1520 0 1 {name=l627 lab=r1_stack}
-N 5740 1470 5800 1470 {lab=vdd}
-C {lab_pin.sym} 5800 1470 0 1 {name=l628 lab=vdd}
-T {unit 4 of 4} 5790 1380 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 6000 1470 0 0 {name=NR1pb_2 nfin=1}
-N 5980 1470 5960 1470 {lab=q_b_dn}
-C {lab_pin.sym} 5960 1470 0 0 {name=l629 lab=q_b_dn}
-N 6020 1440 6020 1420 {lab=r1_stack}
-C {lab_pin.sym} 6020 1420 0 1 {name=l630 lab=r1_stack}
-N 6020 1500 6020 1520 {lab=rst_0}
-C {lab_pin.sym} 6020 1520 0 1 {name=l631 lab=rst_0}
-N 6020 1470 6080 1470 {lab=vdd}
-C {lab_pin.sym} 6080 1470 0 1 {name=l632 lab=vdd}
-T {unit 2 of 4} 6070 1380 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 6280 1470 0 0 {name=NR1pb_3 nfin=1}
-N 6260 1470 6240 1470 {lab=q_b_dn}
-C {lab_pin.sym} 6240 1470 0 0 {name=l633 lab=q_b_dn}
-N 6300 1440 6300 1420 {lab=r1_stack}
-C {lab_pin.sym} 6300 1420 0 1 {name=l634 lab=r1_stack}
-N 6300 1500 6300 1520 {lab=rst_0}
-C {lab_pin.sym} 6300 1520 0 1 {name=l635 lab=rst_0}
-N 6300 1470 6360 1470 {lab=vdd}
-C {lab_pin.sym} 6360 1470 0 1 {name=l636 lab=vdd}
-T {unit 3 of 4} 6350 1380 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 6560 1470 0 0 {name=NR1pb_4 nfin=1}
-N 6540 1470 6520 1470 {lab=q_b_dn}
-C {lab_pin.sym} 6520 1470 0 0 {name=l637 lab=q_b_dn}
-N 6580 1440 6580 1420 {lab=r1_stack}
-C {lab_pin.sym} 6580 1420 0 1 {name=l638 lab=r1_stack}
-N 6580 1500 6580 1520 {lab=rst_0}
-C {lab_pin.sym} 6580 1520 0 1 {name=l639 lab=rst_0}
-N 6580 1470 6640 1470 {lab=vdd}
-C {lab_pin.sym} 6640 1470 0 1 {name=l640 lab=vdd}
-T {unit 4 of 4} 6630 1380 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 4600 1800 0 0 {name=NR2_2 nfin=1}
-N 4580 1800 4560 1800 {lab=rst_0}
-C {lab_pin.sym} 4560 1800 0 0 {name=l641 lab=rst_0}
-N 4620 1770 4620 1750 {lab=rst_1}
-C {lab_pin.sym} 4620 1750 0 1 {name=l642 lab=rst_1}
-N 4620 1830 4620 1850 {lab=vss}
-C {lab_pin.sym} 4620 1850 0 1 {name=l643 lab=vss}
-N 4620 1800 4680 1800 {lab=vss}
-C {lab_pin.sym} 4680 1800 0 1 {name=l644 lab=vss}
-T {unit 2 of 4} 4670 1710 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 4880 1800 0 0 {name=NR2_3 nfin=1}
-N 4860 1800 4840 1800 {lab=rst_0}
-C {lab_pin.sym} 4840 1800 0 0 {name=l645 lab=rst_0}
-N 4900 1770 4900 1750 {lab=rst_1}
-C {lab_pin.sym} 4900 1750 0 1 {name=l646 lab=rst_1}
-N 4900 1830 4900 1850 {lab=vss}
-C {lab_pin.sym} 4900 1850 0 1 {name=l647 lab=vss}
-N 4900 1800 4960 1800 {lab=vss}
-C {lab_pin.sym} 4960 1800 0 1 {name=l648 lab=vss}
-T {unit 3 of 4} 4950 1710 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 5160 1800 0 0 {name=NR2_4 nfin=1}
-N 5140 1800 5120 1800 {lab=rst_0}
-C {lab_pin.sym} 5120 1800 0 0 {name=l649 lab=rst_0}
-N 5180 1770 5180 1750 {lab=rst_1}
-C {lab_pin.sym} 5180 1750 0 1 {name=l650 lab=rst_1}
-N 5180 1830 5180 1850 {lab=vss}
-C {lab_pin.sym} 5180 1850 0 1 {name=l651 lab=vss}
-N 5180 1800 5240 1800 {lab=vss}
-C {lab_pin.sym} 5240 1800 0 1 {name=l652 lab=vss}
-T {unit 4 of 4} 5230 1710 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 5440 1800 0 0 {name=NR2p_2 nfin=1}
-N 5420 1800 5400 1800 {lab=rst_0}
-C {lab_pin.sym} 5400 1800 0 0 {name=l653 lab=rst_0}
-N 5460 1770 5460 1750 {lab=vdd}
-C {lab_pin.sym} 5460 1750 0 1 {name=l654 lab=vdd}
-N 5460 1830 5460 1850 {lab=rst_1}
-C {lab_pin.sym} 5460 1850 0 1 {name=l655 lab=rst_1}
-N 5460 1800 5520 1800 {lab=vdd}
-C {lab_pin.sym} 5520 1800 0 1 {name=l656 lab=vdd}
-T {unit 2 of 2} 5510 1710 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 5720 1800 0 0 {name=NR2c_2 nfin=11}
-N 5700 1800 5680 1800 {lab=rst_1}
-C {lab_pin.sym} 5680 1800 0 0 {name=l657 lab=rst_1}
-N 5740 1770 5740 1750 {lab=vss}
-C {lab_pin.sym} 5740 1750 0 1 {name=l658 lab=vss}
-N 5740 1830 5740 1850 {lab=vss}
-C {lab_pin.sym} 5740 1850 0 1 {name=l659 lab=vss}
-N 5740 1800 5800 1800 {lab=vss}
-C {lab_pin.sym} 5800 1800 0 1 {name=l660 lab=vss}
-T {unit 2 of 16} 5790 1710 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 6000 1800 0 0 {name=NR2c_3 nfin=11}
-N 5980 1800 5960 1800 {lab=rst_1}
-C {lab_pin.sym} 5960 1800 0 0 {name=l661 lab=rst_1}
-N 6020 1770 6020 1750 {lab=vss}
-C {lab_pin.sym} 6020 1750 0 1 {name=l662 lab=vss}
-N 6020 1830 6020 1850 {lab=vss}
-C {lab_pin.sym} 6020 1850 0 1 {name=l663 lab=vss}
-N 6020 1800 6080 1800 {lab=vss}
-C {lab_pin.sym} 6080 1800 0 1 {name=l664 lab=vss}
-T {unit 3 of 16} 6070 1710 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 6280 1800 0 0 {name=NR2c_4 nfin=11}
-N 6260 1800 6240 1800 {lab=rst_1}
-C {lab_pin.sym} 6240 1800 0 0 {name=l665 lab=rst_1}
-N 6300 1770 6300 1750 {lab=vss}
-C {lab_pin.sym} 6300 1750 0 1 {name=l666 lab=vss}
-N 6300 1830 6300 1850 {lab=vss}
-C {lab_pin.sym} 6300 1850 0 1 {name=l667 lab=vss}
-N 6300 1800 6360 1800 {lab=vss}
-C {lab_pin.sym} 6360 1800 0 1 {name=l668 lab=vss}
-T {unit 4 of 16} 6350 1710 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 6560 1800 0 0 {name=NR2c_5 nfin=11}
-N 6540 1800 6520 1800 {lab=rst_1}
-C {lab_pin.sym} 6520 1800 0 0 {name=l669 lab=rst_1}
-N 6580 1770 6580 1750 {lab=vss}
-C {lab_pin.sym} 6580 1750 0 1 {name=l670 lab=vss}
-N 6580 1830 6580 1850 {lab=vss}
-C {lab_pin.sym} 6580 1850 0 1 {name=l671 lab=vss}
-N 6580 1800 6640 1800 {lab=vss}
-C {lab_pin.sym} 6640 1800 0 1 {name=l672 lab=vss}
-T {unit 5 of 16} 6630 1710 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 6840 1800 0 0 {name=NR2c_6 nfin=11}
-N 6820 1800 6800 1800 {lab=rst_1}
-C {lab_pin.sym} 6800 1800 0 0 {name=l673 lab=rst_1}
-N 6860 1770 6860 1750 {lab=vss}
-C {lab_pin.sym} 6860 1750 0 1 {name=l674 lab=vss}
-N 6860 1830 6860 1850 {lab=vss}
-C {lab_pin.sym} 6860 1850 0 1 {name=l675 lab=vss}
-N 6860 1800 6920 1800 {lab=vss}
-C {lab_pin.sym} 6920 1800 0 1 {name=l676 lab=vss}
-T {unit 6 of 16} 6910 1710 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 7120 1800 0 0 {name=NR2c_7 nfin=11}
-N 7100 1800 7080 1800 {lab=rst_1}
-C {lab_pin.sym} 7080 1800 0 0 {name=l677 lab=rst_1}
-N 7140 1770 7140 1750 {lab=vss}
-C {lab_pin.sym} 7140 1750 0 1 {name=l678 lab=vss}
-N 7140 1830 7140 1850 {lab=vss}
-C {lab_pin.sym} 7140 1850 0 1 {name=l679 lab=vss}
-N 7140 1800 7200 1800 {lab=vss}
-C {lab_pin.sym} 7200 1800 0 1 {name=l680 lab=vss}
-T {unit 7 of 16} 7190 1710 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 7400 1800 0 0 {name=NR2c_8 nfin=11}
-N 7380 1800 7360 1800 {lab=rst_1}
-C {lab_pin.sym} 7360 1800 0 0 {name=l681 lab=rst_1}
-N 7420 1770 7420 1750 {lab=vss}
-C {lab_pin.sym} 7420 1750 0 1 {name=l682 lab=vss}
-N 7420 1830 7420 1850 {lab=vss}
-C {lab_pin.sym} 7420 1850 0 1 {name=l683 lab=vss}
-N 7420 1800 7480 1800 {lab=vss}
-C {lab_pin.sym} 7480 1800 0 1 {name=l684 lab=vss}
-T {unit 8 of 16} 7470 1710 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 7680 1800 0 0 {name=NR2c_9 nfin=11}
-N 7660 1800 7640 1800 {lab=rst_1}
-C {lab_pin.sym} 7640 1800 0 0 {name=l685 lab=rst_1}
-N 7700 1770 7700 1750 {lab=vss}
-C {lab_pin.sym} 7700 1750 0 1 {name=l686 lab=vss}
-N 7700 1830 7700 1850 {lab=vss}
-C {lab_pin.sym} 7700 1850 0 1 {name=l687 lab=vss}
-N 7700 1800 7760 1800 {lab=vss}
-C {lab_pin.sym} 7760 1800 0 1 {name=l688 lab=vss}
-T {unit 9 of 16} 7750 1710 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 7960 1800 0 0 {name=NR2c_10 nfin=11}
-N 7940 1800 7920 1800 {lab=rst_1}
-C {lab_pin.sym} 7920 1800 0 0 {name=l689 lab=rst_1}
-N 7980 1770 7980 1750 {lab=vss}
-C {lab_pin.sym} 7980 1750 0 1 {name=l690 lab=vss}
-N 7980 1830 7980 1850 {lab=vss}
-C {lab_pin.sym} 7980 1850 0 1 {name=l691 lab=vss}
-N 7980 1800 8040 1800 {lab=vss}
-C {lab_pin.sym} 8040 1800 0 1 {name=l692 lab=vss}
-T {unit 10 of 16} 8030 1710 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 8240 1800 0 0 {name=NR2c_11 nfin=11}
-N 8220 1800 8200 1800 {lab=rst_1}
-C {lab_pin.sym} 8200 1800 0 0 {name=l693 lab=rst_1}
-N 8260 1770 8260 1750 {lab=vss}
-C {lab_pin.sym} 8260 1750 0 1 {name=l694 lab=vss}
-N 8260 1830 8260 1850 {lab=vss}
-C {lab_pin.sym} 8260 1850 0 1 {name=l695 lab=vss}
-N 8260 1800 8320 1800 {lab=vss}
-C {lab_pin.sym} 8320 1800 0 1 {name=l696 lab=vss}
-T {unit 11 of 16} 8310 1710 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 8520 1800 0 0 {name=NR2c_12 nfin=11}
-N 8500 1800 8480 1800 {lab=rst_1}
-C {lab_pin.sym} 8480 1800 0 0 {name=l697 lab=rst_1}
-N 8540 1770 8540 1750 {lab=vss}
-C {lab_pin.sym} 8540 1750 0 1 {name=l698 lab=vss}
-N 8540 1830 8540 1850 {lab=vss}
-C {lab_pin.sym} 8540 1850 0 1 {name=l699 lab=vss}
-N 8540 1800 8600 1800 {lab=vss}
-C {lab_pin.sym} 8600 1800 0 1 {name=l700 lab=vss}
-T {unit 12 of 16} 8590 1710 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 8800 1800 0 0 {name=NR2c_13 nfin=11}
-N 8780 1800 8760 1800 {lab=rst_1}
-C {lab_pin.sym} 8760 1800 0 0 {name=l701 lab=rst_1}
-N 8820 1770 8820 1750 {lab=vss}
-C {lab_pin.sym} 8820 1750 0 1 {name=l702 lab=vss}
-N 8820 1830 8820 1850 {lab=vss}
-C {lab_pin.sym} 8820 1850 0 1 {name=l703 lab=vss}
-N 8820 1800 8880 1800 {lab=vss}
-C {lab_pin.sym} 8880 1800 0 1 {name=l704 lab=vss}
-T {unit 13 of 16} 8870 1710 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 9080 1800 0 0 {name=NR2c_14 nfin=11}
-N 9060 1800 9040 1800 {lab=rst_1}
-C {lab_pin.sym} 9040 1800 0 0 {name=l705 lab=rst_1}
-N 9100 1770 9100 1750 {lab=vss}
-C {lab_pin.sym} 9100 1750 0 1 {name=l706 lab=vss}
-N 9100 1830 9100 1850 {lab=vss}
-C {lab_pin.sym} 9100 1850 0 1 {name=l707 lab=vss}
-N 9100 1800 9160 1800 {lab=vss}
-C {lab_pin.sym} 9160 1800 0 1 {name=l708 lab=vss}
-T {unit 14 of 16} 9150 1710 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 9360 1800 0 0 {name=NR2c_15 nfin=11}
-N 9340 1800 9320 1800 {lab=rst_1}
-C {lab_pin.sym} 9320 1800 0 0 {name=l709 lab=rst_1}
-N 9380 1770 9380 1750 {lab=vss}
-C {lab_pin.sym} 9380 1750 0 1 {name=l710 lab=vss}
-N 9380 1830 9380 1850 {lab=vss}
-C {lab_pin.sym} 9380 1850 0 1 {name=l711 lab=vss}
-N 9380 1800 9440 1800 {lab=vss}
-C {lab_pin.sym} 9440 1800 0 1 {name=l712 lab=vss}
-T {unit 15 of 16} 9430 1710 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 9640 1800 0 0 {name=NR2c_16 nfin=11}
-N 9620 1800 9600 1800 {lab=rst_1}
-C {lab_pin.sym} 9600 1800 0 0 {name=l713 lab=rst_1}
-N 9660 1770 9660 1750 {lab=vss}
-C {lab_pin.sym} 9660 1750 0 1 {name=l714 lab=vss}
-N 9660 1830 9660 1850 {lab=vss}
-C {lab_pin.sym} 9660 1850 0 1 {name=l715 lab=vss}
-N 9660 1800 9720 1800 {lab=vss}
-C {lab_pin.sym} 9720 1800 0 1 {name=l716 lab=vss}
-T {unit 16 of 16} 9710 1710 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 9920 1800 0 0 {name=NR3_2 nfin=1}
-N 9900 1800 9880 1800 {lab=rst_1}
-C {lab_pin.sym} 9880 1800 0 0 {name=l717 lab=rst_1}
-N 9940 1770 9940 1750 {lab=rst}
-C {lab_pin.sym} 9940 1750 0 1 {name=l718 lab=rst}
-N 9940 1830 9940 1850 {lab=vss}
-C {lab_pin.sym} 9940 1850 0 1 {name=l719 lab=vss}
-N 9940 1800 10000 1800 {lab=vss}
-C {lab_pin.sym} 10000 1800 0 1 {name=l720 lab=vss}
-T {unit 2 of 8} 9990 1710 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 10200 1800 0 0 {name=NR3_3 nfin=1}
-N 10180 1800 10160 1800 {lab=rst_1}
-C {lab_pin.sym} 10160 1800 0 0 {name=l721 lab=rst_1}
-N 10220 1770 10220 1750 {lab=rst}
-C {lab_pin.sym} 10220 1750 0 1 {name=l722 lab=rst}
-N 10220 1830 10220 1850 {lab=vss}
-C {lab_pin.sym} 10220 1850 0 1 {name=l723 lab=vss}
-N 10220 1800 10280 1800 {lab=vss}
-C {lab_pin.sym} 10280 1800 0 1 {name=l724 lab=vss}
-T {unit 3 of 8} 10270 1710 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 10480 1800 0 0 {name=NR3_4 nfin=1}
-N 10460 1800 10440 1800 {lab=rst_1}
-C {lab_pin.sym} 10440 1800 0 0 {name=l725 lab=rst_1}
-N 10500 1770 10500 1750 {lab=rst}
-C {lab_pin.sym} 10500 1750 0 1 {name=l726 lab=rst}
-N 10500 1830 10500 1850 {lab=vss}
-C {lab_pin.sym} 10500 1850 0 1 {name=l727 lab=vss}
-N 10500 1800 10560 1800 {lab=vss}
-C {lab_pin.sym} 10560 1800 0 1 {name=l728 lab=vss}
-T {unit 4 of 8} 10550 1710 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 10760 1800 0 0 {name=NR3_5 nfin=1}
-N 10740 1800 10720 1800 {lab=rst_1}
-C {lab_pin.sym} 10720 1800 0 0 {name=l729 lab=rst_1}
-N 10780 1770 10780 1750 {lab=rst}
-C {lab_pin.sym} 10780 1750 0 1 {name=l730 lab=rst}
-N 10780 1830 10780 1850 {lab=vss}
-C {lab_pin.sym} 10780 1850 0 1 {name=l731 lab=vss}
-N 10780 1800 10840 1800 {lab=vss}
-C {lab_pin.sym} 10840 1800 0 1 {name=l732 lab=vss}
-T {unit 5 of 8} 10830 1710 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 11040 1800 0 0 {name=NR3_6 nfin=1}
-N 11020 1800 11000 1800 {lab=rst_1}
-C {lab_pin.sym} 11000 1800 0 0 {name=l733 lab=rst_1}
-N 11060 1770 11060 1750 {lab=rst}
-C {lab_pin.sym} 11060 1750 0 1 {name=l734 lab=rst}
-N 11060 1830 11060 1850 {lab=vss}
-C {lab_pin.sym} 11060 1850 0 1 {name=l735 lab=vss}
-N 11060 1800 11120 1800 {lab=vss}
-C {lab_pin.sym} 11120 1800 0 1 {name=l736 lab=vss}
-T {unit 6 of 8} 11110 1710 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 11320 1800 0 0 {name=NR3_7 nfin=1}
-N 11300 1800 11280 1800 {lab=rst_1}
-C {lab_pin.sym} 11280 1800 0 0 {name=l737 lab=rst_1}
-N 11340 1770 11340 1750 {lab=rst}
-C {lab_pin.sym} 11340 1750 0 1 {name=l738 lab=rst}
-N 11340 1830 11340 1850 {lab=vss}
-C {lab_pin.sym} 11340 1850 0 1 {name=l739 lab=vss}
-N 11340 1800 11400 1800 {lab=vss}
-C {lab_pin.sym} 11400 1800 0 1 {name=l740 lab=vss}
-T {unit 7 of 8} 11390 1710 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 11600 1800 0 0 {name=NR3_8 nfin=1}
-N 11580 1800 11560 1800 {lab=rst_1}
-C {lab_pin.sym} 11560 1800 0 0 {name=l741 lab=rst_1}
-N 11620 1770 11620 1750 {lab=rst}
-C {lab_pin.sym} 11620 1750 0 1 {name=l742 lab=rst}
-N 11620 1830 11620 1850 {lab=vss}
-C {lab_pin.sym} 11620 1850 0 1 {name=l743 lab=vss}
-N 11620 1800 11680 1800 {lab=vss}
-C {lab_pin.sym} 11680 1800 0 1 {name=l744 lab=vss}
-T {unit 8 of 8} 11670 1710 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 11880 1800 0 0 {name=NR3p_2 nfin=1}
-N 11860 1800 11840 1800 {lab=rst_1}
-C {lab_pin.sym} 11840 1800 0 0 {name=l745 lab=rst_1}
-N 11900 1770 11900 1750 {lab=vdd}
-C {lab_pin.sym} 11900 1750 0 1 {name=l746 lab=vdd}
-N 11900 1830 11900 1850 {lab=rst}
-C {lab_pin.sym} 11900 1850 0 1 {name=l747 lab=rst}
-N 11900 1800 11960 1800 {lab=vdd}
-C {lab_pin.sym} 11960 1800 0 1 {name=l748 lab=vdd}
-T {unit 2 of 8} 11950 1710 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 12160 1800 0 0 {name=NR3p_3 nfin=1}
-N 12140 1800 12120 1800 {lab=rst_1}
-C {lab_pin.sym} 12120 1800 0 0 {name=l749 lab=rst_1}
-N 12180 1770 12180 1750 {lab=vdd}
-C {lab_pin.sym} 12180 1750 0 1 {name=l750 lab=vdd}
-N 12180 1830 12180 1850 {lab=rst}
-C {lab_pin.sym} 12180 1850 0 1 {name=l751 lab=rst}
-N 12180 1800 12240 1800 {lab=vdd}
-C {lab_pin.sym} 12240 1800 0 1 {name=l752 lab=vdd}
-T {unit 3 of 8} 12230 1710 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 12440 1800 0 0 {name=NR3p_4 nfin=1}
-N 12420 1800 12400 1800 {lab=rst_1}
-C {lab_pin.sym} 12400 1800 0 0 {name=l753 lab=rst_1}
-N 12460 1770 12460 1750 {lab=vdd}
-C {lab_pin.sym} 12460 1750 0 1 {name=l754 lab=vdd}
-N 12460 1830 12460 1850 {lab=rst}
-C {lab_pin.sym} 12460 1850 0 1 {name=l755 lab=rst}
-N 12460 1800 12520 1800 {lab=vdd}
-C {lab_pin.sym} 12520 1800 0 1 {name=l756 lab=vdd}
-T {unit 4 of 8} 12510 1710 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 12720 1800 0 0 {name=NR3p_5 nfin=1}
-N 12700 1800 12680 1800 {lab=rst_1}
-C {lab_pin.sym} 12680 1800 0 0 {name=l757 lab=rst_1}
-N 12740 1770 12740 1750 {lab=vdd}
-C {lab_pin.sym} 12740 1750 0 1 {name=l758 lab=vdd}
-N 12740 1830 12740 1850 {lab=rst}
-C {lab_pin.sym} 12740 1850 0 1 {name=l759 lab=rst}
-N 12740 1800 12800 1800 {lab=vdd}
-C {lab_pin.sym} 12800 1800 0 1 {name=l760 lab=vdd}
-T {unit 5 of 8} 12790 1710 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 13000 1800 0 0 {name=NR3p_6 nfin=1}
-N 12980 1800 12960 1800 {lab=rst_1}
-C {lab_pin.sym} 12960 1800 0 0 {name=l761 lab=rst_1}
-N 13020 1770 13020 1750 {lab=vdd}
-C {lab_pin.sym} 13020 1750 0 1 {name=l762 lab=vdd}
-N 13020 1830 13020 1850 {lab=rst}
-C {lab_pin.sym} 13020 1850 0 1 {name=l763 lab=rst}
-N 13020 1800 13080 1800 {lab=vdd}
-C {lab_pin.sym} 13080 1800 0 1 {name=l764 lab=vdd}
-T {unit 6 of 8} 13070 1710 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 13280 1800 0 0 {name=NR3p_7 nfin=1}
-N 13260 1800 13240 1800 {lab=rst_1}
-C {lab_pin.sym} 13240 1800 0 0 {name=l765 lab=rst_1}
-N 13300 1770 13300 1750 {lab=vdd}
-C {lab_pin.sym} 13300 1750 0 1 {name=l766 lab=vdd}
-N 13300 1830 13300 1850 {lab=rst}
-C {lab_pin.sym} 13300 1850 0 1 {name=l767 lab=rst}
-N 13300 1800 13360 1800 {lab=vdd}
-C {lab_pin.sym} 13360 1800 0 1 {name=l768 lab=vdd}
-T {unit 7 of 8} 13350 1710 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 13560 1800 0 0 {name=NR3p_8 nfin=1}
-N 13540 1800 13520 1800 {lab=rst_1}
-C {lab_pin.sym} 13520 1800 0 0 {name=l769 lab=rst_1}
-N 13580 1770 13580 1750 {lab=vdd}
-C {lab_pin.sym} 13580 1750 0 1 {name=l770 lab=vdd}
-N 13580 1830 13580 1850 {lab=rst}
-C {lab_pin.sym} 13580 1850 0 1 {name=l771 lab=rst}
-N 13580 1800 13640 1800 {lab=vdd}
-C {lab_pin.sym} 13640 1800 0 1 {name=l772 lab=vdd}
-T {unit 8 of 8} 13630 1710 0 0 0.15 0.15 {}
 T {2 units: less seed spread in the pulse width} 1190 60 0 0 0.15 0.15 {}
 T {2 units, as NU5} 1470 60 0 0 0.15 0.15 {}
 T {2 units: its slow rise into the pump offsets part of the corner spread of the pulse width} 350 390 0 0 0.15 0.15 {}
