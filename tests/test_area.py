@@ -133,3 +133,14 @@ def test_kit_lef_holds_the_inverter():
     assert sizes["INVx2_ASAP7_75t_L"] == pytest.approx(INVERTER)
     with pytest.raises(AreaError):
         area.kit_lef("unit")
+
+
+def test_array_units_count_one_by_one():
+    cells = area.subcircuits("\n".join([".subckt unit g out vdd vss"]
+                                        + [f"NUSA[{unit}] out g vdd vdd pmos_lvt l=20n nfin=1" for unit in range(1, 5)]
+                                        + [".ends"]))
+    own, _ = area.count_cell(cells["unit"], "unit")
+    assert (own["transistors"], own["fins"]) == (4, 4)
+    assert own["transistor_um2"] == pytest.approx(4 * area.transistor_area(1))
+    assert 4 * area.transistor_area(1) > area.transistor_area(4)
+    print(f"area: four array units of one fin {own['transistor_um2']:.4f} um2")

@@ -71,6 +71,21 @@ def test_by_name_draws_tell_cells_apart():
     print("mismatch: N1 of two cells draws two shifts")
 
 
+def test_by_name_draws_tell_array_units_apart():
+    units = "\n".join([".subckt charge_pump g out vdd vss"]
+                      + [f"NUSA[{unit}] out g vdd vdd pmos_lvt l=20n nfin=1" for unit in range(1, 65)] + [".ends"])
+    pick = lambda text, name: float(re.search(rf"^{re.escape(name)} .*delvtrand=(\S+)", text, re.M).group(1))
+    wide = mismatch.with_mismatch(units, 5, sigma=1e3, by_name=True)
+    values = [float(value) for value in re.findall(r"delvtrand=(\S+)", wide)]
+    assert len(values) == 64 and len(set(values)) == 64
+    fewer = mismatch.with_mismatch(units.replace("NUSA[1] out g vdd vdd pmos_lvt l=20n nfin=1\n", ""), 5, sigma=1e3,
+                                   by_name=True)
+    assert pick(wide, "NUSA[2]") == pick(fewer, "NUSA[2]")
+    assert pick(wide, "NUSA[2]") != pick(mismatch.with_mismatch(units.replace("NUSA[", "NUSB["), 5, sigma=1e3,
+                                                                by_name=True), "NUSB[2]")
+    print("mismatch: 64 array units draw 64 shifts, each kept when another goes and new under a new name")
+
+
 def test_by_name_draws_have_the_stated_sigma():
     many = "\n".join([".subckt output_buffer in out vdd vss"]
                      + [f"N{index} out in vss vss nmos_lvt l=20n nfin=1" for index in range(4000)] + [".ends"])

@@ -253,6 +253,12 @@ def test_node_values_keep_the_cells_nodes_only():
     print(f"operating point: {sorted(values)}")
 
 
+def test_node_values_leave_out_the_inner_nodes_of_array_units():
+    log = "n.xup.nusa[1]#di = 4.010000e-01\nn.xup.nusa[2]#t = 2.500000e-02\nxup.nus_1 = 6.120000e-01\n"
+    assert node_values(log, ("xup.", "n.xup.")) == {"xup.nus_1": pytest.approx(0.612)}
+    print("operating point: array units' inner nodes left out, their shared node kept")
+
+
 def test_node_values_fail_on_an_empty_log():
     with pytest.raises(MismatchError, match="printed no node"):
         node_values("Doing analysis\n", ("xreg.",))

@@ -113,3 +113,15 @@ def test_device_count_of_the_built_netlist():
         sum(int(fins.search(line).group(1)) for line in after)
     capacitors = [line for line in text.splitlines() if line.startswith(("C", "c"))]
     assert capacitors == [line for line in merged.text.splitlines() if line.startswith(("C", "c"))]
+
+
+def test_array_units_merge_into_the_first():
+    # An array instance NUSA[1:4] netlists to NUSA[1] to NUSA[4]
+    text = "\n".join([".subckt cell g out vdd vss"]
+                     + [f"NUSA[{unit}] out g vdd vdd pmos_lvt l=20n nfin=1" for unit in range(1, 5)]
+                     + ["NUSB[1] out g mid vdd pmos_lvt l=20n nfin=1", ".ends", ""])
+    merged = merge_units(text)
+    assert merged.text == ("\n".join([".subckt cell g out vdd vss", "NUSA[1] out g vdd vdd pmos_lvt l=20n nfin=4",
+                                      "NUSB[1] out g mid vdd pmos_lvt l=20n nfin=1", ".ends"]) + "\n")
+    assert (merged.units, merged.devices) == (4, 1)
+    print("merge: NUSA[1] to NUSA[4] into NUSA[1] of 4 fins")
