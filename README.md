@@ -147,7 +147,7 @@ The unmerged pump rarely finds its operating point from scratch, so each die's d
 
 These figures come from the `signoff run` of the clean-clone CI run at commit 82ba5c6, where every seed ran through at every corner. The static error rose from 18.28, 18.49 and 16.98 ps, because the rebuilt reset path lowered the PFD's gain by about 8 % and the whole cycle's charge now counts the pump's idle leakage. With the wire load doubled it reads 22.09 ps at tt and 19.17 ps at ss (`signoff sim signoff/riolock.toml mismatch --corner C --at c_wire=3e-16` at ebb44f1), every other mismatch row met there. A die takes about 110 to 150 CPU-s, from the pump's three operating points (about 50 s, many of them with gmin stepping from the nominal nodes), two or three PFD runs at about 30 s each and the regulator (about 9 s). The bench is about 2.5 times over its 8 CPU-minutes (doc/attempts/mismatch_cpu.md). Every row is met at every corner. The pump parts up and down by up to 22.5 % at 10 % of the span at ff (seed 1), but at vmid, where the loop locks, the worst die is within 10.1 %. On every die the down pulse carries more charge at zero lag, so the up side moves and the static error is positive.
 
-The repair that these rows measure builds every device whose matching sets them from repeated unit instances. The pump's up and down sources, its full-scale replica and the replica's sink are 3-stacks of 64 one-fin units, and the tracking chain (follower, mirror and stack) is 64 units with every mirror 1:1 at the pump current. The replica amplifier's pair is 16 units. In the regulator the input pair is 24 units a side, the pass device 48 units of 30 fins and its diode 24 units, the tail, bleed and their reference 32 units each, and the n1 diode and stage 2 are 2-stacks of 6 and 18 units. The bias cell's mirrors are 2-stacks of 8 units. The cells grew from 142, 24 and 28 to 1538, 374 and 128 transistors. The nominal benches merge each group into one device, so only the buffer and mismatch benches pay for them.
+The repair that these rows measure builds every device whose matching sets them from repeated unit instances. The pump's up and down sources, its full-scale replica and the replica's sink are 3-stacks of 64 one-fin units, and the tracking chain (follower, mirror and stack) is 64 units with every mirror 1:1 at the pump current. The replica amplifier's pair is 16 units. In the regulator the input pair is 24 units a side, the pass device 48 units of 30 fins and its diode 24 units, the tail, bleed and their reference 32 units each, and the n1 diode and stage 2 are 2-stacks of 6 and 18 units. The bias cell's mirrors are 2-stacks of 8 units. The cells grew from 142, 24 and 28 to 1538, 374 and 128 transistors. The nominal benches merge each group into one device, so only the buffer and mismatch benches pay for them. In the pump, the regulator and the PFD each group is drawn as one array instance with a bus name, such as NUSA[1:64] for the top level of the up source, which xschem netlists to one device a unit (doc/unit_arrays.md). That renamed their units, so each seed now draws another die in those cells, and the table above holds for the names of 82ba5c6 until the bench runs again.
 
 ### Logic
 

@@ -2,7 +2,7 @@
 
 Devices whose matching sets a row are built from repeated unit instances, because every instance carries its own 15 mV threshold offset and only averaging over units brings the offset down. On the nominal die the units of a group have the same drain, gate, source and bulk, the same model and the same l and nfin, so they carry equal currents and act as one device of their summed nfin. The nominal benches merge each such group into one instance before they write a deck, which cuts the simulator's device count without changing the circuit.
 
-`riolock.merge.merge_units` reads netlist text and, within each subcircuit, merges instances that agree in all four nodes, the model and every parameter other than nfin. The merged instance keeps the first unit's name and line and takes the summed nfin. Everything else stays as it was: comments, resistors, capacitors, instances that differ in any node or parameter, instances continued on a `+` line, instances whose nfin is not a whole number, and lines outside a subcircuit. The function refuses a netlist that carries `delvtrand`, because a die with mismatch must keep every unit apart.
+`riolock.merge.merge_units` reads netlist text and, within each subcircuit, merges instances that agree in all four nodes, the model and every parameter other than nfin. The merged instance keeps the first unit's name and line and takes the summed nfin. A unit array drawn as one instance (doc/unit_arrays.md) netlists to units named NUSA[1] to NUSA[64], which merge into NUSA[1]. Everything else stays as it was: comments, resistors, capacitors, instances that differ in any node or parameter, instances continued on a `+` line, instances whose nfin is not a whole number, and lines outside a subcircuit. The function refuses a netlist that carries `delvtrand`, because a die with mismatch must keep every unit apart.
 
 The wire loads of `riolock.netlist.add_wire_loads` are one capacitor from each net to vss, and merging removes no net, so the load on every node stays as it was. The comparison below shows that the merged device also loads its nodes as the units did together.
 
