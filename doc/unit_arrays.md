@@ -26,7 +26,7 @@ ngspice 45 takes the brackets in device names. Inside the pump deck the first un
 
 ## Stacks
 
-The units of a stack level share their middle nodes (nus_1 and nus_2 above), as they did when each unit was its own symbol, so the middle nodes stay scalar nets and keep their names. A bus net on a pin, such as `lab=mid[1:64]`, would give each unit its own middle node. xschem pairs the bits of the net with the units of the array from left to right, so NB[3:0] on mid[1:4] joins NB[3] to mid[1], and ngspice names the node `xup.mid[1]`. A `.nodeset` on such a node works, but the control language reads `v(xup.mid[1])` as element 1 of a vector, so `print` and `save` probes of it fail. The mismatch bench's node reader also skips node names with brackets. Separate middle nodes would also be a different circuit, and `riolock.merge` would keep those units apart on the nominal die, because the units of a level would no longer share all four nodes. Keep the nets of an array scalar.
+The units of a stack level share their middle nodes (nus_1 and nus_2 above), as they did when each unit was its own symbol, so the middle nodes stay scalar nets and keep their names. A bus net on a pin, such as `lab=mid[1:64]`, would give each unit its own middle node. xschem pairs the bits of the net with the units of the array from left to right, so NB[3:0] on mid[1:4] joins NB[3] to mid[1], and ngspice names the node `xup.mid[1]`. A `.nodeset` on such a node works, but the control language reads `v(xup.mid[1])` as element 1 of a vector, so `print v(xup.mid[1])` finds no vector. The mismatch bench's node reader also skips node names with brackets. Separate middle nodes would also be a different circuit, and `riolock.merge` would keep those units apart on the nominal die, because the units of a level would no longer share all four nodes. Keep the nets of an array scalar.
 
 ## What the tools see
 
@@ -48,8 +48,8 @@ The runs below were made at tt on the schematic, before (dbedc2c) and after (648
 
 | Run | Before | After |
 |---|---|---|
-| `make sim DECK=benches/charge_pump_dc.sp`, as drawn | 65 printed figures, for example up and down 48.756 and 49.095 uA at 0.40 V | every figure the same |
-| the same deck with `--merged` | the same 65 figures | every figure the same |
+| `python3 -m riolock.sim benches/charge_pump_dc.sp --corner tt` (the deck of `make sim`), as drawn | 61 printed figures, for example up and down 48.756 and 49.095 uA at 0.40 V | every figure the same |
+| the same deck with `--merged` | the same 61 figures | every figure the same |
 | `signoff sim signoff/riolock.toml blocks --corner tt` | 33 figures, for example span 0.268 to 0.558 V, reset delay 37.4 ps, jitter 2.95 ps, area 13899 um2 | every figure the same, CPU 396 and 393 s |
 | `python3 -m riolock.bench_mismatch --corner tt --seeds 1 4` | nominal die and seeds 1 and 4 | nominal die the same, seeds changed (below) |
 
