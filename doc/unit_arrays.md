@@ -69,3 +69,19 @@ The new names give each die a new draw in the pump, the regulator and the PFD, w
 | vreg - vctrl at the span's ends (mV) | 3.25 (seed 4) | 8.05 (seed 1) |
 
 These are two new dies from the same distribution, not an improvement. The README's matching table comes from ten seeds drawn under the old names, so the mismatch bench must run again over all seeds and corners before its figures describe these schematics.
+
+The whole bench then ran at tt on the converted schematics (`signoff sim signoff/riolock.toml mismatch --corner tt -j 1` at 2635e4b, seeds 1 to 10), and every mismatch row of the specification is met there. The three-sigma rows of the limits have no figure from this bench yet.
+
+| Figure, worst of ten seeds at tt | Names of 82ba5c6 (README) | Array names |
+|---|---|---|
+| Static phase error (ps) | 21.15 (seed 4) | 16.64 (seed 4) |
+| Dies with the wide flag set | 0 | 0 |
+| Regulator phase margin at the span's ends (deg) | 65.2 (seed 3) | 64.9 (seed 9) |
+| Regulator bandwidth at the span's ends (MHz) | 154.2 (seed 8) | 141.3 (seed 5) |
+| Least PLL bandwidth (MHz) | 15.35 (seed 1) | 16.15 (seed 8) |
+| Greatest PLL bandwidth (MHz) | 23.39 (seed 7) | 23.50 (seed 7) |
+| Least PLL phase margin (deg) | 59.3 (seed 8) | 58.5 (seed 5) |
+| Pump up and down mismatch, worst (%) | 12.86 (seed 1) | 7.23 (seed 10) |
+| vreg - vctrl at the span's ends (mV) | 12.40 (seed 6) | 14.77 (seed 9) |
+
+The bench took 1306 CPU-s on the loaded machine, against 1158 in the CI run. The other corners have not been run on the array names.
