@@ -39,7 +39,9 @@ The nominal figures come from `signoff sim signoff/riolock.toml blocks --corner 
 
 Before the drivers were balanced, the same bench read -0.759, -0.586 and -0.914 fC at tt, ss and ff (CI run at d600820), about +13 ps of static error, with a reset delay of 37.4, 42.4 and 33.5 ps and a window of 37.5, 45.2 and 29.2 ps of pulse difference. The window now sits above the worst static error under mismatch plus 10 ps (WINDOW_FLOOR) and below the 70 ps of lag of a slipping loop at every corner.
 
-SEEDS_TEXT
+The PFD has not been run over seeds 1 to 10 on its own on these sizes. The mismatch bench of the clean-clone signoff run at commit d5d1021 (five corners) ran every die and met lock_phase_mismatch, lock_phase_3sigma and lock_flag_mismatch at every corner; its figures are in that run's report.
+
+The sizing steps below were run on the nominal die alone.
 
 ## Steps taken
 
@@ -61,4 +63,4 @@ The hot corners read more up charge than the cold ones. Part of it is the pump's
 
 ## Effect on the rest of the loop
 
-EFFECT_TEXT
+In the clean-clone signoff run of the merged circuits (five corners, 3628 s of wall time) every row of the integer loop was met at every corner, the loop bench's lock rows among them. The per-corner figures of that run have not yet been copied into this page.
