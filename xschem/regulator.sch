@@ -10,16 +10,13 @@ T {Stage 1 ends in an NMOS diode that stage 2 mirrors, and stage 2 drives a PMOS
 T {Every node but vreg is low impedance, so the decap pole is the only slow one and the pass gate follows vdd.} 0 -222 0 0 0.25 0.25 {}
 T {The 1 mA bleed and the decap hold the pass current within 3:1 over the ring's load.} 0 -209 0 0 0.25 0.25 {}
 T {The 3-stack n1 diode and the 24-fin load hold n1 and d1 high enough that the input stacks stay saturated at the top of the span on 0.665 V.} 0 -196 0 0 0.25 0.25 {}
-T {From enable until vreg first balances (run low), a follower holds stage 2's gate at a replica of the n1 diode, which bounds the pass current, and the bleed is off.} 0 -183 0 0 0.25 0.25 {}
-T {run latches high once vreg is up and n1 has fallen below the clamp, which joins n1 to stage 2, turns the bleed on slowly and switches the replica off.} 0 -170 0 0 0.25 0.25 {}
-T {vctrl is discharged while enable is low.} 0 -157 0 0 0.25 0.25 {}
 C {ipin.sym} -300 -100 0 0 {name=p1 lab=vctrl}
 C {opin.sym} -300 -60 0 1 {name=p2 lab=vreg}
 C {ipin.sym} -300 -20 0 0 {name=p3 lab=enable}
 C {ipin.sym} -300 20 0 0 {name=p4 lab=ibias_reg}
 C {iopin.sym} -300 60 0 1 {name=p5 lab=vdd}
 C {iopin.sym} -300 100 0 1 {name=p6 lab=vss}
-T {Enable} 0 -140 0 0 0.3 0.3 {}
+T {Enable} 0 -170 0 0 0.3 0.3 {}
 C {asap7/nmos_lvt.sym} 0 -100 0 0 {name=Nenn nfin=1}
 C {lab_pin.sym} 20 -130 0 1 {name=l1 lab=enable_b}
 C {lab_pin.sym} 20 -70 0 1 {name=l2 lab=vss}
@@ -173,21 +170,21 @@ T {5 units, each with its own threshold shift} 50 3750 0 0 0.15 0.15 {}
 T {Nstage2, upper} -20 3880 0 0 0.2 0.2 {}
 C {asap7/nmos_lvt.sym} 0 3940 0 0 {name=Nstage2[1:15] nfin=1}
 C {lab_pin.sym} 20 3910 0 1 {name=l1661 lab=pg}
-C {lab_pin.sym} -20 3940 0 0 {name=l1662 lab=n1s}
+C {lab_pin.sym} -20 3940 0 0 {name=l1662 lab=n1}
 C {lab_pin.sym} 20 3970 0 1 {name=l1663 lab=ns}
 C {lab_pin.sym} 20 3940 0 1 {name=l1664 lab=vss}
-T {15 units a position: 3x Ndiode; gates on n1s, which the start clamp holds below n1} 50 3930 0 0 0.15 0.15 {}
+T {15 units a position: 3x Ndiode} 50 3930 0 0 0.15 0.15 {}
 T {Nstage2, middle} -20 4060 0 0 0.2 0.2 {}
 C {asap7/nmos_lvt.sym} 0 4120 0 0 {name=Nstage2mid[1:15] nfin=1}
 C {lab_pin.sym} 20 4090 0 1 {name=l1721 lab=ns}
-C {lab_pin.sym} -20 4120 0 0 {name=l1722 lab=n1s}
+C {lab_pin.sym} -20 4120 0 0 {name=l1722 lab=n1}
 C {lab_pin.sym} 20 4150 0 1 {name=l1723 lab=ns2}
 C {lab_pin.sym} 20 4120 0 1 {name=l1724 lab=vss}
 T {15 units, each with its own threshold shift} 50 4110 0 0 0.15 0.15 {}
 T {Nstage2, lower} -20 4240 0 0 0.2 0.2 {}
 C {asap7/nmos_lvt.sym} 0 4300 0 0 {name=Nstage2low[1:15] nfin=1}
 C {lab_pin.sym} 20 4270 0 1 {name=l1781 lab=ns2}
-C {lab_pin.sym} -20 4300 0 0 {name=l1782 lab=n1s}
+C {lab_pin.sym} -20 4300 0 0 {name=l1782 lab=n1}
 C {lab_pin.sym} 20 4330 0 1 {name=l1783 lab=vss}
 C {lab_pin.sym} 20 4300 0 1 {name=l1784 lab=vss}
 T {15 units, each with its own threshold shift} 50 4290 0 0 0.15 0.15 {}
@@ -224,206 +221,7 @@ T {nfin 16: 16x Nref, 160 uA} 50 5190 0 0 0.15 0.15 {}
 T {Nbleed} -20 5320 0 0 0.2 0.2 {}
 C {asap7/nmos_lvt.sym} 0 5380 0 0 {name=Nbleed[1:32] nfin=100}
 C {lab_pin.sym} 20 5350 0 1 {name=l1433 lab=vreg}
-C {lab_pin.sym} -20 5380 0 0 {name=l1434 lab=bleedg}
+C {lab_pin.sym} -20 5380 0 0 {name=l1434 lab=ibias_reg}
 C {lab_pin.sym} 20 5410 0 1 {name=l1435 lab=vss}
 C {lab_pin.sym} 20 5380 0 1 {name=l1436 lab=vss}
-T {nfin 100: 100x Nref, 1 mA bleed; gate on bleedg, off until the start ends} 50 5370 0 0 0.15 0.15 {}
-T {Soft start} 0 5560 0 0 0.3 0.3 {}
-T {vctrl discharge} 0 5600 0 0 0.25 0.25 {}
-T {Both devices are off while enable is high, and the stack keeps their leakage on vctrl to a few nA} 0 5625 0 0 0.2 0.2 {}
-C {asap7/nmos_lvt.sym} 0 5720 0 0 {name=Ndis nfin=3}
-C {lab_pin.sym} 20 5690 0 1 {name=l3000 lab=vctrl}
-C {lab_pin.sym} -20 5720 0 0 {name=l3001 lab=enable_b}
-C {lab_pin.sym} 20 5750 0 1 {name=l3002 lab=dism}
-C {lab_pin.sym} 20 5720 0 1 {name=l3003 lab=vss}
-T {nfin 3: drains C1 through the filter resistor while enable is low} 50 5710 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 0 5840 0 0 {name=Ndis2 nfin=3}
-C {lab_pin.sym} 20 5810 0 1 {name=l3004 lab=dism}
-C {lab_pin.sym} -20 5840 0 0 {name=l3005 lab=enable_b}
-C {lab_pin.sym} 20 5870 0 1 {name=l3006 lab=vss}
-C {lab_pin.sym} 20 5840 0 1 {name=l3007 lab=vss}
-T {stack of 2: less leakage on vctrl when on} 50 5830 0 0 0.15 0.15 {}
-T {Start latch} 0 5960 0 0 0.25 0.25 {}
-T {run is low from enable low until vreg first balances, and stays high after} 0 5985 0 0 0.2 0.2 {}
-C {asap7/nmos_lvt.sym} 0 6080 0 0 {name=Nrst nfin=2}
-C {lab_pin.sym} 20 6050 0 1 {name=l3008 lab=run}
-C {lab_pin.sym} -20 6080 0 0 {name=l3009 lab=enable_b}
-C {lab_pin.sym} 20 6110 0 1 {name=l3010 lab=vss}
-C {lab_pin.sym} 20 6080 0 1 {name=l3011 lab=vss}
-T {nfin 2: clears run while enable is low, stronger than Npb} 50 6070 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 0 6200 0 0 {name=Npa nfin=1}
-C {lab_pin.sym} 20 6170 0 1 {name=l3012 lab=vdd}
-C {lab_pin.sym} -20 6200 0 0 {name=l3013 lab=run}
-C {lab_pin.sym} 20 6230 0 1 {name=l3014 lab=run_b}
-C {lab_pin.sym} 20 6200 0 1 {name=l3015 lab=vdd}
-T {nfin 1: weak, so that the set path can pull run_b low} 50 6190 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 0 6320 0 0 {name=Na nfin=1}
-C {lab_pin.sym} 20 6290 0 1 {name=l3016 lab=run_b}
-C {lab_pin.sym} -20 6320 0 0 {name=l3017 lab=run}
-C {lab_pin.sym} 20 6350 0 1 {name=l3018 lab=vss}
-C {lab_pin.sym} 20 6320 0 1 {name=l3019 lab=vss}
-T {nfin 1: latch inverter} 50 6310 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 0 6440 0 0 {name=Npb nfin=1}
-C {lab_pin.sym} 20 6410 0 1 {name=l3020 lab=vdd}
-C {lab_pin.sym} -20 6440 0 0 {name=l3021 lab=run_b}
-C {lab_pin.sym} 20 6470 0 1 {name=l3022 lab=run}
-C {lab_pin.sym} 20 6440 0 1 {name=l3023 lab=vdd}
-T {nfin 1: latch inverter} 50 6430 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 0 6560 0 0 {name=Nb nfin=1}
-C {lab_pin.sym} 20 6530 0 1 {name=l3024 lab=run}
-C {lab_pin.sym} -20 6560 0 0 {name=l3025 lab=run_b}
-C {lab_pin.sym} 20 6590 0 1 {name=l3026 lab=vss}
-C {lab_pin.sym} 20 6560 0 1 {name=l3027 lab=vss}
-T {nfin 1: latch inverter} 50 6550 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 0 6680 0 0 {name=Nset1 nfin=6}
-C {lab_pin.sym} 20 6650 0 1 {name=l3028 lab=run_b}
-C {lab_pin.sym} -20 6680 0 0 {name=l3029 lab=vreg}
-C {lab_pin.sym} 20 6710 0 1 {name=l3030 lab=setm}
-C {lab_pin.sym} 20 6680 0 1 {name=l3031 lab=vss}
-T {nfin 6: needs vreg up, so no set while the first stage is still asleep} 50 6670 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 0 6800 0 0 {name=Nset2 nfin=6}
-C {lab_pin.sym} 20 6770 0 1 {name=l3032 lab=setm}
-C {lab_pin.sym} -20 6800 0 0 {name=l3033 lab=unclamped}
-C {lab_pin.sym} 20 6830 0 1 {name=l3034 lab=vss}
-C {lab_pin.sym} 20 6800 0 1 {name=l3035 lab=vss}
-T {nfin 6: with Nset1, overpowers Npa once n1 leaves the clamp} 50 6790 0 0 0.15 0.15 {}
-T {Clamp release detector} 0 6920 0 0 0.25 0.25 {}
-T {det falls once n1 is below the clamp level, where stage 2 no longer follows the follower} 0 6945 0 0 0.2 0.2 {}
-C {asap7/pmos_lvt.sym} 0 7040 0 0 {name=Npdet nfin=1}
-C {lab_pin.sym} 20 7010 0 1 {name=l3036 lab=vdd}
-C {lab_pin.sym} -20 7040 0 0 {name=l3037 lab=repg}
-C {lab_pin.sym} 20 7070 0 1 {name=l3038 lab=det}
-C {lab_pin.sym} 20 7040 0 1 {name=l3039 lab=vdd}
-T {nfin 1: the same current as Npd, so det flips where the clamp lets go} 50 7030 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 0 7160 0 0 {name=Ndet nfin=1}
-C {lab_pin.sym} 20 7130 0 1 {name=l3040 lab=det}
-C {lab_pin.sym} -20 7160 0 0 {name=l3041 lab=clampg}
-C {lab_pin.sym} 20 7190 0 1 {name=l3042 lab=n1}
-C {lab_pin.sym} 20 7160 0 1 {name=l3043 lab=vss}
-T {nfin 1: copy of Nfol with its source on n1} 50 7150 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 0 7280 0 0 {name=Npx nfin=9}
-C {lab_pin.sym} 20 7250 0 1 {name=l3044 lab=vdd}
-C {lab_pin.sym} -20 7280 0 0 {name=l3045 lab=det}
-C {lab_pin.sym} 20 7310 0 1 {name=l3046 lab=unclamped}
-C {lab_pin.sym} 20 7280 0 1 {name=l3047 lab=vdd}
-T {nfin 9: with the 3-stack below it switches near 0.46 V, above det's low level at n1} 50 7270 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 0 7400 0 0 {name=Nnx nfin=1}
-C {lab_pin.sym} 20 7370 0 1 {name=l3048 lab=unclamped}
-C {lab_pin.sym} -20 7400 0 0 {name=l3049 lab=det}
-C {lab_pin.sym} 20 7430 0 1 {name=l3050 lab=unx}
-C {lab_pin.sym} 20 7400 0 1 {name=l3051 lab=vss}
-T {stack of 3 one-fin devices: raises the threshold} 50 7390 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 0 7520 0 0 {name=Nnx2 nfin=1}
-C {lab_pin.sym} 20 7490 0 1 {name=l3052 lab=unx}
-C {lab_pin.sym} -20 7520 0 0 {name=l3053 lab=det}
-C {lab_pin.sym} 20 7550 0 1 {name=l3054 lab=unx2}
-C {lab_pin.sym} 20 7520 0 1 {name=l3055 lab=vss}
-T {stack of 3} 50 7510 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 0 7640 0 0 {name=Nnx3 nfin=1}
-C {lab_pin.sym} 20 7610 0 1 {name=l3056 lab=unx2}
-C {lab_pin.sym} -20 7640 0 0 {name=l3057 lab=det}
-C {lab_pin.sym} 20 7670 0 1 {name=l3058 lab=vss}
-C {lab_pin.sym} 20 7640 0 1 {name=l3059 lab=vss}
-T {stack of 3} 50 7630 0 0 0.15 0.15 {}
-T {Stage 2 gate} 0 7760 0 0 0.25 0.25 {}
-T {A follower at start and a transmission gate once running, so n1s equals n1 in normal operation} 0 7785 0 0 0.2 0.2 {}
-C {asap7/nmos_lvt.sym} 0 7880 0 0 {name=Nfol nfin=1}
-C {lab_pin.sym} 20 7850 0 1 {name=l3060 lab=n1}
-C {lab_pin.sym} -20 7880 0 0 {name=l3061 lab=clampg}
-C {lab_pin.sym} 20 7910 0 1 {name=l3062 lab=n1s}
-C {lab_pin.sym} 20 7880 0 1 {name=l3063 lab=vss}
-T {nfin 1: holds n1s at the replica's level, which bounds stage 2 and the pass current} 50 7870 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 0 8000 0 0 {name=Npd nfin=1}
-C {lab_pin.sym} 20 7970 0 1 {name=l3064 lab=n1s}
-C {lab_pin.sym} -20 8000 0 0 {name=l3065 lab=ibias_reg}
-C {lab_pin.sym} 20 8030 0 1 {name=l3066 lab=repsw}
-C {lab_pin.sym} 20 8000 0 1 {name=l3067 lab=vss}
-T {nfin 1: 0.3 uA through Nfol, the density of Nrf} 50 7990 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 0 8120 0 0 {name=Ntg nfin=4}
-C {lab_pin.sym} 20 8090 0 1 {name=l3068 lab=n1}
-C {lab_pin.sym} -20 8120 0 0 {name=l3069 lab=run}
-C {lab_pin.sym} 20 8150 0 1 {name=l3070 lab=n1s}
-C {lab_pin.sym} 20 8120 0 1 {name=l3071 lab=vss}
-T {nfin 4: joins n1 to stage 2 once running} 50 8110 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 0 8240 0 0 {name=Nptg nfin=6}
-C {lab_pin.sym} 20 8210 0 1 {name=l3072 lab=n1s}
-C {lab_pin.sym} -20 8240 0 0 {name=l3073 lab=run_b}
-C {lab_pin.sym} 20 8270 0 1 {name=l3074 lab=n1}
-C {lab_pin.sym} 20 8240 0 1 {name=l3075 lab=vdd}
-T {nfin 6: PMOS half, for n1 near the top of its range} 50 8230 0 0 0.15 0.15 {}
-T {Clamp replica} 0 8360 0 0 0.25 0.25 {}
-T {One unit a level of the n1 diode at 1.6 uA, so stage 2 can carry at most 15 times that and the pass device about 1.4 mA} 0 8385 0 0 0.2 0.2 {}
-C {asap7/nmos_lvt.sym} 0 8480 0 0 {name=Nmir nfin=5}
-C {lab_pin.sym} 20 8450 0 1 {name=l3076 lab=repg}
-C {lab_pin.sym} -20 8480 0 0 {name=l3077 lab=ibias_reg}
-C {lab_pin.sym} 20 8510 0 1 {name=l3078 lab=repsw}
-C {lab_pin.sym} 20 8480 0 1 {name=l3079 lab=vss}
-T {nfin 5: 1.6 uA from ibias_reg sets the start limit} 50 8470 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 0 8600 0 0 {name=Nmsw nfin=2}
-C {lab_pin.sym} 20 8570 0 1 {name=l3080 lab=repsw}
-C {lab_pin.sym} -20 8600 0 0 {name=l3081 lab=run_b}
-C {lab_pin.sym} 20 8630 0 1 {name=l3082 lab=vss}
-C {lab_pin.sym} 20 8600 0 1 {name=l3083 lab=vss}
-T {nfin 2: switches the replica and Npd off once running} 50 8590 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 0 8720 0 0 {name=Nppd nfin=5}
-C {lab_pin.sym} 20 8690 0 1 {name=l3084 lab=vdd}
-C {lab_pin.sym} -20 8720 0 0 {name=l3085 lab=repg}
-C {lab_pin.sym} 20 8750 0 1 {name=l3086 lab=repg}
-C {lab_pin.sym} 20 8720 0 1 {name=l3087 lab=vdd}
-T {nfin 5: mirror diode} 50 8710 0 0 0.15 0.15 {}
-C {asap7/pmos_lvt.sym} 0 8840 0 0 {name=Npref nfin=5}
-C {lab_pin.sym} 20 8810 0 1 {name=l3088 lab=vdd}
-C {lab_pin.sym} -20 8840 0 0 {name=l3089 lab=repg}
-C {lab_pin.sym} 20 8870 0 1 {name=l3090 lab=clampg}
-C {lab_pin.sym} 20 8840 0 1 {name=l3091 lab=vdd}
-T {nfin 5: feeds the replica} 50 8830 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 0 8960 0 0 {name=Nrf nfin=5}
-C {lab_pin.sym} 20 8930 0 1 {name=l3092 lab=clampg}
-C {lab_pin.sym} -20 8960 0 0 {name=l3093 lab=clampg}
-C {lab_pin.sym} 20 8990 0 1 {name=l3094 lab=rep}
-C {lab_pin.sym} 20 8960 0 1 {name=l3095 lab=vss}
-T {nfin 5: the follower's Vgs at Nfol's density} 50 8950 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 0 9080 0 0 {name=Nrd nfin=1}
-C {lab_pin.sym} 20 9050 0 1 {name=l3096 lab=rep}
-C {lab_pin.sym} -20 9080 0 0 {name=l3097 lab=rep}
-C {lab_pin.sym} 20 9110 0 1 {name=l3098 lab=repm}
-C {lab_pin.sym} 20 9080 0 1 {name=l3099 lab=vss}
-T {nfin 1: one unit of the n1 diode's upper level} 50 9070 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 0 9200 0 0 {name=Nrd2 nfin=1}
-C {lab_pin.sym} 20 9170 0 1 {name=l3100 lab=repm}
-C {lab_pin.sym} -20 9200 0 0 {name=l3101 lab=rep}
-C {lab_pin.sym} 20 9230 0 1 {name=l3102 lab=repm2}
-C {lab_pin.sym} 20 9200 0 1 {name=l3103 lab=vss}
-T {one unit of the middle level} 50 9190 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 0 9320 0 0 {name=Nrd3 nfin=1}
-C {lab_pin.sym} 20 9290 0 1 {name=l3104 lab=repm2}
-C {lab_pin.sym} -20 9320 0 0 {name=l3105 lab=rep}
-C {lab_pin.sym} 20 9350 0 1 {name=l3106 lab=vss}
-C {lab_pin.sym} 20 9320 0 1 {name=l3107 lab=vss}
-T {one unit of the lower level} 50 9310 0 0 0.15 0.15 {}
-T {Bleed gate} 0 9440 0 0 0.25 0.25 {}
-T {The bleed is off at start and turns on over a few ns once running, so its 1 mA does not land on the pass device at once} 0 9465 0 0 0.2 0.2 {}
-C {asap7/nmos_lvt.sym} 0 9560 0 0 {name=Nbgoff nfin=1}
-C {lab_pin.sym} 20 9530 0 1 {name=l3108 lab=bleedg}
-C {lab_pin.sym} -20 9560 0 0 {name=l3109 lab=run_b}
-C {lab_pin.sym} 20 9590 0 1 {name=l3110 lab=vss}
-C {lab_pin.sym} 20 9560 0 1 {name=l3111 lab=vss}
-T {nfin 1: holds the bleed off until running} 50 9550 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 0 9680 0 0 {name=Nbgsw nfin=1}
-C {lab_pin.sym} 20 9650 0 1 {name=l3112 lab=bleedg}
-C {lab_pin.sym} -20 9680 0 0 {name=l3113 lab=run}
-C {lab_pin.sym} 20 9710 0 1 {name=l3114 lab=bleedg1}
-C {lab_pin.sym} 20 9680 0 1 {name=l3115 lab=vss}
-T {stack of 3 one-fin devices: a slow join to ibias_reg, no DC drop} 50 9670 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 0 9800 0 0 {name=Nbgsw2 nfin=1}
-C {lab_pin.sym} 20 9770 0 1 {name=l3116 lab=bleedg1}
-C {lab_pin.sym} -20 9800 0 0 {name=l3117 lab=run}
-C {lab_pin.sym} 20 9830 0 1 {name=l3118 lab=bleedg2}
-C {lab_pin.sym} 20 9800 0 1 {name=l3119 lab=vss}
-T {stack of 3} 50 9790 0 0 0.15 0.15 {}
-C {asap7/nmos_lvt.sym} 0 9920 0 0 {name=Nbgsw3 nfin=1}
-C {lab_pin.sym} 20 9890 0 1 {name=l3120 lab=bleedg2}
-C {lab_pin.sym} -20 9920 0 0 {name=l3121 lab=run}
-C {lab_pin.sym} 20 9950 0 1 {name=l3122 lab=ibias_reg}
-C {lab_pin.sym} 20 9920 0 1 {name=l3123 lab=vss}
-T {stack of 3} 50 9910 0 0 0.15 0.15 {}
+T {nfin 100: 100x Nref, 1 mA bleed} 50 5370 0 0 0.15 0.15 {}
