@@ -46,6 +46,7 @@ SOURCES = {
     "lock_phase_3sigma": "schematic with mismatch",
     "reg_phase_margin_3sigma": "schematic with mismatch, .ac",
     "reg_bandwidth_3sigma": "schematic with mismatch, .ac",
+    "supply_sensitivity_3sigma": "schematic with mismatch, .ac and ring runs",
     "pll_bw_low_3sigma": "model with each die's pump and regulator",
     "pll_bw_high_3sigma": "model with each die's pump and regulator",
     "pll_phase_margin_3sigma": "model with each die's pump and regulator",
