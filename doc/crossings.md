@@ -32,59 +32,41 @@ The printed table and `spec/table.md` and `spec/values.csv` in the output folder
 
 ## Results
 
-Every figure below comes from the commands above, two runs at a time on a shared machine, on the circuits with the rebuilt pump, regulator, PFD and filter. Five crossings ran at commit 619fa1f. The ff crossing with the passives at 1.2 stopped there in the ring tuning, and at caf638e, with that fault mended, it stopped in the spur deck after every other figure had printed. Its column holds those figures from the bench's own log, but signoff counts every row of that run as not measured. The mend at caf638e changes no deck of the other crossings, since it only runs again a ring deck that would have stopped the bench. Band, regulator and supply figures are from transistor decks of the schematics. The supply step is the blocks bench's own 1 % step on vdd at the worst supply point, read after the regulated deck's start tail. The PLL bandwidth and phase margin are from the model fitted at the same point from the same run's block figures, the lock time from the logic in Icarus against that model, and the jitter is the bench's estimate from .noise and the ring's ISF. The limits are the specification's.
+Every figure below comes from the commands above at commit 1ce543a, whose circuits are those of the final regulator (3-stack n1 diode and stage 2, 24, 24 and 6-fin load stacks, 180 pF decap) and of the PFD with each side's drive sized for its load. The five runs ran at once, beside up to three other blocks runs, so the CPU figures are those of a loaded machine. ff_hot_low and ss_rc_low are locked corners now, so CI judges them and they are left out here. Band, regulator, supply and start figures come from transistor decks of the schematics. The supply step is the bench's own 1 % step on vdd at the worst supply point, read after the regulated deck's start tail. The PLL bandwidth and phase margin come from the model fitted at the same point from the same run's block figures, the lock time from the logic in Icarus against that model, and the jitter is the bench's estimate from .noise and the ring's ISF. The limits are the specification's.
 
-| Row | Limit | ss, -40 °C | ff, 105 °C, 0.665 V | ss, 0.8 | ff, 1.2 (stopped) | tt, 0.8 (extra) | tt, 1.2 (extra) | Source |
-|---|---|---|---|---|---|---|---|---|
-| band_low (GHz) | at most 2.4 | 0.4017 met | 1.0210 met | 0.7152 met | 0.7173 | 0.8530 met | 0.6570 met | schematic |
-| band_high (GHz) | at least 3.2 | 5.4525 met | 6.5540 met | 4.5037 met | 8.5171 | 6.6673 met | 6.4115 met | schematic |
-| band_overlap (%) | at least 20 | 89.2 met | 92.4 met | 90.6 met | 91.3 | 91.9 met | 90.1 met | schematic |
-| reg_phase_margin (deg) | at least 50 | 74.0 met | 65.1 met | 67.9 met | 68.4 | 64.8 met | 71.5 met | schematic, .ac |
-| reg_bandwidth (MHz) | at least 100 | 275.3 met | 237.1 met | 470.9 met | 149.9 | 465.8 met | 121.9 met | schematic, .ac |
-| supply_sensitivity (%/%) | at most 0.25 | 0.1902 met | 0.2563 missed | 0.2882 missed | 0.2102 | 0.1807 met | 0.2129 met | schematic |
-| supply step (%/%) |  | 0.1616 | 0.2108 | 0.2392 | 0.1782 | 0.1386 | 0.1453 | schematic |
-| pll_bw_low (MHz) | at least 12 | 17.70 met | 15.93 met | 15.58 met | 17.09 | 16.55 met | 16.90 met | model |
-| pll_bw_high (MHz) | at most 35 | 25.39 met | 20.55 met | 18.75 met | 31.71 | 22.51 met | 25.00 met | model |
-| pll_phase_margin (deg) | at least 50 | 61.5 met | 57.0 met | 56.6 met | 58.6 | 57.6 met | 61.9 met | model |
-| lock_time (us) | at most 3 | 1.599 met | 1.579 met | 1.579 met | 1.579 | 1.579 met | 1.579 met | logic against the model |
-| jitter (ps) | at most 5 | 2.85 met | 2.77 met | 2.67 met | 3.65 | 2.78 met | 2.95 met | estimate |
-| ref_spur (dBc), stretch | at most -35 | -77.4 met | -62.2 met | -65.6 met | no figure | -74.5 met | -77.6 met | schematic deck, model Kvreg |
-| active_area (um2), stretch | reported | 13898 | 13898 | 13898 | no figure | 13898 | 13898 | count of the netlist |
-| CPU of the bench (s) | 480 planned | 425 | 325 | 358 | 692 | 328 | 330 |  |
+| Row | Limit | ss, -40 °C | ff, 1.2 | tt, 105 °C, 0.665 V | tt, 0.8 (extra) | tt, 1.2 (extra) | Source |
+|---|---|---|---|---|---|---|---|
+| band_low (GHz) | at most 2.4 | 0.4016 met | 0.7526 met | 0.7647 met | 0.8527 met | 0.6569 met | schematic |
+| band_high (GHz) | at least 3.2 | 5.4544 met | 8.9702 met | 5.4082 met | 6.6578 met | 6.3498 met | schematic |
+| band_overlap (%) | at least 20 | 89.2 met | 91.7 met | 90.4 met | 91.9 met | 90.0 met | schematic |
+| reg_phase_margin (deg) | at least 50 | 74.5 met | 69.5 met | 71.5 met | 65.7 met | 72.4 met | schematic, .ac |
+| reg_bandwidth (MHz) | at least 100 | 208.3 met | 187.0 met | 222.6 met | 468.0 met | 171.6 met | schematic, .ac |
+| supply_sensitivity (%/%) | at most 0.25 | 0.1998 met | 0.2165 met | 0.1473 met | 0.1725 met | 0.1715 met | schematic |
+| worst supply point | | band 7, 10 %, 100 MHz | band 7, 10 %, 100 MHz | band 0, 10 %, 100 MHz | band 7, 10 %, 100 MHz | band 7, 10 %, 100 MHz | schematic |
+| supply figure at the top of the lock window (%/%) | | 0.093 | 0.093 | 0.115 | 0.093 | 0.096 | schematic |
+| supply step (%/%) | | 0.1626 | 0.1750 | 0.1272 | 0.1463 | 0.1412 | schematic |
+| zero-lag charge (fC) | | -0.033 | -0.033 | +0.054 | -0.058 | -0.044 | schematic |
+| PFD static error (ps) | | +0.88 | +0.61 | -1.07 | +0.89 | +0.87 | schematic |
+| PFD reset delay (ps) | 30 to 50 target | 42.3 | 32.1 | 39.9 | 37.8 | 37.8 | schematic |
+| pll_bw_low (MHz) | at least 12 | 14.91 met | 13.66 met | 14.49 met | 15.10 met | 15.20 met | model |
+| pll_bw_high (MHz) | at most 35 | 21.32 met | 26.64 met | 17.62 met | 20.41 met | 22.37 met | model |
+| pll_phase_margin (deg) | at least 50 | 61.7 met | 59.7 met | 61.8 met | 55.9 met | 61.5 met | model |
+| lock_time (us) | at most 3 | 1.599 met | 1.579 met | 1.579 met | 1.579 met | 1.579 met | logic against the model |
+| jitter (ps) | at most 5 | 3.13 met | 3.59 met | 3.12 met | 2.99 met | 3.16 met | estimate |
+| ref_spur (dBc), stretch | at most -35 | -77.5 met | -76.2 met | -64.5 met | -73.0 met | -77.5 met | schematic deck, model Kvreg |
+| cold start and restart supply peak (mA) | 3 aim | 10.15, 10.31 | 19.49, 19.83 | 11.44, 11.68 | 13.78, 14.01 | 13.49, 13.63 | schematic |
+| active_area (um2) | reported | 17236 | 17236 | 17236 | 17236 | 17236 | count of the netlist |
+| CPU of the bench (s), loaded | | 641 | 633 | 513 | 560 | 576 | |
 
-Every row is met at three crossings. The supply_sensitivity row is missed at two, and the ff crossing with the passives at 1.2 has no ref_spur figure and no verdict from signoff. At ff, 105 °C, 0.665 V it reads 0.2563 %/% and at ss with the passives at 0.8 it reads 0.2882 %/%. Both are worst at DC in band 0 at 90 % of the span, where the regulator's .ac passes 0.099 and 0.096 of a vdd change to vreg, against 0.058 and 0.077 at the locked ff and ss corners. With the two paths' signs kept, the same .ac figures give 0.2288 and 0.2571 %/%, and the supply step on transistors at those points reads 0.2108 and 0.2392 %/%. The row's figure is the bound that the specification judges, so both crossings fail it. On the circuits before the rebuild the same crossings read 0.1989 and 0.2027 %/%. The cause is the error amplifier's input stacks, which run out of drain room at the top of the span, where the tail follows vctrl up and d1 and n1 stay near 0.31 to 0.36 V on the 0.665 V supply. At ff, 105 °C, 0.665 V the DC loop gain there falls to 9.7, and at ss with the passives at 0.8 the 25 % larger bias current lowers d1 to 0.31 V, so the d1-side stack carries vdd into the mirror and the open-loop supply gain doubles. Wider bottom devices in the PMOS load with 3-stacks for the n1 diode and stage 2 give 0.1737 and 0.1854 %/% on the blocks bench at these crossings, and at most 0.2352 %/% at the locked corners, with the worst point moving to the bottom of the span. That change is a proposal and is not in the schematic (doc/attempts/crossing_supply.md).
+Every row is met at every crossing, and the bench runs through at each of them, the spur deck included: each read its fundamental at its first window, 3.75 ns after the first edge, within 0.065 uV from period to period, so no spur is given at its bound. The supply row now holds where the first regulator missed it (0.2563 %/% at ff, 105 °C, 0.665 V, 0.2882 %/% at ss with the passives at 0.8, and 0.2541 %/% at tt, 105 °C, 0.665 V), because every device of the error amplifier's input stacks keeps its drain room at the top of the span (doc/attempts/crossing_supply.md). It misses the regulator's 0.20 %/% aim at ff with the passives at 1.2 (0.2165 %/%), as at the locked ff corner, with the worst point at the bottom of the span in band 7 at 100 MHz. The closest margins are the least PLL bandwidth at ff with the passives at 1.2 (13.66 MHz against 12 MHz) and the PLL's phase margin at tt with the passives at 0.8 (55.9 deg against 50 deg). The start peaks stand against the plan's 3 mA aim and are listed in `signoff/pending` (doc/attempts/soft_start.md).
 
-The other close margins are the regulator's bandwidth at tt with the passives at 1.2 (121.9 MHz against 100 MHz), because the decap grows with c_scale, and the greatest PLL bandwidth at ff with the passives at 1.2 (31.71 MHz against 35 MHz, from the stopped run's log). At the slow and cold crossing the worst supply point moved to band 7, where the supply step waited for the deck's start tail (0.1198 %/% read inside it, 0.1616 %/% after it).
-
-The bench took more than its planned 480 s of CPU only at ff with the passives at 1.2 (692 s up to its stop), where the kit stopped the regulator step and the late supply step at 3 ps and both ran again at 1.5 ps.
-
-### Locked corners for comparison
-
-These figures come from `signoff sim signoff/riolock.toml blocks -j 1 --corner C` at commit fcfb6d8, one corner a run, at most two at a time on a shared machine.
-
-| Row | Limit | tt | ss | ff | Source |
-|---|---|---|---|---|---|
-| band_low (GHz) | at most 2.4 | 0.7453 met | 0.5629 met | 0.9907 met | schematic |
-| band_high (GHz) | at least 3.2 | 6.5476 met | 4.3570 met | 9.4835 met | schematic |
-| band_overlap (%) | at least 20 | 90.9 met | 88.5 met | 93.2 met | schematic |
-| reg_phase_margin (deg) | at least 50 | 68.5 met | 75.0 met | 59.8 met | schematic, .ac |
-| reg_bandwidth (MHz) | at least 100 | 226.3 met | 145.0 met | 382.1 met | schematic, .ac |
-| supply_sensitivity (%/%) | at most 0.25 | 0.1880 met | 0.2390 met | 0.2036 met | schematic |
-| supply step (%/%) |  | 0.1339 | 0.1671 | 0.1858 | schematic |
-| pll_bw_low (MHz) | at least 12 | 16.60 met | 16.23 met | 15.92 met | model |
-| pll_bw_high (MHz) | at most 35 | 23.74 met | 20.52 met | 28.53 met | model |
-| pll_phase_margin (deg) | at least 50 | 62.4 met | 63.6 met | 57.4 met | model |
-| lock_time (us) | at most 3 | 1.579 met | 1.579 met | 1.579 met | logic against the model |
-| jitter (ps) | at most 5 | 2.86 met | 2.72 met | 3.41 met | estimate |
-| ref_spur (dBc), stretch | at most -35 | -75.4 met | -70.6 met | -73.1 met | schematic deck, model Kvreg |
-| active_area (um2), stretch | reported | 13898 | 13898 | 13898 | count of the netlist |
-| CPU of the bench (s) | 480 planned | 347 | 374 | 453 |  |
+The earlier record of these crossings, at 619fa1f on the circuits before the regulator's drain room and the PFD's drive balance were mended, is in the history of this file. It gave the two supply misses above and a spur deck that stopped at ff with the passives at 1.2.
 
 ## Faults found at the crossings
 
 **Ring deck stopped on its start tail at ff with the passives at 1.2.** At 619fa1f the bench stopped in its first tuning runs with `band 7 at vreg 0.5848 V, level 0: ring period still moving by 0.022 % across the window`. That ring runs at 111 ps, so the first level of its deck lasts 1.41 ns, while its period crept up by 0.05 % over the first 1.3 ns. A ring run whose window still drifts now runs once more with its first level 20 periods longer, read from after those periods.
 
-**Spur deck unsettled at the same crossing.** At caf638e the bench printed every block figure and then stopped in the spur deck with `the fundamental on vreg moves by 2.559 uV from period to period against 32.430 uV, not settled`. Its read began 3.75 ns after the first edge, a floor set from the ripple's settling at ss. Read two and four times as late (c2cd3cd and d42f431), the periods still differed by 1.266 uV, although each lag case's own ripple had settled, so the spread is steady and this is not mended (doc/attempts/crossings_rebuilt.md).
+**Spur deck unsettled at the same crossing.** At caf638e the bench printed every block figure and then stopped in the spur deck with `the fundamental on vreg moves by 2.559 uV from period to period against 32.430 uV, not settled`. Its read began 3.75 ns after the first edge, a floor set from the ripple's settling at ss. Read two and four times as late (c2cd3cd and d42f431), the periods still differed by 1.266 uV, although each lag case's own ripple had settled, so the spread was steady. The deck now reads again later by a count of reference periods where its fundamental still moves, and past the last gives the spur at its bound (doc/attempts/crossings_rebuilt.md). On the rebuilt PFD and regulator at 1ce543a it settles at its first window at this crossing.
 
 The faults below were found at a54f7fe, on the circuits before the rebuild.
 

@@ -78,6 +78,10 @@ Trial 36 is taken. It keeps both input stacks, the tail and the load in saturati
 
 The bleed cannot fall with these margins. The n1 diode carries the pass current over the current chain's gain, so a smaller bleed lowers n1 with it. With 0.8 mA the n1-side input stack at ff_hot_low is 2 mV short of saturation at the top of the span and the phase margin at ff falls to 58.4 deg, and with 0.6 mA it is 16 mV short and the margin is 55.3 deg (trials 37 and 38). The bleed stays at 1 mA, so the IP's power is unchanged. The amplifier's currents are also unchanged, because the pair, the tail and the current chain keep their ratios.
 
+## Outcome
+
+The chosen circuit is in the schematic. Through the whole blocks bench at 1ce543a the crossings of doc/crossings.md read 0.1998 %/% at ss, -40 °C, 0.2165 at ff with the passives at 1.2, 0.1473 at tt, 105 °C, 0.665 V, and 0.1725 and 0.1715 at tt with the passives at 0.8 and 1.2, all under the 0.25 %/% limit. The 0.20 %/% aim is missed at ff with the passives at 1.2 and at the locked ff corner.
+
 ## The chosen circuit on the blocks bench
 
 Each point ran `signoff sim signoff/riolock.toml blocks -j 1 --corner C --out build/signoff/NAME` at commit e4c8efa, with `--at temp=105 --at vdd=0.665` on tt for the last column, two runs at a time on a loaded machine (schematic; PLL rows from the model fitted to the same run, jitter an estimate). At ss and ff_hot_low the bench stopped in its spur deck after every other figure had printed ("the fundamental on vreg moves by 0.604 uV from period to period against 14.503 uV" at ss, and 4.719 against 5.400 uV at ff_hot_low), so signoff counts those two runs as not measured, and their figures below come from the bench's own log.

@@ -26,3 +26,7 @@ With the PFD's rebuilt reset path the ff crossing with the passives at 1.2 runs 
 The cause is vctrl's drift in each case, which is still changing when the first read starts. In the case with the divider 9.62 ps late it runs -0.74, -2.30 and -0.79 mV/us over the periods from 2.6, 5.1 and 7.6 ns, and it holds from there on. The read removes one straight line through the two periods' means, so each period keeps a ramp of its own drift less the window's mean drift, and a ramp of slope s adds s·T/π to a period's fundamental. About 1.6 mV/us of change in the drift between the two periods gives the 1.26 uV. This does not explain the steady 1.266 uV of attempts 3 and 4, read 7.5 and 15 ns after the first edge, and the circuits of those commits were not run again here.
 
 The deck now moves its read later by a count of reference periods (4, then 12) while the fundamental still moves, so the CPU of a settled read is unchanged (one deck of about 10 s) and a late one adds about 17 s. Where the fundamental still moves after the last delay, each harmonic is taken at its magnitude plus the spread between the periods, which bounds the spur from above, and the bench prints `spur_bounded = 1` with the spread (`spur_spread_uv`) and the read time (`spur_read_ns`). No crossing run so far has needed the bound. supply_sensitivity is missed at both hot, low-supply crossings run (0.2541 %/% at tt and 0.2563 %/% at ff_hot_low), as doc/crossings.md gives for the ff crossing, and every other row of these runs is met.
+
+## Outcome
+
+On the final circuits at 1ce543a the blocks bench runs through at every crossing of doc/crossings.md, and each spur deck settles at its first window (0.065 uV apart at most), so none gives its spur at the bound.
