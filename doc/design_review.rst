@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, again after the first closed loop and again before the model and logic were built. Each finding below is a failing case worked through the plan or a run, with the fix taken and the test or run that covers it. The last column says plainly whether that test or run exists and what it gave. A second reading of the plan added the cases S1 to S5. Runs of the blocks with the specification's mismatch added R27 to R31, and a review of their repair plan R32 to R36. Figures name the bench that made them in the signoff run of the commit that carries this table.
+The plan was reviewed before design work by reviewers who had no part in it, again after the first closed loop and again before the model and logic were built. Each finding below is a failing case worked through the plan or a run, with the fix taken and the test or run that covers it. The last column says plainly whether that test or run exists and what it gave. A second reading of the plan added the cases S1 to S5. Runs of the blocks with the specification's mismatch added R27 to R31, and a review of their repair plan R32 to R36. A review of the landed design over the stated ranges added R37 to R42. Figures name the bench that made them in the signoff run of the commit that carries this table.
 
 .. list-table::
    :header-rows: 1
@@ -192,6 +192,36 @@ The plan was reviewed before design work by reviewers who had no part in it, aga
      - Serious
      - lock_flag_mismatch counts dies flagged at their static error plus 10 ps.
      - lock_flag_mismatch in the mismatch bench: 0 dies flagged at tt, ss and ff (CI run at 80f8446). Met.
+   * - R37
+     - At zero lag the up pulse was 37.4 ps and the dn pulse 45.9 ps at tt, -0.759 fC of charge, because alike drivers drove the 24-fin up switch and its dummy and the 8-fin down switch and its dummy. That put about +13 ps of static error on the nominal die, half of lock_phase's limit before mismatch.
+     - Serious
+     - Each side's drive is sized for its own load: the up side's inverter, q_b pull-up and pull-down about three times the dn side's, its pass gates 3 fins. The reset delay is re-centred with a 108-fin nmos gate load on rst_1 (doc/pfd_reset.md). The blocks bench prints the zero-lag charge over a whole reference cycle, and the model takes its static offset from it.
+     - Blocks bench in the CI run at dd5e44c: zero-lag charge -0.052, +0.043, -0.052, +0.089 and +0.047 fC at tt, ss, ff, ff_hot_low and ss_rc_low, static error from the PFD run within 1.38 ps, reset delay 32.1 to 45.1 ps. The transistor loop's residual phase error after its frequency step reads 0.26, 1.40, 0.18, 2.60 and 2.44 ps (loop bench, same run), where it read 11.7 to 13.9 ps before. lock_phase_mismatch worst of ten 3.62 to 4.90 ps and lock_phase_3sigma 5.71 to 7.59 ps. Met.
+   * - R38
+     - On the 0.665 V supply the tail follows vctrl up and leaves 0.10 to 0.14 V across the input 3-stack at the top of the span, so the DC loop gain falls to 9.7 and supply_sensitivity reads 0.2563, 0.2882 and 0.2541 %/% at three crossings.
+     - Serious
+     - The n1 diode and stage 2 as 3-stacks of 5 and 15 units, which lift n1, the mirror load at 24, 24 and 6 fins, which lifts d1, and a 180 pF decap for the margin that the wider load's pole at d1 takes (doc/attempts/crossing_supply.md). The supply row is read at the top of the lock window as well.
+     - Blocks bench in the CI run at dd5e44c: supply_sensitivity 0.1723, 0.1403, 0.2133, 0.1576 and 0.1499 %/% at the five corners, reg_bandwidth 163.2 MHz or more. At the crossings of doc/crossings.md (blocks bench at 1ce543a, same circuits) at most 0.2165 %/%, 0.1473 %/% at tt, 105 °C, 0.665 V. Met. The 0.20 %/% aim is missed at ff (0.2133) and at ff with the passives at 1.2 (0.2165).
+   * - R39
+     - The worst of ten seeds sits about 1.5 sigma from the mean, and a die outside the bench's seeds read 98 MHz of regulator bandwidth at ss against the ten's 104.8 MHz.
+     - Serious
+     - The mismatch and buffer benches print the mean, the sample deviation and the figure three deviations from the mean on the side that faces the limit, which seven locked rows judge at five corners beside the worst-of-ten rows.
+     - Mismatch and buffer benches in the CI run at dd5e44c: least three-sigma figures reg_phase_margin_3sigma 50.8 deg (ff), reg_bandwidth_3sigma 102.4 MHz (ss), pll_bw_low_3sigma 12.58 MHz (ff), pll_bw_high_3sigma at most 28.62 MHz, pll_phase_margin_3sigma 53.4 deg (ff), lock_phase_3sigma at most 7.59 ps, duty_cycle_3sigma 48.063 % (ff, 2.4 GHz) and at most 51.430 %. Met on seeds 1 to 10. Seeds 11 to 30 have not been run on these circuits here. R47 and R48 report the regulator's bandwidth at ss and its margin at ff below their limits at three sigma over thirty dies, and their repair is a bias that sets the regulator's gm.
+   * - R40
+     - An enable with vctrl still at its lock value turns the pass device fully on, 19.1 mA at 2.6 ns at tt, and the cold start through the hold buffer peaks about as high.
+     - Serious
+     - A follower clamp on stage 2's gate, released by a start latch, with the bleed held off and vctrl drained while enable is low, was built and withdrawn, because its switched bleed gate cost regulator bandwidth, supply rejection and jitter and its latch stopped the DC sweep at ff (doc/attempts/soft_start.md). The start settles at 3.20 mA at ff_hot_low, above the plan's 3 mA aim, so no start limit meets that aim while the bleed draws what it does there.
+     - Blocks bench in the CI run at dd5e44c: cold start 13.69, 9.00, 20.41, 14.38 and 8.22 mA, restart 13.80, 9.32, 20.47, 14.52 and 9.56 mA at the five corners. Not met, listed in signoff/pending.
+   * - R41
+     - At tt, 105 °C, 0.665 V and at ff with the passives at 1.2 the spur deck read its fundamental moving between periods and stopped the blocks bench, so those points had no verdict.
+     - Serious
+     - The spur deck reads again 4 and then 12 periods later while its fundamental still moves, and past that gives the spur at its bound (doc/attempts/crossings_rebuilt.md).
+     - Blocks bench in the CI run at dd5e44c and at the crossings of doc/crossings.md (1ce543a): every spur read settled at its first window, none at its bound, -61.3 dBc at worst (ff_hot_low). Met.
+   * - R42
+     - The model applied the wide window, read as a pulse difference, to the edge lag, and took its static offset from the DC currents, so the logic and lock_time saw a loop about 13 ps nearer the window's middle than the transistors.
+     - Minor
+     - The blocks bench reads the window in lag from flag cases 5 ps apart, and the model skews its dn pulse so that its static offset is the PFD run's zero-lag charge over the moving side's gain.
+     - lock_time 1.579 us at every corner and the logic bench with 0 failures in the CI run at dd5e44c. Met.
    * - S1
      - With wide sampled only at the delayed reference edge, a divider edge 200 ps ahead of the reference is never flagged, so lock can be declared on a large error.
      - Serious
