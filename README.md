@@ -179,7 +179,7 @@ With the logic's 0.026 mW, the IP draws 1.58 mW at tt locked at 3.2 GHz, against
 
 `make monitor-offset CORNER=C` runs the control monitor's trip points at twenty fixed seeds with 15 mV sigma of threshold shift on every device (doc/monitor.md). With the monitor of commit 28eed5c every comparator trips at every seed at tt, ss and ff, with an offset sigma of 2.7 to 3.1 mV and a worst offset of 7.8 mV (ss), from the schematic. The monitor's transient deck (benches/vctrl_monitor_tran.sp) runs through its flag edges at every corner. It stopped before because the kit's transistor model has no voltage limiting and a 1 fF flag net driven by a kit inverter sent Newton's iterates to NaN. Enable now has a 20 ps edge and each flag carries the 0.59 fF of a flip-flop's D pin, and the monitor settles within 1.6 ns of a step (doc/monitor.md). The pump's transient decks (benches/charge_pump_tran.sp and benches/charge_pump_hold.sp) also run at every corner (doc/pump_transient.md).
 
-`make ripple CORNER=C` puts a 1 % sine on vdd under the regulator, ring and level shifter at the nine points of the blocks bench and reads the period modulation at 1, 10, 30 and 100 MHz (doc/ripple.md). On the rebuilt regulator the largest figures are 0.1568, 0.1862 and 0.1955 %/% at tt, ss and ff, from transistor runs at each corner's worst predicted points and at 1 MHz in bands 3 and 7, all under their predictions and the 0.25 %/% limit.
+`make ripple CORNER=C` puts a 1 % sine on vdd under the regulator, ring and level shifter at the nine points of the blocks bench and reads the period modulation at 1, 10, 30 and 100 MHz (doc/ripple.md). On the regulator with unit instances, before its first stage was given its drain room (sweeps at c1c898e, b63a32c and 06dbd88), the largest figures are 0.1568, 0.1862 and 0.1955 %/% at tt, ss and ff, from transistor runs at each corner's worst predicted points and at 1 MHz in bands 3 and 7, all under their predictions and the 0.25 %/% limit. The sweep has not been run on the present regulator, whose supply row the blocks bench's .ac and supply step read at every corner.
 
 The blocks bench ran at the crossings that the specification's ranges allow and the corners do not lock (ss at -40 °C, ff with the passives at 1.2, tt at 105 °C and 0.665 V, and tt with the passives at 0.8 and 1.2) on the final circuits at 1ce543a, five runs at once on a loaded machine (doc/crossings.md). Every row is met at every crossing and the bench runs through at each, its spur deck included. supply_sensitivity reads at most 0.2165 %/% (ff with the passives at 1.2), where the first regulator read 0.2563, 0.2882 and 0.2541 %/% at three crossings before its error amplifier was given its drain room (doc/attempts/crossing_supply.md). The closest margins there are the least PLL bandwidth at ff with the passives at 1.2 (13.66 MHz) and the PLL's phase margin at tt with the passives at 0.8 (55.9 deg). `make wire-loads` runs every bench at every corner with the stated wire load and with it doubled, and doc/wire_loads.md gives each row's margin at both. On the circuits before the PFD's reset path was rebuilt no row failed at twice the load, and the least margin was 3.4 ps on the static phase error under mismatch at ss. The study has not been run again on the rebuilt PFD, apart from the mismatch bench at tt and ss, where the static error reads 22.09 and 19.17 ps with the doubled load.
 
