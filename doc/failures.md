@@ -329,3 +329,7 @@ Each figure here comes from the regulator's .ac in `blocks.regulator` on stand-i
 **The model's lock flag in the wrong units and its offset from DC currents.** The model compared the edge lag with the wide window read as a pulse difference (37.5 ps at tt), while the transistor PFD set wide between 40 and 50 ps of lag, and it took its static offset from the pump's DC currents alone, which missed the 13 ps of R37. The blocks bench now reads the window in lag from its flag cases 5 ps apart, and the model gives the dn pulse a skew (pfd_skew) that puts its static offset where the PFD run's zero-lag charge puts it. lock_time stays at 1.579 us and the logic bench passes.
 
 **An enable draws 11 to 19 mA, and a cold start as much as a restart.** An enable after a stop, with vctrl still at its lock value, peaks at 19.24 mA at tt and 12.86 mA at ss against about 2.1 mA settled (blocks bench, restart_peak_ma). The blocks bench's cold start, with vctrl ramping from 0 V through the hold buffer, peaks at 18.10 and 11.07 mA. The regulator's first stage does nothing while vctrl is below about 0.2 V, because its tail follows vctrl, so vreg stays at 0 V while the hold buffer lifts vctrl, and once the stage wakes it turns the pass device fully on and charges the 130 pF decap to about 0.3 V within 4 ns. A start limit was built and withdrawn (ef44efe, reverted in the next commit). A follower held the gate of stage 2 at a one-unit replica of the n1 diode and the bleed was held off until a latch saw vreg up and n1 below the clamp, and a stacked NMOS drained vctrl while enable was low (doc/attempts/soft_start.md). On the schematic with `python3 -m riolock.bench_blocks --corner C`, the cold and restart peaks fell from 13.69 and 13.80 mA at 1ce543a to 2.44 and 2.24 mA at tt, and read 2.26 and 2.03 mA at ss. The switched bleed gate cost the regulator's rows, though: at tt reg_bw_mhz fell from 272.7 to 254.0, supply_sens_pct rose from 0.1723 to 0.1827, reg_step_unsettled_pct from 0.00 to 0.09 and rj_ps from 3.07 to 3.26. At ff the latch, which is bistable wherever the amplifier is asleep, stopped the regulator's DC sweep at vctrl = 0.058 V. The schematic is therefore still that of 1ce543a. C1 drains through the 850 ohm filter resistor with a time constant of at least 37 ns, so no discharge device empties it within one 10 ns clk_ctl cycle, the shortest stop that the sequencer allows, and the restart case stays the worst short stop. Note that ff_hot_low settles at 3.20 mA after a start and ss_rc_low at 2.96 mA (1ce543a), and at ff_hot_low the bleed takes 1.85 mA, so no start can peak under 3 mA there without a smaller steady current.
+
+## Lock copy
+
+**Datasheet tests failed on a new locked row.** When the locked limits gained supply_sensitivity_3sigma, three tests of tests/test_datasheet.py failed, because riolock.datasheet requires every row of the limits to name its source and the new row had none. The row now has its source (schematic with mismatch, .ac and ring runs), and the datasheet prints it as not measured until the mismatch bench gives its figure. The tests pass at dd5e44c.
