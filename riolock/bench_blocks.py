@@ -1,6 +1,8 @@
 """Block bench at one corner"""
 
 import argparse
+import cmath
+import math
 import sys
 
 from riolock import blocks, measure, merge, sim
@@ -49,6 +51,50 @@ def failed(error):
 def report_cpu(first=0):
     for name, seconds in blocks.LEDGER[first:]:
         say(f"cpu: {name} {seconds:.1f} s")
+
+
+def regulator_parts(found, work, header, netlist, vdd):
+    """Print the regulator's noise at vreg and the supply's path to vreg by device group at the
+    jitter's worst point. These gate nothing, so a failed read is printed and the bench goes on."""
+    try:
+        index = found["estimates"].index(found["worst"])
+        point, (source, fins), spectrum = found["points"][index], found["standins"][index], found["regulated"][index]
+    except (KeyError, ValueError, IndexError, TypeError) as error:
+        say(f"regulator noise by device: failed: no worst point ({error})")
+        say(f"supply path by device: failed: no worst point ({error})")
+        return
+    where = f"{point} (vctrl {point.vctrl:.4f} V)"
+
+    # Noise by device group
+    try:
+        parts = blocks.noise_by_group(spectrum.devices, spectrum.frequency)
+        own = [(name, value) for name, value in parts if name != blocks.STANDIN]
+        total = sum(value for _, value in own)
+        if not total > 0:
+            raise blocks.BlockError("the regulator and bias give no noise")
+        say(f"regulator noise by device at {where}: {math.sqrt(total) * 1e9:.3f} nV/rtHz at vreg at "
+            f"{blocks.NOISE_AT / 1e6:.0f} MHz from the regulator and bias, .noise on the running ring's stand-in")
+        for name, value in own:
+            say(f"regulator noise by device: {name} {value / total * 100:.2f} % "
+                f"({math.sqrt(value) * 1e9:.3f} nV/rtHz)")
+        standin = dict(parts).get(blocks.STANDIN)
+        if standin is not None:
+            say(f"regulator noise by device: the stand-in {blocks.STANDIN}, the ring's own and left out, "
+                f"{math.sqrt(standin) * 1e9:.3f} nV/rtHz")
+    except LATE_ERRORS + (ZeroDivisionError,) as error:
+        say(f"regulator noise by device: failed: {error}")
+
+    # Supply path by device group
+    try:
+        paths, whole = blocks.supply_paths(work / "supply_paths", header, netlist, point.vctrl, source, fins, vdd=vdd)
+        added = sum(value for _, value in paths)
+        say(f"supply path by device at {where}: |vreg/vdd| {abs(whole):.5f} at {blocks.PATH_AT / 1e6:.0f} MHz "
+            f"with every group driven, {abs(added):.5f} as the sum of the parts "
+            f"({(abs(added) / abs(whole) - 1) * 100:+.3f} %), .ac with each group's supply terminals on a source of its own")
+        for name, value in paths:
+            say(f"supply path by device: {name} {abs(value):.5f} at {math.degrees(cmath.phase(value)):+.1f} deg")
+    except LATE_ERRORS + (ZeroDivisionError,) as error:
+        say(f"supply path by device: failed: {error}")
 
 
 def main(argv=None):
@@ -117,6 +163,11 @@ def main(argv=None):
         return failed(error)
     report_cpu(first)
     print(f"rj_ps = {worst.jitter * 1e12:.2f}")
+
+    # Regulator noise and supply path by device at the jitter's worst point
+    first = len(blocks.LEDGER)
+    regulator_parts(found, work, header, netlist, vdd)
+    report_cpu(first)
 
     # Reference spur at the 3.2 GHz lock point, and the area of devices and passives
     first = len(blocks.LEDGER)

@@ -30,6 +30,11 @@ BAND = 0
 SPAN_SHARES = (0.1, 0.9)
 POINT_NAMES = ("10 %", "lock", "90 %")
 
+# The supply row is read on each die's regulator where the blocks bench finds it worst: the
+# span's ends in bands 0 and 7 and the top of the lock window, each with the nominal ring's Sv
+# and Svdd there.
+SUPPLY_BANDS = (0, 7)
+
 # The lock flag is read at the die's static phase error plus this margin, on the same side. The
 # flag case must sit within FLAG_TOLERANCE of that lag, and a die that needs more than
 # FLAG_RUNS flag cases fails.
@@ -52,7 +57,7 @@ NOMINAL_LAG = 10e-12
 FORMATS = {
     "static_phase_ps": ".2f", "wide_at_lock": "d", "reg_pm_deg": ".1f", "reg_bw_mhz": ".1f",
     "pll_bw_min_mhz": ".2f", "pll_bw_max_mhz": ".2f", "pll_pm_deg": ".1f",
-    "pump_mismatch_pct": ".2f", "tracking_mv": ".2f",
+    "pump_mismatch_pct": ".2f", "tracking_mv": ".2f", "supply_sens_pct": ".4f",
 }
 
 # (figure, which seed is worst, the words of its say line)
@@ -65,6 +70,7 @@ WORST = (
     ("pll_pm_deg", "min", "least PLL phase margin"),
     ("pump_mismatch_pct", "abs", "pump up and down mismatch over the span"),
     ("tracking_mv", "abs", "vreg - vctrl at the span's ends"),
+    ("supply_sens_pct", "max", "supply sensitivity at the row's worst points"),
 )
 
 # Figures also judged at the mean and three sample deviations over the seeds, on the side that
@@ -76,6 +82,7 @@ SPREAD = (
     ("pll_bw_min_mhz", "low", "pll_bw_min_3sigma_mhz", ".2f"),
     ("pll_bw_max_mhz", "high", "pll_bw_max_3sigma_mhz", ".2f"),
     ("pll_pm_deg", "low", "pll_pm_3sigma_deg", ".1f"),
+    ("supply_sens_pct", "high", "supply_sens_3sigma_pct", ".4f"),
 )
 SIDE_WORDS = {"far": "mean and 3 sigma, larger magnitude", "low": "mean - 3 sigma", "high": "mean + 3 sigma"}
 
@@ -136,6 +143,37 @@ set wr_vecnames
 """
 
 
+# Starts of a die's operating point, in the order tried
+STARTS = ("nominal nodes", "no node set", "supply ramp")
+START_WORDS = {"nominal nodes": "the nominal die's nodes", "no node set": "no node set",
+               "supply ramp": "the last point of a supply ramp"}
+
+
+def with_fallback(name, attempt, ramp, nodeset):
+    """attempt(nodeset, start)'s result and the start that gave it.
+
+    An operating point from the nominal die's nodes can fail on a sound die, with every node NaN,
+    so the same deck then runs without a node set, and then from the node voltages that ramp()
+    returns at the end of a supply ramp. The figures always come from attempt's own operating
+    point, never from the ramp.
+    """
+    errors = []
+    for start in STARTS:
+        if start == "nominal nodes" and not nodeset:
+            continue
+        try:
+            guess = nodeset if start == "nominal nodes" else ramp() if start == "supply ramp" else None
+            return attempt(guess, start), start
+        except (RuntimeError, ValueError, measure.WaveformError) as error:
+            errors.append(f"from {START_WORDS[start]}: {error}")
+    raise MismatchError(f"{name}: no operating point " + "; ".join(errors))
+
+
+def suffix(start):
+    """Deck name suffix of a start, so that each attempt keeps its own log."""
+    return "" if start == "nominal nodes" else "_" + start.split()[-1]
+
+
 def pump_operating_point(folder, header, netlist, vctrl, vdd):
     """Every bias and pump node of the pump deck at one vctrl."""
     space = blocks.Workspace(folder, header, netlist, vdd)
@@ -143,18 +181,26 @@ def pump_operating_point(folder, header, netlist, vctrl, vdd):
     return node_values(log, ("xbias.", "xup.", "xdn."), BIAS_NODES)
 
 
-def pump_points(folder, header, netlist, points, vdd, nodesets):
-    """Up and down currents of one die at each point, each its own deck from its own nodeset."""
+def pump_points(folder, header, netlist, points, vdd, nodesets, starts=None):
+    """Up and down currents of one die at each point, each its own deck from its own nodeset.
+
+    starts, a dict, gets the start of each point's operating point.
+    """
     up, down = [], []
     for index, (point, nodeset) in enumerate(zip(points, nodesets)):
         space = blocks.Workspace(folder / f"point{index}", header, netlist, vdd)
         analysis = f"alter vctrl dc = {point:.5f}\nop\nprint i(vmup) i(vmdn)"
-        try:
-            log = space.run(f"pump_point{index}", pump_deck(nodeset, analysis))
-            values = blocks._printed(log, ["i(vmup)", "i(vmdn)"])
-        except (RuntimeError, blocks.BlockError) as error:
-            raise MismatchError(f"the pump found no operating point at {point:.4f} V from the nominal die's "
-                                f"nodes: {error}") from None
+
+        def attempt(guess, start, index=index, space=space, analysis=analysis):
+            log = space.run(f"pump_point{index}{suffix(start)}", pump_deck(guess, analysis))
+            return blocks._printed(log, ["i(vmup)", "i(vmdn)"])
+
+        def ramp(index=index, space=space, analysis=analysis):
+            return blocks.ramp_nodes(space, f"pump_ramp{index}", pump_deck(None, analysis))
+
+        values, start = with_fallback(f"pump at {point:.4f} V", attempt, ramp, nodeset)
+        if starts is not None:
+            starts[f"pump {POINT_NAMES[index] if len(points) == len(POINT_NAMES) else index}"] = start
         up.append(values["i(vmup)"])
         down.append(-values["i(vmdn)"])
     return {"vctrl": np.array(points), "up": np.array(up), "down": np.array(down)}
@@ -178,6 +224,37 @@ class Nominal:
     nodesets: dict = field(default_factory=dict)
     gain_ratio: dict = field(default_factory=dict)
     tail: float = 0.0
+    supply: list = field(default_factory=list)
+
+
+@dataclass
+class SupplyPoint:
+    """One point of the supply row: band, where, vctrl, the nominal ring's Sv and Svdd there, and
+    the stand-in of the extra regulator case, or None where a span case of band 0 serves."""
+
+    band: int
+    where: str
+    vctrl: float
+    sv: float
+    svdd: float
+    fit: tuple
+
+    @property
+    def label(self):
+        return f"band {self.band} at {self.where}"
+
+
+def die_supply(points, cases, vdd):
+    """Worst supply row figure of one die (%/%), its point's label and frequency, from the die's
+    regulator case for each point (worst_supply of the blocks bench)."""
+    if len(points) != len(cases):
+        raise MismatchError(f"{len(cases)} regulator cases for {len(points)} supply points")
+    found = []
+    for point, case in zip(points, cases):
+        if case.supply is None:
+            raise MismatchError(f"{point.label}: the regulator case has no supply rejection")
+        found.append(blocks.worst_supply([(point.label, point.sv, point.svdd, *case.supply)], vdd))
+    return max(found, key=lambda item: item[0])
 
 
 def measure_nominal(work, header, netlist, vdd):
@@ -194,17 +271,44 @@ def measure_nominal(work, header, netlist, vdd):
     nodesets = {"pump": [pump_operating_point(work / "nominal" / f"pump_op{index}", header, merged.text, point, vdd)
                          for index, point in enumerate(points)]}
 
-    # Ring in one band at the three points, for Sv and the stand-ins
-    runs = [blocks.RingRun(BAND, point) for point in points]
+    # Ring in one band at the three points, for Sv and the stand-ins, and in the supply row's
+    # other bands at the span's ends
+    ends = (points[0], points[2])
+    runs = [blocks.RingRun(BAND, point, supply=True) for point in points]
+    runs += [blocks.RingRun(band, point, supply=True) for band in SUPPLY_BANDS if band != BAND for point in ends]
     blocks.ring_runs(*args, runs, "ring", vdd=vdd)
     tuning = blocks.Tuning(vdd)
     for run in runs:
         tuning.add(run)
+
+    # Top of the lock window, kept out of the tuning curve as in the blocks bench
+    top = blocks.window_top(sweep, high)
+    window = [blocks.RingRun(band, top, supply=True, period=1 / tuning.frequency(band, top)) for band in SUPPLY_BANDS]
+    blocks.ring_runs(*args, window, "ring_window", vdd=vdd)
+    tops = blocks.Tuning(vdd)
+    for run in window:
+        tops.add(run)
+
     rows = [tuning.row(BAND, point) for point in points]
-    fits = blocks.standins(*args, [(row["vreg"], row["current"], row["conductance"]) for row in rows], vdd=vdd)
+    supply_rows = [(band, name, point, tuning.row(band, point)) for band in SUPPLY_BANDS if band != BAND
+                   for name, point in zip((POINT_NAMES[0], POINT_NAMES[2]), ends)]
+    supply_rows += [(band, "window top", top, tops.row(band, top)) for band in SUPPLY_BANDS]
+    fits = blocks.standins(*args, [(row["vreg"], row["current"], row["conductance"])
+                                   for row in rows + [row for *_, row in supply_rows]], vdd=vdd)
+    fits, supply_fits = fits[:len(rows)], fits[len(rows):]
     for name, row in zip(POINT_NAMES, rows):
         say(f"nominal: band {BAND} at {name} (vreg {row['vreg']:.4f} V): {math.exp(row['logf']) / 1e9:.3f} GHz, "
-            f"Sv {row['sv']:.2f} /V, ring {row['current'] * 1e6:.1f} uA, {row['conductance'] * 1e3:.3f} mS")
+            f"Sv {row['sv']:.2f} /V, Svdd {row['svdd']:.3f} /V, ring {row['current'] * 1e6:.1f} uA, "
+            f"{row['conductance'] * 1e3:.3f} mS")
+    for band, name, point, row in supply_rows:
+        say(f"nominal: band {band} at {name} (vreg {point:.4f} V): {math.exp(row['logf']) / 1e9:.3f} GHz, "
+            f"Sv {row['sv']:.2f} /V, Svdd {row['svdd']:.3f} /V")
+    say(f"nominal: supply row read at the span's ends in bands {', '.join(map(str, SUPPLY_BANDS))} and at the "
+        f"top of the lock window, vctrl {top:.4f} V (vhigh {sweep['vhigh']:.4f} V)")
+    supply = [SupplyPoint(BAND, POINT_NAMES[index], points[index], rows[index]["sv"], rows[index]["svdd"], None)
+              for index in (0, 2)]
+    supply += [SupplyPoint(band, name, point, row["sv"], row["svdd"], fit)
+               for (band, name, point, row), fit in zip(supply_rows, supply_fits)]
 
     # Regulator at lock, whose nodes start every die's regulator cases
     case = blocks.RegulatorCase("reg", sweep["vmid"], *fits[1])
@@ -240,7 +344,7 @@ def measure_nominal(work, header, netlist, vdd):
     say(f"nominal: pfd gain at lock up {gains['up'] * 1e6:.1f} uA ({ratio['up']:.3f} of DC), "
         f"dn {gains['dn'] * 1e6:.1f} uA ({ratio['dn']:.3f} of DC), zero-lag charge {cases[0]['charge'] * 1e15:+.3f} fC")
     return Nominal((low, high), sweep["vmid"], sweep["vlow"], sweep["vhigh"], points, filter_values, tuning, fits,
-                   nodesets, ratio, tail)
+                   nodesets, ratio, tail, supply)
 
 
 def nominal_tail(folder, header, netlist, vctrl, vdd, nodeset):
@@ -268,12 +372,23 @@ def pfd_case(folder, header, netlist, vctrl, lag, vdd, nodeset=None, tail=0.0, s
     """One PFD and pump case at one lag, the pump attached, with the charge of its whole cycle.
 
     charge is the charge read to the stop, plus the idle current over the rest of the period and
-    the nominal die's tail beyond it; stop_charge is the charge read to the stop alone.
+    the nominal die's tail beyond it; stop_charge is the charge read to the stop alone; start is
+    the start of its operating point.
     """
-    cases = blocks.pfd_pump(folder, header, netlist, vctrl, lags=(lag,), flags=(), vdd=vdd, step=PFD_STEP,
-                            stop_after=stop_after, lead=PFD_LEAD, nodeset=nodeset, tail=tail)
-    case = checked_case(cases, lag)
-    case["stop_charge"] = float(cases[0]["stop_charge"])
+    deck = dict(lags=(lag,), flags=(), vdd=vdd, step=PFD_STEP, stop_after=stop_after, lead=PFD_LEAD)
+
+    def attempt(guess, start):
+        cases = blocks.pfd_pump(Path(folder) / suffix(start).lstrip("_"), header, netlist, vctrl, nodeset=guess,
+                                tail=tail, **deck)
+        case = checked_case(cases, lag)
+        case["stop_charge"] = float(cases[0]["stop_charge"])
+        return case
+
+    def ramp():
+        return blocks.pfd_pump(Path(folder) / "ramp", header, netlist, vctrl, ramp=True, **deck)
+
+    case, start = with_fallback(f"pfd lag {lag * 1e12:+.2f} ps", attempt, ramp, nodeset)
+    case["start"] = start
     return case
 
 
@@ -369,7 +484,8 @@ def measure_die(work, header, netlist, nominal, corner, vdd, seed):
     text = die_netlist(netlist, seed)
     folder = work / f"seed{seed}"
     before = sim.cpu_seconds()
-    sweep = pump_points(folder / "pump", header, text, nominal.points, vdd, nominal.nodesets["pump"])
+    starts = {}
+    sweep = pump_points(folder / "pump", header, text, nominal.points, vdd, nominal.nodesets["pump"], starts)
     lock = nominal.vmid
     figures = {"pump_mismatch_pct": pump_mismatch(sweep) * 100}
     currents = [blocks.pump_at(sweep, point) for point in nominal.points]
@@ -386,16 +502,32 @@ def measure_die(work, header, netlist, nominal, corner, vdd, seed):
         return nominal.gain_ratio[side] * currents[1][0 if side == "up" else 1]
 
     pfd = pfd_die(run, predicted_gain)
+    for index, case in enumerate(pfd["cases"]):
+        starts[f"pfd{index}"] = case["start"]
     figures["static_phase_ps"] = pfd["error"] * 1e12
     zero = pfd["cases"][0]
     stop_error = blocks.static_error(zero["stop_charge"], pfd["gain"])
     figures["wide_at_lock"] = int(pfd["wide"])
     scale = pfd["gain"] / currents[1][0 if pfd["side"] == "up" else 1]
 
-    # Regulator on the nominal ring's stand-ins at the span's ends and the lock point
+    # Regulator on the nominal ring's stand-ins at the span's ends and the lock point, and at the
+    # supply row's other points
     cases = [blocks.RegulatorCase(f"reg{index}", point, *fit, ac=True)
              for index, (point, fit) in enumerate(zip(nominal.points, nominal.standins))]
-    blocks.regulator(folder / "regulator", header, text, cases, vdd=vdd, nodeset=nominal.nodesets["regulator"])
+    extra = [blocks.RegulatorCase(f"supply{index}", point.vctrl, *point.fit, ac=True)
+             for index, point in enumerate(item for item in nominal.supply if item.fit)]
+    every = cases + extra
+
+    def attempt(guess, start):
+        return blocks.regulator(folder / f"regulator{suffix(start)}", header, text, every, vdd=vdd, nodeset=guess)
+
+    def ramp():
+        return blocks.regulator(folder / "regulator_ramp", header, text, every, vdd=vdd, ramp=True)
+
+    _, starts["regulator"] = with_fallback("regulator", attempt, ramp, nominal.nodesets["regulator"])
+    ends = iter([cases[0], cases[2]] + extra)
+    supply_value, supply_label, supply_at = die_supply(nominal.supply, [next(ends) for _ in nominal.supply], vdd)
+    figures["supply_sens_pct"] = supply_value
     margins, widths = [], []
     for case in cases:
         margins.append(measure.loop_margin(*case.loop)[1])
@@ -429,6 +561,11 @@ def measure_die(work, header, netlist, nominal, corner, vdd, seed):
     say(f"seed {seed}: regulator " + ", ".join(
         f"{name} margin {pm:.1f} deg, bandwidth {width / 1e6:.0f} MHz, vreg - vctrl {offset * 1e3:+.1f} mV"
         for name, pm, width, offset in zip(POINT_NAMES, margins, widths, offsets)))
+    say(f"seed {seed}: supply {supply_value:.4f} %/% at {supply_label}, {supply_at / 1e6:.1f} MHz")
+    fallen = {deck: start for deck, start in starts.items() if start != "nominal nodes"}
+    say(f"seed {seed}: operating points from " + ("the nominal die's nodes in every deck" if not fallen else
+        ", ".join(f"{START_WORDS[start]} in {deck}" for deck, start in fallen.items())
+        + " and the nominal die's nodes elsewhere"))
     say(f"seed {seed}: model " + ", ".join(
         f"{name} {fc:.2f} MHz, {pm:.1f} deg at {gain * 1e6:.1f} uA" for name, (fc, pm, gain) in zip(POINT_NAMES, loops)))
     say(f"seed {seed}: cpu {sim.cpu_seconds() - before:.1f} s")

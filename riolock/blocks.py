@@ -175,6 +175,62 @@ def _nodeset(values):
             + "\n.option itl1=500")
 
 
+# Start-up ramp
+
+# A die whose operating point fails from every node set starts from the last point of this
+# ramp, with supply and enable rising together. A ramp with enable after the supply stopped at
+# the enable edge on the dies tried.
+RAMP_RISE = 1e-9
+RAMP_STOP = 2e-9
+RAMP_STEP = 5e-12
+
+
+def ramp_deck(deck, name):
+    """The circuit of a deck with vdd and enable rising together from zero, run as a transient
+    whose last points go to NAME.raw. Initial conditions, node sets and analyses are dropped."""
+    head = re.split(r"^\.control\b", deck, maxsplit=1, flags=re.M | re.I)[0]
+    rise = f"pwl(0 0 {RAMP_RISE:.4e} {{vdd}})"
+    head, supplies = re.subn(r"^(vdd\s+vdd\s+0)\s.*$", rf"\1 {rise}", head, flags=re.M | re.I)
+    head, enables = re.subn(r"^(ven\s+enable\s+0)\s.*$", rf"\1 {rise}", head, flags=re.M | re.I)
+    if supplies != 1 or enables != 1:
+        raise BlockError(f"{name}: the deck has {supplies} vdd and {enables} enable sources to ramp, not one each")
+    head = "\n".join(line for line in head.splitlines()
+                     if not re.match(r"^\s*\.(ic|nodeset)\b", line, re.I))
+    return head + f"""
+.control
+set filetype=ascii
+tran {RAMP_STEP:.4e} {RAMP_STOP:.4e} {RAMP_STOP - 4 * RAMP_STEP:.4e}
+write {name}.raw
+.endc
+.end
+"""
+
+
+def ramp_nodes(space, name, deck):
+    """Node voltages at the last point of a deck's supply ramp, for a .nodeset.
+
+    Compact-model nodes (with '#'), branch currents and array nodes (with brackets) are left out.
+    """
+    from riolock.noise import NoiseError, read_raw
+
+    space.run(name, ramp_deck(deck, name))
+    try:
+        vectors = read_raw(space.folder / f"{name}.raw")
+    except NoiseError as error:
+        raise BlockError(f"{name}: {error}") from None
+    nodes = {}
+    for vector, values in vectors.items():
+        node = vector.lower()
+        if node.startswith("v(") and node.endswith(")"):
+            node = node[2:-1]
+        if node == "time" or "#" in node or "[" in node or "(" in node:
+            continue
+        nodes[node] = float(values[-1])
+    if not nodes:
+        raise BlockError(f"{name}: the ramp wrote no node voltage")
+    return nodes
+
+
 # Charge pump
 
 # Both pump sides on one bias, up held on in one and down in the other, into a vctrl source
@@ -531,10 +587,11 @@ class RegulatorCase:
     tracking: tuple = None
 
 
-def regulator(folder, header, netlist, cases, vdd=None, nodeset=None):
+def regulator(folder, header, netlist, cases, vdd=None, nodeset=None, ramp=False):
     """Operating point, loop gain, closed loop and supply rejection on a stand-in load.
 
-    nodeset maps node names to starting guesses of every case's operating point.
+    nodeset maps node names to starting guesses of every case's operating point. ramp returns
+    the node voltages at the end of a supply ramp with the middle case's load instead.
     """
     space = Workspace(folder, header, netlist, vdd)
     inner = subckt_nodes(netlist, "regulator")
@@ -571,10 +628,11 @@ alter vdd ac = 0""")
             body.append(f"dc vctrl {case.sweep[0]:.4f} {case.sweep[1]:.4f} 2m\n"
                         f"wrdata {case.name}_track.txt v(vreg)")
         body.append("destroy all")
+    middle = cases[len(cases) // 2]
     deck = f"""* riolock regulator on a ring stand-in
 .include header.spice
 .include cells.spice
-.param vset=0.40 nload=10 vload=0
+.param vset={middle.vctrl:.5f} nload={middle.fins:.4f} vload={middle.source:.5f}
 vdd vdd 0 dc {{vdd}} ac 0
 ven enable 0 {{vdd}}
 xbias enable ibias_reg ibias_buf vref_cp vmid vlow vhigh vdd 0 bias
@@ -590,6 +648,8 @@ vinject inject 0 dc 0 ac 0
 {_nodeset(nodeset)}
 .option method=trap rshunt=1e12
 """ + _control("\n".join(body))
+    if ramp:
+        return ramp_nodes(space, "regulator_ramp", deck)
     log = space.run("regulator", deck)
 
     # Split the log at each operating point
@@ -698,20 +758,25 @@ def cycle_average(time, signal, edges_at):
 # within 2.5 ps of lag
 PFD_FLAGS = (20e-12, 25e-12, 30e-12, 35e-12, 40e-12, 45e-12, 50e-12, 60e-12, 70e-12)
 
+# Largest step of the PFD and pump decks, chosen against 0.25 ps runs (doc/step_size.md)
+PFD_STEP = 2e-12
+
 
 def pfd_pump(folder, header, netlist, vctrl, lags=(0.0, 10e-12, -10e-12), flags=(40e-12, 70e-12), vdd=None,
-             stop_after=0.4, step=2e-12, lead=0.1e-9, nodeset=None, print_op=False, tail=0.0):
+             stop_after=0.4, step=None, lead=0.1e-9, nodeset=None, print_op=False, tail=0.0, ramp=False):
     """PFD and pump into vctrl held by a source, one case a lag, the flag lags after the gain lags.
 
     Every case carries the pump, as in the IP. stop_after is the time read after the first
     reference edge, as a share of its period, step the largest time step, lead the idle time
     before that edge, and nodeset maps node names to starting guesses of the operating point.
-    print_op puts every node's operating point, without the detector's initial state, in pfd.log.
+    print_op puts every node's operating point, without the detector's initial state, in pfd.log,
+    and ramp returns the node voltages at the end of a supply ramp instead (ramp_nodes).
     Each case also gives the pump's idle output current, read before any source edge starts.
     stop_charge is the charge read to the stop, and charge that of the whole reference cycle:
     the idle current over the rest of the period and tail beyond it are added (cycle_charge).
     """
     space = Workspace(folder, header, netlist, vdd)
+    step = step or PFD_STEP
     tref = 1 / FREF
     cases = list(lags) + list(flags)
     idle = (lead / 4, lead / 2)
@@ -756,6 +821,8 @@ vctrl vctrl 0 {vctrl:.5f}
 """ + _control(f"""{'op' + chr(10) + 'print all' + chr(10) if print_op else ''}save {' '.join(probes)}
 tran {step:.4e} {stop:.4e} 0 {step:.4e}
 wrdata pfd.txt {' '.join(probes)}""")
+    if ramp:
+        return ramp_nodes(space, "pfd_ramp", deck)
     space.run("pfd", deck)
     wave = space.table("pfd.txt", probes)
     time = wave["time"]
@@ -1010,6 +1077,12 @@ def worst_supply(points, vdd, top=100e6):
     return worst
 
 
+def window_top(sweep, high):
+    """Highest vctrl of any lock: the band check steps the band while vctrl sits above the
+    monitor's vhigh, so a lock holds vctrl at or below vhigh, and never above the span."""
+    return min(sweep["vhigh"], high)
+
+
 def measure_blocks(folder, header, netlist, vdd=None, say=print, bands=None):
     """Control span, tuning and regulator runs of one corner; finish_blocks takes the result on.
 
@@ -1075,7 +1148,7 @@ def measure_blocks(folder, header, netlist, vdd=None, say=print, bands=None):
     # runs stay out of the tuning curve, whose knots remain the span points.
     window = []
     if bands is None:
-        top = min(sweep["vhigh"], high)
+        top = window_top(sweep, high)
         window = [RingRun(band, top, supply=True, period=1 / tuning.frequency(band, top))
                   for band in REGULATOR_BANDS]
         ring_runs(*args, window, "ring_window", vdd=vdd)
@@ -1475,6 +1548,140 @@ def fit_params(result, corner):
 
 # The ring's phase noise comes from ISF runs at N = 8 and N = 6, each in the band that locks
 # nearest vmid, and every lock point scales them (jitter.ring_phase_noise).
+# Regulator noise and supply path by device group
+
+NOISE_AT = 20e6
+PATH_AT = 100e6
+# The ring's stand-in in the regulator decks, whose noise belongs to the ring
+STANDIN = "nload"
+
+
+def device_group(device):
+    """A device's group: its instance path without the device letter and bus index
+    (n.xreg.nina[1] and xreg.nina[3] both give xreg.nina)."""
+    name = device.lower()
+    if re.match(r"^[a-z]\.", name) and "." in name[2:]:
+        name = name[2:]
+    return re.sub(r"\[\d+\]", "", name)
+
+
+def noise_by_group(devices, frequencies, at=NOISE_AT):
+    """Noise power density of each device group at one frequency, largest first.
+
+    devices maps a noise device to its output power density over frequencies.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    if not devices:
+        raise BlockError("the noise run holds no device")
+    if not frequencies[0] <= at <= frequencies[-1]:
+        raise BlockError(f"{at / 1e6:.0f} MHz lies outside the noise run's {frequencies[0]:.3g} to "
+                         f"{frequencies[-1]:.3g} Hz")
+    parts = {}
+    for device, power in devices.items():
+        power = np.asarray(power, dtype=float)
+        if power.shape != frequencies.shape or not np.isfinite(power).all() or (power < 0).any():
+            raise BlockError(f"device {device}: its noise density is garbled")
+        value = float(np.interp(np.log(at), np.log(frequencies), power))
+        parts[device_group(device)] = parts.get(device_group(device), 0.0) + value
+    return sorted(parts.items(), key=lambda item: -item[1])
+
+
+def split_supply(netlist, cells):
+    """The netlist's cells with each device group's supply terminals on a port of its own.
+
+    cells maps a cell to its supply port. Each cell is copied as CELL_split with one extra port
+    a group, named SUPPLY_GROUP. Returns the copies' text and each cell's new ports.
+    """
+    from riolock.noise import subcircuits
+
+    found = subcircuits(netlist)
+    texts, added = [], {}
+    for cell, supply in cells.items():
+        if cell not in found:
+            raise BlockError(f"no subcircuit {cell} in the netlist")
+        ports, body = found[cell]
+        if supply not in ports:
+            raise BlockError(f"{cell} has no port {supply}")
+        groups, lines = [], []
+        for line in body:
+            fields = line.split()
+            kind = fields[0][0].upper()
+            count = {"N": 4, "M": 4, "R": 2, "C": 2}.get(kind)
+            if kind == "X":
+                count = len([item for item in fields[1:] if "=" not in item]) - 1
+            if count is None:
+                raise BlockError(f"{cell}: cannot split the supply of element {fields[0]}")
+            group = re.sub(r"\[\d+\]", "", fields[0].lower())
+            nodes = fields[1:1 + count]
+            if any(node.lower() == supply for node in nodes):
+                if group not in groups:
+                    groups.append(group)
+                nodes = [f"{supply}_{group}" if node.lower() == supply else node for node in nodes]
+            lines.append(" ".join([fields[0]] + nodes + fields[1 + count:]))
+        if not groups:
+            raise BlockError(f"no device of {cell} touches {supply}")
+        added[cell] = [f"{supply}_{group}" for group in groups]
+        texts.append(f".subckt {cell}_split {' '.join(ports + added[cell])}\n" + "\n".join(lines) + "\n.ends")
+    return "\n".join(texts), added
+
+
+def supply_paths(folder, header, netlist, vctrl, source, fins, vdd=None, at=PATH_AT):
+    """vreg over vdd at one frequency through each device group's supply terminals alone.
+
+    Every group of the regulator and the bias cell is fed by its own supply source, so the
+    parts add to the whole by superposition. Returns the parts (complex, by group, largest
+    first) and the whole, with every source driven at once.
+    """
+    space = Workspace(folder, header, netlist, vdd)
+    cells, added = split_supply(netlist, {"bias": "vdd", "regulator": "vdd"})
+    sources = {}
+    for instance, cell in (("xbias", "bias"), ("xreg", "regulator")):
+        for port in added[cell]:
+            sources[f"{instance}.{port.split('_', 1)[1]}"] = f"{instance}_{port}"
+    names = list(sources)
+    runs = [(name, [index]) for index, name in enumerate(names)] + [("whole", list(range(len(names))))]
+    body = []
+    for label, indices in runs:
+        on = "\n".join(f"alter vs{index} ac = 1" for index in indices)
+        off = "\n".join(f"alter vs{index} ac = 0" for index in indices)
+        body.append(f"""{on}
+ac lin 1 {at:.4e} {at:.4e}
+let pathre = real(v(vreg))
+let pathim = imag(v(vreg))
+echo "path {label} $&pathre $&pathim"
+{off}
+destroy all""")
+    deck = f"""* riolock supply paths to vreg by device group
+.include header.spice
+.include cells.spice
+{cells}
+vdd vdd 0 {{vdd}}
+ven enable 0 {{vdd}}
+{chr(10).join(f"vs{index} {sources[name]} 0 dc {{vdd}} ac 0" for index, name in enumerate(names))}
+xbias enable ibias_reg ibias_buf vref_cp vmid vlow vhigh vdd 0 {' '.join(sources[f"xbias.{port.split('_', 1)[1]}"] for port in added["bias"])} bias_split
+nbuf ibias_buf ibias_buf 0 0 nmos_lvt l=20n nfin=4
+vctrl vctrl 0 {vctrl:.5f}
+xreg vctrl vreg enable ibias_reg vdd 0 {' '.join(sources[f"xreg.{port.split('_', 1)[1]}"] for port in added["regulator"])} regulator_split
+nload vreg vreg sload 0 nmos_lvt l=20n nfin={fins:.4f}
+vsload sload 0 {source:.5f}
+.option rshunt=1e12
+""" + _control("\n".join(body))
+    log = space.run("supply_paths", deck)
+    values = {}
+    for match in re.finditer(r"^path\s+(\S+)\s+(\S+)\s+(\S+)\s*$", log, re.M):
+        try:
+            values[match.group(1)] = complex(float(match.group(2)), float(match.group(3)))
+        except ValueError:
+            raise BlockError(f"supply paths: unreadable line '{match.group(0)}'") from None
+    missing = [label for label, _ in runs if label not in values]
+    if missing:
+        raise BlockError(f"supply paths: no value for {', '.join(missing[:5])}")
+    if not all(np.isfinite([values[label].real for label, _ in runs] + [values[label].imag for label, _ in runs])):
+        raise BlockError("supply paths: a value is not finite")
+    parts = sorted(((name, values[name]) for name in names), key=lambda item: -abs(item[1]))
+    return parts, values["whole"]
+
+
 RING_NOISE_RATIOS = (8, 6)
 
 # The pump's noise runs at this many points from vlow to vhigh, and each lock point takes it
@@ -1559,4 +1766,5 @@ def random_jitter(result, params, folder, header, netlist, say=print):
             f"{math.sqrt(sources.vreg(at)[0]) * 1e9:.2f} nV/rtHz "
             f"at 1 MHz, Kvreg {kvreg / 1e9:.2f} GHz/V; pump {math.sqrt(pump.at(at)[0]) * 1e12:.2f} pA/rtHz "
             f"at 1 MHz with both switches on, on {duty * 100:.2f} % of the period")
-    return {"estimates": estimates, "worst": jitter.worst(estimates), "rings": rings}
+    return {"estimates": estimates, "worst": jitter.worst(estimates), "rings": rings, "points": points,
+            "standins": fits, "regulated": regulated}

@@ -121,6 +121,7 @@ class Spectrum:
     frequency: np.ndarray
     density: np.ndarray
     parts: dict = field(default_factory=dict)
+    devices: dict = field(default_factory=dict)
 
     def at(self, freqs, part=None):
         """Density at freqs, interpolated in log-log; freqs must lie inside the run."""
@@ -145,7 +146,7 @@ def spectrum(vectors, groups):
     for name, power in parts.items():
         if not power.any():
             raise NoiseError(f"no device of {', '.join(groups[name])} in the noise plot")
-    return Spectrum(vectors["frequency"], sum(parts.values()), parts)
+    return Spectrum(vectors["frequency"], sum(parts.values()), parts, devices)
 
 
 def _sweep(sweep):

@@ -34,7 +34,7 @@ N1 out vreg vss vss nmos_lvt l=20n nfin=4
 """
 
 FIGURES = ("static_phase_ps", "wide_at_lock", "reg_pm_deg", "reg_bw_mhz", "pll_bw_min_mhz",
-           "pll_bw_max_mhz", "pll_pm_deg", "pump_mismatch_pct", "tracking_mv")
+           "pll_bw_max_mhz", "pll_pm_deg", "pump_mismatch_pct", "tracking_mv", "supply_sens_pct")
 
 
 def case(lag, charge, wide=0.0, up=45e-12, dn=45e-12, idle=-3e-9):
@@ -192,7 +192,7 @@ def test_worst_of_missing_or_garbled_figures_fails(values):
 def seed_figures(static, wide, bandwidth):
     return {"static_phase_ps": static, "wide_at_lock": wide, "reg_pm_deg": 70.0, "reg_bw_mhz": 150.0,
             "pll_bw_min_mhz": bandwidth, "pll_bw_max_mhz": bandwidth + 10, "pll_pm_deg": 55.0,
-            "pump_mismatch_pct": -5.0, "tracking_mv": 3.0}
+            "pump_mismatch_pct": -5.0, "tracking_mv": 3.0, "supply_sens_pct": 0.21}
 
 
 def test_summary_takes_every_seed():
@@ -316,7 +316,7 @@ def test_failed_pump_point_names_the_point(tmp_path, monkeypatch):
         raise RuntimeError("ngspice failed on pump_point0.sp: gmin stepping failed")
 
     monkeypatch.setattr(bench_mismatch.blocks.Workspace, "run", stopped)
-    with pytest.raises(MismatchError, match="no operating point at 0.3000 V from the nominal"):
+    with pytest.raises(MismatchError, match="pump at 0.3000 V: no operating point from the nominal"):
         bench_mismatch.pump_points(tmp_path, "* tt\n.param vdd=0.7\n", CELLS, [0.3], 0.7, [{"vmid": 0.4}])
     print("pump point without an operating point: refused")
 
@@ -453,3 +453,115 @@ def test_too_few_seeds_print_no_spread(tmp_path, monkeypatch, capsys):
     assert status == 1 and "3sigma" not in out.out and "need at least 3" in out.err
     with capsys.disabled():
         print("two seeds: no three-sigma figure")
+
+
+# Operating point fallback
+
+def fallback_run(fail_with_nodeset, fail_without):
+    """A fake ngspice run whose operating point fails from a node set, or from none as well,
+    and converges from the supply ramp's last point."""
+    decks = []
+
+    def run(self, name, text):
+        decks.append((name, text))
+        if ".control\nset filetype=ascii\ntran" in text:
+            (self.folder / f"{name}.raw").write_text(
+                "Title: ramp\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 3\nNo. Points: 2\n"
+                "Variables:\n\t0\ttime\ttime\n\t1\tv(xbias.enable_b)\tvoltage\n\t2\tvmid\tvoltage\nValues:\n"
+                " 0\t1.9e-9\n\t0.01\n\t0.39\n 1\t2e-9\n\t0.0123\n\t0.4012\n")
+            return "ramp done"
+        ramped = "v(vmid)=0.401200" in text
+        if not ramped and ((".nodeset" in text and fail_with_nodeset) or (".nodeset" not in text and fail_without)):
+            if ".nodeset" in text:
+                raise RuntimeError("ngspice failed: trouble with node xbias.enable_b; run simulation(s) aborted")
+            return "i(vmup) = nan\ni(vmdn) = nan\n"
+        return "i(vmup) = 4.2e-05\ni(vmdn) = -4.0e-05\n"
+
+    return run, decks
+
+
+@pytest.mark.parametrize("with_nodeset, without, start", [
+    (False, False, "nominal nodes"),
+    (True, False, "no node set"),
+    (True, True, "supply ramp"),
+])
+def test_pump_point_falls_back_from_a_failed_operating_point(tmp_path, monkeypatch, with_nodeset, without, start):
+    run, decks = fallback_run(with_nodeset, without)
+    monkeypatch.setattr(bench_mismatch.blocks.Workspace, "run", run)
+    monkeypatch.setattr(bench_mismatch.sim, "kit_cells", lambda: "")
+    starts = {}
+    sweep = bench_mismatch.pump_points(tmp_path, "* tt\n.param vdd=0.7\n", CELLS, [0.3, 0.4, 0.5], 0.7,
+                                       [{"vmid": 0.4}] * 3, starts)
+    assert set(starts.values()) == {start}
+    assert list(starts) == ["pump 10 %", "pump lock", "pump 90 %"]
+    assert sweep["up"] == pytest.approx([42e-6] * 3) and sweep["down"] == pytest.approx([40e-6] * 3)
+    last = decks[-1][1]
+    assert "\nop\n" in last and "tran" not in last
+    if start == "supply ramp":
+        ramp = next(text for name, text in decks if name == "pump_ramp0")
+        assert "vdd vdd 0 pwl(0 0 1.0000e-09 {vdd})" in ramp and "ven enable 0 pwl(0 0 1.0000e-09 {vdd})" in ramp
+        assert ".nodeset" not in ramp
+        assert "v(vmid)=0.401200 v(xbias.enable_b)=0.012300" in last
+    print(f"pump points from {start} after {len(decks)} runs")
+
+
+def test_pump_point_that_fails_from_every_start_names_each(tmp_path, monkeypatch):
+    def run(self, name, text):
+        if "tran" in text:
+            raise RuntimeError("ngspice failed: timestep too small")
+        raise RuntimeError("ngspice failed: trouble with node xbias.enable_b")
+
+    monkeypatch.setattr(bench_mismatch.blocks.Workspace, "run", run)
+    monkeypatch.setattr(bench_mismatch.sim, "kit_cells", lambda: "")
+    with pytest.raises(MismatchError) as error:
+        bench_mismatch.pump_points(tmp_path, "* tt\n.param vdd=0.7\n", CELLS, [0.3], 0.7, [{"vmid": 0.4}])
+    for words in ("pump at 0.3000 V", "the nominal die's nodes", "no node set", "supply ramp", "timestep too small"):
+        assert words in str(error.value)
+    print(f"no start converges: {error.value}")
+
+
+def test_fallback_skips_an_empty_nodeset():
+    tried = []
+
+    def attempt(guess, start):
+        tried.append((guess, start))
+        return 1.0
+
+    assert bench_mismatch.with_fallback("deck", attempt, lambda: {}, None) == (1.0, "no node set")
+    assert tried == [(None, "no node set")]
+    print("no node set given: started without one")
+
+
+# Supply row on the dies
+
+def supply_case(magnitude):
+    freqs = np.array([1e6, 1e7, 1e8, 1e9])
+    return bench_mismatch.blocks.RegulatorCase("reg", 0.4, 0.1, 10, supply=(freqs, np.full(4, magnitude + 0j)))
+
+
+def test_die_supply_takes_the_worst_point_in_either_order():
+    points = [bench_mismatch.SupplyPoint(0, "10 %", 0.3, 10.0, 0.2, None),
+              bench_mismatch.SupplyPoint(7, "window top", 0.48, 5.0, 0.1, (0.1, 10))]
+    value, label, at = bench_mismatch.die_supply(points, [supply_case(0.02), supply_case(0.01)], 0.7)
+    assert value == pytest.approx((10.0 * 0.02 + 0.2) * 0.7) and label == "band 0 at 10 %"
+    value, label, _ = bench_mismatch.die_supply(points[::-1], [supply_case(0.01), supply_case(0.02)], 0.7)
+    assert label == "band 0 at 10 %" and at <= 100e6
+    print(f"die supply: {value:.4f} %/% at {label}")
+
+
+def test_die_supply_refuses_a_missing_rejection():
+    point = bench_mismatch.SupplyPoint(0, "10 %", 0.3, 10.0, 0.2, None)
+    with pytest.raises(MismatchError, match="no supply rejection"):
+        bench_mismatch.die_supply([point], [bench_mismatch.blocks.RegulatorCase("reg", 0.4, 0.1, 10)], 0.7)
+    with pytest.raises(MismatchError, match="2 regulator cases for 1"):
+        bench_mismatch.die_supply([point], [supply_case(0.01)] * 2, 0.7)
+    print("die supply without its rejection: refused")
+
+
+def test_supply_spread_is_mean_plus_three_sigma():
+    values = {1: 0.21, 2: 0.23, 3: 0.20, 4: 0.24}
+    results = {seed: {name: 1.0 for name in FIGURES} | {"supply_sens_pct": value} for seed, value in values.items()}
+    found = bench_mismatch.seed_spread(results, list(values))["supply_sens_3sigma_pct"]
+    expected = statistics.mean(values.values()) + 3 * statistics.stdev(values.values())
+    assert found["figure"] == pytest.approx(expected)
+    print(f"supply spread: {found['figure']:.4f} %/%")

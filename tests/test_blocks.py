@@ -314,3 +314,155 @@ def test_supply_peak_refuses_a_garbled_wave(change):
     with pytest.raises(blocks.BlockError):
         blocks.supply_peak(wave, enable)
     print(f"supply peak: {change} wave refused")
+
+
+# Supply ramp of the operating point fallback
+
+RAMP_DECK = """* ramp test
+.include header.spice
+vdd vdd 0 {vdd}
+ven enable 0 {vdd}
+r1 vdd mid 1k
+r2 mid 0 3k
+r3 enable en_b 1k
+c1 en_b 0 10f
+.nodeset v(mid)=0.1
+.ic v(en_b)=0
+.control
+op
+print v(mid)
+.endc
+.end
+"""
+
+
+def test_ramp_deck_raises_supply_and_enable_together():
+    deck = blocks.ramp_deck(RAMP_DECK, "ramp")
+    assert "vdd vdd 0 pwl(0 0 1.0000e-09 {vdd})" in deck
+    assert "ven enable 0 pwl(0 0 1.0000e-09 {vdd})" in deck
+    assert ".nodeset" not in deck and ".ic" not in deck and "print v(mid)" not in deck
+    assert "write ramp.raw" in deck
+    print("ramp deck: supply and enable rise together, no node set")
+
+
+def test_ramp_deck_refuses_a_deck_without_its_sources():
+    with pytest.raises(blocks.BlockError, match="0 vdd and 1 enable"):
+        blocks.ramp_deck(RAMP_DECK.replace("vdd vdd 0 {vdd}", "vsupply vdd 0 {vdd}"), "ramp")
+    print("ramp deck without a vdd source: refused")
+
+
+def test_ramp_nodes_read_the_last_point(tmp_path):
+    space = blocks.Workspace(tmp_path, "* test\n.param vdd=0.7\n", "")
+    nodes = blocks.ramp_nodes(space, "ramp", RAMP_DECK)
+    assert nodes["mid"] == pytest.approx(0.525, abs=1e-4)
+    assert nodes["en_b"] == pytest.approx(0.7, abs=1e-3)
+    assert "time" not in nodes and not any("#" in name for name in nodes)
+    print(f"ramp's last point: {nodes}")
+
+
+# Regulator noise and supply path by device
+
+def test_device_group_drops_the_letter_and_bus_index():
+    assert blocks.device_group("n.xreg.nina[1]") == "xreg.nina"
+    assert blocks.device_group("xreg.Nina[3]") == "xreg.nina"
+    assert blocks.device_group("r.xreg.rsense") == "xreg.rsense"
+    assert blocks.device_group("nload") == "nload"
+    print("device groups: bus index and device letter dropped")
+
+
+def test_noise_by_group_adds_the_units_and_sorts():
+    freqs = np.array([1e6, 1e7, 1e8])
+    devices = {"n.xreg.nina[1]": np.full(3, 1e-18), "n.xreg.nina[2]": np.full(3, 1e-18),
+               "n.xreg.nlda[1]": np.array([1e-18, 3e-18, 3e-18]), "nload": np.full(3, 1e-20)}
+    parts = blocks.noise_by_group(devices, freqs, at=2e7)
+    assert [name for name, _ in parts] == ["xreg.nlda", "xreg.nina", "nload"]
+    assert dict(parts)["xreg.nina"] == pytest.approx(2e-18)
+    assert dict(parts)["xreg.nlda"] == pytest.approx(1e-18 + 2e-18 * np.log(2) / np.log(10))
+    print(f"noise by group: {parts}")
+
+
+@pytest.mark.parametrize("devices, at, words", [
+    ({}, 2e7, "no device"),
+    ({"n.xreg.nina[1]": np.full(3, 1e-18)}, 2e9, "outside"),
+    ({"n.xreg.nina[1]": np.array([1e-18, np.nan, 1e-18])}, 2e7, "garbled"),
+    ({"n.xreg.nina[1]": np.full(2, 1e-18)}, 2e7, "garbled"),
+])
+def test_noise_by_group_refuses_a_garbled_run(devices, at, words):
+    with pytest.raises(blocks.BlockError, match=words):
+        blocks.noise_by_group(devices, np.array([1e6, 1e7, 1e8]), at=at)
+    print(f"noise by group: refused ({words})")
+
+
+SPLIT_CELLS = """.subckt regulator vctrl vreg enable ibias_reg vdd vss
+Nlda[1] d1 d1 lda vdd pmos_lvt l=20n nfin=24
+Nlda[2] d1 d1 lda vdd pmos_lvt l=20n nfin=24
+Npass vreg pg vdd
++ vdd pmos_lvt l=20n nfin=4
+Nina[1] d1 vctrl tail vss nmos_lvt l=20n nfin=2
+Cdec vreg vss 1p
+.ends
+.subckt bias enable ibias_reg ibias_buf vref_cp vmid vlow vhigh vdd vss
+R1 vdd vmid 10k
+.ends
+"""
+
+
+def test_split_supply_gives_each_group_its_own_port():
+    text, added = blocks.split_supply(SPLIT_CELLS, {"regulator": "vdd", "bias": "vdd"})
+    assert added == {"regulator": ["vdd_nlda", "vdd_npass"], "bias": ["vdd_r1"]}
+    assert ".subckt regulator_split vctrl vreg enable ibias_reg vdd vss vdd_nlda vdd_npass" in text
+    assert "Nlda[2] d1 d1 lda vdd_nlda pmos_lvt l=20n nfin=24" in text
+    assert "Npass vreg pg vdd_npass vdd_npass pmos_lvt l=20n nfin=4" in text
+    assert "Nina[1] d1 vctrl tail vss nmos_lvt" in text and "R1 vdd_r1 vmid 10k" in text
+    print(f"split supply: {added}")
+
+
+def test_split_supply_refuses_a_cell_it_cannot_find():
+    with pytest.raises(blocks.BlockError, match="no subcircuit regulator"):
+        blocks.split_supply(".subckt bias a vdd\nR1 a vdd 1k\n.ends\n", {"regulator": "vdd"})
+    with pytest.raises(blocks.BlockError, match="no device of bias touches vdd"):
+        blocks.split_supply(".subckt bias a vdd\nR1 a 0 1k\n.ends\n", {"bias": "vdd"})
+    print("split supply of a missing or unfed cell: refused")
+
+
+def path_log(values):
+    return "\n".join(f"path {name} {value.real:.6e} {value.imag:.6e}" for name, value in values.items())
+
+
+def test_supply_paths_read_each_part_and_the_whole(tmp_path, monkeypatch):
+    parts = {"xbias.r1": 0.001 + 0j, "xreg.nlda": 0.87 - 0.1j, "xreg.npass": -0.855 + 0.1j}
+    seen = []
+
+    def run(self, name, text):
+        seen.append(text)
+        return path_log({**parts, "whole": sum(parts.values())})
+
+    monkeypatch.setattr(blocks.Workspace, "run", run)
+    monkeypatch.setattr(blocks.sim, "kit_cells", lambda: "")
+    found, whole = blocks.supply_paths(tmp_path, "* tt\n.param vdd=0.7\n", SPLIT_CELLS, 0.34, 0.1, 12.0)
+    assert [name for name, _ in found] == ["xreg.nlda", "xreg.npass", "xbias.r1"]
+    assert whole == pytest.approx(0.016 + 0j)
+    deck = seen[0]
+    assert "xreg vctrl vreg enable ibias_reg vdd 0 xreg_vdd_nlda xreg_vdd_npass regulator_split" in deck
+    assert "vs1 xreg_vdd_nlda 0 dc {vdd} ac 0" in deck
+    assert deck.count("ac lin 1 1.0000e+08 1.0000e+08") == 4
+    print(f"supply paths: {found}, whole {whole}")
+
+
+@pytest.mark.parametrize("log, words", [
+    ("path xbias.r1 1e-3 0\npath xreg.nlda 0.8 0\npath whole 0.8 0", "no value for xreg.npass"),
+    ("path xbias.r1 1e-3 0\npath xreg.nlda 0.8 0\npath xreg.npass nan 0\npath whole 0.8 0", "not finite"),
+    ("path xbias.r1 1e-3 0\npath xreg.nlda 0.8 0\npath xreg.npass O.1 0\npath whole 0.8 0", "unreadable"),
+])
+def test_supply_paths_refuse_a_failed_read(tmp_path, monkeypatch, log, words):
+    monkeypatch.setattr(blocks.Workspace, "run", lambda self, name, text: log)
+    monkeypatch.setattr(blocks.sim, "kit_cells", lambda: "")
+    with pytest.raises(blocks.BlockError, match=words):
+        blocks.supply_paths(tmp_path, "* tt\n.param vdd=0.7\n", SPLIT_CELLS, 0.34, 0.1, 12.0)
+    print(f"supply paths: refused ({words})")
+
+
+def test_window_top_is_vhigh_inside_the_span():
+    assert blocks.window_top({"vhigh": 0.48}, 0.558) == 0.48
+    assert blocks.window_top({"vhigh": 0.60}, 0.558) == 0.558
+    print("window top: vhigh, held inside the span")
