@@ -171,7 +171,7 @@ def with_fallback(name, attempt, ramp, nodeset):
 
 def suffix(start):
     """Deck name suffix of a start, so that each attempt keeps its own log."""
-    return "" if start == "nominal nodes" else "_" + start.split()[-1]
+    return {"nominal nodes": "", "no node set": "_bare", "supply ramp": "_ramp"}[start]
 
 
 def pump_operating_point(folder, header, netlist, vctrl, vdd):

@@ -829,6 +829,8 @@ wrdata pfd.txt {' '.join(probes)}""")
     half = space.vdd / 2
 
     # Pulse widths, charge and wide flag at the first reference edge
+    # The flag starts high and falls about 40 ps after the pulses end, so it is read over the
+    # last quarter of a short deck.
     results = []
     for index, lag in enumerate(cases):
         current = wave[f"i(v.xcase{index}.vout)"]
@@ -843,7 +845,8 @@ wrdata pfd.txt {' '.join(probes)}""")
                 raise BlockError(f"pfd lag {lag * 1e12:.0f} ps: the {side} pulse never ends")
             widths[side] = later[0] - rises[0]
         charge = measure.average(time, current, 0, time[-1]) * time[-1]
-        wide = measure.average(time, wave[f"v(wide{index})"], time[-1] - 0.1 * tref, time[-1]) / space.vdd
+        wide = measure.average(time, wave[f"v(wide{index})"], time[-1] - min(0.1, stop_after / 4) * tref,
+                               time[-1]) / space.vdd
         rest = measure.average(time, current, *idle)
         results.append({"lag": lag, "up": widths["up"], "dn": widths["dn"], "stop_charge": charge,
                         "charge": cycle_charge(charge, rest, tail, stop_after), "wide": wide, "idle": rest})

@@ -14,8 +14,23 @@ Ten dies bound the ten dies, not the population, because the worst of ten sits a
 | pll_bw_low_3sigma | pll_bw_min_3sigma_mhz | least PLL bandwidth of the die | mean - 3 sigma |
 | pll_bw_high_3sigma | pll_bw_max_3sigma_mhz | greatest PLL bandwidth of the die | mean + 3 sigma |
 | pll_phase_margin_3sigma | pll_pm_3sigma_deg | least PLL phase margin of the die | mean - 3 sigma |
+| supply_sensitivity_3sigma | supply_sens_3sigma_pct | supply row of the die, worst of its points | mean + 3 sigma |
 
 Each figure comes with its mean and deviation (for example `static_phase_mean_ps` and `static_phase_sigma_ps`) and a log line beside the worst die.
+
+## Supply row on the dies
+
+The regulator's rejection at 100 MHz is the remainder of two halves of its first-stage load that cancel to about 1 %, so it moves with each die's matching and the supply row is judged on the dies as well as on the nominal die. Each die's regulator deck runs its .ac from vdd to vreg at the row's worst points of the blocks bench:
+
+| Band | Points |
+|---|---|
+| 0 | 10 % and 90 % of the span, the die's own regulator cases |
+| 7 | 10 % and 90 % of the span |
+| 0 and 7 | the top of the lock window |
+
+The top of the lock window is the lower of the monitor's vhigh and the span's top, as in the blocks bench (`blocks.window_top`), because the band check steps the band while vctrl sits above vhigh. At each point the die's figure is (Sv·|vreg/vdd| + |Svdd|)·vdd up to 100 MHz (`blocks.worst_supply`), with Sv and Svdd from the nominal die's own ring runs at that band and vreg, and the die's figure is the largest over its points. The ring runs with the supply level at every point, and the window runs stay out of the tuning curve. Each die prints its figure with the point and frequency behind it (`seed 3: supply 0.2210 %/% at band 0 at 10 %, 100.0 MHz`), and the bench prints the worst die, `supply_sens_mean_pct`, `supply_sens_sigma_pct` and `supply_sens_3sigma_pct`, the mean plus three sample standard deviations that signoff reads.
+
+The ring is nominal on every die, so the figure carries the regulator's and bias cell's matching alone. The four extra regulator cases cost a die about 10 CPU-s, and the nominal die's extra ring runs and stand-ins about 40 CPU-s.
 
 ## Workers
 
@@ -61,6 +76,16 @@ Each die's pump is read at three operating points (10 % of the span, vmid and 90
 | Three operating points in one deck (0.40, 0.529, 0.297 V), nodeset at 0.40 V, itl1 of 500 | gmin stepping at two of them | 156 |
 
 The merged nominal die's whole pump sweep from 0.1 V in 2 mV steps takes 3.0 CPU-s.
+
+### Fallback
+
+On an unmerged die the operating point from the nominal die's nodes can fail although the circuit is sound: ngspice gives up after gmin and source stepping with "trouble with node xbias.enable_b" and every node NaN. Each operating point of a die (the three pump points, every PFD case and the regulator deck) therefore tries up to three starts in turn:
+
+1. the nominal die's node set, as above,
+2. no node set,
+3. the node voltages at the last point of a transient of the same deck in which vdd and enable rise together from zero in 1 ns, run to 2 ns at a 5 ps step, as a node set.
+
+A ramp in which enable follows the supply stopped at the enable edge on the dies tried, so both rise together. Every figure comes from the operating point and the analyses that follow it in the deck, never from the ramp itself. Each attempt keeps its own deck and log beside the first (`pump_point0_bare.log`, `pump_ramp0.log` and `pump_point0_ramp.log`, and the PFD case's and regulator's `bare` and `ramp` folders). A die prints the start of each deck that did not start from the nominal nodes (`seed 4: operating points from no node set in pump 90 % and the nominal die's nodes elsewhere`), and a deck that fails from all three starts fails its seed with the error of each. A failed ramp costs a pump point about 30 CPU-s.
 
 ## PFD and pump deck
 
