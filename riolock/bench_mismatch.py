@@ -49,9 +49,10 @@ FLAG_RUNS = 3
 # PFD and pump runs of the dies (doc/mismatch_bench.md). A die's deck stops at PFD_STOP of the
 # reference period, and the rest of its cycle is its own idle current over the remaining time
 # plus the nominal die's remainder beyond that, read from a deck that runs the whole period.
-PFD_STEP = 3e-12
+# The step was chosen against 0.25 ps runs (doc/step_size.md).
+PFD_STEP = 1e-12
 PFD_LEAD = 0.05e-9
-PFD_STOP = 0.2
+PFD_STOP = 0.12
 NOMINAL_LAG = 10e-12
 
 FORMATS = {
