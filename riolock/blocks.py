@@ -759,7 +759,7 @@ def cycle_average(time, signal, edges_at):
 PFD_FLAGS = (20e-12, 25e-12, 30e-12, 35e-12, 40e-12, 45e-12, 50e-12, 60e-12, 70e-12)
 
 # Largest step of the PFD and pump decks, chosen against 0.25 ps runs (doc/step_size.md)
-PFD_STEP = 2e-12
+PFD_STEP = 0.75e-12
 
 
 def pfd_pump(folder, header, netlist, vctrl, lags=(0.0, 10e-12, -10e-12), flags=(40e-12, 70e-12), vdd=None,
