@@ -91,7 +91,9 @@ A ramp in which enable follows the supply stopped at the enable edge on the dies
 
 Each die runs the PFD and pump at zero lag and then at its static error plus 10 ps on the moving side. The first flag case is placed with the nominal die's PFD gain over its DC current of the moving side (1.217 for up and 1.156 for dn at tt), times the die's own DC current of that side. The die's gain and static error then come from its own two cases, and a flag case more than 1 ps off its target runs again. The bench prints the predicted and the measured gain of every die.
 
-The deck stops 0.2 of a reference period after the edge (0.4 before), starts the edge 50 ps after the operating point (100 ps before) and runs at a largest step of 3 ps (2 ps before). The step was chosen on seed 1 at tt, zero lag, against the 2 ps deck of `blocks.pfd_pump` (`build/exp/t2.py` on the tree of commit d907600, one deck at a time on a loaded machine).
+The deck stops 0.12 of a reference period after the edge, starts the edge 50 ps after the operating point and runs at a largest step of 1 ps (`PFD_STEP`). The step was chosen against runs at 0.25 ps on the nominal die and seeds 1 to 3 at tt and ff, within 0.005 fC of charge and 1 % of gain, and the comparison is recorded in the document on the time step of the ring decks (section "PFD and pump decks"). At 1 ps every case read within 0.0021 fC and every gain within 0.32 %, and at 1.5 ps seed 3 at ff read its zero-lag charge 0.0176 fC low. The nominal die's gain over its DC current, which places each die's first flag case, reads 1.035 and 1.020 of DC for up and down at ff at 1 ps, against 0.815 and 1.234 at 3 ps.
+
+The table below is the earlier choice of 3 ps, made on the charge of one case alone. It shows the pulse widths converging, but at 3 ps the switches' turn-off at the reset edge is not resolved, and the charges of two cases 10 ps apart were off by 0.02 to 0.07 fC each, which is up to 20 % of a die's gain (design review finding R49). The step was chosen on seed 1 at tt, zero lag, against the 2 ps deck of `blocks.pfd_pump` (`build/exp/t2.py` on the tree of commit d907600, one deck at a time on a loaded machine).
 
 | Step, stop, lead | up (ps) | dn (ps) | Charge (fC) | CPU (s) |
 |---|---|---|---|---|
@@ -107,9 +109,9 @@ At 3 ps both pulses read 0.25 ps long and the charge is within 0.7 % of the refe
 
 ## Charge of the whole cycle
 
-At lock the loop balances the charge of a whole reference period, not that of the pulses alone. After the pulses the pump's output settles to its idle current, the difference of the off switches' leakage, which then flows for the rest of the period. When ref and div fall, halfway through the period, a little more charge couples into vctrl. Each die's deck still stops 0.2 of a period after the edge, and two terms are added to the charge of each case. blocks.pfd_pump adds them to every case it runs (its charge is the whole cycle's, and stop_charge the charge to the stop), and blocks.pfd_tail reads the remainder, so the blocks, loop and spur benches take their static error over the whole cycle as this bench does:
+At lock the loop balances the charge of a whole reference period, not that of the pulses alone. After the pulses the pump's output settles to its idle current, the difference of the off switches' leakage, which then flows for the rest of the period. When ref and div fall, halfway through the period, a little more charge couples into vctrl. Each die's deck still stops early (0.12 of a period after the edge), and two terms are added to the charge of each case. blocks.pfd_pump adds them to every case it runs (its charge is the whole cycle's, and stop_charge the charge to the stop), and blocks.pfd_tail reads the remainder, so the blocks, loop and spur benches take their static error over the whole cycle as this bench does:
 
-- the die's idle current, read in the same deck before the first source edge, times the remaining 0.8 of the period
+- the die's idle current, read in the same deck before the first source edge, times the rest of the period
 - the nominal die's remainder beyond its own idle current, from a zero-lag deck run to the next reference edge less the same deck stopped where the dies stop (+0.0019 fC at ss, +0.0029 fC at tt and +0.0042 fC at ff)
 
 The idle current sets most of the difference. At tt it is -3.3 nA on the nominal die and -15.5 nA on seed 1. At ss it is +24.9 nA on the nominal die and +3.1 to +50.5 nA over the ten dies, so the stop left out up to 0.10 fC (seed 10 at ss), about a quarter of that die's zero-lag charge. Both cases of a die get the same idle current, so its gain stays as it was and its static error moves by the added charge over the gain. Read at the stop, the worst static error at ss would be 20.47 ps (seed 4), and over the whole cycle it is 18.67 ps (`signoff sim signoff/riolock.toml mismatch --corner ss` at 216088f).
@@ -136,6 +138,23 @@ The step and lead were chosen on the stopped deck. On seed 1 at tt, with the PFD
 | 3 ps, 50 ps, stopped plus remainder (the bench) | -0.6997 | +0.4172 | 46.54 | 15.03 | 25.4 |
 | 3 ps, 50 ps, stopped (before) | -0.6716 | +0.4453 | 46.54 | 14.43 | 25.4 |
 | 2 ps, 100 ps, stopped | -0.6938 | +0.4631 | 48.20 | 14.39 | 30.1 |
+
+### Stop at 0.12 of the period
+
+The dies' decks stopped at 0.2 of the period until the step went from 3 to 1 ps, which would have cost each case about three times the CPU. The charge after the pulses is already read as the idle current and the nominal die's remainder, so the decks now stop at 0.12 of the period (300 ps into the deck, about 190 ps after the pulses end), and the nominal die's remainder is read from the stop at 0.12 as well. What that leaves out is the die's own charge beyond its idle current between 0.12 and 0.2 of the period, less the nominal die's. The 0.25 ps decks of the step comparison above (stopped at 0.2, on the tree of commit 9261f4a, schematic, on a shared machine) give it directly:
+
+| Case | tt (fC) | ff (fC) |
+|---|---|---|
+| seed 1, zero lag | +0.00042 | +0.00041 |
+| seed 1, +10 ps | +0.00065 | +0.00077 |
+| seed 1, flag case | +0.00067 | +0.00078 |
+| seed 1, -10 ps | +0.00018 | +0.00008 |
+| seed 2, zero lag | +0.00037 | +0.00033 |
+| seed 2, flag case | +0.00068 | +0.00083 |
+| seed 3, zero lag | +0.00045 | +0.00048 |
+| seed 3, flag case | +0.00015 | +0.00000 |
+
+Every case moves by less than 0.001 fC, which shifts a gain by under 0.1 % and a static error by under 0.01 ps. The lock flag starts high and falls 150 to 175 ps into the deck on these cases, about 40 ps after the pulses end, so `blocks.pfd_pump` reads it over the last quarter of a deck as short as this (the last 0.1 of the period before, which the blocks bench's decks, stopped at 0.4, still use). A die whose static error plus 10 ps moved the flag's fall past about 240 ps would read a flag that is still falling, and its flag case would show the flag set.
 
 ## Predicted and measured PFD gain
 

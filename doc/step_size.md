@@ -76,3 +76,100 @@ The supply step runs the regulated deck at its worst supply point and reads one 
 | 7, 10 % | 757.0 ps | 3.00 ps (limit) | 0.1426 | 0.0 % | 44.4 s |
 
 The supply step deck runs at T/80, clamped to 1 to 3 ps, which costs about 0.6 CPU-s a simulated nanosecond at band 0 and 90 % against 1.2 at T/200. Every step in the table meets the 1 % rule, and the scatter of a few tenths of a percent between them does not follow the step size.
+
+
+## PFD and pump decks
+
+The PFD and pump decks read a charge, not an edge, and their figures are differences of charges: each gain is a chord of two cases 10 to 13 ps of lag apart, and each static error a zero-lag charge over that gain. A coarse step misreads the switches' turn-off at the reset edge, and at 3 ps each case's charge was off by 0.02 to 0.07 fC, so each die's gain was off by up to 20 % (design review finding R49). The step of these decks is therefore chosen against a run at 0.25 ps by its own rule:
+
+- every case's charge over the whole reference cycle lies within 0.005 fC of the 0.25 ps run,
+- every gain lies within 1 % of the 0.25 ps run.
+
+The charge is the bench's own, read to the deck's stop with the die's idle current over the rest of the period and the nominal die's remainder beyond it, each run at the step under test. Each deck was written by `blocks.pfd_pump` with its bench's stop and lead, one ngspice run at a time and three at once, on the PFD, pump and bias cells of commit 9261f4a (schematic, on a shared machine). The blocks bench's deck holds its twelve cases (zero lag, ±10 ps and the nine flag lags) at the middle of the span (0.413 V at tt, 0.444 V at ff), stopped at 0.4 of the period with a 100 ps lead. The mismatch bench's decks are the nominal die's three-case deck and its two remainder decks at vmid on the merged netlist, and one deck a case for seeds 1 to 3, each from the nominal PFD deck's operating point, stopped at 0.2 of the period with a 50 ps lead. Each die runs its zero-lag case and its flag case at the lag that the clean-clone CI run at dd5e44c placed it (+10.79, +12.92 and -10.97 ps at tt, +10.38, +13.11 and -11.19 ps at ff), and seed 1 also runs at ±10 ps. The gain of a die is the chord from zero lag to its flag case, as the bench takes it. Charges are in fC with the difference from the 0.25 ps run in parentheses, and gains in uA with the relative difference. A blank cell was not run.
+
+### Blocks bench
+
+| Corner | Case | 0.25 ps | 0.75 ps | 1 ps | 1.5 ps |
+|---|---|---|---|---|---|
+| tt | nominal, zero lag, charge (fC) | -0.0477 | -0.0481 (-0.0004) | -0.0495 (-0.0018) | |
+| tt | nominal, +10 ps, charge (fC) | +0.4911 | +0.4929 (+0.0018) | +0.4942 (+0.0031) | |
+| tt | nominal, +40 ps, charge (fC) | +2.0539 | +2.0546 (+0.0007) | +2.0553 (+0.0014) | |
+| tt | nominal, -10 ps, charge (fC) | -0.5875 | -0.5874 (+0.0001) | -0.5893 (-0.0018) | |
+| tt | nominal, dn gain | 53.98 uA | 53.93 uA (-0.09 %) | 53.98 uA (+0.00 %) |  |
+| tt | nominal, up gain | 53.88 uA | 54.10 uA (+0.41 %) | 54.37 uA (+0.91 %) |  |
+| ff | nominal, zero lag, charge (fC) | -0.0610 | -0.0612 (-0.0002) | -0.0555 (+0.0055) | -0.0679 (-0.0069) |
+| ff | nominal, +10 ps, charge (fC) | +0.6660 | +0.6640 (-0.0020) | +0.6636 (-0.0024) | +0.6487 (-0.0174) |
+| ff | nominal, +40 ps, charge (fC) | +2.7726 | +2.7700 (-0.0026) | +2.7697 (-0.0028) | +2.7565 (-0.0161) |
+| ff | nominal, -10 ps, charge (fC) | -0.7841 | -0.7862 (-0.0021) | -0.7857 (-0.0015) | -0.7930 (-0.0089) |
+| ff | nominal, dn gain | 72.31 uA | 72.50 uA (+0.26 %) | 73.02 uA (+0.98 %) | 72.51 uA (+0.28 %) |
+| ff | nominal, up gain | 72.70 uA | 72.53 uA (-0.24 %) | 71.91 uA (-1.09 %) | 71.66 uA (-1.44 %) |
+
+### Mismatch bench
+
+| Corner | Case | 0.25 ps | 0.75 ps | 1 ps | 1.5 ps |
+|---|---|---|---|---|---|
+| tt | nominal, zero lag, charge (fC) | -0.0435 | | -0.0445 (-0.0010) | -0.0443 (-0.0008) |
+| tt | nominal, +10 ps, charge (fC) | +0.4615 | | +0.4607 (-0.0008) | +0.4608 (-0.0008) |
+| tt | nominal, -10 ps, charge (fC) | -0.5487 | | -0.5500 (-0.0013) | -0.5472 (+0.0015) |
+| tt | nominal, dn gain | 50.52 uA |  | 50.55 uA (+0.06 %) | 50.30 uA (-0.45 %) |
+| tt | nominal, up gain | 50.50 uA |  | 50.52 uA (+0.03 %) | 50.51 uA (+0.00 %) |
+| tt | seed 1, +10 ps, charge (fC) | +0.4752 | | +0.4739 (-0.0013) | +0.4771 (+0.0019) |
+| tt | seed 1, -10 ps, charge (fC) | -0.4976 | | -0.4986 (-0.0010) | -0.4961 (+0.0015) |
+| tt | seed 1, flag case +10.79 ps, charge (fC) | +0.5133 | | +0.5119 (-0.0014) | +0.5149 (+0.0015) |
+| tt | seed 1, gain at +10 ps | 49.11 uA |  | 49.11 uA (+0.01 %) | 49.40 uA (+0.58 %) |
+| tt | seed 1, gain at -10 ps | 48.17 uA |  | 48.14 uA (-0.07 %) | 47.92 uA (-0.51 %) |
+| tt | seed 1, gain, flag case chord | 49.05 uA |  | 49.04 uA (-0.02 %) | 49.28 uA (+0.48 %) |
+| tt | seed 1, zero lag, charge (fC) | -0.0159 | | -0.0172 (-0.0013) | -0.0169 (-0.0010) |
+| tt | seed 2, flag case +12.92 ps, charge (fC) | +0.5363 | | +0.5350 (-0.0012) | +0.5373 (+0.0010) |
+| tt | seed 2, gain, flag case chord | 52.43 uA |  | 52.43 uA (-0.01 %) | 52.68 uA (+0.47 %) |
+| tt | seed 2, zero lag, charge (fC) | -0.1412 | | -0.1423 (-0.0012) | -0.1433 (-0.0022) |
+| tt | seed 3, flag case -10.97 ps, charge (fC) | -0.5007 | | -0.5011 (-0.0003) | -0.5021 (-0.0014) |
+| tt | seed 3, gain, flag case chord | 51.38 uA |  | 51.37 uA (-0.02 %) | 51.22 uA (-0.33 %) |
+| tt | seed 3, zero lag, charge (fC) | +0.0630 | | +0.0625 (-0.0005) | +0.0597 (-0.0032) |
+| ff | nominal, zero lag, charge (fC) | -0.0505 | | -0.0497 (+0.0007) | -0.0452 (+0.0053) |
+| ff | nominal, +10 ps, charge (fC) | +0.5966 | | +0.5977 (+0.0011) | +0.5927 (-0.0039) |
+| ff | nominal, -10 ps, charge (fC) | -0.6925 | | -0.6918 (+0.0008) | -0.7025 (-0.0099) |
+| ff | nominal, dn gain | 64.21 uA |  | 64.20 uA (-0.00 %) | 65.73 uA (+2.37 %) |
+| ff | nominal, up gain | 64.71 uA |  | 64.74 uA (+0.06 %) | 63.79 uA (-1.42 %) |
+| ff | seed 1, +10 ps, charge (fC) | +0.6224 | | +0.6225 (+0.0002) | +0.6098 (-0.0126) |
+| ff | seed 1, -10 ps, charge (fC) | -0.6116 | | -0.6137 (-0.0021) | -0.6192 (-0.0076) |
+| ff | seed 1, flag case +10.38 ps, charge (fC) | +0.6458 | | +0.6457 (-0.0000) | +0.6317 (-0.0141) |
+| ff | seed 1, gain at +10 ps | 62.59 uA |  | 62.78 uA (+0.32 %) | 61.87 uA (-1.15 %) |
+| ff | seed 1, gain at -10 ps | 60.81 uA |  | 60.84 uA (+0.05 %) | 61.03 uA (+0.37 %) |
+| ff | seed 1, gain, flag case chord | 62.55 uA |  | 62.72 uA (+0.28 %) | 61.71 uA (-1.34 %) |
+| ff | seed 1, zero lag, charge (fC) | -0.0035 | | -0.0053 (-0.0018) | -0.0089 (-0.0054) |
+| ff | seed 2, flag case +13.11 ps, charge (fC) | +0.7184 | | +0.7178 (-0.0006) | +0.7045 (-0.0139) |
+| ff | seed 2, gain, flag case chord | 67.59 uA |  | 67.63 uA (+0.07 %) | 67.03 uA (-0.82 %) |
+| ff | seed 2, zero lag, charge (fC) | -0.1676 | | -0.1688 (-0.0012) | -0.1742 (-0.0066) |
+| ff | seed 3, flag case -11.19 ps, charge (fC) | -0.6589 | | -0.6570 (+0.0019) | -0.6648 (-0.0059) |
+| ff | seed 3, gain, flag case chord | 65.27 uA |  | 65.19 uA (-0.12 %) | 64.22 uA (-1.61 %) |
+| ff | seed 3, zero lag, charge (fC) | +0.0715 | | +0.0725 (+0.0010) | +0.0538 (-0.0176) |
+
+### Worst difference and CPU
+
+| Bench | Step | Worst charge difference (fC) | Worst gain difference | Cases and gains compared |
+|---|---|---|---|---|
+| blocks | 0.75 ps | 0.0026 | 0.41 % | 12 |
+| blocks | 1 ps | 0.0055 | 1.09 % | 12 |
+| blocks | 1.5 ps | 0.0174 | 1.44 % | 6 (ff only) |
+| mismatch | 1 ps | 0.0021 | 0.32 % | 36 |
+| mismatch | 1.5 ps | 0.0176 | 2.37 % | 36 |
+
+The CPU of each deck, in seconds, was measured beside two other runs of the comparison and other simulations (load average 6 to 9 on 8 cores), so it compares steps only roughly.
+
+| Deck | Corner | 0.25 ps | 0.75 ps | 1 ps | 1.5 ps |
+|---|---|---|---|---|---|
+| blocks bench pfd (12 cases) | tt | 184.5 | 82.5 | 63.1 | |
+| blocks bench pfd (12 cases) | ff | 208.9 | 76.8 | 67.8 | 62.3 |
+| blocks bench pfd_tail (each) | tt | 19.1 | 6.1 | 4.2 | 3.2 |
+| blocks bench pfd_tail (each) | ff | 25.0 | 5.7 | 4.3 | 3.8 |
+| mismatch nominal (3 cases) | tt | 19.2 | | 5.0 | 4.7 |
+| mismatch nominal (3 cases) | ff | 31.4 | | 7.6 | 7.7 |
+| mismatch nominal tail (each) | tt | 14.8 | | 4.3 | 3.6 |
+| mismatch nominal tail (each) | ff | 20.9 | | 4.6 | 4.3 |
+| mismatch die case (each) | tt | 469.7 | | 56.0 | 40.1 |
+| mismatch die case (each) | ff | 230.1 | | 39.9 | 23.5 |
+
+### Choice
+
+The blocks bench runs its PFD and pump decks at 0.75 ps (`blocks.PFD_STEP`) and the mismatch bench at 1 ps (`bench_mismatch.PFD_STEP`). Each is the longest step tried at which every case and gain meets the rule at both corners. At 1 ps the blocks bench's zero-lag charge at ff is 0.0055 fC off and its up gain 1.09 %, while the mismatch bench's one-case decks meet the rule there. At 1.5 ps the mismatch bench's seed 3 at ff reads its zero-lag charge 0.0176 fC low and its gain 1.61 % low, and the nominal die's down gain 2.37 % high. The comparison was not run at ss, at 0.5 ps or at 2 and 3 ps here. The mismatch bench's die decks now stop at 0.12 of the period, and that choice is recorded in the mismatch bench's document (section "Charge of the whole cycle").
