@@ -333,3 +333,9 @@ Each figure here comes from the regulator's .ac in `blocks.regulator` on stand-i
 ## Lock copy
 
 **Datasheet tests failed on a new locked row.** When the locked limits gained supply_sensitivity_3sigma, three tests of tests/test_datasheet.py failed, because riolock.datasheet requires every row of the limits to name its source and the new row had none. The row now has its source (schematic with mismatch, .ac and ring runs), and the datasheet prints it as not measured until the mismatch bench gives its figure. The tests pass at dd5e44c.
+
+## PFD decks and operating points on the dies
+
+**Pump gain misread at 3 ps.** At a 3 ps largest step the PFD and pump decks did not resolve the switches' turn-off at the reset edge, and each case's charge was off by 0.02 to 0.07 fC. The mismatch bench reads each die's gain as the chord of two cases 10 to 13 ps apart, so its dies' gains were off by up to 20 %, and the nominal die at ff read 0.815 and 1.234 of DC for up and down where 1 ps gives 1.035 and 1.020 (design review finding R49). The decks now run at a step chosen against 0.25 ps runs (1 ps for the mismatch bench, 0.75 ps for the blocks bench), and the dies' decks stop at 0.12 of the period instead of 0.2 to pay for it.
+
+**Operating point lost on a sound die.** At ff, on a die outside the bench's seeds, the pump deck's operating point from the nominal die's node set ended with "trouble with node xbias.enable_b" and every node NaN, and the bench stopped without a figure (R50). The same die converges without the node set, or from the last point of a ramp of supply and enable together. Each operating point of a die now tries those two starts in turn after the node set, and the die prints the start that each deck used.

@@ -154,7 +154,7 @@ The dies' decks stopped at 0.2 of the period until the step went from 3 to 1 ps,
 | seed 3, zero lag | +0.00045 | +0.00048 |
 | seed 3, flag case | +0.00015 | +0.00000 |
 
-Every case moves by less than 0.001 fC, which shifts a gain by under 0.1 % and a static error by under 0.01 ps. The lock flag starts high and falls 150 to 175 ps into the deck on these cases, about 40 ps after the pulses end, so `blocks.pfd_pump` reads it over the last quarter of a deck as short as this (the last 0.1 of the period before, which the blocks bench's decks, stopped at 0.4, still use). A die whose static error plus 10 ps moved the flag's fall past about 240 ps would read a flag that is still falling, and its flag case would show the flag set.
+Every case moves by less than 0.001 fC, which shifts a gain by under 0.1 % and a static error by under 0.01 ps. The lock flag starts high and falls 150 to 175 ps into the deck on these cases, about 40 ps after the pulses end, so `blocks.pfd_pump` reads it over the last quarter of a deck as short as this (the last 0.1 of the period before, which the blocks bench's decks, stopped at 0.4, still use). A flag case whose flag fell later than about 270 ps into the deck would read the flag set.
 
 ## Predicted and measured PFD gain
 
