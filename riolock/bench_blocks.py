@@ -23,6 +23,9 @@ FORMATS = {
 }
 
 
+# Groups below this share of the regulator's noise, or of the supply path's whole, are summed
+SMALL_SHARE = 1e-4
+
 # errors of the jitter, spur and area steps
 LATE_ERRORS = (blocks.BlockError, measure.WaveformError, ParameterError, RuntimeError, ValueError, ImportError)
 
@@ -63,7 +66,7 @@ def regulator_parts(found, work, header, netlist, vdd):
         say(f"regulator noise by device: failed: no worst point ({error})")
         say(f"supply path by device: failed: no worst point ({error})")
         return
-    where = f"{point} (vctrl {point.vctrl:.4f} V)"
+    where = str(point)
 
     # Noise by device group
     try:
@@ -74,9 +77,14 @@ def regulator_parts(found, work, header, netlist, vdd):
             raise blocks.BlockError("the regulator and bias give no noise")
         say(f"regulator noise by device at {where}: {math.sqrt(total) * 1e9:.3f} nV/rtHz at vreg at "
             f"{blocks.NOISE_AT / 1e6:.0f} MHz from the regulator and bias, .noise on the running ring's stand-in")
-        for name, value in own:
+        shown = [(name, value) for name, value in own if value >= SMALL_SHARE * total]
+        for name, value in shown:
             say(f"regulator noise by device: {name} {value / total * 100:.2f} % "
                 f"({math.sqrt(value) * 1e9:.3f} nV/rtHz)")
+        rest = [value for name, value in own if value < SMALL_SHARE * total]
+        if rest:
+            say(f"regulator noise by device: {len(rest)} more groups, each under {SMALL_SHARE * 100:.2f} %, "
+                f"{sum(rest) / total * 100:.3f} % together")
         standin = dict(parts).get(blocks.STANDIN)
         if standin is not None:
             say(f"regulator noise by device: the stand-in {blocks.STANDIN}, the ring's own and left out, "
@@ -92,7 +100,12 @@ def regulator_parts(found, work, header, netlist, vdd):
             f"with every group driven, {abs(added):.5f} as the sum of the parts "
             f"({(abs(added) / abs(whole) - 1) * 100:+.3f} %), .ac with each group's supply terminals on a source of its own")
         for name, value in paths:
-            say(f"supply path by device: {name} {abs(value):.5f} at {math.degrees(cmath.phase(value)):+.1f} deg")
+            if abs(value) >= SMALL_SHARE * abs(whole):
+                say(f"supply path by device: {name} {abs(value):.5f} at {math.degrees(cmath.phase(value)):+.1f} deg")
+        rest = [value for name, value in paths if abs(value) < SMALL_SHARE * abs(whole)]
+        if rest:
+            say(f"supply path by device: {len(rest)} more groups, each under {SMALL_SHARE * 100:.2f} % of the whole, "
+                f"{abs(sum(rest)):.2e} together")
     except LATE_ERRORS + (ZeroDivisionError,) as error:
         say(f"supply path by device: failed: {error}")
 
