@@ -562,7 +562,7 @@ def measure_die(work, header, netlist, nominal, corner, vdd, seed):
     say(f"seed {seed}: regulator " + ", ".join(
         f"{name} margin {pm:.1f} deg, bandwidth {width / 1e6:.0f} MHz, vreg - vctrl {offset * 1e3:+.1f} mV"
         for name, pm, width, offset in zip(POINT_NAMES, margins, widths, offsets)))
-    say(f"seed {seed}: supply {supply_value:.4f} %/% at {supply_label}, {supply_at / 1e6:.1f} MHz")
+    say(f"seed {seed}: supply {supply_value:.4f} %/% at {supply_label}, {supply_at / 1e6:.4g} MHz")
     fallen = {deck: start for deck, start in starts.items() if start != "nominal nodes"}
     say(f"seed {seed}: operating points from " + ("the nominal die's nodes in every deck" if not fallen else
         ", ".join(f"{START_WORDS[start]} in {deck}" for deck, start in fallen.items())
