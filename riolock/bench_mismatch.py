@@ -49,7 +49,7 @@ FLAG_RUNS = 3
 # PFD and pump runs of the dies (doc/mismatch_bench.md). A die's deck stops at PFD_STOP of the
 # reference period, and the rest of its cycle is its own idle current over the remaining time
 # plus the nominal die's remainder beyond that, read from a deck that runs the whole period.
-# The step was chosen against 0.25 ps runs (doc/step_size.md).
+# The step was chosen against 0.25 ps runs ("Time step of the ring decks", PFD and pump decks).
 PFD_STEP = 1e-12
 PFD_LEAD = 0.05e-9
 PFD_STOP = 0.12

@@ -758,7 +758,8 @@ def cycle_average(time, signal, edges_at):
 # within 2.5 ps of lag
 PFD_FLAGS = (20e-12, 25e-12, 30e-12, 35e-12, 40e-12, 45e-12, 50e-12, 60e-12, 70e-12)
 
-# Largest step of the PFD and pump decks, chosen against 0.25 ps runs (doc/step_size.md)
+# Largest step of the PFD and pump decks, chosen against 0.25 ps runs ("Time step of the ring
+# decks", PFD and pump decks)
 PFD_STEP = 0.75e-12
 
 
