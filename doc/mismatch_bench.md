@@ -141,7 +141,7 @@ The step and lead were chosen on the stopped deck. On seed 1 at tt, with the PFD
 
 ### Stop at 0.12 of the period
 
-The dies' decks stopped at 0.2 of the period until the step went from 3 to 1 ps, which would have cost each case about three times the CPU. The charge after the pulses is already read as the idle current and the nominal die's remainder, so the decks now stop at 0.12 of the period (300 ps into the deck, about 190 ps after the pulses end), and the nominal die's remainder is read from the stop at 0.12 as well. What that leaves out is the die's own charge beyond its idle current between 0.12 and 0.2 of the period, less the nominal die's. The 0.25 ps decks of the step comparison above (stopped at 0.2, on the tree of commit 9261f4a, schematic, on a shared machine) give it directly:
+The dies' decks stopped at 0.2 of the period until the step went from 3 to 1 ps, which would have cost each case about three times the CPU. The charge after the pulses is already read as the idle current and the nominal die's remainder, so the decks now stop at 0.12 of the period (350 ps into the deck, about 230 ps after the pulses end), and the nominal die's remainder is read from the stop at 0.12 as well. What that leaves out is the die's own charge beyond its idle current between 0.12 and 0.2 of the period, less the nominal die's. The 0.25 ps decks of the step comparison above (stopped at 0.2, on the tree of commit 9261f4a, schematic, on a shared machine) give it directly:
 
 | Case | tt (fC) | ff (fC) |
 |---|---|---|
@@ -154,7 +154,7 @@ The dies' decks stopped at 0.2 of the period until the step went from 3 to 1 ps,
 | seed 3, zero lag | +0.00045 | +0.00048 |
 | seed 3, flag case | +0.00015 | +0.00000 |
 
-Every case moves by less than 0.001 fC, which shifts a gain by under 0.1 % and a static error by under 0.01 ps. The lock flag starts high and falls 150 to 175 ps into the deck on these cases, about 40 ps after the pulses end, so `blocks.pfd_pump` reads it over the last quarter of a deck as short as this (the last 0.1 of the period before, which the blocks bench's decks, stopped at 0.4, still use). A flag case whose flag fell later than about 270 ps into the deck would read the flag set.
+Every case moves by less than 0.001 fC, which shifts a gain by under 0.1 % and a static error by under 0.01 ps. The lock flag starts high and falls about 40 ps after the pulses end, 150 to 175 ps into the deck on these cases, 140 to 153 ps on the twenty cases of the ff run below and 187 to 201 ps on those of the ss run. `blocks.pfd_pump` therefore reads it over the last quarter of a deck as short as this, from 275 ps on (the last 0.1 of the period before, which the blocks bench's decks, stopped at 0.4, still use). A flag case whose flag fell later than about 310 ps into the deck would read the flag set.
 
 ## Predicted and measured PFD gain
 
@@ -176,3 +176,28 @@ The nominal die's gain over DC current, times the die's own DC current, reads ev
 ## CPU
 
 A die costs 88 to 219 CPU-s at tt on a loaded machine (load average 4 to 6 on 8 cores). For seeds 8 to 10 the three pump points took 150 s in all, the seven PFD runs 213 s and the three regulator decks 27 s. Several pump points and PFD decks still fall back to gmin stepping from the nominal nodes, and each such operating point costs 10 to 20 s.
+
+### Runs at 1 ps
+
+The bench ran at ff and ss on seeds 1 to 10 with the PFD decks at 1 ps stopped at 0.12 of the period, the supply row and the fallback, at ff on commit 2910a91 and at ss on commit f55af0d, whose mismatch bench is the same (`python3 -m riolock.bench_mismatch --corner C --seeds 1 2 3 4 5 6 7 8 9 10 --workers W --folder build/mm_C`, schematic with mismatch, on a shared machine with a load average of about 8). The ff run had two workers, because a blocks bench ran beside it, and the ss run three. The baseline is the clean-clone CI run at dd5e44c (3 ps, stopped at 0.2, three workers, beside the rest of the sign-off run).
+
+| Figure | ff at dd5e44c | ff at 1 ps | ss at dd5e44c | ss at 1 ps | Limit |
+|---|---|---|---|---|---|
+| Nominal die's PFD gain over DC, up and dn | 0.815, 1.234 | 1.035, 1.020 | 1.031, 1.020 | 1.020, 1.039 | |
+| static_phase_3sigma_ps | 6.54 | 6.52 | 7.59 | 7.58 | at most 25 |
+| pll_bw_min_3sigma_mhz | 12.58 | 14.59 | 14.36 | 14.91 | at least 12 |
+| pll_bw_max_3sigma_mhz | 28.62 | 31.17 | 19.51 | 19.59 | at most 35 |
+| pll_pm_3sigma_deg | 53.4 | 55.2 | 59.6 | 59.4 | at least 50 |
+| reg_pm_3sigma_deg | 50.8 | 50.8 | 71.5 | 71.5 | at least 50 |
+| reg_bw_3sigma_mhz | 241.0 | 241.0 | 102.4 | 102.4 | at least 100 |
+| supply_sens_pct, worst die | not printed | 0.2440 (seed 2) | not printed | 0.1639 (seed 9) | |
+| supply_sens mean, sigma | not printed | 0.2132, 0.0191 | not printed | 0.1481, 0.0110 | |
+| supply_sens_3sigma_pct | not printed | 0.2704 | not printed | 0.1813 | at most 0.25 |
+| PFD runs a die | 2 | 2 | 2 | 2 | |
+| CPU of a PFD run (s) | 18.2 | 33.0 | 17.8 | 46.7 | |
+| CPU of the regulator deck (s) | 6.3 | 13.3 | 5.4 | 11.8 | |
+| CPU of a pump point (s) | 23.9 | 21.7 | 31.5 | 30.4 | |
+| CPU of the bench (s) | 1195 | 1533 | 1400 | 2056 | |
+| Wall time of the bench (s) | 1006 | 840 | 1133 | 894 | |
+
+The supply row misses its limit at ff on the dies, 0.2704 %/% against 0.25, as design review finding R61 found with the same ten dies (0.270). The worst point is band 0 at 10 % of the span on seven of the ten dies at ff, and band 0 at 90 % below 1 MHz on eight at ss. Every die at both corners started every operating point from the nominal die's nodes. The pump points cost as much as in the CI run, so the machine's load moved the CPU little. The finer step costs each PFD run 1.8 times the CPU at ff and 2.6 times at ss, and the supply row 6 to 7 s of regulator cases, so a die costs about 60 CPU-s more at ss and the bench about 45 % more in all. The whole sign-off run was not timed with these benches. `minutes` is 60 in `signoff/riolock.toml`. That is more than twice the ss run's 894 s, and about twice the 1670 s that the CI run's ratio of wall time to CPU at ss (0.81 s a CPU-s, beside the rest of the sign-off run) gives for 2056 CPU-s.
