@@ -172,4 +172,4 @@ The CPU of each deck, in seconds, was measured beside two other runs of the comp
 
 ### Choice
 
-The blocks bench runs its PFD and pump decks at 0.75 ps (`blocks.PFD_STEP`) and the mismatch bench at 1 ps (`bench_mismatch.PFD_STEP`). Each is the longest step tried at which every case and gain meets the rule at both corners. At 1 ps the blocks bench's zero-lag charge at ff is 0.0055 fC off and its up gain 1.09 %, while the mismatch bench's one-case decks meet the rule there. At 1.5 ps the mismatch bench's seed 3 at ff reads its zero-lag charge 0.0176 fC low and its gain 1.61 % low, and the nominal die's down gain 2.37 % high. The comparison was not run at ss, at 0.5 ps or at 2 and 3 ps here. The mismatch bench's die decks now stop at 0.12 of the period, and that choice is recorded in the mismatch bench's document (section "Charge of the whole cycle").
+The blocks bench runs its PFD and pump decks at 0.75 ps (`blocks.PFD_STEP`) and the mismatch bench at 1 ps (`bench_mismatch.PFD_STEP`). Each is the longest step tried at which every case and gain meets the rule at both corners. At 1 ps the blocks bench's zero-lag charge at ff is 0.0055 fC off and its up gain 1.09 %, while the mismatch bench's one-case decks meet the rule there. At 1.5 ps the mismatch bench's seed 3 at ff reads its zero-lag charge 0.0176 fC low and its gain 1.61 % low, and the nominal die's down gain 2.37 % high. The comparison was not run at ss, at 0.5 ps or at 2 and 3 ps here. The loop bench fits its model through the same blocks decks, so it runs them at 0.75 ps as well. The blocks bench at ff (`python3 -m riolock.bench_blocks --corner ff` at commit bdd5b26, on a shared machine) spent 75 CPU-s in its PFD deck against 50 s at 2 ps in the clean-clone CI run at dd5e44c, and 586 CPU-s in all against 584. Its gains read 72.53 and 72.50 uA for up and down, against 70.72 and 76.37 uA at 2 ps. The mismatch bench's die decks now stop at 0.12 of the period, and that choice is recorded in the mismatch bench's document (section "Charge of the whole cycle").
