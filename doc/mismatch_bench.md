@@ -28,7 +28,7 @@ The regulator's rejection at 100 MHz is the remainder of two halves of its first
 | 7 | 10 % and 90 % of the span |
 | 0 and 7 | the top of the lock window |
 
-The top of the lock window is the lower of the monitor's vhigh and the span's top, as in the blocks bench (`blocks.window_top`), because the band check steps the band while vctrl sits above vhigh. At each point the die's figure is (Sv·|vreg/vdd| + |Svdd|)·vdd up to 100 MHz (`blocks.worst_supply`), with Sv and Svdd from the nominal die's own ring runs at that band and vreg, and the die's figure is the largest over its points. The ring runs with the supply level at every point, and the window runs stay out of the tuning curve. Each die prints its figure with the point and frequency behind it (`seed 3: supply 0.2210 %/% at band 0 at 10 %, 100.0 MHz`), and the bench prints the worst die, `supply_sens_mean_pct`, `supply_sens_sigma_pct` and `supply_sens_3sigma_pct`, the mean plus three sample standard deviations that signoff reads.
+The top of the lock window is the lower of the monitor's vhigh and the span's top, as in the blocks bench (`blocks.window_top`), because the band check steps the band while vctrl sits above vhigh. At each point the die's figure is (Sv·|vreg/vdd| + |Svdd|)·vdd up to 100 MHz (`blocks.worst_supply`), with Sv and Svdd from the nominal die's own ring runs at that band and vreg, and the die's figure is the largest over its points. The ring runs with the supply level at every point, and the window runs stay out of the tuning curve. Each die prints its figure with the point and frequency behind it (`seed 2: supply 0.2440 %/% at band 0 at 10 %, 100 MHz` at ff), and the bench prints the worst die, `supply_sens_mean_pct`, `supply_sens_sigma_pct` and `supply_sens_3sigma_pct`, the mean plus three sample standard deviations that signoff reads.
 
 The ring is nominal on every die, so the figure carries the regulator's and bias cell's matching alone. The four extra regulator cases cost a die about 10 CPU-s, and the nominal die's extra ring runs and stand-ins about 40 CPU-s.
 

@@ -85,7 +85,7 @@ The PFD and pump decks read a charge, not an edge, and their figures are differe
 - every case's charge over the whole reference cycle lies within 0.005 fC of the 0.25 ps run,
 - every gain lies within 1 % of the 0.25 ps run.
 
-The charge is the bench's own, read to the deck's stop with the die's idle current over the rest of the period and the nominal die's remainder beyond it, each run at the step under test. Each deck was written by `blocks.pfd_pump` with its bench's stop and lead, one ngspice run at a time and three at once, on the PFD, pump and bias cells of commit 9261f4a (schematic, on a shared machine). The blocks bench's deck holds its twelve cases (zero lag, ±10 ps and the nine flag lags) at the middle of the span (0.413 V at tt, 0.444 V at ff), stopped at 0.4 of the period with a 100 ps lead. The mismatch bench's decks are the nominal die's three-case deck and its two remainder decks at vmid on the merged netlist, and one deck a case for seeds 1 to 3, each from the nominal PFD deck's operating point, stopped at 0.2 of the period with a 50 ps lead. Each die runs its zero-lag case and its flag case at the lag that the clean-clone CI run at dd5e44c placed it (+10.79, +12.92 and -10.97 ps at tt, +10.38, +13.11 and -11.19 ps at ff), and seed 1 also runs at ±10 ps. The gain of a die is the chord from zero lag to its flag case, as the bench takes it. Charges are in fC with the difference from the 0.25 ps run in parentheses, and gains in uA with the relative difference. A blank cell was not run.
+The charge is the bench's own, read to the deck's stop with the die's idle current over the rest of the period and the nominal die's remainder beyond it, each run at the step under test. Each deck was written by `blocks.pfd_pump` with its bench's stop and lead and ran as its own ngspice run, three at once, on the PFD, pump and bias cells of commit 9261f4a (schematic, on a shared machine). The short script that called it for each case and step is not kept in the repository. The blocks bench's deck holds its twelve cases (zero lag, ±10 ps and the nine flag lags) at the middle of the span (0.413 V at tt, 0.444 V at ff), stopped at 0.4 of the period with a 100 ps lead. The mismatch bench's decks are the nominal die's three-case deck and its two remainder decks at vmid on the merged netlist, and one deck a case for seeds 1 to 3, each from the nominal PFD deck's operating point, stopped at 0.2 of the period with a 50 ps lead. Each die runs its zero-lag case and its flag case at the lag that the clean-clone CI run at dd5e44c placed it (+10.79, +12.92 and -10.97 ps at tt, +10.38, +13.11 and -11.19 ps at ff), and seed 1 also runs at ±10 ps. The gain of a die is the chord from zero lag to its flag case, as the bench takes it. Charges are in fC with the difference from the 0.25 ps run in parentheses, and gains in uA with the relative difference. A blank cell was not run.
 
 ### Blocks bench
 
