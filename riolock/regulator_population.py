@@ -136,7 +136,8 @@ def main(argv=None):
                         help="corner parameter override, as for a crossing")
     parser.add_argument("--seeds", type=int, nargs="+", default=list(range(1, 31)))
     parser.add_argument("--shares", type=float, nargs="+", default=[0.1, 0.9])
-    parser.add_argument("--group", choices=sorted(GROUPS), help="shift only this device group")
+    parser.add_argument("--groups", nargs="+", choices=sorted(GROUPS),
+                        help="split: each die's shifts on one of these device groups at a time")
     parser.add_argument("--workers", type=int, default=3)
     parser.add_argument("--folder", type=Path, required=True)
     args = parser.parse_args(argv)
@@ -152,29 +153,38 @@ def main(argv=None):
     netlist = "\n".join(path.read_text() for path in sorted((sim.ROOT / "build" / "spice").glob("*.spice")))
     work = args.folder
     say(f"corner {args.corner} {overrides or ''}, vdd {vdd} V, seeds {args.seeds[0]} to {args.seeds[-1]}, "
-        f"group {args.group or 'all'}")
+        f"groups {', '.join(args.groups) if args.groups else 'all'}")
 
     base = nominal(work, header, netlist, vdd, args.shares)
     for share, values in zip(args.shares, base["nominal"]):
         say(f"nominal at {share * 100:.0f} %: " + ", ".join(f"{k} {v:.4g}" for k, v in values.items()))
 
+    groups = args.groups or [None]
+
     def task(folder, seeds):
         results, failed = {}, []
         for seed in seeds:
             try:
-                results[seed] = measure_die(folder / f"seed{seed}", header, netlist, vdd, base, seed, args.group)
-                say(f"seed {seed}: " + "; ".join(
-                    ", ".join(f"{k} {v:.4g}" for k, v in values.items()) for values in results[seed]))
+                results[seed] = {}
+                for group in groups:
+                    name = group or "all"
+                    values = measure_die(folder / f"seed{seed}_{name}", header, netlist, vdd, base, seed, group)
+                    results[seed][name] = values
+                    say(f"seed {seed}, {name}: " + "; ".join(
+                        ", ".join(f"{k} {v:.4g}" for k, v in point.items()) for point in values))
             except (RuntimeError, blocks.BlockError) as error:
                 say(f"seed {seed} failed: {error}")
                 failed.append(seed)
         return results, failed
 
     results = workers.run(work, args.seeds, min(args.workers, len(args.seeds)), task, say)
-    results = {int(seed): values for seed, values in results.items()}
     (work / "population.json").write_text(json.dumps({"nominal": base["nominal"], "dies": results}, indent=1))
-    for line in report(results, args.shares):
-        say(line)
+    for group in groups:
+        name = group or "all"
+        if len(results) > 1:
+            say(f"{name}:")
+            for line in report({seed: values[name] for seed, values in results.items()}, args.shares):
+                say(line)
     return 0
 
 
