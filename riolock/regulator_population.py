@@ -185,6 +185,7 @@ def main(argv=None):
             say(f"{name}:")
             for line in report({seed: values[name] for seed, values in results.items()}, args.shares):
                 say(line)
+    say(f"cpu: {sim.cpu_seconds():.0f} s, ngspice runs included")
     return 0
 
 

@@ -8,7 +8,7 @@ T {Supply regulator for the ring} 0 -300 0 0 0.4 0.4 {}
 T {Two-stage error amplifier and PMOS pass device, unity gain from vctrl to vreg.} 0 -260 0 0 0.25 0.25 {}
 T {Stage 1 ends in an NMOS diode that stage 2 mirrors, and stage 2 drives a PMOS diode that the pass device mirrors.} 0 -235 0 0 0.25 0.25 {}
 T {Every node but vreg is low impedance, so the decap pole is the only slow one and the pass gate follows vdd.} 0 -222 0 0 0.25 0.25 {}
-T {The 1 mA bleed and the decap hold the pass current within 3:1 over the ring's load.} 0 -209 0 0 0.25 0.25 {}
+T {The 0.96 mA bleed and the decap hold the pass current within 3:1 over the ring's load.} 0 -209 0 0 0.25 0.25 {}
 T {The 3-stack n1 diode and the 24-fin load hold n1 and d1 high enough that the input stacks stay saturated at the top of the span on 0.665 V.} 0 -196 0 0 0.25 0.25 {}
 C {ipin.sym} -300 -100 0 0 {name=p1 lab=vctrl}
 C {opin.sym} -300 -60 0 1 {name=p2 lab=vreg}
@@ -145,7 +145,7 @@ C {lab_pin.sym} 20 3190 0 1 {name=l623 lab=ldb2}
 C {lab_pin.sym} 20 3160 0 1 {name=l624 lab=vdd}
 T {matches Nlda3, 6 fins} 50 3150 0 0 0.15 0.15 {}
 T {n1 diode and stage 2} 0 3280 0 0 0.3 0.3 {}
-T {Both are 3-stacks of one-fin units, so 15 and 45 instances set the 3:1 ratio, and the third level lifts n1 by 40 to 50 mV for the input pair's drain room} 0 3310 0 0 0.2 0.2 {}
+T {Both are 3-stacks of 15 and 5 units a position, of 2 and 1 fins, so the 6:1 ratio averages 45 and 15 instances, and the third level lifts n1 by 40 to 50 mV for the input pair's drain room} 0 3310 0 0 0.2 0.2 {}
 T {Ndiode, upper} -20 3340 0 0 0.2 0.2 {}
 C {asap7/nmos_lvt.sym} 0 3400 0 0 {name=Ndiode[1:5] nfin=1}
 C {lab_pin.sym} 20 3370 0 1 {name=l1601 lab=n1}
@@ -168,21 +168,21 @@ C {lab_pin.sym} 20 3790 0 1 {name=l1643 lab=vss}
 C {lab_pin.sym} 20 3760 0 1 {name=l1644 lab=vss}
 T {5 units, each with its own threshold shift} 50 3750 0 0 0.15 0.15 {}
 T {Nstage2, upper} -20 3880 0 0 0.2 0.2 {}
-C {asap7/nmos_lvt.sym} 0 3940 0 0 {name=Nstage2[1:15] nfin=1}
+C {asap7/nmos_lvt.sym} 0 3940 0 0 {name=Nstage2[1:15] nfin=2}
 C {lab_pin.sym} 20 3910 0 1 {name=l1661 lab=pg}
 C {lab_pin.sym} -20 3940 0 0 {name=l1662 lab=n1}
 C {lab_pin.sym} 20 3970 0 1 {name=l1663 lab=ns}
 C {lab_pin.sym} 20 3940 0 1 {name=l1664 lab=vss}
-T {15 units a position: 3x Ndiode} 50 3930 0 0 0.15 0.15 {}
+T {15 units of 2 fins a position: 6x Ndiode, so the n1 current stays where the 48-unit pass diode doubles stage 2} 50 3930 0 0 0.15 0.15 {}
 T {Nstage2, middle} -20 4060 0 0 0.2 0.2 {}
-C {asap7/nmos_lvt.sym} 0 4120 0 0 {name=Nstage2mid[1:15] nfin=1}
+C {asap7/nmos_lvt.sym} 0 4120 0 0 {name=Nstage2mid[1:15] nfin=2}
 C {lab_pin.sym} 20 4090 0 1 {name=l1721 lab=ns}
 C {lab_pin.sym} -20 4120 0 0 {name=l1722 lab=n1}
 C {lab_pin.sym} 20 4150 0 1 {name=l1723 lab=ns2}
 C {lab_pin.sym} 20 4120 0 1 {name=l1724 lab=vss}
 T {15 units, each with its own threshold shift} 50 4110 0 0 0.15 0.15 {}
 T {Nstage2, lower} -20 4240 0 0 0.2 0.2 {}
-C {asap7/nmos_lvt.sym} 0 4300 0 0 {name=Nstage2low[1:15] nfin=1}
+C {asap7/nmos_lvt.sym} 0 4300 0 0 {name=Nstage2low[1:15] nfin=2}
 C {lab_pin.sym} 20 4270 0 1 {name=l1781 lab=ns2}
 C {lab_pin.sym} -20 4300 0 0 {name=l1782 lab=n1}
 C {lab_pin.sym} 20 4330 0 1 {name=l1783 lab=vss}
@@ -190,19 +190,19 @@ C {lab_pin.sym} 20 4300 0 1 {name=l1784 lab=vss}
 T {15 units, each with its own threshold shift} 50 4290 0 0 0.15 0.15 {}
 T {Pass device and its diode} 0 4420 0 0 0.3 0.3 {}
 T {Nmirror} -20 4450 0 0 0.2 0.2 {}
-C {asap7/pmos_lvt.sym} 0 4510 0 0 {name=Nmirror[1:24] nfin=1}
+C {asap7/pmos_lvt.sym} 0 4510 0 0 {name=Nmirror[1:48] nfin=1}
 C {lab_pin.sym} 20 4480 0 1 {name=l889 lab=vdd}
 C {lab_pin.sym} -20 4510 0 0 {name=l890 lab=pg}
 C {lab_pin.sym} 20 4540 0 1 {name=l891 lab=pg}
 C {lab_pin.sym} 20 4510 0 1 {name=l892 lab=vdd}
-T {24 units of 1 fin: diode ties the pass gate to vdd} 50 4500 0 0 0.15 0.15 {}
+T {48 units of 1 fin: the pass ratio averages twice the units, and the doubled current lifts the pg pole for the margin at ff} 50 4500 0 0 0.15 0.15 {}
 T {Npass} -20 4630 0 0 0.2 0.2 {}
 C {asap7/pmos_lvt.sym} 0 4690 0 0 {name=Npass[1:48] nfin=30}
 C {lab_pin.sym} 20 4660 0 1 {name=l985 lab=vdd}
 C {lab_pin.sym} -20 4690 0 0 {name=l986 lab=pg}
 C {lab_pin.sym} 20 4720 0 1 {name=l987 lab=vreg}
 C {lab_pin.sym} 20 4690 0 1 {name=l988 lab=vdd}
-T {nfin 30: 48 units give 60x the diode, low Vsg leaves drain room at ss} 50 4680 0 0 0.15 0.15 {}
+T {nfin 30: 48 units give 30x the diode, low Vsg leaves drain room at ss} 50 4680 0 0 0.15 0.15 {}
 T {Tail and bleed mirrors} 0 4930 0 0 0.3 0.3 {}
 T {Nref} -20 4960 0 0 0.2 0.2 {}
 C {asap7/nmos_lvt.sym} 0 5020 0 0 {name=Nref[1:32] nfin=1}
@@ -219,9 +219,9 @@ C {lab_pin.sym} 20 5230 0 1 {name=l1307 lab=vss}
 C {lab_pin.sym} 20 5200 0 1 {name=l1308 lab=vss}
 T {nfin 16: 16x Nref, 160 uA} 50 5190 0 0 0.15 0.15 {}
 T {Nbleed} -20 5320 0 0 0.2 0.2 {}
-C {asap7/nmos_lvt.sym} 0 5380 0 0 {name=Nbleed[1:32] nfin=100}
+C {asap7/nmos_lvt.sym} 0 5380 0 0 {name=Nbleed[1:24] nfin=128}
 C {lab_pin.sym} 20 5350 0 1 {name=l1433 lab=vreg}
 C {lab_pin.sym} -20 5380 0 0 {name=l1434 lab=ibias_reg}
 C {lab_pin.sym} 20 5410 0 1 {name=l1435 lab=vss}
 C {lab_pin.sym} 20 5380 0 1 {name=l1436 lab=vss}
-T {nfin 100: 100x Nref, 1 mA bleed} 50 5370 0 0 0.15 0.15 {}
+T {24 units of 128 fins: 96x Nref, 0.96 mA on whole fingers; the 4 % cut pays for stage 2's current and its units' area} 50 5370 0 0 0.15 0.15 {}

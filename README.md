@@ -154,7 +154,7 @@ The unmerged pump rarely finds its operating point from scratch, so each die's d
 
 These figures come from the `signoff run` of the clean-clone CI run at commit dd5e44c, where every seed ran through at every corner, three workers a corner on a machine that ran nothing else. Every row is met at every corner, the three-sigma rows included. The static error fell from 21.15, 18.67 and 19.49 ps at the worst die (82ba5c6) to under 5 ps, because the PFD's drive balance removed the nominal die's 13 ps, and its sign now follows each die. The closest margins are the regulator's bandwidth at ss (102.4 MHz at three sigma), its phase margin at ff (50.8 deg at three sigma) and the least PLL bandwidth at ff (12.58 MHz at three sigma). These hold on the bench's ten dies, and seeds 11 to 30 have not been run on these circuits here. The supply row over the dies, supply_sensitivity_3sigma, is not printed yet and stands in `signoff/pending`. A die takes about 100 to 150 CPU-s, most of it the unmerged pump's three operating points and two or three PFD runs at a 3 ps step. The plan's 1500 CPU-s a corner is set from this run.
 
-The repair that these rows measure builds every device whose matching sets them from repeated unit instances. The pump's up and down sources, its full-scale replica and the replica's sink are 3-stacks of 64 one-fin units, and the tracking chain (follower, mirror and stack) is 64 units with every mirror 1:1 at the pump current. The replica amplifier's pair is 16 units. In the regulator the input pair is 24 units a side, the pass device 48 units of 30 fins and its diode 24 units, the tail, bleed and their reference 32 units each, and the n1 diode and stage 2 are 3-stacks of 5 and 15 units, which keep the first stage's drain room on the low supply. The bias cell's mirrors are 2-stacks of 8 units. The pump, regulator and bias grew from 142, 24 and 28 to 1538, 386 and 128 transistors. The nominal benches merge each group into one device, so only the buffer and mismatch benches pay for them. In the pump, the regulator and the PFD each group is drawn as one array instance with a bus name, such as NUSA[1:64] for the top level of the up source, which xschem netlists to one device a unit (doc/unit_arrays.md). That renamed their units, so each seed draws another die in those cells than it did before 82ba5c6.
+The repair that these rows measure builds every device whose matching sets them from repeated unit instances. The pump's up and down sources, its full-scale replica and the replica's sink are 3-stacks of 64 one-fin units, and the tracking chain (follower, mirror and stack) is 64 units with every mirror 1:1 at the pump current. The replica amplifier's pair is 16 units. In the regulator the input pair is 24 units a side, the pass device 48 units of 30 fins and its diode 48 units, the tail and its reference 32 units each, the bleed 24 units, and the n1 diode and stage 2 are 3-stacks of 5 one-fin and 15 two-fin units, which keep the first stage's drain room on the low supply. The bias cell's mirrors are 2-stacks of 8 units. The pump, regulator and bias grew from 142, 24 and 28 to 1538, 386 and 128 transistors. The nominal benches merge each group into one device, so only the buffer and mismatch benches pay for them. In the pump, the regulator and the PFD each group is drawn as one array instance with a bus name, such as NUSA[1:64] for the top level of the up source, which xschem netlists to one device a unit (doc/unit_arrays.md). That renamed their units, so each seed draws another die in those cells than it did before 82ba5c6.
 
 ### Logic
 

@@ -217,7 +217,7 @@ You can regenerate the table from any whole sign-off run with `python3 -m rioloc
 
 ## Regulator
 
-The regulator drives vreg, the ring's rail, to follow vctrl at unity gain. It is a two-stage error amplifier with a PMOS pass device. The first stage is an NMOS pair, each side a 3-stack of 24 unit instances, with a PMOS mirror load (3-stacks of 24, 24 and 6 fins, 16 units on the diode side and 19 on the output side). It ends in an NMOS diode, a 3-stack of 5 one-fin units a position, which the second stage mirrors 3:1. Both drains of the pair sit high enough that each input stack stays in saturation at the top of the control span on 0.665 V. The second stage drives the gate of the pass device (48 units of 30 fins) through a diode-connected mirror, so the pass gate follows vdd at high frequency. vreg carries a 180 pF decap (scaled by c_scale) and a constant bleed current, so the pass device carries the bleed current as well as the ring's, even at the bottom of the span, where the ring draws least. The amplifier senses vreg through a 10 ohm resistor (Rsense), where the benches break the loop for its .ac. The tail, the bleed and their reference are mirrors of 32 units each from the bias cell's ibias_reg. With enable low the pass gate is pulled to vdd and the bias current is cut, so the pass device is off.
+The regulator drives vreg, the ring's rail, to follow vctrl at unity gain. It is a two-stage error amplifier with a PMOS pass device. The first stage is an NMOS pair, each side a 3-stack of 24 unit instances, with a PMOS mirror load (3-stacks of 24, 24 and 6 fins, 16 units on the diode side and 19 on the output side). It ends in an NMOS diode, a 3-stack of 5 one-fin units a position, which the second stage mirrors 6:1. Both drains of the pair sit high enough that each input stack stays in saturation at the top of the control span on 0.665 V. The second stage drives the gate of the pass device (48 units of 30 fins) through a diode-connected mirror of 48 one-fin units (30:1), so the pass gate follows vdd at high frequency. vreg carries a 180 pF decap (scaled by c_scale) and a constant bleed current, so the pass device carries the bleed current as well as the ring's, even at the bottom of the span, where the ring draws least. The amplifier senses vreg through a 10 ohm resistor (Rsense), where the benches break the loop for its .ac. The tail and its reference (32 units each) and the bleed (24 units) are mirrors of the bias cell's ibias_reg. With enable low the pass gate is pulled to vdd and the bias current is cut, so the pass device is off.
 
 | Port | Direction | Function |
 |---|---|---|
