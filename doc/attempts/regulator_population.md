@@ -2,7 +2,7 @@
 
 The regulator's crossover follows the input pair's gm, so its bandwidth and margin spread with every current copy in the loop gain. Over seeds 1 to 30 the regulator as of 9261f4a misses reg_phase_margin_3sigma at ff and reg_bandwidth_3sigma at ss, and its supply row at mean plus three sigma misses 0.25 %/% at ff (design review, R47, R48 and R61). This record holds the population runs of the candidates tried against those rows, the group split that chose them, and what was kept.
 
-The design kept is candidate F: the pass diode Nmirror doubled to 48 one-fin units (30:1 to Npass), stage 2 doubled to 30 units a position (6:1 to the n1 diode, so the n1 current and the crossover stay put), the tail as 64 units of 8 fins (twice the units, the same fins), and the bleed at 96 fins a unit, 4 % less current, which pays for stage 2's extra current. It meets the margin row at ff over the thirty dies and holds the bandwidth at ss where it was. It does not fix the bandwidth row at ss nor the supply row at ff, which need a bias that sets gm and a new first stage (below).
+The design kept is candidate G (commit 5de7a93): the pass diode Nmirror doubled to 48 one-fin units (30:1 to Npass), stage 2 at twice the current in 15 units of 2 fins a position (6:1 to the n1 diode, so the n1 current and the crossover stay put), and the bleed as 24 units of 128 fins, 4 % less current, which pays for stage 2's current and, on whole fingers, for the new units' area. It meets the margin row at ff over the thirty dies. It does not fix the bandwidth row at ss nor the supply row at ff, which need a bias that sets gm and a new first stage (below).
 
 ## How the figures were made
 
@@ -28,7 +28,7 @@ Every figure below is from the schematic (block decks), band 0, seeds 1 to 30 un
 
 ## Candidates
 
-Each candidate was an edit of xschem/regulator.sch on top of c079fff. Only F is committed.
+Each candidate was an edit of xschem/regulator.sch on top of c079fff. Only G is committed.
 
 | Name | Change against 9261f4a |
 |---|---|
@@ -40,6 +40,7 @@ Each candidate was an edit of xschem/regulator.sch on top of c079fff. Only F is 
 | D | Nmirror 48 units (30:1), stage 2 at 30 units a position (6:1), Nbleed 32 units of 97 fins |
 | E | D with Ntail as 128 units of 4 fins |
 | F | D with Nbleed at 96 fins and Ntail as 64 units of 8 fins |
+| G | F with stage 2 as 15 units of 2 fins a position, Ntail back at 32 units of 16 fins, and Nbleed as 24 units of 128 fins |
 
 | Name | ff 10 % margin, nominal (deg) | ff margin mean, sigma, mean - 3 sigma (deg) | ff 10 % bandwidth sigma | ff supply row nominal, mean + 3 sigma (%/%) | ss 90 % bandwidth nominal, mean, sigma, mean - 3 sigma (MHz) |
 |---|---|---|---|---|---|
@@ -51,6 +52,7 @@ Each candidate was an edit of xschem/regulator.sch on top of c079fff. Only F is 
 | D | 64.87 | 64.73, 3.68, 53.69 | 14.5 % | 0.2080, 0.2853 | not run |
 | E | not run | not run | | | 155.7, 151.8, 18.2, 97.1 |
 | F | 64.77 | 64.55, 3.68, 53.53 | 12.9 % | 0.2078, 0.2843 | 155.0, 152.6, 18.7, 96.56 |
+| G | 64.77 | 64.82, 3.85, 53.28 | 14.7 % | 0.2078, 0.2856 | 155.0, 152.8, 19.7, 93.72 |
 
 Why each was kept or dropped:
 
@@ -60,7 +62,8 @@ Why each was kept or dropped:
 - C lost 4.6 deg of margin on the nominal die, from the 6-stacks' gate capacitance on n1, and failed to converge on two dies.
 - D gained 4 deg on the nominal die at ff, because Nmirror at twice the current moves the pg pole up, and 5.5 deg at mean less three sigma, because the pass ratio now averages 48 units a side. The bandwidth at ss fell by 5 %, as the bleed's cut lowers the pass device's gm.
 - E restored the bandwidth's mean less three sigma at ss (97.1 MHz) but added 2.3 um2.
-- F is D and E at 0.9 um2 (below).
+- F is D and E in one. It adds 0.92 um2 (17235.90 to 17236.81 um2, printed 17237), from the 45 added stage-2 units, the 24 added Nmirror units and the tail's extra units.
+- G takes that area back without a change on the nominal die: its merged netlist equals F's, so every blocks-bench figure of F holds for G, and its area is 17235.89 um2. Stage 2 returns to 45 instances and the tail to 32, so G spreads more than F over the dies: the bandwidth at ss reads 93.72 MHz at mean less three sigma against 96.56 with F and 96.59 before. That row fails with every candidate, and G trades 2.9 MHz of it for the margin row at ff and the area. F's figures are kept here in case the area rule is eased for it.
 
 ## Group split
 
@@ -77,12 +80,38 @@ Before (9261f4a):
 
 The nominal die reads 60.91 / 655.6 / 0.2133 at ff and 83.23 / 163.4 / 0.1403 at ss. At ff the pass group alone takes 7.7 deg from seed 14, as the review found. At ss the tail takes 16 % of the bandwidth from seed 29 and the bias cell 13 % from seed 12, and the pair sets most of the supply row's spread. Over seeds 1 to 10 at ff (A2, each group alone) the margin's sigma splits into pass 1.92, n1 diode 1.57, stage 2 1.07, pair 1.03, tail 0.95, load 0.77 and bias 0.25 deg, and the supply row's into pair 7.1 %, bias 5.5 % and load 3.0 % of its mean.
 
-After (F): SPLIT_AFTER
+After (G, 5de7a93, the same commands):
+
+| Die | whole die | pair | load | n1_diode | stage2 | pass | tail | bias |
+|---|---|---|---|---|---|---|---|---|
+| ff seed 14 | 62.33 / 751.4 / 0.2285 | 65.81 / 606.1 / 0.2293 | 65.29 / 617.2 / 0.2132 | 64.54 / 636.7 / 0.2078 | 64.47 / 632.8 / 0.2072 | 62.79 / 668.3 / 0.2051 | 62.67 / 700.5 / 0.2034 | 65.04 / 684.4 / 0.2101 |
+| ff seed 15 | 60.73 / 756.6 / 0.2257 | 65.69 / 617.2 / 0.2248 | 64.68 / 637.0 / 0.2161 | 62.63 / 672.0 / 0.2054 | 63.77 / 648.1 / 0.2053 | 64.15 / 644.3 / 0.2066 | 63.35 / 671.2 / 0.2043 | 64.89 / 657.2 / 0.2089 |
+| ss seed 12 | 86.90 / 122.1 / 0.1284 | 85.12 / 153.8 / 0.1374 | 85.01 / 155.3 / 0.1365 | 84.84 / 158.5 / 0.1389 | 85.19 / 154.1 / 0.1392 | 85.22 / 153.4 / 0.1397 | 85.51 / 146.3 / 0.1372 | 86.16 / 134.4 / 0.1345 |
+| ss seed 29 | 87.72 / 114.0 / 0.1389 | 85.66 / 147.5 / 0.1453 | 85.13 / 154.4 / 0.1400 | 85.00 / 156.4 / 0.1393 | 85.20 / 153.8 / 0.1394 | 85.18 / 154.0 / 0.1400 | 86.20 / 133.7 / 0.1344 | 85.55 / 145.7 / 0.1368 |
+
+The nominal die reads 64.77 / 632.7 / 0.2078 at ff and 85.10 / 155.0 / 0.1395 at ss. On seed 14 the pass group now costs 2.0 deg instead of 7.7, and the whole die keeps 62.33 deg (53.69 before). At ss the tail and the bias cell still set the bandwidth (seed 29 loses 14 % to the tail, seed 12 13 % to the bias cell), as before. The split runs took 164 and 112 CPU-s at ff and ss.
+
+## Blocks bench
+
+The blocks bench ran on F's schematic, whose merged netlist is exactly G's, so every figure but the area holds for G. Each run is `python3 -m riolock.bench_blocks --corner C` on the schematic, and the crossing is `signoff sim signoff/riolock.toml blocks -j 1 --corner ff --at r_scale=1.2 --at c_scale=1.2 --out build/signoff/cross_ff_rc12`, all at c079fff with the candidate's schematic, on a shared machine. The figures before are those of the clean-clone CI run at dd5e44c (the crossing's from Corner crossings, at 1ce543a).
+
+| Figure | tt | ss | ff | ff_hot_low | ss_rc_low | ff, passives at 1.2 |
+|---|---|---|---|---|---|---|
+| reg_pm_deg, before and after | 69.4, 72.4 | 75.7, 77.9 | 60.9, 64.8 | 66.0, 69.6 | 68.7, 72.1 | 72.4 after |
+| reg_bw_mhz | 272.7, 258.6 | 163.2, 154.8 | 502.6, 477.0 | 351.5, 323.2 | 356.2, 335.3 | 181.1 after |
+| supply_sens_pct | 0.1723, 0.1658 | 0.1403, 0.1395 | 0.2133, 0.2078 | 0.1576, 0.1531 | 0.1499, 0.1471 | 0.2165, 0.2070 |
+| reg_step_unsettled_pct | 0.00, 0.00 | 0.00, 0.00 | 0.00, 0.00 | 0.00, 0.00 | 0.00, 0.00 | 0.00 after |
+| rj_ps | 3.07, 3.06 | 2.95, 2.93 | 3.34, 3.33 | 3.01, 3.00 | 2.90, 2.89 | 3.59, 3.58 |
+| cold_start_peak_ma | 13.69, 13.89 | 9.00, 9.12 | 20.41, 20.73 | 14.38, 14.57 | 8.22, 8.30 | 19.77 after |
+| cpu_s after | 473 | 456 | 564 | 405 | 440 | 709 |
+
+Every row of the blocks bench is met at the five corners and at the crossing. The start peaks rose by 1 to 2 %, from stage 2's doubled drive on the pass gate. They have no locked row, and the 3 mA aim was not met before either.
+
+The area is 17235.89 um2 with G (17235.90 before), by `riolock.area.active_area` on the netlisted cells, and the benches above print 17237 um2 because they ran on F (17236.81 um2). The power was not rerun, since the loop bench that prints it takes about 25 CPU-minutes. Instead the regulator's own supply current was read at tt on the stand-in at 50 % of the span in band 3 (the blocks bench's regulator deck with `op` and `print i(vdd)`, merged cells of each run): 2.0029 mA before and 1.9850 mA after, 12.5 uW less at 0.7 V, because the bleed's 4 % cut is larger than stage 2's added current. The power at tt should therefore read at most 1.558 mW.
 
 ## Rows that stay open
 
-- reg_bandwidth_3sigma at ss, 90 % of the span: 96.56 MHz at mean less three sigma over the thirty dies with F (96.6 before) against 100 MHz. The tail and the bias cell set it. A tail mirrored at a higher overdrive needs about 100 mV across it at ff, which the 3-stack pair does not leave (49 mV), and a single-level pair that leaves it fails the supply row (A1). A 10 uA reference copied with many units at high overdrive needs either stacked units that the tail cannot copy in its room or more reference current from the bias cell.
-- The supply row at mean plus three sigma at ff, 10 % of the span: 0.2843 %/% with F (0.2893 before) against 0.25. Its spread comes from the pair, the bias cell and the load, so it needs the first stage whose rejection does not rest on the two load halves cancelling. No such stage was built.
+- reg_bandwidth_3sigma at ss, 90 % of the span: 93.72 MHz at mean less three sigma over the thirty dies with G (96.59 before, 96.56 with F) against 100 MHz. The tail and the bias cell set it. A tail mirrored at a higher overdrive needs about 100 mV across it at ff, which the 3-stack pair does not leave (49 mV), and a single-level pair that leaves it fails the supply row (A1). A 10 uA reference copied with many units at high overdrive needs either stacked units that the tail cannot copy in its room or more reference current from the bias cell.
+- The supply row at mean plus three sigma at ff, 10 % of the span: 0.2856 %/% with G (0.2893 before) against 0.25. Its spread comes from the pair, the bias cell and the load, so it needs the first stage whose rejection does not rest on the two load halves cancelling. No such stage was built.
 - The regulator's noise was not changed, since the pair and load were not changed.
 
-BENCH_FIGURES
