@@ -24,7 +24,7 @@ It measures the nominal die (pump span, band 0 ring runs with the supply step fo
 | tail | Nref, Ntail, Nbleed |
 | bias | every transistor of the bias cell |
 
-Every figure below is from the schematic (block decks), band 0, seeds 1 to 30 unless stated, on a shared machine. The regulator's rows are read at ff at 10 % of the span (margin, supply) and at ss at 90 % of the span (bandwidth), their worst points. The runs of the nominal design reproduce the review's figures (ff margin 60.4 mean, 4.0 sigma; ss bandwidth 160.8 MHz mean, 21.4 MHz sigma).
+Every figure below is from the schematic (block decks), band 0, seeds 1 to 30 unless stated, on a shared machine. A run over thirty dies with three workers took 206 to 354 CPU-s (runs E, F and G, which print their CPU), and the first runs about 460 CPU-s at ff by `time`. The regulator's rows are read at ff at 10 % of the span (margin, supply) and at ss at 90 % of the span (bandwidth), their worst points. The runs of the nominal design reproduce the review's figures (ff margin 60.4 mean, 4.0 sigma; ss bandwidth 160.8 MHz mean, 21.4 MHz sigma).
 
 ## Candidates
 
@@ -35,7 +35,7 @@ Each candidate was an edit of xschem/regulator.sch on top of c079fff. Only G is 
 | base | none |
 | A1 | input pair as one level of 24 units of 16 fins a side, no stack |
 | A2 | Ntail as 512 units of 1 fin |
-| B | A2, with Nmirror 48 units (30:1), stage 2 and the n1 diode as 6-stacks of 10 and 30 units (3:1) |
+| B | Ntail as 128 units of 4 fins, Nmirror 48 units (30:1), the n1 diode and stage 2 as 6-stacks of 10 and 30 units (3:1) |
 | C | B without the Nmirror change (Nmirror 24 units), Ntail as 128 units of 4 fins |
 | D | Nmirror 48 units (30:1), stage 2 at 30 units a position (6:1), Nbleed 32 units of 97 fins |
 | E | D with Ntail as 128 units of 4 fins |
@@ -46,7 +46,7 @@ Each candidate was an edit of xschem/regulator.sch on top of c079fff. Only G is 
 |---|---|---|---|---|---|
 | base | 60.91 | 60.34, 4.04, 48.22 | 14.6 % | 0.2133, 0.2893 | 163.4, 160.8, 21.4, 96.6 |
 | A1 | 60.78 | 60.16, 3.05, 51.01 | 17.4 % | 0.3214, 0.3730 | not run |
-| A2 | 60.91 | 60.41, 4.03, 48.32 | 12.9 % | 0.2133, 0.2894 | not finished |
+| A2 | 60.91 | 60.41, 4.03, 48.32 | 12.9 % | 0.2133, 0.2894 | stopped after one die |
 | B | 77.75 | dies 28 and 16 found no operating point | | 0.2310 | not run |
 | C | 56.34 | dies 16 and 23 found no operating point | | 0.2121 | not run |
 | D | 64.87 | 64.73, 3.68, 53.69 | 14.5 % | 0.2080, 0.2853 | not run |
@@ -60,10 +60,10 @@ Why each was kept or dropped:
 - A2 cut the bandwidth's sigma at ff from 14.6 to 12.9 % and left the margin's sigma as it was, since the tail gives under a quarter of the margin's variance. The tail's units went into F at 64 units to hold the area.
 - B halved the crossover (283 MHz at ff, 10 %), because stage 2 at twice the current over a 3:1 n1 diode doubles the n1 current and gm. The 6-stacks also failed to converge on two dies.
 - C lost 4.6 deg of margin on the nominal die, from the 6-stacks' gate capacitance on n1, and failed to converge on two dies.
-- D gained 4 deg on the nominal die at ff, because Nmirror at twice the current moves the pg pole up, and 5.5 deg at mean less three sigma, because the pass ratio now averages 48 units a side. The bandwidth at ss fell by 5 %, as the bleed's cut lowers the pass device's gm.
+- D gained 4 deg on the nominal die at ff, because Nmirror at twice the current moves the pg pole up, and 5.5 deg at mean less three sigma, because the pass ratio now averages 48 units a side. The bandwidth at ss on the nominal die fell by 5 % (163.4 to 155.7 MHz in E's run), as the bleed's cut lowers the pass device's gm.
 - E restored the bandwidth's mean less three sigma at ss (97.1 MHz) but added 2.3 um2.
 - F is D and E in one. It adds 0.92 um2 (17235.90 to 17236.81 um2, printed 17237), from the 45 added stage-2 units, the 24 added Nmirror units and the tail's extra units.
-- G takes that area back without a change on the nominal die: its merged netlist equals F's, so every blocks-bench figure of F holds for G, and its area is 17235.89 um2. Stage 2 returns to 45 instances and the tail to 32, so G spreads more than F over the dies: the bandwidth at ss reads 93.72 MHz at mean less three sigma against 96.56 with F and 96.59 before. That row fails with every candidate, and G trades 2.9 MHz of it for the margin row at ff and the area. F's figures are kept here in case the area rule is eased for it.
+- G takes that area back without a change on the nominal die: its merged netlist equals F's, so every blocks-bench figure of F holds for G, and its area is 17235.89 um2. Stage 2 returns to 45 instances and the tail to 32, so G spreads more than F over the dies: the bandwidth at ss reads 93.72 MHz at mean less three sigma against 96.56 with F and 96.59 before. That row fails with every candidate, and G trades 2.9 MHz of it for the margin row at ff and the area. F's figures are kept for comparison.
 
 ## Group split
 
@@ -115,3 +115,4 @@ The area is 17235.89 um2 with G (17235.90 before), by `riolock.area.active_area`
 - The supply row at mean plus three sigma at ff, 10 % of the span: 0.2856 %/% with G (0.2893 before) against 0.25. Its spread comes from the pair, the bias cell and the load, so it needs the first stage whose rejection does not rest on the two load halves cancelling. No such stage was built.
 - The regulator's noise was not changed, since the pair and load were not changed.
 
+- Not run: the population at ff_hot_low (margin) and ss_rc_low (bandwidth), the mismatch bench on G, the loop bench (power) and the buffer bench. The bias cell is unchanged, so the pump, PFD, monitor and buffer see the bias they saw before.
