@@ -109,10 +109,14 @@ Every row of the blocks bench is met at the five corners and at the crossing. Th
 
 The area is 17235.89 um2 with G (17235.90 before), by `riolock.area.active_area` on the netlisted cells, and the benches above print 17237 um2 because they ran on F (17236.81 um2). The power was not rerun, since the loop bench that prints it takes about 25 CPU-minutes. Instead the regulator's own supply current was read at tt on the stand-in at 50 % of the span in band 3 (the blocks bench's regulator deck with `op` and `print i(vdd)`, merged cells of each run): 2.0029 mA before and 1.9850 mA after, 12.5 uW less at 0.7 V, because the bleed's 4 % cut is larger than stage 2's added current. The power at tt should therefore read at most 1.558 mW.
 
+## G at the other two corners
+
+The same command over seeds 1 to 30 with `--shares 0.1 0.9` gives, at mean less three sigma, a margin of 63.02 deg at ff_hot_low (10 % of the span) and a bandwidth of 250.2 and 268.7 MHz at ss_rc_low (10 and 90 %), so both rows hold there. The supply row at mean plus three sigma reads 0.187 %/% at ff_hot_low and 0.2658 %/% at ss_rc_low, 90 % of the span (mean 0.1655, sigma 0.0334), which also misses 0.25. These runs took 387 and 476 CPU-s. The design before was not run at these corners, so the change there is not known.
+
 ## Rows that stay open
 
 - reg_bandwidth_3sigma at ss, 90 % of the span: 93.72 MHz at mean less three sigma over the thirty dies with G (96.59 before, 96.56 with F) against 100 MHz. The tail and the bias cell set it. A tail mirrored at a higher overdrive needs about 100 mV across it at ff, which the 3-stack pair does not leave (49 mV), and a single-level pair that leaves it fails the supply row (A1). A 10 uA reference copied with many units at high overdrive needs either stacked units that the tail cannot copy in its room or more reference current from the bias cell.
-- The supply row at mean plus three sigma at ff, 10 % of the span: 0.2856 %/% with G (0.2893 before) against 0.25. Its spread comes from the pair, the bias cell and the load, so it needs the first stage whose rejection does not rest on the two load halves cancelling. No such stage was built.
+- The supply row at mean plus three sigma at ff, 10 % of the span: 0.2856 %/% with G (0.2893 before) against 0.25, and 0.2658 %/% at ss_rc_low, 90 % of the span. Its spread comes from the pair, the bias cell and the load, so it needs the first stage whose rejection does not rest on the two load halves cancelling. No such stage was built.
 - The regulator's noise was not changed, since the pair and load were not changed.
 
-- Not run: the population at ff_hot_low (margin) and ss_rc_low (bandwidth), the mismatch bench on G, the loop bench (power) and the buffer bench. The bias cell is unchanged, so the pump, PFD, monitor and buffer see the bias they saw before.
+- Not run: the population of the design before at ff_hot_low and ss_rc_low, the mismatch bench on G, the loop bench (power) and the buffer bench. The bias cell is unchanged, so the pump, PFD, monitor and buffer see the bias they saw before.
