@@ -340,4 +340,4 @@ Each figure here comes from the regulator's .ac in `blocks.regulator` on stand-i
 
 **Stage 2 at twice the current over a 3:1 n1 diode halved the crossover.** Doubling Nmirror to 48 units doubles stage 2's current, and with the n1 diode still a third of stage 2 the n1 current and gm doubled with it, so the regulator's bandwidth at ff, 10 % of the span, fell from 656 to 283 MHz. Stage 2 is now 6 times the n1 diode. The same candidate built the n1 diode and stage 2 as 6-stacks for more instances, which cost 4.6 deg of margin from their gate capacitance on n1 and found no operating point on two dies at ff, so they stay 3-stacks.
 
-**The regulator's bandwidth and supply rows on the population.** After the pass-mirror change (5de7a93) the bandwidth at ss, 90 % of the span, reads 93.72 MHz at mean less three sigma over seeds 1 to 30 (96.59 before, 100 MHz limit), lower because the bleed's 4 % cut lowers the pass device's gm, and the supply row at ff, 10 % of the span, 0.2856 %/% at mean plus three sigma (0.2893 before, 0.25 limit). Both are open. A tail of twice the units held the bandwidth at 96.56 MHz but added 0.92 um2 of area, so it was left out. The tail and the bias cell set the first, and the pair, bias and load the second (Regulator margin, bandwidth and supply row over dies, Rows that stay open).
+**The regulator's bandwidth and supply rows on the population.** After the pass-mirror change (5de7a93) the bandwidth at ss, 90 % of the span, reads 93.72 MHz at mean less three sigma over seeds 1 to 30 (96.59 before, 100 MHz limit), lower because the bleed's 4 % cut lowers the pass device's gm, and the supply row at ff, 10 % of the span, 0.2856 %/% at mean plus three sigma (0.2893 before, 0.25 limit), and 0.2658 %/% at ss_rc_low, 90 % of the span. Both are open. A tail of twice the units held the bandwidth at 96.56 MHz but added 0.92 um2 of area, so it was left out. The tail and the bias cell set the first, and the pair, bias and load the second (Regulator margin, bandwidth and supply row over dies, Rows that stay open).
