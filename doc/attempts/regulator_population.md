@@ -107,7 +107,7 @@ The blocks bench ran on F's schematic, whose merged netlist is exactly G's, so e
 
 Every row of the blocks bench is met at the five corners and at the crossing. The start peaks rose by 1 to 2 %, from stage 2's doubled drive on the pass gate. They have no locked row, and the 3 mA aim was not met before either.
 
-The area is 17235.89 um2 with G (17235.90 before), by `riolock.area.active_area` on the netlisted cells, and the benches above print 17237 um2 because they ran on F (17236.81 um2). The power was not rerun, since the loop bench that prints it takes about 25 CPU-minutes. Instead the regulator's own supply current was read at tt on the stand-in at 50 % of the span in band 3 (the blocks bench's regulator deck with `op` and `print i(vdd)`, merged cells of each run): 2.0029 mA before and 1.9850 mA after, 12.5 uW less at 0.7 V, because the bleed's 4 % cut is larger than stage 2's added current. The power at tt should therefore read at most 1.558 mW.
+The area is 17235.89 um2 with G (17235.90 before), by `riolock.area.active_area` on the netlisted cells, and the benches above print 17237 um2 because they ran on F (17236.81 um2). The blocks bench rerun at tt on G itself (5de7a93, 491 CPU-s) gives every figure of the F run and 17236 um2. The power was not rerun, since the loop bench that prints it takes about 25 CPU-minutes. Instead the regulator's own supply current was read at tt on the stand-in at 50 % of the span in band 3 (the blocks bench's regulator deck with `op` and `print i(vdd)`, merged cells of each run): 2.0029 mA before and 1.9850 mA after, 12.5 uW less at 0.7 V, because the bleed's 4 % cut is larger than stage 2's added current. The power at tt should therefore read at most 1.558 mW.
 
 ## G at the other two corners
 
