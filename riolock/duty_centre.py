@@ -9,6 +9,7 @@ from riolock import measure, sim
 from riolock.bench_buffer import (
     BufferError,
     Bench,
+    loop_series,
     nominal,
     point_nodes,
     run_chain,
@@ -76,8 +77,15 @@ def centre(bench, run_on_ns):
         terms = error_terms(wave["time"], wave[f"out{tag}"], wave[f"xbuf{tag}.outb"],
                             wave[f"xbuf{tag}.avg_out"], wave[f"xbuf{tag}.avg_outb"], vdd)
         terms.update(target=point["target"], read=check["duty"])
+
+        # Take out what the Miller zero's drive still holds on the detector, since the slow pole
+        # outlasts the run
+        drive = float(loop_series(wave, tag, vdd)["zero"][-WINDOW_CYCLES:].mean())
+        terms["drive"] = drive
+        terms["rest"] = terms["duty"] - own["zero_gain"] * drive / vdd * 50
         say(f"nominal die at {point['target'] / 1e9:.1f} GHz: bench reading {check['duty']:.3f} %, after "
-            f"{run_on_ns:g} ns more {terms['duty']:.3f} %")
+            f"{run_on_ns:g} ns more {terms['duty']:.3f} % with {drive * 1e3:+.2f} mV on the Miller zero, "
+            f"{terms['rest']:.3f} % at rest")
         results.append(terms)
     return results
 
@@ -98,10 +106,11 @@ def main(argv=None):
     for terms in results:
         tag = f"{terms['target'] / 1e9:.1f}".replace(".", "g")
         print(f"duty_nominal_read_{tag}_pct = {terms['read']:.3f}")
-        for key in ("duty", "offset", "skew", "shape"):
-            print(f"duty_nominal_{key}_{tag}_pct = {terms[key]:+.3f}" if key != "duty"
-                  else f"duty_nominal_{tag}_pct = {terms[key]:.3f}")
-    worst = max(abs(terms["duty"] - 50) for terms in results)
+        print(f"duty_nominal_{tag}_pct = {terms['duty']:.3f}")
+        for key in ("offset", "skew", "shape"):
+            print(f"duty_nominal_{key}_{tag}_pct = {terms[key]:+.3f}")
+        print(f"duty_nominal_rest_{tag}_pct = {terms['rest']:.3f}")
+    worst = max(abs(terms["rest"] - 50) for terms in results)
     print(f"duty_nominal_off_centre_pct = {worst:.3f}")
     print(f"cpu_s = {sim.cpu_seconds():.0f}")
     return 0 if np.isfinite(worst) else 1
