@@ -112,7 +112,7 @@ The plots come from the CI run above, with the phase step on the left and the fr
 
 ### Output duty cycle
 
-The buffer bench (`make buffer CORNER=C`, the `buffer` bench) runs the bias cell, ring, level shifter and output buffer at 2.4 and 3.2 GHz with the duty-cycle correction loop closed and no trim. Each of ten seeds (1 to 10) sets a threshold shift on every transistor of those cells, drawn normal with 15 mV sigma from the seed and the device's name. The ring sits on an ideal vreg set for the target frequency, as the locked loop holds it, and each seed gets its own vreg. clk_out drives a clock-tree root (15 fF of wire into an inverter that drives 20 fF). Each point starts at its die's own balance of the correction loop and is read over five cycles after five time constants of the loop's fast pole, once the slow pole owes less than 0.1 % of duty. Runs that go on for five slow time constants (`python3 -m riolock.buffer_settling`, doc/buffer_settling.md) show that the slow pole still owes at most 0.025 % at the bench's reading. A detector whose input passes vdd/2 marks a runaway loop, which the bench follows until vctl stops or reaches a rail and then prints the duty that the die gives. The deck runs at 4.5 ps, within 0.01 % of a 1 ps run. The duty_cycle_3sigma row judges each point on its own at the mean and three sample standard deviations over the seeds, on the side farther from 50 %, and the bench prints the mean, the deviation and that figure of each point beside the worst die (`duty_3sigma_pct` is the point farther from 50 %). The seeds run in worker processes after the nominal runs (`--workers N`, 2 by default), each in its own folder with one ngspice run at a time, and the duties are combined in seed order. Each seed's first move and run length follow the seeds before it in the same worker, so a different split can move a duty within the settling criterion. `cpu_s` sums the bench and every worker with its ngspice runs, and `wall_s` is the bench's wall time. At tt on the tree of cb4f8d3 (`python3 -m riolock.bench_buffer --corner tt`, schematic with mismatch, on a machine shared with other simulations), one process gave a worst duty of 49.244 % and a three-sigma duty of 48.668 % in 251 CPU-s and 250 s of wall time, and two workers gave 49.221 % and 48.682 % in 270 CPU-s and 161 s.
+The buffer bench (`make buffer CORNER=C`, the `buffer` bench) runs the bias cell, ring, level shifter and output buffer at 2.4 and 3.2 GHz with the duty-cycle correction loop closed and no trim. Each of ten seeds (1 to 10) sets a threshold shift on every transistor of those cells, drawn normal with 15 mV sigma from the seed and the device's name. The ring sits on an ideal vreg set for the target frequency, as the locked loop holds it, and each seed gets its own vreg. clk_out drives a clock-tree root (15 fF of wire into an inverter that drives 20 fF). Each point starts at its die's own balance of the correction loop and is read over five cycles after five time constants of the loop's fast pole, once the slow pole owes less than 0.1 % of duty. Runs that go on for five slow time constants (`python3 -m riolock.buffer_settling`, doc/buffer_settling.md) show that the slow pole still owes at most 0.025 % at the bench's reading. `python3 -m riolock.duty_centre --corner C` settles the nominal die with the bench's own steps, runs it on for 10 ns and splits its duty's distance from 50 % into the detector's offset under the averages' ripple, the complement inverter's skew and the shape of the edges (the attempts record Duty centre of the output buffer). A detector whose input passes vdd/2 marks a runaway loop, which the bench follows until vctl stops or reaches a rail and then prints the duty that the die gives. The deck runs at 4.5 ps, within 0.01 % of a 1 ps run. The duty_cycle_3sigma row judges each point on its own at the mean and three sample standard deviations over the seeds, on the side farther from 50 %, and the bench prints the mean, the deviation and that figure of each point beside the worst die (`duty_3sigma_pct` is the point farther from 50 %). The seeds run in worker processes after the nominal runs (`--workers N`, 2 by default), each in its own folder with one ngspice run at a time, and the duties are combined in seed order. Each seed's first move and run length follow the seeds before it in the same worker, so a different split can move a duty within the settling criterion. `cpu_s` sums the bench and every worker with its ngspice runs, and `wall_s` is the bench's wall time. At tt on the tree of cb4f8d3 (`python3 -m riolock.bench_buffer --corner tt`, schematic with mismatch, on a machine shared with other simulations), one process gave a worst duty of 49.244 % and a three-sigma duty of 48.668 % in 251 CPU-s and 250 s of wall time, and two workers gave 49.221 % and 48.682 % in 270 CPU-s and 161 s.
 
 | Figure | tt | ss | ff | ff_hot_low | ss_rc_low | Limit | Source |
 |---|---|---|---|---|---|---|---|

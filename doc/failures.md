@@ -172,6 +172,8 @@ Each entry says what failed, why, and how it was fixed. Figures name the bench a
 
 **Correction loop hung at ff.** On one die at -40 °C, N20, a single device mirrored from a single N13, sank 4.2 µA instead of 10 µA. The integrator's second stage lost to the Miller path through R3 and C3, vctl latched high and the duty sat at 8 to 28 % for over 20 ns. N13, N15 and N20 are now 16 unit instances of one fin each.
 
+**Duty off centre at ff.** Over thirty dies at ff the duty's mean sat at 49.71 to 49.74 % at 2.4 GHz (R51), and the nominal die settled at 49.77 and 49.79 % (the buffer bench's steps run on for 20 ns at 9261f4a, transistor decks, shared machine). Two causes added up. The averages carry 27 to 103 mV of ripple, and the mirror node rippled with them while amp stayed still, so the detector's two halves rectified it unequally and held the averages' mean 0.2 to 3.0 mV apart, although their DC balance lies within 0.25 mV. The complement inverter also trips up to 2 % of vdd off vdd/2, and the 55 ps edge of out at ss turned that into +0.14 % of duty. A 20 fF capacitor now holds the mirror node, and the driver (N9, N10) has twice its fins. A larger capacitor or larger averaging capacitors centred the nominal die further but slowed the loop's fast pole at ss to 1.0 to 1.7 ns, which would have raised the bench's CPU by about half, so they were not kept. With both changes the nominal die reads 49.888 and 49.926 % at ff and 50.031 and 50.074 % at ss at rest (`python3 -m riolock.duty_centre` at e86b53d), so the aim of 50.00 ± 0.05 % is still missed at five of the ten points of the five corners, by the remaining detector offset at ff, ff_hot_low and ss_rc_low and by the complement's skew at ss.
+
 ## Regulator under mismatch
 
 Each figure here comes from the regulator's .ac in `blocks.regulator` on stand-ins fitted to the nominal ring at that corner, with a 15 mV threshold shift (`riolock.mismatch`, by name) on every transistor of the regulator and bias cells, seeds 1 to 10.
