@@ -44,7 +44,7 @@ Over thirty dies the mean at ff sat a further 0.03 to 0.06 % below the nominal d
 | C4, mirror node to vdd | none | 20 fF | holds the mirror node still, so that both halves of the pair see a quiet drain |
 | N9, N10 (driver) | 14 and 10 fins | 28 and 20 fins | halves the edge of out (32 ps at ss, 14 ps at ff), so the complement's trip point costs half the skew |
 
-The pair, the mirror and their unit counts are unchanged, so every group whose matching sets a row keeps its instances. The area grows by 10 um2 (17 236 to 17 246 um2, a count of the netlist at 4eaa66b). The planted fault of the detector's swapped inputs applies to the new schematic as it stands.
+The pair, the mirror and their unit counts are unchanged, so every group whose matching sets a row keeps its instances. The area grows by 10 um2 (17 236 to 17 246 um2, a count of the netlist at 4eaa66b). The planted fault of the detector's swapped inputs applies to the new schematic as it stands. With it applied, the buffer bench at tt (`python3 -m riolock.bench_buffer --corner tt --seeds 1 --workers 1` on the schematic of 4eaa66b, 96 CPU-s) follows the runaway loop to vctl near vdd and reads 0.000 % at both points, so duty_cycle fails as it should.
 
 ## Tries
 
