@@ -341,6 +341,7 @@ Each figure here comes from the regulator's .ac in `blocks.regulator` on stand-i
 **Pump gain misread at 3 ps.** At a 3 ps largest step the PFD and pump decks did not resolve the switches' turn-off at the reset edge, and each case's charge was off by 0.02 to 0.07 fC. The mismatch bench reads each die's gain as the chord of two cases 10 to 13 ps apart, so its dies' gains were off by up to 20 %, and the nominal die at ff read 0.815 and 1.234 of DC for up and down where 1 ps gives 1.035 and 1.020 (design review finding R49). The decks now run at a step chosen against 0.25 ps runs (1 ps for the mismatch bench, 0.75 ps for the blocks bench), and the dies' decks stop at 0.12 of the period instead of 0.2 to pay for it.
 
 **Operating point lost on a sound die.** At ff, on a die outside the bench's seeds, the pump deck's operating point from the nominal die's node set ended with "trouble with node xbias.enable_b" and every node NaN, and the bench stopped without a figure (R50). The same die converges without the node set, or from the last point of a ramp of supply and enable together. Each operating point of a die now tries those two starts in turn after the node set, and the die prints the start that each deck used.
+
 ## Regulator over dies
 
 **A single-level input pair passed the supply into the tail.** With each side of the pair as one level of 24 units of 16 fins, the tail had 95 mV of room at ff, 10 % of the span (49 mV with the 3-stacks), and the pair lost its triode devices, but the supply row on the nominal die rose from 0.2133 to 0.3214 %/% and the bandwidth at 90 % of the span spread 37 % over seeds 1 to 30 (`python3 -m riolock.regulator_population --corner ff`, schematic edit on c079fff). A single device's drain conductance lets the load's supply current move the tail. The 3-stacks stay until the first stage is rebuilt (Regulator margin, bandwidth and supply row over dies, Candidates).
