@@ -212,12 +212,12 @@ C {lab_pin.sym} 20 5050 0 1 {name=l1179 lab=vss}
 C {lab_pin.sym} 20 5020 0 1 {name=l1180 lab=vss}
 T {32 units of 1 fin take the 10 uA} 50 5010 0 0 0.15 0.15 {}
 T {Ntail} -20 5140 0 0 0.2 0.2 {}
-C {asap7/nmos_lvt.sym} 0 5200 0 0 {name=Ntail[1:32] nfin=16}
+C {asap7/nmos_lvt.sym} 0 5200 0 0 {name=Ntail[1:64] nfin=8}
 C {lab_pin.sym} 20 5170 0 1 {name=l1305 lab=tail}
 C {lab_pin.sym} -20 5200 0 0 {name=l1306 lab=ibias_reg}
 C {lab_pin.sym} 20 5230 0 1 {name=l1307 lab=vss}
 C {lab_pin.sym} 20 5200 0 1 {name=l1308 lab=vss}
-T {nfin 16: 16x Nref, 160 uA} 50 5190 0 0 0.15 0.15 {}
+T {64 units of 8 fins: 16x Nref, 160 uA; twice the units of Nref average the tail's threshold shifts, which set the bandwidth over dies at ss} 50 5190 0 0 0.15 0.15 {}
 T {Nbleed} -20 5320 0 0 0.2 0.2 {}
 C {asap7/nmos_lvt.sym} 0 5380 0 0 {name=Nbleed[1:24] nfin=128}
 C {lab_pin.sym} 20 5350 0 1 {name=l1433 lab=vreg}
