@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, again after the first closed loop and again before the model and logic were built. Each finding below is a failing case worked through the plan or a run, with the fix taken and the test or run that covers it. The last column says plainly whether that test or run exists and what it gave. A second reading of the plan added the cases S1 to S5. Runs of the blocks with the specification's mismatch added R27 to R31, and a review of their repair plan R32 to R36. A review of the landed design over the stated ranges added R37 to R42. Figures name the bench that made them in the signoff run of the commit that carries this table.
+The plan was reviewed before design work by reviewers who had no part in it, again after the first closed loop and again before the model and logic were built. Each finding below is a failing case worked through the plan or a run, with the fix taken and the test or run that covers it. The last column says plainly whether that test or run exists and what it gave. A second reading of the plan added the cases S1 to S5. Runs of the blocks with the specification's mismatch added R27 to R31, and a review of their repair plan R32 to R36. A review of the landed design over the stated ranges added R37 to R42, and a review of the population margins and of the noise, power and area plan R47 to R61. Figures name the bench that made them in the signoff run of the commit that carries this table. The rows R47 to R61 name their own runs: the regulator population (doc/attempts/regulator_population.md), the buffer bench over thirty dies (doc/attempts/duty_centre.md) and the benches on seeds 1 to 10 at 2910a91 (doc/step_size.md), all on a shared machine.
 
 .. list-table::
    :header-rows: 1
@@ -222,6 +222,81 @@ The plan was reviewed before design work by reviewers who had no part in it, aga
      - Minor
      - The blocks bench reads the window in lag from flag cases 5 ps apart, and the model skews its dn pulse so that its static offset is the PFD run's zero-lag charge over the moving side's gain.
      - lock_time 1.579 us at every corner and the logic bench with 0 failures in the CI run at dd5e44c. Met.
+   * - R47
+     - At ss, 90 % of the span, the regulator's bandwidth over seeds 1 to 30 reads 97 MHz at the mean less three sigma against 100, because it follows the tail current, a weak-inversion copy of a weak-inversion copy.
+     - Serious
+     - The tail is built from 64 units of 8 fins (32 of 16 before), and the pass diode from 48 units. A tail at a high overdrive or a bias that sets gm has not been built: a single-level pair gave the tail 95 mV of room but raised the supply row to 0.32 %/% (doc/attempts/regulator_population.md).
+     - Regulator population over seeds 1 to 30 at ss: 98.67 MHz at the mean less three sigma (96.59 before), 109.7 MHz over seeds 1 to 10. Not met over thirty dies, listed in signoff/pending.
+   * - R48
+     - At ff, 10 % of the span, the regulator's margin over 29 dies reads 48.1 deg at the mean less three sigma against 50, from the tail current and the 24 one-fin Nmirror units.
+     - Serious
+     - Nmirror doubled to 48 one-fin units at twice the current (30:1 to Npass), stage 2 at 6:1 to the n1 diode in 2-fin units, and the bleed as 24 units of 128 fins.
+     - Regulator population at ff: 53.86 deg over 29 dies (48.22 before); the pass group alone costs 2.0 deg on the worst die, 7.7 before. Met over thirty dies at ff; 63.02 deg at ff_hot_low.
+   * - R49
+     - The mismatch bench's PFD decks ran at 3 ps, misreading each charge by 0.02 to 0.07 fC and each die's gain by up to 20 %.
+     - Serious
+     - Both benches' PFD and pump decks compared with 0.25 ps at tt and ff: the blocks bench runs at 0.75 ps and the mismatch bench at 1 ps, every charge within 0.005 fC and every gain within 1 % (doc/step_size.md, PFD and pump decks). The dies' decks stop at 0.12 of the period.
+     - Mismatch bench at ff on seeds 1 to 10: the nominal die's gain reads 1.035 and 1.020 of DC (0.815 and 1.234 at 3 ps), and the least PLL bandwidth 14.59 MHz at the mean less three sigma (12.58 before). Met on seeds 1 to 10; seeds 11 to 30 not run.
+   * - R50
+     - At ff one die's pump operating point failed from the nominal node set and the mismatch bench exited.
+     - Serious
+     - A failed operating point is tried again without the node set and then from the last point of a ramp with supply and enable rising together. Figures come from the operating point, and each deck prints which start it used.
+     - tests/test_bench_mismatch.py shows the fallback on a deck whose first attempt fails. No die of seeds 1 to 10 at ff and ss needed it.
+   * - R51
+     - At ff the duty's mean over thirty dies sits at 49.74 %, so its three-sigma figure reads 48.06 % against 48.
+     - Minor
+     - A capacitor on the detector's mirror node stops the two halves rectifying the averages' ripple, and a doubled output driver halves the complement inverter's skew (doc/attempts/duty_centre.md).
+     - Buffer bench over seeds 1 to 30: 48.258 % at ff and 51.218 % at ss. The nominal die reads within 50.00 +/- 0.05 % at 5 of the 10 points. Not met at every point, listed in signoff/pending.
+   * - R52
+     - The rebuilt first stage raised the worst jitter from 3.14 to 3.34 ps.
+     - Minor
+     - No change to the noise budget in this step. The blocks bench prints the regulator's noise by device group at the worst point.
+     - Blocks bench at ff on the present regulator: 3.33 ps, and 3.58 ps at ff with the passives at 1.2 (doc/attempts/regulator_population.md).
+   * - R53
+     - The decap takes 70 % of the area.
+     - Minor
+     - Kept, since R54 shows what a cut costs.
+     - active_area in the blocks bench.
+   * - R54
+     - A smaller decap fails the margin or the supply row.
+     - Serious
+     - The 180 pF decap stays.
+     - reg_phase_margin and supply_sensitivity in the blocks bench.
+   * - R55
+     - A smaller bleed fails both regulator rows.
+     - Serious
+     - The bleed stays, 4 % lower, which pays for stage 2's current.
+     - reg_phase_margin_3sigma and reg_bandwidth_3sigma, and the regulator population (R47, R48).
+   * - R56
+     - The gm rule cannot reach 7 % of bandwidth sigma and 2 deg of margin sigma.
+     - Serious
+     - The budget is about 10 % and 2.7 deg. The bleed is fed from ibias_reg, the tail's reference.
+     - Regulator population: bandwidth sigma 11.8 % at ss and margin sigma 3.70 deg at ff. Not within the budget.
+   * - R57
+     - The jitter budget did not close at today's power and area.
+     - Serious
+     - Jitter, power and area are held, and the regulator's noise by device and the supply's path to vreg by device are printed by the blocks bench at the worst point.
+     - Blocks bench at ff: 3.713 nV/sqrt(Hz) at 20 MHz, of which the pair's lower two levels give 46.7 % and the load's supply-end devices 40.4 %. The trade at k = 1.5 and 2 has not been run.
+   * - R58
+     - Scaling the pump's current saturates its dummy follower.
+     - Serious
+     - No filter scaling in this step.
+     - Not exercised: the pump's current is unchanged.
+   * - R59
+     - The fractional plan judged the DTC's INL on the nominal die alone.
+     - Serious
+     - The DTC bench is to read its INL on the nominal die and seeds 1 to 10.
+     - Not built yet: the fractional-N mode is listed in signoff/pending.
+   * - R60
+     - The regulator's noise comes from the pair's triode lower devices and the load's 6-fin supply-end devices in equal parts.
+     - Minor
+     - Measured by device group in the blocks bench. A first stage without triode devices in its noise path has not been built.
+     - Blocks bench at ff: the parts of R57's row. Not acted on.
+   * - R61
+     - At ff the supply row over seeds 1 to 10 reads 0.270 %/% at the mean and three sigma against 0.25.
+     - Serious
+     - The mismatch bench prints the supply row from each die's regulator .ac in bands 0 and 7 at the span's ends and at the top of the lock window, with its own ring runs' Sv and Svdd. A first stage whose rejection does not rest on two cancelling load halves has not been built.
+     - Mismatch bench at ff on seeds 1 to 10: 0.2704 %/% (worst die 0.2440). Not met, listed in signoff/pending.
    * - S1
      - With wide sampled only at the delayed reference edge, a divider edge 200 ps ahead of the reference is never flagged, so lock can be declared on a large error.
      - Serious
