@@ -211,7 +211,7 @@ The resistor slip is aimed at the blocks bench because it is the shortest bench 
 
 ### Open items
 
-`signoff/pending` lists what is still open, and CI prints it. Every row of the specification that the integer loop carries is met at the five locked corners, but supply_sensitivity_3sigma, which the mismatch bench does not print yet. The open items are the supply row over the dies, the fractional-N mode with its cells, benches, rows and planted fault, the pump's own up and down matching over the span against the plan's 5 %, the start's supply peak against the plan's 3 mA aim, and the thirty-die runs that the three-sigma rows owe. The start's peak cannot fall under 3 mA at ff_hot_low while the start settles at 3.20 mA there, and a start limit that was built and withdrawn is recorded in doc/attempts/soft_start.md. Each item has its figure and its cause, and the pump's matching and the start have their attempts in doc/attempts/.
+`signoff/pending` lists what is still open, and CI prints it. Every row of the specification that the integer loop carries is met at the five locked corners but supply_sensitivity_3sigma, the supply row over the mismatch bench's dies, which misses 0.25 %/% at ff because the regulator's rejection at 100 MHz is the remainder of two cancelling load halves. The open items are that row, the fractional-N mode with its cells, benches, rows and planted fault, the pump's own up and down matching over the span against the plan's 5 %, the start's supply peak against the plan's 3 mA aim, the regulator's bandwidth over thirty dies at ss (98.67 MHz at the mean less three sigma), the mismatch bench's runs over seeds 11 to 30, and the duty's centre at half the corner points. The start's peak cannot fall under 3 mA at ff_hot_low while the start settles at 3.20 mA there, and a start limit that was built and withdrawn is recorded in doc/attempts/soft_start.md. Each item has its figure and its cause, and the pump's matching and the start have their attempts in doc/attempts/.
 
 ## Layout of the repository
 
