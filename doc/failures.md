@@ -174,6 +174,8 @@ Each entry says what failed, why, and how it was fixed. Figures name the bench a
 
 **Duty off centre at ff.** Over thirty dies at ff the duty's mean sat at 49.71 to 49.74 % at 2.4 GHz (R51), and the nominal die settled at 49.77 and 49.79 % (the buffer bench's steps run on for 20 ns at 9261f4a, transistor decks, shared machine). Two causes added up. The averages carry 27 to 103 mV of ripple, and the mirror node rippled with them while amp stayed still, so the detector's two halves rectified it unequally and held the averages' mean 0.2 to 3.0 mV apart, although their DC balance lies within 0.25 mV. The complement inverter also trips up to 2 % of vdd off vdd/2, and the 55 ps edge of out at ss turned that into +0.14 % of duty. A 20 fF capacitor now holds the mirror node, and the driver (N9, N10) has twice its fins. A larger capacitor or larger averaging capacitors centred the nominal die further but slowed the loop's fast pole at ss to 1.0 to 1.7 ns, which would have raised the bench's CPU by about half, so they were not kept. With both changes the nominal die reads 49.888 and 49.926 % at ff and 50.031 and 50.074 % at ss at rest (`python3 -m riolock.duty_centre` at e86b53d), so the aim of 50.00 ± 0.05 % is still missed at five of the ten points of the five corners, by the remaining detector offset at ff, ff_hot_low and ss_rc_low and by the complement's skew at ss.
 
+**Mirror capacitor over the area.** The ideal 20 fF capacitor on the mirror node counted as 10 um2 of metal fingers and took the area from 17 235.9 to 17 245.9 um2. Built as a PMOS capacitor of 666 fins (Ncap[1:2]) it adds 1.65 um2, and the count reads 17 237.6 um2 at aae2acf, still above 17 236 um2. The device is near its threshold at the mirror's 0.50 V and gives 0.0301 fF a fin at tt (Duty centre of the output buffer, PMOS capacitor on the mirror node). Within 17 236 um2 there is room for one device of at most 15 fins, about 0.45 fF, so the area stays open while the mirror node keeps 20 fF.
+
 ## Regulator under mismatch
 
 Each figure here comes from the regulator's .ac in `blocks.regulator` on stand-ins fitted to the nominal ring at that corner, with a 15 mV threshold shift (`riolock.mismatch`, by name) on every transistor of the regulator and bias cells, seeds 1 to 10.

@@ -41,10 +41,10 @@ Over thirty dies the mean at ff sat a further 0.03 to 0.06 % below the nominal d
 
 | Device | Before | Now | Why |
 |---|---|---|---|
-| C4, mirror node to vdd | none | 20 fF | holds the mirror node still, so that both halves of the pair see a quiet drain |
+| Ncap[1:2], mirror node to vdd | none | 20 fF at tt, two pmos_lvt units of 333 fins | holds the mirror node still, so that both halves of the pair see a quiet drain |
 | N9, N10 (driver) | 14 and 10 fins | 28 and 20 fins | halves the edge of out (32 ps at ss, 14 ps at ff), so the complement's trip point costs half the skew |
 
-The pair, the mirror and their unit counts are unchanged, so every group whose matching sets a row keeps its instances. The area grows by 10 um2 (17 236 to 17 246 um2, a count of the netlist at 4eaa66b). The planted fault of the detector's swapped inputs applies to the new schematic as it stands. With it applied, the buffer bench at tt (`python3 -m riolock.bench_buffer --corner tt --seeds 1 --workers 1` on the schematic of 4eaa66b, 96 CPU-s) follows the runaway loop to vctl near vdd and reads 0.000 % at both points, so duty_cycle fails as it should.
+The pair, the mirror and their unit counts are unchanged, so every group whose matching sets a row keeps its instances. The mirror capacitor was first drawn as an ideal 20 fF capacitor (C4), which the area count takes as a metal-finger capacitor of 10 um2 (17 236 to 17 246 um2, a count of the netlist at 4eaa66b). It is now a PMOS capacitor (PMOS capacitor on the mirror node, below). The planted fault of the detector's swapped inputs applies to the new schematic as it stands. With it applied, the buffer bench at tt (`python3 -m riolock.bench_buffer --corner tt --seeds 1 --workers 1` on the schematic of 4eaa66b, 96 CPU-s) follows the runaway loop to vctl near vdd and reads 0.000 % at both points, so duty_cycle fails as it should.
 
 ## Tries
 
@@ -60,7 +60,7 @@ The figures of the tries with the capacitor or driver changed were read after 12
 
 ## Result
 
-The final circuit is the schematic of 4eaa66b. Later commits change only documents, the duty_centre module and a comment in the schematic. The nominal die, from `python3 -m riolock.duty_centre --corner C` at e86b53d (about 90 CPU-s a corner), reads as follows, in % of duty:
+The figures of this section come from the schematic of 4eaa66b, with the mirror capacitor still the ideal C4. Later commits up to 48d47c6 change only documents, the duty_centre module and a comment in the schematic. The nominal die, from `python3 -m riolock.duty_centre --corner C` at e86b53d (about 90 CPU-s a corner), reads as follows, in % of duty:
 
 | Corner | Point | Bench reading | After 10 ns | At rest | Detector offset | Complement skew | Edge shape | Before, after the run |
 |---|---|---|---|---|---|---|---|---|
@@ -90,3 +90,39 @@ The buffer bench on the final circuit (`python3 -m riolock.bench_buffer --corner
 | ss | 1 to 30, 1 | 50.871 | 50.061, 50.093 | 0.366, 0.375 | 51.218 | 932 | thirty dies not run before |
 
 Every point settled and every duty lies within 48 to 52 %. At ff the means moved up by 0.15 and 0.16 %, but the spread over the ten seeds grew (0.548 to 0.602 % at 2.4 GHz), because the dies moved by -0.16 to +0.33 % each and those with the lowest duty moved least, so the ten-seed three-sigma figure stayed at 48.06 %. Over thirty dies it reads 48.258 % at ff and 51.218 % at ss, where the means of 50.061 and 50.093 % lie further from 50 % than the ten-seed means, by about the error of a mean of ten. The CPU of each corner stayed under the 400 CPU-s plan. The power of the larger driver was not measured (the loop bench was not run), and the area grows by 10 um2.
+
+## PMOS capacitor on the mirror node
+
+The mirror capacitor is Ncap[1:2], two pmos_lvt units of 333 fins with the gate on mirror and source, drain and bulk on vdd. The mirror node balances at about 0.50 V, only 0.15 to 0.24 V below vdd, so the device sits near its threshold and gives far less capacitance per fin than in inversion. Its size comes from one unit's gate capacitance at the node's bias, which `python3 -m riolock.sim benches/mirror_cap_ac.sp --corner C --param vmirror=V` reads from a 1 GHz .ac on transistor decks (f1a1944, shared machine). The bias V is the nominal die's mirror node in the buffer bench's detector_reference deck, from the duty centre runs below.
+
+| Corner | Mirror node (V) | One fin (fF) | Ncap[1:2] (fF) | Ideal C4 with c_scale (fF) |
+|---|---|---|---|---|
+| tt | 0.5015 | 0.0301 | 20.04 | 20 |
+| ss | 0.5127 | 0.0290 | 19.33 | 24 |
+| ff | 0.4984 | 0.0314 | 20.93 | 16 |
+
+Note that c_scale scales the ideal capacitors but not the device, so at ss Ncap is about 20 % below the ideal C4 and at ff 31 % above it.
+
+The duty centre of the nominal die holds within 0.02 % of the ideal capacitor's at every point. The figures below are at rest, in % of duty, from `python3 -m riolock.duty_centre --corner C` on the buffer bench's transistor decks, on a shared machine. The ideal C4's come from e86b53d (Result, above) and the device's from aae2acf.
+
+| Corner | Point | Ideal C4 | Ncap[1:2] | Difference | Detector offset | Complement skew | Edge shape | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.4 GHz | 49.952 | 49.943 | -0.009 | -0.035 | -0.030 | +0.006 | 95 |
+| tt | 3.2 GHz | 49.976 | 49.959 | -0.017 | -0.057 | -0.015 | -0.003 | |
+| ss | 2.4 GHz | 50.031 | 50.030 | -0.001 | -0.023 | +0.059 | -0.005 | 95 |
+| ss | 3.2 GHz | 50.074 | 50.074 | 0.000 | -0.024 | +0.077 | +0.012 | |
+| ff | 2.4 GHz | 49.888 | 49.906 | +0.018 | -0.084 | -0.022 | +0.006 | 100 |
+| ff | 3.2 GHz | 49.926 | 49.926 | 0.000 | -0.022 | -0.032 | +0.006 | |
+
+The buffer bench at ff (`python3 -m riolock.bench_buffer --corner ff --seeds 1 2 3 4 5 6 7 8 9 10 --workers 2`, schematic with mismatch, shared machine) ran on both circuits one after the other. The ideal C4 is the schematic of 48d47c6, and its figures differ from the one-worker run in Result because the split over workers moves each die within the settling criterion.
+
+| Figure | Ideal C4 (48d47c6) | Ncap[1:2] (aae2acf) |
+|---|---|---|
+| Worst (%) | 49.091 | 49.110 |
+| Mean 2.4, 3.2 GHz (%) | 49.866, 49.863 | 49.879, 49.872 |
+| Sigma 2.4, 3.2 GHz (%) | 0.602, 0.523 | 0.606, 0.508 |
+| Three-sigma (%) | 48.059 | 48.062 |
+| Slow and fast pole (ns) | 13.37, 0.582 | 13.18, 0.614 |
+| CPU (s) | 406 | 388 |
+
+The count of the netlist at aae2acf gives 17 237.6 um2, of which the output buffer takes 529.1 um2. Ncap adds 1.65 um2 to the 17 235.9 um2 without a mirror capacitor, 8.4 um2 less than the ideal C4 did, but the total still lies 1.6 um2 above 17 236 um2. The planted fault of the detector's swapped inputs still applies to the schematic of aae2acf (`git apply --check`).
