@@ -187,7 +187,11 @@ RAMP_STEP = 5e-12
 
 def ramp_deck(deck, name):
     """The circuit of a deck with vdd and enable rising together from zero, run as a transient
-    whose last points go to NAME.raw. Initial conditions, node sets and analyses are dropped."""
+    whose last points go to NAME.raw. Initial conditions, node sets and analyses are dropped.
+
+    The transient starts from every node at zero (uic), because the operating point at zero
+    supply that it would otherwise solve first fails on the same dies as the one it stands in for.
+    """
     head = re.split(r"^\.control\b", deck, maxsplit=1, flags=re.M | re.I)[0]
     rise = f"pwl(0 0 {RAMP_RISE:.4e} {{vdd}})"
     head, supplies = re.subn(r"^(vdd\s+vdd\s+0)\s.*$", rf"\1 {rise}", head, flags=re.M | re.I)
@@ -199,7 +203,7 @@ def ramp_deck(deck, name):
     return head + f"""
 .control
 set filetype=ascii
-tran {RAMP_STEP:.4e} {RAMP_STOP:.4e} {RAMP_STOP - 4 * RAMP_STEP:.4e}
+tran {RAMP_STEP:.4e} {RAMP_STOP:.4e} {RAMP_STOP - 4 * RAMP_STEP:.4e} uic
 write {name}.raw
 .endc
 .end

@@ -1,5 +1,6 @@
 """Block run helpers"""
 
+import re
 import numpy as np
 import pytest
 
@@ -342,7 +343,8 @@ def test_ramp_deck_raises_supply_and_enable_together():
     assert "ven enable 0 pwl(0 0 1.0000e-09 {vdd})" in deck
     assert ".nodeset" not in deck and ".ic" not in deck and "print v(mid)" not in deck
     assert "write ramp.raw" in deck
-    print("ramp deck: supply and enable rise together, no node set")
+    assert re.search(r"^tran .* uic$", deck, re.M)
+    print("ramp deck: supply and enable rise together from zero nodes, no node set")
 
 
 def test_ramp_deck_refuses_a_deck_without_its_sources():
