@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -17,37 +18,48 @@ def say(text):
 
 
 def folder_results(folder):
-    """Figures by seed from the workers' results of one mismatch bench folder."""
+    """Figures by seed from the workers' results of one mismatch bench folder, and the seeds
+    that failed there."""
     folder = Path(folder)
     files = sorted(folder.glob("worker*/results.json"))
     if not files:
         raise PopulationError(f"{folder}: no worker results (worker*/results.json)")
-    results = {}
+    results, failed = {}, {}
     for path in files:
         try:
             found = json.loads(path.read_text())
             seeds = {int(seed): figures for seed, figures in found["results"].items()}
-            failed = list(found["failed"])
+            failures = [str(text) for text in found["failed"]]
         except (OSError, ValueError, KeyError, TypeError) as error:
             raise PopulationError(f"{path}: unreadable ({error})") from None
-        if failed:
-            raise PopulationError(f"{path}: failed seeds: {'; '.join(map(str, failed))}")
+        for text in failures:
+            match = re.match(r"seed (\d+):", text)
+            if not match:
+                raise PopulationError(f"{path}: a failure names no seed: {text}")
+            failed[int(match.group(1))] = text
         twice = sorted(set(seeds) & set(results))
         if twice:
             raise PopulationError(f"{path}: seed {', '.join(map(str, twice))} given twice")
         results.update(seeds)
-    return results
+    return results, failed
 
 
 def combine(folders):
-    """Figures by seed over every folder; a seed may come from one folder only."""
-    results = {}
+    """Figures by seed over every folder. A seed may have figures in one folder only, and a seed
+    that failed in one folder must have figures in another, run again."""
+    results, failed = {}, {}
     for folder in folders:
-        found = folder_results(folder)
+        found, failures = folder_results(folder)
         twice = sorted(set(found) & set(results))
         if twice:
             raise PopulationError(f"{folder}: seed {', '.join(map(str, twice))} is also in another folder")
         results.update(found)
+        failed.update({seed: f"{folder}: {text}" for seed, text in failures.items()})
+    open_failures = [text for seed, text in sorted(failed.items()) if seed not in results]
+    if open_failures:
+        raise PopulationError("failed seeds: " + "; ".join(open_failures))
+    for seed in sorted(failed):
+        say(f"seed {seed} failed in one run and was run again: {failed[seed]}")
     return results
 
 

@@ -51,3 +51,12 @@ def test_an_empty_folder_fails(tmp_path):
     (tmp_path / "empty").mkdir()
     with pytest.raises(population.PopulationError, match="no worker results"):
         population.folder_results(tmp_path / "empty")
+
+
+def test_a_failed_seed_run_again_counts(tmp_path, capsys):
+    first = bench_folder(tmp_path, "first", [range(1, 4)], failed=["seed 4: no operating point"])
+    again = bench_folder(tmp_path, "again", [[4]])
+    assert population.main([str(first), str(again)]) == 0
+    out = capsys.readouterr().out
+    assert "seed 4 failed in one run and was run again" in out
+    assert "seeds 1 to 4, 4 dies" in out
