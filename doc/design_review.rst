@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, again after the first closed loop and again before the model and logic were built. Each finding below is a failing case worked through the plan or a run, with the fix taken and the test or run that covers it. The last column says plainly whether that test or run exists and what it gave. A second reading of the plan added the cases S1 to S5. Runs of the blocks with the specification's mismatch added R27 to R31, and a review of their repair plan R32 to R36. A review of the landed design over the stated ranges added R37 to R42, and a review of the population margins and of the noise, power and area plan R47 to R61. Figures name the bench that made them in the signoff run of the commit that carries this table. The rows R47 to R61 name their own runs: the regulator population (doc/attempts/regulator_population.md), the buffer bench over thirty dies (doc/attempts/duty_centre.md) and the benches on seeds 1 to 10 at 2910a91 (doc/step_size.md), all on a shared machine.
+The plan was reviewed before design work by reviewers who had no part in it, again after the first closed loop and again before the model and logic were built. Each finding below is a failing case worked through the plan or a run, with the fix taken and the test or run that covers it. The last column says plainly whether that test or run exists and what it gave. A second reading of the plan added the cases S1 to S5. Runs of the blocks with the specification's mismatch added R27 to R31, and a review of their repair plan R32 to R36. A review of the landed design over the stated ranges added R37 to R42, and a review of the population margins and of the noise, power and area plan R47 to R61. Figures name the bench that made them in the signoff run of the commit that carries this table. The rows R47 to R61 name their own runs: the CI run at 9cba6b2, the runs over thirty dies (doc/population.md), the regulator population (doc/attempts/regulator_population.md) and the step comparison (doc/step_size.md), the last three on a shared machine.
 
 .. list-table::
    :header-rows: 1
@@ -226,27 +226,27 @@ The plan was reviewed before design work by reviewers who had no part in it, aga
      - At ss, 90 % of the span, the regulator's bandwidth over seeds 1 to 30 reads 97 MHz at the mean less three sigma against 100, because it follows the tail current, a weak-inversion copy of a weak-inversion copy.
      - Serious
      - The tail is built from 64 units of 8 fins (32 of 16 before), and the pass diode from 48 units. A tail at a high overdrive or a bias that sets gm has not been built: a single-level pair gave the tail 95 mV of room but raised the supply row to 0.32 %/% (doc/attempts/regulator_population.md).
-     - Regulator population over seeds 1 to 30 at ss: 98.67 MHz at the mean less three sigma (96.59 before), 109.7 MHz over seeds 1 to 10. Not met over thirty dies, listed in signoff/pending.
+     - Mismatch bench over seeds 1 to 30 at ss (doc/population.md): 100.6 MHz at the mean less three sigma, 109.6 MHz over seeds 1 to 10 in the CI run at 9cba6b2 (the regulator population alone gave 98.67, 96.59 before). Met with almost no margin; the gm-setting bias stays open in signoff/pending.
    * - R48
      - At ff, 10 % of the span, the regulator's margin over 29 dies reads 48.1 deg at the mean less three sigma against 50, from the tail current and the 24 one-fin Nmirror units.
      - Serious
      - Nmirror doubled to 48 one-fin units at twice the current (30:1 to Npass), stage 2 at 6:1 to the n1 diode in 2-fin units, and the bleed as 24 units of 128 fins.
-     - Regulator population at ff: 53.86 deg over 29 dies (48.22 before); the pass group alone costs 2.0 deg on the worst die, 7.7 before. Met over thirty dies at ff; 63.02 deg at ff_hot_low.
+     - Mismatch bench over seeds 1 to 30: 53.4 deg at ff (29 dies) and 62.9 deg at ff_hot_low at the mean less three sigma (48.22 before at ff, regulator population); the pass group alone costs 2.0 deg on the worst die, 7.7 before. Met.
    * - R49
      - The mismatch bench's PFD decks ran at 3 ps, misreading each charge by 0.02 to 0.07 fC and each die's gain by up to 20 %.
      - Serious
      - Both benches' PFD and pump decks compared with 0.25 ps at tt and ff: the blocks bench runs at 0.75 ps and the mismatch bench at 1 ps, every charge within 0.005 fC and every gain within 1 % (doc/step_size.md, PFD and pump decks). The dies' decks stop at 0.12 of the period.
-     - Mismatch bench at ff on seeds 1 to 10: the nominal die's gain reads 1.035 and 1.020 of DC (0.815 and 1.234 at 3 ps), and the least PLL bandwidth 14.59 MHz at the mean less three sigma (12.58 before). Met on seeds 1 to 10; seeds 11 to 30 not run.
+     - The nominal die's gain at ff reads 1.035 and 1.020 of DC (0.815 and 1.234 at 3 ps). The least PLL bandwidth at the mean less three sigma reads 14.61 MHz at ff over seeds 1 to 10 in the CI run at 9cba6b2 (12.58 before) and 14.23 MHz over seeds 1 to 30 (doc/population.md). Met.
    * - R50
      - At ff one die's pump operating point failed from the nominal node set and the mismatch bench exited.
      - Serious
      - A failed operating point is tried again without the node set and then from the last point of a ramp with supply and enable rising together. Figures come from the operating point, and each deck prints which start it used.
-     - tests/test_bench_mismatch.py shows the fallback on a deck whose first attempt fails. No die of seeds 1 to 10 at ff and ss needed it.
+     - tests/test_bench_mismatch.py shows the fallback on a deck whose first attempt fails. No die of seeds 1 to 30 needed it at the four corners of doc/population.md but seed 13 at ff, where every start failed; the ramp now starts from zero nodes and runs through there, but the bench has not been run through on that die since. Not met for seed 13, listed in signoff/pending.
    * - R51
      - At ff the duty's mean over thirty dies sits at 49.74 %, so its three-sigma figure reads 48.06 % against 48.
      - Minor
      - A capacitor on the detector's mirror node stops the two halves rectifying the averages' ripple, and a doubled output driver halves the complement inverter's skew (doc/attempts/duty_centre.md).
-     - Buffer bench over seeds 1 to 30: 48.258 % at ff and 51.218 % at ss. The nominal die reads within 50.00 +/- 0.05 % at 5 of the 10 points. Not met at every point, listed in signoff/pending.
+     - Buffer bench over seeds 1 to 30 on the final buffer: 48.224 % at ff and 51.261 % at ss (doc/population.md). The nominal die reads within 50.00 +/- 0.05 % at 5 of the 10 points. Not met at every point, listed in signoff/pending.
    * - R52
      - The rebuilt first stage raised the worst jitter from 3.14 to 3.34 ps.
      - Minor
@@ -296,7 +296,7 @@ The plan was reviewed before design work by reviewers who had no part in it, aga
      - At ff the supply row over seeds 1 to 10 reads 0.270 %/% at the mean and three sigma against 0.25.
      - Serious
      - The mismatch bench prints the supply row from each die's regulator .ac in bands 0 and 7 at the span's ends and at the top of the lock window, with its own ring runs' Sv and Svdd. A first stage whose rejection does not rest on two cancelling load halves has not been built.
-     - Mismatch bench at ff on seeds 1 to 10: 0.2704 %/% (worst die 0.2440). Not met, listed in signoff/pending.
+     - Mismatch bench over seeds 1 to 10 in the CI run at 9cba6b2: 0.2592 %/% at ff, and over seeds 1 to 30 0.2859 at ff and 0.2578 at ss_rc_low (doc/population.md). Not met, listed in signoff/pending.
    * - S1
      - With wide sampled only at the delayed reference edge, a divider edge 200 ps ahead of the reference is never flagged, so lock can be declared on a large error.
      - Serious
