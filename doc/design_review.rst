@@ -297,6 +297,11 @@ The plan was reviewed before design work by reviewers who had no part in it, aga
      - Serious
      - The mismatch bench prints the supply row from each die's regulator .ac in bands 0 and 7 at the span's ends and at the top of the lock window, with its own ring runs' Sv and Svdd. A first stage whose rejection does not rest on two cancelling load halves has not been built.
      - Mismatch bench over seeds 1 to 10 in the CI run at 9cba6b2: 0.2592 %/% at ff, and over seeds 1 to 30 0.2859 at ff and 0.2578 at ss_rc_low (doc/population.md). Not met, listed in signoff/pending.
+   * - R62
+     - No document said that writes on the first two clk_ctl edges after reset are ignored, so an early divide write is lost silently.
+     - Minor
+     - Datasheet and logic guide state it.
+     - Read from the RTL; no bench.
    * - S1
      - With wide sampled only at the delayed reference edge, a divider edge 200 ps ahead of the reference is never flagged, so lock can be declared on a large error.
      - Serious

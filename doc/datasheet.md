@@ -60,7 +60,7 @@ Reset is asserted asynchronously and released through a two-stage synchroniser i
 
 ## Registers
 
-The register bus is 8 bits wide on clk_ctl. A write takes effect on the clk_ctl edge that samples write_enable, and a read returns the addressed register one clk_ctl cycle later.
+The register bus is 8 bits wide on clk_ctl. clk_ctl starts after reset_n rises, and the bus accepts writes from the third rising edge of clk_ctl; a write sampled on either of the first two edges is ignored and sets no flag. A write takes effect on the clk_ctl edge that samples write_enable, and a read returns the addressed register one clk_ctl cycle later.
 
 | Address | Name | Bits | Reset | Function |
 |---|---|---|---|---|

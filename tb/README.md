@@ -34,6 +34,8 @@ With the stated parameter sets a cold start locks 1.58 µs after reset release, 
 
 ## Registers
 
+clk_ctl starts after reset_n rises, and the bus accepts writes from the third rising edge of clk_ctl; a write sampled on either of the first two edges is ignored and sets no flag.
+
 | Address | Name | Bits | Reset | Function |
 |---|---|---|---|---|
 | 0 | control | 0 run, 1 restart, 2 manual | 0x01 | Run low disables the PLL. Writing restart as 1 starts a new search. With manual set, a restart skips the search and uses the band register's manual band. |
